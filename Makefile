@@ -1,0 +1,72 @@
+# =============================================================================
+# Makefile  Benches, loop, tests and sign-off of koupresetpll
+# =============================================================================
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/koupresetpll.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := vco pfdcp model loop divider bias dac buf
+CORNERS  := tt ss ff
+CORNER   ?= tt
+DEPS     := build/.python-deps
+
+.PHONY: all bench loop model test unit signoff pending layout bringup datasheet clean check-corner
+
+all: test
+
+# -----------------------------------------------------------------------------
+# Python packages
+# -----------------------------------------------------------------------------
+$(DEPS): requirements.txt
+	@mkdir -p build
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# -----------------------------------------------------------------------------
+# One bench at one corner
+# -----------------------------------------------------------------------------
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: CORNER=$(CORNER) is not a corner of this IP; use one of: $(CORNERS)" >&2; exit 2;; esac
+	@case "$(TEMP)" in ""|-40|105|27|-40.0|105.0) ;; \
+	  *) echo "error: TEMP=$(TEMP) is outside the corners this IP is held to; use -40 or 105 (or leave it unset)" >&2; exit 2;; esac
+
+bench: $(DEPS) check-corner
+	@case " $(BENCHES) " in *" $(BLOCK) "*) ;; \
+	  *) echo "error: BLOCK=$(BLOCK) has no bench; use one of: $(BENCHES)" >&2; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+model: $(DEPS) check-corner
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+loop: $(DEPS) check-corner
+	@mkdir -p doc/plots
+	LOOP_CYCLES=40 LOOP_PLOT=$(CURDIR)/doc/plots/lock_transient.png \
+	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+unit: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending: open items"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+# -----------------------------------------------------------------------------
+# Parts not built yet
+# -----------------------------------------------------------------------------
+layout bringup datasheet:
+	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,90 @@
+# =============================================================================
+# spice.py  ngspice runner shared by the benches
+# =============================================================================
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOPS = ROOT / "circuits" / "pll_top.spice"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
+FATAL = re.compile(
+    r"(?i)(^error|\berror:|could not find|unknown (?:subckt|model|device)|"
+    r"singular matrix|timestep too small|no such vector|simulation\(s\) aborted|"
+    r"measure .*failed|\bfailed\b.*\bmeas)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_paths():
+    """Header, netlist and run folder that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(
+            f"{', '.join(missing)} not set: run the bench through signoff "
+            "(make bench BLOCK=... CORNER=...)")
+    header, netlist, folder = (pathlib.Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def corner():
+    """Corner name, vdd and temperature of this run."""
+    try:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing} not set: run the bench through signoff") from None
+
+
+def deck(title, body, header, netlist, tops=True):
+    """A plain ngspice deck: title, models, leaves, levels above, bench."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if tops:
+        lines.append(f".include {TOPS}")
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def parse(text, wanted=()):
+    """Values printed as 'name = number'; every wanted name must be there."""
+    values = {}
+    for line in text.splitlines():
+        match = RESULT.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    absent = [name for name in wanted if name.lower() not in values]
+    if absent:
+        raise SimulationError(f"not printed: {', '.join(absent)}")
+    return values
+
+
+def check(text, log):
+    for line in text.splitlines():
+        if FATAL.search(line):
+            raise SimulationError(f"{log}: {line.strip()}")
+
+
+def run(text, folder, name, wanted=()):
+    """Run one deck in batch mode and return its printed values."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)],
+                            cwd=folder, capture_output=True, text=True)
+    output = log.read_text() if log.exists() else ""
+    output += result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    check(output, log)
+    return parse(output, wanted)

@@ -1,0 +1,54 @@
+* =============================================================================
+* pll_top.spice  Oscillator, divider chain and PLL top levels
+* =============================================================================
+* Levels above the leaf cells. Leaves come from the netlist that the bench
+* includes, so an extracted leaf replaces its schematic here too.
+
+* -----------------------------------------------------------------------------
+* Oscillator: core and coil
+* -----------------------------------------------------------------------------
+.subckt vco outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
+xcore outp outn vctrl b3 b2 b1 b0 ibias en vdd vss vco_core
+xcoil outp outn vss coil_pi
+.ends vco
+
+* -----------------------------------------------------------------------------
+* Feedback divider, 32
+* -----------------------------------------------------------------------------
+* Every stage after the CML divider resets high, so the first fb rising edge
+* comes 32 oscillator cycles after rst falls and lands on a reference edge.
+.subckt divchain inp inn fb rst en vdd vss
+xcml   inp inn d2p d2n en vdd vss cml_div2
+xdiv4  d2p rst d4 vdd vss tspc_div2
+xdiv8  d4 rst d8 vdd vss tspc_div2
+xdiv32 d8 rst fb vdd vss div4
+cw_d2n d2n vss 2f
+.ends divchain
+
+* -----------------------------------------------------------------------------
+* PLL
+* -----------------------------------------------------------------------------
+.subckt pll_top ref ck_p ck_n fb clk cnt_clk vctrl
++ b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
++ preset rst_fb cp_en pwr_en icp1 icp0 vdd vss
+xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd vss bias
+xpfd   ref fb rst_fb up upb dn dnb vdd vss pfd
+xcp    up upb dn dnb cp cp_en icp1 icp0 ib_cp vdd vss cp
+xlpf   cp int vctrl vss lpf
+xdac   code5 code4 code3 code2 code1 code0 preset int ib_dac vdd vss dac
+xvco   tankp tankn vctrl b3 b2 b1 b0 ib_vco pwr_en vdd vss vco
+xdiv   tankp tankn fb rst_fb pwr_en vdd vss divchain
+xbuf   tankp tankn ck_p ck_n ib_buf pwr_en vdd vss cml_buf
+xcount fb rst_fb cnt_clk vdd vss div4
+
+* The reference divider has no reset and runs in standby too, because the
+* sequencer that leaves standby runs on clk.
+xclk   ref vss clk vdd vss tspc_div2
+
+cw_tankp tankp vss 8f
+cw_tankn tankn vss 8f
+cw_fb    fb    vss 3f
+cw_cp    cp    vss 4f
+cw_int   int   vss 6f
+cw_vctrl vctrl vss 5f
+.ends pll_top
