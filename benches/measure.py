@@ -27,9 +27,12 @@ def _vector(name, values, minimum=1):
 
 
 def _scalar(name, value, positive=False):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+    if isinstance(value, (bool, str, bytes)):
         raise ValueError(f"{name}: not a number ({value!r})")
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number ({value!r})") from None
     if not math.isfinite(value):
         raise ValueError(f"{name}: not finite ({value})")
     if positive and value <= 0:
@@ -180,23 +183,36 @@ def static_phase_s(charge_at, offsets):
     if np.unique(offsets).size < 2:
         raise ValueError("offsets: needs at least two distinct offsets")
     slope, intercept = np.polyfit(offsets, charge, 1)
-    if slope == 0 or not math.isfinite(slope):
+    if abs(slope) * np.ptp(offsets) <= 1e-9 * np.max(np.abs(charge)):
         raise ValueError("charge does not change with the offset, so it has no zero")
     return float(-intercept / slope)
 
 
 def fundamental(t, v, f0, t_start, cycles):
-    """Peak amplitude of the f0 component over whole cycles from t_start."""
+    """Peak amplitude of the f0 component over whole cycles from t_start.
+
+    A steady drift across the window is removed first, because an open-loop
+    vctrl ramps and a ramp leaks into the f0 bin.
+    """
     t, v = _waveform(t, v)
     f0 = _scalar("f0", f0, positive=True)
     cycles = _count("cycles", cycles, 1)
     t_start, t_stop = _window(t, t_start, t_start + cycles / f0)
 
-    # a uniform periodic grid makes the mean an exact Fourier coefficient of the interpolated trace
     inside = np.count_nonzero((t >= t_start) & (t <= t_stop))
-    points = max(64 * cycles, 4 * inside)
-    grid = t_start + (t_stop - t_start) * np.arange(points) / points
+    per_cycle = max(64, -(-4 * inside // cycles))
+    grid = t_start + np.arange(cycles * per_cycle) / (per_cycle * f0)
     samples = np.interp(grid, t, v)
+
+    # drift from the first and last cycle means, which a periodic ripple leaves equal
+    if cycles > 1:
+        means = samples.reshape(cycles, per_cycle).mean(axis=1)
+        slope = (means[-1] - means[0]) * f0 / (cycles - 1)
+    else:
+        slope = (np.interp(t_stop, t, v) - samples[0]) * f0
+    samples = samples - slope * (grid - t_start)
+
+    # a uniform periodic grid makes the mean an exact Fourier coefficient of the interpolated trace
     phasor = np.mean(samples * np.exp(-2j * np.pi * f0 * (grid - t_start)))
     return float(2.0 * abs(phasor))
 

@@ -12,9 +12,10 @@ TOPS = ROOT / "circuits" / "pll_top.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
 FATAL = re.compile(
-    r"(?i)(^error|\berror:|could not find|unknown (?:subckt|model|device)|"
+    r"(?i)(^\s*error\s*:|\berror:|could not find|unknown (?:subckt|model|device)|"
     r"singular matrix|timestep too small|no such vector|simulation\(s\) aborted|"
-    r"measure .*failed|\bfailed\b.*\bmeas)")
+    r"undefined parameter|cannot compute substitute|=\s*failed|failed!|"
+    r"\bfailed\b.*\bmeas)")
 
 
 class SimulationError(RuntimeError):
