@@ -1,0 +1,169 @@
+# =============================================================================
+# bias.py  Bias start-up from standby into its consumers
+# =============================================================================
+import re
+import sys
+
+import numpy as np
+
+import spice
+
+EDGE = 20e-9
+STOP = 800e-9
+STEP = 0.25e-9
+SETTLED = 0.05
+FINAL_WINDOW = 50e-9
+SMOOTH = 1e-9
+
+OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
+
+# Consumer inputs. The real cell is the load wherever the bench's cell list
+# brings it into the netlist; otherwise its input diode stands in.
+CONSUMERS = {
+    "ib_cp": ("cp",
+              "xcp  0 vdd 0 vdd pump en 0 vdd ld_cp vdd 0 cp\n"
+              "vpump pump 0 {0.5*vdd}",
+              "xcp  ld_cp ld_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1"
+              " ad=1.16 as=1.16 pd=8.58 ps=8.58"),
+    "ib_dac": ("dac",
+               "xdac 0 0 0 0 0 0 0 int ld_dac vdd 0 dac\n"
+               "rint int 0 1meg",
+               "xdac ld_dac ld_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=7"
+               " ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+    "ib_vco": ("vco_core",
+               "xvco tank tank vctrl 0 0 0 0 ld_vco en vdd 0 vco_core\n"
+               "vtank tank 0 {0.5*vdd}\n"
+               "vctrl vctrl 0 {0.5*vdd}",
+               "xvco ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2"
+               " ad=1.45 as=2.9 pd=10.58 ps=21.16"),
+    "ib_buf": ("cml_buf",
+               "xbuf vdd vdd outp_b outn_b ld_buf en vdd 0 cml_buf",
+               "xbuf ld_buf ld_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1"
+               " ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+}
+
+
+def loads(netlist_text):
+    lines, used = [], []
+    for output in OUTPUTS:
+        cell, real, stand_in = CONSUMERS[output]
+        if re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", netlist_text):
+            lines.append(real)
+            used.append(f"{output}: {cell}")
+        else:
+            lines.append(stand_in)
+            used.append(f"{output}: input diode")
+    return "\n".join(lines), used
+
+
+def bench(load_lines):
+    return f"""
+.options method=trap
+
+* -----------------------------------------------------------------------------
+* Supplies and enable
+* -----------------------------------------------------------------------------
+vvdd   vdd   0 {{vdd}}
+vcore  vcore 0 {{vdd}}
+vin    en_in 0 pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})
+xen    en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+cw_en  en 0 5f
+
+* -----------------------------------------------------------------------------
+* Bias block, each output through its own ammeter
+* -----------------------------------------------------------------------------
+xbias  en ib_cp ib_dac ib_vco ib_buf vcore 0 bias
+vm_cp  ld_cp  ib_cp  0
+vm_dac ld_dac ib_dac 0
+vm_vco ld_vco ib_vco 0
+vm_buf ib_buf ld_buf 0
+
+* -----------------------------------------------------------------------------
+* Consumers
+* -----------------------------------------------------------------------------
+{load_lines}
+
+.control
+set num_threads=1
+tran {STEP:g} {STOP:g} 0 {STEP:g}
+set wr_singlescale
+set wr_vecnames
+wrdata bias.dat v(en) i(vm_cp) i(vm_dac) i(vm_vco) i(vm_buf) i(vcore)
+.endc
+"""
+
+
+def read_table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise spice.SimulationError(f"{path}: {data.shape[0]} rows, {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path}: non-finite samples")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def smooth(time, values):
+    """Mean over SMOOTH, which removes the trapezoidal rule's step-to-step ringing."""
+    uniform = np.arange(time[0], time[-1], STEP / 4)
+    resampled = np.interp(uniform, time, values)
+    width = int(round(SMOOTH / (STEP / 4)))
+    padded = np.pad(resampled, (width // 2, width - 1 - width // 2), mode="edge")
+    averaged = np.convolve(padded, np.ones(width) / width, mode="valid")
+    return np.interp(time, uniform, averaged)
+
+
+def figures(table, vdd):
+    time = table["time"]
+    enable = table["v(en)"]
+    rising = np.nonzero((enable[:-1] < 0.5 * vdd) & (enable[1:] >= 0.5 * vdd))[0]
+    if rising.size != 1:
+        raise spice.SimulationError(f"en crosses half supply {rising.size} times, expected once")
+    index = rising[0]
+    edge = time[index] + (0.5 * vdd - enable[index]) * (time[index + 1] - time[index]) / (
+        enable[index + 1] - enable[index])
+
+    before = time < EDGE - 2e-9
+    final = time >= STOP - FINAL_WINDOW
+    if before.sum() < 3 or final.sum() < 3:
+        raise spice.SimulationError("too few samples before the edge or at the end")
+
+    values = {}
+    latest = edge
+    for output, column in zip(OUTPUTS, ("i(vm_cp)", "i(vm_dac)", "i(vm_vco)", "i(vm_buf)")):
+        current = smooth(time, table[column])
+        settled = current[final].mean()
+        if abs(settled) < 1e-6:
+            raise spice.SimulationError(f"{output} carries {settled:.3g} A after start-up")
+        if np.ptp(current[final]) > 0.01 * abs(settled):
+            raise spice.SimulationError(f"{output} still moves at the end of the run")
+        outside = np.nonzero((time > edge) & (np.abs(current - settled) > SETTLED * abs(settled)))[0]
+        if outside.size:
+            latest = max(latest, time[min(outside[-1] + 1, time.size - 1)])
+        values[f"{output}_ua"] = settled * 1e6
+
+    values["bias_start_us"] = (latest - edge) * 1e6
+    values["standby_ua"] = -table["i(vcore)"][before].mean() * 1e6
+    return values
+
+
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    _, vdd, _ = spice.corner()
+    load_lines, used = loads(netlist.read_text())
+    for line in used:
+        print(f"load {line}", file=sys.stderr)
+    text = spice.deck("bias start-up from standby", bench(load_lines), header, netlist, tops=False)
+    spice.run(text, folder, "bias")
+    values = figures(read_table(folder / "bias.dat"), vdd)
+    for name in ("bias_start_us", "ib_cp_ua", "ib_dac_ua", "ib_vco_ua", "ib_buf_ua", "standby_ua"):
+        print(f"{name} = {values[name]:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as error:
+        print(f"bias: {error}", file=sys.stderr)
+        sys.exit(1)
