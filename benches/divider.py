@@ -1,0 +1,120 @@
+# =============================================================================
+# divider.py  Feedback divider chain driven like the tank
+# =============================================================================
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import measure
+import spice
+
+# -----------------------------------------------------------------------------
+# Drive and run length
+# -----------------------------------------------------------------------------
+DRIVES        = (("4g3", 4.3e9), ("6g0", 6.0e9))
+COMMON_MODE   = 0.75     # V, tank common mode
+AMPLITUDE     = 0.45     # V peak per side, the least the oscillator gives
+SOURCE_OHMS   = 250      # per side, half the tank's parallel resistance
+RATIO         = 32
+SETTLE_CYCLES = 24.3     # oscillator cycles before rst falls
+FB_CYCLES     = 4        # whole fb cycles after the first edge
+STEPS         = 50       # time steps an oscillator cycle
+
+
+def body(frequency, vdd, name):
+    period = 1.0 / frequency
+    release = SETTLE_CYCLES * period
+    stop = release + (RATIO * (FB_CYCLES + 1) + 8) * period
+    step = period / STEPS
+    return f"""
+.options method=trap
+
+* supplies, the chain on its own
+vdd   vdd   0 {vdd}
+vlogic logic 0 {vdd}
+
+* tank-like drive
+vtp   tankp 0 sin({COMMON_MODE} {AMPLITUDE} {frequency:.6g} 0 0 0)
+vtn   tankn 0 sin({COMMON_MODE} {AMPLITUDE} {frequency:.6g} 0 0 180)
+rtp   tankp inp {SOURCE_OHMS}
+rtn   tankn inn {SOURCE_OHMS}
+
+* reset through a kit buffer
+vrst  rst_in 0 pwl(0 {vdd} {release - 100e-12:.6g} {vdd} {release:.6g} 0)
+xrst  rst_in 0 0 logic logic rst sky130_fd_sc_hd__buf_2
+
+* chain and its loads: PFD clock pin and count divider
+xdiv  inp inn fb rst vdd vdd 0 divchain
+xpfd  fb logic logic 0 0 logic logic pfd_q sky130_fd_sc_hd__dfrtp_1
+xcnt  fb rst cnt_clk logic 0 div4
+cw_fb fb 0 3f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+wrdata {name}.dat v(inp) v(inn) v(fb) v(rst) i(vdd)
+.endc
+"""
+
+
+def figures(frequency, vdd, table):
+    t, inp, inn, fb, rst, idd = (table[:, k] for k in range(6))
+    half = vdd / 2
+    falls = measure.crossings(t, rst, half, "fall")
+    if falls.size != 1:
+        raise ValueError(f"rst falls {falls.size} times, expected once")
+    release = falls[0]
+
+    after = t >= release
+    edges = measure.crossings(t[after], fb[after], half, "rise")
+    if edges.size < FB_CYCLES + 1:
+        raise ValueError(f"only {edges.size} fb rising edges after release")
+    ratio = measure.edge_ratio(t[after], inp[after] - inn[after], t[after], fb[after], 0.0, half)
+    first = (edges[0] - release) * frequency
+
+    window = (t >= edges[0]) & (t <= edges[-1])
+    current = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
+    return ratio, first, current
+
+
+def run(tag, frequency, vdd, header, netlist, folder):
+    name = f"divider_{tag}"
+    text = spice.deck(f"divider chain at {frequency / 1e9:.1f} GHz",
+                      body(frequency, vdd, name), header, netlist, tops=True)
+    spice.run(text, folder, name)
+    path = folder / f"{name}.dat"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} was not written")
+    table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 6:
+        raise spice.SimulationError(f"{path}: unexpected shape {table.shape}")
+    try:
+        return figures(frequency, vdd, table)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+
+
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    _, vdd, _ = spice.corner()
+    with ThreadPoolExecutor(len(DRIVES)) as pool:
+        jobs = {tag: pool.submit(run, tag, frequency, vdd, header, netlist, folder)
+                for tag, frequency in DRIVES}
+        results = {tag: job.result() for tag, job in jobs.items()}
+
+    for tag, (ratio, _, _) in results.items():
+        print(f"ratio_{tag} = {ratio:.0f}")
+    firsts = [first for _, first, _ in results.values()]
+    print(f"first_edge_cycles = {max(firsts, key=lambda x: abs(x - RATIO)):.2f}")
+    print(f"idd_ma = {max(current for _, _, current in results.values()) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)
