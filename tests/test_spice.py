@@ -79,7 +79,8 @@ def test_check_passes_a_clean_log():
     "Error: measure  m1  trig(TARG) : out of interval\n"
     " .meas tran m1 trig v(b) val=0.5 rise=1 targ v(b) val=0.5 rise=9 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node",
-    "Warning: singular matrix:  check node out",
+    "doAnalyses: iteration limit reached",
+    "Warning: gmin stepping failed",
     "Could not find include file /tmp/missing.spice",
     "Error on line 12 : unknown subckt: xcp",
     "simulation(s) aborted",
@@ -98,3 +99,9 @@ def test_check_raises_on_a_failed_param_measure():
     with pytest.raises(spice.SimulationError):
         spice.check("Undefined parameter [m2]\n Expression err: m2*2}\nCannot compute substitute\n"
                     "m6                  =   failed\n", "run.log")
+
+
+def test_check_accepts_a_singular_matrix_warning_that_gmin_stepping_clears():
+    spice.check("Warning: singular matrix:  check node out\n"
+                "Note: Starting dynamic gmin stepping\n"
+                "Note: Dynamic gmin stepping completed\n", "run.log")
