@@ -17,43 +17,32 @@ SMOOTH = 1e-9
 
 OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
 
-# Consumer inputs. The real cell is the load wherever the bench's cell list
-# brings it into the netlist; otherwise its input diode stands in.
+# Consumer inputs, each the real cell's input branch
 CONSUMERS = {
     "ib_cp": ("cp",
               "xcp  0 vdd 0 vdd pump en 0 vdd ld_cp vdd 0 cp\n"
-              "vpump pump 0 {0.5*vdd}",
-              "xcp  ld_cp ld_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1"
-              " ad=1.16 as=1.16 pd=8.58 ps=8.58"),
+              "vpump pump 0 {0.5*vdd}"),
     "ib_dac": ("dac",
                "xdac 0 0 0 0 0 0 0 int ld_dac vdd 0 dac\n"
-               "rint int 0 1meg",
-               "xdac ld_dac ld_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=7"
-               " ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+               "rint int 0 1meg"),
     "ib_vco": ("vco_core",
                "xvco tank tank vctrl 0 0 0 0 ld_vco en vdd 0 vco_core\n"
                "vtank tank 0 {0.5*vdd}\n"
-               "vctrl vctrl 0 {0.5*vdd}",
-               "xvco ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2"
-               " ad=1.45 as=2.9 pd=10.58 ps=21.16"),
+               "vctrl vctrl 0 {0.5*vdd}"),
     "ib_buf": ("cml_buf",
-               "xbuf vdd vdd outp_b outn_b ld_buf en vdd 0 cml_buf",
-               "xbuf ld_buf ld_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1"
-               " ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+               "xbuf vdd vdd outp_b outn_b ld_buf en vdd 0 cml_buf"),
 }
 
 
 def loads(netlist_text):
-    lines, used = [], []
+    lines = []
     for output in OUTPUTS:
-        cell, real, stand_in = CONSUMERS[output]
-        if re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", netlist_text):
-            lines.append(real)
-            used.append(f"{output}: {cell}")
-        else:
-            lines.append(stand_in)
-            used.append(f"{output}: input diode")
-    return "\n".join(lines), used
+        cell, real = CONSUMERS[output]
+        if not re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", netlist_text):
+            raise spice.SimulationError(
+                f"{cell} is not in the netlist, so {output} has no load: list it in the bias bench's cells")
+        lines.append(real)
+    return "\n".join(lines)
 
 
 def bench(load_lines):
@@ -151,9 +140,7 @@ def figures(table, vdd):
 def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
-    load_lines, used = loads(netlist.read_text())
-    for line in used:
-        print(f"load {line}", file=sys.stderr)
+    load_lines = loads(netlist.read_text())
     text = spice.deck("bias start-up from standby", bench(load_lines), header, netlist, tops=False)
     spice.run(text, folder, "bias")
     values = figures(read_table(folder / "bias.dat"), vdd)

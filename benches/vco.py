@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# =============================================================================
+# vco.py  Oscillator band sweep with its real loads
+# =============================================================================
+import pathlib
+import sys
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(BENCHES)]
+
+import measure                      # noqa: E402
+import spice                        # noqa: E402
+
+BANDS = 16
+WINDOW = (0.35, 1.35)
+MID = (0.75, 0.95)                  # gain at mid-window from these two points
+POINTS = (WINDOW[0], MID[0], MID[1], WINDOW[1])
+TARGET = 5.0e9
+
+STEP = 4e-12                        # about 50 points a cycle
+STOP = 3.6e-9
+SETTLED = 1.6e-9                    # start of the measuring window, ten cycles
+KICK = 0.05                         # tank imbalance at the start, each side
+DRIFT = 2e-3                        # halves of the window agreeing in frequency
+SWING_DEAD = 0.1                    # differential peak below this is no oscillation
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+def _bits(band):
+    return [(band >> k) & 1 for k in range(4)]
+
+
+def _body(band, vctrls, vdd, folder, tag):
+    """One deck: the band held, one transient per control voltage."""
+    b0, b1, b2, b3 = (vdd * bit for bit in _bits(band))
+    runs = []
+    for index, vctrl in enumerate(vctrls):
+        runs.append(f"alter vctl dc = {vctrl:.6g}\n"
+                    f"tran {STEP:g} {STOP:g} 0 {STEP:g}\n"
+                    f"wrdata {folder}/{tag}_{index}.dat v(tankp) v(tankn) i(vcore) i(vref)\n"
+                    "destroy all")
+    runs = "\n".join(runs)
+    return f"""
+* supplies and controls
+vsup   vdd   0 {vdd:.6g}
+vcore  vddc  0 {vdd:.6g}
+ven    en    0 {vdd:.6g}
+vctl   vctrl 0 {vctrls[0]:.6g}
+vb3    b3    0 {b3:.6g}
+vb2    b2    0 {b2:.6g}
+vb1    b1    0 {b1:.6g}
+vb0    b0    0 {b0:.6g}
+
+* bias block, oscillator and the two stages on the tank
+xbias  en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
+vref   ib_vco ibias 0                      $ ammeter for the mirror reference
+xvco   tankp tankn vctrl b3 b2 b1 b0 ibias en vddc 0 vco
+xdiv   tankp tankn d2p d2n en vdd 0 cml_div2
+xbuf   tankp tankn ckp ckn ib_buf en vdd 0 cml_buf
+cw_tankp tankp 0 8f
+cw_tankn tankn 0 8f
+
+* next stages: TSPC clock pins, serializer clock input, pump and DAC diodes
+cl_d2p d2p 0 3f
+cl_d2n d2n 0 3f
+cl_ckp ckp 0 60f
+cl_ckn ckn 0 60f
+xlcp   ib_cp  ib_cp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xldac  ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The tank starts from an imbalance whose coil current is near its final
+* amplitude, so the oscillation settles within a few cycles.
+.ic v(tankp)={0.7 + KICK:.3f} v(tankn)={0.7 - KICK:.3f}
+.options method=trap
+
+.control
+set num_threads=1
+{runs}
+.endc
+"""
+
+
+def _load(path):
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] < 8 or table.shape[0] < 100:
+        raise spice.SimulationError(f"{path}: waveform too short or malformed")
+    keep = np.concatenate(([True], np.diff(table[:, 0]) > 0))
+    table = table[keep]
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+
+
+def _point(path, vctrl):
+    """Frequency, differential peak and core currents of one held run."""
+    t, vp, vn, i_core, i_ref = _load(path)
+    window = t >= SETTLED
+    vdiff = (vp - vn)[window]
+    swing = 0.5 * float(np.ptp(vdiff))
+    if swing < SWING_DEAD:
+        raise spice.SimulationError(f"{path}: no oscillation at vctrl {vctrl} V "
+                                    f"(differential peak {swing:.3f} V)")
+    try:
+        freq = measure.frequency(t[window], vdiff, 0.0)
+        halves = [measure.frequency(t[part], (vp - vn)[part], 0.0)
+                  for part in (window & (t < 0.5 * (SETTLED + STOP)),
+                               window & (t >= 0.5 * (SETTLED + STOP)))]
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    if abs(halves[1] - halves[0]) > DRIFT * freq:
+        raise spice.SimulationError(f"{path}: frequency still moving at vctrl {vctrl} V "
+                                    f"({halves[0] / 1e9:.4f} then {halves[1] / 1e9:.4f} GHz)")
+    # The core's supply less the reference that the bias block sinks through
+    # vref; the 19 uA varactor bias string stays in the tail figure.
+    supply = -float(np.mean(i_core[window]))
+    reference = -float(np.mean(i_ref[window]))
+    return dict(vctrl=vctrl, f=freq, swing=swing, tail=supply - reference, reference=reference)
+
+
+def run_band(header, netlist, folder, band, vctrls, vdd=None):
+    """Held runs of one band: a list of point dicts in the order of vctrls."""
+    if not 0 <= band < BANDS:
+        raise spice.SimulationError(f"band {band} outside 0 to {BANDS - 1}")
+    if vdd is None:
+        vdd = spice.corner()[1]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tag = f"vco_b{band:02d}_{len(list(folder.glob(f'vco_b{band:02d}_*.sp')))}"
+    body = _body(band, list(vctrls), vdd, folder, tag)
+    spice.run(spice.deck(f"vco band {band}", body, header, netlist), folder, tag)
+    return [_point(folder / f"{tag}_{index}.dat", vctrl) for index, vctrl in enumerate(vctrls)]
+
+
+def band_curve(header, netlist, folder, band, vctrls):
+    """(vctrl, f_hz) pairs of one band, for the behavioural oscillator fit."""
+    points = run_band(header, netlist, folder, band, vctrls)
+    return [(float(point["vctrl"]), float(point["f"])) for point in points]
+
+
+# =============================================================================
+# Gain at lock, for the pump and loop benches
+# =============================================================================
+def kvco_at_lock(header, netlist, folder, target_hz=TARGET):
+    """Band crossing target_hz nearest mid-window, its vctrl and gain there."""
+    middle = 0.5 * sum(WINDOW)
+
+    # Tank capacitance is linear in the band code, so 1/f^2 at mid-window
+    # through two probe bands predicts the band centred nearest the target.
+    probes = (3, 12)
+    inverse = [run_band(header, netlist, folder, band, [middle])[0]["f"] ** -2 for band in probes]
+    share = (target_hz ** -2 - inverse[0]) / (inverse[1] - inverse[0])
+    band = int(np.clip(round(probes[0] + share * (probes[1] - probes[0])), 0, BANDS - 1))
+
+    tried = set()
+    while True:
+        tried.add(band)
+        points = run_band(header, netlist, folder, band, np.linspace(*WINDOW, 5))
+        curve = [(float(p["vctrl"]), float(p["f"])) for p in points]
+        volts = np.array([c[0] for c in curve])
+        freqs = np.array([c[1] for c in curve])
+        if np.any(np.diff(freqs) <= 0):
+            raise spice.SimulationError(f"band {band}: frequency does not rise with vctrl")
+        if freqs[0] <= target_hz <= freqs[-1]:
+            break
+        band += 1 if target_hz < freqs[0] else -1
+        if band in tried or not 0 <= band < BANDS:
+            raise spice.SimulationError(f"no band reaches {target_hz / 1e9:.3f} GHz inside the window")
+    vlock = float(np.interp(target_hz, freqs, volts))
+
+    # Gain from two held points 0.1 V either side of the lock voltage
+    around = [max(WINDOW[0], vlock - 0.1), min(WINDOW[1], vlock + 0.1)]
+    pair = run_band(header, netlist, folder, band, around)
+    kvco = measure.tuning_gain([p["vctrl"] for p in pair], [p["f"] for p in pair])
+    return dict(band=int(band), vctrl=vlock, kvco=float(kvco), curve=curve)
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    _, vdd, _ = spice.corner()
+
+    edges, gains, swings, tails = [], [], [], []
+    for band in range(BANDS):
+        points = run_band(header, netlist, folder, band, POINTS, vdd)
+        freqs = [p["f"] for p in points]
+        edges.append((min(freqs), max(freqs)))
+        gains.append(measure.tuning_gain(MID, freqs[1:3]))
+        swings.append(min(p["swing"] for p in points))
+        tails.append(np.mean([p["tail"] for p in points[1:3]]))
+
+    try:
+        overlap = measure.band_overlap_pct(edges)
+    except ValueError as error:
+        raise spice.SimulationError(f"band edges: {error}") from None
+
+    print(f"fmin_ghz = {min(e[0] for e in edges) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(e[1] for e in edges) / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    for band, gain in enumerate(gains):
+        print(f"kvco_b{band:02d}_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"swing_v = {min(swings):.3f}")
+    print(f"tail_ma = {np.mean(tails) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"vco: {error}", file=sys.stderr)
+        sys.exit(1)

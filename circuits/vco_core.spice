@@ -1,0 +1,128 @@
+* =============================================================================
+* vco_core.spice  Complementary LC oscillator core with varactors and MIM bank
+* =============================================================================
+.subckt vco_core outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
+
+* -----------------------------------------------------------------------------
+* Tail mirror, 100 uA in, 3 mA out
+* -----------------------------------------------------------------------------
+xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=8
++ ad=6.96  as=8.7   pd=50.32 ps=62.9  $ six 6 um fingers
+xrf   ibias pg    vdd        sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 k
+xcf   pg    vdd              sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 16 ns with xrf, filters mirror noise
+xmen  pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pulls the tail gate up in standby
+xmt   tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=810 l=0.5 nf=162 m=2
++ ad=117.4 as=118.9 pd=857   ps=867.6 $ ratio 33.75, so 3 mA at the tail's lower Vds
+
+* -----------------------------------------------------------------------------
+* Cross-coupled pairs
+* -----------------------------------------------------------------------------
+* Both pairs are low-threshold so that the tail keeps 0.2 V or more at 1.71 V.
+xmp1  outp  outn  tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=95  l=0.35 nf=19
++ ad=14.5  as=14.5  pd=105.8 ps=105.8 $ wide, so the tail keeps its headroom
+xmp2  outn  outp  tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=95  l=0.35 nf=19
++ ad=14.5  as=14.5  pd=105.8 ps=105.8
+xmn1  outp  outn  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
++ ad=5.8   as=7.25  pd=42.32 ps=52.9  $ sets the tank common mode near 0.7 V
+xmn2  outn  outp  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
++ ad=5.8   as=7.25  pd=42.32 ps=52.9
+
+* -----------------------------------------------------------------------------
+* Varactors
+* -----------------------------------------------------------------------------
+* The gates are AC-coupled and split into two groups biased 0.5 V apart, so the
+* gain is spread over the 0.35 to 1.35 V window instead of peaking near 0.4 V.
+* A short gate (l = 0.18) gives the varactor a Q of 6 to 15 at 5 GHz, against
+* 1 to 3 for the default l = 0.5.
+xccpa outp  gpa              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xccna outn  gna              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xvpa  gpa   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvna  gna   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xrgpa gpa   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 k, 8 ns with the gate
+xrgna gna   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=20
+
+xccpb outp  gpb              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xccnb outn  gnb              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xvpb  gpb   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvnb  gnb   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xrgpb gpb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
+xrgnb gnb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
+
+* Gate bias, 0.8 and 0.53 of vdd
+xrd1  vdd   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
+xrd2  vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=27
+xrd3  vga   vdd3  vss        sky130_fd_pr__res_high_po w=0.35 l=53
+xmdv  vdd3  en    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 19 uA string, off in standby
+xcva  vga   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvb  vgb   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* -----------------------------------------------------------------------------
+* Capacitor bank, binary
+* -----------------------------------------------------------------------------
+* Each bit is a MIM pair with a differential NMOS switch between its bottom
+* plates. The plates are pulled through 46 k to the inverted bit, so an open
+* switch sits at vdd with its junctions reverse-biased. The smaller bits' MIMs
+* are drawn slightly larger to make up for their share of fixed parasitics.
+xip0  nb0   b0    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin0  nb0   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58  ps=1.58
+xcp0  outp  xp0              sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=1
+xcn0  outn  xn0              sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=1
+xms0  xp0   b0    xn0   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 nf=2
++ ad=1.392 as=2.784 pd=10.18 ps=20.36 $ width follows the MIM, so every bit has one RC
+xrp0  xp0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+xrn0  xn0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+
+xip1  nb1   b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin1  nb1   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58  ps=1.58
+xcp1  outp  xp1              sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 m=2
+xcn1  outn  xn1              sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 m=2
+xms1  xp1   b1    xn1   vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.18 nf=4
++ ad=2.784 as=4.176 pd=20.36 ps=30.54
+xrp1  xp1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+xrn1  xn1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+
+xip2  nb2   b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin2  nb2   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58  ps=1.58
+xcp2  outp  xp2              sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 m=4
+xcn2  outn  xn2              sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 m=4
+xms2  xp2   b2    xn2   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
++ ad=5.568 as=6.96  pd=40.72 ps=50.9
+xrp2  xp2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+xrn2  xn2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+
+xip3  nb3   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin3  nb3   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58  ps=1.58
+xcp3  outp  xp3              sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=8
+xcn3  outn  xn3              sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=8
+xms3a xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
++ ad=5.568 as=6.96  pd=40.72 ps=50.9  $ two copies of the bit 2 switch
+xms3b xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
++ ad=5.568 as=6.96  pd=40.72 ps=50.9
+xrp3  xp3   nb3   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+xrn3  xn3   nb3   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+cw_outp outp vss 6f
+cw_outn outn vss 6f
+cw_tail tail vss 10f
+cw_xp0  xp0  vss 2f
+cw_xn0  xn0  vss 2f
+cw_xp1  xp1  vss 4f
+cw_xn1  xn1  vss 4f
+cw_xp2  xp2  vss 8f
+cw_xn2  xn2  vss 8f
+cw_xp3  xp3  vss 16f
+cw_xn3  xn3  vss 16f
+.ends vco_core
