@@ -1,0 +1,262 @@
+# =============================================================================
+# pfdcp.py  PFD, charge pump and loop filter, open loop
+# =============================================================================
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+FREF = 156.25e6
+PERIOD = 1.0 / FREF
+EDGE = 100e-12
+START = 3e-9
+WINDOW_ENDS = (0.35, 1.35)
+MAX_STEP = 20e-12
+
+# fb offset after ref for each reference cycle, as (offset, cycles). The
+# first cycle after the PFD leaves reset settles the bias nodes. The early
+# offset comes before the late one, because the other order leaves fb low
+# for only 0.1 ns between them.
+NULL_OFFSETS = (-40e-12, 40e-12)
+SOLO = 1.5e-9
+SCHEDULE = ((0.0, 2), (NULL_OFFSETS[0], 1), (NULL_OFFSETS[1], 1), (-SOLO, 1), (SOLO, 1))
+
+# A cycle's charge window opens this long before its ref edge, so that an fb
+# edge SOLO early still falls in the same window.
+LEAD = 2.2e-9
+
+SPUR_CYCLES = 6
+SPUR_SKIP = 2
+OPEN = 1e12
+
+
+# =============================================================================
+# Stimulus
+# =============================================================================
+def clock(name, rises):
+    """PWL square wave from an ideal source, high for half a period."""
+    gaps = np.diff(rises)
+    if len(gaps) and gaps.min() < PERIOD / 2 + 1e-9:
+        raise spice.SimulationError(f"{name}: edges too close for a half-period pulse")
+    points = [(0.0, "0")]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
+    text = " ".join(f"{t:.6e} {v}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({text})"
+
+
+def expand(schedule):
+    """Offsets cycle by cycle, and the last cycle of each offset."""
+    offsets, last = [], {}
+    for offset, count in schedule:
+        offsets += [offset] * count
+        last[offset] = len(offsets) - 1
+    return offsets, last
+
+
+def window(cycle):
+    start = START + cycle * PERIOD - LEAD
+    return start, start + PERIOD
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+def body(offsets, runs, stop, band=None):
+    """pfd, cp and lpf from the real bias block, one transient a run.
+
+    runs holds (hold voltage, hold resistance, initial voltage, file) tuples.
+    With band given, the oscillator core loads vctrl, held off.
+    """
+    ref = clock("ref", [START + k * PERIOD for k in range(len(offsets))])
+    fb = clock("fb", [START + k * PERIOD + offset for k, offset in enumerate(offsets)])
+
+    if band is None:
+        load = ("xvco_in ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8"
+                " ad=6.96 as=8.7 pd=50.32 ps=62.9")
+    else:
+        bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+        load = (f"xvco tankp tankn vctrl {bits} ld_vco 0 vdd 0 vco\n"
+                "cw_tankp tankp 0 8f\n"
+                "cw_tankn tankn 0 8f")
+
+    control = []
+    for index, (voltage, resistance, initial, name) in enumerate(runs):
+        if index:
+            control += [f"alterparam vh={voltage}", f"alterparam rh={resistance}",
+                        f"alterparam vic={initial}", "reset"]
+        control += [f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
+                    f"wrdata {name} i(vhold) v(up) v(dn) v(upb) v(dnb) v(vctrl) v(cp)"]
+    control = "\n".join(control)
+    voltage, resistance, initial, _ = runs[0]
+
+    return f"""
+.options method=trap
+.param vh={voltage} rh={resistance} vic={initial}
+
+* -----------------------------------------------------------------------------
+* Supply
+* -----------------------------------------------------------------------------
+vvdd vdd 0 {{vdd}}
+
+* -----------------------------------------------------------------------------
+* Reference, feedback and clear: 50 ohm sources through kit buffers
+* -----------------------------------------------------------------------------
+{ref}
+{fb}
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {1e-9 + EDGE:.6e} 0)
+rref ref_src ref_in 50
+rfb  fb_src  fb_in  50
+rrst rst_src rst_in 50
+xbref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbfb  fb_in  0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
+xbrst rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Bias block and the inputs of its other consumers
+* -----------------------------------------------------------------------------
+xbias vdd ib_cp ib_dac ld_vco ib_buf vdd 0 bias
+xdac_in ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_in ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{load}
+
+* -----------------------------------------------------------------------------
+* PFD, pump (enabled, trim x1) and filter
+* -----------------------------------------------------------------------------
+xpfd ref fb rst up upb dn dnb vdd 0 pfd
+xcp  up upb dn dnb cp vdd 0 vdd ib_cp vdd 0 cp
+xlpf cp int vctrl 0 lpf
+cw_cp    cp    0 4f
+cw_int   int   0 6f
+cw_vctrl vctrl 0 5f
+
+* The pump output is held at a window end through 1 ohm, or left to the
+* filter when the resistor is opened. Every filter node starts at vic.
+vhold hold 0 {{vh}}
+rhold hold cp {{rh}}
+.ic v(cp)={{vic}} v(int)={{vic}} v(vctrl)={{vic}}
+
+.control
+set num_threads=1
+{control}
+.endc
+"""
+
+
+def load(path):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 14 or data.shape[0] < 100:
+        raise spice.SimulationError(f"{path}: unexpected shape {data.shape}")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    data = data[keep]
+    names = ("i", "up", "dn", "upb", "dnb", "vctrl", "cp")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+# =============================================================================
+# Measurements
+# =============================================================================
+def edge(t, v, level, direction, cycle, name):
+    start, stop = window(cycle)
+    found = [x for x in measure.crossings(t, v, level, direction) if start < x < stop]
+    if not found:
+        raise spice.SimulationError(f"cycle {cycle}: {name} has no {direction} edge")
+    return found[0]
+
+
+def solo_current(t, wave, cycle, first, second, level):
+    """Mean pump current while only the first switch is on, middle half."""
+    begin = edge(t, wave[first], level, "rise", cycle, first)
+    end = edge(t, wave[second], level, "rise", cycle, second)
+    if end <= begin:
+        raise spice.SimulationError(f"cycle {cycle}: {first} does not lead {second}")
+    lo, hi = begin + 0.25 * (end - begin), begin + 0.75 * (end - begin)
+    return measure.net_charge(t, wave["i"], lo, hi) / (hi - lo)
+
+
+def held_end(t, wave, last, level):
+    """Null offset, charges, currents and pulse timing at one window end."""
+    charge = {offset: measure.net_charge(t, wave["i"], *window(cycle)) for offset, cycle in last.items()
+              if abs(offset) < SOLO}
+    null = measure.static_phase_s([charge[o] for o in charge], list(charge))
+    up = solo_current(t, wave, last[SOLO], "up", "dn", level)
+    dn = -solo_current(t, wave, last[-SOLO], "dn", "up", level)
+
+    cycle = last[0.0]
+    times = {(name, d): edge(t, wave[name], level, d, cycle, name)
+             for name in ("up", "dn") for d in ("rise", "fall")}
+    width = 0.5 * (times["up", "fall"] - times["up", "rise"] + times["dn", "fall"] - times["dn", "rise"])
+    skew = max(abs(times["up", d] - times["dn", d]) for d in ("rise", "fall"))
+    return dict(null=null, zero=charge[0.0], up=up, dn=dn, width=width, skew=skew)
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    _, vdd, _ = spice.corner()
+
+    # pump output held at each window end
+    offsets, last = expand(SCHEDULE)
+    stop = window(len(offsets) - 1)[1] + 0.5e-9
+    runs = [(v, 1, v, f"held_{k}.txt") for k, v in enumerate(WINDOW_ENDS)]
+    spice.run(spice.deck("pfdcp held", body(offsets, runs, stop), header, netlist), folder, "held")
+    ends = [held_end(*load(folder / name), last, vdd / 2) for *_, name in runs]
+
+    worst = max(ends, key=lambda end: abs(end["zero"]))
+    mismatch = [200 * (end["up"] - end["dn"]) / (end["up"] + end["dn"]) for end in ends]
+    print(f"static_phase_ps = {max(abs(end['null']) for end in ends) * 1e12:.3f}")
+    print(f"charge_fc = {worst['zero'] * 1e15:.4f}")
+    print(f"reset_ps = {np.mean([end['width'] for end in ends]) * 1e12:.2f}")
+    print(f"skew_ps = {max(end['skew'] for end in ends) * 1e12:.3f}")
+    print(f"icp_up_ua = {np.mean([end['up'] for end in ends]) * 1e6:.2f}")
+    print(f"icp_dn_ua = {np.mean([end['dn'] for end in ends]) * 1e6:.2f}")
+    print(f"mismatch_pct = {max(abs(m) for m in mismatch):.3f}")
+    for voltage, end in zip(WINDOW_ENDS, ends):
+        tag = f"{voltage * 100:03.0f}"
+        print(f"static_phase_{tag}_ps = {end['null'] * 1e12:.3f}")
+        print(f"charge_{tag}_fc = {end['zero'] * 1e15:.4f}")
+
+    # A mismatch sample serves the static-phase row only, so the oscillator
+    # gain and the free-running filter are left to the nominal runs.
+    if os.environ.get("SIGNOFF_SEED"):
+        return
+
+    # oscillator gain and lock point at this corner
+    lock = vco.kvco_at_lock(header, netlist, folder / "vco")
+    vlock, kvco, band = float(lock["vctrl"]), float(lock["kvco"]), int(lock["band"])
+    if not WINDOW_ENDS[0] <= vlock <= WINDOW_ENDS[1] or kvco <= 0:
+        raise spice.SimulationError(f"lock point outside the window: vctrl {vlock} V, kvco {kvco} Hz/V")
+
+    # filter free from the lock voltage, fb at the null offset there
+    share = (vlock - WINDOW_ENDS[0]) / (WINDOW_ENDS[1] - WINDOW_ENDS[0])
+    null = ends[0]["null"] + share * (ends[1]["null"] - ends[0]["null"])
+    stop = window(SPUR_CYCLES - 1)[1]
+    runs = [(vlock, OPEN, vlock, "free.txt")]
+    spice.run(spice.deck("pfdcp free", body([null] * SPUR_CYCLES, runs, stop, band), header, netlist),
+              folder, "free")
+    t, wave = load(folder / "free.txt")
+    ripple = measure.fundamental(t, wave["vctrl"], FREF, window(SPUR_SKIP)[0], SPUR_CYCLES - SPUR_SKIP - 1)
+
+    print(f"spur_dbc = {measure.spur_dbc(ripple, kvco, FREF):.2f}")
+    print(f"ripple_uv = {ripple * 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"pfdcp: {error}")
