@@ -13,7 +13,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
 FATAL = re.compile(
     r"(?i)(^\s*error\s*:|\berror:|could not find|unknown (?:subckt|model|device)|"
-    r"^(?!\s*warning).*singular matrix|timestep too small|iteration limit reached|gmin stepping failed|source stepping failed|no such vector|simulation\(s\) aborted|"
+    r"^(?!\s*warning).*singular matrix|timestep too small|iteration limit reached|source stepping failed|no such vector|simulation\(s\) aborted|"
     r"undefined parameter|cannot compute substitute|=\s*failed|failed!|"
     r"\bfailed\b.*\bmeas)")
 

@@ -80,7 +80,7 @@ def test_check_passes_a_clean_log():
     " .meas tran m1 trig v(b) val=0.5 rise=1 targ v(b) val=0.5 rise=9 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node",
     "doAnalyses: iteration limit reached",
-    "Warning: gmin stepping failed",
+    "Warning: source stepping failed",
     "Could not find include file /tmp/missing.spice",
     "Error on line 12 : unknown subckt: xcp",
     "simulation(s) aborted",
@@ -105,3 +105,9 @@ def test_check_accepts_a_singular_matrix_warning_that_gmin_stepping_clears():
     spice.check("Warning: singular matrix:  check node out\n"
                 "Note: Starting dynamic gmin stepping\n"
                 "Note: Dynamic gmin stepping completed\n", "run.log")
+
+
+def test_check_accepts_a_gmin_failure_that_source_stepping_clears():
+    spice.check("Warning: Dynamic gmin stepping failed\n"
+                "Note: Starting source stepping\n"
+                "Note: Source stepping completed\n", "run.log")
