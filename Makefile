@@ -37,11 +37,11 @@ bench: $(DEPS) check-corner
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 model: $(DEPS) check-corner
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	LOOP_STANDINS=$(STANDINS) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 loop: $(DEPS) check-corner
 	@mkdir -p doc/plots
-	LOOP_CYCLES=40 LOOP_PLOT=$(CURDIR)/doc/plots/lock_transient.png \
+	LOOP_CYCLES=40 LOOP_PLOT=$(CURDIR)/doc/plots/lock_transient_$(CORNER).png LOOP_STANDINS=$(STANDINS) \
 	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # -----------------------------------------------------------------------------

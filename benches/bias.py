@@ -104,6 +104,10 @@ def smooth(time, values):
 
 
 def figures(table, vdd):
+    columns = ("time", "v(en)", "i(vm_cp)", "i(vm_dac)", "i(vm_vco)", "i(vm_buf)", "i(vcore)")
+    missing = [name for name in columns if name not in table]
+    if missing:
+        raise spice.SimulationError(f"start-up table lacks {', '.join(missing)}")
     time = table["time"]
     enable = table["v(en)"]
     rising = np.nonzero((enable[:-1] < 0.5 * vdd) & (enable[1:] >= 0.5 * vdd))[0]

@@ -101,13 +101,34 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def transfer(levels, supplies):
+    """End points, LSB and code steps of the swept output, and the largest supply current."""
+    curve = np.asarray(levels, dtype=float)
+    drawn = np.asarray(supplies, dtype=float)
+    if curve.shape != (CODES,) or drawn.shape != (CODES,):
+        raise spice.SimulationError(f"{curve.size} levels and {drawn.size} supply currents, {CODES} of each needed")
+    if not np.all(np.isfinite(curve)) or not np.all(np.isfinite(drawn)):
+        raise spice.SimulationError("the code sweep holds non-finite values")
+    lsb = (curve[-1] - curve[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise spice.SimulationError(f"code 63 is not above code 0 ({curve[0]:.4g} V, {curve[-1]:.4g} V)")
+    steps = np.diff(curve) / lsb
+    return dict(vmin=curve[0], vmax=curve[-1], lsb=lsb, dnl_min=steps.min(), dnl_max=steps.max(),
+                fullscale=drawn.max())
+
+
 def settling(table, vdd, start, final, lsb):
+    missing = [name for name in ("time", "v(code5)", "v(int)") if name not in table]
+    if missing:
+        raise spice.SimulationError(f"settling table lacks {', '.join(missing)}")
     time = table["time"]
     code = table["v(code5)"]
     crossing = np.nonzero((code[:-1] < 0.5 * vdd) & (code[1:] >= 0.5 * vdd))[0]
     if crossing.size != 1:
         raise spice.SimulationError(f"code5 crosses half supply {crossing.size} times, expected once")
     edge = time[crossing[0]]
+    if crossing[0] == 0:
+        raise spice.SimulationError("code5 rises at the first sample, so the output before the step is unknown")
     output = table["v(int)"]
     if abs(output[time < edge][-1] - start) > lsb:
         raise spice.SimulationError("the output before the step is not at code 0")
@@ -131,24 +152,19 @@ def main():
     names = [f"dac_code_{code}" for code in range(CODES)]
     supplies = [f"dac_supply_{code}" for code in range(CODES)]
     values = spice.run(text, folder, "sweep", wanted=names + supplies)
-    curve = np.array([values[name] for name in names])
-    drawn = np.array([values[name] for name in supplies])
-    lsb = (curve[-1] - curve[0]) / (CODES - 1)
-    if not lsb > 0:
-        raise spice.SimulationError(f"code 63 is not above code 0 ({curve[0]:.4g} V, {curve[-1]:.4g} V)")
-    steps = np.diff(curve) / lsb
+    result = transfer([values[name] for name in names], [values[name] for name in supplies])
 
     text = spice.deck("preset DAC settling", settle_deck(filter_lines, vdd), header, netlist, tops=False)
     spice.run(text, folder, "settle")
-    settle = settling(read_table(folder / "settle.dat"), vdd, curve[0], curve[-1], lsb)
+    settle = settling(read_table(folder / "settle.dat"), vdd, result["vmin"], result["vmax"], result["lsb"])
 
-    print(f"dac_vmin_v = {curve[0]:.4f}")
-    print(f"dac_vmax_v = {curve[-1]:.4f}")
-    print(f"dac_lsb_mv = {lsb * 1e3:.3f}")
-    print(f"dac_dnl_min_lsb = {steps.min():.4f}")
-    print(f"dac_dnl_max_lsb = {steps.max():.4f}")
+    print(f"dac_vmin_v = {result['vmin']:.4f}")
+    print(f"dac_vmax_v = {result['vmax']:.4f}")
+    print(f"dac_lsb_mv = {result['lsb'] * 1e3:.3f}")
+    print(f"dac_dnl_min_lsb = {result['dnl_min']:.4f}")
+    print(f"dac_dnl_max_lsb = {result['dnl_max']:.4f}")
     print(f"dac_settle_us = {settle * 1e6:.4f}")
-    print(f"dac_fullscale_ma = {drawn.max() * 1e3:.4f}")
+    print(f"dac_fullscale_ma = {result['fullscale'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

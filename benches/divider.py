@@ -61,6 +61,11 @@ wrdata {name}.dat v(inp) v(inn) v(fb) v(rst) i(vdd)
 
 
 def figures(frequency, vdd, table):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 6:
+        raise ValueError(f"expected six columns (time inp inn fb rst idd), got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("the waveform table holds non-finite samples")
     t, inp, inn, fb, rst, idd = (table[:, k] for k in range(6))
     half = vdd / 2
     falls = measure.crossings(t, rst, half, "fall")
@@ -78,6 +83,16 @@ def figures(frequency, vdd, table):
     window = (t >= edges[0]) & (t <= edges[-1])
     current = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
     return ratio, first, current
+
+
+def chain_figures(results):
+    """Ratio at each drive, the first-edge count farthest from RATIO and the larger current."""
+    if not results:
+        raise spice.SimulationError("no drive frequency was run")
+    ratios = {tag: ratio for tag, (ratio, _, _) in results.items()}
+    firsts = [first for _, first, _ in results.values()]
+    first = max(firsts, key=lambda x: abs(x - RATIO))
+    return ratios, first, max(current for _, _, current in results.values())
 
 
 def run(tag, frequency, vdd, header, netlist, folder):
@@ -105,11 +120,11 @@ def main():
                 for tag, frequency in DRIVES}
         results = {tag: job.result() for tag, job in jobs.items()}
 
-    for tag, (ratio, _, _) in results.items():
+    ratios, first, current = chain_figures(results)
+    for tag, ratio in ratios.items():
         print(f"ratio_{tag} = {ratio:.0f}")
-    firsts = [first for _, first, _ in results.values()]
-    print(f"first_edge_cycles = {max(firsts, key=lambda x: abs(x - RATIO)):.2f}")
-    print(f"idd_ma = {max(current for _, _, current in results.values()) * 1e3:.3f}")
+    print(f"first_edge_cycles = {first:.2f}")
+    print(f"idd_ma = {current * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 # =============================================================================
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,6 +18,7 @@ from model import loop_model        # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
 
 BEHAVIOURAL = BENCHES / "behavioural" / "osc_divider.spice"
+STANDINS = BENCHES / "behavioural"
 
 FREF = 156.25e6
 N = 32
@@ -38,10 +40,32 @@ TRIMS = {0.7: (0, 0), 1.0: (0, 1), 1.4: (1, 0), 2.0: (1, 1)}
 KVCO_NOMINAL = 150e6
 
 
+def standin_netlist(netlist, cells, folder):
+    """The leaves with the named cells swapped for their behavioural stand-ins."""
+    text = netlist.read_text()
+    for cell in cells:
+        standin = STANDINS / f"{cell}.spice"
+        if not standin.is_file():
+            raise spice.SimulationError(f"LOOP_STANDINS: {cell} has no stand-in in {STANDINS}")
+        start = re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text)
+        end = re.compile(r"(?im)^\s*\.ends\b.*$").search(text, start.end()) if start else None
+        if not end:
+            raise spice.SimulationError(f"LOOP_STANDINS: {cell} is not a leaf of this netlist")
+        text = text[:start.start()] + f".include {standin}\n" + text[end.end():]
+    swapped = folder / "netlist_standins.spice"
+    swapped.write_text(text)
+    print(f"loop: behavioural stand-ins for {', '.join(cells)}", file=sys.stderr)
+    return swapped
+
+
 class Bench:
     def __init__(self):
         self.header, self.netlist, self.folder = spice.signoff_paths()
         self.corner, self.vdd, self.temp = spice.corner()
+        cells = os.environ.get("LOOP_STANDINS", "")
+        self.standins = [cell.strip() for cell in cells.split(",") if cell.strip()]
+        if self.standins:
+            self.netlist = standin_netlist(self.netlist, self.standins, self.folder)
 
     def run(self, name, body, wanted=(), tops=True):
         text = spice.deck(f"loop {name} {self.corner}", body, self.header, self.netlist, tops)
@@ -166,6 +190,8 @@ rbuf  ib_buf 0 10k
 
 def pump_trim(kvco):
     """Trim that brings Icp*Kvco nearest its nominal product."""
+    if not 0 < kvco < np.inf:
+        raise ValueError(f"oscillator gain {kvco:g} Hz/V cannot set the pump trim")
     ratio = KVCO_NOMINAL / kvco
     factor = min(TRIMS, key=lambda f: abs(np.log(f / ratio)))
     return factor, TRIMS[factor]
@@ -353,7 +379,11 @@ def transistor_run(bench, start, cycles):
     body = top_deck(start, reference(first_source, vdd), t_stop, "closed", vdd, tank_cm)
     bench.run("closed", body)
     table = bench.waves("closed")
+    return dict(closed_figures(table, level, vdd), ref_source=first_source, f_held=f_held, table=table)
 
+
+def closed_figures(table, level, vdd):
+    """Division ratio, phase errors and power of the closed transistor run."""
     t_release = release_time(table, level)
     t = table["time"]
     after = t > t_release
@@ -363,15 +393,18 @@ def transistor_run(bench, start, cycles):
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     ratio = measure.edge_ratio(t[whole], tank[whole], t[whole], table["v(fb)"][whole], 0.0, level)
 
+    # power over the last four reference cycles, or as many as the run holds
     ref_edges = measure.crossings(t, table["v(ref)"], level, "rise")
     ref_edges = ref_edges[ref_edges > t_release]
+    if ref_edges.size < 2:
+        raise spice.SimulationError(f"{ref_edges.size} reference edges after the release, "
+                                    "so no whole cycle for the power")
     last = ref_edges[-min(5, ref_edges.size - 1):]
     power = measure.average_power(t, table["i(vpll)"], vdd, last[0], last[-1])
 
     return dict(ratio=ratio, errors=np.array(errors), shrinks=measure.correction_shrinks(errors),
                 power=power, t_release=t_release, t_fb=t_fb, latency=t_fb - t_release,
-                release_after_ref=t_release - (ref_edges[0] - T_REF), ref_source=first_source,
-                f_held=f_held, table=table)
+                release_after_ref=t_release - (ref_edges[0] - T_REF))
 
 
 # =============================================================================
@@ -414,7 +447,11 @@ cw_vctrl vctrl 0 5f
 wrdata settle.dat v(ref) v(fb) v(rst_fb) v(vctrl) v(xosc.freq)""")
     bench.run("settle", body)
     table = bench.waves("settle")
+    return dict(settle_figures(table, level), offset=offset, psi0=psi0, table=table)
 
+
+def settle_figures(table, level):
+    """Settling decision, time and final errors of the settling run."""
     t = table["time"]
     t_release = release_time(table, level)
     after = t > t_release
@@ -426,6 +463,8 @@ wrdata settle.dat v(ref) v(fb) v(rst_fb) v(vctrl) v(xosc.freq)""")
     # FREQUENCY_CYCLES feedback cycles, so that neither the fb load's state
     # nor the pump's cycle-to-cycle correction enters
     freq = table["v(xosc.freq)"] * 1e9
+    if not np.all(np.isfinite(freq)):
+        raise spice.SimulationError("the oscillator model's frequency node holds non-finite samples")
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
     cycles = min(errors.size, fb_edges.size)
     errors, fb_edges = errors[:cycles], fb_edges[:cycles]
@@ -446,13 +485,17 @@ wrdata settle.dat v(ref) v(fb) v(rst_fb) v(vctrl) v(xosc.freq)""")
                  / F_TARGET - 1) * 1e6
     return dict(settled=settled, errors=errors, ppm=ppm, edges=fb_edges, t_release=t_release,
                 settle_us=(fb_edges[min(settled_index, cycles - 1)] - t_release) * 1e6,
-                final_ppm=float(final_ppm), final_error=float(final.mean()),
-                offset=offset, psi0=psi0, table=table)
+                final_ppm=float(final_ppm), final_error=float(final.mean()))
 
 
 # =============================================================================
 # Figures
 # =============================================================================
+def locked(closed, settle):
+    """Lock needs a divide by N, a shrinking phase error on transistors and a settled run."""
+    return int(closed["ratio"] == N and closed["shrinks"] and settle["settled"])
+
+
 def plot(path, closed, settle):
     import matplotlib
     matplotlib.use("Agg")
@@ -492,6 +535,8 @@ def main():
     bench = Bench()
     figures, start = model_stage(bench)
     figures.update(code=start["code"], vctrl_start_v=start["volts"])
+    if bench.standins:
+        figures.update(standins=len(bench.standins))
     if sys.argv[1] == "model":
         report(figures)
         return
@@ -504,9 +549,8 @@ def main():
     if not settle["settled"]:
         settle = settling_run(bench, start, closed, 2 * SETTLE_TIME)
 
-    transistors_pass = closed["ratio"] == N and closed["shrinks"]
     figures.update(
-        locked=int(transistors_pass and settle["settled"]),
+        locked=locked(closed, settle),
         power_mw=closed["power"] * 1e3,
         ratio=closed["ratio"],
         phase_first_ps=closed["errors"][0] * 1e12,

@@ -34,6 +34,7 @@ LEAD = 2.2e-9
 SPUR_CYCLES = 6
 SPUR_SKIP = 2
 OPEN = 1e12
+RIPPLE_FLOOR = 1e-9                 # V, below this the ripple is numerical noise
 
 
 # =============================================================================
@@ -200,6 +201,43 @@ def held_end(t, wave, last, level):
     return dict(null=null, zero=charge[0.0], up=up, dn=dn, width=width, skew=skew)
 
 
+def held_figures(ends):
+    """Figures over both window ends, each taken at the worse end or as their mean."""
+    if len(ends) != len(WINDOW_ENDS):
+        raise spice.SimulationError(f"{len(ends)} held runs, {len(WINDOW_ENDS)} needed")
+    for voltage, end in zip(WINDOW_ENDS, ends):
+        if not end["up"] > 0 or not end["dn"] > 0:
+            raise spice.SimulationError(f"pump currents of the wrong sign at {voltage} V: "
+                                        f"up {end['up']:g} A, down {end['dn']:g} A")
+    worst = max(ends, key=lambda end: abs(end["zero"]))
+    mismatch = [200 * (end["up"] - end["dn"]) / (end["up"] + end["dn"]) for end in ends]
+    return dict(static_phase=max(abs(end["null"]) for end in ends), charge=worst["zero"],
+                reset=float(np.mean([end["width"] for end in ends])),
+                skew=max(end["skew"] for end in ends),
+                up=float(np.mean([end["up"] for end in ends])),
+                dn=float(np.mean([end["dn"] for end in ends])),
+                mismatch=max(abs(m) for m in mismatch))
+
+
+def lock_point(lock, ends):
+    """Lock voltage, gain and band, with the null offset interpolated there."""
+    vlock, kvco, band = float(lock["vctrl"]), float(lock["kvco"]), int(lock["band"])
+    if not WINDOW_ENDS[0] <= vlock <= WINDOW_ENDS[1] or not kvco > 0:
+        raise spice.SimulationError(f"lock point outside the window: vctrl {vlock} V, kvco {kvco} Hz/V")
+    share = (vlock - WINDOW_ENDS[0]) / (WINDOW_ENDS[1] - WINDOW_ENDS[0])
+    null = ends[0]["null"] + share * (ends[1]["null"] - ends[0]["null"])
+    return vlock, kvco, band, null
+
+
+def spur_figures(t, wave, kvco):
+    """Ripple at the reference on the free-running vctrl and its sideband (V, dBc)."""
+    ripple = measure.fundamental(t, wave["vctrl"], FREF, window(SPUR_SKIP)[0], SPUR_CYCLES - SPUR_SKIP - 1)
+    if ripple < RIPPLE_FLOOR:
+        raise spice.SimulationError(f"vctrl shows no ripple at the reference ({ripple:.3g} V), "
+                                    "so the pump is not reaching the filter")
+    return ripple, measure.spur_dbc(ripple, kvco, FREF)
+
+
 # =============================================================================
 # Bench
 # =============================================================================
@@ -214,15 +252,14 @@ def main():
     spice.run(spice.deck("pfdcp held", body(offsets, runs, stop), header, netlist), folder, "held")
     ends = [held_end(*load(folder / name), last, vdd / 2) for *_, name in runs]
 
-    worst = max(ends, key=lambda end: abs(end["zero"]))
-    mismatch = [200 * (end["up"] - end["dn"]) / (end["up"] + end["dn"]) for end in ends]
-    print(f"static_phase_ps = {max(abs(end['null']) for end in ends) * 1e12:.3f}")
-    print(f"charge_fc = {worst['zero'] * 1e15:.4f}")
-    print(f"reset_ps = {np.mean([end['width'] for end in ends]) * 1e12:.2f}")
-    print(f"skew_ps = {max(end['skew'] for end in ends) * 1e12:.3f}")
-    print(f"icp_up_ua = {np.mean([end['up'] for end in ends]) * 1e6:.2f}")
-    print(f"icp_dn_ua = {np.mean([end['dn'] for end in ends]) * 1e6:.2f}")
-    print(f"mismatch_pct = {max(abs(m) for m in mismatch):.3f}")
+    result = held_figures(ends)
+    print(f"static_phase_ps = {result['static_phase'] * 1e12:.3f}")
+    print(f"charge_fc = {result['charge'] * 1e15:.4f}")
+    print(f"reset_ps = {result['reset'] * 1e12:.2f}")
+    print(f"skew_ps = {result['skew'] * 1e12:.3f}")
+    print(f"icp_up_ua = {result['up'] * 1e6:.2f}")
+    print(f"icp_dn_ua = {result['dn'] * 1e6:.2f}")
+    print(f"mismatch_pct = {result['mismatch']:.3f}")
     for voltage, end in zip(WINDOW_ENDS, ends):
         tag = f"{voltage * 100:03.0f}"
         print(f"static_phase_{tag}_ps = {end['null'] * 1e12:.3f}")
@@ -235,21 +272,16 @@ def main():
 
     # oscillator gain and lock point at this corner
     lock = vco.kvco_at_lock(header, netlist, folder / "vco")
-    vlock, kvco, band = float(lock["vctrl"]), float(lock["kvco"]), int(lock["band"])
-    if not WINDOW_ENDS[0] <= vlock <= WINDOW_ENDS[1] or kvco <= 0:
-        raise spice.SimulationError(f"lock point outside the window: vctrl {vlock} V, kvco {kvco} Hz/V")
+    vlock, kvco, band, null = lock_point(lock, ends)
 
     # filter free from the lock voltage, fb at the null offset there
-    share = (vlock - WINDOW_ENDS[0]) / (WINDOW_ENDS[1] - WINDOW_ENDS[0])
-    null = ends[0]["null"] + share * (ends[1]["null"] - ends[0]["null"])
     stop = window(SPUR_CYCLES - 1)[1]
     runs = [(vlock, OPEN, vlock, "free.txt")]
     spice.run(spice.deck("pfdcp free", body([null] * SPUR_CYCLES, runs, stop, band), header, netlist),
               folder, "free")
-    t, wave = load(folder / "free.txt")
-    ripple = measure.fundamental(t, wave["vctrl"], FREF, window(SPUR_SKIP)[0], SPUR_CYCLES - SPUR_SKIP - 1)
+    ripple, spur = spur_figures(*load(folder / "free.txt"), kvco)
 
-    print(f"spur_dbc = {measure.spur_dbc(ripple, kvco, FREF):.2f}")
+    print(f"spur_dbc = {spur:.2f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"vctrl_lock_v = {vlock:.4f}")

@@ -153,6 +153,8 @@ def kvco_at_lock(header, netlist, folder, target_hz=TARGET):
     # through two probe bands predicts the band centred nearest the target.
     probes = (3, 12)
     inverse = [run_band(header, netlist, folder, band, [middle])[0]["f"] ** -2 for band in probes]
+    if not inverse[1] > inverse[0]:
+        raise spice.SimulationError(f"band {probes[1]} does not run below band {probes[0]}")
     share = (target_hz ** -2 - inverse[0]) / (inverse[1] - inverse[0])
     band = int(np.clip(round(probes[0] + share * (probes[1] - probes[0])), 0, BANDS - 1))
 
@@ -182,16 +184,20 @@ def kvco_at_lock(header, netlist, folder, target_hz=TARGET):
 # =============================================================================
 # Bench
 # =============================================================================
-def main():
-    header, netlist, folder = spice.signoff_paths()
-    _, vdd, _ = spice.corner()
-
+def band_figures(bands):
+    """Range, overlap, gains, swing and tail from each band's points at POINTS."""
+    if len(bands) != BANDS:
+        raise spice.SimulationError(f"{len(bands)} bands swept, {BANDS} needed")
     edges, gains, swings, tails = [], [], [], []
-    for band in range(BANDS):
-        points = run_band(header, netlist, folder, band, POINTS, vdd)
+    for band, points in enumerate(bands):
+        if [p["vctrl"] for p in points] != list(POINTS):
+            raise spice.SimulationError(f"band {band}: points not at {POINTS} V")
         freqs = [p["f"] for p in points]
-        edges.append((min(freqs), max(freqs)))
-        gains.append(measure.tuning_gain(MID, freqs[1:3]))
+        try:
+            edges.append((min(freqs), max(freqs)))
+            gains.append(measure.tuning_gain(MID, freqs[1:3]))
+        except ValueError as error:
+            raise spice.SimulationError(f"band {band}: {error}") from None
         swings.append(min(p["swing"] for p in points))
         tails.append(np.mean([p["tail"] for p in points[1:3]]))
 
@@ -199,14 +205,23 @@ def main():
         overlap = measure.band_overlap_pct(edges)
     except ValueError as error:
         raise spice.SimulationError(f"band edges: {error}") from None
+    return dict(fmin=min(e[0] for e in edges), fmax=max(e[1] for e in edges), overlap=overlap,
+                gains=gains, swing=min(swings), tail=float(np.mean(tails)))
 
-    print(f"fmin_ghz = {min(e[0] for e in edges) / 1e9:.4f}")
-    print(f"fmax_ghz = {max(e[1] for e in edges) / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
-    for band, gain in enumerate(gains):
+
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    _, vdd, _ = spice.corner()
+    bands = [run_band(header, netlist, folder, band, POINTS, vdd) for band in range(BANDS)]
+    result = band_figures(bands)
+
+    print(f"fmin_ghz = {result['fmin'] / 1e9:.4f}")
+    print(f"fmax_ghz = {result['fmax'] / 1e9:.4f}")
+    print(f"overlap_pct = {result['overlap']:.2f}")
+    for band, gain in enumerate(result["gains"]):
         print(f"kvco_b{band:02d}_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"swing_v = {min(swings):.3f}")
-    print(f"tail_ma = {np.mean(tails) * 1e3:.3f}")
+    print(f"swing_v = {result['swing']:.3f}")
+    print(f"tail_ma = {result['tail'] * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,62 @@ koupresetpll design failures
 ==============================
 
 Each design failure met while the blocks and the loop were brought up is kept
-here with its cause and its fix, so that the same mistake is not made twice.
+here with its cause and its fix. Every figure was read from a bench run of the
+block at the corner named.
+
+1. Closing the loop
+===================
+
+The loop was first closed on behavioural stand-ins of every block
+(benches/behavioural), which locked with the phase error falling from 197 to
+97 ps in ten reference cycles at tt. The blocks were then swapped for their
+transistors one at a time. The swaps of lpf, bias, dac, cp and pfd locked on
+their first run. The table below lists the swaps that broke the loop and the
+faults found in the stand-ins themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Swap
+     - Cause
+     - Fix
+   * - vco_core
+     - The kit varactor model overflowed its log(cosh) term in plain Newton
+       iterations, and dynamic gmin stepping failed at ff, so the whole deck
+       had no operating point.
+     - Every loop deck goes straight to source stepping (noopiter,
+       gminsteps=0), and the tank common mode is taken from the filter deck's
+       operating point.
+   * - cml_div2, tspc_div2, div4
+     - The chain's latency puts the first fb edge up to 0.8 ns after the next
+       reference edge. A reference placed 200 ps early then fell before the
+       release, the PFD paired it with the first fb edge, UP stayed on for a
+       whole cycle and vctrl jumped to 1.34 V.
+     - The release follows a reference edge by at least 50 ps, so the first
+       phase error is the divider latency plus that lag (0.24 to 0.84 ns over
+       corners), and the bench reports it.
+   * - Stand-in dividers
+     - Both stand-in latches were open while the clock crossed mid-level, and
+       the output toggled every 15 ps after the release.
+     - The stand-in latches open only below 0.3 and above 0.7 of vdd.
+   * - Stand-in oscillator
+     - Its phase integrator started at 5.6e9 V in the operating point.
+     - Integration is held off until t = 0.
+   * - Whole deck
+     - An .ic on xtop.vctrl was ignored because vctrl is a port of pll_top.
+     - The initial condition is set on the top-level net v(vctrl).
+   * - Settling run
+     - Frequency read from successive fb edges moved by 80 ppm at ff while the
+       phase error held within 1.2 ps, and the run took 8 minutes.
+     - Frequency is read from the fitted oscillator's own frequency node over
+       10-cycle windows. Static inputs share two kit buffers and the step is
+       limited to 50 ps.
+
+2. Blocks
+=========
+
+The table below lists the failures met inside each block's own bench.
 
 .. list-table::
    :header-rows: 1
@@ -12,3 +67,157 @@ here with its cause and its fix, so that the same mistake is not made twice.
    * - Block
      - Cause
      - Fix
+   * - vco_core
+     - A regular pfet cross pair (threshold near 1 V) left the tail in triode
+       at 2 mA.
+     - Low-threshold pairs. Note that pfet_01v8_lvt needs L of 0.35 um or
+       more.
+   * - vco_core
+     - Varactor gates on the tank tuned only below 0.35 V and were flat across
+       the control window.
+     - Gates AC-coupled through MIM and split into two groups biased 0.5 V
+       apart.
+   * - vco_core
+     - cap_var_lvt at L = 0.5 um has a Q of 1 to 3 at 5 GHz in the kit model,
+       and the tuning range vanished into loss.
+     - L = 0.18 um, W = 2 um, many units.
+   * - vco_core
+     - The tail mirror at L = 0.35 um gave 2.4 mA because of its Vds
+       mismatch.
+     - L = 0.5 um and a ratio of 33.75.
+   * - vco_core
+     - pfet_01v8_lvt wider than 1010 um in one instance finds no model bin.
+     - The tail is split with m = 2.
+   * - vco_core
+     - A 0.4 V initial imbalance on the tank drove 93 mA through the coil in
+       the operating point.
+     - A 0.05 V kick.
+   * - vco_core
+     - At ff and -40 C one 76.8 um bank switch made Newton fail.
+     - L = 0.18 um, and bit 3 built as two bit-2 switches.
+   * - vco_core
+     - Bank steps were uneven, with the LSB 2.3 % weak from fixed parasitics.
+     - MIM side trimmed bit by bit.
+   * - pfd
+     - The reset pulse was 420 ps at ss because the flip-flop's clear-to-Q
+       delay sat inside it.
+     - Outputs gated with the reset, and the width set by an RC stage.
+   * - pfd
+     - Up/dn skew of 12 ps from unlike gate loads.
+     - Dummy gates of the other type, so each channel drives one PMOS and one
+       NMOS gate.
+   * - cp
+     - The dn current sagged by 25 % during pulses because the switching
+       source node kicked vbn.
+     - 3.7 pF MIM on vbn and 1.5 pF on vbp.
+   * - cp
+     - Net charge of -7.6 fC a cycle at ss and 1.35 V from a slow source node
+       on the up side.
+     - Up switch 24 um, enable switch 48 um, PMOS source 48 um.
+   * - cp
+     - Trim codes 10 and 11 gave x1.24 and x1.46 because body effect weakened
+       the NMOS trim switches.
+     - Low-threshold trim switches.
+   * - cp
+     - The replica loop overshot by about 50 %.
+     - 10 k in series with the Miller capacitor.
+   * - pfdcp bench
+     - fb was low for 0.1 ns when the offset jumped from +1.5 to -1.5 ns, and
+       an edge was lost at ss and -40 C.
+     - Offsets run in the other order, and the bench checks the edge spacing.
+   * - bias
+     - A regular pfet reference needed 1.2 to 1.35 V of source-gate voltage
+       and reached only 33 uA.
+     - W = 80 um, L = 2 um, so its gate sits low.
+   * - bias
+     - The amplifier's input pair conducted backwards through its clamped gate
+       in standby (53 uA).
+     - The internal node is clamped to vdd as well.
+   * - bias
+     - NMOS loads at L = 4 um ran out of headroom at ff and 105 C, and ib_cp
+       fell to 4.8 uA.
+     - W = 4 um, L = 2 um.
+   * - bias
+     - Output sinks at L = 8 um slowed start-up to 0.207 us at ss and 105 C.
+     - W = 16 um, L = 4 um (0.083 us).
+   * - bias bench
+     - Trapezoidal ringing on the ammeter currents reported an unsettled
+       output.
+     - Currents are averaged over 1 ns before they are judged.
+   * - dac
+     - The DAC gain moved 4 % with temperature, from mirror length error and
+       the low sink pin voltage when cold.
+     - Low-threshold steering switches, a longer amplifier, and the divider
+       tap set at 2/9 of vdd.
+   * - cml_div2
+     - The latch did not regenerate with 2 um pairs (gm R below 1).
+     - Wider pairs and larger loads.
+   * - cml_div2
+     - A mirror-load converter could not reach a CMOS low from latch outputs
+       near vdd, and a PMOS-input converter had no headroom.
+     - Each latch output AC-coupled into a self-biased low-threshold
+       inverter.
+   * - cml_div2
+     - The self-biased inverters had no gain at ss and -40 C, where the two
+       thresholds sum to about vdd.
+     - Low-threshold devices.
+   * - cml_div2
+     - The balanced latch state was stable at ss (0.6 V common mode) and hot
+       ff (0.9 V), so the divider never started.
+     - Hold pair 5 um against a 3 um track pair, 1.65 k loads,
+       low-threshold clock devices.
+   * - cml_div2
+     - The 8 um PMOS header dropped 0.5 V.
+     - 24 um, now about 0.2 V.
+   * - cml_div2
+     - The ff models abort with "u0 not positive" for some nfet sizes
+       (W = 6 um with two fingers among them).
+     - Every size used was loaded at every corner and both temperature ends.
+   * - tspc_div2
+     - A three-high reset stack made a runt when rst fell late in a low
+       phase, costing one count.
+     - Reset through a NAND in the feedback, two devices high.
+   * - cml_buf
+     - The ibias pin did not reach the mirror diode, so the tail carried
+       nothing.
+     - Diode drain and gate tied to ibias.
+   * - cml_buf
+     - With its gates at 1.0 V the tail sat at 0.12 V, 190 mV below
+       saturation, because nfet_01v8 needs about 0.9 V at 2.5 mA.
+     - Gates biased one resistor drop above the mirror diode, and a
+       low-threshold pair.
+   * - cml_buf
+     - The input load was 38 to 42 fF with a 50 um pair and 60 fF coupling
+       capacitors.
+     - A narrower pair with neutralising capacitors, now 24 to 27 fF.
+   * - cml_buf
+     - The swing fell to about 0.60 V at ff, 105 C and 1.71 V.
+     - Neutralising capacitors, a 45:1 mirror and 265 ohm loads (0.78 V).
+
+3. Measurement code
+===================
+
+The table below lists failures in the measurement code and the runner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Code
+     - Cause
+     - Fix
+   * - measure.fundamental
+     - A vctrl ramp leaked into the reference-frequency component.
+     - The drift is removed before the Fourier sum.
+   * - measure.static_phase_s
+     - A flat charge line passed the slope test on a floating-point residue.
+     - The flatness test is relative to the charge size.
+   * - spice.check
+     - A figure named error_ps was taken for an ngspice error, and a failed
+       parameter measure passed unseen.
+     - Errors are matched with their colon, and failed parameter measures
+       are caught.
+   * - spice.check
+     - A singular-matrix warning that gmin stepping cleared failed the vco
+       bench at tt and -40 C.
+     - Only an operating point that source stepping cannot find fails.

@@ -1,0 +1,102 @@
+# =============================================================================
+# test_bias_figures.py  Known-answer checks of the bias bench's start-up figures
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+import bias
+import spice
+
+VDD = 1.8
+EN_AT = 21e-9                       # half-supply crossing of en
+FINALS = {"i(vm_cp)": 20e-6, "i(vm_dac)": 21e-6, "i(vm_vco)": 100e-6, "i(vm_buf)": 95e-6}
+
+
+def start_up(taus, overshoot=None, stop=bias.STOP, standby=-50e-9):
+    """Each output rises as a single pole from en, tau given per column."""
+    time = np.arange(0, stop + bias.STEP / 2, bias.STEP)
+    table = {"time": time,
+             "v(en)": np.interp(time, [EN_AT - 50e-12, EN_AT + 50e-12], [0, VDD]),
+             "i(vcore)": np.where(time < EN_AT, standby, -0.4e-3)}
+    x = np.clip(time - EN_AT, 0, None)
+    for column, final in FINALS.items():
+        current = final * (1 - np.exp(-x / taus.get(column, 5e-9)))
+        if overshoot and column in overshoot:
+            current = np.where(x > 0, final * (1 + 0.3 * np.exp(-x / overshoot[column])), 0)
+        table[column] = current
+    return table
+
+
+def test_single_pole_start_up_and_currents():
+    result = bias.figures(start_up({"i(vm_vco)": 20e-9}), VDD)
+    assert result["bias_start_us"] == pytest.approx(20e-3 * math.log(20), abs=0.3e-3)
+    assert result["ib_cp_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert result["ib_dac_ua"] == pytest.approx(21.0, rel=1e-6)
+    assert result["ib_vco_ua"] == pytest.approx(100.0, rel=1e-6)
+    assert result["ib_buf_ua"] == pytest.approx(95.0, rel=1e-6)
+    assert result["standby_ua"] == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("slow, fast", [("i(vm_cp)", "i(vm_buf)"), ("i(vm_buf)", "i(vm_cp)")])
+def test_slowest_output_sets_the_start_time(slow, fast):
+    result = bias.figures(start_up({slow: 40e-9, fast: 25e-9}), VDD)
+    assert result["bias_start_us"] == pytest.approx(40e-3 * math.log(20), abs=0.3e-3)
+
+
+def test_overshoot_counts_until_it_returns():
+    # 30 % above final decays to 5 % after tau ln 6
+    result = bias.figures(start_up({}, overshoot={"i(vm_dac)": 30e-9}), VDD)
+    assert result["bias_start_us"] == pytest.approx(30e-3 * math.log(6), abs=0.3e-3)
+
+
+def test_output_that_stays_off_fails():
+    table = start_up({})
+    table["i(vm_dac)"] = np.zeros(table["time"].size)
+    with pytest.raises(spice.SimulationError, match="ib_dac carries"):
+        bias.figures(table, VDD)
+
+
+def test_output_still_moving_at_the_end_fails():
+    with pytest.raises(spice.SimulationError, match="ib_buf still moves"):
+        bias.figures(start_up({"i(vm_buf)": 400e-9}), VDD)
+
+
+def test_second_enable_edge_fails():
+    table = start_up({})
+    table["v(en)"][(table["time"] > 300e-9) & (table["time"] < 310e-9)] = 0.0
+    with pytest.raises(spice.SimulationError, match="en crosses half supply 2 times"):
+        bias.figures(table, VDD)
+
+
+def test_short_run_fails():
+    with pytest.raises(spice.SimulationError, match="too few samples"):
+        bias.figures(start_up({}, stop=500e-9), VDD)
+
+
+def test_missing_column_fails():
+    table = start_up({})
+    del table["i(vm_vco)"]
+    with pytest.raises(spice.SimulationError, match=r"lacks i\(vm_vco\)"):
+        bias.figures(table, VDD)
+
+
+def test_smoothing_keeps_a_ramp_and_removes_ringing():
+    time = np.arange(0, 100e-9, bias.STEP)
+    ramp = 1e6 * time
+    ringing = ramp + 1e-3 * (-1.0) ** np.arange(time.size)
+    inside = (time > 5e-9) & (time < 95e-9)
+
+    # an even window of 16 resampled points centres half a point early
+    lag = bias.STEP / 8
+    assert np.allclose(bias.smooth(time, ramp)[inside], 1e6 * (time[inside] - lag), atol=1e-9)
+    assert np.allclose(bias.smooth(time, ringing)[inside], 1e6 * (time[inside] - lag), atol=1e-4)
+
+
+@pytest.mark.parametrize("rows, message", [("0 1 2\n" * 5, "5 rows"), ("0 1 nan\n" * 20, "non-finite")])
+def test_read_table_rejects_unusable_tables(tmp_path, rows, message):
+    path = tmp_path / "bias.dat"
+    path.write_text("time v(en) i(vm_cp)\n" + rows)
+    with pytest.raises(spice.SimulationError, match=message):
+        bias.read_table(path)

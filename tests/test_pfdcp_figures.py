@@ -1,0 +1,230 @@
+# =============================================================================
+# test_pfdcp_figures.py  Known-answer checks of the pfdcp bench's figures
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+import pfdcp
+import spice
+
+VDD = 1.8
+RESET = 200e-12
+RAMP = 20e-12
+GRID = 2e-12
+OFFSETS, LAST = pfdcp.expand(pfdcp.SCHEDULE)
+
+
+def pulse(t, rise, fall):
+    """A PWL pulse whose half-supply crossings fall exactly at rise and fall."""
+    return np.interp(t, [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2],
+                     [0, VDD, VDD, 0], left=0, right=0)
+
+
+def held(up_current=200e-6, down_current=200e-6, leak=0.0, skew=0.0, drop=None):
+    """PFD and pump waves over the schedule: up on at ref, dn on at fb, both off after reset.
+
+    skew delays both dn edges; drop removes one pulse as (name, cycle).
+    """
+    stop = pfdcp.window(len(OFFSETS) - 1)[1] + 0.5e-9
+    t = np.arange(0, stop, GRID)
+    wave = {"up": np.zeros(t.size), "dn": np.zeros(t.size)}
+    for cycle, offset in enumerate(OFFSETS):
+        ref = pfdcp.START + cycle * pfdcp.PERIOD
+        fb = ref + offset
+        off = max(ref, fb) + RESET
+        if drop != ("up", cycle):
+            wave["up"] += pulse(t, ref, off)
+        if drop != ("dn", cycle):
+            wave["dn"] += pulse(t, fb + skew, off + skew)
+    wave["i"] = (up_current * wave["up"] - down_current * wave["dn"]) / VDD + leak
+    return t, wave
+
+
+# =============================================================================
+# Schedule
+# =============================================================================
+def test_schedule_and_windows():
+    assert OFFSETS == [0.0, 0.0, -40e-12, 40e-12, -1.5e-9, 1.5e-9]
+    assert LAST == {0.0: 1, -40e-12: 2, 40e-12: 3, -1.5e-9: 4, 1.5e-9: 5}
+    start, stop = pfdcp.window(3)
+    assert start == pytest.approx(pfdcp.START + 3 * pfdcp.PERIOD - pfdcp.LEAD)
+    assert stop - start == pytest.approx(pfdcp.PERIOD)
+
+
+# =============================================================================
+# One window end
+# =============================================================================
+def test_matched_pump_with_leak_has_the_known_null():
+    # charge a cycle is I * offset + leak * period, so it nulls at -leak * period / I
+    t, wave = held(leak=1e-6)
+    end = pfdcp.held_end(t, wave, LAST, VDD / 2)
+    assert end["null"] == pytest.approx(-1e-6 * pfdcp.PERIOD / 200e-6, rel=1e-3)
+    assert end["zero"] == pytest.approx(1e-6 * pfdcp.PERIOD, rel=1e-3)
+    assert end["up"] == pytest.approx(201e-6, rel=1e-6)
+    assert end["dn"] == pytest.approx(199e-6, rel=1e-6)
+    assert end["width"] == pytest.approx(RESET, abs=0.1e-12)
+    assert end["skew"] == pytest.approx(0, abs=0.1e-12)
+
+
+def test_mismatched_pump_null_and_currents():
+    # slopes differ either side of zero, so the line through the three offsets
+    # has slope (up + dn) / 2 and an intercept raised by (up - dn) * 40 ps / 3
+    up, down = 220e-6, 180e-6
+    t, wave = held(up, down)
+    end = pfdcp.held_end(t, wave, LAST, VDD / 2)
+    zero = (up - down) * RESET
+    intercept = zero + (up - down) * 40e-12 / 3
+    assert end["zero"] == pytest.approx(zero, rel=1e-3)
+    assert end["null"] == pytest.approx(-intercept / (0.5 * (up + down)), rel=1e-3)
+    assert end["up"] == pytest.approx(up, rel=1e-6)
+    assert end["dn"] == pytest.approx(down, rel=1e-6)
+
+
+def test_skew_and_reset_width():
+    t, wave = held(skew=7e-12)
+    end = pfdcp.held_end(t, wave, LAST, VDD / 2)
+    assert end["skew"] == pytest.approx(7e-12, abs=0.1e-12)
+    assert end["width"] == pytest.approx(RESET, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("name, cycle, message", [
+    ("up", 1, "cycle 1: up has no rise edge"),
+    ("dn", 5, "cycle 5: dn has no rise edge"),
+    ("up", 4, "cycle 4: up has no rise edge"),
+])
+def test_missing_pulse_fails(name, cycle, message):
+    t, wave = held(drop=(name, cycle))
+    with pytest.raises(spice.SimulationError, match=message):
+        pfdcp.held_end(t, wave, LAST, VDD / 2)
+
+
+def test_swapped_solo_order_fails():
+    t, wave = held()
+    swapped = {**LAST, pfdcp.SOLO: LAST[-pfdcp.SOLO], -pfdcp.SOLO: LAST[pfdcp.SOLO]}
+    with pytest.raises(spice.SimulationError, match="does not lead"):
+        pfdcp.held_end(t, wave, swapped, VDD / 2)
+
+
+def test_garbled_current_fails():
+    t, wave = held()
+    wave["i"][wave["i"].size // 2] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        pfdcp.held_end(t, wave, LAST, VDD / 2)
+
+
+# =============================================================================
+# Both window ends
+# =============================================================================
+LOW = dict(null=1.0e-12, zero=-3e-16, up=200e-6, dn=190e-6, width=200e-12, skew=3e-12)
+HIGH = dict(null=-2.0e-12, zero=5e-16, up=195e-6, dn=200e-6, width=220e-12, skew=5e-12)
+
+
+@pytest.mark.parametrize("ends", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_end_is_reported_in_either_order(ends):
+    result = pfdcp.held_figures(ends)
+    assert result["static_phase"] == pytest.approx(2e-12)
+    assert result["charge"] == pytest.approx(5e-16)
+    assert result["skew"] == pytest.approx(5e-12)
+    assert result["mismatch"] == pytest.approx(200 * 10 / 390)
+    assert result["reset"] == pytest.approx(210e-12)
+    assert result["up"] == pytest.approx(197.5e-6)
+    assert result["dn"] == pytest.approx(195e-6)
+
+
+@pytest.mark.parametrize("ends", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_charge_keeps_its_sign(ends):
+    flipped = [dict(end, zero=-end["zero"], null=-end["null"]) for end in ends]
+    result = pfdcp.held_figures(flipped)
+    assert result["charge"] == pytest.approx(-5e-16)
+    assert result["static_phase"] == pytest.approx(2e-12)
+
+
+def test_mismatch_of_either_sign_counts():
+    result = pfdcp.held_figures([dict(LOW, up=190e-6, dn=200e-6), dict(HIGH, up=200e-6, dn=199e-6)])
+    assert result["mismatch"] == pytest.approx(200 * 10 / 390)
+
+
+@pytest.mark.parametrize("change", [dict(up=-200e-6), dict(dn=0.0), dict(up=float("nan"))])
+def test_pump_current_of_the_wrong_sign_fails(change):
+    with pytest.raises(spice.SimulationError, match="wrong sign at 1.35 V"):
+        pfdcp.held_figures([LOW, dict(HIGH, **change)])
+
+
+def test_one_end_only_fails():
+    with pytest.raises(spice.SimulationError, match="1 held runs"):
+        pfdcp.held_figures([LOW])
+
+
+# =============================================================================
+# Lock point and spur
+# =============================================================================
+def test_null_is_interpolated_to_the_lock_voltage():
+    lock = dict(vctrl=0.6, kvco=170e6, band=9, curve=[])
+    vlock, kvco, band, null = pfdcp.lock_point(lock, [LOW, HIGH])
+    assert (vlock, kvco, band) == (0.6, 170e6, 9)
+    assert null == pytest.approx(1e-12 - 3e-12 * 0.25)
+
+
+@pytest.mark.parametrize("vctrl, kvco", [(0.3, 170e6), (1.4, 170e6), (0.8, 0.0), (0.8, -5e6),
+                                         (float("nan"), 170e6), (0.8, float("nan"))])
+def test_lock_point_outside_the_window_fails(vctrl, kvco):
+    with pytest.raises(spice.SimulationError, match="lock point outside"):
+        pfdcp.lock_point(dict(vctrl=vctrl, kvco=kvco, band=9), [LOW, HIGH])
+
+
+def free_run(ripple, drift=0.0):
+    t = np.arange(0, pfdcp.window(pfdcp.SPUR_CYCLES - 1)[1], 5e-12)
+    vctrl = 0.75 + drift * t + ripple * np.sin(2 * math.pi * pfdcp.FREF * t + 0.3)
+    return t, {"vctrl": vctrl}
+
+
+def test_spur_from_the_ripple_at_the_reference():
+    ripple, spur = pfdcp.spur_figures(*free_run(500e-6, drift=2e3), 170e6)
+    assert ripple == pytest.approx(500e-6, rel=1e-3)
+    assert spur == pytest.approx(20 * math.log10(170e6 * 500e-6 / (2 * pfdcp.FREF)), abs=0.01)
+
+
+def test_spur_doubles_with_gain_and_ripple():
+    _, first = pfdcp.spur_figures(*free_run(250e-6), 170e6)
+    _, second = pfdcp.spur_figures(*free_run(500e-6), 340e6)
+    assert second - first == pytest.approx(40 * math.log10(2), abs=0.01)
+
+
+def test_flat_control_voltage_fails():
+    with pytest.raises(spice.SimulationError, match="no ripple"):
+        pfdcp.spur_figures(*free_run(0.0), 170e6)
+
+
+def test_short_free_run_fails():
+    t, wave = free_run(500e-6)
+    keep = t < 20e-9
+    with pytest.raises(ValueError, match="outside the waveform"):
+        pfdcp.spur_figures(t[keep], {"vctrl": wave["vctrl"][keep]}, 170e6)
+
+
+# =============================================================================
+# Waveform files
+# =============================================================================
+def test_load_reads_the_seven_vectors(tmp_path):
+    t = np.linspace(0, 1e-9, 200)
+    columns = [t * (k + 1) for k in range(7)]
+    path = tmp_path / "held.txt"
+    np.savetxt(path, np.column_stack([x for column in columns for x in (t, column)]))
+    time, wave = pfdcp.load(path)
+    assert np.allclose(time, t)
+    assert np.allclose(wave["i"], t) and np.allclose(wave["cp"], 7 * t)
+    assert np.allclose(wave["dn"], 3 * t)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("text, message", [("", "unexpected shape"),
+                                           ("0 1 2 3\n" * 200, "unexpected shape"),
+                                           (" ".join(["1"] * 14) + "\n" * 20, "unexpected shape"),
+                                           ("0 x" * 7 + "\n", "held.txt")])
+def test_load_rejects_garbled_files(tmp_path, text, message):
+    path = tmp_path / "held.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError, match=message):
+        pfdcp.load(path)
