@@ -221,3 +221,12 @@ The table below lists failures in the measurement code and the runner.
      - A singular-matrix warning that gmin stepping cleared failed the vco
        bench at tt and -40 C.
      - Only an operating point that source stepping cannot find fails.
+   * - loop.settle_figures
+     - A NaN on the fitted oscillator's frequency node read as a settled loop.
+     - Non-finite samples fail the run.
+   * - pfdcp.spur_figures
+     - A flat vctrl, as from a dead pump, reported a spur near -300 dBc.
+     - A ripple below 1 nV fails the bench.
+   * - loop.pump_trim
+     - A NaN oscillator gain chose the x0.7 pump trim.
+     - A gain that is not positive and finite fails the run.
