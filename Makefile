@@ -9,8 +9,9 @@ BENCHES  := vco pfdcp model loop divider bias dac buf
 CORNERS  := tt ss ff
 CORNER   ?= tt
 DEPS     := build/.python-deps
+UNMET    := { echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; exit 1; }
 
-.PHONY: all bench loop model test unit signoff pending layout bringup datasheet clean check-corner
+.PHONY: all bench loop model plots test unit signoff pending layout bringup datasheet clean check-corner
 
 all: test
 
@@ -34,15 +35,20 @@ check-corner:
 bench: $(DEPS) check-corner
 	@case " $(BENCHES) " in *" $(BLOCK) "*) ;; \
 	  *) echo "error: BLOCK=$(BLOCK) has no bench; use one of: $(BENCHES)" >&2; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || $(UNMET)
 
 model: $(DEPS) check-corner
-	LOOP_STANDINS=$(STANDINS) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	LOOP_STANDINS=$(STANDINS) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) || $(UNMET)
 
 loop: $(DEPS) check-corner
 	@mkdir -p doc/plots
 	LOOP_CYCLES=40 LOOP_PLOT=$(CURDIR)/doc/plots/lock_transient_$(CORNER).png LOOP_STANDINS=$(STANDINS) \
-	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || $(UNMET)
+
+plots: $(DEPS) check-corner
+	@mkdir -p doc/plots
+	VCO_PLOT=$(CURDIR)/doc/plots/vco_tuning_$(CORNER).png \
+	  $(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || $(UNMET)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -34,7 +34,7 @@ The twelve findings of the first review are listed below.
        varactor load
      - rows loop_bandwidth and phase_margin (bench model) at every corner,
        fault lpf_r1_slip
-     - EXISTS_1
+     - yes
    * - 2
      - Loop gain follows the bias current
      - A beta-multiplier pump current makes Icp·R1 spread 2.8:1, and the
@@ -44,7 +44,7 @@ The twelve findings of the first review are listed below.
        pump trim chosen from the gain that calibration measures
      - row loop_bandwidth at every corner and temperature end, logic case for
        the trim at low and high gain
-     - EXISTS_2
+     - rows at tt, ss and ff, not at the temperature ends; logic case not yet
    * - 3
      - Loop closes at a random phase
      - Free-running dividers close the loop anywhere in 6.4 ns, and 22 % of
@@ -54,7 +54,7 @@ The twelve findings of the first review are listed below.
        one edge
      - row relock_time, and the transistor run of bench loop that starts from
        the release
-     - EXISTS_3
+     - transistor run yes, relock_time not yet
    * - 4
      - Relock from standby has no power-up time
      - Relock takes 3.1 us against 2 us
@@ -62,7 +62,7 @@ The twelve findings of the first review are listed below.
      - Bias start from standby within 0.2 us, relock counted from standby
      - own row bias_start (bench bias) at every corner and temperature end,
        row relock_time
-     - EXISTS_4
+     - bias_start yes, relock_time not yet
    * - 5
      - Calibration codes closer than the counter resolves
      - Codes 16 and 48 at 100 MHz/V read 257 and 258, giving code -16 and a
@@ -72,7 +72,7 @@ The twelve findings of the first review are listed below.
        brackets the target or the counts differ by fewer than 4
      - logic cases at 100 and 250 MHz/V over window phases, row
        cold_start_time
-     - EXISTS_5
+     - not yet
    * - 6
      - DAC span follows the bias current
      - At ss and 105 C the span reaches 1.69 V and saturates
@@ -80,7 +80,7 @@ The twelve findings of the first review are listed below.
      - DAC unit current from vdd across res_high_po matched to R_T
      - own rows dac_vmin and dac_vmax (bench dac) at every corner and
        temperature end
-     - EXISTS_6
+     - yes
    * - 7
      - A reference outage corrupts the table and the lock flag
      - A window wraps and stores a code 35 LSB wrong as valid, and locked
@@ -90,7 +90,7 @@ The twelve findings of the first review are listed below.
        discards the window
      - logic cases with the reference stopped, the driver's dead-reference
        test
-     - EXISTS_7
+     - not yet
    * - 8
      - The transistor run does not start in lock
      - A balanced tank and a free first fb edge make the 200 ps offset
@@ -100,14 +100,14 @@ The twelve findings of the first review are listed below.
        measurement, with a tank initial condition and release on a reference
        edge, 200 ps early
      - transistor run of bench loop at every corner
-     - EXISTS_8
+     - yes
    * - 9
      - Lock detector accepts a slipping loop
      - A 0.3 % slip reads 255 or 256 and is declared locked
      - minor
      - Four consecutive windows summed within one count
      - logic case with a 0.3 % slip
-     - EXISTS_9
+     - not yet
    * - 10
      - Buffer tail without headroom
      - DC-coupled to a 0.6 to 0.75 V tank, the pair leaves the tail under
@@ -115,21 +115,21 @@ The twelve findings of the first review are listed below.
      - minor
      - Inputs AC-coupled through MIM and biased near 1.0 V
      - own row buf_tail_margin (bench buf) at every corner
-     - EXISTS_10
+     - yes
    * - 11
      - CI at 30 minutes with no margin
      - 134 CPU-min of benches and 9 min of faults on 8 cores
      - minor
      - Static phase from a short open-loop PFD and pump bench
      - CI wall time in the README
-     - EXISTS_11
+     - yes
    * - 12
      - Switch spill left out of the static-phase budget
      - 60 fC spills per switch, and a 16 % imbalance fails 60 ps
      - minor
      - Spill imbalance budgeted at 3 fC, net charge a cycle reported
      - row static_phase_error with mismatch at every corner
-     - EXISTS_12
+     - yes
 
 2. Second review
 ================
@@ -155,17 +155,18 @@ The six cases of the second reading are listed below with what became of them.
      - serious
      - Window errors after lock accumulated back to back, lol at two counts
      - logic cases for the drift and the uncorrected preset
-     - no
+     - not yet
    * - S2
      - Release not aligned with the reference
      - A release 1.5 ns after the reference edge with dividers reset low puts
        fb 4.4 ns early and adds 0.63 us to relock
      - serious
-     - Dividers reset high so fb comes 32 cycles after release, release
-       retimed on the reference
+     - Dividers reset high, so fb comes 32 cycles and the chain latency
+       (33.5 to 37.6 cycles in bench divider) after the release. Retiming of
+       the release on the reference comes with pll_ctrl
      - bench divider (first_edge_cycles), row relock_time from the measured
        release phase
-     - EXISTS_S2
+     - divider bench yes, relock_time not yet
    * - S3
      - Band search can pick a band that cannot reach 5.0 GHz
      - Bands at 5.010 and 4.935 GHz read as a tie at 100 MHz/V, and the lower
@@ -173,7 +174,7 @@ The six cases of the second reading are listed below with what became of them.
      - serious
      - The two nearest bands measured again in 1024-cycle windows
      - logic and model cases with the window phase swept
-     - no
+     - not yet
    * - S4
      - Stored codes checked only at their own temperature and supply
      - Calibrated at 1.71 V and -40 C, relocked at 1.89 V and 105 C, the
@@ -181,7 +182,7 @@ The six cases of the second reading are listed below with what became of them.
      - serious
      - Model cases that calibrate at one extreme and relock at the other
      - rows preset_error and relock_time with the cross cases
-     - no
+     - not yet
    * - S5
      - A stopped oscillator leaves locked set
      - cnt_clk stops, the done flag never crosses back and no judgement is
@@ -189,7 +190,7 @@ The six cases of the second reading are listed below with what became of them.
      - serious
      - Done flag timed out in the clk domain
      - logic cases with cnt_clk stopped
-     - no
+     - not yet
    * - S6
      - Standby stops the clock of the sequencer that leaves it
      - Standby with every tspc_div2 off leaves clk stopped, so relock never
@@ -197,4 +198,4 @@ The six cases of the second reading are listed below with what became of them.
      - serious
      - The reference divider has no enable and runs in standby
      - top-level relock case from standby with clk made from the reference
-     - no
+     - not yet
