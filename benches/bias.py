@@ -82,17 +82,6 @@ wrdata bias.dat v(en) i(vm_cp) i(vm_dac) i(vm_vco) i(vm_buf) i(vcore)
 """
 
 
-def read_table(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise spice.SimulationError(f"{path}: {data.shape[0]} rows, {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: non-finite samples")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def smooth(time, values):
     """Mean over SMOOTH, which removes the trapezoidal rule's step-to-step ringing."""
     uniform = np.arange(time[0], time[-1], STEP / 4)
@@ -147,14 +136,10 @@ def main():
     load_lines = loads(netlist.read_text())
     text = spice.deck("bias start-up from standby", bench(load_lines), header, netlist, tops=False)
     spice.run(text, folder, "bias")
-    values = figures(read_table(folder / "bias.dat"), vdd)
+    values = figures(spice.read_table(folder / "bias.dat"), vdd)
     for name in ("bias_start_us", "ib_cp_ua", "ib_dac_ua", "ib_vco_ua", "ib_buf_ua", "standby_ua"):
         print(f"{name} = {values[name]:.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, OSError, ValueError) as error:
-        print(f"bias: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("bias", main)

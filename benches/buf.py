@@ -147,7 +147,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as problem:
-        sys.exit(f"buf: {problem}")
+    spice.bench_main("buf", main)

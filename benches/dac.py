@@ -92,15 +92,6 @@ wrdata settle.dat v(int) v(code5)
 """
 
 
-def read_table(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: unusable waveform table")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def transfer(levels, supplies):
     """End points, LSB and code steps of the swept output, and the largest supply current."""
     curve = np.asarray(levels, dtype=float)
@@ -156,7 +147,7 @@ def main():
 
     text = spice.deck("preset DAC settling", settle_deck(filter_lines, vdd), header, netlist, tops=False)
     spice.run(text, folder, "settle")
-    settle = settling(read_table(folder / "settle.dat"), vdd, result["vmin"], result["vmax"], result["lsb"])
+    settle = settling(spice.read_table(folder / "settle.dat"), vdd, result["vmin"], result["vmax"], result["lsb"])
 
     print(f"dac_vmin_v = {result['vmin']:.4f}")
     print(f"dac_vmax_v = {result['vmax']:.4f}")
@@ -168,8 +159,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, OSError, ValueError) as error:
-        print(f"dac: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("dac", main)

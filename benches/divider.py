@@ -128,8 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"divider: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("divider", main)

@@ -72,16 +72,8 @@ class Bench:
         return spice.run(text, self.folder, name, wanted)
 
     def waves(self, name):
-        path = self.folder / f"{name}.dat"
-        if not path.is_file():
-            raise spice.SimulationError(f"{path} was not written")
-        with path.open() as handle:
-            names = handle.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-        if data.shape[0] < 10:
-            raise spice.SimulationError(f"{path}: {data.shape[0]} points")
-        table = {key: data[:, index] for index, key in enumerate(names)}
-        table["time"] = data[:, 0]
+        table = spice.read_table(self.folder / f"{name}.dat")
+        table["time"] = next(iter(table.values()))
         return table
 
 
@@ -570,8 +562,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("loop", main)

@@ -152,16 +152,9 @@ set num_threads=1
 
 
 def load(path):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 14 or data.shape[0] < 100:
-        raise spice.SimulationError(f"{path}: unexpected shape {data.shape}")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    data = data[keep]
     names = ("i", "up", "dn", "upb", "dnb", "vctrl", "cp")
-    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    time, traces = spice.read_pairs(path, len(names))
+    return time, dict(zip(names, traces))
 
 
 # =============================================================================
@@ -205,9 +198,11 @@ def held_figures(ends):
     """Figures over both window ends, each taken at the worse end or as their mean."""
     if len(ends) != len(WINDOW_ENDS):
         raise spice.SimulationError(f"{len(ends)} held runs, {len(WINDOW_ENDS)} needed")
+    # A dead or reversed side is a measured failure (a large mismatch), but a
+    # pump with no current at all leaves the mismatch undefined.
     for voltage, end in zip(WINDOW_ENDS, ends):
-        if not end["up"] > 0 or not end["dn"] > 0:
-            raise spice.SimulationError(f"pump currents of the wrong sign at {voltage} V: "
+        if not np.isfinite(end["up"]) or not np.isfinite(end["dn"]) or not end["up"] + end["dn"] > 0:
+            raise spice.SimulationError(f"no pump current to compare at {voltage} V: "
                                         f"up {end['up']:g} A, down {end['dn']:g} A")
     worst = max(ends, key=lambda end: abs(end["zero"]))
     mismatch = [200 * (end["up"] - end["dn"]) / (end["up"] + end["dn"]) for end in ends]
@@ -288,7 +283,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        sys.exit(f"pfdcp: {error}")
+    spice.bench_main("pfdcp", main)

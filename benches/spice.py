@@ -5,6 +5,9 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOPS = ROOT / "circuits" / "pll_top.spice"
@@ -89,3 +92,46 @@ def run(text, folder, name, wanted=()):
         raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
     check(output, log)
     return parse(output, wanted)
+
+
+def read_table(path, rows=10):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[0] < rows or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
+                              f"under {len(names)} names, {rows} rows or more needed")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite samples")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_pairs(path, columns, rows=100):
+    """Time and traces of a plain wrdata file, which writes each trace after its
+    own time column. Repeated time points are dropped."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < rows:
+        raise SimulationError(f"{path}: unexpected shape {data.shape}, "
+                              f"{2 * columns} columns and {rows} rows or more expected")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    data = data[keep]
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def bench_main(name, main):
+    """Run a bench's main and turn a failed simulation into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

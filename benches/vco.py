@@ -86,15 +86,8 @@ set num_threads=1
 
 
 def _load(path):
-    try:
-        table = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] < 8 or table.shape[0] < 100:
-        raise spice.SimulationError(f"{path}: waveform too short or malformed")
-    keep = np.concatenate(([True], np.diff(table[:, 0]) > 0))
-    table = table[keep]
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+    time, traces = spice.read_pairs(path, 4)
+    return (time, *traces)
 
 
 def _point(path, vctrl):
@@ -250,8 +243,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"vco: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("vco", main)

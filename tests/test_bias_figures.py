@@ -93,10 +93,3 @@ def test_smoothing_keeps_a_ramp_and_removes_ringing():
     assert np.allclose(bias.smooth(time, ramp)[inside], 1e6 * (time[inside] - lag), atol=1e-9)
     assert np.allclose(bias.smooth(time, ringing)[inside], 1e6 * (time[inside] - lag), atol=1e-4)
 
-
-@pytest.mark.parametrize("rows, message", [("0 1 2\n" * 5, "5 rows"), ("0 1 nan\n" * 20, "non-finite")])
-def test_read_table_rejects_unusable_tables(tmp_path, rows, message):
-    path = tmp_path / "bias.dat"
-    path.write_text("time v(en) i(vm_cp)\n" + rows)
-    with pytest.raises(spice.SimulationError, match=message):
-        bias.read_table(path)

@@ -156,22 +156,3 @@ def test_missing_column_fails():
     del table["v(int)"]
     with pytest.raises(spice.SimulationError, match=r"lacks v\(int\)"):
         dac.settling(table, VDD, LOW, HIGH, LSB)
-
-
-# =============================================================================
-# Waveform file
-# =============================================================================
-def test_read_table_names_the_columns(tmp_path):
-    path = tmp_path / "settle.dat"
-    rows = np.column_stack([np.arange(20.0), 2 * np.arange(20.0), 3 * np.arange(20.0)])
-    np.savetxt(path, rows, header="time v(int) v(code5)", comments="")
-    table = dac.read_table(path)
-    assert np.allclose(table["v(code5)"], 3 * np.arange(20.0))
-
-
-@pytest.mark.parametrize("rows", ["1 2 3\n" * 5, "1 2\n" * 20, "1 nan 3\n" * 20])
-def test_read_table_rejects_unusable_tables(tmp_path, rows):
-    path = tmp_path / "settle.dat"
-    path.write_text("time v(int) v(code5)\n" + rows)
-    with pytest.raises(spice.SimulationError, match="unusable"):
-        dac.read_table(path)

@@ -146,10 +146,17 @@ def test_mismatch_of_either_sign_counts():
     assert result["mismatch"] == pytest.approx(200 * 10 / 390)
 
 
-@pytest.mark.parametrize("change", [dict(up=-200e-6), dict(dn=0.0), dict(up=float("nan"))])
-def test_pump_current_of_the_wrong_sign_fails(change):
-    with pytest.raises(spice.SimulationError, match="wrong sign at 1.35 V"):
+@pytest.mark.parametrize("change", [dict(up=-200e-6, dn=200e-6), dict(up=0.0, dn=0.0), dict(up=float("nan"))])
+def test_pump_with_no_current_to_compare_fails(change):
+    with pytest.raises(spice.SimulationError, match="no pump current to compare at 1.35 V"):
         pfdcp.held_figures([LOW, dict(HIGH, **change)])
+
+
+@pytest.mark.parametrize("change, mismatch", [(dict(up=200e-6, dn=0.0), 200), (dict(up=0.0, dn=200e-6), 200),
+                                              (dict(up=-1e-6, dn=200e-6), 202.01)])
+def test_a_dead_pump_side_is_measured_as_full_mismatch(change, mismatch):
+    result = pfdcp.held_figures([LOW, dict(HIGH, **change)])
+    assert result["mismatch"] == pytest.approx(mismatch, rel=1e-3)
 
 
 def test_one_end_only_fails():

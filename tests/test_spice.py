@@ -1,6 +1,7 @@
 # =============================================================================
 # test_spice.py  Result parsing and failure checks of the ngspice runner
 # =============================================================================
+import numpy as np
 import pytest
 
 import spice
@@ -111,3 +112,48 @@ def test_check_accepts_a_gmin_failure_that_source_stepping_clears():
     spice.check("Warning: Dynamic gmin stepping failed\n"
                 "Note: Starting source stepping\n"
                 "Note: Source stepping completed\n", "run.log")
+
+
+# =============================================================================
+# Waveform files
+# =============================================================================
+def test_read_table_names_the_columns(tmp_path):
+    path = tmp_path / "settle.dat"
+    rows = np.column_stack([np.arange(20.0), 2 * np.arange(20.0), 3 * np.arange(20.0)])
+    np.savetxt(path, rows, header="time v(int) v(code5)", comments="")
+    table = spice.read_table(path)
+    assert np.allclose(table["v(code5)"], 3 * np.arange(20.0))
+    assert np.allclose(table["time"], np.arange(20.0))
+
+
+@pytest.mark.parametrize("rows, message", [("0 1 2\n" * 5, "5 rows"),
+                                           ("0 1\n" * 20, "2 columns under 3 names"),
+                                           ("0 1 nan\n" * 20, "non-finite")])
+def test_read_table_rejects_unusable_tables(tmp_path, rows, message):
+    path = tmp_path / "bias.dat"
+    path.write_text("time v(en) i(vm_cp)\n" + rows)
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.read_table(path)
+
+
+def test_read_table_rejects_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError, match="was not written"):
+        spice.read_table(tmp_path / "absent.dat")
+
+
+def test_read_pairs_drops_repeated_time_points(tmp_path):
+    t = np.array([0.0, 1.0, 1.0, 2.0, 3.0])
+    path = tmp_path / "pairs.txt"
+    np.savetxt(path, np.column_stack([t, 2 * t, t, -t]))
+    time, (double, negative) = spice.read_pairs(path, 2, rows=4)
+    assert np.allclose(time, [0, 1, 2, 3])
+    assert np.allclose(double, [0, 2, 4, 6]) and np.allclose(negative, [0, -1, -2, -3])
+
+
+def test_bench_main_exits_non_zero_on_a_failed_simulation(capsys):
+    def failing():
+        raise spice.SimulationError("run.log: Error: no such vector v(outp)")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_main("vco", failing)
+    assert stop.value.code == 1
+    assert "vco: run.log" in capsys.readouterr().err
