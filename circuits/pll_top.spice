@@ -16,7 +16,7 @@ xcoil outp outn vss coil_pi
 * Feedback divider, 32
 * -----------------------------------------------------------------------------
 * Every stage after the CML divider resets high, so the first fb rising edge
-* comes 32 oscillator cycles after rst falls and lands on a reference edge.
+* comes 32 oscillator cycles and the chain latency after rst falls.
 .subckt divchain inp inn fb rst en vdd vss
 xcml   inp inn d2p d2n en vdd vss cml_div2
 xdiv4  d2p rst d4 vdd vss tspc_div2
