@@ -2,10 +2,10 @@
 # bias.py  Bias start-up from standby into its consumers
 # =============================================================================
 import re
-import sys
 
 import numpy as np
 
+import measure
 import spice
 
 EDGE = 20e-9
@@ -93,18 +93,10 @@ def smooth(time, values):
 
 
 def figures(table, vdd):
-    columns = ("time", "v(en)", "i(vm_cp)", "i(vm_dac)", "i(vm_vco)", "i(vm_buf)", "i(vcore)")
-    missing = [name for name in columns if name not in table]
-    if missing:
-        raise spice.SimulationError(f"start-up table lacks {', '.join(missing)}")
+    spice.require(table, ("time", "v(en)", "i(vm_cp)", "i(vm_dac)", "i(vm_vco)", "i(vm_buf)", "i(vcore)"),
+                  "start-up table")
     time = table["time"]
-    enable = table["v(en)"]
-    rising = np.nonzero((enable[:-1] < 0.5 * vdd) & (enable[1:] >= 0.5 * vdd))[0]
-    if rising.size != 1:
-        raise spice.SimulationError(f"en crosses half supply {rising.size} times, expected once")
-    index = rising[0]
-    edge = time[index] + (0.5 * vdd - enable[index]) * (time[index + 1] - time[index]) / (
-        enable[index + 1] - enable[index])
+    edge = measure.single_crossing(time, table["v(en)"], 0.5 * vdd, "rise", "en")
 
     before = time < EDGE - 2e-9
     final = time >= STOP - FINAL_WINDOW

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import measure
 import spice
 
 CODES = 64
@@ -109,16 +110,10 @@ def transfer(levels, supplies):
 
 
 def settling(table, vdd, start, final, lsb):
-    missing = [name for name in ("time", "v(code5)", "v(int)") if name not in table]
-    if missing:
-        raise spice.SimulationError(f"settling table lacks {', '.join(missing)}")
+    spice.require(table, ("time", "v(code5)", "v(int)"), "settling table")
     time = table["time"]
-    code = table["v(code5)"]
-    crossing = np.nonzero((code[:-1] < 0.5 * vdd) & (code[1:] >= 0.5 * vdd))[0]
-    if crossing.size != 1:
-        raise spice.SimulationError(f"code5 crosses half supply {crossing.size} times, expected once")
-    edge = time[crossing[0]]
-    if crossing[0] == 0:
+    edge = measure.single_crossing(time, table["v(code5)"], 0.5 * vdd, "rise", "code5")
+    if edge <= time[1]:
         raise spice.SimulationError("code5 rises at the first sample, so the output before the step is unknown")
     output = table["v(int)"]
     if abs(output[time < edge][-1] - start) > lsb:

@@ -89,6 +89,14 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def single_crossing(t, v, level, edge="rise", what="signal"):
+    """Time of the one crossing of level, for a step that must happen once."""
+    found = crossings(t, v, level, edge)
+    if found.size != 1:
+        raise ValueError(f"{what} crosses {level:g} {found.size} times, expected once")
+    return float(found[0])
+
+
 def _rising(t, v, level, needed, what):
     edges = crossings(t, v, level, "rise")
     if edges.size < needed:

@@ -113,6 +113,13 @@ def read_table(path, rows=10):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def require(table, names, what):
+    """Fail when a waveform table lacks a vector the bench reads."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise SimulationError(f"{what} lacks {', '.join(missing)}")
+
+
 def read_pairs(path, columns, rows=100):
     """Time and traces of a plain wrdata file, which writes each trace after its
     own time column. Repeated time points are dropped."""

@@ -66,7 +66,7 @@ def test_output_still_moving_at_the_end_fails():
 def test_second_enable_edge_fails():
     table = start_up({})
     table["v(en)"][(table["time"] > 300e-9) & (table["time"] < 310e-9)] = 0.0
-    with pytest.raises(spice.SimulationError, match="en crosses half supply 2 times"):
+    with pytest.raises(ValueError, match="en crosses 0.9 2 times, expected once"):
         bias.figures(table, VDD)
 
 

@@ -134,14 +134,14 @@ def test_output_that_never_moves_fails():
 def test_second_code_edge_fails():
     table = settle_table(30e-9)
     table["v(code5)"][(table["time"] > 300e-9) & (table["time"] < 310e-9)] = 0.0
-    with pytest.raises(spice.SimulationError, match="crosses half supply 2 times"):
+    with pytest.raises(ValueError, match="code5 crosses 0.9 2 times, expected once"):
         dac.settling(table, VDD, LOW, HIGH, LSB)
 
 
 def test_code_that_never_rises_fails():
     table = settle_table(30e-9)
     table["v(code5)"] = np.zeros(table["time"].size)
-    with pytest.raises(spice.SimulationError, match="crosses half supply 0 times"):
+    with pytest.raises(ValueError, match="code5 crosses 0.9 0 times, expected once"):
         dac.settling(table, VDD, LOW, HIGH, LSB)
 
 

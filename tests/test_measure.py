@@ -278,3 +278,21 @@ def test_correction_shrinks_both_directions():
         measure.correction_shrinks([1e-12, 2e-12])
     with pytest.raises(ValueError, match="NaN"):
         measure.correction_shrinks([1e-12, float("nan"), 2e-12])
+
+
+def test_single_crossing_finds_the_one_step():
+    t = np.linspace(0, 10e-9, 101)
+    step = np.where(t < 4e-9, 0.0, 1.8)
+    # the sampled jump lies between 3.9 and 4.0 ns, so half supply is at 3.95 ns
+    assert measure.single_crossing(t, step, 0.9, "rise", "en") == pytest.approx(3.95e-9)
+    assert measure.single_crossing(t, 1.8 - step, 0.9, "fall", "en") == pytest.approx(3.95e-9)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_single_crossing_fails_on_none_or_two(count):
+    t = np.linspace(0, 10e-9, 101)
+    v = np.zeros_like(t)
+    for start in (2e-9, 6e-9)[:count]:
+        v[(t >= start) & (t < start + 1e-9)] = 1.8
+    with pytest.raises(ValueError, match=f"en crosses 0.9 {count} times, expected once"):
+        measure.single_crossing(t, v, 0.9, "rise", "en")
