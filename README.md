@@ -144,7 +144,7 @@ built yet, with a reason each.
 ## 5. Verification
 
 .ci/run installs what it uses and calls `make test`. The CI wall time of the
-named run was 780 s (13 minutes) on 8 cores. The design review's findings and the test or
+named run was 666 s (11 minutes) on 8 cores. The design review's findings and the test or
 run that covers each are in doc/design_review.rst, the design failures met
 while building are in doc/failures.rst, and the rules that the control logic
 must keep are in doc/control_logic.rst.
