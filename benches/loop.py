@@ -294,6 +294,7 @@ def model_stage(bench):
     up, down = pump_current(bench, vlock, trim)
     icp = 0.5 * (up + down)
     f, z, start["cvar"], start["tank_cm"] = filter_response(bench, start, vlock)
+    start.update(icp=icp, icp_up=up, icp_dn=down, f_filter=f, z_filter=z, trim_factor=factor, levels=levels)
     g = loop_model.open_loop(f, icp, kvco, N, z)
     h = loop_model.closed_loop(g, N)
     figures = dict(bw_mhz=loop_model.bandwidth(f, h) / 1e6, pm_deg=loop_model.phase_margin(f, g),

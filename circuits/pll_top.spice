@@ -32,14 +32,25 @@ cw_d2n d2n vss 2f
 + b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd vss
 xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd vss bias
-xpfd   ref fb rst_fb up upb dn dnb vdd vss pfd
-xcp    up upb dn dnb cp cp_en icp1 icp0 ib_cp vdd vss cp
+xpfd   ref fb rst_fb_r up upb dn dnb vdd vss pfd
+xcp    up upb dn dnb cp cp_en_r icp1 icp0 ib_cp vdd vss cp
 xlpf   cp int vctrl vss lpf
-xdac   code5 code4 code3 code2 code1 code0 preset int ib_dac vdd vss dac
+xdac   code5 code4 code3 code2 code1 code0 preset_r int ib_dac vdd vss dac
 xvco   tankp tankn vctrl b3 b2 b1 b0 ib_vco pwr_en vdd vss vco
-xdiv   tankp tankn fb rst_fb pwr_en vdd vss divchain
+xdiv   tankp tankn fb rst_fb_r pwr_en vdd vss divchain
 xbuf   tankp tankn ck_p ck_n ib_buf pwr_en vdd vss cml_buf
-xcount fb rst_fb cnt_clk vdd vss div4
+xcount fb rst_fb_r cnt_clk vdd vss div4
+
+* Release retiming
+* The logic changes rst_fb, preset and cp_en on a clk edge, a TSPC delay
+* after a reference edge. Each is released on the next reference edge, so the
+* loop closes a fixed flop delay after ref. Entering reset, preset or pump off
+* is asynchronous, so a dead reference still opens the pump and holds vctrl.
+xirst  rst_fb vss vss vdd vdd rst_fb_n sky130_fd_sc_hd__inv_1
+xipre  preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1
+xrrst  ref rst_fb rst_fb_n vss vss vdd vdd rst_fb_r sky130_fd_sc_hd__dfstp_1
+xrpre  ref preset preset_n vss vss vdd vdd preset_r sky130_fd_sc_hd__dfstp_1
+xrcp   ref cp_en cp_en vss vss vdd vdd cp_en_r sky130_fd_sc_hd__dfrtp_1
 
 * The reference divider has no reset and runs in standby too, because the
 * sequencer that leaves standby runs on clk.
@@ -51,4 +62,5 @@ cw_fb    fb    vss 3f
 cw_cp    cp    vss 4f
 cw_int   int   vss 6f
 cw_vctrl vctrl vss 5f
+cw_rfb   rst_fb_r vss 4f
 .ends pll_top
