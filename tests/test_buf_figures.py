@@ -61,7 +61,7 @@ def test_duty_farthest_from_half_is_reported(order):
 
 
 def test_flat_output_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="toggles 0 times"):
         buf.figures(table(lambda t: 0 * t + 0.3), 1.8)
 
 
@@ -70,12 +70,12 @@ def test_garbled_output_fails():
         wave = 0.9 * np.sin(OMEGA * t)
         wave[wave.size // 2] = np.nan
         return wave
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="NaN or infinite"):
         buf.figures(table(broken), 1.8)
 
 
 def test_missing_column_fails():
     data = table(lambda t: 0.9 * np.sin(OMEGA * t))
     del data["i(vbuf)"]
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match=r"i\(vbuf\)"):
         buf.figures(data, 1.8)

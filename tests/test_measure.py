@@ -233,18 +233,20 @@ def test_edge_ratio_counts_exactly(ratio):
     assert measure.edge_ratio(t, fast, t, slow, 0.9, 0.9) == ratio
 
 
-def test_edge_ratio_sees_uneven_division():
-    # 33 fast edges in the first slow cycle and 31 in the second
-    slow_edges = np.array([1e-9, 7.4e-9, 13.8e-9])
-    fast_edges = np.concatenate((np.linspace(1.1e-9, 7.3e-9, 33), np.linspace(7.5e-9, 13.7e-9, 31)))
-    t = np.linspace(0.0, 15e-9, 150001)
+@pytest.mark.parametrize("counts, expected", [((32, 32, 31), 31.0), ((32, 33, 32), 33.0)])
+def test_edge_ratio_sees_uneven_division(counts, expected):
+    # the slow cycle farthest from the mean count is reported, high or low
+    slow_edges = np.array([1e-9, 7.4e-9, 13.8e-9, 20.2e-9])
+    fast_edges = np.concatenate([np.linspace(start + 0.1e-9, start + 6.3e-9, count)
+                                 for start, count in zip(slow_edges, counts)])
+    t = np.linspace(0.0, 22e-9, 220001)
     slow = np.zeros(t.size)
     fast = np.zeros(t.size)
     for edge in slow_edges:
         slow[(t >= edge) & (t < edge + 1e-9)] = 1.0
     for edge in fast_edges:
         fast[(t >= edge) & (t < edge + 0.05e-9)] = 1.0
-    assert measure.edge_ratio(t, fast, t, slow, 0.5, 0.5) in (31.0, 33.0)
+    assert measure.edge_ratio(t, fast, t, slow, 0.5, 0.5) == expected
 
 
 def test_edge_ratio_rejects_short_traces():
