@@ -1,0 +1,23 @@
+// =============================================================================
+// pll_reset_sync.sv  Reset asserted at once, released on clk
+// =============================================================================
+`timescale 1ns/1ps
+
+module pll_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_n_out
+);
+
+  logic meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta      <= 1'b0;
+      rst_n_out <= 1'b0;
+    end else begin
+      meta      <= 1'b1;
+      rst_n_out <= meta;
+    end
+
+endmodule
