@@ -598,8 +598,11 @@ async def register_writes_under_override(dut):
     check(values == [500, 2044], f"TARGET, WINDOW read {values}")
     await bench.write(table_address(11), VALID | (1 << 8) | 40)
     check(await bench.read(table_address(11)) == VALID | (1 << 8) | 40, "TABLE11 write lost")
-    _, error = await bench.read(0x3c, raw=True)
-    check(int(error) == 1, "no pslverr for an unmapped address")
+    for address in (0x3c, 0x80, 0xc0, 0x41):
+        _, error = await bench.read(address, raw=True)
+        check(int(error) == 1, f"no pslverr at unmapped address {address:#x}")
+    await bench.write(0x80 + 4 * 11, 0)
+    check(await bench.read(table_address(11)) == VALID | (1 << 8) | 40, "TABLE11 written through 0xac")
 
 
 # =============================================================================

@@ -13,8 +13,8 @@ module pll_counter (
   input  logic [15:0] length,       // clk cycles a window
   output logic        done,         // count holds a closed window
   output logic        timeout,
-  output logic [15:0] count,
-  output logic        busy,
+  output logic [15:0] count,        // rising edges of cnt_clk
+  output logic [16:0] count_fine,   // rising and falling edges, half counts
 
   // cnt_clk side
   input  logic        cnt_clk,
@@ -32,6 +32,7 @@ module pll_counter (
   logic [1:0]  echo;
   logic [1:0]  echo_clk;
   logic [15:0] held;
+  logic [15:0] held_falls;
   logic [15:0] timer;
   logic        running;
   logic        draining;
@@ -61,6 +62,7 @@ module pll_counter (
       done     <= 1'b0;
       timeout  <= 1'b0;
       count    <= '0;
+      count_fine <= '0;
     end else begin
       done    <= 1'b0;
       timeout <= 1'b0;
@@ -80,8 +82,9 @@ module pll_counter (
       end else begin
         // result of the last closed window
         if (pending && acknowledged && !closing) begin
-          count   <= held;
-          done    <= 1'b1;
+          count      <= held;
+          count_fine <= {1'b0, held} + {1'b0, held_falls};
+          done       <= 1'b1;
           pending <= 1'b0;
           if (draining)
             draining <= 1'b0;
@@ -121,29 +124,63 @@ module pll_counter (
       end
     end
 
-  assign busy = running || draining;
-
   // ===========================================================================
   // cnt_clk domain
   // ===========================================================================
-  logic [1:0]  mark_cnt;
+  // Window edges are taken on both edges of cnt_clk, each side through its own
+  // synchroniser and counting its own edges. The two counts sample the window
+  // half a cycle apart, so their sum has half-count resolution.
+  logic [1:0]  mark_rise;
+  logic [1:0]  seen_rise;
+  logic [1:0]  seen_delayed;
   logic [15:0] tally;
+  logic [1:0]  mark_fall_meta;
+  logic [1:0]  mark_fall;
+  logic [1:0]  seen_fall;
+  logic [15:0] tally_fall;
 
-  pll_sync #(.WIDTH(2)) mark_sync (.clk(cnt_clk), .rst_n(cnt_rst_n), .d(mark), .q(mark_cnt));
+  pll_sync #(.WIDTH(2)) mark_sync (.clk(cnt_clk), .rst_n(cnt_rst_n), .d(mark), .q(mark_rise));
 
   // The edge that sees a new mark is the first of the next window. held is
   // read in clk two flops after echo moves and stays put for a whole window.
+  // echo trails the rising side by two cycles, so the falling side has taken
+  // the same window edge before it is read.
   always_ff @(posedge cnt_clk or negedge cnt_rst_n)
     if (!cnt_rst_n) begin
-      echo  <= 2'b00;
-      tally <= '0;
-      held  <= '0;
-    end else if (mark_cnt != echo) begin
-      echo  <= mark_cnt;
-      held  <= tally;
-      tally <= 16'd1;
-    end else if (tally != 16'hffff) begin
-      tally <= tally + 16'd1;
+      seen_rise    <= 2'b00;
+      seen_delayed <= 2'b00;
+      echo         <= 2'b00;
+      tally        <= '0;
+      held         <= '0;
+    end else begin
+      seen_delayed <= seen_rise;
+      echo         <= seen_delayed;
+      if (mark_rise != seen_rise) begin
+        seen_rise <= mark_rise;
+        held      <= tally;
+        tally     <= 16'd1;
+      end else if (tally != 16'hffff) begin
+        tally <= tally + 16'd1;
+      end
+    end
+
+  always_ff @(negedge cnt_clk or negedge cnt_rst_n)
+    if (!cnt_rst_n) begin
+      mark_fall_meta <= 2'b00;
+      mark_fall      <= 2'b00;
+      seen_fall      <= 2'b00;
+      tally_fall     <= '0;
+      held_falls     <= '0;
+    end else begin
+      mark_fall_meta <= mark;
+      mark_fall      <= mark_fall_meta;
+      if (mark_fall != seen_fall) begin
+        seen_fall  <= mark_fall;
+        held_falls <= tally_fall;
+        tally_fall <= 16'd1;
+      end else if (tally_fall != 16'hffff) begin
+        tally_fall <= tally_fall + 16'd1;
+      end
     end
 
 endmodule

@@ -122,20 +122,21 @@ module pll_ctrl
   // ===========================================================================
   logic        counter_start, counter_stop, counter_continuous;
   logic [15:0] counter_length;
-  logic        counter_done, counter_timeout, counter_busy;
+  logic        counter_done, counter_timeout;
   logic [15:0] count;
+  logic [16:0] count_fine;
   logic        lock_clear, lost;
 
   pll_counter counter (
     .clk(clk), .rst_n(core_rst_n),
     .start(counter_start), .stop(counter_stop), .continuous(counter_continuous),
     .length(counter_length), .done(counter_done), .timeout(counter_timeout),
-    .count(count), .busy(counter_busy),
+    .count(count), .count_fine(count_fine),
     .cnt_clk(cnt_clk), .cnt_rst_n(cnt_rst_n));
 
   pll_lock lock (
     .clk(clk), .rst_n(core_rst_n), .clear(lock_clear),
-    .done(counter_done), .count(count), .target(target),
+    .done(counter_done), .count_fine(count_fine), .target(target),
     .locked(locked), .lost(lost));
 
   logic       drive;

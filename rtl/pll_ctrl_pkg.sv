@@ -9,7 +9,8 @@ package pll_ctrl_pkg;
   // Sequence timing in clk cycles (12.8 ns)
   // ---------------------------------------------------------------------------
   localparam int POWER_UP_CYCLES = 16;    // 0.205 us for the bias start
-  localparam int SETTLE_CYCLES   = 24;    // band or code step before a window
+  localparam int BAND_CYCLES     = 8;     // band step before a window
+  localparam int SETTLE_CYCLES   = 24;    // DAC code step before a window
   localparam int PRESET_CYCLES   = 24;    // DAC and C1 plate, 0.307 us
   localparam int CLOSING_CYCLES  = 4;     // last preset cycles with rst_fb high
 
@@ -43,8 +44,7 @@ package pll_ctrl_pkg;
   // ---------------------------------------------------------------------------
   // Lock detector, errors in quarter counts of a short window
   // ---------------------------------------------------------------------------
-  localparam int LOCK_GROUPS       = 2;   // groups of four windows on target
-  localparam int LOL_TOTAL_QUARTER = 8;   // two counts accumulated
+  localparam int LOL_TOTAL_QUARTER  = 8;  // two counts accumulated
   localparam int LOL_WINDOW_QUARTER = 12; // three counts in one window
 
   // ---------------------------------------------------------------------------

@@ -196,7 +196,7 @@ module pll_regs
           ADDR_TARGET: target    <= pwdata[15:0];
           ADDR_WINDOW: window    <= {pwdata[15:2], 2'b00};
           default:
-            if (paddr >= ADDR_TABLE && paddr[1:0] == 2'b00)
+            if (in_map && paddr >= ADDR_TABLE)
               table_entry[table_index] <= {pwdata[31], pwdata[9:8], pwdata[5:0]};
         endcase
       end

@@ -253,7 +253,8 @@ module pll_sequencer
 
             end else if (counter_done) begin
               measuring <= 1'b0;
-              timer     <= SETTLE_CYCLES;
+              timer     <= (state == ST_SEARCH || (state == ST_REMEASURE && !second))
+                           ? BAND_CYCLES : SETTLE_CYCLES;
               case (state)
 
                 // bands fall in frequency as the code rises, so look for the
