@@ -126,7 +126,7 @@ module pll_regs
       target        <= TARGET_RESET;
       window        <= WINDOW_RESET;
       host_band     <= '0;
-      host_code     <= MID_CODE;
+      host_code     <= '0;
       host_icp      <= ICP_X1;
       table_ack     <= 1'b0;
       lol_sticky    <= 1'b0;
