@@ -4,6 +4,7 @@
 # =============================================================================
 import json
 import os
+import re
 import pathlib
 import shutil
 import sys
@@ -43,6 +44,15 @@ def results(path):
     return cases
 
 
+def declared(module):
+    """Names of the cocotb tests in the bench's test module."""
+    text = (BENCHES / f"{module}.py").read_text()
+    names = re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", text, flags=re.M)
+    if not names:
+        raise BenchError(f"no cases found in benches/{module}.py")
+    return names
+
+
 def unknown_outputs(folder):
     path = folder / "unknown_outputs.json"
     try:
@@ -77,7 +87,6 @@ def main():
                 results_xml=str(xml), seed=1, log_file=folder / "sim.log")
 
     cases = results(xml)
-    unknown = unknown_outputs(folder)
     failed = [(name, message) for name, message in cases if message is not None]
     for name, message in failed:
         line = f"failed case {name}: {message.splitlines()[0] if message.strip() else 'failed'}"
@@ -85,14 +94,24 @@ def main():
         print(line, file=sys.stderr)
     print(f"failures = {len(failed)}")
     print(f"cases = {len(cases)}")
-    print(f"unknown_outputs = {unknown}")
+
+    # A case missing from the results means the simulation stopped early.
+    if not os.environ.get("COCOTB_TEST_FILTER"):
+        missing = sorted(set(declared(MODULE)) - {name for name, _ in cases})
+        if missing:
+            raise BenchError(f"cases with no result: {', '.join(missing)}")
+    print(f"unknown_outputs = {unknown_outputs(folder)}")
 
 
 if __name__ == "__main__":
+    # The cocotb runner reports a failed build or simulator start as
+    # SystemExit or a subprocess error, so every exception ends the bench.
     try:
         main()
-    except (BenchError, OSError, SystemExit) as error:
-        if isinstance(error, SystemExit) and error.code in (0, None):
-            raise
-        print(f"logic: {error}", file=sys.stderr)
+    except SystemExit as error:
+        if error.code not in (0, None):
+            print(f"logic: simulator run stopped ({error.code})", file=sys.stderr)
+            sys.exit(1)
+    except Exception as error:
+        print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -34,7 +34,7 @@ band 0, code 0, icp 01).
      - Feedback clock after the second div4 (39.0625 MHz at lock)
    * - pclk
      - in
-     - Host clock of the register block, 10 MHz or faster
+     - Host clock of the register block, 10 to 200 MHz
    * - presetn
      - in
      - APB reset, active low
@@ -193,7 +193,7 @@ TABLE instead.
 =================
 
 The pclk domain watches the heartbeat. When it has not moved for 32 pclk
-cycles, ref_dead is set and stays set until the next start or relock.
+cycles (0.64 us at 50 MHz), ref_dead is set and stays set until the next start or relock.
 ref_dead resets the clk and cnt_clk core logic asynchronously, which forces
 cp_en low so that vctrl holds, clears locked and drops any open window.
 pwr_en, preset, rst_fb, band, code and icp hold their values. A table write
@@ -243,7 +243,7 @@ prints failures, cases and unknown_outputs.
    * - Calibration at 100 and 250 MHz/V, eight phases each
      - No cal_fail, trim x1.4 and x0.7, preset within 0.2 %
      - calibration_100_mhz_per_v, calibration_250_mhz_per_v
-   * - No band brackets the target, and counts 4 apart or less
+   * - No band brackets the target, and counts fewer than 4 apart
      - cal_fail, TABLE untouched, standby
      - cal_fail_no_band_brackets, cal_fail_counts_too_close
    * - cnt_clk stopped while locked, and during calibration

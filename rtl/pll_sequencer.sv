@@ -85,6 +85,13 @@ module pll_sequencer
   wire [17:0] four_count   = {count, 2'b00};
   wire signed [25:0] span_wide = {{8{span[17]}}, span};
 
+  // Bands fall in frequency as the code rises, so the search looks for the
+  // first band below target between 1 and 15.
+  wire       below         = four_count < {2'b00, target};
+  wire [3:0] search_low    = below ? low_band : band + 4'd1;
+  wire [3:0] search_high   = below ? band : high_band;
+  wire [4:0] search_middle = {1'b0, search_low} + {1'b0, search_high};
+
   // ---------------------------------------------------------------------------
   // Distance of a long-window count from target, and pump trim from the gain
   // ---------------------------------------------------------------------------
@@ -257,27 +264,17 @@ module pll_sequencer
                            ? BAND_CYCLES : SETTLE_CYCLES;
               case (state)
 
-                // bands fall in frequency as the code rises, so look for the
-                // first band below target between 1 and 15
-                ST_SEARCH: begin : search_step
-                  logic [3:0] low, high;
-                  logic [4:0] middle;
-                  low  = low_band;
-                  high = high_band;
-                  if (four_count < {2'b00, target})
-                    high = band;
-                  else
-                    low = band + 4'd1;
-                  middle    = {1'b0, low} + {1'b0, high};
-                  low_band  <= low;
-                  high_band <= high;
-                  if (low == high) begin
-                    first_band <= low - 4'd1;
-                    band       <= low - 4'd1;
+                // bisection
+                ST_SEARCH: begin
+                  low_band  <= search_low;
+                  high_band <= search_high;
+                  if (search_low == search_high) begin
+                    first_band <= search_low - 4'd1;
+                    band       <= search_low - 4'd1;
                     second     <= 1'b0;
                     state      <= ST_REMEASURE;
                   end else begin
-                    band <= middle[4:1];
+                    band <= search_middle[4:1];
                   end
                 end
 

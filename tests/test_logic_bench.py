@@ -40,3 +40,9 @@ def test_unknown_outputs(tmp_path):
     (tmp_path / "unknown_outputs.json").write_text("{}")
     with pytest.raises(logic.BenchError):
         logic.unknown_outputs(tmp_path)
+
+
+def test_declared_cases_found():
+    names = logic.declared("logic_tests")
+    assert "reset_in_every_mode" in names and "band_tie_phase_sweep" in names
+    assert len(names) == len(set(names))
