@@ -94,7 +94,7 @@ def body(offsets, runs, stop, band=None):
             control += [f"alterparam vh={voltage}", f"alterparam rh={resistance}",
                         f"alterparam vic={initial}", "reset"]
         control += [f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
-                    f"wrdata {name} i(vhold) v(up) v(dn) v(upb) v(dnb) v(vctrl) v(cp)"]
+                    f"wrdata {name} i(vhold) v(up) v(dn) v(upb) v(dnb) v(vctrl) v(cp) v(ref) v(fb)"]
     control = "\n".join(control)
     voltage, resistance, initial, _ = runs[0]
 
@@ -152,7 +152,7 @@ set num_threads=1
 
 
 def load(path):
-    names = ("i", "up", "dn", "upb", "dnb", "vctrl", "cp")
+    names = ("i", "up", "dn", "upb", "dnb", "vctrl", "cp", "ref", "fb")
     time, traces = spice.read_pairs(path, len(names))
     return time, dict(zip(names, traces))
 
@@ -189,8 +189,14 @@ def held_end(t, wave, last, level):
     cycle = last[0.0]
     times = {(name, d): edge(t, wave[name], level, d, cycle, name)
              for name in ("up", "dn") for d in ("rise", "fall")}
+    inputs = {name: edge(t, wave[name], level, "rise", cycle, name) for name in ("ref", "fb")}
     width = 0.5 * (times["up", "fall"] - times["up", "rise"] + times["dn", "fall"] - times["dn", "rise"])
-    skew = max(abs(times["up", d] - times["dn", d]) for d in ("rise", "fall"))
+
+    # Rising skew is taken from the PFD's own inputs, so the random delay of
+    # the bench's input buffers stays in the static phase and out of the skew.
+    rise = (times["up", "rise"] - inputs["ref"]) - (times["dn", "rise"] - inputs["fb"])
+    fall = times["up", "fall"] - times["dn", "fall"]
+    skew = max(abs(rise), abs(fall))
     return dict(null=null, zero=charge[0.0], up=up, dn=dn, width=width, skew=skew)
 
 

@@ -22,22 +22,27 @@ def pulse(t, rise, fall):
                      [0, VDD, VDD, 0], left=0, right=0)
 
 
-def held(up_current=200e-6, down_current=200e-6, leak=0.0, skew=0.0, drop=None):
-    """PFD and pump waves over the schedule: up on at ref, dn on at fb, both off after reset.
+def held(up_current=200e-6, down_current=200e-6, leak=0.0, skew=0.0, late_fb=0.0, late_reset=0.0, drop=None):
+    """PFD inputs and pump waves over the schedule: up on at ref, dn on at fb, both off after reset.
 
-    skew delays both dn edges; drop removes one pulse as (name, cycle).
+    skew delays both dn edges and late_reset the dn fall alone; late_fb delays
+    the fb input and the dn rise with it, as a slow input buffer would; drop
+    removes one pulse as (name, cycle).
     """
     stop = pfdcp.window(len(OFFSETS) - 1)[1] + 0.5e-9
     t = np.arange(0, stop, GRID)
-    wave = {"up": np.zeros(t.size), "dn": np.zeros(t.size)}
+    wave = {name: np.zeros(t.size) for name in ("up", "dn", "ref", "fb")}
     for cycle, offset in enumerate(OFFSETS):
         ref = pfdcp.START + cycle * pfdcp.PERIOD
-        fb = ref + offset
+        fb = ref + offset + late_fb
         off = max(ref, fb) + RESET
+        for name, rise in (("ref", ref), ("fb", fb)):
+            if drop != (name, cycle):
+                wave[name] += pulse(t, rise, rise + pfdcp.PERIOD / 2)
         if drop != ("up", cycle):
             wave["up"] += pulse(t, ref, off)
         if drop != ("dn", cycle):
-            wave["dn"] += pulse(t, fb + skew, off + skew)
+            wave["dn"] += pulse(t, fb + skew, off + skew + late_reset)
     wave["i"] = (up_current * wave["up"] - down_current * wave["dn"]) / VDD + leak
     return t, wave
 
@@ -89,10 +94,27 @@ def test_skew_and_reset_width():
     assert end["width"] == pytest.approx(RESET, abs=0.1e-12)
 
 
+def test_skew_of_the_falling_edges_alone():
+    t, wave = held(late_reset=-9e-12)
+    end = pfdcp.held_end(t, wave, LAST, VDD / 2)
+    assert end["skew"] == pytest.approx(9e-12, abs=0.1e-12)
+    assert end["width"] == pytest.approx(RESET - 4.5e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("late", [6e-12, -6e-12])
+def test_a_late_input_buffer_is_not_pfd_skew(late):
+    # the input delay moves the null by the same amount, but the PFD adds no skew
+    t, wave = held(late_fb=late)
+    end = pfdcp.held_end(t, wave, LAST, VDD / 2)
+    assert end["skew"] == pytest.approx(0, abs=0.1e-12)
+    assert end["null"] == pytest.approx(-late, abs=0.3e-12)
+
+
 @pytest.mark.parametrize("name, cycle, message", [
     ("up", 1, "cycle 1: up has no rise edge"),
     ("dn", 5, "cycle 5: dn has no rise edge"),
     ("up", 4, "cycle 4: up has no rise edge"),
+    ("fb", 1, "cycle 1: fb has no rise edge"),
 ])
 def test_missing_pulse_fails(name, cycle, message):
     t, wave = held(drop=(name, cycle))
@@ -214,22 +236,22 @@ def test_short_free_run_fails():
 # =============================================================================
 # Waveform files
 # =============================================================================
-def test_load_reads_the_seven_vectors(tmp_path):
+def test_load_reads_the_nine_vectors(tmp_path):
     t = np.linspace(0, 1e-9, 200)
-    columns = [t * (k + 1) for k in range(7)]
+    columns = [t * (k + 1) for k in range(9)]
     path = tmp_path / "held.txt"
     np.savetxt(path, np.column_stack([x for column in columns for x in (t, column)]))
     time, wave = pfdcp.load(path)
     assert np.allclose(time, t)
     assert np.allclose(wave["i"], t) and np.allclose(wave["cp"], 7 * t)
-    assert np.allclose(wave["dn"], 3 * t)
+    assert np.allclose(wave["dn"], 3 * t) and np.allclose(wave["fb"], 9 * t)
 
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("text, message", [("", "unexpected shape"),
                                            ("0 1 2 3\n" * 200, "unexpected shape"),
                                            (" ".join(["1"] * 14) + "\n" * 20, "unexpected shape"),
-                                           ("0 x" * 7 + "\n", "held.txt")])
+                                           ("0 x" * 9 + "\n", "held.txt")])
 def test_load_rejects_garbled_files(tmp_path, text, message):
     path = tmp_path / "held.txt"
     path.write_text(text)
