@@ -33,7 +33,7 @@ xmpe2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 * source nodes pd and nd stay put. Each current goes to out or to the dump,
 * and the dump is held at out, so steering moves no charge through out.
 xmpp1 pe enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ off with en low, out then floats
-xmpp2 pd vbp pe vdd sky130_fd_pr__pfet_01v8 w=300 l=1.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ 200 uA, low Vt for gate range, 400 um2 to match the replica
+xmpp2 pd vbp pe vdd sky130_fd_pr__pfet_01v8 w=300 l=1.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ regular Vt and 450 um2, so it matches the replica to 0.5 %
 xmpp3 out upb pd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 50 mV at x1, so the source stays saturated at out = 1.35 V
 xmpp4 dump up pd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xmnn4 out dn nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,8 +85,8 @@ xmnc6 pm nc2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 xmpc7 pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc8 vbp pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * compensation
-* The source gates put about 4 pF on vbp, so the second pole sits at gm/4 pF.
-* The tails are cut to 10 uA to keep the crossover below it.
+* The source gates put about 6 pF on vbp, which sets the second pole. The
+* tails are cut to 10 uA to keep the crossover below it.
 xcc repz vbp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=3 $ Miller, 1.5 pF
 xrz rep repz vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 k, moves the Miller zero into the left half-plane
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vbn against switch kick
@@ -96,6 +96,9 @@ xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vbn against switch kic
 * -----------------------------------------------------------------------------
 * The same two-half OTA as a unity-gain follower from out to the dump. At
 * rest the two dumped currents cancel, so it only carries their mismatch.
+* An offset of the dump from out moves pd and nd at every switching and
+* spills their charge into out (0.3 fC a millivolt), so its tails are 20 uA
+* and its mirrors long.
 * NMOS input half
 xmnf0 tf vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 20 uA tail
 xmnf1 nf1 out tf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -116,7 +119,7 @@ xmng5 dump ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=1
 xmng6 gm ng2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpg7 gm gm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpg8 dump gm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, sets the follower's single pole
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, sets the follower's pole and limits the swing of long one-sided pulses
 
 * wire loads
 cw_out  out  vss 5f
