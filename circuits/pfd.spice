@@ -6,11 +6,11 @@
 * -----------------------------------------------------------------------------
 * State latches
 * -----------------------------------------------------------------------------
-* Each state is a single-phase dynamic stage with its input tied high. The
-* clock edge reaches the state node through one wide stack, so the random
-* delay of the small kit flip-flops (up to 30 ps at ss and -40 C) is gone.
-* qupa and qdna are low while the state is set and float for at most one
-* reset pulse.
+* Each state is a single-phase dynamic stage with its input tied high, so
+* the clock edge reaches the state node through one wide stack. Kit
+* flip-flops are not used because their small devices gave up to 30 ps of
+* random clock-to-Q skew at ss and -40 C. qupa and qdna are low while the
+* state is set and float for at most one reset pulse.
 * ref
 xmps1 refp rsth vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmps2 refx ref refp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,8 +36,8 @@ xmpf8 qdn qdna vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0
 * -----------------------------------------------------------------------------
 * The AND of both states and the external clear share one AOI gate, whose
 * two stacks take qup and qdn in opposite order, so both states see the
-* same load. The width is five gate delays with no RC stage, which keeps it
-* inside 150 to 350 ps from ss and -40 C to ff and 105 C.
+* same load. The width is five gate delays and no RC stage, which gives
+* 175 ps at ff and -40 C and 300 ps at ss and 105 C.
 xclear  qup qdn rst vss vss vdd vdd clrb sky130_fd_sc_hd__a21oi_2
 xmnr1 rsth clrb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpr2 rsth clrb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -46,7 +46,7 @@ xmpr2 rsth clrb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 
 * Output drivers
 * -----------------------------------------------------------------------------
 * up
-xmnu1 qupi qupa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting half of the split, sized so upb rises with the fall of up
+xmnu1 qupi qupa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting half of the split, sized so the spill charge changes sign between ss and ff
 xmpu2 qupi qupa vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16
 xmnu3 qupt vdd qupa vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate, delay of the inverter beside it
 xmpu4 qupt vss qupa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,7 +60,7 @@ xmnu11 up upb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.17
 xmpu12 up upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * dn
-xmnd1 qdni qdna vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting half of the split, sized so dnb rises with the fall of dn
+xmnd1 qdni qdna vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting half of the split, sized so the spill charge changes sign between ss and ff
 xmpd2 qdni qdna vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16
 xmnd3 qdnt vdd qdna vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate, delay of the inverter beside it
 xmpd4 qdnt vss qdna vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
