@@ -531,6 +531,8 @@ def main():
     if bench.standins:
         figures.update(standins=len(bench.standins))
     if sys.argv[1] == "model":
+        from preset import preset_stage
+        figures.update(preset_stage(bench, start))
         report(figures)
         return
 

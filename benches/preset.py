@@ -1,0 +1,361 @@
+# =============================================================================
+# preset.py  Preset error, relock and cold start of the model bench
+# =============================================================================
+import concurrent.futures
+import re
+
+import numpy as np
+
+import bias as bias_bench
+import dac as dac_bench
+import loop
+import measure
+import spice
+import vco
+from model import calibration, settling
+from model.control_rules import F_TARGET, N
+
+CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
+
+STEP = 4e-12
+KICK = 0.05                         # tank imbalance at the start, each side
+TANK_START = 0.7
+COUNTED_STOP = 70e-9
+COUNTED_FROM = 55e-9
+T_REF = 1 / loop.FREF
+
+REF_FIRST = 3e-9                    # first reference edge at the source
+REQUEST = 2e-9                      # release request, ahead of that edge
+RELEASE_STOP = REF_FIRST + 2 * T_REF
+
+SHEET_OHMS = 325.0                  # res_high_po per square
+MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
+FILTER_GROUPS = {"r1": "xr1", "r3": "xr3", "c1": "xc1", "c2": "xc2", "c3": "xc3"}
+
+PHASES = 16
+SETTLE_CYCLES_MODEL = 480           # reference cycles of the settling model, 3.07 us
+WORKERS = 2
+
+
+# =============================================================================
+# Conditions
+# =============================================================================
+class Condition:
+    """One supply and temperature at this corner's process, in its own run folder."""
+
+    def __init__(self, bench, name, vdd, temp):
+        self.name, self.vdd, self.temp = name, float(vdd), float(temp)
+        self.corner = f"{bench.corner} {name}"
+        self.netlist = bench.netlist
+        self.folder = bench.folder / f"preset_{name}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+        # The header sets the corner's own temperature and supply, so both are
+        # set again after it
+        self.header = self.folder / "header.spice"
+        self.header.write_text(f".include {bench.header}\n.temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
+
+    def run(self, name, body, wanted=(), tops=True):
+        text = spice.deck(f"preset {name} {self.corner}", body, self.header, self.netlist, tops)
+        return spice.run(text, self.folder, name, wanted)
+
+
+class CountedCurves:
+    """Frequency that the counter sees at one condition, measured point by point on demand."""
+
+    def __init__(self, condition, levels, offset=0.0):
+        self.condition, self.levels, self.offset = condition, levels, offset
+        self.bench_points = {}
+
+    def bench_frequency(self, band, code):
+        if (band, code) not in self.bench_points:
+            point = vco.run_band(self.condition.header, self.condition.netlist, self.condition.folder,
+                                 band, [float(self.levels[code])], self.condition.vdd)[0]
+            self.bench_points[(band, code)] = point["f"]
+        return self.bench_points[(band, code)]
+
+    def __call__(self, band, code):
+        return self.bench_frequency(band, code) * (1 + self.offset)
+
+
+# =============================================================================
+# Counted frequency
+# =============================================================================
+def counted_deck(condition, band, code, volts):
+    """Oscillator in preset: DAC on int, vctrl through the filter, pump off, bias shared."""
+    vdd = condition.vdd
+    sources = "".join(f"v{name} {name} 0 {bit * vdd:g}\n" for name, bit in
+                      zip(("b3", "b2", "b1", "b0", "c5", "c4", "c3", "c2", "c1", "c0"),
+                          loop.bits(band, 4) + loop.bits(code, 6)))
+    return sources + f"""
+vpll  vdd  0 {vdd:g}
+ven   en   0 {vdd:g}
+vpre  pre  0 {vdd:g}
+xbias en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
+xcp   0 vdd 0 vdd cp 0 0 0 ib_cp vdd 0 cp
+xlpf  cp int vctrl 0 lpf
+xdac  c5 c4 c3 c2 c1 c0 pre int ib_dac vdd 0 dac
+xvco  tankp tankn vctrl b3 b2 b1 b0 ib_vco en vdd 0 vco
+xdiv  tankp tankn d2p d2n en vdd 0 cml_div2
+xbuf  tankp tankn ck_p ck_n ib_buf en vdd 0 cml_buf
+
+* loads: TSPC clock pins, serializer inputs, wires
+cl_d2p   d2p   0 3f
+cl_d2n   d2n   0 3f
+cckp     ck_p  0 60f
+cckn     ck_n  0 60f
+cw_tankp tankp 0 8f
+cw_tankn tankn 0 8f
+cw_cp    cp    0 4f
+cw_int   int   0 6f
+cw_vctrl vctrl 0 5f
+
+* temperature and supply as the simulator sees them
+btemp tcheck 0 v=temper
+bvdd  vcheck 0 v=vdd
+rtemp tcheck 0 1k
+rvdd  vcheck 0 1k
+
+.ic v(cp)={volts:.5f} v(int)={volts:.5f} v(vctrl)={volts:.5f} v(tankp)={TANK_START + KICK:.3f} v(tankn)={TANK_START - KICK:.3f}
+""" + loop.CONTROL.format(commands=f"""tran {STEP:g} {COUNTED_STOP:g} 0 {STEP:g}
+wrdata counted.dat v(tankp) v(tankn) v(int) v(vctrl) v(tcheck) v(vcheck)""")
+
+
+def counted_figures(table, condition, start=COUNTED_FROM):
+    """Frequency, mean int and vctrl, and vctrl ripple once the start-up charge has drained."""
+    spice.require(table, ("time", "v(tankp)", "v(tankn)", "v(int)", "v(vctrl)", "v(tcheck)", "v(vcheck)"),
+                  "counted table")
+    temp, vdd = float(table["v(tcheck)"][0]), float(table["v(vcheck)"][0])
+    if abs(temp - condition.temp) > 1e-6 or abs(vdd - condition.vdd) > 1e-9:
+        raise spice.SimulationError(f"deck ran at {temp:g} C and {vdd:g} V, "
+                                    f"not {condition.temp:g} C and {condition.vdd:g} V")
+    t = table["time"]
+    late = t >= start
+    if late.sum() < 100:
+        raise spice.SimulationError(f"counted run holds {late.sum()} samples after {start:g} s")
+    vdiff = (table["v(tankp)"] - table["v(tankn)"])[late]
+    return dict(f=measure.frequency(t[late], vdiff, 0.0), int=float(np.mean(table["v(int)"][late])),
+                vctrl=float(np.mean(table["v(vctrl)"][late])), ripple=float(np.ptp(table["v(vctrl)"][late])))
+
+
+def counted_offset(condition, curves, band, code):
+    """Ratio of the counted frequency to the short bench point at the same DAC code, less one."""
+    volts = float(curves.levels[code])
+    condition.run("counted", counted_deck(condition, band, code, volts))
+    result = counted_figures(spice.read_table(condition.folder / "counted.dat", 1000), condition)
+    result["offset"] = result["f"] / curves.bench_frequency(band, code) - 1
+    return result
+
+
+# =============================================================================
+# Release phase
+# =============================================================================
+def release_deck(start, vdd):
+    return f"""
+vpll vdd 0 {vdd:g}
+{loop.controls(start, REQUEST, vdd)}
+{loop.reference(REF_FIRST, vdd)}
+xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
++ preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
+cckp ck_p 0 60f
+cckn ck_n 0 60f
+.ic {loop.preset_conditions(start["volts"], "xtop.")} v(xtop.tankp)={TANK_START + KICK:.3f} v(xtop.tankn)={TANK_START - KICK:.3f}
+""" + loop.CONTROL.format(commands=f"""tran {STEP:g} {RELEASE_STOP:g} 0 {STEP:g}
+wrdata release.dat v(ref) v(fb) v(xtop.rst_fb_r) v(xtop.up) v(xtop.dn) v(xtop.tankp) v(xtop.tankn)""")
+
+
+def release_phase(t, ref, fb, release, up, down, tank, level):
+    """First fb edge after the release against the reference edge the PFD pairs it with.
+
+    Returns the phase error (positive when fb is late), the release time, the
+    first fb edge and the mean oscillator frequency between them.
+    """
+    t_release = measure.single_crossing(t, release, level, "fall", "released reset")
+    after = t > t_release
+    fb_edges = measure.crossings(t[after], fb[after], level, "rise")
+    ref_edges = measure.crossings(t, ref, level, "rise")
+    up_edges = measure.crossings(t[after], up[after], level, "rise")
+    down_edges = measure.crossings(t[after], down[after], level, "rise")
+    if fb_edges.size == 0:
+        raise ValueError("no fb edge after the release")
+    if up_edges.size == 0 and down_edges.size == 0:
+        raise ValueError("the PFD raises neither up nor dn after the release")
+    t_fb = float(fb_edges[0])
+
+    # Up first: the reference edge that raised it leads the fb edge. Dn first:
+    # the fb edge leads the next reference edge
+    up_first = down_edges.size == 0 or (up_edges.size and up_edges[0] < down_edges[0])
+    if up_first:
+        earlier = ref_edges[(ref_edges > t_release) & (ref_edges <= up_edges[0])]
+        if earlier.size == 0:
+            raise ValueError("up rises with no reference edge after the release")
+        t_ref = float(earlier[-1])
+    else:
+        later = ref_edges[ref_edges >= t_fb]
+        if later.size == 0:
+            raise ValueError("dn rises first but no reference edge follows the fb edge")
+        t_ref = float(later[0])
+
+    span = (t >= t_release) & (t <= t_fb)
+    return dict(error=t_fb - t_ref, t_release=t_release, t_fb=t_fb, t_ref=t_ref,
+                f_run=measure.frequency(t[span], tank[span], 0.0))
+
+
+def release_run(bench, start):
+    """Phase error at the release, moved to the target frequency."""
+    body = release_deck(start, bench.vdd)
+    text = spice.deck(f"preset release {bench.corner}", body, bench.header, bench.netlist)
+    spice.run(text, bench.folder, "release")
+    table = spice.read_table(bench.folder / "release.dat", 100)
+    table["time"] = next(iter(table.values()))
+    spice.require(table, ("v(ref)", "v(fb)", "v(xtop.rst_fb_r)", "v(xtop.up)", "v(xtop.dn)",
+                          "v(xtop.tankp)", "v(xtop.tankn)"), "release table")
+    result = release_phase(table["time"], table["v(ref)"], table["v(fb)"], table["v(xtop.rst_fb_r)"],
+                           table["v(xtop.up)"], table["v(xtop.dn)"],
+                           table["v(xtop.tankp)"] - table["v(xtop.tankn)"], bench.vdd / 2)
+
+    # The oscillator still runs fast from start-up charge on vctrl, so the
+    # first fb edge is moved to where N target cycles would put it
+    result["error_at_target"] = result["error"] + N / result["f_run"] - N / F_TARGET
+    return result
+
+
+# =============================================================================
+# Bias start and DAC settling
+# =============================================================================
+def bias_start(bench):
+    load_lines = bias_bench.loads(bench.netlist.read_text())
+    text = spice.deck("preset bias start", bias_bench.bench(load_lines), bench.header, bench.netlist, tops=False)
+    spice.run(text, bench.folder, "bias")
+    return bias_bench.figures(spice.read_table(bench.folder / "bias.dat"), bench.vdd)["bias_start_us"] * 1e-6
+
+
+def dac_settle(bench):
+    names = [f"dac_code_{code}" for code in range(dac_bench.CODES)]
+    supplies = [f"dac_supply_{code}" for code in range(dac_bench.CODES)]
+    text = spice.deck("preset DAC sweep", dac_bench.sweep_deck("", bench.vdd), bench.header, bench.netlist,
+                      tops=False)
+    values = spice.run(text, bench.folder, "dac_sweep", wanted=names + supplies)
+    result = dac_bench.transfer([values[name] for name in names], [values[name] for name in supplies])
+    text = spice.deck("preset DAC settling", dac_bench.settle_deck("", bench.vdd), bench.header, bench.netlist,
+                      tops=False)
+    spice.run(text, bench.folder, "dac_settle")
+    return dac_bench.settling(spice.read_table(bench.folder / "dac_settle.dat"), bench.vdd,
+                              result["vmin"], result["vmax"], result["lsb"])
+
+
+# =============================================================================
+# Loop filter as drawn
+# =============================================================================
+def drawn_filter(netlist_text):
+    """R1, C1, C2, R3 and C3 of the lpf cell from its kit devices at nominal sheet values."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+lpf\b(.*?)^\s*\.ends\b", netlist_text)
+    if not found:
+        raise spice.SimulationError("lpf is not a leaf of this netlist")
+    values = {name: 0.0 for name in FILTER_GROUPS}
+    for line in found.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        group = next((name for name, prefix in FILTER_GROUPS.items() if words[0].lower().startswith(prefix)), None)
+        if group is None:
+            continue
+        parameters = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line.split("$")[0]))
+        try:
+            w, l, m = float(parameters["w"]), float(parameters["l"]), float(parameters.get("m", 1))
+        except (KeyError, ValueError):
+            raise spice.SimulationError(f"lpf: cannot read w and l of {words[0]}") from None
+        if group.startswith("r"):
+            values[group] += SHEET_OHMS * l / w / m
+        else:
+            values[group] += MIM_FARADS * w * l * m
+    empty = [name for name, value in values.items() if value <= 0]
+    if empty:
+        raise spice.SimulationError(f"lpf: no devices for {', '.join(empty)}")
+    return values
+
+
+# =============================================================================
+# Stage
+# =============================================================================
+def parallel(jobs):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def settle_time(curve, start, parts, error, phase_error):
+    oscillator = settling.Oscillator(curve)
+    v_start = oscillator.voltage(F_TARGET * (1 + error))
+    return settling.settle(curve, start["icp_up"], start["icp_dn"], parts, v_start, phase_error,
+                           SETTLE_CYCLES_MODEL)
+
+
+def preset_stage(bench, start):
+    band, code = start["band"], start["code"]
+    own = Condition(bench, "own", bench.vdd, bench.temp)
+    ends = {name: Condition(bench, name, *values) for name, values in CROSS.items()}
+    levels = dict(own=start["levels"])
+    levels.update(zip(ends, parallel([lambda c=c: loop.dac_levels(c) for c in ends.values()])))
+    curves = {name: CountedCurves(condition, levels[name])
+              for name, condition in dict(own=own, **ends).items()}
+
+    # Counted offsets, each from one long run, and the release phase
+    jobs = [lambda name=name: counted_offset(curves[name].condition, curves[name], band, code) for name in curves]
+    jobs += [lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench)]
+    *counted, release, bias_time, dac_time = parallel(jobs)
+    counted = dict(zip(curves, counted))
+    for name, result in counted.items():
+        curves[name].offset = result["offset"]
+
+    # Preset error, own condition and across the ends
+    phases = calibration.window_phases(PHASES)
+    cases = {"own": ("own", "own"), "cold_hot": ("cold", "hot"), "hot_cold": ("hot", "cold")}
+    worst = {case: calibration.worst_preset(curves[calibrate], curves[preset], phases)
+             for case, (calibrate, preset) in cases.items()}
+    worst_error = max((result["error"] for result in worst.values()), key=abs)
+
+    # Relock from standby
+    curve = np.array(start["curve"], dtype=float)
+    curve[:, 1] *= 1 + curves["own"].offset
+    parts = settling.filter_parts(start["f_filter"], start["z_filter"],
+                                  drawn_filter(bench.netlist.read_text()), start["cvar"])
+    phase_error = release["error_at_target"]
+    settle = max((settle_time(curve, start, parts, sign * abs(worst_error), phase_error) for sign in (1, -1)),
+                 key=lambda run: run["settle_time"])
+    relock_settle = T_REF + settle["settle_time"]
+
+    # Cold start, worst over window phases
+    coldstart = 0.0
+    runs = {}
+    for phase in phases:
+        result = calibration.cold_start(curves["own"], phase, bias_time)
+        if result["cal_fail"]:
+            raise spice.SimulationError(f"calibration fails at window phase {phase:.3f}")
+        error = calibration.preset_error(curves["own"], result["band"], result["code"])
+        if error not in runs:
+            runs[error] = settle_time(curve, start, parts, error, phase_error)
+        run = runs[error]
+        time, cycles = settling.locked_trace(run, 20e-6)
+        declared = calibration.lock_declared(time, cycles, result["psi"])
+        if declared is None or not run["settled"]:
+            raise spice.SimulationError(f"no lock after the cold start at window phase {phase:.3f}")
+        coldstart = max(coldstart, result["time"] + T_REF + max(declared, run["settle_time"]))
+
+    return dict(
+        preset_error_pct=100 * abs(worst_error),
+        preset_error_own_pct=100 * worst["own"]["error"],
+        preset_error_cold_hot_pct=100 * worst["cold_hot"]["error"],
+        preset_error_hot_cold_pct=100 * worst["hot_cold"]["error"],
+        counted_offset_ppm=1e6 * counted["own"]["offset"],
+        counted_offset_cold_ppm=1e6 * counted["cold"]["offset"],
+        counted_offset_hot_ppm=1e6 * counted["hot"]["offset"],
+        vctrl_ripple_mv=1e3 * counted["own"]["ripple"],
+        release_phase_ps=1e12 * phase_error,
+        relock_bias_us=1e6 * bias_time,
+        relock_dac_us=1e6 * dac_time,
+        relock_settle_us=1e6 * relock_settle,
+        relock_us=1e6 * (bias_time + dac_time + relock_settle),
+        coldstart_us=1e6 * coldstart,
+        preset_points=sum(len(c.bench_points) for c in curves.values()),
+    )
