@@ -2,7 +2,9 @@
 # preset.py  Preset error, relock and cold start of the model bench
 # =============================================================================
 import concurrent.futures
+import math
 import re
+import sys
 
 import numpy as np
 
@@ -13,20 +15,20 @@ import measure
 import spice
 import vco
 from model import calibration, settling
-from model.control_rules import F_TARGET, N
+from model.control_rules import F_TARGET, MID_CODE, N
 
 CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
 
 STEP = 4e-12
 KICK = 0.05                         # tank imbalance at the start, each side
 TANK_START = 0.7
-COUNTED_STOP = 70e-9
-COUNTED_FROM = 55e-9
+COUNTED_STOP = 40e-9
+COUNTED_FROM = 25e-9
 T_REF = 1 / loop.FREF
 
 REF_FIRST = 3e-9                    # first reference edge at the source
 REQUEST = 2e-9                      # release request, ahead of that edge
-RELEASE_STOP = REF_FIRST + 2 * T_REF
+RELEASE_STOP = REF_FIRST + T_REF + 2e-9
 
 SHEET_OHMS = 325.0                  # res_high_po per square
 MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
@@ -121,8 +123,13 @@ rvdd  vcheck 0 1k
 wrdata counted.dat v(tankp) v(tankn) v(int) v(vctrl) v(tcheck) v(vcheck)""")
 
 
-def counted_figures(table, condition, start=COUNTED_FROM):
-    """Frequency, mean int and vctrl, and vctrl ripple once the start-up charge has drained."""
+def counted_figures(table, condition, kvco, start=COUNTED_FROM):
+    """Frequency, mean int and vctrl, and vctrl ripple late in the run.
+
+    Charge that the varactor wells push onto vctrl at start-up drains into C1
+    over tens of ns, so the mean of vctrl still stands a little above int.
+    The frequency is moved back by that excess times the gain.
+    """
     spice.require(table, ("time", "v(tankp)", "v(tankn)", "v(int)", "v(vctrl)", "v(tcheck)", "v(vcheck)"),
                   "counted table")
     temp, vdd = float(table["v(tcheck)"][0]), float(table["v(vcheck)"][0])
@@ -134,15 +141,17 @@ def counted_figures(table, condition, start=COUNTED_FROM):
     if late.sum() < 100:
         raise spice.SimulationError(f"counted run holds {late.sum()} samples after {start:g} s")
     vdiff = (table["v(tankp)"] - table["v(tankn)"])[late]
-    return dict(f=measure.frequency(t[late], vdiff, 0.0), int=float(np.mean(table["v(int)"][late])),
-                vctrl=float(np.mean(table["v(vctrl)"][late])), ripple=float(np.ptp(table["v(vctrl)"][late])))
+    level = float(np.mean(table["v(int)"][late]))
+    excess = float(np.mean(table["v(vctrl)"][late])) - level
+    return dict(f=measure.frequency(t[late], vdiff, 0.0) - kvco * excess, int=level, excess=excess,
+                ripple=float(np.ptp(table["v(vctrl)"][late])))
 
 
-def counted_offset(condition, curves, band, code):
+def counted_offset(condition, curves, band, code, kvco):
     """Ratio of the counted frequency to the short bench point at the same DAC code, less one."""
     volts = float(curves.levels[code])
     condition.run("counted", counted_deck(condition, band, code, volts))
-    result = counted_figures(spice.read_table(condition.folder / "counted.dat", 1000), condition)
+    result = counted_figures(spice.read_table(condition.folder / "counted.dat", 1000), condition, kvco)
     result["offset"] = result["f"] / curves.bench_frequency(band, code) - 1
     return result
 
@@ -224,23 +233,25 @@ def release_run(bench, start):
 # Bias start and DAC settling
 # =============================================================================
 def bias_start(bench):
+    folder = bench.folder / "preset_bias"
     load_lines = bias_bench.loads(bench.netlist.read_text())
     text = spice.deck("preset bias start", bias_bench.bench(load_lines), bench.header, bench.netlist, tops=False)
-    spice.run(text, bench.folder, "bias")
-    return bias_bench.figures(spice.read_table(bench.folder / "bias.dat"), bench.vdd)["bias_start_us"] * 1e-6
+    spice.run(text, folder, "bias")
+    return bias_bench.figures(spice.read_table(folder / "bias.dat"), bench.vdd)["bias_start_us"] * 1e-6
 
 
 def dac_settle(bench):
+    folder = bench.folder / "preset_dac"
     names = [f"dac_code_{code}" for code in range(dac_bench.CODES)]
     supplies = [f"dac_supply_{code}" for code in range(dac_bench.CODES)]
     text = spice.deck("preset DAC sweep", dac_bench.sweep_deck("", bench.vdd), bench.header, bench.netlist,
                       tops=False)
-    values = spice.run(text, bench.folder, "dac_sweep", wanted=names + supplies)
+    values = spice.run(text, folder, "sweep", wanted=names + supplies)
     result = dac_bench.transfer([values[name] for name in names], [values[name] for name in supplies])
     text = spice.deck("preset DAC settling", dac_bench.settle_deck("", bench.vdd), bench.header, bench.netlist,
                       tops=False)
-    spice.run(text, bench.folder, "dac_settle")
-    return dac_bench.settling(spice.read_table(bench.folder / "dac_settle.dat"), bench.vdd,
+    spice.run(text, folder, "settle")
+    return dac_bench.settling(spice.read_table(folder / "settle.dat"), bench.vdd,
                               result["vmin"], result["vmax"], result["lsb"])
 
 
@@ -284,15 +295,25 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def settle_time(curve, start, parts, error, phase_error):
-    oscillator = settling.Oscillator(curve)
-    v_start = oscillator.voltage(F_TARGET * (1 + error))
-    return settling.settle(curve, start["icp_up"], start["icp_dn"], parts, v_start, phase_error,
+def settle_run(curve, start, parts, v_start, error, phase_error):
+    """Settling from the stored code's voltage with the band curve moved to the preset error.
+
+    A preset error from a change of temperature or supply moves the whole band,
+    so the curve is scaled until the stored code's voltage gives it.
+    """
+    shifted = np.array(curve, dtype=float)
+    shifted[:, 1] *= F_TARGET * (1 + error) / settling.Oscillator(curve)(v_start)
+
+    # A band that cannot reach the target inside the window never settles
+    oscillator = settling.Oscillator(shifted)
+    if not oscillator(settling.WINDOW[0]) <= F_TARGET <= oscillator(settling.WINDOW[1]):
+        return dict(settled=False, settle_time=math.inf)
+    return settling.settle(shifted, start["icp_up"], start["icp_dn"], parts, v_start, phase_error,
                            SETTLE_CYCLES_MODEL)
 
 
 def preset_stage(bench, start):
-    band, code = start["band"], start["code"]
+    band = start["band"]
     own = Condition(bench, "own", bench.vdd, bench.temp)
     ends = {name: Condition(bench, name, *values) for name, values in CROSS.items()}
     levels = dict(own=start["levels"])
@@ -300,62 +321,74 @@ def preset_stage(bench, start):
     curves = {name: CountedCurves(condition, levels[name])
               for name, condition in dict(own=own, **ends).items()}
 
-    # Counted offsets, each from one long run, and the release phase
-    jobs = [lambda name=name: counted_offset(curves[name].condition, curves[name], band, code) for name in curves]
-    jobs += [lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench)]
-    *counted, release, bias_time, dac_time = parallel(jobs)
-    counted = dict(zip(curves, counted))
-    for name, result in counted.items():
-        curves[name].offset = result["offset"]
+    # Counted offset from one long run at mid-code, taken for both ends too
+    # because a run at each end would double the stage's time
+    jobs = [lambda: counted_offset(own, curves["own"], band, MID_CODE, start["kvco"]),
+            lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench)]
+    counted, release, bias_time, dac_time = parallel(jobs)
+    for name in curves:
+        curves[name].offset = counted["offset"]
 
     # Preset error, own condition and across the ends
     phases = calibration.window_phases(PHASES)
     cases = {"own": ("own", "own"), "cold_hot": ("cold", "hot"), "hot_cold": ("hot", "cold")}
     worst = {case: calibration.worst_preset(curves[calibrate], curves[preset], phases)
              for case, (calibrate, preset) in cases.items()}
-    worst_error = max((result["error"] for result in worst.values()), key=abs)
+    worst_case = max(worst, key=lambda case: abs(worst[case]["error"]))
 
-    # Relock from standby
+    # Relock from standby, from the worst stored code of each case, either sign
     curve = np.array(start["curve"], dtype=float)
     curve[:, 1] *= 1 + curves["own"].offset
     parts = settling.filter_parts(start["f_filter"], start["z_filter"],
                                   drawn_filter(bench.netlist.read_text()), start["cvar"])
     phase_error = release["error_at_target"]
-    settle = max((settle_time(curve, start, parts, sign * abs(worst_error), phase_error) for sign in (1, -1)),
-                 key=lambda run: run["settle_time"])
-    relock_settle = T_REF + settle["settle_time"]
+    relock = {}
+    for case, result in worst.items():
+        v_start = float(levels["own"][result["code"]])
+        runs = [settle_run(curve, start, parts, v_start, sign * abs(result["error"]), phase_error)
+                for sign in (1, -1)]
+        relock[case] = max(runs, key=lambda run: run["settle_time"])
+    settle = relock[max(relock, key=lambda case: relock[case]["settle_time"])]
+    settle_time = settle["settle_time"] if settle["settled"] else SETTLE_CYCLES_MODEL * T_REF
+    fixed = bias_time + dac_time + T_REF
 
-    # Cold start, worst over window phases
-    coldstart = 0.0
-    runs = {}
+    # Cold start at this condition, worst over window phases
+    coldstart, runs = 0.0, {}
     for phase in phases:
         result = calibration.cold_start(curves["own"], phase, bias_time)
         if result["cal_fail"]:
             raise spice.SimulationError(f"calibration fails at window phase {phase:.3f}")
-        error = calibration.preset_error(curves["own"], result["band"], result["code"])
-        if error not in runs:
-            runs[error] = settle_time(curve, start, parts, error, phase_error)
-        run = runs[error]
+        key = (result["band"], result["code"])
+        if key not in runs:
+            error = calibration.preset_error(curves["own"], *key)
+            runs[key] = settle_run(curve, start, parts, float(levels["own"][result["code"]]), error, phase_error)
+        run = runs[key]
+        if not run["settled"]:
+            raise spice.SimulationError(f"the loop does not settle after the cold start at window phase {phase:.3f}")
         time, cycles = settling.locked_trace(run, 20e-6)
         declared = calibration.lock_declared(time, cycles, result["psi"])
-        if declared is None or not run["settled"]:
-            raise spice.SimulationError(f"no lock after the cold start at window phase {phase:.3f}")
+        if declared is None:
+            raise spice.SimulationError(f"lock is never declared after the cold start at window phase {phase:.3f}")
         coldstart = max(coldstart, result["time"] + T_REF + max(declared, run["settle_time"]))
 
+    if not settle["settled"]:
+        print(f"preset: the loop does not settle within {SETTLE_CYCLES_MODEL} reference cycles from the "
+              f"{worst_case} preset error, so relock_us is a lower bound", file=sys.stderr)
     return dict(
-        preset_error_pct=100 * abs(worst_error),
+        preset_error_pct=100 * abs(worst[worst_case]["error"]),
         preset_error_own_pct=100 * worst["own"]["error"],
         preset_error_cold_hot_pct=100 * worst["cold_hot"]["error"],
         preset_error_hot_cold_pct=100 * worst["hot_cold"]["error"],
-        counted_offset_ppm=1e6 * counted["own"]["offset"],
-        counted_offset_cold_ppm=1e6 * counted["cold"]["offset"],
-        counted_offset_hot_ppm=1e6 * counted["hot"]["offset"],
-        vctrl_ripple_mv=1e3 * counted["own"]["ripple"],
+        counted_offset_ppm=1e6 * counted["offset"],
+        vctrl_ripple_mv=1e3 * counted["ripple"],
+        vctrl_excess_mv=1e3 * counted["excess"],
         release_phase_ps=1e12 * phase_error,
         relock_bias_us=1e6 * bias_time,
         relock_dac_us=1e6 * dac_time,
-        relock_settle_us=1e6 * relock_settle,
-        relock_us=1e6 * (bias_time + dac_time + relock_settle),
+        relock_settle_us=1e6 * (T_REF + settle_time),
+        relock_settled=int(settle["settled"]),
+        relock_us=1e6 * (fixed + settle_time),
+        relock_own_us=1e6 * (fixed + relock["own"]["settle_time"]),
         coldstart_us=1e6 * coldstart,
         preset_points=sum(len(c.bench_points) for c in curves.values()),
     )

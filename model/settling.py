@@ -51,10 +51,14 @@ class Oscillator:
 
     def __init__(self, curve):
         curve = _curve(curve)
-        self.coefficients = np.polyfit(curve[:, 0], curve[:, 1], min(3, curve.shape[0] - 1))
+        self.coefficients = [float(c) for c in np.polyfit(curve[:, 0], curve[:, 1], min(3, curve.shape[0] - 1))]
 
     def __call__(self, vctrl):
-        return float(np.polyval(self.coefficients, min(max(vctrl, WINDOW[0]), WINDOW[1])))
+        vctrl = min(max(float(vctrl), WINDOW[0]), WINDOW[1])
+        f_osc = 0.0
+        for coefficient in self.coefficients:
+            f_osc = f_osc * vctrl + coefficient
+        return f_osc
 
     def voltage(self, f_osc):
         """vctrl inside the window that gives f_osc."""

@@ -88,7 +88,7 @@ def counted_table(temp=-40.0, vdd=1.71, f=4.98e9):
 
 
 def test_counted_figures_known_answers():
-    result = preset.counted_figures(counted_table(), Condition())
+    result = preset.counted_figures(counted_table(), Condition(), 150e6)
     assert result["f"] == pytest.approx(4.98e9, rel=1e-5)
     assert result["int"] == pytest.approx(0.8, abs=1e-9)
     assert result["ripple"] == pytest.approx(0.04, rel=2e-2)
@@ -97,11 +97,19 @@ def test_counted_figures_known_answers():
 @pytest.mark.parametrize("table", [counted_table(temp=27.0), counted_table(vdd=1.8)])
 def test_counted_figures_refuse_the_wrong_condition(table):
     with pytest.raises(spice.SimulationError):
-        preset.counted_figures(table, Condition())
+        preset.counted_figures(table, Condition(), 150e6)
 
 
 def test_counted_figures_need_every_trace():
     table = counted_table()
     del table["v(tcheck)"]
     with pytest.raises(spice.SimulationError):
-        preset.counted_figures(table, Condition())
+        preset.counted_figures(table, Condition(), 150e6)
+
+
+def test_counted_frequency_moved_back_by_the_vctrl_excess():
+    table = counted_table()
+    table["v(vctrl)"] = table["v(vctrl)"] + 0.002
+    result = preset.counted_figures(table, Condition(), 150e6)
+    assert result["excess"] == pytest.approx(0.002, rel=1e-2)
+    assert result["f"] == pytest.approx(4.98e9 - 150e6 * 0.002, rel=1e-6)
