@@ -35,7 +35,7 @@ MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
 FILTER_GROUPS = {"r1": "xr1", "r3": "xr3", "c1": "xc1", "c2": "xc2", "c3": "xc3"}
 
 PHASES = 16
-SETTLE_CYCLES_MODEL = 480           # reference cycles of the settling model, 3.07 us
+SETTLE_CYCLES_MODEL = 400           # reference cycles of the settling model, 2.56 us
 WORKERS = 2
 
 
@@ -344,16 +344,18 @@ def preset_stage(bench, start):
     phase_error = release["error_at_target"]
     relock = {}
     for case, result in worst.items():
-        v_start = float(levels["own"][result["code"]])
-        runs = [settle_run(curve, start, parts, v_start, sign * abs(result["error"]), phase_error)
-                for sign in (1, -1)]
-        relock[case] = max(runs, key=lambda run: run["settle_time"])
+        v_start = float(levels[cases[case][1]][result["code"]])
+        signs = [settle_run(curve, start, parts, v_start, sign * abs(result["error"]), phase_error)
+                 for sign in (1, -1)]
+        relock[case] = max(signs, key=lambda run: run["settle_time"])
     settle = relock[max(relock, key=lambda case: relock[case]["settle_time"])]
-    settle_time = settle["settle_time"] if settle["settled"] else SETTLE_CYCLES_MODEL * T_REF
     fixed = bias_time + dac_time + T_REF
 
+    def bounded(run):
+        return run["settle_time"] if run["settled"] else SETTLE_CYCLES_MODEL * T_REF
+
     # Cold start at this condition, worst over window phases
-    coldstart, runs = 0.0, {}
+    coldstart, runs, cold_settled = 0.0, {}, True
     for phase in phases:
         result = calibration.cold_start(curves["own"], phase, bias_time)
         if result["cal_fail"]:
@@ -364,7 +366,9 @@ def preset_stage(bench, start):
             runs[key] = settle_run(curve, start, parts, float(levels["own"][result["code"]]), error, phase_error)
         run = runs[key]
         if not run["settled"]:
-            raise spice.SimulationError(f"the loop does not settle after the cold start at window phase {phase:.3f}")
+            cold_settled = False
+            coldstart = max(coldstart, result["time"] + T_REF + SETTLE_CYCLES_MODEL * T_REF)
+            continue
         time, cycles = settling.locked_trace(run, 20e-6)
         declared = calibration.lock_declared(time, cycles, result["psi"])
         if declared is None:
@@ -374,6 +378,9 @@ def preset_stage(bench, start):
     if not settle["settled"]:
         print(f"preset: the loop does not settle within {SETTLE_CYCLES_MODEL} reference cycles from the "
               f"{worst_case} preset error, so relock_us is a lower bound", file=sys.stderr)
+    if not cold_settled:
+        print(f"preset: the loop does not settle within {SETTLE_CYCLES_MODEL} reference cycles after a "
+              "cold start, so coldstart_us is a lower bound", file=sys.stderr)
     return dict(
         preset_error_pct=100 * abs(worst[worst_case]["error"]),
         preset_error_own_pct=100 * worst["own"]["error"],
@@ -385,10 +392,11 @@ def preset_stage(bench, start):
         release_phase_ps=1e12 * phase_error,
         relock_bias_us=1e6 * bias_time,
         relock_dac_us=1e6 * dac_time,
-        relock_settle_us=1e6 * (T_REF + settle_time),
+        relock_settle_us=1e6 * (T_REF + bounded(settle)),
         relock_settled=int(settle["settled"]),
-        relock_us=1e6 * (fixed + settle_time),
-        relock_own_us=1e6 * (fixed + relock["own"]["settle_time"]),
+        relock_us=1e6 * (fixed + bounded(settle)),
+        relock_own_us=1e6 * (fixed + bounded(relock["own"])),
         coldstart_us=1e6 * coldstart,
+        coldstart_settled=int(cold_settled),
         preset_points=sum(len(c.bench_points) for c in curves.values()),
     )
