@@ -118,7 +118,8 @@ bvdd  vcheck 0 v=vdd
 rtemp tcheck 0 1k
 rvdd  vcheck 0 1k
 
-.ic v(cp)={volts:.5f} v(int)={volts:.5f} v(vctrl)={volts:.5f} v(tankp)={TANK_START + KICK:.3f} v(tankn)={TANK_START - KICK:.3f}
+.ic v(cp)={volts:.5f} v(int)={volts:.5f} v(vctrl)={volts:.5f}
++ v(tankp)={TANK_START + KICK:.3f} v(tankn)={TANK_START - KICK:.3f}
 """ + loop.CONTROL.format(commands=f"""tran {STEP:g} {COUNTED_STOP:g} 0 {STEP:g}
 wrdata counted.dat v(tankp) v(tankn) v(int) v(vctrl) v(tcheck) v(vcheck)""")
 
@@ -168,7 +169,8 @@ xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
 cckp ck_p 0 60f
 cckn ck_n 0 60f
-.ic {loop.preset_conditions(start["volts"], "xtop.")} v(xtop.tankp)={TANK_START + KICK:.3f} v(xtop.tankn)={TANK_START - KICK:.3f}
+.ic {loop.preset_conditions(start["volts"], "xtop.")}
++ v(xtop.tankp)={TANK_START + KICK:.3f} v(xtop.tankn)={TANK_START - KICK:.3f}
 """ + loop.CONTROL.format(commands=f"""tran {STEP:g} {RELEASE_STOP:g} 0 {STEP:g}
 wrdata release.dat v(ref) v(fb) v(xtop.rst_fb_r) v(xtop.up) v(xtop.dn) v(xtop.tankp) v(xtop.tankn)""")
 

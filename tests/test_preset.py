@@ -82,7 +82,8 @@ class Condition:
 
 def counted_table(temp=-40.0, vdd=1.71, f=4.98e9):
     t = np.arange(0, 70e-9, 4e-12)
-    return {"time": t, "v(tankp)": 0.7 + 0.5 * np.sin(2 * np.pi * f * t), "v(tankn)": 0.7 - 0.5 * np.sin(2 * np.pi * f * t),
+    wave = 0.5 * np.sin(2 * np.pi * f * t)
+    return {"time": t, "v(tankp)": 0.7 + wave, "v(tankn)": 0.7 - wave,
             "v(int)": np.full_like(t, 0.8), "v(vctrl)": 0.8 + 0.02 * np.sin(2 * np.pi * 2 * f * t),
             "v(tcheck)": np.full_like(t, temp), "v(vcheck)": np.full_like(t, vdd)}
 

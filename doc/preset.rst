@@ -1,0 +1,292 @@
+=====================================
+koupresetpll preset and relock model
+=====================================
+
+1. Design
+=========
+
+A cold start finds the band by counting and calibrates the preset DAC code of
+that band between codes 8 and 56. The band, the code and the pump trim are
+stored, and every later relock from standby presets the oscillator from them
+without counting. The model bench runs the same search and interpolation as
+pll_ctrl on this corner's measured oscillator points and DAC levels, and then
+runs the closed loop from the release in a nonlinear time-stepped model. The
+counting rules, window lengths and trim thresholds are kept in
+model/control_rules.py, which both the model and the logic follow.
+
+2. Counting
+===========
+
+cnt_clk is the oscillator divided by 128. A window of W clk cycles opens at a
+phase p of cnt_clk (the fraction of a cnt_clk period to its next rising edge)
+and counts ceil(W f_osc / (128 f_clk) - p) edges. The phase of each window
+follows from the time the sequencer spends in the windows and waits before
+it, so a cold start is run from 16 starting phases and the worst one is kept.
+The rules are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Window (clk cycles)
+     - Rule
+   * - Band search
+     - 256 at code 32
+     - Successive approximation on the band bits. A bit is kept while the
+       count is above 128
+   * - Band choice
+     - 1024 at code 32
+     - The search result and the band above it are measured again and the
+       one nearer 512 is chosen (the faster one on a tie)
+   * - Calibration
+     - 1024 at codes 8 and 56
+     - Code = 8 + 48 (512 - n8) / (n56 - n8), rounded half up, clamped to 0
+       to 63
+   * - Failure
+     -
+     - cal_fail when 512 lies more than 4 counts outside the two band counts,
+       or when n56 - n8 is below 4
+   * - Pump trim
+     -
+     - n56 - n8 of 14 or more gives x0.7, 10 to 13 gives x1, 7 to 9 gives
+       x1.4, below 7 gives x2
+   * - Lock
+     - four 256
+     - The sum equals 512, because a 0.3 % slip sums to 513 at some phases
+   * - Waits
+     - 24 before and 2 after each window
+     - Settling after a band or code change, and the synchroniser
+
+3. Counted frequency
+====================
+
+The counter sees the oscillator as it runs inside the PLL, with vctrl fed from
+the C1 plate through R1 and R3. The oscillator bench drives vctrl from an
+ideal source and reads the frequency between 1.6 and 3.6 ns. Three runs at tt,
+105 C and 1.8 V on band 6 near 0.75 V separate the difference between the two
+decks. Run A is the oscillator bench deck held for 150 ns. Run B is pll_top in
+open-loop preset (DAC code 26 on int, PFD and dividers held in reset). Run C
+is the oscillator bench deck with vctrl fed through the lpf cell from int held
+at 0.75 V, which swaps only the vctrl drive. The figures are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time (ns)
+     - Frequency (GHz)
+     - Mean vctrl (V)
+     - vctrl ripple (mV pp)
+   * - A
+     - 1 to 3
+     - 4.92385
+     - 0.7500
+     - 0
+   * - A
+     - 100 to 150
+     - 4.92477
+     - 0.7500
+     - 0
+   * - B
+     - 1 to 3
+     - 4.92900
+     - 0.7768
+     - not read
+   * - B
+     - 37 to 39
+     - 4.92676
+     - 0.7550
+     - not read
+   * - C
+     - 1 to 5
+     - 4.92907
+     - 0.7753
+     - 57
+   * - C
+     - 33 to 37
+     - 4.92649
+     - 0.7531
+     - 46
+
+Runs B and C agree within 10 ppm at the same mean vctrl, so the bias block
+shared with the pump and DAC and the divider chain on the tank make no
+measurable difference. The difference comes from the vctrl drive, in three
+parts:
+
+* When the oscillation builds up, the varactor wells push charge onto vctrl.
+  The mean of vctrl rises 26 mV above int and drains into C1 through R1 with
+  a time constant near 15 ns at 105 C (longer at -40 C). In the first 2 ns
+  this accounts for about 880 ppm of the 1046 ppm between runs B and A.
+* The 10 GHz ripple of 46 to 57 mV pp on vctrl is rectified by the varactor's
+  C-V curve. At the same time and the same mean vctrl, run C runs 290 ppm
+  above run A. This part stays for as long as the PLL runs.
+* The varactor gate bias network settles over about 100 ns in both decks.
+  Run A gains 170 ppm at 105 C, and the same deck at 27 C loses 230 ppm in
+  140 ns while the gate bias node vga moves 3.6 mV.
+
+A held frequency read in the first nanoseconds of a whole-deck run therefore
+stands about 1000 ppm or more above the oscillator bench at the same preset
+voltage, though only the ripple part is seen by the counter.
+
+The preset stage measures the counted frequency once per corner at its own
+temperature and supply. The deck of run C is run for 40 ns at the lock band
+and code 32, with the real DAC, pump and bias on int, and the frequency is
+read from 25 to 40 ns. It is moved back by the mean vctrl excess over int
+times the gain at lock. Its ratio to the oscillator bench point at the same
+code (counted_offset_ppm) scales every bench point of the stage. The part of
+the gate bias drift that comes after 40 ns (about 100 ppm at 27 C) is not
+included. A run of that deck at each end at tt gave -104 ppm (1.71 V,
+-40 C) and +777 ppm (1.89 V, 105 C), so the end conditions carry the corner's
+own offset with an error of about 0.05 %. A run at each end would double the
+stage's time.
+
+4. Relock and cold start
+========================
+
+relock_us is the sum of the bias start from standby (relock_bias_us, the bias
+bench's deck), the DAC settling of the C1 plate from code 0 to code 63 to 1 LSB
+(relock_dac_us, the dac bench's deck), one reference period for the retiming
+flip-flops, and the settling model from the release to within 50 ppm.
+
+The release phase (release_phase_ps) is measured on pll_top in preset with the
+reference running. The request falls 1 ns before a reference edge, the
+retiming flip-flops release rst_fb, preset and cp_en on that edge, and the
+first fb edge is compared with the reference edge that the PFD pairs it with.
+That edge is found from whichever of up and dn rises first. The oscillator
+still runs fast from the charge on vctrl in this short run, so the fb edge is
+moved to where N cycles at 5.0 GHz would place it.
+
+The settling model steps a reference cycle in 32 parts. The PFD is the
+three-state machine, the pump delivers its measured up and down currents and
+stops at the window ends (0.35 and 1.35 V), the filter is the drawn lpf scaled
+to the measured transimpedance with the varactor load, and the oscillator
+follows the counted curve of the lock band. A preset error moves the whole band
+curve, so the run starts at the stored code's voltage on a curve scaled to
+that error. The loop has settled when every later reference cycle is within
+50 ppm. A band that cannot reach 5.0 GHz inside the window never settles, and
+a run that does not settle in 400 reference cycles reports its length as a
+lower bound with relock_settled or coldstart_settled set to 0.
+
+coldstart_us is the bias start, the search and calibration windows with their
+waits, one reference period, and the later of settling and lock, where lock is
+counted by the rule of section 2 on the settling model's oscillator phase.
+
+5. Figures
+==========
+
+The preset stage adds the figures below to the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - preset_error_pct
+     - Largest preset error of all cases, magnitude
+   * - preset_error_own_pct
+     - Worst over window phases, calibrated and preset at the corner's own
+       temperature and supply
+   * - preset_error_cold_hot_pct
+     - Calibrated at 1.71 V and -40 C, preset at 1.89 V and 105 C
+   * - preset_error_hot_cold_pct
+     - Calibrated at 1.89 V and 105 C, preset at 1.71 V and -40 C
+   * - counted_offset_ppm
+     - Counted frequency against the oscillator bench at the same code
+   * - vctrl_ripple_mv, vctrl_excess_mv
+     - Ripple on vctrl and the mean vctrl excess over int in the counted run
+   * - release_phase_ps
+     - First fb edge after the release against its paired reference edge
+   * - relock_us
+     - Relock from standby to 50 ppm from the worst stored code of all cases
+   * - relock_own_us
+     - The same from the own-condition stored code
+   * - relock_bias_us, relock_dac_us, relock_settle_us
+     - Parts of relock_us (the last includes the retiming period)
+   * - coldstart_us
+     - Cold start to lock and 50 ppm, worst over window phases
+   * - preset_points
+     - Oscillator bench points measured by the stage
+
+6. Results
+==========
+
+The results of `signoff sim signoff/koupresetpll.toml model` at each corner
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset_error_own_pct
+     - -0.190
+     -
+     -
+   * - preset_error_cold_hot_pct
+     - -5.20
+     -
+     -
+   * - preset_error_hot_cold_pct
+     - +5.81
+     -
+     -
+   * - counted_offset_ppm
+     - +378
+     -
+     -
+   * - release_phase_ps
+     - 812
+     -
+     -
+   * - relock_own_us
+     - 1.17
+     -
+     -
+   * - relock_us
+     - 3.35 (not settled)
+     -
+     -
+   * - coldstart_us
+     - 82.4
+     -
+     -
+
+7. Preset across temperature and supply
+=======================================
+
+A code calibrated at one end of temperature and supply and used at the other
+misses 5.0 GHz by 5 to 6 %, five times the specification's 1 %, so
+preset_error and relock_time are not met. A band covers about 3 % over the
+control window, so the stored band cannot reach 5.0 GHz at the other end and
+the relock never settles. The search and interpolation are not the cause,
+because the own-condition error stays within one count of the calibration.
+
+At a fixed band and vctrl the oscillator runs 5.6 % slower at 1.89 V and 105 C
+than at 1.71 V and -40 C. Held runs of the oscillator bench at tt, band 6 and
+0.75 V, with the tail mirror fed from a fixed current instead of the bias
+block, give the frequencies in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror current
+     - 1.71 V, -40 C
+     - 1.89 V, 105 C
+   * - 86 uA (the bias block at -40 C)
+     - 5.187 GHz
+     - 4.993 GHz
+   * - 128 uA (the bias block at 105 C)
+     - 5.051 GHz
+     - 4.897 GHz
+
+The tail current that the bias block raises by half over temperature
+accounts for about 2 of the 5.6 %, through the swing-dependent capacitance of
+the cross-coupled pairs. The remaining 3 to 3.7 % comes from temperature and
+supply at a fixed tail current. The DAC level of a code rises about 0.1 V
+from the cold end to the hot end, which recovers only 0.3 %, and a DAC shift
+that recovered 5 % would need more than the whole control window. The preset
+needs an oscillator whose frequency at a fixed code moves by less than about
+0.85 % between the two ends.
