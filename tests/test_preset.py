@@ -114,3 +114,54 @@ def test_counted_frequency_moved_back_by_the_vctrl_excess():
     result = preset.counted_figures(table, Condition(), 150e6)
     assert result["excess"] == pytest.approx(0.002, rel=1e-2)
     assert result["f"] == pytest.approx(4.98e9 - 150e6 * 0.002, rel=1e-6)
+
+
+# =============================================================================
+# Conditions and curves
+# =============================================================================
+class Bench:
+    corner = "tt"
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "corner.spice"
+        self.netlist = folder / "cells.spice"
+
+
+def test_condition_sets_temperature_and_supply_after_the_header(tmp_path):
+    condition = preset.Condition(Bench(tmp_path), "cold", 1.71, -40.0)
+    lines = condition.header.read_text().splitlines()
+    assert lines == [f".include {tmp_path / 'corner.spice'}", ".temp -40", ".param vdd=1.71"]
+
+
+def test_counted_curves_scale_each_point_once(tmp_path, monkeypatch):
+    calls = []
+
+    def run_band(header, netlist, folder, band, vctrls, vdd):
+        calls.append((band, tuple(vctrls), vdd))
+        return [dict(f=4.9e9 + 1e8 * vctrls[0])]
+
+    monkeypatch.setattr(preset.vco, "run_band", run_band)
+    levels = np.linspace(0.35, 1.35, 64)
+    curves = preset.CountedCurves(preset.Condition(Bench(tmp_path), "hot", 1.89, 105.0), levels, 500e-6)
+    assert curves(6, 63) == pytest.approx((4.9e9 + 1.35e8) * 1.0005, rel=1e-12)
+    assert curves(6, 63) == curves(6, 63)
+    assert calls == [(6, (1.35,), 1.89)]
+
+
+CURVE = [(v, 5e9 + 170e6 * (v - 0.75)) for v in np.linspace(0.35, 1.35, 5)]
+START = dict(icp_up=200e-6, icp_dn=200e-6)
+PARTS = dict(r1=14e3, c1=20e-12, c2=0.3e-12, r3=3e3, c3=0.8e-12)
+
+
+@pytest.mark.parametrize("error", [0.005, -0.005])
+def test_settle_run_starts_at_the_preset_error(error):
+    run = preset.settle_run(CURVE, START, PARTS, 0.9, error, 0.0)
+    assert run["f_start"] == pytest.approx(5e9 * (1 + error), rel=1e-9)
+    assert run["settled"]
+
+
+@pytest.mark.parametrize("error", [0.06, -0.06])
+def test_settle_run_out_of_the_band_never_settles(error):
+    run = preset.settle_run(CURVE, START, PARTS, 0.9, error, 0.0)
+    assert not run["settled"] and run["settle_time"] == float("inf")
