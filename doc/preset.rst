@@ -157,7 +157,7 @@ That edge is found from whichever of up and dn rises first. The oscillator
 still runs fast from the charge on vctrl in this short run, so the fb edge is
 moved to where N cycles at 5.0 GHz would place it.
 
-The settling model steps a reference cycle in 32 parts. The PFD is the
+The settling model steps a reference cycle in 16 parts. The PFD is the
 three-state machine, the pump delivers its measured up and down currents and
 stops at the window ends (0.35 and 1.35 V), the filter is the drawn lpf scaled
 to the measured transimpedance with the varactor load, and the oscillator

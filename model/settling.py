@@ -5,7 +5,7 @@ import math
 import numbers
 
 import numpy as np
-from scipy import linalg, optimize
+from scipy import optimize
 
 from model import loop_model
 from model.control_rules import F_REF, N
@@ -13,7 +13,7 @@ from model.control_rules import F_REF, N
 T_REF = 1 / F_REF
 WINDOW = (0.35, 1.35)               # control window, where the pump saturates
 PPM_LIMIT = 50
-SUBSTEPS = 32                       # steps a reference cycle
+SUBSTEPS = 16                       # steps a reference cycle
 STEADY_CYCLES = 20                  # cycles inside the limit that end a run
 
 
@@ -121,22 +121,25 @@ def state_space(r1, c1, c2, r3, c3):
 
 
 class Filter:
-    """Exact update of the filter over a step with a constant pump current."""
+    """Exact update of the filter over a step with a constant pump current.
+
+    A is diagonalised once, so a step of any length is exp(lambda dt) on the
+    modes, and the input adds (exp(lambda dt) - 1) / lambda times B. One
+    eigenvalue is zero, because no resistor goes to ground, and its mode
+    integrates the current.
+    """
 
     def __init__(self, parts):
-        self.a, self.b = state_space(**parts)
-        self.cache = {}
+        a, b = state_space(**parts)
+        self.eigenvalues, self.modes = np.linalg.eig(a)
+        self.inverse = np.linalg.inv(self.modes)
+        self.input = self.inverse @ b
 
     def step(self, x, current, dt):
-        key = round(dt * 1e18)
-        if key not in self.cache:
-            augmented = np.zeros((4, 4))
-            augmented[:3, :3] = self.a
-            augmented[:3, 3] = self.b
-            exponential = linalg.expm(augmented * dt)
-            self.cache[key] = (exponential[:3, :3], exponential[:3, 3])
-        transition, gain = self.cache[key]
-        return transition @ x + gain * current
+        growth = np.exp(self.eigenvalues * dt)
+        small = np.abs(self.eigenvalues * dt) < 1e-12
+        gain = np.where(small, dt, (growth - 1) / np.where(small, 1.0, self.eigenvalues))
+        return np.real(self.modes @ (growth * (self.inverse @ x) + gain * self.input * current))
 
 
 # =============================================================================
