@@ -65,10 +65,10 @@ the C1 plate through R1 and R3. The oscillator bench drives vctrl from an
 ideal source and reads the frequency between 1.6 and 3.6 ns. Three runs at tt,
 105 C and 1.8 V on band 6 near 0.75 V separate the difference between the two
 decks. Run A is the oscillator bench deck held for 150 ns. Run B is pll_top in
-open-loop preset (DAC code 26 on int, PFD and dividers held in reset). Run C
-is the oscillator bench deck with vctrl fed through the lpf cell from int held
-at 0.75 V, which swaps only the vctrl drive. The figures are listed in the
-table below.
+open-loop preset (DAC code 26 on int, PFD and dividers held in reset) for
+40 ns. Run C is the oscillator bench deck with vctrl fed through the lpf cell
+from int held at 0.75 V, which swaps only the vctrl drive, for 40 ns. The
+figures are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -77,69 +77,80 @@ table below.
      - Time (ns)
      - Frequency (GHz)
      - Mean vctrl (V)
+     - Mean int (V)
      - vctrl ripple (mV pp)
    * - A
      - 1 to 3
-     - 4.92385
+     - 4.91499
      - 0.7500
+     -
      - 0
    * - A
-     - 100 to 150
-     - 4.92477
+     - 35 to 37
+     - 4.91584
      - 0.7500
+     -
+     - 0
+   * - A
+     - 147 to 149
+     - 4.91623
+     - 0.7500
+     -
      - 0
    * - B
      - 1 to 3
-     - 4.92900
-     - 0.7768
-     - not read
+     - 4.92039
+     - 0.7773
+     - 0.7503
+     - 56
    * - B
      - 37 to 39
-     - 4.92676
+     - 4.91817
      - 0.7550
-     - not read
+     - 0.7534
+     - 45
    * - C
-     - 1 to 5
-     - 4.92907
-     - 0.7753
-     - 57
+     - 1 to 3
+     - 4.92071
+     - 0.7783
+     - 0.7500
+     - 55
    * - C
-     - 33 to 37
-     - 4.92649
-     - 0.7531
-     - 46
+     - 35 to 37
+     - 4.91791
+     - 0.7528
+     - 0.7500
+     - 44
 
-Runs B and C agree within 10 ppm at the same mean vctrl, so the bias block
+Runs B and C agree within 20 ppm at the same mean vctrl, so the bias block
 shared with the pump and DAC and the divider chain on the tank make no
 measurable difference. The difference comes from the vctrl drive, in three
 parts:
 
 * When the oscillation builds up, the varactor wells push charge onto vctrl.
-  The mean of vctrl rises 26 mV above int and drains into C1 through R1 with
-  a time constant near 15 ns at 105 C (longer at -40 C). In the first 2 ns
-  this accounts for about 880 ppm of the 1046 ppm between runs B and A.
-* The 10 GHz ripple of 46 to 57 mV pp on vctrl is rectified by the varactor's
-  C-V curve. At the same time and the same mean vctrl, run C runs 290 ppm
+  The mean of vctrl rises 27 mV above int and drains into C1 through R1 and
+  the DAC over tens of ns. In the first 2 ns this accounts for about 880 ppm
+  of the 1100 ppm between runs B and A.
+* The 10 GHz ripple of 44 to 56 mV pp on vctrl is rectified by the varactor's
+  C-V curve. At the same time and the same mean vctrl, run C runs 330 ppm
   above run A. This part stays for as long as the PLL runs.
-* The varactor gate bias network settles over about 100 ns in both decks.
-  Run A gains 170 ppm at 105 C, and the same deck at 27 C loses 230 ppm in
-  140 ns while the gate bias node vga moves 3.6 mV.
+* The varactor gate bias network settles over more than 100 ns in both decks.
+  Run A gains 250 ppm between its first 2 ns and 150 ns.
 
 A held frequency read in the first nanoseconds of a whole-deck run therefore
-stands about 1000 ppm or more above the oscillator bench at the same preset
-voltage, though only the ripple part is seen by the counter.
+stands about 1000 ppm above the oscillator bench at the same preset voltage,
+though only the ripple part and the settled gate bias are seen by the counter.
 
 The preset stage measures the counted frequency once per corner at its own
 temperature and supply. The deck of run C is run for 40 ns at the lock band
 and code 32, with the real DAC, pump and bias on int, and the frequency is
 read from 25 to 40 ns. It is moved back by the mean vctrl excess over int
 times the gain at lock. Its ratio to the oscillator bench point at the same
-code (counted_offset_ppm) scales every bench point of the stage. The part of
-the gate bias drift that comes after 40 ns (about 100 ppm at 27 C) is not
-included. A run of that deck at each end at tt gave -104 ppm (1.71 V,
--40 C) and +777 ppm (1.89 V, 105 C), so the end conditions carry the corner's
-own offset with an error of about 0.05 %. A run at each end would double the
-stage's time.
+code (counted_offset_ppm) scales every bench point of the stage, the points
+measured at the two ends included. The gate bias drift after 40 ns (about
+40 ppm in run A) is not included. A run at each end would double the stage's
+time, and the offsets stay below 0.1 % against cross-case errors of 4 to 7 %
+(section 7).
 
 4. Relock and cold start
 ========================
@@ -264,10 +275,10 @@ control window, so the stored band cannot reach 5.0 GHz at the other end and
 the relock never settles. The search and interpolation are not the cause,
 because the own-condition error stays within one count of the calibration.
 
-At a fixed band and vctrl the oscillator runs 5.6 % slower at 1.89 V and 105 C
-than at 1.71 V and -40 C. Held runs of the oscillator bench at tt, band 6 and
-0.75 V, with the tail mirror fed from a fixed current instead of the bias
-block, give the frequencies in the table below.
+At a fixed band and vctrl the oscillator runs about 5.4 % slower at 1.89 V
+and 105 C than at 1.71 V and -40 C. Held runs of the oscillator bench at tt,
+band 6 and 0.75 V, with the tail mirror fed from a fixed current instead of
+the bias block, give the frequencies in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -276,16 +287,16 @@ block, give the frequencies in the table below.
      - 1.71 V, -40 C
      - 1.89 V, 105 C
    * - 86 uA (the bias block at -40 C)
-     - 5.187 GHz
-     - 4.993 GHz
+     - 5.165 GHz
+     - 4.975 GHz
    * - 128 uA (the bias block at 105 C)
-     - 5.051 GHz
-     - 4.897 GHz
+     - 5.048 GHz
+     - 4.888 GHz
 
 The tail current that the bias block raises by half over temperature
-accounts for about 2 of the 5.6 %, through the swing-dependent capacitance of
-the cross-coupled pairs. The remaining 3 to 3.7 % comes from temperature and
-supply at a fixed tail current. The DAC level of a code rises about 0.1 V
+accounts for about 2 % of the 5.4 %, through the swing-dependent capacitance
+of the cross-coupled pairs. The remaining 3.2 to 3.7 % comes from temperature
+and supply at a fixed tail current. The DAC level of a code rises about 0.1 V
 from the cold end to the hot end, which recovers only 0.3 %, and a DAC shift
 that recovered 5 % would need more than the whole control window. The preset
 needs an oscillator whose frequency at a fixed code moves by less than about

@@ -27,11 +27,11 @@ of the band at relock would take 3.3 us, beyond the 2 us of relock_time.
 ## Attempt 3: split of the drift
 
 Held runs of the oscillator bench at tt, band 6 and 0.75 V, with the tail
-mirror fed from a fixed current, gave 5.187 and 4.993 GHz (86 uA, 1.71 V and
--40 C against 1.89 V and 105 C) and 5.051 and 4.897 GHz (128 uA). The tail
+mirror fed from a fixed current, gave 5.165 and 4.975 GHz (86 uA, 1.71 V and
+-40 C against 1.89 V and 105 C) and 5.048 and 4.888 GHz (128 uA). The tail
 current, which the bias block raises by half from -40 to 105 C, accounts for
 about 2 % through the swing-dependent capacitance of the cross-coupled pairs.
-Temperature and supply at a fixed tail current account for 3 to 3.7 %. The
+Temperature and supply at a fixed tail current account for 3.2 to 3.7 %. The
 DAC level of a code rises about 0.1 V from the cold end to the hot end and
 recovers 0.3 %. A DAC shift that recovered 5 % would need more than the whole
 0.35 to 1.35 V window.
