@@ -62,6 +62,27 @@ class Condition:
         return spice.run(text, self.folder, name, wanted)
 
 
+def check_condition(condition):
+    """Fail unless the simulator runs the condition's decks at its temperature and supply."""
+    body = """
+btemp tcheck 0 v=temper
+bvdd  vcheck 0 v=vdd
+rtemp tcheck 0 1k
+rvdd  vcheck 0 1k
+.control
+set num_threads=1
+op
+let temp_seen = v(tcheck)
+let vdd_seen = v(vcheck)
+print temp_seen vdd_seen
+.endc
+"""
+    values = condition.run("condition", body, ["temp_seen", "vdd_seen"], tops=False)
+    if abs(values["temp_seen"] - condition.temp) > 1e-6 or abs(values["vdd_seen"] - condition.vdd) > 1e-9:
+        raise spice.SimulationError(f"{condition.name} decks run at {values['temp_seen']:g} C and "
+                                    f"{values['vdd_seen']:g} V, not {condition.temp:g} C and {condition.vdd:g} V")
+
+
 class CountedCurves:
     """Frequency that the counter sees at one condition, measured point by point on demand."""
 
@@ -319,6 +340,8 @@ def preset_stage(bench, start):
     own = Condition(bench, "own", bench.vdd, bench.temp)
     ends = {name: Condition(bench, name, *values) for name, values in CROSS.items()}
     levels = dict(own=start["levels"])
+    for condition in ends.values():
+        check_condition(condition)
     levels.update(zip(ends, parallel([lambda c=c: loop.dac_levels(c) for c in ends.values()])))
     curves = {name: CountedCurves(condition, levels[name])
               for name, condition in dict(own=own, **ends).items()}

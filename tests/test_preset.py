@@ -165,3 +165,14 @@ def test_settle_run_starts_at_the_preset_error(error):
 def test_settle_run_out_of_the_band_never_settles(error):
     run = preset.settle_run(CURVE, START, PARTS, 0.9, error, 0.0)
     assert not run["settled"] and run["settle_time"] == float("inf")
+
+
+@pytest.mark.parametrize("seen, fails", [((-40.0, 1.71), False), ((27.0, 1.71), True), ((-40.0, 1.8), True)])
+def test_condition_check(tmp_path, monkeypatch, seen, fails):
+    condition = preset.Condition(Bench(tmp_path), "cold", 1.71, -40.0)
+    monkeypatch.setattr(condition, "run", lambda *args, **kwargs: dict(temp_seen=seen[0], vdd_seen=seen[1]))
+    if fails:
+        with pytest.raises(spice.SimulationError):
+            preset.check_condition(condition)
+    else:
+        preset.check_condition(condition)
