@@ -234,36 +234,48 @@ are listed in the table below.
      - ff
    * - preset_error_own_pct
      - -0.190
-     -
-     -
+     - +0.148
+     - -0.232
    * - preset_error_cold_hot_pct
      - -5.20
-     -
-     -
+     - -5.70
+     - -3.83
    * - preset_error_hot_cold_pct
      - +5.81
-     -
-     -
+     - +6.70
+     - +4.02
    * - counted_offset_ppm
      - +378
-     -
-     -
+     - -1
+     - +495
+   * - vctrl_ripple_mv
+     - 54
+     - 39
+     - 68
    * - release_phase_ps
      - 812
-     -
-     -
+     - 1046
+     - 633
+   * - relock_bias_us
+     - 0.067
+     - 0.083
+     - 0.053
+   * - relock_dac_us
+     - 0.204
+     - 0.268
+     - 0.152
    * - relock_own_us
      - 1.17
-     -
-     -
+     - 1.48
+     - 1.01
    * - relock_us
-     - 3.35 (not settled)
-     -
-     -
+     - 2.84 (not settled)
+     - 2.92 (not settled)
+     - 2.77 (not settled)
    * - coldstart_us
      - 82.4
-     -
-     -
+     - 82.4
+     - 82.4
 
 7. Preset across temperature and supply
 =======================================

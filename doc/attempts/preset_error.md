@@ -1,18 +1,20 @@
 # preset_error: attempts
 
 The row holds the worst preset error of every case at 1 %. The own-condition
-case meets it at every corner (-0.19 % at tt, +0.15 % at ss, FF_OWN at ff).
+case meets it at every corner (-0.19 % at tt, +0.15 % at ss, -0.23 % at ff).
 Calibrating at one end of temperature and supply and presetting at the other
-misses it by five to seven times (-5.20 and +5.81 % at tt, -5.70 and +6.70 %
-at ss, FF_CROSS at ff).
+misses it by four to seven times (-5.20 and +5.81 % at tt, -5.70 and +6.70 %
+at ss, -3.83 and +4.02 % at ff).
 
 ## Attempt 1: counted frequency instead of the oscillator bench
 
 The stage was changed to scale every oscillator bench point by the ratio of
 the counted frequency (oscillator in preset with vctrl fed through the loop
 filter, read after 25 ns) to the bench point at the same code. The ratio is
-+378 ppm at tt, -1 ppm at ss and FF_OFFSET at ff. The cross-case errors moved
-by less than 0.05 %, so the difference between the two decks is not the cause.
++378 ppm at tt, -1 ppm at ss and +495 ppm at ff. One ratio scales both ends,
+so the deck difference could only explain the cross cases through different
+ratios at the two ends. Runs of the counted deck at both ends at tt gave
+ratios less than 0.1 % apart, against the 5 % to be explained.
 
 ## Attempt 2: search and interpolation
 

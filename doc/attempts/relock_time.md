@@ -2,7 +2,7 @@
 
 The row holds relock from standby to 50 ppm at 2 us from the worst stored
 code. From a code calibrated at the same temperature and supply the model
-relocks in 1.17 us at tt, 1.48 us at ss and FF_OWN_RELOCK at ff (bias start,
+relocks in 1.17 us at tt, 1.48 us at ss and 1.01 us at ff (bias start,
 DAC settling of the C1 plate, one reference period and the settling model
 from the measured release phase). From a code calibrated at the other end of
 temperature and supply the loop never settles.
@@ -18,8 +18,8 @@ frequency that the band does not cover.
 ## Attempt 2: faster parts of the relock
 
 Bias start (0.07 to 0.08 us) and DAC settling (0.20 to 0.27 us) leave more
-than 1.6 us for settling, which the own-condition case uses in 0.86 to
-1.13 us. Shortening them would not help the cross case.
+than 1.6 us for settling, which the own-condition case uses in 0.79 to
+1.12 us. Shortening them would not help the cross case.
 
 ## Attempt 3: counting at relock
 
