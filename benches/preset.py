@@ -263,19 +263,14 @@ def bias_start(bench):
     return bias_bench.figures(spice.read_table(folder / "bias.dat"), bench.vdd)["bias_start_us"] * 1e-6
 
 
-def dac_settle(bench):
+def dac_settle(bench, levels):
+    """C1 plate from code 0 to code 63 to 1 LSB, judged against the stage's own DAC levels."""
     folder = bench.folder / "preset_dac"
-    names = [f"dac_code_{code}" for code in range(dac_bench.CODES)]
-    supplies = [f"dac_supply_{code}" for code in range(dac_bench.CODES)]
-    text = spice.deck("preset DAC sweep", dac_bench.sweep_deck("", bench.vdd), bench.header, bench.netlist,
-                      tops=False)
-    values = spice.run(text, folder, "sweep", wanted=names + supplies)
-    result = dac_bench.transfer([values[name] for name in names], [values[name] for name in supplies])
     text = spice.deck("preset DAC settling", dac_bench.settle_deck("", bench.vdd), bench.header, bench.netlist,
                       tops=False)
     spice.run(text, folder, "settle")
-    return dac_bench.settling(spice.read_table(folder / "settle.dat"), bench.vdd,
-                              result["vmin"], result["vmax"], result["lsb"])
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    return dac_bench.settling(spice.read_table(folder / "settle.dat"), bench.vdd, levels[0], levels[-1], lsb)
 
 
 # =============================================================================
@@ -349,7 +344,7 @@ def preset_stage(bench, start):
     # Counted offset from one long run at mid-code, taken for both ends too
     # because a run at each end would double the stage's time
     jobs = [lambda: counted_offset(own, curves["own"], band, MID_CODE, start["kvco"]),
-            lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench)]
+            lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench, start["levels"])]
     counted, release, bias_time, dac_time = parallel(jobs)
     for name in curves:
         curves[name].offset = counted["offset"]
