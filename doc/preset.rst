@@ -54,8 +54,9 @@ The rules are listed in the table below.
      - four 256
      - The sum equals 512, because a 0.3 % slip sums to 513 at some phases
    * - Waits
-     - 24 before and 2 after each window
-     - Settling after a band or code change, and the synchroniser
+     - 26 before and 2 after each window
+     - Settling after a band or code change (24) and the synchroniser each
+       way (2)
 
 3. Counted frequency
 ====================
