@@ -149,9 +149,10 @@ read from 25 to 40 ns. It is moved back by the mean vctrl excess over int
 times the gain at lock. Its ratio to the oscillator bench point at the same
 code (counted_offset_ppm) scales every bench point of the stage, the points
 measured at the two ends included. The gate bias drift after 40 ns (about
-40 ppm in run A) is not included. A run at each end would double the stage's
-time, and the offsets stay below 0.1 % against cross-case errors of 4 to 7 %
-(section 7).
+40 ppm in run A) is not included. The same deck at tt gives -42 ppm at
+1.71 V and -40 C and +826 ppm at 1.89 V and 105 C, against +378 ppm at 27 C,
+so the corner's own offset taken at the ends is wrong by less than 0.05 %.
+A run at each end would double the stage's time.
 
 4. Relock and cold start
 ========================

@@ -14,7 +14,8 @@ filter, read after 25 ns) to the bench point at the same code. The ratio is
 +378 ppm at tt, -1 ppm at ss and +495 ppm at ff. One ratio scales both ends,
 so the deck difference could only explain the cross cases through different
 ratios at the two ends. Runs of the counted deck at both ends at tt gave
-ratios less than 0.1 % apart, against the 5 % to be explained.
+-42 ppm (1.71 V, -40 C) and +826 ppm (1.89 V, 105 C), less than 0.1 % apart,
+against the 5 % to be explained.
 
 ## Attempt 2: search and interpolation
 
