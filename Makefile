@@ -38,7 +38,9 @@ bench: $(DEPS) check-corner
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || $(UNMET)
 
 model: $(DEPS) check-corner
-	LOOP_STANDINS=$(STANDINS) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) || $(UNMET)
+	@mkdir -p doc/plots
+	JITTER_PLOT=$(CURDIR)/doc/plots/phase_noise_$(CORNER).png LOOP_STANDINS=$(STANDINS) \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) || $(UNMET)
 
 loop: $(DEPS) check-corner
 	@mkdir -p doc/plots

@@ -15,6 +15,7 @@ sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 import measure                      # noqa: E402
 import spice                        # noqa: E402
 from model import loop_model        # noqa: E402
+from noise import jitter_stage      # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
 
 BEHAVIOURAL = BENCHES / "behavioural" / "osc_divider.spice"
@@ -531,6 +532,7 @@ def main():
     if bench.standins:
         figures.update(standins=len(bench.standins))
     if sys.argv[1] == "model":
+        figures.update(jitter_stage(bench, start))
         report(figures)
         return
 

@@ -1,0 +1,489 @@
+# =============================================================================
+# noise.py  Device noise decks and the jitter estimate of the loop
+# =============================================================================
+import os
+import pathlib
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
+
+import divider                      # noqa: E402
+import measure                      # noqa: E402
+import spice                        # noqa: E402
+import vco                          # noqa: E402
+from model import jitter, loop_model  # noqa: E402
+
+FREF = 156.25e6
+N = 32
+BAND = (10e3, 20e6)                 # integration limits (Hz)
+GRID = np.logspace(4, 8, 161)       # loop grid, inside the filter's measured span
+SWEEP = "dec 10 1e3 1e10"           # every .noise sweep
+COIL_HENRY = 2.0e-9                 # ls of coil_pi
+WORKERS = 2
+
+# Oscillator impulse sensitivity
+KICKS = 24
+KICK_CHARGE = 5e-15
+KICK_WIDTH = 4e-12
+KICK_EDGE = 1e-12
+KICK_SPACING = 7                    # cycles between kicks
+KICK_START = 2.4e-9                 # first kick, after the start-up
+QUIET = 3                           # cycles before each kick that the fit reads
+ISF_STEP = 1e-12                    # 200 steps a cycle
+HARMONICS = 6
+PHASES = 24                         # frozen bias points of the cycle
+
+# PFD and divider edges
+EDGE_CHARGE = 1e-15
+EDGE_STEP = 4e-12
+PLACING_STEP = 10e-12               # the plain run only places the kicks
+EDGE_NODES = ("d2p", "d4", "d8", "fb", "up", "dn")
+
+OSC_GROUPS = (("pair", r"\.xcore\.xm[pn][12]\."),
+              ("tail", r"\.xcore\.(xmt|xmd|xrf|xcf|xmen)\."),
+              ("bias", r"\.xbias\."),
+              ("tank", r"."))
+PAIR = r"\.xcore\.xm[pn]1\.|\.xcore\.xm[pn]2\."
+PUMP_GROUPS = (("bias", r"\.xbias\."), ("cp", r"\.xcp\."))
+FILTER_GROUPS = (("filter", r"\.xlpf\."),)
+SOURCES = dict(osc=("osc_pair", "osc_tail", "osc_tank"), cp=("cp_cp",), filter=("filter",),
+               bias=("osc_bias", "cp_bias"), div=("div",))
+LABELS = dict(osc="oscillator", cp="pump", filter="filter resistors", bias="bias references",
+              div="PFD and dividers")
+
+CONTROL = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{commands}
+.endc
+"""
+
+
+# =============================================================================
+# Noise tables
+# =============================================================================
+def noise_commands(output, source, name):
+    """One .noise sweep on the default solver, its spectra written to name.dat."""
+    return f"noise {output} {source} {SWEEP} 1\nsetplot noise1\nwrdata {name}.dat all"
+
+
+def device_spectra(table):
+    """Per device: total and flicker amplitude spectra of a noise1 table.
+
+    ngspice writes one vector for each device and one for each of its noise
+    sources, whose names extend the device's name by '.' or '_'.
+    """
+    names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
+    if not names:
+        raise spice.SimulationError("the noise table holds no device spectra")
+    known = set(names)
+    devices = {}
+    for name in names:
+        parent = any(name[:cut] in known and name[cut] in "._" for cut in range(7, len(name)))
+        if parent:
+            continue
+        flicker = next((table[name + tag] for tag in (".1overf", "_1overf") if name + tag in known),
+                       np.zeros_like(table[name]))
+        devices[name] = (np.abs(table[name]), np.abs(flicker))
+    return devices
+
+
+def group_of(name, groups):
+    for group, pattern in groups:
+        if re.search(pattern, name + "."):
+            return group
+    return None
+
+
+def group_psd(devices, groups, f_table, f_out):
+    """Summed PSD (unit^2/Hz) of each group, moved onto f_out in log-log."""
+    totals = {}
+    for name, (total, _) in devices.items():
+        group = group_of(name, groups)
+        if group is None:
+            continue
+        totals[group] = totals.get(group, 0) + total ** 2
+    return {group: np.exp(np.interp(np.log(f_out), np.log(f_table), np.log(psd + 1e-60)))
+            for group, psd in totals.items()}
+
+
+# =============================================================================
+# Oscillator: impulse sensitivity
+# =============================================================================
+def circuit(band, vlock, vdd, folder, tag):
+    """The oscillator with its loads as the vco bench builds it, no analyses."""
+    text = vco._body(band, [vlock], vdd, folder, tag)
+    return text.split(".control")[0]
+
+
+def kick_times(period):
+    return [KICK_START + k * KICK_SPACING * period + k * period / KICKS for k in range(KICKS)]
+
+
+def isf_run(bench, start):
+    period = 1 / start.get("f_lock", vco.TARGET)
+    kicks = kick_times(period)
+    amplitude = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    points = ["0 0"]
+    for t in kicks:
+        begin = t - 0.5 * (KICK_WIDTH + 2 * KICK_EDGE)
+        points += [f"{begin:.6e} 0", f"{begin + KICK_EDGE:.6e} {amplitude:.6g}",
+                   f"{begin + KICK_EDGE + KICK_WIDTH:.6e} {amplitude:.6g}",
+                   f"{begin + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    body = circuit(start["band"], start["vlock"], bench.vdd, bench.folder, "isf")
+    body += f"* charge kicks into tankp, out of tankn\nikick tankn tankp pwl({' '.join(points)})\n"
+    body += CONTROL.format(commands=f"tran {ISF_STEP:g} {stop:.6g} 0 {ISF_STEP:g}\n"
+                                    "wrdata isf.dat v(tankp) v(tankn)")
+    bench.run("isf", body, tops=True)
+    table = bench.waves("isf")
+    return isf_figures(table["time"], table["v(tankp)"], table["v(tankn)"], kicks, period)
+
+
+def isf_figures(t, vp, vn, kicks, period):
+    """Phase steps of the kicks, and one unkicked cycle of both tank nodes."""
+    kicks = np.asarray(kicks)
+    vd = vp - vn
+    rises = measure.crossings(t, vd, 0.0, "rise")
+    falls = measure.crossings(t, vd, 0.0, "fall")
+    ends = np.append(kicks, t[-1] + period)
+
+    def quiet(times):
+        keep = np.zeros(times.size, bool)
+        for end in ends:
+            keep |= (times > end - QUIET * period - 0.5 * KICK_WIDTH) & (times < end - KICK_WIDTH)
+        return times[keep & (times > vco.SETTLED)]
+
+    phases, shifts, fitted = jitter.phase_shifts(quiet(rises), quiet(falls), kicks, period)
+
+    # one cycle before the first kick, from a rising crossing
+    before = rises[(rises < kicks[0] - period) & (rises > vco.SETTLED)]
+    if before.size < 2:
+        raise spice.SimulationError("no whole cycle before the first kick")
+    t0 = before[-1]
+    x = 2 * np.pi * np.arange(PHASES) / PHASES
+    cycle = t0 + x / (2 * np.pi) * fitted
+    window = (t > before[0]) & (t < kicks[0] - KICK_WIDTH)
+    return dict(phases=phases, shifts=shifts, period=fitted, x=x,
+                vp=np.interp(cycle, t, vp), vn=np.interp(cycle, t, vn),
+                amplitude=0.5 * float(np.ptp(vd[window])))
+
+
+# =============================================================================
+# Oscillator: device noise at frozen bias points
+# =============================================================================
+def frozen_body(start, vdd, folder, vp, vn, name):
+    """The tank held by sources; (i(vfp) - i(vfn)) / 2 is read on node sense."""
+    body = circuit(start["band"], start["vlock"], vdd, folder, name)
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".ic"))
+    return body + f"""
+* tank frozen at one phase of the cycle
+vfp   tankp 0 {vp:.6f}
+vfn   tankn 0 {vn:.6f}
+hsp   sense mid vfp 0.5
+hsn   mid   0   vfn -0.5
+vdum  dum   0 dc 0 ac 1
+rdum  dum   0 1k
+""" + CONTROL.format(commands=noise_commands("v(sense)", "vdum", name))
+
+
+def oscillator_noise(bench, start, isf):
+    names = [f"osc_noise_{k:02d}" for k in range(PHASES)]
+
+    def one(k):
+        body = frozen_body(start, bench.vdd, bench.folder, isf["vp"][k], isf["vn"][k], names[k])
+        bench.run(names[k], body, tops=True)
+        return device_spectra(bench.waves(names[k]))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        spectra = list(pool.map(one, range(PHASES)))
+    f_table = np.real(bench.waves(names[0])["time"])
+    return f_table, spectra
+
+
+def oscillator_psd(isf, f_table, spectra, f0, charge_scale=1.0):
+    """Free-running S_phi of each oscillator group on GRID, and the ISF figures."""
+    sensitivity = jitter.periodic_fit(isf["phases"], isf["shifts"] / KICK_CHARGE, HARMONICS, isf["x"])
+    log_f = np.log(f_table)
+    white_at = np.log(f0)
+    tail_sign = np.sign(isf["vp"] - isf["vn"])
+    tail_sign[tail_sign == 0] = 1
+
+    psd = {}
+    for group, _ in OSC_GROUPS:
+        white = np.zeros(PHASES)
+        flicker, signs = [], []
+        for name in spectra[0]:
+            if group_of(name, OSC_GROUPS) != group:
+                continue
+            total = np.array([phase[name][0] for phase in spectra])
+            slow = np.array([phase[name][1] for phase in spectra])
+            thermal = np.clip(total ** 2 - slow ** 2, 0, None)
+            white += np.exp(np.array([np.interp(white_at, log_f, np.log(row + 1e-60)) for row in thermal]))
+            if np.any(slow > 0):
+                flicker.append(np.exp([np.interp(np.log(GRID), log_f, np.log(row ** 2 + 1e-60))
+                                       for row in slow]))
+                signs.append(np.ones(PHASES) if re.search(PAIR, name + ".") else tail_sign)
+        psd[group] = jitter.oscillator_psd(GRID, sensitivity, white,
+                                           np.array(flicker) if flicker else None,
+                                           np.array(signs) if signs else None)
+    return psd, sensitivity
+
+
+# =============================================================================
+# Pump, filter and bias
+# =============================================================================
+def pump_noise(bench, start):
+    """Output current PSD of the pump with both sources on, out at lock."""
+    trim = start["trim"]
+    body = f"""
+vpll vdd 0 {{vdd}}
+ven  en  0 {{vdd}}
+vup  up  0 {{vdd}}
+vupb upb 0 0
+vdn  dn  0 {{vdd}}
+vdnb dnb 0 0
+vi1  i1  0 {trim[0] * bench.vdd}
+vi0  i0  0 {trim[1] * bench.vdd}
+vout out 0 {start["vlock"]:.5f}
+hsense sense 0 vout 1
+vdum dum 0 dc 0 ac 1
+rdum dum 0 1k
+xbias en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
+xcp   up upb dn dnb out en i1 i0 ib_cp vdd 0 cp
+rdac  vdd ib_dac 40k
+rvco  vdd ib_vco 10k
+rbuf  ib_buf 0 10k
+""" + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "pump_noise"))
+    bench.run("pump_noise", body, tops=False)
+    table = bench.waves("pump_noise")
+    return group_psd(device_spectra(table), PUMP_GROUPS, np.real(table["time"]), GRID)
+
+
+def filter_noise(bench, start):
+    """Open-loop voltage PSD on vctrl from the filter resistors, varactors as cvar."""
+    body = f"""
+vhold hold 0 dc {start["vlock"]:.5f} ac 1
+lhold hold cp 1e9
+xlpf  cp int vctrl 0 lpf
+cvar  vctrl 0 {start["cvar"]:.4g}
+cw_cp    cp    0 4f
+cw_int   int   0 6f
+cw_vctrl vctrl 0 5f
+""" + CONTROL.format(commands=noise_commands("v(vctrl)", "vhold", "filter_noise"))
+    bench.run("filter_noise", body, tops=False)
+    table = bench.waves("filter_noise")
+    return group_psd(device_spectra(table), FILTER_GROUPS, np.real(table["time"]), GRID)
+
+
+# =============================================================================
+# PFD and divider edges
+# =============================================================================
+def edge_body(start, vdd, kicks, cycles, step, name):
+    """Divider chain at 5 GHz into the PFD and pump, with charge kicks."""
+    period = 1 / vco.TARGET
+    release = divider.SETTLE_CYCLES * period
+    stop = release + (N * cycles + 16) * period
+    first_ref = release + N * period + 0.3e-9
+    amplitude = EDGE_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    sources = []
+    for node, t in kicks.items():
+        begin = t - 0.5 * (KICK_WIDTH + 2 * KICK_EDGE)
+        sources.append(f"ik_{node} 0 {node} pwl(0 0 {begin:.6e} 0 {begin + KICK_EDGE:.6e} {amplitude:.6g} "
+                       f"{begin + KICK_EDGE + KICK_WIDTH:.6e} {amplitude:.6g} "
+                       f"{begin + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0)")
+    edge = 100e-12
+    return f"""
+.options method=trap
+vdd    vdd   0 {vdd}
+vlogic logic 0 {vdd}
+ven    en    0 {vdd}
+
+* tank-like drive at the lock frequency
+vtp   tankp 0 sin({divider.COMMON_MODE} {divider.AMPLITUDE} {vco.TARGET:.6g} 0 0 0)
+vtn   tankn 0 sin({divider.COMMON_MODE} {divider.AMPLITUDE} {vco.TARGET:.6g} 0 0 180)
+rtp   tankp inp {divider.SOURCE_OHMS}
+rtn   tankn inn {divider.SOURCE_OHMS}
+vrst  rst_in 0 pwl(0 {vdd} {release - 100e-12:.6g} {vdd} {release:.6g} 0)
+xrst  rst_in 0 0 logic logic rst sky130_fd_sc_hd__buf_2
+
+* reference from 50 ohm through a kit buffer, near the fb edges
+vref_src ref_src 0 pulse(0 {vdd} {first_ref:.6g} {edge} {edge} {1 / FREF / 2 - edge:.6g} {1 / FREF:.6g})
+rref_src ref_src ref_in 50
+xref_buf ref_in 0 0 logic logic ref sky130_fd_sc_hd__buf_4
+
+* divchain of pll_top, laid out flat so that its inner nodes can be kicked
+xcml   inp inn d2p d2n en vdd 0 cml_div2
+xdiv4  d2p rst d4 vdd 0 tspc_div2
+xdiv8  d4 rst d8 vdd 0 tspc_div2
+xdiv32 d8 rst fb vdd 0 div4
+cw_d2n d2n 0 2f
+
+* loads: count divider, PFD and pump at the lock voltage
+xcnt  fb rst cnt_clk vdd 0 div4
+cw_fb fb 0 3f
+xpfd  ref fb rst up upb dn dnb vdd 0 pfd
+vi1   i1 0 {start["trim"][0] * vdd}
+vi0   i0 0 {start["trim"][1] * vdd}
+vout  out 0 {start["vlock"]:.5f}
+xbias en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
+xcp   up upb dn dnb out en i1 i0 ib_cp vdd 0 cp
+rdac  vdd ib_dac 40k
+rvco  vdd ib_vco 10k
+rbuf  ib_buf 0 10k
+
+{chr(10).join(sources)}
+""" + CONTROL.format(commands=f"tran {step:g} {stop:.6g} 0 {step:g}\n"
+                              f"wrdata {name}.dat " + " ".join(f"v({node})" for node in EDGE_NODES))
+
+
+def rising(table, node, level):
+    return measure.crossings(table["time"], table[f"v({node})"], level, "rise")
+
+
+def nearest(edges, t):
+    return float(edges[np.argmin(np.abs(edges - t))])
+
+
+def edge_run(bench, start):
+    """Each node kicked once, on the second fb cycle, at an edge that starts no
+    other kicked edge. The drive is strictly periodic, so an edge's unkicked
+    time is the same edge one fb cycle earlier plus 32 oscillator periods."""
+    vdd, level = bench.vdd, bench.vdd / 2
+    release = divider.SETTLE_CYCLES / vco.TARGET
+    fb_period = N / vco.TARGET
+
+    # a short plain run places the kicks
+    bench.run("edges_plain", edge_body(start, vdd, {}, 2, PLACING_STEP, "edges_plain"), tops=False)
+    plain = bench.waves("edges_plain")
+    fb = rising(plain, "fb", level)
+    fb = fb[fb > release]
+    if fb.size < 2:
+        raise spice.SimulationError(f"only {fb.size} fb edges after the release")
+    marks = dict(d2p=0.25, d4=0.5, d8=0.7)
+    first = {node: nearest(rising(plain, node, level), fb[0] + share * fb_period)
+             for node, share in marks.items()}
+    first["fb"] = fb[1]
+    first["up"] = nearest(rising(plain, "up", level), fb[1])
+    first["dn"] = nearest(rising(plain, "dn", level), fb[1])
+
+    widths = []
+    for node in ("up", "dn"):
+        falls = measure.crossings(plain["time"], plain[f"v({node})"], level, "fall")
+        widths.append(falls[falls > first[node]][0] - first[node])
+    on_time = min(widths)
+
+    kicks = {node: t + fb_period for node, t in first.items()}
+    bench.run("edges_kicked", edge_body(start, vdd, kicks, 3, EDGE_STEP, "edges_kicked"), tops=False)
+    kicked = bench.waves("edges_kicked")
+    figures = edge_figures(kicked, kicks, fb_period, level, bench.temp)
+    return dict(figures, on_time=on_time)
+
+
+def edge_figures(table, kicks, fb_period, level, temp_c):
+    """Timing noise of each kicked edge from its shift and slew. The dn edge
+    follows the kicked fb edge, so the fb shift is taken off its own."""
+    shifts, slews = {}, {}
+    for node, target in kicks.items():
+        edges = rising(table, node, level)
+        earlier = nearest(edges, target - fb_period)
+        shifts[node] = nearest(edges, target) - earlier - fb_period
+        slope = np.gradient(table[f"v({node})"], table["time"])
+        slews[node] = float(np.interp(earlier, table["time"], slope))
+    shifts["dn"] -= shifts["fb"]
+
+    sigmas = {}
+    for node, shift in shifts.items():
+        if not shift < 0 or not slews[node] > 0:
+            raise spice.SimulationError(f"{node}: a kick moved its rising edge by {shift:g} s "
+                                        f"at a slew of {slews[node]:g} V/s")
+        sigmas[node] = jitter.edge_jitter(-shift, EDGE_CHARGE, slews[node], temp_c)
+    return dict(sigmas=sigmas, shifts=shifts)
+
+
+# =============================================================================
+# Stage
+# =============================================================================
+def jitter_stage(bench, start):
+    print("noise: jitter is an estimate from simulated sensitivities and .noise of "
+          "frozen bias points; ngspice has no periodic noise analysis and its devices "
+          "are silent in transient", file=sys.stderr)
+    f0 = vco.TARGET
+    isf = isf_run(bench, start)
+    f_table, spectra = oscillator_noise(bench, start, isf)
+    free, sensitivity = oscillator_psd(isf, f_table, spectra, f0)
+    q_max = jitter.tank_charge(1 / isf["period"], COIL_HENRY, isf["amplitude"])
+    gamma_rms, gamma_dc = jitter.gamma_figures(sensitivity * q_max)
+
+    pump = pump_noise(bench, start)
+    vctrl = filter_noise(bench, start)
+    edges = edge_run(bench, start)
+    duty = edges["on_time"] * FREF
+    sigma_edges = float(np.sqrt(sum(s ** 2 for s in edges["sigmas"].values())))
+
+    z = loop_model.resample_impedance(GRID, start["f_filter"], start["z_filter"])
+    shaped = {}
+    for group, psd in free.items():
+        shaped[f"osc_{group}"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,
+                                                    oscillator=psd)["oscillator"]
+    for group, psd in pump.items():
+        shaped[f"cp_{group}"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,
+                                                   pump=duty * psd)["pump"]
+    shaped["filter"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,
+                                         vctrl=vctrl["filter"])["vctrl"]
+    shaped["div"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,
+                                      pfd=jitter.edge_psd(GRID, sigma_edges, FREF))["pfd"]
+
+    parts = {name: jitter.rms_jitter(GRID, psd / 2, f0, *BAND) for name, psd in shaped.items()}
+    totals = {key: float(np.sqrt(sum(parts[name] ** 2 for name in names)))
+              for key, names in SOURCES.items()}
+    total = float(np.sqrt(sum(value ** 2 for value in totals.values())))
+    percent = jitter.shares(totals)
+
+    free_total = sum(free.values())
+    pn_1mhz = 10 * np.log10(np.interp(np.log(1e6), np.log(GRID), free_total) / 2)
+    figures = dict(jitter_ps=total * 1e12)
+    for key, value in totals.items():
+        figures[f"jitter_{key}_ps"] = value * 1e12
+    for key, value in percent.items():
+        figures[f"jitter_{key}_pct"] = value
+    for group in ("pair", "tail", "tank", "bias"):
+        figures[f"jitter_osc_{group}_ps"] = parts[f"osc_{group}"] * 1e12
+    figures["jitter_cp_bias_ps"] = parts["cp_bias"] * 1e12
+    figures.update(pn_osc_1mhz_dbc=pn_1mhz, isf_gamma_rms=gamma_rms, isf_gamma_dc=gamma_dc,
+                   isf_qmax_fc=q_max * 1e15, isf_kicks=len(isf["shifts"]),
+                   tank_swing_v=isf["amplitude"], pfd_on_ps=edges["on_time"] * 1e12,
+                   edge_jitter_fs=sigma_edges * 1e15)
+
+    if os.environ.get("JITTER_PLOT"):
+        plot(os.environ["JITTER_PLOT"], shaped, free_total, bench.corner)
+    return figures
+
+
+def plot(path, shaped, free, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    combined = {key: sum(shaped[name] for name in names) for key, names in SOURCES.items()}
+    for key, psd in combined.items():
+        axes.semilogx(GRID, 10 * np.log10(psd / 2), lw=1, label=LABELS[key])
+    axes.semilogx(GRID, 10 * np.log10(sum(combined.values()) / 2), "k", lw=1.5, label="total")
+    axes.semilogx(GRID, 10 * np.log10(free / 2), "k:", lw=1, label="oscillator, free running")
+    axes.axvspan(*BAND, color="0.93", zorder=0)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Closed-loop phase noise by source at {corner} (estimate)")
+    axes.set_ylim(-170, -60)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": "Generated by benches/noise.py (make model)"})
