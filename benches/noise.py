@@ -23,7 +23,7 @@ N = 32
 BAND = (10e3, 20e6)                 # integration limits (Hz)
 GRID = np.logspace(4, 8, 161)       # loop grid, inside the filter's measured span
 SWEEP = "dec 10 1e3 1e10"           # every .noise sweep
-COIL_HENRY = 2.0e-9                 # ls of coil_pi
+COIL = spice.ROOT / "circuits" / "coil_pi.spice"
 WORKERS = 2
 
 # Oscillator impulse sensitivity
@@ -117,6 +117,15 @@ def group_psd(devices, groups, f_table, f_out):
 # =============================================================================
 # Oscillator: impulse sensitivity
 # =============================================================================
+def coil_inductance(path=COIL):
+    """Series inductance ls of the coil's pi model (H)."""
+    scale = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3)
+    match = re.search(r"(?im)^\s*ls\s+\S+\s+\S+\s+([0-9.]+(?:e-?\d+)?)([fpnum]?)", path.read_text())
+    if not match:
+        raise spice.SimulationError(f"{path}: no series inductance ls")
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
 def circuit(band, vlock, vdd, folder, tag):
     """The oscillator with its loads as the vco bench builds it, no analyses."""
     text = vco._body(band, [vlock], vdd, folder, tag)
@@ -419,7 +428,7 @@ def jitter_stage(bench, start):
     isf = isf_run(bench, start)
     f_table, spectra = oscillator_noise(bench, start, isf)
     free, sensitivity = oscillator_psd(isf, f_table, spectra, f0)
-    q_max = jitter.tank_charge(1 / isf["period"], COIL_HENRY, isf["amplitude"])
+    q_max = jitter.tank_charge(1 / isf["period"], coil_inductance(), isf["amplitude"])
     gamma_rms, gamma_dc = jitter.gamma_figures(sensitivity * q_max)
 
     pump = pump_noise(bench, start)

@@ -88,3 +88,11 @@ def test_edge_figures_fail_when_a_kick_slows_an_edge():
         table[f"v({node})"] = 1.8 * trace
     with pytest.raises(spice.SimulationError, match="moved its rising edge"):
         noise.edge_figures(table, kicks, fb_period, 0.9, 27)
+
+
+def test_coil_inductance_is_read_from_the_pi_model(tmp_path):
+    assert noise.coil_inductance() == pytest.approx(2.0e-9)
+    garbled = tmp_path / "coil.spice"
+    garbled.write_text(".subckt coil_pi a b vss\nrs a b 5.71\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="no series inductance"):
+        noise.coil_inductance(garbled)
