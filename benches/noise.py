@@ -37,6 +37,9 @@ QUIET = 3                           # cycles before each kick that the fit reads
 ISF_STEP = 1e-12                    # 200 steps a cycle
 HARMONICS = 6
 PHASES = 24                         # frozen bias points of the cycle
+PUSH_AMPS = 4e-6                    # reference pushed either way, 4 % of 100 uA
+PUSH_STOP = 5e-9
+PUSH_SETTLED = 2.5e-9
 
 # PFD and divider edges
 EDGE_CHARGE = 1e-15
@@ -48,7 +51,7 @@ OSC_GROUPS = (("pair", r"\.xcore\.xm[pn][12]\."),
               ("tail", r"\.xcore\.(xmt|xmd|xrf|xcf|xmen)\."),
               ("bias", r"\.xbias\."),
               ("tank", r"."))
-PAIR = r"\.xcore\.xm[pn]1\.|\.xcore\.xm[pn]2\."
+TAIL_FED = ("tail", "bias")
 PUMP_GROUPS = (("bias", r"\.xbias\."), ("cp", r"\.xcp\."))
 FILTER_GROUPS = (("filter", r"\.xlpf\."),)
 SOURCES = dict(osc=("osc_pair", "osc_tail", "osc_tank"), cp=("cp_cp",), filter=("filter",),
@@ -217,18 +220,19 @@ def oscillator_noise(bench, start, isf):
     return f_table, spectra
 
 
-def oscillator_psd(isf, f_table, spectra, f0, charge_scale=1.0):
-    """Free-running S_phi of each oscillator group on GRID, and the ISF figures."""
+def oscillator_psd(isf, f_table, spectra, f0):
+    """Free-running S_phi of each oscillator group on GRID from the ISF, and
+    the sensitivity. Flicker is taken here only for devices on a tank node,
+    whose sign into the tank holds over the cycle. Slow noise of the tail
+    current is left to pushing_psd."""
     sensitivity = jitter.periodic_fit(isf["phases"], isf["shifts"] / KICK_CHARGE, HARMONICS, isf["x"])
     log_f = np.log(f_table)
     white_at = np.log(f0)
-    tail_sign = np.sign(isf["vp"] - isf["vn"])
-    tail_sign[tail_sign == 0] = 1
 
     psd = {}
     for group, _ in OSC_GROUPS:
         white = np.zeros(PHASES)
-        flicker, signs = [], []
+        flicker = []
         for name in spectra[0]:
             if group_of(name, OSC_GROUPS) != group:
                 continue
@@ -236,14 +240,51 @@ def oscillator_psd(isf, f_table, spectra, f0, charge_scale=1.0):
             slow = np.array([phase[name][1] for phase in spectra])
             thermal = np.clip(total ** 2 - slow ** 2, 0, None)
             white += np.exp(np.array([np.interp(white_at, log_f, np.log(row + 1e-60)) for row in thermal]))
-            if np.any(slow > 0):
+            if group not in TAIL_FED and np.any(slow > 0):
                 flicker.append(np.exp([np.interp(np.log(GRID), log_f, np.log(row ** 2 + 1e-60))
                                        for row in slow]))
-                signs.append(np.ones(PHASES) if re.search(PAIR, name + ".") else tail_sign)
         psd[group] = jitter.oscillator_psd(GRID, sensitivity, white,
-                                           np.array(flicker) if flicker else None,
-                                           np.array(signs) if signs else None)
+                                           np.array(flicker) if flicker else None)
     return psd, sensitivity
+
+
+# =============================================================================
+# Oscillator: pushing by the tail current
+# =============================================================================
+def pushing_run(bench, start):
+    """Frequency against core supply current, the reference pushed either way."""
+    names = ("push_low", "push_high")
+
+    def one(index):
+        body = circuit(start["band"], start["vlock"], bench.vdd, bench.folder, names[index])
+        body += f"ipush ibias 0 dc {(2 * index - 1) * PUSH_AMPS:g}\n"
+        body += CONTROL.format(commands=f"tran {ISF_STEP:g} {PUSH_STOP:g} 0 {ISF_STEP:g}\n"
+                                        f"wrdata {names[index]}.dat v(tankp) v(tankn) i(vcore)")
+        bench.run(names[index], body, tops=True)
+        table = bench.waves(names[index])
+        settled = table["time"] > PUSH_SETTLED
+        vd = (table["v(tankp)"] - table["v(tankn)"])[settled]
+        return (measure.frequency(table["time"][settled], vd, 0.0),
+                -float(np.mean(table["i(vcore)"][settled])))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        (f_low, i_low), (f_high, i_high) = pool.map(one, range(2))
+    return jitter.pushing_gain(f_low, f_high, i_low, i_high)
+
+
+def core_current_noise(bench, start):
+    """Slow noise of the core supply current of each tail-fed group, balanced tank."""
+    body = circuit(start["band"], start["vlock"], bench.vdd, bench.folder, "core_noise")
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".ic"))
+    body += """
+hcore sense 0 vcore 1
+vdum  dum   0 dc 0 ac 1
+rdum  dum   0 1k
+""" + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "core_noise"))
+    bench.run("core_noise", body, tops=True)
+    table = bench.waves("core_noise")
+    psd = group_psd(device_spectra(table), OSC_GROUPS, np.real(table["time"]), GRID)
+    return {group: psd[group] for group in TAIL_FED}
 
 
 # =============================================================================
@@ -428,6 +469,9 @@ def jitter_stage(bench, start):
     isf = isf_run(bench, start)
     f_table, spectra = oscillator_noise(bench, start, isf)
     free, sensitivity = oscillator_psd(isf, f_table, spectra, f0)
+    pushing = pushing_run(bench, start)
+    for group, psd in core_current_noise(bench, start).items():
+        free[group] = free[group] + jitter.pushing_psd(GRID, pushing, psd)
     q_max = jitter.tank_charge(1 / isf["period"], coil_inductance(), isf["amplitude"])
     gamma_rms, gamma_dc = jitter.gamma_figures(sensitivity * q_max)
 
@@ -458,6 +502,8 @@ def jitter_stage(bench, start):
 
     free_total = sum(free.values())
     pn_1mhz = 10 * np.log10(np.interp(np.log(1e6), np.log(GRID), free_total) / 2)
+    core = free["pair"] + free["tail"] + free["tank"]
+    pn_core = 10 * np.log10(np.interp(np.log(1e6), np.log(GRID), core) / 2)
     figures = dict(jitter_ps=total * 1e12)
     for key, value in totals.items():
         figures[f"jitter_{key}_ps"] = value * 1e12
@@ -466,7 +512,8 @@ def jitter_stage(bench, start):
     for group in ("pair", "tail", "tank", "bias"):
         figures[f"jitter_osc_{group}_ps"] = parts[f"osc_{group}"] * 1e12
     figures["jitter_cp_bias_ps"] = parts["cp_bias"] * 1e12
-    figures.update(pn_osc_1mhz_dbc=pn_1mhz, isf_gamma_rms=gamma_rms, isf_gamma_dc=gamma_dc,
+    figures.update(pn_osc_1mhz_dbc=pn_1mhz, pn_osc_core_1mhz_dbc=pn_core,
+                   pushing_mhz_per_ma=pushing / 1e9, isf_gamma_rms=gamma_rms, isf_gamma_dc=gamma_dc,
                    isf_qmax_fc=q_max * 1e15, isf_kicks=len(isf["shifts"]),
                    tank_swing_v=isf["amplitude"], pfd_on_ps=edges["on_time"] * 1e12,
                    edge_jitter_fs=sigma_edges * 1e15)

@@ -169,6 +169,28 @@ def oscillator_psd(f, sensitivity, white, flicker=None, signs=None):
     return rate / (2 * np.pi * f) ** 2
 
 
+def pushing_gain(f_low, f_high, i_low, i_high):
+    """Frequency change over supply current change between two held runs (Hz/A)."""
+    values = [_positive(name, value) for name, value in
+              (("f_low", f_low), ("f_high", f_high), ("i_low", i_low), ("i_high", i_high))]
+    f_low, f_high, i_low, i_high = values
+    if i_high == i_low:
+        raise ValueError("pushing: the two runs drew the same current")
+    return (f_high - f_low) / (i_high - i_low)
+
+
+def pushing_psd(f, gain, current):
+    """S_phi = gain^2 S_i / f^2 (rad^2/Hz) of a slow current that moves the
+    frequency by gain (Hz/A), S_i one-sided in A^2/Hz on the grid f."""
+    f = _grid(f)
+    if isinstance(gain, bool) or not isinstance(gain, numbers.Real) or not math.isfinite(gain):
+        raise ValueError(f"gain: not a finite number ({gain!r})")
+    current = _array("current", current, nonnegative=True)
+    if current.size != f.size:
+        raise ValueError(f"current: {current.size} points against {f.size} frequencies")
+    return gain ** 2 * current / f ** 2
+
+
 def hajimiri_ssb(f, gamma_rms, q_max, white):
     """L(f) = gamma_rms^2 / q_max^2 * white / (2 (2 pi f)^2), white in A^2/Hz."""
     f = _grid(f)

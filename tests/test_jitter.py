@@ -184,3 +184,16 @@ def test_shares_in_both_orders():
     assert jitter.shares(dict(b=4.0, a=3.0)) == pytest.approx(dict(a=36.0, b=64.0))
     with pytest.raises(ValueError, match="nothing"):
         jitter.shares({})
+
+
+def test_pushing_is_frequency_modulation_by_the_current():
+    gain = jitter.pushing_gain(5.01e9, 5.00e9, 2.8e-3, 2.9e-3)
+    assert gain == pytest.approx(-1e11, rel=1e-9)
+    f = np.logspace(4, 7, 4)
+    psd = jitter.pushing_psd(f, gain, np.full(4, 1e-20))
+    # 1e-20 A^2/Hz at 1e11 Hz/A is 100 Hz^2/Hz of frequency noise, so 100 / f^2 of phase
+    assert psd == pytest.approx(1e22 * 1e-20 / f ** 2, rel=1e-9)
+    with pytest.raises(ValueError, match="same current"):
+        jitter.pushing_gain(5.01e9, 5.00e9, 2.8e-3, 2.8e-3)
+    with pytest.raises(ValueError, match="points against"):
+        jitter.pushing_psd(f, gain, np.ones(3))
