@@ -105,14 +105,15 @@ def group_of(name, groups):
     return None
 
 
-def group_psd(devices, groups, f_table, f_out):
-    """Summed PSD (unit^2/Hz) of each group, moved onto f_out in log-log."""
+def group_psd(devices, groups, f_table, f_out, part=0):
+    """Summed PSD (unit^2/Hz) of each group, moved onto f_out in log-log.
+    part 0 takes each device's whole noise, part 1 its flicker alone."""
     totals = {}
-    for name, (total, _) in devices.items():
+    for name, spectra in devices.items():
         group = group_of(name, groups)
         if group is None:
             continue
-        totals[group] = totals.get(group, 0) + total ** 2
+        totals[group] = totals.get(group, 0) + spectra[part] ** 2
     return {group: np.exp(np.interp(np.log(f_out), np.log(f_table), np.log(psd + 1e-60)))
             for group, psd in totals.items()}
 
@@ -291,7 +292,8 @@ rdum  dum   0 1k
 # Pump, filter and bias
 # =============================================================================
 def pump_noise(bench, start):
-    """Output current PSD of the pump with both sources on, out at lock."""
+    """White and flicker PSD of the pump's output current with both sources on,
+    out at lock, for each group."""
     trim = start["trim"]
     body = f"""
 vpll vdd 0 {{vdd}}
@@ -314,7 +316,10 @@ rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "pump_noise"))
     bench.run("pump_noise", body, tops=False)
     table = bench.waves("pump_noise")
-    return group_psd(device_spectra(table), PUMP_GROUPS, np.real(table["time"]), GRID)
+    devices, f_table = device_spectra(table), np.real(table["time"])
+    total = group_psd(devices, PUMP_GROUPS, f_table, GRID)
+    slow = group_psd(devices, PUMP_GROUPS, f_table, GRID, part=1)
+    return {group: (np.clip(total[group] - slow[group], 0, None), slow[group]) for group in total}
 
 
 def filter_noise(bench, start):
@@ -488,7 +493,7 @@ def jitter_stage(bench, start):
                                                     oscillator=psd)["oscillator"]
     for group, psd in pump.items():
         shaped[f"cp_{group}"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,
-                                                   pump=duty * psd)["pump"]
+                                                   pump=jitter.gated_psd(*psd, duty))["pump"]
     shaped["filter"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,
                                          vctrl=vctrl["filter"])["vctrl"]
     shaped["div"] = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z,

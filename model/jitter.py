@@ -207,6 +207,21 @@ def tank_charge(frequency, inductance, amplitude):
     return amplitude / ((2 * np.pi * frequency) ** 2 * inductance)
 
 
+def gated_psd(white, flicker, duty):
+    """Low-frequency PSD of a noise current that flows only for a fraction duty
+    of each reference period. White noise keeps duty of its power, because
+    every harmonic of the gate folds its own band down. Flicker, slow against
+    the period, is only scaled in amplitude, so it keeps duty^2."""
+    white = _array("white", white, nonnegative=True)
+    flicker = _array("flicker", flicker, nonnegative=True)
+    if white.size != flicker.size:
+        raise ValueError(f"white and flicker differ in length ({white.size} and {flicker.size})")
+    duty = _positive("duty", duty)
+    if duty > 1:
+        raise ValueError(f"duty: {duty} is more than 1")
+    return duty * white + duty ** 2 * flicker
+
+
 # =============================================================================
 # PFD and divider edges
 # =============================================================================

@@ -197,3 +197,12 @@ def test_pushing_is_frequency_modulation_by_the_current():
         jitter.pushing_gain(5.01e9, 5.00e9, 2.8e-3, 2.8e-3)
     with pytest.raises(ValueError, match="points against"):
         jitter.pushing_psd(f, gain, np.ones(3))
+
+
+def test_gated_noise_keeps_duty_of_white_and_duty_squared_of_flicker():
+    psd = jitter.gated_psd([4e-22, 0.0], [0.0, 1e-19], 0.05)
+    assert psd == pytest.approx([0.05 * 4e-22, 0.0025 * 1e-19], rel=1e-12)
+    with pytest.raises(ValueError, match="more than 1"):
+        jitter.gated_psd([1.0], [1.0], 1.5)
+    with pytest.raises(ValueError, match="differ in length"):
+        jitter.gated_psd([1.0, 2.0], [1.0], 0.1)
