@@ -4,16 +4,20 @@
 .subckt vco_core outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
 
 * -----------------------------------------------------------------------------
-* Tail mirror, 100 uA in, 3 mA out
+* Tail mirror, 100 uA in, 4.5 mA asked
 * -----------------------------------------------------------------------------
-xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=8
-+ ad=6.96  as=8.7   pd=50.32 ps=62.9  $ six 6 um fingers
+xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=36  l=0.5  nf=6
++ ad=5.22  as=6.96  pd=37.74 ps=50.32 $ six 6 um fingers
 xrf   ibias pg    vdd        sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 k
 xcf   pg    vdd              sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 16 ns with xrf, filters mirror noise
 xmen  pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pulls the tail gate up in standby
+* The mirror asks for more current than the tail's headroom passes at the slow
+* corner, so the tail device runs near the triode edge. The tank then sits at
+* the edge of voltage limiting, where slow noise of the reference moves the
+* amplitude and, through the varactors, the frequency least.
 xmt   tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=810 l=0.5 nf=162 m=2
-+ ad=117.4 as=118.9 pd=857   ps=867.6 $ ratio 33.75, so 3 mA at the tail's lower Vds
++ ad=117.4 as=118.9 pd=857   ps=867.6 $ ratio 45
 
 * -----------------------------------------------------------------------------
 * Cross-coupled pairs
