@@ -1,0 +1,218 @@
+======================================
+koupresetpll integrated jitter (model)
+======================================
+
+The model bench estimates the integrated jitter of the locked loop from 10 kHz
+to 20 MHz, with the reference noise left out. ngspice has no periodic noise
+analysis, and its devices are silent in a transient, so no simulation shows
+random jitter directly. The figure is built instead from simulated
+sensitivities and from .noise of each block at its operating point, then
+shaped by the loop transfer measured at the same corner. benches/noise.py
+runs the decks and model/jitter.py holds the equations. The stage runs in
+the model bench only, and ``make model`` draws the phase noise by source in
+doc/plots/phase_noise_CORNER.png.
+
+1. Oscillator
+=============
+
+1.1 Impulse sensitivity
+-----------------------
+
+One transient of the oscillator (vco_core with coil_pi, the bias block, the
+CML divider and buffer on the tank, as the vco bench loads it) runs at the
+lock band and lock vctrl. A bench current source between the tank nodes puts
+24 charge kicks of 5 fC into tankp and takes them out of tankn. Each kick lasts
+4 ps and follows the last by 7 cycles and 1/24 of a cycle, so the kicks cover
+the cycle. The zero crossings of the differential tank voltage in the 3 cycles
+before each kick are fitted with one period, a cubic drift and one delay step
+per kick. The drift term takes up the slow frequency change of the varactor
+and tail bias nodes, which are still settling during the run. Each delay step
+gives the phase step of one kick, and a Fourier series of 6 harmonics through
+the steps gives the sensitivity s(x) in rad/C at any phase x of the cycle.
+
+The normalised ISF is Gamma(x) = s(x) q_max, with q_max = V / (w0^2 L) the
+charge swing of the tank, V the differential peak and L = 2 nH.
+
+1.2 Device noise
+----------------
+
+The tank voltages of the kicked run's first cycles are frozen at 24 phases by
+voltage sources, and .noise runs at each of these bias points with the default
+sparse solver. The output is the differential short-circuit current
+(i_p - i_n) / 2 into the frozen tank, read through two current-controlled
+sources. ngspice reports every device's noise and its flicker part. The white
+density of each device is taken at 5 GHz and its flicker density on the loop
+grid. The devices fall into four groups: the cross-coupled pairs, the tail
+(mirror, filter resistor and tail device), the tank (coil, varactor and bank
+resistors and devices, divider and buffer inputs) and the bias block.
+
+1.3 Phase noise from the ISF
+----------------------------
+
+Following Hajimiri and Lee (A General Theory of Phase Noise in Electrical
+Oscillators, the treatment of cyclostationary sources), the one-sided phase PSD of a free-running oscillator
+is
+
+.. math::
+
+   S_\phi(f) = \frac{\langle s^2 w \rangle + \sum_d \langle s \sqrt{F_d} \rangle^2}{(2 \pi f)^2}
+
+where the brackets take the mean over the cycle, w is the white current
+density of a group at each phase and F_d the flicker density of device d.
+L(f) = S_phi(f) / 2. For a sinusoidal ISF and white noise this reduces to the
+closed form of the paper,
+:math:`L = \Gamma_{rms}^2 \overline{i_n^2} / (2 q_{max}^2 (2 \pi f)^2)` with the
+noise density in A^2/Hz. The flicker sum covers only the devices on a tank
+node (the cross-coupled pairs and the tank group), whose noise enters the tank
+with one sign over the whole cycle.
+
+1.4 Slow noise of the tail current
+----------------------------------
+
+Slow noise of the tail current moves the amplitude and the common mode of
+the tank, and the MOS varactors and junctions turn both into a frequency
+shift. A differential kick does not reach this path, so the flicker of the
+tail and bias groups is taken from a pushing measurement instead. Two
+transients of the oscillator at lock push the reference current by 4 uA
+either way with a bench source on ibias, and the frequency change over the
+change of the core's supply current gives the pushing gain K (Hz/A). .noise
+of the oscillator at its balanced operating point gives the slow noise S_i of
+the core's supply current from each of the two groups, and
+
+.. math::
+
+   S_\phi(f) = \frac{K^2 S_i(f)}{f^2}
+
+is added to their ISF white noise.
+
+2. Loop sources
+===============
+
+Each loop source is taken from a .noise run of its block at lock:
+
+* Pump: the output current noise of cp with both sources on and out held at
+  the lock voltage by a source. The pump conducts only while the PFD's reset
+  pulse holds both sources on, for a duty d = t_on f_ref, where t_on is the
+  shorter of the up and dn pulses in the edge run. White noise keeps d of its
+  density, because each harmonic of the gate folds its own band down. Flicker
+  is slow against the reference period and is only scaled in amplitude, so
+  it keeps d^2.
+* Filter resistors: the open-loop voltage noise on vctrl from R1 and R3,
+  with the cp node open and the varactor load of the filter bench as a
+  capacitor.
+* Bias: the devices of the bias block in the oscillator and pump decks.
+  Their noise reaches the tail through ib_vco and the pump through ib_cp.
+* PFD and dividers: the divider chain driven at 5 GHz, as the divider bench
+  drives it, into the PFD and the pump. In the second fb cycle after the
+  release, one rising edge of each stage output (d2p, d4, d8, fb) and of up
+  and dn gets a 1 fC kick, at an edge that starts no other kicked edge. The
+  drive is strictly periodic, so the same edge one fb cycle earlier is the
+  reference, and the fb shift is taken off the dn edge that follows it. The
+  kick moves the edge by dt, which gives the node capacitance
+  C = q / (dt slew). The timing noise of the edge is the kT/C noise of its
+  node over its slew, sigma_t^2 = kT dt / (q slew). This samples the full
+  thermal noise of the node and is an upper estimate, more so on dn, whose
+  weak cross-coupled pair regenerates the kick. The edges are
+  independent, so their variances add, and the PFD sees a white phase noise
+  of one-sided density 2 (2 pi f_ref sigma_t)^2 / f_ref.
+
+3. Loop shaping and integration
+===============================
+
+The loop gain G comes from the oscillator gain, the pump current and the
+filter transimpedance that the model bench measures at the same corner. The
+pump, PFD and divider noise reach the output through N G / (1 + G), the pump
+current as a phase error of i_n 2 pi / I_cp. The oscillator's own noise is
+high-passed by 1 / (1 + G). A voltage on vctrl is the oscillator's FM, so its
+output phase PSD is :math:`(K_{vco} / f)^2 S_v / |1 + G|^2`.
+
+The output L(f) of every source is integrated from 10 kHz to 20 MHz over
+both sidebands, as power laws between grid points:
+
+.. math::
+
+   \sigma_t = \frac{\sqrt{2 \int L(f)\, df}}{2 \pi f_0}
+
+with f0 = 5 GHz. The jitter of each source follows from its own L(f), and
+the shares are those of the variance.
+
+4. Results
+==========
+
+The table below gives the figures of the model bench on the schematic at
+each corner, from ``signoff sim signoff/koupresetpll.toml model --corner C``
+with the run folders build/noise/model_ss_a2, model_tt_a2 and model_ff_a2.
+Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss (1.71 V, 105 C)
+     - tt (1.80 V, 27 C)
+     - ff (1.89 V, -40 C)
+   * - jitter_ps
+     - 1.133
+     - 2.273
+     - 3.672
+   * - jitter_bias_ps (share)
+     - 1.036 (84 %)
+     - 2.143 (89 %)
+     - 3.481 (90 %)
+   * - jitter_osc_ps (share)
+     - 0.366 (10 %)
+     - 0.733 (10 %)
+     - 1.164 (10 %)
+   * - jitter_cp_ps (share)
+     - 0.258 (5 %)
+     - 0.182 (0.6 %)
+     - 0.095 (0.1 %)
+   * - jitter_filter_ps
+     - 0.093
+     - 0.075
+     - 0.041
+   * - jitter_div_ps
+     - 0.021
+     - 0.016
+     - 0.013
+   * - Free-running L at 1 MHz, all groups (dBc/Hz)
+     - -89.3
+     - -81.7
+     - -77.1
+   * - Same without the bias block (dBc/Hz)
+     - -98.2
+     - -91.1
+     - -87.0
+   * - Pushing (MHz/mA)
+     - -131
+     - -152
+     - -152
+   * - Gamma_rms, Gamma_dc
+     - 0.758, 0.019
+     - 0.787, 0.042
+     - 0.824, 0.031
+   * - Loop bandwidth (MHz), phase margin (deg)
+     - 3.53, 62.2
+     - 3.62, 62.3
+     - 3.49, 59.3
+
+The noise of the bias block's beta multiplier dominates at every corner. It
+reaches the tank through the 100 uA reference, the tail mirror and the
+pushing of the tail current. The free-running phase noise at 1 MHz lies well
+above the -110 to -120 dBc/Hz usual for a 5 GHz LC oscillator for the same
+reason, while the cross-coupled pairs and the tank alone stay near
+-113 dBc/Hz. At ss the tail runs short of headroom at 105 C, which lowers its
+pushing, so the slow corner gives the smallest figure. doc/attempts/jitter.md
+records the changes of the oscillator core that brought ss under the limit.
+
+5. Limits of the estimate
+=========================
+
+The estimate rests on a linear, quasi-static picture of each block. Every
+frozen bias point of the oscillator is a DC solution, so the tail node does
+not follow the cycle, and the common-mode injection into the tank is left
+out of the ISF. The pushing gain is measured at DC, which holds well below
+the tank's amplitude bandwidth of several hundred MHz. The noise of the
+varactor gate bias string reaches the frequency in the same way as vctrl
+noise and is not counted. The CML buffer lies outside the loop and its noise
+is not in the figure.

@@ -1,0 +1,73 @@
+# Integrated jitter at the slow corner
+
+The specification's jitter row allows 1.5 ps rms from 10 kHz to 20 MHz at ss
+(stretch 1.1 ps), estimated from device noise by the model bench. Every figure
+below comes from `signoff sim signoff/koupresetpll.toml model --corner ss
+--out build/noise/<run>` on the schematic, with the run folder named in the
+text.
+
+## Starting point
+
+The first estimate took the slow noise of the tail current through the ISF
+alone and gave 0.783 ps (run model_ss). A pushing run then showed that the
+tail current moves the frequency by -136 MHz/mA through the tank amplitude
+and the MOS varactors, a path that a differential kick does not reach. With
+that path the same design gives 1.970 ps (run model_ss_push).
+
+| Source | model_ss_push (ps) |
+|---|---|
+| Bias references, through the oscillator tail | 1.806 |
+| Pump | 0.611 |
+| Oscillator (pairs, tail, tank) | 0.485 |
+| Filter resistors | 0.094 |
+| PFD and dividers | 0.021 |
+| Total | 1.970 |
+
+At 1 MHz, 69 % of the slow noise of the oscillator's supply current comes
+from the beta multiplier's diode xmn1 (4/1) in the bias block, and most of
+the rest from the other devices of the beta multiplier. It reaches the tail
+through the 100 uA reference and the tail mirror.
+
+The pump noise was first scaled by the on-time duty as a whole. Its flicker
+is slow against the reference period, so gating scales its amplitude by the
+duty and its density by the duty squared, while white noise keeps the duty
+once. This corrects the estimate, not the design. Recomputed from the decks
+of model_ss_push with it, the starting design gives 1.891 ps, the pump share
+falling from 0.611 to 0.258 ps. Both attempts below include it from run
+model_ss_a1m on.
+
+## Attempt 1: tail mirror ratio 45
+
+A higher mirror ratio asks for more current than the tail's headroom passes
+at ss, so the tank moves toward voltage limiting, where a change of tail
+current moves the amplitude and the frequency less. The mirror diode xmd of
+vco_core went from 48/0.5 (8 fingers) to 36/0.5 (6 fingers), a ratio of 45
+instead of 33.75.
+
+Run model_ss_a1 gave 1.528 ps, and 1.421 ps with the pump correction (run
+model_ss_a1m). Pushing fell from -136 to -122 MHz/mA and the swing rose from
+1.24 to 1.33 V. The attempt was dropped, because at ff and -40 C the larger
+tail current breaks the oscillator bench: band 0 aborts its transient with
+"out of range for cosh" in the varactor model (run vco_a1_ff), while the same
+deck with the old diode runs. At ff the model gave 5.19 ps (run
+model_ff_a1).
+
+## Attempt 2: ratio 38.6 and a slower tail gate filter
+
+The mirror diode went to 42/0.5 (7 fingers), a ratio of 38.6, and the tail
+gate filter resistor xrf from 20 k to 50 k, which moves the filter's corner
+from 10 MHz to 4 MHz. The tail gate then settles from standby with a 40 ns
+time constant, within 5 % in 120 ns, inside the 0.2 us allowed for the bias
+start.
+
+Run model_ss_a2 gave 1.133 ps, with the bias references at 1.036 ps, the
+oscillator at 0.366 ps and the pump at 0.258 ps. The oscillator bench passes
+at ff and -40 C (run vco_a2_ff, fmin 4.379 GHz, fmax 5.430 GHz, overlap
+105.7 %, smallest swing 1.644 V).
+
+## Result
+
+The row is met at 1.133 ps (run model_ss_a2). The stretch row (1.1 ps) is
+not, because the bias references still carry 1.036 ps through the tail. A
+quieter beta multiplier in the bias block, which lies outside the oscillator
+core, would remove most of it.
