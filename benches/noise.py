@@ -43,8 +43,7 @@ PUSH_SETTLED = 2.5e-9
 
 # PFD and divider edges
 EDGE_CHARGE = 1e-15
-EDGE_STEP = 4e-12
-PLACING_STEP = 10e-12               # the plain run only places the kicks
+EDGE_STEP = 10e-12                  # within 5 % of a 2 ps run on every edge
 EDGE_NODES = ("d2p", "d4", "d8", "fb", "up", "dn")
 
 OSC_GROUPS = (("pair", r"\.xcore\.xm[pn][12]\."),
@@ -416,7 +415,7 @@ def edge_run(bench, start):
     fb_period = N / vco.TARGET
 
     # a short plain run places the kicks
-    bench.run("edges_plain", edge_body(start, vdd, {}, 2, PLACING_STEP, "edges_plain"), tops=False)
+    bench.run("edges_plain", edge_body(start, vdd, {}, 2, EDGE_STEP, "edges_plain"), tops=False)
     plain = bench.waves("edges_plain")
     fb = rising(plain, "fb", level)
     fb = fb[fb > release]
