@@ -43,7 +43,7 @@ PUSH_SETTLED = 2.5e-9
 
 # PFD and divider edges
 EDGE_CHARGE = 1e-15
-EDGE_STEP = 10e-12                  # within 5 % of a 2 ps run on every edge
+EDGE_STEP = 10e-12                  # edges within 10 % of a 2 ps run
 EDGE_NODES = ("d2p", "d4", "d8", "fb", "up", "dn")
 
 OSC_GROUPS = (("pair", r"\.xcore\.xm[pn][12]\."),
