@@ -140,7 +140,7 @@ def kick_times(period):
 
 
 def isf_run(bench, start):
-    period = 1 / start.get("f_lock", vco.TARGET)
+    period = 1 / vco.TARGET
     kicks = kick_times(period)
     amplitude = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
     points = ["0 0"]
