@@ -141,7 +141,8 @@ the shares are those of the variance.
 
 The table below gives the figures of the model bench on the schematic at
 each corner, from ``signoff sim signoff/koupresetpll.toml model --corner C``
-with the run folders build/noise/model_ss_a2, model_tt_a2 and model_ff_a2.
+with the run folders build/noise/model_ss_final, model_tt_final and
+model_ff_final.
 Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
 
 .. list-table::
@@ -173,8 +174,8 @@ Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
      - 0.041
    * - jitter_div_ps
      - 0.021
-     - 0.016
-     - 0.013
+     - 0.017
+     - 0.014
    * - Free-running L at 1 MHz, all groups (dBc/Hz)
      - -89.3
      - -81.7
