@@ -15,6 +15,7 @@ sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 import measure                      # noqa: E402
 import spice                        # noqa: E402
 from model import loop_model        # noqa: E402
+from noise import jitter_stage      # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
 
 BEHAVIOURAL = BENCHES / "behavioural" / "osc_divider.spice"
@@ -533,6 +534,7 @@ def main():
     if sys.argv[1] == "model":
         from preset import preset_stage
         figures.update(preset_stage(bench, start))
+        figures.update(jitter_stage(bench, start))
         report(figures)
         return
 
