@@ -17,6 +17,7 @@ COMMON_MODE   = 0.75     # V, tank common mode
 AMPLITUDE     = 0.45     # V peak per side, the least the oscillator gives
 SOURCE_OHMS   = 250      # per side, half the tank's parallel resistance
 RATIO         = 32
+HEAD_START    = 4        # oscillator cycles the reset state takes off the first fb period
 SETTLE_CYCLES = 24.3     # oscillator cycles before rst falls
 FB_CYCLES     = 4        # whole fb cycles after the first edge
 STEPS         = 50       # time steps an oscillator cycle
@@ -86,12 +87,12 @@ def figures(frequency, vdd, table):
 
 
 def chain_figures(results):
-    """Ratio at each drive, the first-edge count farthest from RATIO and the larger current."""
+    """Ratio at each drive, the first-edge count farthest from its reset value and the larger current."""
     if not results:
         raise spice.SimulationError("no drive frequency was run")
     ratios = {tag: ratio for tag, (ratio, _, _) in results.items()}
     firsts = [first for _, first, _ in results.values()]
-    first = max(firsts, key=lambda x: abs(x - RATIO))
+    first = max(firsts, key=lambda x: abs(x - (RATIO - HEAD_START)))
     return ratios, first, max(current for _, _, current in results.values())
 
 

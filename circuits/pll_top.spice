@@ -15,15 +15,36 @@ xcoil outp outn vss coil_pi
 * -----------------------------------------------------------------------------
 * Feedback divider, 32
 * -----------------------------------------------------------------------------
-* Every stage after the CML divider resets high, so the first fb rising edge
-* comes 32 oscillator cycles and the chain latency after rst falls.
+* The divide-by-4 is clocked from d8 through an inverter, so its clock sits
+* low in reset and its first toggle comes one d8 half period (4 oscillator
+* cycles) early. The first fb rising edge then follows rst by 28 oscillator
+* cycles plus the chain latency, which offsets the release flop delay and the
+* latency to within about 0.4 ns over corners.
 .subckt divchain inp inn fb rst en vdd vss
 xcml   inp inn d2p d2n en vdd vss cml_div2
 xdiv4  d2p rst d4 vdd vss tspc_div2
 xdiv8  d4 rst d8 vdd vss tspc_div2
-xdiv32 d8 rst fb vdd vss div4
+xinv8  d8 vss vss vdd vdd d8b sky130_fd_sc_hd__inv_1
+xdiv32 d8b rst fb vdd vss div4
 cw_d2n d2n vss 2f
+cw_d8b d8b vss 1f
 .ends divchain
+
+* -----------------------------------------------------------------------------
+* Release retiming
+* -----------------------------------------------------------------------------
+* The logic changes rst_fb, preset and cp_en on a clk edge, a TSPC delay
+* after a reference edge. Each is released on the next reference edge, so the
+* loop closes a fixed flop delay after ref. Entering reset, preset or pump off
+* is asynchronous, so a dead reference still opens the pump and holds vctrl.
+.subckt retime ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd vss
+xirst  rst_fb vss vss vdd vdd rst_fb_n sky130_fd_sc_hd__inv_1
+xipre  preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1
+xrrst  ref rst_fb rst_fb_n vss vss vdd vdd rst_fb_r sky130_fd_sc_hd__dfstp_1
+xrpre  ref preset preset_n vss vss vdd vdd preset_r sky130_fd_sc_hd__dfstp_1
+xrcp   ref cp_en cp_en vss vss vdd vdd cp_en_r sky130_fd_sc_hd__dfrtp_1
+cw_rfb rst_fb_r vss 4f
+.ends retime
 
 * -----------------------------------------------------------------------------
 * PLL
@@ -40,17 +61,7 @@ xvco   tankp tankn vctrl b3 b2 b1 b0 ib_vco pwr_en vdd vss vco
 xdiv   tankp tankn fb rst_fb_r pwr_en vdd vss divchain
 xbuf   tankp tankn ck_p ck_n ib_buf pwr_en vdd vss cml_buf
 xcount fb rst_fb_r cnt_clk vdd vss div4
-
-* Release retiming
-* The logic changes rst_fb, preset and cp_en on a clk edge, a TSPC delay
-* after a reference edge. Each is released on the next reference edge, so the
-* loop closes a fixed flop delay after ref. Entering reset, preset or pump off
-* is asynchronous, so a dead reference still opens the pump and holds vctrl.
-xirst  rst_fb vss vss vdd vdd rst_fb_n sky130_fd_sc_hd__inv_1
-xipre  preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1
-xrrst  ref rst_fb rst_fb_n vss vss vdd vdd rst_fb_r sky130_fd_sc_hd__dfstp_1
-xrpre  ref preset preset_n vss vss vdd vdd preset_r sky130_fd_sc_hd__dfstp_1
-xrcp   ref cp_en cp_en vss vss vdd vdd cp_en_r sky130_fd_sc_hd__dfrtp_1
+xret   ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd vss retime
 
 * The reference divider has no reset and runs in standby too, because the
 * sequencer that leaves standby runs on clk.
@@ -62,5 +73,4 @@ cw_fb    fb    vss 3f
 cw_cp    cp    vss 4f
 cw_int   int   vss 6f
 cw_vctrl vctrl vss 5f
-cw_rfb   rst_fb_r vss 4f
 .ends pll_top

@@ -26,12 +26,13 @@ after a done flag has crossed back.
 rst_fb, preset and cp_en change together. The release of rst_fb is retimed
 by a flop clocked by the reference itself, so that it falls a fixed flop delay
 after a reference edge instead of after the clk tree and the sequencer. The
-tspc_div2 and div4 stages reset high, so the first fb rising edge comes 32
-oscillator cycles and the chain's latency after the release (33.5 to 37.6
-cycles in bench divider). A reset state that takes two cycles off the count
-can cancel most of that latency once the retiming flop's delay is known.
-The model's relock time starts from the release phase error that the loop
-bench measures on transistors at each corner.
+divide-by-4 of the feedback chain is clocked through an inverter, so its
+clock sits low in reset and the first fb rising edge comes 28 oscillator
+cycles and the chain's latency after the release (first_edge_cycles of bench
+divider). The 4 cycles taken off the first feedback period offset most of the
+retiming flop's delay and the chain latency. The model's relock time starts
+from the release phase error that the loop bench measures on transistors at
+each corner.
 
 3. Counting rules
 =================
