@@ -91,9 +91,14 @@ def test_second_order_step_response():
 
 
 def test_zero_far_above_crossover_leaves_little_margin():
+    # K = Icp Kvco / (N C1) and tau = R1 C1 give wc^4 = K^2 (1 + wc^2 tau^2) and PM = atan(wc tau)
+    k = SECOND_ICP * SECOND_KVCO / (N * 100e-12)
+    tau = 10.0 * 100e-12
+    wc = math.sqrt(0.5 * (k ** 2 * tau ** 2 + math.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)))
     figures = loop_model.loop_figures(SECOND_ICP, SECOND_KVCO, N, r1=10.0, c1=100e-12,
                                       c2=0.0, r3=0.0, c3=0.0)
-    assert 0 < figures["pm_deg"] < 1
+    assert figures["crossover_hz"] == pytest.approx(wc / (2 * math.pi), rel=1e-4)
+    assert figures["pm_deg"] == pytest.approx(math.degrees(math.atan(wc * tau)), rel=1e-3)
 
 
 # =============================================================================
