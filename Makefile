@@ -9,7 +9,18 @@ BENCHES  := vco pfdcp model loop divider bias dac buf
 CORNERS  := tt ss ff
 CORNER   ?= tt
 DEPS     := build/.python-deps
-UNMET    := { echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; exit 1; }
+SIMLOG    = build/$@-$(CORNER).log
+PROGRESS  = build/signoff/koupresetpll.sim.$(1)/spec/$(1)/*/command.log
+
+# The sim targets keep signoff's output in SIMLOG, so that a time-out, which
+# signoff reports as a bench that had not finished, is not blamed on the rows.
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+UNMET     = { if grep -q "had not finished after" $(SIMLOG); then \
+                echo "note: the bench ran out of time and gave no figures; the stages it finished and their figures are in $(call PROGRESS,$(1))" >&2; \
+              else \
+                echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; \
+              fi; exit 1; }
 
 .PHONY: all bench loop model plots test unit signoff pending layout bringup datasheet clean check-corner
 
@@ -35,20 +46,24 @@ check-corner:
 bench: $(DEPS) check-corner
 	@case " $(BENCHES) " in *" $(BLOCK) "*) ;; \
 	  *) echo "error: BLOCK=$(BLOCK) has no bench; use one of: $(BENCHES)" >&2; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || $(UNMET)
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) | tee $(SIMLOG) \
+	  || $(call UNMET,$(BLOCK))
 
 model: $(DEPS) check-corner
-	LOOP_STANDINS=$(STANDINS) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) || $(UNMET)
+	LOOP_STANDINS=$(STANDINS) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) | tee $(SIMLOG) \
+	  || $(call UNMET,model)
 
 loop: $(DEPS) check-corner
 	@mkdir -p doc/plots
+	@echo "the loop bench prints each stage as it starts and ends in $(call PROGRESS,loop)"
 	LOOP_CYCLES=40 LOOP_PLOT=$(CURDIR)/doc/plots/lock_transient_$(CORNER).png LOOP_STANDINS=$(STANDINS) \
-	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || $(UNMET)
+	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) | tee $(SIMLOG) || $(call UNMET,loop)
 
 plots: $(DEPS) check-corner
 	@mkdir -p doc/plots
 	VCO_PLOT=$(CURDIR)/doc/plots/vco_tuning_$(CORNER).png \
-	  $(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || $(UNMET)
+	  $(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) | tee $(SIMLOG) \
+	  || $(call UNMET,vco)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
