@@ -2,10 +2,12 @@
 # =============================================================================
 # loop.py  Loop model figures and the closed loop on transistors
 # =============================================================================
+import contextlib
 import os
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -15,6 +17,8 @@ sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 import measure                      # noqa: E402
 import spice                        # noqa: E402
 from model import loop_model        # noqa: E402
+from model import release           # noqa: E402
+from divider import HEAD_START      # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
 
 BEHAVIOURAL = BENCHES / "behavioural" / "osc_divider.spice"
@@ -25,16 +29,19 @@ N = 32
 F_TARGET = FREF * N
 T_REF = 1 / FREF
 
-T_RELEASE = 5e-9            # oscillator start-up before the loop closes
-REF_EARLY = 200e-12         # reference lead on the first fb edge
-RELEASE_LAG = 50e-12        # release after the reference edge, at least
+T_REQUEST = 4e-9            # rst_fb, preset and cp_en requests, after oscillator start-up
 EDGE = 100e-12              # reference and control edges
+TANK_KICK = 0.05            # initial tank offset each side of its common mode (V)
+HELD_FROM = 3e-9            # held frequency read from here to the release
+HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
 SETTLE_TIME = 1.6e-6        # settling run length after the release, doubled if short
 SETTLE_STEP = 50e-12        # largest step of the settling run
 PPM_LIMIT = 50
 FREQUENCY_CYCLES = 10       # feedback cycles a frequency reading averages
 STEADY_PS = 5.0             # phase error spread allowed once settled
 STEADY_CYCLES = 20
+AGREE_PS = 50.0             # largest phase error difference between the two runs, cycle by cycle
+FIT_BAND = (1e4, 1e8)       # filter fit range (Hz)
 
 TRIMS = {0.7: (0, 0), 1.0: (0, 1), 1.4: (1, 0), 2.0: (1, 1)}
 KVCO_NOMINAL = 150e6
@@ -99,19 +106,21 @@ def switched_input(node, before, after, t_switch, vdd):
     return logic_input(node, [(0, before), (t_switch, before), (t_switch + EDGE, after)], vdd)
 
 
-def reference(first_edge, vdd, single=False):
-    """156.25 MHz from 50 ohm with 100 ps edges through a kit buffer."""
-    if single:
-        wave = f"pwl(0 0 {first_edge:.6g} 0 {first_edge + EDGE:.6g} {vdd})"
-    else:
-        wave = f"pulse(0 {vdd} {first_edge:.6g} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6g} {T_REF:.6g})"
+def reference(vdd):
+    """156.25 MHz from 50 ohm with 100 ps edges through a kit buffer.
+
+    An edge comes half a period after the request, so the retiming flops see
+    the request with the widest setup and hold margins.
+    """
+    first = (T_REQUEST + T_REF / 2) % T_REF
+    wave = f"pulse(0 {vdd} {first:.6g} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6g} {T_REF:.6g})"
     return (f"vref_src ref_src 0 {wave}\n"
             f"rref_src ref_src ref_in 50\n"
             f"xref_buf ref_in 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4\n")
 
 
-def controls(start, t_release, vdd):
-    """Closing mode until t_release, then closed loop.
+def controls(start, t_request, vdd):
+    """Closing mode until t_request, then closed loop.
 
     Static inputs share one buffer for each level, tied on by 0 V sources,
     because thirteen more buffers would double the run time.
@@ -124,9 +133,9 @@ def controls(start, t_release, vdd):
     text += static_input("tie_hi", 1, vdd) + static_input("tie_lo", 0, vdd)
     for node, level in {**band_bits, **code_bits, **trim_bits, "pwr_en": 1}.items():
         text += f"vtie_{node} {node} {'tie_hi' if level else 'tie_lo'} 0\n"
-    text += switched_input("preset", 1, 0, t_release, vdd)
-    text += switched_input("rst_fb", 1, 0, t_release, vdd)
-    text += switched_input("cp_en", 0, 1, t_release, vdd)
+    text += switched_input("preset", 1, 0, t_request, vdd)
+    text += switched_input("rst_fb", 1, 0, t_request, vdd)
+    text += switched_input("cp_en", 0, 1, t_request, vdd)
     return text
 
 
@@ -147,6 +156,14 @@ set wr_vecnames
 {commands}
 .endc
 """
+
+# The closed-loop decks start with gmin stepping instead. Source stepping
+# alone meets a singular matrix at the varactor's well node at ss and -40 C,
+# and ngspice then falls back on a transient operating point that drops the
+# tank's initial condition, so the oscillation builds only after 2 ns.
+# KLU gives the same waveforms as the default solver on these decks, a
+# quarter faster.
+TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter klu")
 
 
 # =============================================================================
@@ -308,20 +325,23 @@ def model_stage(bench):
 # =============================================================================
 # Transistor run
 # =============================================================================
-PROBES = "v(ref) v(fb) v(rst_fb) v(xtop.tankp) v(xtop.tankn) v(vctrl) v(xtop.int) i(vpll)"
+PROBES = ("v(ref) v(fb) v(rst_fb) v(xtop.rst_fb_r) v(xtop.tankp) v(xtop.tankn) v(vctrl) "
+          "v(xtop.int) i(vpll)")
+RELEASE = "v(xtop.rst_fb_r)"
 
 
-def top_deck(start, ref_text, t_stop, name, vdd, tank_cm):
+def top_deck(start, t_stop, name, vdd, tank_cm):
     return f"""
 vpll vdd 0 {{vdd}}
-{controls(start, T_RELEASE, vdd)}
-{ref_text}
+{controls(start, T_REQUEST, vdd)}
+{reference(vdd)}
 xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
 cckp ck_p 0 60f
 cckn ck_n 0 60f
-.ic {preset_conditions(start["volts"], "xtop.")} v(xtop.tankp)={tank_cm + 0.05:.4f} v(xtop.tankn)={tank_cm - 0.05:.4f}
-""" + CONTROL.format(commands=f"""tran 4p {t_stop:.6g} 0 4p
+.ic {preset_conditions(start["volts"], "xtop.")}
++ v(xtop.tankp)={tank_cm + TANK_KICK:.4f} v(xtop.tankn)={tank_cm - TANK_KICK:.4f}
+""" + TOP_CONTROL.format(commands=f"""tran 4p {t_stop:.6g} 0 4p
 wrdata {name}.dat {PROBES}""")
 
 
@@ -333,51 +353,50 @@ def first_edge(table, level, after):
     return float(edges[0])
 
 
-def release_time(table, level):
-    falls = measure.crossings(table["time"], table["v(rst_fb)"], level, "fall")
+def release_time(table, level, node):
+    falls = measure.crossings(table["time"], table[node], level, "fall")
     if falls.size != 1:
-        raise spice.SimulationError(f"rst_fb falls {falls.size} times")
+        raise spice.SimulationError(f"{node} falls {falls.size} times")
     return float(falls[0])
+
+
+def held_frequency(t, tank, t_from, t_to):
+    """Tank frequency over the window and the difference of its halves (ppm).
+
+    Both halves must read the same frequency, or the oscillator was still
+    starting up and the reading cannot anchor the settling run.
+    """
+    middle = 0.5 * (t_from + t_to)
+    halves = []
+    for start, stop in ((t_from, middle), (middle, t_to)):
+        inside = (t >= start) & (t <= stop)
+        halves.append(measure.frequency(t[inside], tank[inside], 0.0))
+    inside = (t >= t_from) & (t <= t_to)
+    return measure.frequency(t[inside], tank[inside], 0.0), 1e6 * (halves[1] / halves[0] - 1)
 
 
 def transistor_run(bench, start, cycles):
     vdd, level = bench.vdd, bench.vdd / 2
     tank_cm = start["tank_cm"]
 
-    # Short run to find the first fb edge, with one reference edge inside the
-    # reset to time the reference buffer
-    t_probe = T_RELEASE - 2e-9
-    body = top_deck(start, reference(t_probe, vdd, single=True), T_RELEASE + T_REF + 1.5e-9,
-                    "first", vdd, tank_cm)
-    bench.run("first", body)
-    table = bench.waves("first")
-    t_release = release_time(table, level)
-    t_fb = first_edge(table, level, t_release)
-    ref_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise")
-    if ref_edges.size != 1:
-        raise spice.SimulationError(f"{ref_edges.size} reference edges in the first run")
-    ref_delay = ref_edges[0] - (t_probe + EDGE / 2)
-    held = (table["time"] > 1e-9) & (table["time"] < t_release)
-    f_held = measure.frequency(table["time"][held],
-                               (table["v(xtop.tankp)"] - table["v(xtop.tankn)"])[held], 0.0)
-
-    # Reference placed 200 ps ahead of the first fb edge. The edge before it
-    # must not come after the release, or the PFD would pair it with the
-    # first fb edge and start a cycle off. When the divider latency is longer
-    # than that allows, the release follows a reference edge by RELEASE_LAG.
-    target = min(t_fb - REF_EARLY, t_release - RELEASE_LAG + T_REF)
-    first_source = target - ref_delay - EDGE / 2
-    first_source -= np.floor((first_source - 1e-9) / T_REF) * T_REF
-    t_stop = target + cycles * T_REF + 0.5e-9
-    body = top_deck(start, reference(first_source, vdd), t_stop, "closed", vdd, tank_cm)
-    bench.run("closed", body)
+    # The request falls half a reference period before the releasing edge, and
+    # the run ends half a period after the reference edge of the last cycle
+    t_stop = T_REQUEST + (cycles + 1) * T_REF
+    bench.run("closed", top_deck(start, t_stop, "closed", vdd, tank_cm))
     table = bench.waves("closed")
-    return dict(closed_figures(table, level, vdd), ref_source=first_source, f_held=f_held, table=table)
+    tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
+    if abs(tank[0] - 2 * TANK_KICK) > 0.1 * TANK_KICK:
+        raise spice.SimulationError(f"the tank starts at {tank[0]:.4f} V, not at its initial "
+                                    f"condition of {2 * TANK_KICK:.4f} V")
+
+    closed = closed_figures(table, level, vdd)
+    f_held, held_spread = held_frequency(table["time"], tank, HELD_FROM, closed["t_release"])
+    return dict(closed, f_held=f_held, held_spread_ppm=held_spread, table=table)
 
 
-def closed_figures(table, level, vdd):
+def closed_figures(table, level, vdd, node=RELEASE):
     """Division ratio, phase errors and power of the closed transistor run."""
-    t_release = release_time(table, level)
+    t_release = release_time(table, level, node)
     t = table["time"]
     after = t > t_release
     errors = measure.phase_errors(t[after], table["v(ref)"][after], t[after], table["v(fb)"][after], level)
@@ -388,16 +407,19 @@ def closed_figures(table, level, vdd):
 
     # power over the last four reference cycles, or as many as the run holds
     ref_edges = measure.crossings(t, table["v(ref)"], level, "rise")
+    before = ref_edges[ref_edges < t_release]
     ref_edges = ref_edges[ref_edges > t_release]
     if ref_edges.size < 2:
         raise spice.SimulationError(f"{ref_edges.size} reference edges after the release, "
                                     "so no whole cycle for the power")
+    if before.size == 0:
+        raise spice.SimulationError("no reference edge before the release")
     last = ref_edges[-min(5, ref_edges.size - 1):]
     power = measure.average_power(t, table["i(vpll)"], vdd, last[0], last[-1])
 
     return dict(ratio=ratio, errors=np.array(errors), shrinks=measure.correction_shrinks(errors),
                 power=power, t_release=t_release, t_fb=t_fb, latency=t_fb - t_release,
-                release_after_ref=t_release - (ref_edges[0] - T_REF))
+                release_after_ref=t_release - before[-1])
 
 
 # =============================================================================
@@ -405,48 +427,48 @@ def closed_figures(table, level, vdd):
 # =============================================================================
 def settling_run(bench, start, closed, duration):
     vdd, level = bench.vdd, bench.vdd / 2
-    curve = start["curve"]
-    vmid = 0.85
-    coefficients = np.polyfit(curve[:, 0] - vmid, curve[:, 1], min(3, len(curve) - 1))[::-1]
-    coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
-
-    # The curve comes from the oscillator bench, so its offset is moved to the
-    # frequency the whole deck ran at while held at the preset voltage
-    offset = closed["f_held"] - np.polyval(coefficients[::-1], start["volts"] - vmid)
-    coefficients[0] += offset
     psi0 = 1 - closed["latency"] * closed["f_held"] / N
-
     t_stop = closed["t_release"] + duration
-    parameters = " ".join(f"f{k}={c:.10g}" for k, c in enumerate(coefficients))
     body = f"""
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
-{controls(start, T_RELEASE, vdd)}
-{reference(closed["ref_source"], vdd)}
+{controls(start, T_REQUEST, vdd)}
+{reference(vdd)}
 xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
-xpfd   ref fb rst_fb up upb dn dnb vdd 0 pfd
-xcp    up upb dn dnb cp cp_en icp1 icp0 ib_cp vdd 0 cp
+xret   ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd 0 retime
+xpfd   ref fb rst_fb_r up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb cp cp_en_r icp1 icp0 ib_cp vdd 0 cp
 xlpf   cp int vctrl 0 lpf
-xdac   code5 code4 code3 code2 code1 code0 preset int ib_dac vdd 0 dac
-xosc   vctrl rst_fb fb vdd 0 osc_divider {parameters} vmid={vmid} cvar={start["cvar"]:.4g}
+xdac   code5 code4 code3 code2 code1 code0 preset_r int ib_dac vdd 0 dac
+
+* A straight line through the held point, with the gain measured around the
+* lock voltage, covers all that the loop visits from a preset code
+xosc   vctrl rst_fb_r fb vdd 0 osc_divider f0={closed["f_held"]:.10g} kvco={start["kvco"]:.6g}
++ vmid={start["volts"]:.5f} cvar={start["cvar"]:.4g}
 rvco   vdd ib_vco 10k
 rbuf   ib_buf 0 10k
 cw_fb    fb    0 3f
 cw_cp    cp    0 4f
 cw_int   int   0 6f
 cw_vctrl vctrl 0 5f
+
+* The transistor dividers still load rst_fb_r, with their clocks held, so
+* that the release comes as late as in the transistor run
+vtank  tank 0 {start["tank_cm"]:.4f}
+xdivload tank tank fb_held rst_fb_r 0 vdd 0 divchain
+xcntload fb_held rst_fb_r cnt_held vdd 0 div4
 .ic {preset_conditions(start["volts"], "")} v(xosc.phase)={psi0:.6f}
-""" + CONTROL.format(commands=f"""tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
-wrdata settle.dat v(ref) v(fb) v(rst_fb) v(vctrl) v(xosc.freq)""")
+""" + TOP_CONTROL.format(commands=f"""tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
+wrdata settle.dat v(ref) v(fb) v(rst_fb_r) v(vctrl) v(xosc.freq)""")
     bench.run("settle", body)
     table = bench.waves("settle")
-    return dict(settle_figures(table, level), offset=offset, psi0=psi0, table=table)
+    return dict(settle_figures(table, level), psi0=psi0, table=table)
 
 
 def settle_figures(table, level):
     """Settling decision, time and final errors of the settling run."""
     t = table["time"]
-    t_release = release_time(table, level)
+    t_release = release_time(table, level, "v(rst_fb_r)")
     after = t > t_release
     errors = np.array(measure.phase_errors(t[after], table["v(ref)"][after],
                                            t[after], table["v(fb)"][after], level))
@@ -482,11 +504,41 @@ def settle_figures(table, level):
 
 
 # =============================================================================
+# Model comparison
+# =============================================================================
+def drift_rate(f_held):
+    """Phase error the held oscillator adds each second (s/s), fb late positive."""
+    return (N / f_held - T_REF) / T_REF
+
+
+def model_comparison(start, closed):
+    """The linear loop's phase error per reference cycle from the transistor
+    run's own first error and held frequency, and its agreement in percent."""
+    band = (start["f_filter"] >= FIT_BAND[0]) & (start["f_filter"] <= FIT_BAND[1])
+    parts, fit_error = release.fit_filter(start["f_filter"][band], start["z_filter"][band])
+    errors = closed["errors"]
+    model = release.release_errors(errors.size, T_REF, float(errors[0]), drift_rate(closed["f_held"]),
+                                   start["icp"], start["kvco"], N, **parts)
+    return dict(errors=model, error_pct=release.agreement_pct(model, errors), fit_error=fit_error)
+
+
+# =============================================================================
 # Figures
 # =============================================================================
+def runs_apart(closed, settle):
+    """Largest phase error difference of the two runs over their common cycles (s)."""
+    common = min(closed["errors"].size, settle["errors"].size)
+    if common < 3:
+        raise spice.SimulationError(f"the runs share only {common} reference cycles")
+    return float(np.max(np.abs(closed["errors"][:common] - settle["errors"][:common])))
+
+
 def locked(closed, settle):
-    """Lock needs a divide by N, a shrinking phase error on transistors and a settled run."""
-    return int(closed["ratio"] == N and closed["shrinks"] and settle["settled"])
+    """Lock needs a divide by N and a shrinking error on transistors, a steady
+    held frequency, a settled run, and both runs agreeing cycle by cycle."""
+    return int(closed["ratio"] == N and closed["shrinks"]
+               and abs(closed["held_spread_ppm"]) <= HELD_STEADY_PPM
+               and settle["settled"] and runs_apart(closed, settle) <= AGREE_PS * 1e-12)
 
 
 def plot(path, closed, settle):
@@ -517,46 +569,80 @@ def plot(path, closed, settle):
     figure.savefig(path, metadata={"Description": "Generated by benches/loop.py (make loop)"})
 
 
-def report(figures):
+def note(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+@contextlib.contextmanager
+def stage(name):
+    started = time.monotonic()
+    note(f"{name} started")
+    yield
+    note(f"{name} done in {time.monotonic() - started:.0f} s")
+
+
+def report(figures, source=None):
+    if source:
+        note(f"figures below come from {source}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def sequence(name, errors):
+    note(f"{name} phase errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in errors))
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         raise SystemExit("usage: loop.py model|loop")
     bench = Bench()
-    figures, start = model_stage(bench)
+    with stage("model stage (block runs on transistors, linear model)"):
+        figures, start = model_stage(bench)
     figures.update(code=start["code"], vctrl_start_v=start["volts"])
     if bench.standins:
         figures.update(standins=len(bench.standins))
     if sys.argv[1] == "model":
         report(figures)
         return
+    report(figures, "the block runs on transistors and the linear model")
 
     cycles = int(os.environ.get("LOOP_CYCLES", "10"))
     if cycles < 10:
         raise SystemExit("LOOP_CYCLES must be 10 or more")
-    closed = transistor_run(bench, start, cycles)
-    settle = settling_run(bench, start, closed, SETTLE_TIME)
-    if not settle["settled"]:
-        settle = settling_run(bench, start, closed, 2 * SETTLE_TIME)
-
-    figures.update(
-        locked=locked(closed, settle),
+    with stage(f"transistor run ({cycles} reference cycles, every block on transistors)"):
+        closed = transistor_run(bench, start, cycles)
+    sequence("transistor run", closed["errors"])
+    report(dict(
         power_mw=closed["power"] * 1e3,
         ratio=closed["ratio"],
         phase_first_ps=closed["errors"][0] * 1e12,
         phase_last_ps=closed["errors"][-1] * 1e12,
-        divider_latency_ps=(closed["latency"] - N / closed["f_held"]) * 1e12,
+        divider_latency_ps=(closed["latency"] - (N - HEAD_START) / closed["f_held"]) * 1e12,
         release_after_ref_ps=closed["release_after_ref"] * 1e12,
+        held_freq_error_ppm=(closed["f_held"] / F_TARGET - 1) * 1e6,
+        held_spread_ppm=closed["held_spread_ppm"]), "the transistor run")
+
+    with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
+        settle = settling_run(bench, start, closed, SETTLE_TIME)
+        if not settle["settled"]:
+            note("not settled, so the settling run is repeated twice as long")
+            settle = settling_run(bench, start, closed, 2 * SETTLE_TIME)
+    sequence("settling run", settle["errors"][:closed["errors"].size])
+    report(dict(
         settle_us=settle["settle_us"],
         final_freq_error_ppm=settle["final_ppm"],
         final_phase_error_ps=settle["final_error"] * 1e12,
         settle_first_ps=settle["errors"][0] * 1e12,
-        held_freq_error_ppm=(closed["f_held"] / F_TARGET - 1) * 1e6,
-        curve_offset_mhz=settle["offset"] / 1e6)
-    report(figures)
+        settle_kvco_mhz_per_v=start["kvco"] / 1e6,
+        runs_apart_ps=runs_apart(closed, settle) * 1e12), "the settling run")
+
+    with stage("model comparison"):
+        model = model_comparison(start, closed)
+    sequence("model", model["errors"])
+    note(f"filter fit of the model within {100 * model['fit_error']:.2g} % of the measured impedance")
+    report(dict(model_error_pct=model["error_pct"]), "the model against the transistor run")
+
+    report(dict(locked=locked(closed, settle)), "the transistor and settling runs together")
 
     if os.environ.get("LOOP_PLOT"):
         plot(os.environ["LOOP_PLOT"], closed, settle)

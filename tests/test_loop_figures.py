@@ -9,11 +9,13 @@ import pytest
 
 import loop
 import spice
+from model import loop_model
+from model.release import release_errors
 
 VDD = 1.8
 LEVEL = VDD / 2
 RAMP = 100e-12
-RELEASE = 5e-9
+RELEASE = 8e-9
 FIRST_REF = RELEASE + 50e-12        # first reference edge after the release
 
 
@@ -73,15 +75,15 @@ def closed_table(errors, ratio=32, supply=(-20e-3, -10e-3), falls=(RELEASE,), cy
     """Reference edges every period from FIRST_REF, fb edges errors[k] after them."""
     stop = FIRST_REF + cycles * loop.T_REF + 0.3e-9
     t = np.arange(0, stop, 4e-12)
-    refs = FIRST_REF + loop.T_REF * np.arange(cycles + 1)
+    refs = FIRST_REF + loop.T_REF * np.arange(-1, cycles + 1)
     refs = refs[refs < stop - loop.T_REF / 2]
-    fbs = [ref + error for ref, error in zip(refs, errors)]
+    fbs = [ref + error for ref, error in zip(refs[1:], errors)]
     tank = 0.3 * np.sin(2 * math.pi * ratio / loop.T_REF * t)
 
     # the last four reference cycles draw the second current
     switch = refs[-min(5, refs.size - 1)] if refs.size > 1 else stop
     return {"time": t, "v(ref)": clock(t, refs), "v(fb)": clock(t, fbs),
-            "v(rst_fb)": release(t, falls), "v(xtop.tankp)": 0.9 + tank, "v(xtop.tankn)": 0.9 - tank,
+            loop.RELEASE: release(t, falls), "v(xtop.tankp)": 0.9 + tank, "v(xtop.tankn)": 0.9 - tank,
             "i(vpll)": np.where(t < switch, supply[0], supply[1])}
 
 
@@ -144,7 +146,7 @@ def test_reference_that_stops_fails():
 
 
 def test_second_release_fails():
-    with pytest.raises(spice.SimulationError, match="rst_fb falls 2 times"):
+    with pytest.raises(spice.SimulationError, match=r"rst_fb_r\) falls 2 times"):
         loop.closed_figures(closed_table(SHRINKING, falls=(RELEASE, 20e-9, 30e-9)), LEVEL, VDD)
 
 
@@ -175,7 +177,7 @@ def settle_table(ppm_before, settled_edge, ppm_after=0.0, errors=None, cycles=80
     fbs = refs + errors
     ppm = np.where(t < fbs[settled_edge], ppm_before, ppm_after)
     return {"time": t, "v(ref)": clock(t, refs), "v(fb)": clock(t, fbs),
-            "v(rst_fb)": release(t), "v(xosc.freq)": loop.F_TARGET * (1 + 1e-6 * ppm) / 1e9}, fbs
+            "v(rst_fb_r)": release(t), "v(xosc.freq)": loop.F_TARGET * (1 + 1e-6 * ppm) / 1e9}, fbs
 
 
 # A window of ten cycles that holds m cycles at the early error reads m/10 of
@@ -236,23 +238,118 @@ def test_garbled_frequency_fails():
 
 def test_missing_release_fails():
     table, _ = settle_table(1000, 20)
-    table["v(rst_fb)"] = np.full(table["time"].size, VDD)
-    with pytest.raises(spice.SimulationError, match="rst_fb falls 0 times"):
+    table["v(rst_fb_r)"] = np.full(table["time"].size, VDD)
+    with pytest.raises(spice.SimulationError, match=r"rst_fb_r\) falls 0 times"):
         loop.settle_figures(table, LEVEL)
+
+
+# =============================================================================
+# Held frequency
+# =============================================================================
+def tank_wave(t, f_first, f_second, t_switch):
+    """Sine at f_first until t_switch, then at f_second, phase continuous."""
+    phase = np.where(t < t_switch, f_first * t, f_first * t_switch + f_second * (t - t_switch))
+    return 0.3 * np.sin(2 * math.pi * phase)
+
+
+def test_steady_tank_reads_its_frequency():
+    t = np.arange(0, 8e-9, 2e-12)
+    f, spread = loop.held_frequency(t, tank_wave(t, 5.0057e9, 5.0057e9, 0.0), 3e-9, 7.5e-9)
+    assert f == pytest.approx(5.0057e9, rel=20e-6)
+    assert abs(spread) < 20
+
+
+@pytest.mark.parametrize("first, second", [(4.95e9, 5.0057e9), (5.0057e9, 4.95e9)])
+def test_tank_still_starting_is_not_steady(first, second):
+    t = np.arange(0, 8e-9, 2e-12)
+    _, spread = loop.held_frequency(t, tank_wave(t, first, second, 5.25e-9), 3e-9, 7.5e-9)
+    assert spread == pytest.approx(1e6 * (second / first - 1), rel=0.01)
+
+
+def test_held_window_without_cycles_fails():
+    t = np.arange(0, 8e-9, 2e-12)
+    with pytest.raises(ValueError, match="rising crossings"):
+        loop.held_frequency(t, np.zeros(t.size), 3e-9, 7.5e-9)
+
+
+# =============================================================================
+# Model comparison
+# =============================================================================
+@pytest.mark.parametrize("f_held, drift", [(loop.F_TARGET, 0.0),
+                                           (loop.F_TARGET / 1.01, 0.01),
+                                           (loop.F_TARGET * 1.01, -0.01 / 1.01)])
+def test_drift_of_the_held_oscillator(f_held, drift):
+    assert loop.drift_rate(f_held) == pytest.approx(drift, abs=1e-12)
+
+
+FILTER = dict(r1=14e3, c1=20e-12, c2=0.3e-12, r3=3e3, c3=0.8e-12)
+
+
+def comparison_inputs(scale):
+    f = np.logspace(3, 9, 241)
+    start = dict(f_filter=f, z_filter=loop_model.filter_impedance(f, **FILTER), icp=200e-6, kvco=170e6)
+    f_held = loop.F_TARGET * (1 - 200e-6)
+    errors = release_errors(10, loop.T_REF, 400e-12, loop.drift_rate(f_held),
+                                    200e-6, 170e6, loop.N, **FILTER)
+    errors[1:] *= scale
+    return start, dict(errors=errors, f_held=f_held)
+
+
+def test_model_matches_a_loop_of_its_own_parts():
+    result = loop.model_comparison(*comparison_inputs(1.0))
+    assert result["error_pct"] < 0.1
+    assert result["errors"].size == 10
+
+
+def test_model_sees_a_slower_correction():
+    start, closed = comparison_inputs(1.1)
+    expected = 100 * np.max(np.abs(0.1 * closed["errors"][1:] / 1.1)) / 400e-12
+    assert loop.model_comparison(start, closed)["error_pct"] == pytest.approx(expected, rel=0.02)
 
 
 # =============================================================================
 # Lock decision
 # =============================================================================
-@pytest.mark.parametrize("ratio, shrinks, settled, expected", [
-    (32, True, True, 1),
-    (31, True, True, 0),
-    (33, True, True, 0),
-    (32, False, True, 0),
-    (32, True, False, 0),
+SHRINKING_ERRORS = np.array(SHRINKING[:10])
+
+
+def lock_inputs(ratio=32.0, shrinks=True, settled=True, spread=0.0, apart=0.0, index=4):
+    settle_errors = np.concatenate([SHRINKING_ERRORS, np.full(70, 1e-12)])
+    settle_errors[index] += apart
+    closed = dict(ratio=ratio, shrinks=shrinks, held_spread_ppm=spread, errors=SHRINKING_ERRORS)
+    return closed, dict(settled=settled, errors=settle_errors)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, 1),
+    ({"ratio": 31.0}, 0),
+    ({"ratio": 33.0}, 0),
+    ({"shrinks": False}, 0),
+    ({"settled": False}, 0),
+    ({"spread": loop.HELD_STEADY_PPM * 0.99}, 1),
+    ({"spread": loop.HELD_STEADY_PPM * 1.01}, 0),
+    ({"spread": -loop.HELD_STEADY_PPM * 1.01}, 0),
+    ({"apart": loop.AGREE_PS * 0.99e-12}, 1),
+    ({"apart": loop.AGREE_PS * 1.01e-12}, 0),
+    ({"apart": -loop.AGREE_PS * 1.01e-12}, 0),
+    ({"apart": loop.AGREE_PS * 1.01e-12, "index": 0}, 0),
+    ({"apart": loop.AGREE_PS * 1.01e-12, "index": 9}, 0),
 ])
-def test_lock_needs_every_check(ratio, shrinks, settled, expected):
-    assert loop.locked(dict(ratio=float(ratio), shrinks=shrinks), dict(settled=settled)) == expected
+def test_lock_needs_every_check(changes, expected):
+    assert loop.locked(*lock_inputs(**changes)) == expected
+
+
+def test_runs_are_compared_over_their_common_cycles_only():
+    closed, settle = lock_inputs(apart=1e-9, index=10)
+    assert loop.runs_apart(closed, settle) == 0.0
+    assert loop.runs_apart(settle, closed) == 0.0
+
+
+def test_runs_with_too_few_common_cycles_fail():
+    closed, settle = lock_inputs()
+    closed["errors"] = closed["errors"][:2]
+    with pytest.raises(spice.SimulationError, match="only 2 reference cycles"):
+        loop.runs_apart(closed, settle)
 
 
 # =============================================================================

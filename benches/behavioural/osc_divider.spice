@@ -1,19 +1,18 @@
 * =============================================================================
 * osc_divider.spice  Behavioural oscillator and divide-by-32 for settling
 * =============================================================================
-* The oscillator phase is integrated in feedback cycles from a cubic fit of
-* the lock band's f(vctrl). While rst is high the phase holds at psi0 and fb
-* is held high, as the transistor dividers are. psi0 (negative, in feedback
-* cycles) places the first fb edge where the divider latency puts it.
+* The oscillator runs at f0 at vmid and follows vctrl with the gain measured
+* around the lock voltage. Its phase is integrated in feedback cycles. While
+* rst is high the phase holds at psi0 and fb is held high, as the transistor
+* dividers are, so psi0 places the first fb edge where the divider puts it.
 .subckt osc_divider vctrl rst fb vdd vss
-+ f0=5e9 f1=150e6 f2=0 f3=0 vmid=0.85 cvar=0.3p
++ f0=5e9 kvco=150e6 vmid=0.85 cvar=0.3p
 
 * Varactor load on the control node
 cvar   vctrl vss {cvar}
 
 * Frequency (GHz) and phase (feedback cycles)
-bfreq  freq  vss v = (f0 + f1*(v(vctrl) - vmid) + f2*(v(vctrl) - vmid)^2
-+                     + f3*(v(vctrl) - vmid)^3)/1e9
+bfreq  freq  vss v = (f0 + kvco*(v(vctrl) - vmid))/1e9
 cphase phase vss 1n
 rphase phase vss 1g
 bphase vss phase i = u(time - 1e-15)*1n*1e9/32*v(freq)*(0.5 - 0.5*tanh(20*(v(rst) - 0.5*v(vdd))))
