@@ -15,18 +15,20 @@ xcoil outp outn vss coil_pi
 * -----------------------------------------------------------------------------
 * Feedback divider, 32
 * -----------------------------------------------------------------------------
-* The divide-by-4 is clocked from d8 through an inverter, so its clock sits
-* low in reset and its first toggle comes one d8 half period (4 oscillator
-* cycles) early. The first fb rising edge then follows rst by 28 oscillator
-* cycles plus the chain latency, which offsets the release flop delay and the
-* latency to within about 0.4 ns over corners.
+* The second TSPC stage and the divide-by-4 are clocked through inverters, so
+* their clocks sit low in reset and each first toggle comes half its clock
+* period early (2 and 4 oscillator cycles). The first fb rising edge then
+* follows rst by 26 oscillator cycles plus the chain latency, which offsets
+* most of the release flop delay and the latency.
 .subckt divchain inp inn fb rst en vdd vss
 xcml   inp inn d2p d2n en vdd vss cml_div2
 xdiv4  d2p rst d4 vdd vss tspc_div2
-xdiv8  d4 rst d8 vdd vss tspc_div2
+xinv4  d4 vss vss vdd vdd d4b sky130_fd_sc_hd__inv_1
+xdiv8  d4b rst d8 vdd vss tspc_div2
 xinv8  d8 vss vss vdd vdd d8b sky130_fd_sc_hd__inv_1
 xdiv32 d8b rst fb vdd vss div4
 cw_d2n d2n vss 2f
+cw_d4b d4b vss 1f
 cw_d8b d8b vss 1f
 .ends divchain
 

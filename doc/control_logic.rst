@@ -26,11 +26,12 @@ after a done flag has crossed back.
 rst_fb, preset and cp_en change together. The release of rst_fb is retimed
 by a flop clocked by the reference itself, so that it falls a fixed flop delay
 after a reference edge instead of after the clk tree and the sequencer. The
-divide-by-4 of the feedback chain is clocked through an inverter, so its
-clock sits low in reset and the first fb rising edge comes 28 oscillator
-cycles and the chain's latency after the release (first_edge_cycles of bench
-divider). The 4 cycles taken off the first feedback period offset most of the
-retiming flop's delay and the chain latency. The model's relock time starts
+second TSPC stage and the divide-by-4 of the feedback chain are clocked
+through inverters, so their clocks sit low in reset and the first fb rising
+edge comes 26 oscillator cycles and the chain's latency after the release
+(first_edge_cycles of bench divider). The 6 cycles taken off the first
+feedback period offset most of the retiming flop's delay and the chain
+latency. The model's relock time starts
 from the release phase error that the loop bench measures on transistors at
 each corner.
 

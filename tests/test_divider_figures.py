@@ -84,19 +84,19 @@ def test_garbled_samples_fail():
 # =============================================================================
 # Both drives
 # =============================================================================
-@pytest.mark.parametrize("low, high", [((32, 33.6, 1.5e-3), (32, 29.1, 1.8e-3)),
-                                       ((32, 29.1, 1.8e-3), (32, 33.6, 1.5e-3))])
+@pytest.mark.parametrize("low, high", [((32, 31.6, 1.5e-3), (32, 27.1, 1.8e-3)),
+                                       ((32, 27.1, 1.8e-3), (32, 31.6, 1.5e-3))])
 def test_first_edge_farthest_from_its_reset_value_is_reported(low, high):
     ratios, first, current = divider.chain_figures({"4g3": low, "6g0": high})
     assert ratios == {"4g3": 32, "6g0": 32}
-    assert first == pytest.approx(33.6)
+    assert first == pytest.approx(31.6)
     assert current == pytest.approx(1.8e-3)
 
 
 def test_early_first_edge_is_reported_when_farther():
-    # 26.5 is 1.5 cycles short of 28 and 29.0 is 1.0 over, though 29.0 is farther from 32
-    _, first, _ = divider.chain_figures({"4g3": (32, 29.0, 1e-3), "6g0": (32, 26.5, 1e-3)})
-    assert first == pytest.approx(26.5)
+    # 24.5 is 1.5 cycles short of 26 and 27.0 is 1.0 over, though 27.0 is farther from 32
+    _, first, _ = divider.chain_figures({"4g3": (32, 27.0, 1e-3), "6g0": (32, 24.5, 1e-3)})
+    assert first == pytest.approx(24.5)
 
 
 def test_no_drive_fails():
