@@ -8,6 +8,7 @@ import pathlib
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -375,23 +376,32 @@ def held_frequency(t, tank, t_from, t_to):
     return measure.frequency(t[inside], tank[inside], 0.0), 1e6 * (halves[1] / halves[0] - 1)
 
 
-def transistor_run(bench, start, cycles):
-    vdd, level = bench.vdd, bench.vdd / 2
-    tank_cm = start["tank_cm"]
+def transistor_probe(bench, start):
+    """Release, first fb edge and held frequency of the whole deck.
 
-    # The request falls half a reference period before the releasing edge, and
-    # the run ends half a period after the reference edge of the last cycle
-    t_stop = T_REQUEST + (cycles + 1) * T_REF
-    bench.run("closed", top_deck(start, t_stop, "closed", vdd, tank_cm))
-    table = bench.waves("closed")
+    The run stops half a period after the first reference edge that the PFD
+    compares, which is all the settling run needs to start.
+    """
+    level = bench.vdd / 2
+    bench.run("probe", top_deck(start, T_REQUEST + 2 * T_REF, "probe", bench.vdd, start["tank_cm"]))
+    table = bench.waves("probe")
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     if abs(tank[0] - 2 * TANK_KICK) > 0.1 * TANK_KICK:
         raise spice.SimulationError(f"the tank starts at {tank[0]:.4f} V, not at its initial "
                                     f"condition of {2 * TANK_KICK:.4f} V")
+    t_release = release_time(table, level, RELEASE)
+    f_held, held_spread = held_frequency(table["time"], tank, HELD_FROM, t_release)
+    return dict(t_release=t_release, latency=first_edge(table, level, t_release) - t_release,
+                f_held=f_held, held_spread_ppm=held_spread)
 
-    closed = closed_figures(table, level, vdd)
-    f_held, held_spread = held_frequency(table["time"], tank, HELD_FROM, closed["t_release"])
-    return dict(closed, f_held=f_held, held_spread_ppm=held_spread, table=table)
+
+def transistor_run(bench, start, cycles):
+    # The request falls half a reference period before the releasing edge, and
+    # the run ends half a period after the reference edge of the last cycle
+    t_stop = T_REQUEST + (cycles + 1) * T_REF
+    bench.run("closed", top_deck(start, t_stop, "closed", bench.vdd, start["tank_cm"]))
+    table = bench.waves("closed")
+    return dict(closed_figures(table, bench.vdd / 2, bench.vdd), table=table)
 
 
 def closed_figures(table, level, vdd, node=RELEASE):
@@ -425,10 +435,10 @@ def closed_figures(table, level, vdd, node=RELEASE):
 # =============================================================================
 # Settling run
 # =============================================================================
-def settling_run(bench, start, closed, duration):
+def settling_run(bench, start, probe, duration):
     vdd, level = bench.vdd, bench.vdd / 2
-    psi0 = 1 - closed["latency"] * closed["f_held"] / N
-    t_stop = closed["t_release"] + duration
+    psi0 = 1 - probe["latency"] * probe["f_held"] / N
+    t_stop = probe["t_release"] + duration
     body = f"""
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
@@ -443,7 +453,7 @@ xdac   code5 code4 code3 code2 code1 code0 preset_r int ib_dac vdd 0 dac
 
 * A straight line through the held point, with the gain measured around the
 * lock voltage, covers all that the loop visits from a preset code
-xosc   vctrl rst_fb_r fb vdd 0 osc_divider f0={closed["f_held"]:.10g} kvco={start["kvco"]:.6g}
+xosc   vctrl rst_fb_r fb vdd 0 osc_divider f0={probe["f_held"]:.10g} kvco={start["kvco"]:.6g}
 + vmid={start["volts"]:.5f} cvar={start["cvar"]:.4g}
 rvco   vdd ib_vco 10k
 rbuf   ib_buf 0 10k
@@ -609,8 +619,27 @@ def main():
     cycles = int(os.environ.get("LOOP_CYCLES", "10"))
     if cycles < 10:
         raise SystemExit("LOOP_CYCLES must be 10 or more")
-    with stage(f"transistor run ({cycles} reference cycles, every block on transistors)"):
-        closed = transistor_run(bench, start, cycles)
+    with stage("probe run (every block on transistors, to the first fb edge)"):
+        probe = transistor_probe(bench, start)
+
+    # The settling run needs only the probe, so it runs beside the transistor run
+    def transistor_stage():
+        with stage(f"transistor run ({cycles} reference cycles, every block on transistors)"):
+            return dict(transistor_run(bench, start, cycles), f_held=probe["f_held"],
+                        held_spread_ppm=probe["held_spread_ppm"])
+
+    def settling_stage():
+        with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
+            settle = settling_run(bench, start, probe, SETTLE_TIME)
+            if not settle["settled"]:
+                note("not settled, so the settling run is repeated twice as long")
+                settle = settling_run(bench, start, probe, 2 * SETTLE_TIME)
+            return settle
+
+    with ThreadPoolExecutor(2) as pool:
+        jobs = pool.submit(transistor_stage), pool.submit(settling_stage)
+        closed, settle = (job.result() for job in jobs)
+
     sequence("transistor run", closed["errors"])
     report(dict(
         power_mw=closed["power"] * 1e3,
@@ -622,11 +651,6 @@ def main():
         held_freq_error_ppm=(closed["f_held"] / F_TARGET - 1) * 1e6,
         held_spread_ppm=closed["held_spread_ppm"]), "the transistor run")
 
-    with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
-        settle = settling_run(bench, start, closed, SETTLE_TIME)
-        if not settle["settled"]:
-            note("not settled, so the settling run is repeated twice as long")
-            settle = settling_run(bench, start, closed, 2 * SETTLE_TIME)
     sequence("settling run", settle["errors"][:closed["errors"].size])
     report(dict(
         settle_us=settle["settle_us"],
