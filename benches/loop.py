@@ -33,6 +33,7 @@ T_REF = 1 / FREF
 T_REQUEST = 4e-9            # rst_fb, preset and cp_en requests, after oscillator start-up
 EDGE = 100e-12              # reference and control edges
 TANK_KICK = 0.05            # initial tank offset each side of its common mode (V)
+REF_STEP = 200e-12          # reference phase step after the releasing edge, with the release error's sign
 HELD_FROM = 3e-9            # held frequency read from here to the release
 HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
 SETTLE_TIME = 1.6e-6        # settling run length after the release, doubled if short
@@ -107,15 +108,27 @@ def switched_input(node, before, after, t_switch, vdd):
     return logic_input(node, [(0, before), (t_switch, before), (t_switch + EDGE, after)], vdd)
 
 
-def reference(vdd):
-    """156.25 MHz from 50 ohm with 100 ps edges through a kit buffer.
+def reference_edges(step, t_stop):
+    """Rising edges of the reference source up to t_stop.
 
     An edge comes half a period after the request, so the retiming flops see
-    the request with the widest setup and hold margins.
+    the request with the widest setup and hold margins. That edge releases
+    the loop, and every later edge comes step early, which is the phase step
+    the loop then removes.
     """
     first = (T_REQUEST + T_REF / 2) % T_REF
-    wave = f"pulse(0 {vdd} {first:.6g} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6g} {T_REF:.6g})"
-    return (f"vref_src ref_src 0 {wave}\n"
+    edges = first + T_REF * np.arange(int(np.ceil((t_stop - first) / T_REF)) + 1)
+    edges[edges > T_REQUEST + T_REF / 2 + EDGE] -= step
+    return edges
+
+
+def reference(vdd, step, t_stop):
+    """156.25 MHz from 50 ohm with 100 ps edges through a kit buffer."""
+    points = [(0.0, 0.0)]
+    for edge in reference_edges(step, t_stop):
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + EDGE, 0.0)]
+    wave = " ".join(f"{t:.6g} {level:.4g}" for t, level in points)
+    return (f"vref_src ref_src 0 pwl({wave})\n"
             f"rref_src ref_src ref_in 50\n"
             f"xref_buf ref_in 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4\n")
 
@@ -331,11 +344,11 @@ PROBES = ("v(ref) v(fb) v(rst_fb) v(xtop.rst_fb_r) v(xtop.tankp) v(xtop.tankn) v
 RELEASE = "v(xtop.rst_fb_r)"
 
 
-def top_deck(start, t_stop, name, vdd, tank_cm):
+def top_deck(start, step, t_stop, name, vdd, tank_cm):
     return f"""
 vpll vdd 0 {{vdd}}
 {controls(start, T_REQUEST, vdd)}
-{reference(vdd)}
+{reference(vdd, step, t_stop)}
 xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
 cckp ck_p 0 60f
@@ -362,44 +375,58 @@ def release_time(table, level, node):
 
 
 def held_frequency(t, tank, t_from, t_to):
-    """Tank frequency over the window and the difference of its halves (ppm).
+    """Tank frequency over the later half of the window, and its difference
+    from the earlier half (ppm).
 
-    Both halves must read the same frequency, or the oscillator was still
-    starting up and the reading cannot anchor the settling run.
+    Both halves must read nearly the same frequency, or the oscillator was
+    still starting up and the reading cannot anchor the settling run. The
+    varactor gates settle for a few tens of ns after start-up, so the later
+    half is the nearer to what the loop starts from.
     """
     middle = 0.5 * (t_from + t_to)
     halves = []
     for start, stop in ((t_from, middle), (middle, t_to)):
         inside = (t >= start) & (t <= stop)
         halves.append(measure.frequency(t[inside], tank[inside], 0.0))
-    inside = (t >= t_from) & (t <= t_to)
-    return measure.frequency(t[inside], tank[inside], 0.0), 1e6 * (halves[1] / halves[0] - 1)
+    return halves[1], 1e6 * (halves[1] / halves[0] - 1)
 
 
 def transistor_probe(bench, start):
-    """Release, first fb edge and held frequency of the whole deck.
+    """Release, first fb edge, release phase error and held frequency of the
+    whole deck, with no reference step.
 
     The run stops half a period after the first reference edge that the PFD
     compares, which is all the settling run needs to start.
     """
     level = bench.vdd / 2
-    bench.run("probe", top_deck(start, T_REQUEST + 2 * T_REF, "probe", bench.vdd, start["tank_cm"]))
+    t_stop = T_REQUEST + 2 * T_REF
+    bench.run("probe", top_deck(start, 0.0, t_stop, "probe", bench.vdd, start["tank_cm"]))
     table = bench.waves("probe")
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     if abs(tank[0] - 2 * TANK_KICK) > 0.1 * TANK_KICK:
         raise spice.SimulationError(f"the tank starts at {tank[0]:.4f} V, not at its initial "
                                     f"condition of {2 * TANK_KICK:.4f} V")
+
+    t = table["time"]
     t_release = release_time(table, level, RELEASE)
-    f_held, held_spread = held_frequency(table["time"], tank, HELD_FROM, t_release)
+    after = t > t_release
+    release_error = measure.phase_errors(t[after], table["v(ref)"][after], t[after],
+                                         table["v(fb)"][after], level)[0]
+    f_held, held_spread = held_frequency(t, tank, HELD_FROM, t_release)
     return dict(t_release=t_release, latency=first_edge(table, level, t_release) - t_release,
-                f_held=f_held, held_spread_ppm=held_spread)
+                release_error=release_error, f_held=f_held, held_spread_ppm=held_spread)
 
 
-def transistor_run(bench, start, cycles):
-    # The request falls half a reference period before the releasing edge, and
-    # the run ends half a period after the reference edge of the last cycle
+def reference_step(release_error):
+    """REF_STEP with the sign of the release error, so that the two add."""
+    return REF_STEP if release_error >= 0 else -REF_STEP
+
+
+def transistor_run(bench, start, probe, cycles):
+    # The run ends half a period after the reference edge of the last cycle
     t_stop = T_REQUEST + (cycles + 1) * T_REF
-    bench.run("closed", top_deck(start, t_stop, "closed", bench.vdd, start["tank_cm"]))
+    step = reference_step(probe["release_error"])
+    bench.run("closed", top_deck(start, step, t_stop, "closed", bench.vdd, start["tank_cm"]))
     table = bench.waves("closed")
     return dict(closed_figures(table, bench.vdd / 2, bench.vdd), table=table)
 
@@ -443,7 +470,7 @@ def settling_run(bench, start, probe, duration):
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
 {controls(start, T_REQUEST, vdd)}
-{reference(vdd)}
+{reference(vdd, reference_step(probe["release_error"]), t_stop)}
 xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
 xret   ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd 0 retime
 xpfd   ref fb rst_fb_r up upb dn dnb vdd 0 pfd
@@ -625,7 +652,7 @@ def main():
     # The settling run needs only the probe, so it runs beside the transistor run
     def transistor_stage():
         with stage(f"transistor run ({cycles} reference cycles, every block on transistors)"):
-            return dict(transistor_run(bench, start, cycles), f_held=probe["f_held"],
+            return dict(transistor_run(bench, start, probe, cycles), f_held=probe["f_held"],
                         held_spread_ppm=probe["held_spread_ppm"])
 
     def settling_stage():
@@ -644,6 +671,8 @@ def main():
     report(dict(
         power_mw=closed["power"] * 1e3,
         ratio=closed["ratio"],
+        release_error_ps=probe["release_error"] * 1e12,
+        reference_step_ps=reference_step(probe["release_error"]) * 1e12,
         phase_first_ps=closed["errors"][0] * 1e12,
         phase_last_ps=closed["errors"][-1] * 1e12,
         divider_latency_ps=(closed["latency"] - (N - HEAD_START) / closed["f_held"]) * 1e12,

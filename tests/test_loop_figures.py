@@ -244,6 +244,35 @@ def test_missing_release_fails():
 
 
 # =============================================================================
+# Reference
+# =============================================================================
+RELEASING = loop.T_REQUEST + loop.T_REF / 2
+
+
+@pytest.mark.parametrize("step", [200e-12, -200e-12, 0.0])
+def test_reference_steps_after_the_releasing_edge(step):
+    edges = loop.reference_edges(step, 60e-9)
+    released = int(np.argmin(np.abs(edges - RELEASING)))
+    assert edges[released] == pytest.approx(RELEASING, abs=1e-15)
+    assert edges[0] > 0 and edges[-1] >= 60e-9
+    gaps = np.diff(edges)
+    assert np.allclose(np.delete(gaps, released), loop.T_REF, atol=1e-15)
+    assert gaps[released] == pytest.approx(loop.T_REF - step, abs=1e-15)
+
+
+def test_reference_wave_is_ordered():
+    text = loop.reference(VDD, -loop.REF_STEP, 40e-9)
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    assert np.all(np.diff(values[0::2]) > 0)
+    assert set(values[1::2]) == {0.0, VDD}
+
+
+@pytest.mark.parametrize("error, step", [(50e-12, 200e-12), (0.0, 200e-12), (-50e-12, -200e-12)])
+def test_step_adds_to_the_release_error(error, step):
+    assert loop.reference_step(error) == step
+
+
+# =============================================================================
 # Held frequency
 # =============================================================================
 def tank_wave(t, f_first, f_second, t_switch):
@@ -262,8 +291,9 @@ def test_steady_tank_reads_its_frequency():
 @pytest.mark.parametrize("first, second", [(4.95e9, 5.0057e9), (5.0057e9, 4.95e9)])
 def test_tank_still_starting_is_not_steady(first, second):
     t = np.arange(0, 8e-9, 2e-12)
-    _, spread = loop.held_frequency(t, tank_wave(t, first, second, 5.25e-9), 3e-9, 7.5e-9)
+    f, spread = loop.held_frequency(t, tank_wave(t, first, second, 5.25e-9), 3e-9, 7.5e-9)
     assert spread == pytest.approx(1e6 * (second / first - 1), rel=0.01)
+    assert f == pytest.approx(second, rel=20e-6)
 
 
 def test_held_window_without_cycles_fails():
