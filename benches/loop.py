@@ -489,11 +489,13 @@ cw_cp    cp    0 4f
 cw_int   int   0 6f
 cw_vctrl vctrl 0 5f
 
-* The transistor dividers still load rst_fb_r, with their clocks held, so
-* that the release comes as late as in the transistor run
+* The feedback dividers still load rst_fb_r, with their clocks held, and the
+* count and reference dividers load fb and ref, so that the release and both
+* clock edges come as late as in the transistor run
 vtank  tank 0 {start["tank_cm"]:.4f}
 xdivload tank tank fb_held rst_fb_r 0 vdd 0 divchain
-xcntload fb_held rst_fb_r cnt_held vdd 0 div4
+xcount fb rst_fb_r cnt_clk vdd 0 div4
+xclk   ref 0 clk vdd 0 tspc_div2
 .ic {preset_conditions(start["volts"], "")} v(xosc.phase)={psi0:.6f}
 """ + TOP_CONTROL.format(commands=f"""tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
 wrdata settle.dat v(ref) v(fb) v(rst_fb_r) v(vctrl) v(xosc.freq)""")

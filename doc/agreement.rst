@@ -10,10 +10,12 @@ model_error_pct, held to at most 20 % by the model_agreement row.
 ================
 
 The transistor run closes the whole pll_top deck on the reference edge that
-releases rst_fb_r. Its phase error e_t(k) is the time of the k-th fb rising
-edge after the release minus the nearest reference rising edge, so a late fb
-edge is positive. The first error e_t(0) is the release phase error, set by
-the release flop delay, the divider latency and the divider's reset state.
+releases rst_fb_r. Every later reference edge comes 200 ps early or late,
+with the sign of the release phase error that a probe run of the same deck
+measures without the step. Its phase error e_t(k) is the time of the k-th fb
+rising edge after the release minus the nearest reference rising edge, so a
+late fb edge is positive. The first error e_t(0) is the release phase error
+plus the reference step, so the loop always has at least 200 ps to remove.
 
 The model is the linear loop of model/loop_model.py with the pump current, the
 oscillator gain at the lock voltage and the filter that the bench measured at
