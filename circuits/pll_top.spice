@@ -18,8 +18,9 @@ xcoil outp outn vss coil_pi
 * The second TSPC stage and the divide-by-4 are clocked through inverters, so
 * their clocks sit low in reset and each first toggle comes half its clock
 * period early (2 and 4 oscillator cycles). The first fb rising edge then
-* follows rst by 26 oscillator cycles plus the chain latency, which offsets
-* most of the release flop delay and the latency.
+* follows rst by 26 oscillator cycles plus the chain latency. The 6 cycles
+* taken off offset the release flop delay and the latency at the typical
+* corner, and the slow and fast corners leave some of either.
 .subckt divchain inp inn fb rst en vdd vss
 xcml   inp inn d2p d2n en vdd vss cml_div2
 xdiv4  d2p rst d4 vdd vss tspc_div2

@@ -30,8 +30,9 @@ second TSPC stage and the divide-by-4 of the feedback chain are clocked
 through inverters, so their clocks sit low in reset and the first fb rising
 edge comes 26 oscillator cycles and the chain's latency after the release
 (first_edge_cycles of bench divider). The 6 cycles taken off the first
-feedback period offset most of the retiming flop's delay and the chain
-latency. The model's relock time starts
+feedback period offset the retiming flop's delay and the chain latency at the
+typical corner. The loop bench prints the release phase error that remains at
+each corner (release_error_ps). The model's relock time starts
 from the release phase error that the loop bench measures on transistors at
 each corner.
 
