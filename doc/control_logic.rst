@@ -145,6 +145,16 @@ parameters are in rtl/pll_ctrl_pkg.sv.
      - 4 x 256
      - Back-to-back short windows
 
+pll_top releases rst_fb, preset and cp_en on the reference edge that follows
+the closing edge, so the loop closes a fixed flop delay after ref. The second
+TSPC stage and the divide-by-4 of the feedback chain are clocked through
+inverters, so their clocks sit low in reset and the first fb rising edge
+comes 26 oscillator cycles and the chain latency after the release
+(first_edge_cycles of bench divider). The 6 cycles taken off the first
+feedback period offset the flop delay and the latency at the typical corner.
+The release phase error left at each corner is printed by the loop bench
+(release_error_ps) and measured again by the model bench for the relock time.
+
 The code is the line through the counts at codes 8 and 56 solved for TARGET,
 rounded and clamped to 0 to 63. cal_fail is set, TABLE is left alone and the
 loop goes to standby when the two counts differ by fewer than 4, or when no
