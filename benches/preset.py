@@ -26,9 +26,7 @@ COUNTED_STOP = 40e-9
 COUNTED_FROM = 25e-9
 T_REF = 1 / loop.FREF
 
-REF_FIRST = 3e-9                    # first reference edge at the source
-REQUEST = 2e-9                      # release request, ahead of that edge
-RELEASE_STOP = REF_FIRST + T_REF + 2e-9
+RELEASE_STOP = loop.T_REQUEST + 2 * T_REF   # first compared reference edge and half a period
 
 SHEET_OHMS = 325.0                  # res_high_po per square
 MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
@@ -184,15 +182,15 @@ def counted_offset(condition, curves, band, code, kvco):
 def release_deck(start, vdd):
     return f"""
 vpll vdd 0 {vdd:g}
-{loop.controls(start, REQUEST, vdd)}
-{loop.reference(REF_FIRST, vdd)}
+{loop.controls(start, loop.T_REQUEST, vdd)}
+{loop.reference(vdd, 0.0, RELEASE_STOP)}
 xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
 cckp ck_p 0 60f
 cckn ck_n 0 60f
 .ic {loop.preset_conditions(start["volts"], "xtop.")}
-+ v(xtop.tankp)={TANK_START + KICK:.3f} v(xtop.tankn)={TANK_START - KICK:.3f}
-""" + loop.CONTROL.format(commands=f"""tran {STEP:g} {RELEASE_STOP:g} 0 {STEP:g}
++ v(xtop.tankp)={start["tank_cm"] + KICK:.4f} v(xtop.tankn)={start["tank_cm"] - KICK:.4f}
+""" + loop.TOP_CONTROL.format(commands=f"""tran {STEP:g} {RELEASE_STOP:g} 0 {STEP:g}
 wrdata release.dat v(ref) v(fb) v(xtop.rst_fb_r) v(xtop.up) v(xtop.dn) v(xtop.tankp) v(xtop.tankn)""")
 
 
