@@ -23,7 +23,7 @@ CONSUMERS = {
               "xcp  0 vdd 0 vdd pump en 0 vdd ld_cp vdd 0 cp\n"
               "vpump pump 0 {0.5*vdd}"),
     "ib_dac": ("dac",
-               "xdac 0 0 0 0 0 0 0 int ld_dac vdd 0 dac\n"
+               "xdac 0 0 0 0 0 0 vdd int ld_dac vdd 0 dac\n"
                "rint int 0 1meg"),
     "ib_vco": ("vco_core",
                "xvco tank tank vctrl 0 0 0 0 ld_vco en vdd 0 vco_core\n"

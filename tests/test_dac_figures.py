@@ -151,6 +151,31 @@ def test_step_at_the_first_sample_fails():
         dac.settling(table, VDD, LOW, HIGH, LSB)
 
 
+def wake_table(tau):
+    table = settle_table(tau)
+    x = np.clip(table["time"] - dac.STEP_AT, 0, None)
+    return {"time": table["time"], "v(preset)": table.pop("v(code5)"), "v(int)": HIGH * (1 - np.exp(-x / tau))}
+
+
+@pytest.mark.parametrize("tau", [30e-9, 60e-9])
+def test_wake_from_an_empty_plate(tau):
+    expected = tau * math.log(HIGH / LSB)
+    result = dac.settling(wake_table(tau), VDD, 0.0, HIGH, LSB, "preset")
+    assert result == pytest.approx(expected, abs=dac.STEP)
+
+
+def test_wake_without_preset_trace_fails():
+    table = wake_table(30e-9)
+    del table["v(preset)"]
+    with pytest.raises(spice.SimulationError, match=r"lacks v\(preset\)"):
+        dac.settling(table, VDD, 0.0, HIGH, LSB, "preset")
+
+
+def test_wake_keyed_to_code5_fails():
+    with pytest.raises(spice.SimulationError, match=r"lacks v\(code5\)"):
+        dac.settling(wake_table(30e-9), VDD, 0.0, HIGH, LSB)
+
+
 def test_missing_column_fails():
     table = settle_table(30e-9)
     del table["v(int)"]
