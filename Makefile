@@ -11,7 +11,7 @@ CORNER   ?= tt
 DEPS     := build/.python-deps
 UNMET    := { echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; exit 1; }
 
-.PHONY: all bench loop model plots test unit signoff pending layout bringup datasheet clean check-corner
+.PHONY: all bench loop model plots crossings test unit signoff pending layout bringup datasheet clean check-corner
 
 all: test
 
@@ -49,6 +49,12 @@ plots: $(DEPS) check-corner
 	@mkdir -p doc/plots
 	VCO_PLOT=$(CURDIR)/doc/plots/vco_tuning_$(CORNER).png \
 	  $(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || $(UNMET)
+
+# -----------------------------------------------------------------------------
+# Corner crossings, outside CI (BLOCKS="dac bias" reruns some and keeps the rest)
+# -----------------------------------------------------------------------------
+crossings: $(DEPS)
+	$(PYTHON) benches/crossings.py $(BLOCKS)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
