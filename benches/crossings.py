@@ -163,7 +163,7 @@ def main():
         results[bench] = collect(bench, names)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches"], cwd=spice.ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "crossings", "signoff"], cwd=spice.ROOT,
                            capture_output=True, text=True).stdout.strip()
     if dirty:
         commit += " with uncommitted changes"
