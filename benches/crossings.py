@@ -163,8 +163,8 @@ def main():
         results[bench] = collect(bench, names)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "crossings", "signoff"], cwd=spice.ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "crossings", "signoff"],
+                           cwd=spice.ROOT, capture_output=True, text=True).stdout.strip()
     if dirty:
         commit += " with uncommitted changes"
     DOC.write_text(render(datetime.date.today().isoformat(), commit, crossing_list, results, project_rows))
