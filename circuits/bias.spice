@@ -76,9 +76,11 @@ xcp ib_cp nd vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 nf=2 ad=2.204 as=4.408 p
 * -----------------------------------------------------------------------------
 * Bandgap current reference, DAC
 * -----------------------------------------------------------------------------
-* Every resistor here is one segment the size of the DAC's R_T, so the DAC
+* The core resistors are segments the size of the DAC's R_T, so the DAC
 * output is a ratio of segments times a bandgap voltage and holds over
-* supply, resistor corner and temperature.
+* supply, resistor corner and temperature. With equal branches the core could
+* also rest with both PNPs off, where the loop has no gain, and a DC operating
+* point would land there.
 * core, 39 uA a branch at tt
 xgpa ga  gb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 m=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xgpb gbn gb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 m=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -102,7 +104,8 @@ xgra12 gra11 gra12 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xgra13 gra12 gra13 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xgra14 gra13 gra14 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xgra15 gra14 gra15 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
-xgra16 gra15 gsa   vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xgra16 gra15 gra16 vss sky130_fd_pr__res_high_po w=1.41 l=7.0
+xgran gra16 gsa   vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ 2 % more on the ga side, so the branches differ while both PNPs are off
 xgrb1  gbn   grb1  vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xgrb2  grb1  grb2  vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xgrb3  grb2  grb3  vss sky130_fd_pr__res_high_po w=1.41 l=7.0
@@ -122,11 +125,6 @@ xgrb16 grb15 gsb   vss sky130_fd_pr__res_high_po w=1.41 l=7.0
 xgsa gsa en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgsb gsb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The nudge holds ga a few mV above gbn while both PNPs are still off, where
-* the two branches are equal and the loop has no gain. It costs under 1 mV of
-* Vbe at the operating point.
-xgin ga vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA
-
 * amplifier, two stages
 xgt  gt  vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xgia gd  ga  gt  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, so the tail keeps its Vsd with 0.86 V inputs when cold
@@ -139,11 +137,12 @@ xgcc gb  gz  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xgrz gz  gn  vss sky130_fd_pr__res_high_po w=1.41 l=14.0 $ 3.5 k, puts the zero in the left half plane
 
 * start-up
+* Until xgsp carries more than xgsn sinks, ga is lifted and gb is pulled down.
 xgsp gsx gb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA once the core runs
 xgsn gsx vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.7 uA from the beta multiplier
 xgsh gsx en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgsk ga  gsx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts ga while the core is off
-xgsq vss gsx gb  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls gb down to about one Vtp, above its working level, so it cannot overdrive the core
+xgsk ga  gsx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsq vss gsx gb  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a follower that stops about one Vtp above vss, higher than the working gb, so it cannot overdrive the core
 
 * standby clamps
 xgof gb  en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
