@@ -71,16 +71,7 @@ def parse(text, wanted=()):
     return values
 
 
-# ngspice falls back to a transient operating point when source stepping fails.
-# That point is accepted, because the DAC's bandgap reference turns on too
-# steeply for source stepping to follow. Without the fallback's success note
-# the failure stays fatal.
-RESCUED = re.compile(r"(?im)^\s*warning: source stepping failed\s*\n\s*note: transient op started\s*\n"
-                     r"\s*note: transient op finished successfully\s*$")
-
-
 def check(text, log):
-    text = RESCUED.sub("Note: transient operating point after source stepping", text)
     for line in text.splitlines():
         if FATAL.search(line):
             raise SimulationError(f"{log}: {line.strip()}")

@@ -4,20 +4,20 @@
 .subckt dac code5 code4 code3 code2 code1 code0 preset out ibias vdd vss
 
 * -----------------------------------------------------------------------------
-* Mirror input, 28 uA in preset only
+* Mirror input, 20 uA in preset only
 * -----------------------------------------------------------------------------
-xdio pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sources run at 4 uA
+xdio pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sources run at 20/7 uA
 xmsw pg preset ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcl pg preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line to vdd, every source off
 
 * -----------------------------------------------------------------------------
-* Offset, 48 units
+* Offset, 56 units
 * -----------------------------------------------------------------------------
 xpi pb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpn pb preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsrco ho pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 48 of 174 units put code 0 near 0.36 V
-xouto out pb ho vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the source node sits low and the sources keep their Vsd
-xdmpo vss preset ho vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrco ho pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=56 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 units put code 0 near 0.2 vdd
+xouto out pb ho vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the source node sits low and the sources keep their Vsd
+xdmpo vss preset ho vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Binary sources, steered by code AND preset
@@ -91,8 +91,8 @@ xdmp5 vss s5 h5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=32 ad=0.58 as=
 * -----------------------------------------------------------------------------
 * R_T, closed by preset
 * -----------------------------------------------------------------------------
-xrt   out rt  vss sky130_fd_pr__res_high_po w=1.41 l=7.0 $ 1.89 k, one segment of the bias block's DAC reference
-xrts rt preset vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 16 times the switch under 16 segments in the bias block
+xrt   out rt  vss sky130_fd_pr__res_high_po w=1.41 l=8.56 $ 2.25 k, one bias segment
+xrts rt preset vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ Ron ratio matched to the bias block's R_b switch
 
 cw_out   out   vss 10f
 cw_pg    pg    vss 20f

@@ -114,20 +114,6 @@ def test_check_accepts_a_gmin_failure_that_source_stepping_clears():
                 "Note: Source stepping completed\n", "run.log")
 
 
-def test_check_accepts_a_source_stepping_failure_that_the_transient_op_clears():
-    spice.check("Note: Starting source stepping\n"
-                "Warning: source stepping failed\n"
-                "Note: Transient op started\n"
-                "Note: Transient op finished successfully\n", "run.log")
-
-
-def test_check_raises_when_the_transient_op_does_not_finish():
-    with pytest.raises(spice.SimulationError, match="source stepping failed"):
-        spice.check("Warning: source stepping failed\n"
-                    "Note: Transient op started\n"
-                    "doAnalyses: TRAN:  Timestep too small\n", "run.log")
-
-
 # =============================================================================
 # Waveform files
 # =============================================================================
