@@ -22,7 +22,7 @@ UNMET     = { if grep -q "had not finished after" $(SIMLOG); then \
                 echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; \
               fi; exit 1; }
 
-.PHONY: all bench loop model plots logic cases test unit signoff pending layout bringup datasheet clean check-corner
+.PHONY: all bench loop model plots logic cases crossings test unit signoff pending layout bringup datasheet clean check-corner
 
 all: test
 
@@ -75,6 +75,12 @@ logic: $(DEPS)
 
 cases: $(DEPS)
 	$(PYTHON) benches/logic_cases.py
+
+# -----------------------------------------------------------------------------
+# Corner crossings, outside CI (BLOCKS="dac bias" reruns some and keeps the rest)
+# -----------------------------------------------------------------------------
+crossings: $(DEPS)
+	$(PYTHON) benches/crossings.py $(BLOCKS)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
