@@ -199,3 +199,173 @@ The six cases of the second reading are listed below with what became of them.
      - The reference divider has no enable and runs in standby
      - top-level relock case from standby with clk made from the reference
      - not yet
+
+3. Third review
+===============
+
+The first closed loop on transistors was reviewed by reading every netlist
+and bench and by running each block's shortest bench and the loop at
+crossings that CI does not run. Each finding below was seen in a simulation
+of that design. The oscillator core's own findings (R5, R6, R10, R11) are
+repaired with its layout, so their rows name the run that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 23 14 6
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - Static phase error fails cold
+     - ss at -40 C, 6 mismatch samples: 25.1 to 82.9 ps against 60 ps, with
+       -8.5 fC a cycle from the NMOS source node recharging from out and
+       9 to 40 ps of up/dn skew
+     - serious
+     - Current-steering pump with a dump held at out by a follower,
+       single-phase PFD states and stronger drivers
+     - own row static_phase_temp_ends (bench pfdcp, 16 samples at ss and ff,
+       -40 and 105 C), fault cp_replica_slip
+     - yes
+   * - R2
+     - The whole loop deck does not start cold
+     - ss at -40 C: the probe run's operating point ends in "source stepping
+       failed" at the varactor, and the transient's own operating point drops
+       the tank initial condition
+     - serious
+     - Closed decks start with gmin stepping, and the bench fails when the
+       tank does not start at its initial condition
+     - bench loop at ss and -40 C (make bench), and its check of the tank at
+       t = 0 in every run
+     - yes
+   * - R3
+     - The settling run can start from a misread frequency and still report
+       lock
+     - ss at -40 C: a held frequency averaged through start-up read
+       4.9596 GHz for 5.0057 GHz, the settling run's error grew to 1026 ps
+       while the transistors' fell to 478 ps, and locked was 1
+     - serious
+     - Held frequency from the later half of its window, its halves within
+       500 ppm, and lock only when the two runs agree within 50 ps on every
+       shared cycle
+     - rows lock_typical and lock_corners, tests/test_loop_figures.py
+     - yes
+   * - R4
+     - Relock grows with an unretimed release
+     - A 4 ns release error settled in 1.83 to 1.94 us at ss and -40 C, with
+       vctrl leaving the control window
+     - serious
+     - Release retimed on the reference in pll_top, divider reset state
+       6 cycles short, relock_us from the measured release phase with the
+       pump and window limits in the model
+     - row relock_time (bench model), release_error_ps of bench loop
+     - yes
+   * - R5
+     - Bank switch over its rating
+     - ff at 105 C and 1.71 V, band 5: 2.33 V on an open switch's drain
+     - serious
+     - Repaired with the oscillator core's layout
+     - own row on the worst terminal voltage in bench vco
+     - not yet
+   * - R6
+     - Supply pushing larger than the gain
+     - ss at -40 C, band 7: -382 MHz/V against 171 MHz/V of gain
+     - serious
+     - Repaired with the oscillator core's layout
+     - own row on pushing in bench vco
+     - not yet
+   * - R7
+     - Preset DAC short of the window
+     - 0.36 to 1.16 V at ss and -40 C, and 0.5 mA drawn outside preset
+     - serious
+     - Code 63 trimmed to the 1.35 V ceiling at 1.89 V, the DAC current off
+       outside preset. The supply-independent reference was tried and
+       reverted
+     - own rows dac_reach and dac_off (bench dac, both temperature ends)
+     - yes
+   * - R8
+     - Coil Q fixed over temperature
+     - rs had no temperature coefficient, so Q read high at 105 C
+     - serious
+     - The kit's met5 coefficients on rs (Q 11 at 27 C, 8.7 at 105 C)
+     - rows osc_fmin, osc_fmax, osc_overlap and jitter
+     - yes
+   * - R9
+     - The main command times out
+     - make loop CORNER=tt on a loaded machine printed nothing for 30 minutes
+       and blamed unmet rows
+     - serious
+     - Each stage prints its start and elapsed time, and a time-out is
+       reported as such. The speed itself is not yet cut
+     - make loop CORNER=tt, 27.3 minutes for 40 cycles
+     - partly
+   * - R10
+     - Core deep in the voltage-limited regime
+     - ff at 105 C and 1.71 V: tank -0.03 to 1.49 V, tail 3.6 mA of 5.5 mA
+     - minor
+     - Repaired with the oscillator core's layout, guided by the phase noise
+       by source that the model now gives
+     - row jitter, osc rows
+     - not yet
+   * - R11
+     - Harmonic ripple on vctrl
+     - 35 to 65 mV pp at 10 GHz from the varactor wells in the closed loop
+     - minor
+     - The preset model counts the frequency with vctrl fed through the
+       filter. The core's own repair goes with its layout
+     - row preset_error (counted_offset_ppm of bench model)
+     - yes
+   * - R12
+     - Hot crossings preset off by 0.2 %
+     - tt at 105 C and ff at 105 C and 1.71 V: the whole deck ran 2016 and
+       2440 ppm above the oscillator bench at the same preset voltage
+     - serious
+     - Start-up charge on vctrl and the harmonic ripple found as the cause,
+       and the calibration modelled on the counted frequency
+     - row preset_error, doc/preset.rst
+     - yes
+   * - R13
+     - Behavioural oscillator too fast
+     - The settling run removed 8 to 19 % more phase error than the
+       transistors by the tenth cycle
+     - minor
+     - Behavioural gain measured 0.1 V either side of the lock voltage
+     - row model_agreement, runs_apart_ps of bench loop
+     - yes
+   * - R14
+     - Bias amplifier offset misstated
+     - 4.8 % at ff, 105 C and 1.71 V against the 1 % in its comment
+     - minor
+     - Comment corrected to the measured offsets
+     - none, the offset is common to the pump and DAC references
+     - no
+   * - R15
+     - Loose tests
+     - A buf test took any ValueError or KeyError, the edge-ratio test took
+       31 or 33, and the loop model test checked only 0 < pm < 1
+     - minor
+     - Each test pinned to its known answer or message
+     - tests/test_buf_figures.py, tests/test_measure.py,
+       tests/test_loop_model.py
+     - yes
+   * - R16
+     - Lock rows named the wrong source
+     - The README labelled the lock rows schematic, but the settling run's
+       oscillator and dividers are behavioural
+     - minor
+     - Every figure of bench loop is printed under its run, and the README
+       names each figure's run and source
+     - README section 2
+     - yes
+   * - R17
+     - CI wall time understated
+     - The README gave 666 s, and two clean-clone runs took 1958 s (loaded)
+       and 1228 s (idle)
+     - minor
+     - The README gives the wall time of the named clean-clone run
+     - README section 5
+     - yes

@@ -230,3 +230,151 @@ The table below lists failures in the measurement code and the runner.
    * - loop.pump_trim
      - A NaN oscillator gain chose the x0.7 pump trim.
      - A gain that is not positive and finite fails the run.
+
+4. Control logic, model and corners
+===================================
+
+The failures below were met while the control logic, the noise and preset
+parts of the model, the pump repair and the corner crossings were built. Each
+was seen in the bench or testbench run named in its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - pll_sequencer
+     - The bisection midpoint was summed in 4 bits, so bands 9 and 15 wrapped
+       to 8 and the search walked down to band 0 (logic testbench).
+     - The sum is 5 bits wide.
+   * - pll_sequencer
+     - The band and code registers were on the ref_dead reset, so the first
+       relock after a reference loss drove band 0 (logic testbench).
+     - Those registers sit on the power-on reset only, and the sequencer
+       reloads the codes still being driven after each reset.
+   * - pll_lock
+     - A 5.005 GHz preset with a dead pump was declared locked, because a
+       full-count sum of four short windows cannot see 0.1 % (logic
+       testbench).
+     - Falling edges of cnt_clk are counted through their own synchroniser,
+       and the four-window sum must equal the target in half counts.
+   * - pll_regs
+     - A write to 0x80 to 0xBC landed in TABLE (logic testbench).
+     - Table writes are decoded against the whole address.
+   * - cp
+     - Static phase reached 82.9 ps at ss and -40 C (6 samples), because the
+       NMOS source node recharged from out for over 1 ns after each pulse
+       (-8.5 fC a cycle).
+     - Current steering with the switches in the drains and the off current
+       sent to a dump held at out by a follower.
+   * - pfd
+     - Random up/dn skew reached 9 to 40 ps, up to 31 ps of it from the kit
+       flip-flops' clock-to-Q (bench pfdcp, ss and -40 C).
+     - Single-phase dynamic state stages and stronger output drivers.
+   * - cp
+     - A low-Vt PMOS source gave up to 2.84 % mismatch at ff and 105 C,
+       and a regular-Vt source of 150/1.5 um left saturation at 1.35 V at
+       ss and -40 C (bench pfdcp).
+     - Regular-Vt source of 300/1.5 um.
+   * - cp
+     - Dummy switches with source and drain on the supply gave 30 ps of
+       nominal skew (bench pfdcp).
+     - Dummies on the replica source nodes, switching in opposite pairs.
+   * - cp
+     - A weak dump follower let the dump swing 100 mV during long one-sided
+       pulses, which reached vbp and read as 5.7 % mismatch (bench pfdcp).
+     - 4 pF on the dump and twice the follower's output current.
+   * - cp
+     - A 12 mV follower offset at ss and -40 C spilled -3.5 fC at every
+       switching (bench pfdcp).
+     - 20 uA tails and long mirrors, about 3 mV nominal.
+   * - pfd
+     - After the state stage changed, the reset pulse was 531 ps at ss and
+       -40 C (bench pfdcp).
+     - The RC stage and two inverters were removed, giving 175 to 301 ps.
+   * - pfd
+     - upb rose 24 ps before up fell and cut the up pulse by 4 fC (bench
+       pfdcp).
+     - Split-inverter sizes chosen so that the nominal charge changes sign
+       between ss and ff.
+   * - pfdcp bench
+     - Skew included the random delay of the bench's own input buffers.
+     - Skew is measured from the PFD's inputs.
+   * - loop bench
+     - After the release was retimed, the probe run gave the flops one
+       reference edge before the request, so rst_fb_r never fell (tt).
+     - The release is read from rst_fb_r, and the reference has an edge half
+       a period after the request.
+   * - loop bench
+     - Forced source stepping hit a singular matrix at the varactor well
+       node at ss and -40 C, and the transient operating point that took over
+       dropped the tank initial condition.
+     - The closed decks start with gmin stepping, and the bench fails if the
+       tank does not start at its initial condition.
+   * - divchain
+     - With every stage resetting high, the release error was 0.97 ns at tt
+       (283 ps flop delay and 3.56 cycles of latency).
+     - The second TSPC stage and the divide-by-4 are clocked through
+       inverters, so the first feedback period is 6 cycles short.
+   * - loop bench
+     - With the release error cancelled at tt, the held offset drove the error
+       from 18.9 to -34.7 ps, so the shrinking test failed and the agreement
+       figure, scaled by the first error, read 26 %.
+     - The reference steps 200 ps after the releasing edge, with the sign of
+       the release error.
+   * - loop bench
+     - The settling deck's rst_fb_r, fb and ref carried no divider loads, so
+       its first error was 20 to 37 ps off the transistors' and lock fell to
+       0 at ss and -40 C.
+     - Those nets carry the divider chain, the count divider and the
+       reference divider, as in pll_top.
+   * - loop bench
+     - The tank frequency falls about 760 ppm over the first 12 ns while the
+       AC-coupled varactor gates settle (tt).
+     - The held frequency is read over the later half of its window, and the
+       two halves must agree within 500 ppm.
+   * - preset stage
+     - The whole deck ran about 1000 ppm above the oscillator bench at the
+       same preset voltage. Start-up charge from the varactor wells holds
+       vctrl 27 mV above int for tens of ns, and the 10 GHz ripple adds a
+       lasting +330 ppm (bench model, tt).
+     - Each corner's bench points are scaled by the frequency counted in a
+       40 ns run with vctrl fed through the filter.
+   * - noise stage
+     - Differential charge kicks miss tail-current pushing, which the
+       varactors turn into frequency, so the first estimate read 0.78 ps
+       where the design was at 1.97 ps (bench model, ss).
+     - Slow tail and bias noise goes through a measured pushing gain.
+   * - vco_core
+     - A tail mirror ratio of 45 made band 0 abort with a cosh overflow in
+       the varactor model at ff and -40 C (bench vco).
+     - Ratio 38.6 with a 50 k tail gate resistor (40 ns filter).
+   * - noise stage
+     - Frequency drift during the kicked run split the phase steps into two
+       branches 3.5 mrad apart.
+     - The kick fit carries a cubic drift term and is solved in periods.
+   * - noise stage
+     - Edge kicks placed from a 20 ps run missed their edges.
+     - The placing run and the kicked run use the same 10 ps step.
+   * - noise stage
+     - The pump's flicker noise was scaled by its on-time duty, which
+       overstated it.
+     - Flicker, slow against the reference period, keeps the square of the
+       duty.
+   * - dac
+     - Code 63 reached only 1.16 V at 1.71 V and the DAC drew 0.5 mA outside
+       preset, its sources only steered to the dump (bench dac, ss and
+       -40 C).
+     - Code 63 trimmed to just under 1.35 V at 1.89 V, and preset clamps the
+       unit gates and opens the mirror input.
+   * - dac
+     - tt at 1.89 V and 105 C put code 63 at 1.354 V with the first trim
+       (bench dac with a vdd sweep).
+     - The ib_dac mirror is 1 % smaller.
+   * - dac reference
+     - A bandgap unit current held code 63 at 1.31 to 1.34 V everywhere, but
+       its branch imbalance made source stepping fail in the loop decks, and
+       the start-ups that kept bias_start under 0.2 us failed the filter deck.
+     - Reverted to the supply-scaled reference, listed on signoff/pending.
