@@ -377,7 +377,7 @@ def preset_stage(bench, start):
     # Cold start at this condition, worst over window phases
     coldstart, runs, cold_settled = 0.0, {}, True
     for phase in phases:
-        result = calibration.cold_start(curves["own"], phase, bias_time)
+        result = calibration.cold_start(curves["own"], phase)
         if result["cal_fail"]:
             raise spice.SimulationError(f"calibration fails at window phase {phase:.3f}")
         key = (result["band"], result["code"])

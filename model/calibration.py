@@ -6,10 +6,11 @@ import numbers
 
 import numpy as np
 
-from model.control_rules import (BANDS, BRACKET_MARGIN, CAL_CODES, CODES, COUNT_DIVIDE, F_CLK,
-                                 F_TARGET, FINE_WINDOW, LOCK_TOLERANCE, LOCK_WINDOW, LOCK_WINDOWS,
-                                 MID_CODE, MIN_SPREAD, SEARCH_WINDOW, SETTLE_CYCLES, SYNC_CYCLES,
-                                 TRIM_THRESHOLDS)
+from model.control_rules import (BAND_CYCLES, BANDS, CAL_CODES, CAL_MIN_SPAN, CODES, COUNT_DIVIDE,
+                                 DONE_CYCLES, ECHO_EDGES, F_CLK, F_TARGET, LOCK_WINDOWS, LOL_TOTAL_QUARTER,
+                                 LOL_WINDOW_QUARTER, MID_CODE, POWER_UP_CYCLES, PRESET_CYCLES, SEARCH_BANDS,
+                                 SETTLE_CYCLES, SHORT_WINDOW, SOLVE_CLAMPED_CYCLES, SOLVE_CYCLES, TARGET,
+                                 TRIM_ROWS, WINDOW)
 
 T_CLK = 1 / F_CLK
 MIN_PHASES = 8
@@ -74,11 +75,16 @@ def window_phases(number=16):
 # =============================================================================
 # Sequencer timeline
 # =============================================================================
+class WindowTimeout(Exception):
+    """cnt_clk gave too few edges to echo a window mark in time."""
+
+
 class Sequencer:
     """Time and cnt_clk phase of a cold start, window by window.
 
     psi counts cnt_clk periods since an arbitrary origin, so its fraction
-    carries the window phase from one window to the next.
+    carries the window phase from one window to the next. time is the clk
+    edge at which the sequencer last acted.
     """
 
     def __init__(self, frequency, phase, time=0.0):
@@ -92,17 +98,27 @@ class Sequencer:
         self.time += cycles * T_CLK
         self.psi += cycles * T_CLK * f_osc / COUNT_DIVIDE
 
-    def measure(self, band, code, window):
+    def measure(self, band, code, window, settle):
+        """Count of one window opened settle cycles after the band or code change."""
         band = _integer("band", band, 0, BANDS - 1)
         code = _integer("code", code, 0, CODES - 1)
-        f_osc = _frequency(f"frequency of band {band} code {code}", self.frequency(band, code))
+        f_osc = self.frequency(band, code)
+        if f_osc != 0:
+            f_osc = _frequency(f"frequency of band {band} code {code}", f_osc)
         self.last_frequency = f_osc
 
-        self.wait(SETTLE_CYCLES + SYNC_CYCLES, f_osc)
+        # The opening and the closing mark each need ECHO_EDGES edges inside a window length
+        if window * T_CLK * f_osc / COUNT_DIVIDE < ECHO_EDGES:
+            raise WindowTimeout(f"band {band} code {code}: {f_osc:.4g} Hz times out a {window}-cycle window")
+
+        self.wait(settle, f_osc)
         phase = math.ceil(self.psi) - self.psi
         counted = count(f_osc, window, phase)
+        self.wait(window, f_osc)
 
-        self.wait(window + SYNC_CYCLES, f_osc)
+        # Result reaches the sequencer on a clk edge after the echo
+        echo = (math.ceil(self.psi) - self.psi + ECHO_EDGES - 1) * COUNT_DIVIDE / (f_osc * T_CLK)
+        self.wait(math.ceil(echo) + DONE_CYCLES, f_osc)
         self.windows.append(dict(band=band, code=code, window=window, phase=phase, count=counted))
         return counted
 
@@ -111,63 +127,90 @@ class Sequencer:
 # Band search and calibration
 # =============================================================================
 def search_band(sequencer):
-    """Successive approximation on the band bits at mid-code, then the nearer of two bands.
+    """Bisection at MID_CODE for the first band below target, then that band and the one above.
 
-    A higher band adds bank capacitance, so a bit is kept while the count
-    still runs above target.
+    A higher band adds bank capacitance, so the frequency falls as the band
+    rises. A short count counts as below when four of it fall short of
+    TARGET. Of the two re-measured bands the one nearer TARGET is kept, and
+    the faster one on a tie.
     """
-    target = round(target_count(SEARCH_WINDOW))
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        if sequencer.measure(trial, MID_CODE, SEARCH_WINDOW) > target:
-            band = trial
+    low, high = SEARCH_BANDS
+    band = (low + high) // 2
+    settle = SETTLE_CYCLES
+    while True:
+        below = LOCK_WINDOWS * sequencer.measure(band, MID_CODE, SHORT_WINDOW, settle) < TARGET
+        settle = BAND_CYCLES
+        low, high = (low, band) if below else (band + 1, high)
+        if low == high:
+            break
+        band = (low + high) // 2
 
-    # The faster band wins a tie
-    target = round(target_count(FINE_WINDOW))
-    low = min(band, BANDS - 2)
-    counts = {candidate: sequencer.measure(candidate, MID_CODE, FINE_WINDOW) for candidate in (low, low + 1)}
-    chosen = min(counts, key=lambda candidate: (abs(counts[candidate] - target), candidate))
-    bracketed = min(counts.values()) - BRACKET_MARGIN <= target <= max(counts.values()) + BRACKET_MARGIN
-    return dict(band=chosen, counts=counts, bracketed=bracketed)
+    faster = low - 1
+    counts = {candidate: sequencer.measure(candidate, MID_CODE, WINDOW, BAND_CYCLES)
+              for candidate in (faster, faster + 1)}
+    chosen = faster if abs(counts[faster] - TARGET) <= abs(counts[faster + 1] - TARGET) else faster + 1
+    return dict(band=chosen, counts=counts)
 
 
-def interpolate_code(low_count, high_count, target):
-    """Code for target between the counts at CAL_CODES, rounded half up and clamped."""
+def solve_code(low_count, high_count, target=TARGET):
+    """Code for target on the line through the counts at CAL_CODES, or None when it misses.
+
+    The line may overshoot code 0 or the last code by one count before the
+    band counts as missing target. Inside that count the code is clamped.
+    """
     low_count = _integer("low_count", low_count, 0)
     high_count = _integer("high_count", high_count, 0)
     target = _integer("target", target, 1)
-    spread = high_count - low_count
-    if spread < MIN_SPREAD:
-        raise ValueError(f"counts {low_count} and {high_count} differ by fewer than {MIN_SPREAD}")
     low_code, high_code = CAL_CODES
-    code = low_code + (2 * (target - low_count) * (high_code - low_code) + spread) // (2 * spread)
-    return int(min(max(code, 0), CODES - 1))
+    steps = high_code - low_code
+    span = high_count - low_count
+    numerator = steps * (target - low_count) + low_code * span
+    if span < CAL_MIN_SPAN or numerator < -steps or numerator > (CODES - 1) * span + steps:
+        return None
+    if numerator < 0:
+        return 0
+    if numerator + span // 2 >= CODES * span:
+        return CODES - 1
+    return (numerator + span // 2) // span
 
 
-def pump_trim(spread):
+def pump_trim(span):
     """Trim factor and bits (icp1, icp0) from the count difference of the calibration."""
-    spread = _integer("spread", spread, MIN_SPREAD)
-    for threshold, factor, trim in TRIM_THRESHOLDS:
-        if spread >= threshold:
+    span = _integer("span", span, CAL_MIN_SPAN)
+    for largest, factor, trim in TRIM_ROWS:
+        if largest is None or span <= largest:
             return factor, trim
-    raise ValueError(f"no trim row for a spread of {spread}")
+    raise ValueError(f"no trim row for a span of {span}")
 
 
 def cold_start(frequency, phase, time=0.0):
-    """Band search and calibration on frequency(band, code), from time (s) at the given phase."""
-    sequencer = Sequencer(frequency, phase, time)
-    search = search_band(sequencer)
-    band = search["band"]
-    low, high = (sequencer.measure(band, code, FINE_WINDOW) for code in CAL_CODES)
-    target = round(target_count(FINE_WINDOW))
+    """Search and calibration on frequency(band, code) from a start taken at time (s).
 
-    cal_fail = not search["bracketed"] or high - low < MIN_SPREAD
-    result = dict(band=band, counts=(low, high), cal_fail=cal_fail, windows=sequencer.windows)
-    if not cal_fail:
-        factor, trim = pump_trim(high - low)
-        result.update(code=interpolate_code(low, high, target), trim_factor=factor, trim=trim)
-    sequencer.wait(SETTLE_CYCLES, sequencer.last_frequency)
+    time in the result is the release of the loop, psi the cnt_clk phase there.
+    """
+    sequencer = Sequencer(frequency, phase, time)
+    sequencer.wait(POWER_UP_CYCLES - 1, frequency(sum(SEARCH_BANDS) // 2, MID_CODE))
+    result = dict(cal_fail=True, windows=sequencer.windows)
+    try:
+        search = search_band(sequencer)
+        band = search["band"]
+        low, high = (sequencer.measure(band, code, WINDOW, SETTLE_CYCLES) for code in CAL_CODES)
+    except WindowTimeout as error:
+        result.update(reason=str(error), time=sequencer.time, psi=sequencer.psi)
+        return result
+
+    code = solve_code(low, high)
+    result.update(band=band, counts=(low, high))
+    if code is None:
+        result.update(reason=f"band {band} counts {low} and {high} miss {TARGET}",
+                      time=sequencer.time, psi=sequencer.psi)
+        return result
+
+    factor, trim = pump_trim(high - low)
+    clamped = code in (0, CODES - 1)
+    result.update(cal_fail=False, code=code, trim_factor=factor, trim=trim)
+    solve = SOLVE_CLAMPED_CYCLES if clamped else SOLVE_CYCLES
+    sequencer.wait(solve + PRESET_CYCLES, frequency(band, code))
     result.update(time=sequencer.time, psi=sequencer.psi)
     return result
 
@@ -199,11 +242,13 @@ def worst_preset(calibrate_on, preset_on, phases):
 # Lock detection
 # =============================================================================
 def lock_declared(time, cycles, psi):
-    """Time after the release at which LOCK_WINDOWS windows first sum to target.
+    """Time after the release at which a group of LOCK_WINDOWS short windows first sums to target.
 
     time and cycles trace the oscillator's phase (in oscillator cycles) from
-    the release, and psi is the cnt_clk phase there. None when the trace ends
-    first.
+    the release, and psi is the cnt_clk phase there. The first window opens
+    at the release and the rest follow back to back. Rising and falling
+    edges are both counted, and the half counts of each group of four must
+    sum to exactly twice TARGET. None when the trace ends first.
     """
     time = np.asarray(time, dtype=float)
     cycles = np.asarray(cycles, dtype=float)
@@ -212,16 +257,34 @@ def lock_declared(time, cycles, psi):
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(cycles)) or np.any(np.diff(time) <= 0):
         raise ValueError("time must rise and both traces must be finite")
 
-    def edges(t):
-        return math.ceil(psi + (np.interp(t, time, cycles) - cycles[0]) / COUNT_DIVIDE)
+    def half_edges(t):
+        return math.floor(2 * (psi + (np.interp(t, time, cycles) - cycles[0]) / COUNT_DIVIDE))
 
-    target = LOCK_WINDOWS * round(target_count(LOCK_WINDOW))
-    counts = []
-    opening = time[0] + (SETTLE_CYCLES + SYNC_CYCLES) * T_CLK
-    while opening + LOCK_WINDOW * T_CLK <= time[-1]:
-        closing = opening + LOCK_WINDOW * T_CLK
-        counts.append(edges(closing) - edges(opening))
-        if len(counts) >= LOCK_WINDOWS and abs(sum(counts[-LOCK_WINDOWS:]) - target) < LOCK_TOLERANCE:
-            return closing + SYNC_CYCLES * T_CLK - time[0]
-        opening = closing + 2 * SYNC_CYCLES * T_CLK
+    latency = ECHO_EDGES * COUNT_DIVIDE / F_TARGET + (DONE_CYCLES + 1) * T_CLK
+    opening, group = time[0], []
+    while opening + SHORT_WINDOW * T_CLK <= time[-1]:
+        closing = opening + SHORT_WINDOW * T_CLK
+        group.append(half_edges(closing) - half_edges(opening))
+        if len(group) == LOCK_WINDOWS:
+            if sum(group) == 2 * TARGET:
+                return closing + latency - time[0]
+            group = []
+        opening = closing
+    return None
+
+
+def lock_lost(half_counts):
+    """Index of the short window after lock at which locked is cleared, or None.
+
+    Errors are kept in quarter counts (twice the half count less TARGET). A
+    window this far off by LOL_WINDOW_QUARTER, or a running total that
+    reaches LOL_TOTAL_QUARTER, clears locked.
+    """
+    total = 0
+    for index, half in enumerate(half_counts):
+        half = _integer(f"half count {index}", half, 0)
+        error = 2 * half - TARGET
+        if abs(error) >= LOL_WINDOW_QUARTER or abs(total + error) >= LOL_TOTAL_QUARTER:
+            return index
+        total += error
     return None

@@ -1,6 +1,49 @@
 # =============================================================================
 # control_rules.py  Counting and calibration rules of pll_ctrl
 # =============================================================================
+import pathlib
+import re
+
+PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl_pkg.sv"
+
+PACKAGE_NAMES = (
+    "POWER_UP_CYCLES", "BAND_CYCLES", "SETTLE_CYCLES", "PRESET_CYCLES", "CLOSING_CYCLES",
+    "TARGET_RESET", "WINDOW_RESET", "BANDS", "MID_CODE", "CAL_LOW_CODE", "CAL_HIGH_CODE",
+    "CAL_MIN_SPAN", "TRIM_X2_MAX", "TRIM_X1P4_MAX", "TRIM_X1_MAX",
+    "LOL_TOTAL_QUARTER", "LOL_WINDOW_QUARTER",
+)
+
+
+# =============================================================================
+# Package reader
+# =============================================================================
+def read_package(path=PACKAGE, names=PACKAGE_NAMES):
+    """The integer localparams of the package that the model needs, by name."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not re.match(r"\s*localparam\s+int\b", line):
+            continue
+        match = re.match(r"\s*localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;", line)
+        if not match:
+            raise ValueError(f"{path}:{number}: garbled localparam: {line.strip()}")
+        name, value = match.groups()
+        if name in values:
+            raise ValueError(f"{path}:{number}: {name} given twice")
+        values[name] = int(value)
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no localparam int {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+_PACKAGE = read_package()
 
 # -----------------------------------------------------------------------------
 # Clocks
@@ -12,43 +55,54 @@ F_CLK          = F_REF / 2              # clk, the reference halved
 COUNT_DIVIDE   = N * 4                  # cnt_clk is fb after a second div4
 
 # -----------------------------------------------------------------------------
+# Sequence, in clk cycles
+# -----------------------------------------------------------------------------
+POWER_UP_CYCLES = _PACKAGE["POWER_UP_CYCLES"]
+BAND_CYCLES     = _PACKAGE["BAND_CYCLES"]
+SETTLE_CYCLES   = _PACKAGE["SETTLE_CYCLES"]
+PRESET_CYCLES   = _PACKAGE["PRESET_CYCLES"]
+CLOSING_CYCLES  = _PACKAGE["CLOSING_CYCLES"]
+SOLVE_CYCLES    = 8                     # one bit a cycle, 2 when the code is clamped
+SOLVE_CLAMPED_CYCLES = 2
+
+# A window result reaches the sequencer after the closing mark has taken
+# three cnt_clk edges to be seen and two more to be echoed, then two clk
+# flops, the count register and the sequencer's own edge.
+ECHO_EDGES      = 5
+DONE_CYCLES     = 3
+
+# -----------------------------------------------------------------------------
+# Windows and counts
+# -----------------------------------------------------------------------------
+TARGET         = _PACKAGE["TARGET_RESET"]   # counts in a long window on target
+WINDOW         = _PACKAGE["WINDOW_RESET"]   # long window, clk cycles
+SHORT_WINDOW   = WINDOW // 4
+LOCK_WINDOWS   = 4                          # short windows summed for lock
+
+# -----------------------------------------------------------------------------
 # Codes
 # -----------------------------------------------------------------------------
-BANDS          = 16
+BANDS          = _PACKAGE["BANDS"]
 CODES          = 64
-MID_CODE       = 32                     # DAC code during the band search
-CAL_CODES      = (8, 56)
+MID_CODE       = _PACKAGE["MID_CODE"]
+SEARCH_BANDS   = (1, BANDS - 1)             # bisection range of the first band below target
+CAL_CODES      = (_PACKAGE["CAL_LOW_CODE"], _PACKAGE["CAL_HIGH_CODE"])
+CAL_MIN_SPAN   = _PACKAGE["CAL_MIN_SPAN"]
 
 # -----------------------------------------------------------------------------
-# Windows, in clk cycles
+# Pump trim, rows from the lowest gain up
 # -----------------------------------------------------------------------------
-SEARCH_WINDOW  = 256
-FINE_WINDOW    = 1024                   # band re-measure and calibration
-LOCK_WINDOW    = 256
-LOCK_WINDOWS   = 4
-SYNC_CYCLES    = 2                      # two-flop synchroniser each way
-SETTLE_CYCLES  = 24                     # wait after a band, code or mode change
-
-# -----------------------------------------------------------------------------
-# Decisions, in counts
-# -----------------------------------------------------------------------------
-# Lock needs the sum of LOCK_WINDOWS windows closer than LOCK_TOLERANCE to
-# its target, so exactly on it. A 0.3 % slip sums to 513 at some window
-# phases, and a bound that let 513 through would declare it locked.
-LOCK_TOLERANCE = 1
-LOL_COUNTS     = 3                      # one window this far off clears locked
-LOL_ACCUMULATED = 2                     # accumulated error that clears locked
-MIN_SPREAD     = 4                      # codes 8 and 56 at least this far apart
-BRACKET_MARGIN = 4                      # one search count, in fine counts
-
-# Pump trim from the count difference between codes 8 and 56 in one fine
-# window. The thresholds sit at the geometric means of adjacent trim factors
-# for 150 MHz/V nominal gain and a 48-code step of 0.762 V (one code is a
-# 63rd of the 0.35 to 1.35 V window), so that Icp times Kvco stays nearest
-# its nominal product. Rows run from the highest gain down.
-TRIM_THRESHOLDS = (
-    (14, 0.7, (0, 0)),
-    (10, 1.0, (0, 1)),
-    (7,  1.4, (1, 0)),
-    (0,  2.0, (1, 1)),
+# Each row holds the largest count difference between the calibration codes
+# that keeps the trim, its factor and its icp bits.
+TRIM_ROWS = (
+    (_PACKAGE["TRIM_X2_MAX"],   2.0, (1, 1)),
+    (_PACKAGE["TRIM_X1P4_MAX"], 1.4, (1, 0)),
+    (_PACKAGE["TRIM_X1_MAX"],   1.0, (0, 1)),
+    (None,                      0.7, (0, 0)),
 )
+
+# -----------------------------------------------------------------------------
+# Lock detector, in quarter counts of a short window
+# -----------------------------------------------------------------------------
+LOL_TOTAL_QUARTER  = _PACKAGE["LOL_TOTAL_QUARTER"]
+LOL_WINDOW_QUARTER = _PACKAGE["LOL_WINDOW_QUARTER"]

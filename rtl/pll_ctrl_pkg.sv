@@ -30,11 +30,14 @@ package pll_ctrl_pkg;
   localparam int CAL_MIN_SPAN  = 4;       // counts between the two codes
 
   // Pump trim from the count difference between codes 8 and 56 in a long
-  // window. The bounds sit where Icp x Kvco is equally far from its value at
-  // 150 MHz/V for the two neighbouring trims (88, 125 and 177 MHz/V).
-  localparam int TRIM_X2_MAX   = 5;
+  // window. The DAC steps 0.660 V between the two codes at tt (0.656 V at
+  // -40 C, 0.665 V at 105 C), so one count is 14.8 MHz/V of oscillator gain.
+  // The trims change at the geometric means of adjacent trim gains around
+  // 150 MHz/V (89.6, 126.8 and 179.3 MHz/V, or 6.06, 8.57 and 12.12 counts),
+  // so the largest difference kept by each trim is 88.8, 118.4 and 177.6 MHz/V.
+  localparam int TRIM_X2_MAX   = 6;
   localparam int TRIM_X1P4_MAX = 8;
-  localparam int TRIM_X1_MAX   = 11;
+  localparam int TRIM_X1_MAX   = 12;
 
   localparam logic [1:0] ICP_X0P7 = 2'b00;
   localparam logic [1:0] ICP_X1   = 2'b01;
