@@ -62,9 +62,9 @@ def table_address(band):
 
 
 def expected_trim(kvco_hz_per_v):
-    """Trim that brings Icp x Kvco nearest its value at 150 MHz/V."""
+    """Trim that brings Icp x Kvco nearest its value at 150 MHz/V, by ratio."""
     scale = {"X0P7": 0.7, "X1": 1.0, "X1P4": 1.4, "X2": 2.0}
-    name = min(scale, key=lambda key: abs(scale[key] * kvco_hz_per_v - 150e6))
+    name = min(scale, key=lambda key: abs(math.log(scale[key] * kvco_hz_per_v / 150e6)))
     return ICP[name]
 
 

@@ -8,55 +8,30 @@ koupresetpll preset and relock model
 A cold start finds the band by counting and calibrates the preset DAC code of
 that band between codes 8 and 56. The band, the code and the pump trim are
 stored, and every later relock from standby presets the oscillator from them
-without counting. The model bench runs the same search and interpolation as
+without counting. The model bench runs the same search and code solution as
 pll_ctrl on this corner's measured oscillator points and DAC levels, and then
-runs the closed loop from the release in a nonlinear time-stepped model. The
-counting rules, window lengths and trim thresholds are kept in
-model/control_rules.py, which both the model and the logic follow.
+runs the closed loop from the release in a nonlinear time-stepped model.
+model/control_rules.py reads the window lengths, waits, codes, trim
+thresholds and lock limits from rtl/pll_ctrl_pkg.sv, so the model and the
+logic share one set of numbers.
 
 2. Counting
 ===========
 
+The sequence, the code solution and the cal_fail rules are those of the
+koupresetpll control logic document, section 3, and the lock rule is its
+section 5. The pump trim thresholds are given in the koupresetpll register
+map document, section 3.
+
 cnt_clk is the oscillator divided by 128. A window of W clk cycles opens at a
 phase p of cnt_clk (the fraction of a cnt_clk period to its next rising edge)
-and counts ceil(W f_osc / (128 f_clk) - p) edges. The phase of each window
-follows from the time the sequencer spends in the windows and waits before
-it, so a cold start is run from 16 starting phases and the worst one is kept.
-The rules are listed in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Window (clk cycles)
-     - Rule
-   * - Band search
-     - 256 at code 32
-     - Successive approximation on the band bits. A bit is kept while the
-       count is above 128
-   * - Band choice
-     - 1024 at code 32
-     - The search result and the band above it are measured again and the
-       one nearer 512 is chosen (the faster one on a tie)
-   * - Calibration
-     - 1024 at codes 8 and 56
-     - Code = 8 + 48 (512 - n8) / (n56 - n8), rounded half up, clamped to 0
-       to 63
-   * - Failure
-     -
-     - cal_fail when 512 lies more than 4 counts outside the two band counts,
-       or when n56 - n8 is below 4
-   * - Pump trim
-     -
-     - n56 - n8 of 14 or more gives x0.7, 10 to 13 gives x1, 7 to 9 gives
-       x1.4, below 7 gives x2
-   * - Lock
-     - four 256
-     - The sum equals 512, because a 0.3 % slip sums to 513 at some phases
-   * - Waits
-     - 26 before and 2 after each window
-     - Settling after a band or code change (24) and the synchroniser each
-       way (2)
+and counts ceil(W f_osc / (128 f_clk) - p) rising edges. The phase of each
+window follows from the time the sequencer spends in the windows and the
+waits between them, so a cold start is run from 16 starting phases and the
+worst one is kept. The wait after a window is the five cnt_clk edges of the
+echo, rounded up to a clk edge, and four clk cycles to the sequencer. Falling
+edges fall half a period after the rising ones, and the lock windows count
+both.
 
 3. Counted frequency
 ====================
@@ -181,9 +156,10 @@ that error. The loop has settled when every later reference cycle is within
 a run that does not settle in 400 reference cycles reports its length as a
 lower bound with relock_settled or coldstart_settled set to 0.
 
-coldstart_us is the bias start, the search and calibration windows with their
-waits, one reference period, and the later of settling and lock, where lock is
-counted by the rule of section 2 on the settling model's oscillator phase.
+coldstart_us is the power-up, the search and calibration windows with their
+waits, the code solution and preset, one reference period, and the later of
+settling and lock, where lock is counted by the rule of section 2 on the
+settling model's oscillator phase.
 
 5. Figures
 ==========

@@ -188,10 +188,16 @@ acknowledged it, is ignored.
 
 A cold start sets icp from the count difference between DAC codes 8 and 56 in
 long windows, which measures the oscillator gain. The trim chosen brings
-Icp x Kvco nearest its value at 150 MHz/V. The bounds below assume 0.65 V
-between the two codes, as the preset DAC gives at tt (0.645 V at -40 C and
-0.654 V at 105 C), so one count is about 15 MHz/V. They are the parameters
-TRIM_X2_MAX, TRIM_X1P4_MAX and TRIM_X1_MAX in rtl/pll_ctrl_pkg.sv.
+Icp x Kvco nearest its value at 150 MHz/V by ratio, so the trim changes at the
+geometric means of adjacent trim gains (89.6, 126.8 and 179.3 MHz/V). The
+preset DAC steps 0.660 V between the two codes at tt (0.656 V at -40 C and
+0.665 V at 105 C, with its reference on vdd), so one count is 14.8 MHz/V and
+the changes fall at 6.06, 8.57 and 12.12 counts. The count bounds are the
+parameters TRIM_X2_MAX, TRIM_X1P4_MAX and TRIM_X1_MAX in rtl/pll_ctrl_pkg.sv.
+
+The trims and the gains that read as each count difference are listed below.
+A gain within one count (14.8 MHz/V) of a change can read on either side of
+it, depending on the window phases.
 
 .. list-table::
    :header-rows: 1
@@ -200,20 +206,20 @@ TRIM_X2_MAX, TRIM_X1P4_MAX and TRIM_X1_MAX in rtl/pll_ctrl_pkg.sv.
      - Kvco
      - icp
      - Pump current
-   * - 4 to 5
-     - below 88 MHz/V
+   * - 4 to 6
+     - up to 89 MHz/V
      - 11
      - x2
-   * - 6 to 8
-     - 88 to 125 MHz/V
+   * - 7 to 8
+     - 104 to 118 MHz/V
      - 10
      - x1.4
-   * - 9 to 11
-     - 125 to 177 MHz/V
+   * - 9 to 12
+     - 133 to 178 MHz/V
      - 01
      - x1
-   * - 12 or more
-     - above 177 MHz/V
+   * - 13 or more
+     - 192 MHz/V or more
      - 00
      - x0.7
 

@@ -130,9 +130,9 @@ def search_band(sequencer):
     """Bisection at MID_CODE for the first band below target, then that band and the one above.
 
     A higher band adds bank capacitance, so the frequency falls as the band
-    rises. A short count counts as below when four of it fall short of
-    TARGET. Of the two re-measured bands the one nearer TARGET is kept, and
-    the faster one on a tie.
+    rises. A short count reads as below when four of it fall short of TARGET.
+    Of the two bands re-measured in long windows the one nearer TARGET is
+    kept, and the faster one on a tie.
     """
     low, high = SEARCH_BANDS
     band = (low + high) // 2
@@ -145,9 +145,15 @@ def search_band(sequencer):
             break
         band = (low + high) // 2
 
+    # A band up to one short count below target can read as above it, so a
+    # faster band that reads below in a long window moves the pair up one band.
     faster = low - 1
-    counts = {candidate: sequencer.measure(candidate, MID_CODE, WINDOW, BAND_CYCLES)
-              for candidate in (faster, faster + 1)}
+    first = sequencer.measure(faster, MID_CODE, WINDOW, BAND_CYCLES)
+    if first < TARGET and faster > 0:
+        faster -= 1
+        counts = {faster + 1: first, faster: sequencer.measure(faster, MID_CODE, WINDOW, BAND_CYCLES)}
+    else:
+        counts = {faster: first, faster + 1: sequencer.measure(faster + 1, MID_CODE, WINDOW, BAND_CYCLES)}
     chosen = faster if abs(counts[faster] - TARGET) <= abs(counts[faster + 1] - TARGET) else faster + 1
     return dict(band=chosen, counts=counts)
 

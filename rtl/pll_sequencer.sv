@@ -73,6 +73,7 @@ module pll_sequencer
   logic [3:0]         high_band;
   logic [3:0]         first_band;
   logic               second;
+  logic               swapped;
   logic [15:0]        count_first;
   logic [15:0]        count_low;
   logic signed [17:0] span;
@@ -137,6 +138,7 @@ module pll_sequencer
       high_band          <= '0;
       first_band         <= '0;
       second             <= 1'b0;
+      swapped            <= 1'b0;
       count_first        <= '0;
       count_low          <= '0;
       span               <= '0;
@@ -272,6 +274,7 @@ module pll_sequencer
                     first_band <= search_low - 4'd1;
                     band       <= search_low - 4'd1;
                     second     <= 1'b0;
+                    swapped    <= 1'b0;
                     state      <= ST_REMEASURE;
                   end else begin
                     band <= search_middle[4:1];
@@ -281,11 +284,22 @@ module pll_sequencer
                 // the two bands either side of target, nearer one kept
                 ST_REMEASURE:
                   if (!second) begin
+                    // A band up to one short count below target can read as
+                    // above it in the search. When the faster band reads below
+                    // in a long window, the pair moves up one band and keeps
+                    // this count as the slower band's.
                     count_first <= count;
-                    band        <= first_band + 4'd1;
                     second      <= 1'b1;
+                    if (count < target && first_band != 4'd0) begin
+                      first_band <= first_band - 4'd1;
+                      band       <= first_band - 4'd1;
+                      swapped    <= 1'b1;
+                    end else begin
+                      band <= first_band + 4'd1;
+                    end
                   end else begin
-                    if (distance(count_first, target) <= distance(count, target))
+                    if (swapped ? distance(count, target) <= distance(count_first, target)
+                                : distance(count_first, target) <= distance(count, target))
                       band <= first_band;
                     else
                       band <= first_band + 4'd1;

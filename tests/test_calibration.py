@@ -174,6 +174,19 @@ def test_search_order_and_tie():
         assert result["band"] == 7
 
 
+def test_misread_band_moves_the_pair_up():
+    # band 8 three counts below target reads as above at some phases, band 7 is two above
+    frequency = oscillator(F_TARGET + 2 * COUNT_HZ + 7 * 5 * COUNT_HZ, 5 * COUNT_HZ, 0.0)
+    orders = set()
+    for phase in calibration.window_phases(16):
+        sequencer = calibration.Sequencer(frequency, phase)
+        result = calibration.search_band(sequencer)
+        orders.add(tuple(window["band"] for window in sequencer.windows))
+        assert result["band"] == 7
+        assert result["counts"] == {7: 514, 8: 509}
+    assert orders == {(8, 4, 6, 7, 7, 8), (8, 12, 10, 9, 8, 7)}
+
+
 @pytest.mark.parametrize("first_hz, bands", [(6.5e9, [8, 12, 14, 14, 15]), (4.5e9, [8, 4, 2, 1, 0, 1])])
 def test_search_ends_at_the_outer_bands(first_hz, bands):
     sequencer = calibration.Sequencer(oscillator(first_hz, 50e6, 3e6), 0.2)
