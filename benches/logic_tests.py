@@ -446,6 +446,27 @@ async def band_tie_phase_sweep(dut):
     check(not wrong, f"(phase index, band) chosen instead of band 7 at 5.010 GHz: {wrong}")
 
 
+@cocotb.test()
+async def band_misread_phase_sweep(dut):
+    # Band 8 sits 3 counts below target, inside one short count, and band 7 is
+    # 2 counts above, so band 8 reads as above target at some phases.
+    count_hz = TARGET_HZ / 512
+    wrong = []
+    for index in range(8):
+        centres = [TARGET_HZ + 2 * count_hz + 75e6 * (7 - band) if band <= 7
+                   else TARGET_HZ - 3 * count_hz - 75e6 * (band - 8) for band in range(16)]
+        bench = await Bench.create(dut, synthetic(centres, 100e6), phase=index / 8 + 0.05)
+        await bench.write(ADDR["CTRL"], ENABLE | START)
+        check(await bench.leave_idle(), "start not taken")
+        check(await bench.wait_state(["CAL_LOW", "IDLE"], 80, poll_ns=200), "search did not end")
+        await Timer(400, "ns")
+        band = int(dut.band.value)
+        if band != 7:
+            wrong.append((index, band))
+        bench.close()
+    check(not wrong, f"(phase index, band) chosen instead of band 7, 2 counts above target: {wrong}")
+
+
 async def calibration_sweep(dut, gain):
     trim = expected_trim(gain)
     faults = []

@@ -15,7 +15,7 @@ import measure
 import spice
 import vco
 from model import calibration, settling
-from model.control_rules import F_TARGET, MID_CODE, N
+from model.control_rules import F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, SHORT_WINDOW
 
 CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
 
@@ -36,6 +36,7 @@ FILTER_GROUPS = {"r1": "xr1", "r3": "xr3", "c1": "xc1", "c2": "xc2", "c3": "xc3"
 
 PHASES = 16
 SETTLE_CYCLES_MODEL = 400           # reference cycles of the settling model, 2.56 us
+LOCK_GROUP = LOCK_WINDOWS * SHORT_WINDOW / F_CLK
 WORKERS = 2
 
 
@@ -389,7 +390,8 @@ def preset_stage(bench, start):
             cold_settled = False
             coldstart = max(coldstart, result["time"] + T_REF + SETTLE_CYCLES_MODEL * T_REF)
             continue
-        time, cycles = settling.locked_trace(run, 20e-6)
+        # Lock windows go in fixed groups from the release, so the trace must hold a whole group after settling
+        time, cycles = settling.locked_trace(run, run["settle_time"] + 3 * LOCK_GROUP)
         declared = calibration.lock_declared(time, cycles, result["psi"])
         if declared is None:
             raise spice.SimulationError(f"lock is never declared after the cold start at window phase {phase:.3f}")

@@ -100,7 +100,7 @@ COUNT is taken in pclk when a toggle that follows each count has crossed.
 ============
 
 A cold start powers up, searches the band with the DAC at mid-code (32) in
-short windows, measures the two bands nearest the target again in long
+short windows, measures the two bands either side of the target again in long
 windows and keeps the nearer one. It then measures that band at codes 8 and
 56 in long windows, solves for the code that gives TARGET, chooses the pump
 trim from the count difference, and stores code, trim and valid in
@@ -124,13 +124,14 @@ parameters are in rtl/pll_ctrl_pkg.sv.
      - 16
      - Bias start (0.2 us). Skipped when pwr_en is already high
    * - Band search
-     - 4 x (8 + 256)
-     - Bisection for the first band below target among bands 1 to 15. The
-       first window waits 24 cycles for the DAC
+     - 3 or 4 x (8 + 256)
+     - Bisection for the first band below target among bands 1 to 15, which
+       starts at band 8. A band is below when four times its count is less
+       than TARGET. The first window waits 24 cycles for the DAC
    * - Re-measure
      - 2 x (8 + 1024)
-     - The bands either side of the target. The one whose count is nearer
-       TARGET is kept, and the higher-frequency band on a tie
+     - The next faster band, then the band found. The one whose count is
+       nearer TARGET is kept, and the faster band on a tie
    * - Calibration
      - 2 x (24 + 1024)
      - Codes 8 and 56
@@ -145,11 +146,19 @@ parameters are in rtl/pll_ctrl_pkg.sv.
      - 4 x 256
      - Back-to-back short windows
 
+A band less than one short count (39 MHz) below the target can read as above
+it in the search, and the band found is then one too slow. The re-measure
+detects this when the faster band of the pair counts below TARGET. The pair
+then moves one band faster, so the next faster band is measured instead of the
+band found, and the count already taken is kept for the slower band of the
+pair. The re-measure takes two windows in both cases.
+
 The code is the line through the counts at codes 8 and 56 solved for TARGET,
-rounded and clamped to 0 to 63. cal_fail is set, TABLE is left alone and the
-loop goes to standby when the two counts differ by fewer than 4, or when no
-band brackets the target, which is taken as the solved code lying more than
-one count beyond code 0 or code 63. Inside that count the code is clamped.
+rounded half up and clamped to 0 to 63. cal_fail is set, TABLE is left alone
+and the loop goes to standby when the two counts differ by fewer than 4, or
+when no band brackets the target, which is taken as the solved code lying more
+than one count beyond code 0 or code 63. Inside that count the code is
+clamped.
 
 A cold start on the tt curves locks 83 us after the start write, as polled
 through STATUS in the logic testbench.
@@ -175,8 +184,10 @@ cal_fail during a cold start.
 5. Lock detection
 =================
 
-Lock is declared when four consecutive short windows sum to exactly twice
-TARGET in half counts (rising and falling edges together). Because the two
+The short windows run back to back from the release and are taken in groups
+of four. Lock is declared when a group sums to exactly twice TARGET in half
+counts (rising and falling edges together), and a group that misses is
+dropped whole. Because the two
 edges see the window edges half a cycle apart, their sum resolves half a
 count, so the four-window sum lies within half a count of four times the
 target. A finer test than the one count of the full-count sum is needed
@@ -240,6 +251,10 @@ prints failures, cases and unknown_outputs.
    * - Two bands at 5.010 and 4.935 GHz at 100 MHz/V, eight phases
      - The 5.010 GHz band chosen at every phase
      - band_tie_phase_sweep
+   * - Band 2 counts above target and the next slower band 3 counts below,
+       eight phases
+     - The faster band chosen at every phase
+     - band_misread_phase_sweep
    * - Calibration at 100 and 250 MHz/V, eight phases each
      - No cal_fail, trim x1.4 and x0.7, preset within 0.2 %
      - calibration_100_mhz_per_v, calibration_250_mhz_per_v

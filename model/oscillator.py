@@ -7,11 +7,11 @@ import pathlib
 
 import numpy as np
 
-BANDS = 16
-CODES = 64
-RATIO = 128                     # oscillator cycles per cnt_clk cycle (32 x 4)
-TARGET_HZ = 5.0e9
-CLK_PERIOD = 12.8e-9             # reference halved
+from model.control_rules import BANDS, CODES, COUNT_DIVIDE, F_CLK, F_TARGET
+
+RATIO = COUNT_DIVIDE            # oscillator cycles per cnt_clk cycle
+TARGET_HZ = F_TARGET
+CLK_PERIOD = 1 / F_CLK
 WINDOW_V = (0.35, 1.35)
 LOOP_TAU = 0.3e-6               # closed-loop frequency settling
 PRESET_TAU = 0.05e-6            # DAC into R_T and C1, 1 LSB in about 0.25 us
