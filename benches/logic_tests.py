@@ -18,6 +18,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import oscillator                             # noqa: E402
+from model.calibration import pump_trim                  # noqa: E402
+from model.control_rules import CAL_CODES, WINDOW       # noqa: E402
 from model.oscillator import BandCurves, Oscillator      # noqa: E402
 
 CLK_PS = round(oscillator.CLK_PERIOD * 1e12)
@@ -467,8 +469,21 @@ async def band_misread_phase_sweep(dut):
     check(not wrong, f"(phase index, band) chosen instead of band 7, 2 counts above target: {wrong}")
 
 
+def read_trims(curves, gain):
+    """icp values of the count differences that a gain can read as, one count either way."""
+    step_v = curves.level(CAL_CODES[1]) - curves.level(CAL_CODES[0])
+    counts = gain * step_v * WINDOW * CLK_PS * 1e-12 / oscillator.RATIO
+    trims = set()
+    for span in {math.floor(counts), math.ceil(counts)}:
+        icp1, icp0 = pump_trim(span)[1]
+        trims.add(2 * icp1 + icp0)
+    return trims
+
+
 async def calibration_sweep(dut, gain):
-    trim = expected_trim(gain)
+    trims = read_trims(tt_curves("-40"), gain)
+    check(expected_trim(gain) in trims, f"{gain / 1e6:.0f} MHz/V reads as icp {sorted(trims)}, "
+          f"not the nearest trim {expected_trim(gain)}")
     faults = []
     for index in range(8):
         # target sits a varying way into band 8, so the code and the window phase both move
@@ -481,12 +496,12 @@ async def calibration_sweep(dut, gain):
         status = await bench.status()
         icp = int(dut.icp.value)
         error = bench.preset_hz() / TARGET_HZ - 1
-        if status & CAL_FAIL or not status & CAL_DONE or icp != trim or abs(error) > 0.002:
+        if status & CAL_FAIL or not status & CAL_DONE or icp not in trims or abs(error) > 0.002:
             faults.append(f"phase {index}: STATUS {status:#x}, icp {icp}, preset {100 * error:+.3f} %")
         dut._log.info(f"{gain / 1e6:.0f} MHz/V phase {index}: code {int(dut.code.value)}, icp {icp}, "
                       f"preset {100 * error:+.3f} %")
         bench.close()
-    check(not faults, f"at {gain / 1e6:.0f} MHz/V (icp {trim} expected): {'; '.join(faults)}")
+    check(not faults, f"at {gain / 1e6:.0f} MHz/V (icp {sorted(trims)} expected): {'; '.join(faults)}")
 
 
 @cocotb.test()

@@ -256,7 +256,9 @@ prints failures, cases and unknown_outputs.
      - The faster band chosen at every phase
      - band_misread_phase_sweep
    * - Calibration at 100 and 250 MHz/V, eight phases each
-     - No cal_fail, trim x1.4 and x0.7, preset within 0.2 %
+     - No cal_fail, preset within 0.2 %, trim x0.7 at 250 MHz/V. At
+       100 MHz/V the count difference is 6.6, within one count of the x2 to
+       x1.4 change, so either trim is taken
      - calibration_100_mhz_per_v, calibration_250_mhz_per_v
    * - No band brackets the target, and counts fewer than 4 apart
      - cal_fail, TABLE untouched, standby

@@ -201,7 +201,11 @@ The preset stage adds the figures below to the model bench.
 ==========
 
 The results of `signoff sim signoff/koupresetpll.toml model` at each corner
-are listed in the table below.
+are listed in the table below. The ss and ff columns were made with an
+earlier band search and lock rule than those of the control logic document,
+so they must be run again. coldstart_us at tt includes a lock group spoiled
+by the settling tail, because lock is tested on fixed groups of four windows
+from the release.
 
 .. list-table::
    :header-rows: 1
@@ -211,27 +215,27 @@ are listed in the table below.
      - ss
      - ff
    * - preset_error_own_pct
-     - -0.190
+     - -0.079
      - +0.148
      - -0.232
    * - preset_error_cold_hot_pct
-     - -5.20
+     - -3.82
      - -5.70
      - -3.83
    * - preset_error_hot_cold_pct
-     - +5.81
+     - +4.17
      - +6.70
      - +4.02
    * - counted_offset_ppm
-     - +378
+     - +601
      - -1
      - +495
    * - vctrl_ripple_mv
-     - 54
+     - 58
      - 39
      - 68
    * - release_phase_ps
-     - 812
+     - 824
      - 1046
      - 633
    * - relock_bias_us
@@ -243,7 +247,7 @@ are listed in the table below.
      - 0.268
      - 0.152
    * - relock_own_us
-     - 1.17
+     - 1.15
      - 1.48
      - 1.01
    * - relock_us
@@ -251,7 +255,7 @@ are listed in the table below.
      - 2.92 (not settled)
      - 2.77 (not settled)
    * - coldstart_us
-     - 82.4
+     - 95.3
      - 82.4
      - 82.4
 
@@ -259,7 +263,7 @@ are listed in the table below.
 =======================================
 
 A code calibrated at one end of temperature and supply and used at the other
-misses 5.0 GHz by 5 to 6 %, five times the specification's 1 %, so
+misses 5.0 GHz by 4 to 7 %, four times the specification's 1 % or more, so
 preset_error and relock_time are not met. A band covers about 3 % over the
 control window, so the stored band cannot reach 5.0 GHz at the other end and
 the relock never settles. The search and interpolation are not the cause,
