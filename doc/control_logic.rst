@@ -289,7 +289,7 @@ prints failures, cases and unknown_outputs.
      - No output or read-data bit unknown
      - reset_in_every_mode
 
-Every case passes (failures = 0 of 21, unknown_outputs = 0) in
+Every case passes (failures = 0 of 22, unknown_outputs = 0) in
 `make logic`. The planted fault band_search_slip, which keeps the farther of
-the two re-measured bands, fails 12 of the 21 cases in a patched copy, among
-them band_tie_phase_sweep and both cold starts.
+the two re-measured bands, fails 12 of the 22 cases in a patched copy, among
+them band_tie_phase_sweep, band_misread_phase_sweep and both cold starts.

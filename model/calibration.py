@@ -92,7 +92,6 @@ class Sequencer:
         self.psi = _phase(phase)
         self.time = float(time)
         self.windows = []
-        self.last_frequency = None
 
     def wait(self, cycles, f_osc):
         self.time += cycles * T_CLK
@@ -105,7 +104,6 @@ class Sequencer:
         f_osc = self.frequency(band, code)
         if f_osc != 0:
             f_osc = _frequency(f"frequency of band {band} code {code}", f_osc)
-        self.last_frequency = f_osc
 
         # The opening and the closing mark each need ECHO_EDGES edges inside a window length
         if window * T_CLK * f_osc / COUNT_DIVIDE < ECHO_EDGES:
@@ -127,7 +125,7 @@ class Sequencer:
 # Band search and calibration
 # =============================================================================
 def search_band(sequencer):
-    """Bisection at MID_CODE for the first band below target, then that band and the one above.
+    """Bisection at MID_CODE for the first band below target, then that band and the next faster one.
 
     A higher band adds bank capacitance, so the frequency falls as the band
     rises. A short count reads as below when four of it fall short of TARGET.
