@@ -8,55 +8,30 @@ koupresetpll preset and relock model
 A cold start finds the band by counting and calibrates the preset DAC code of
 that band between codes 8 and 56. The band, the code and the pump trim are
 stored, and every later relock from standby presets the oscillator from them
-without counting. The model bench runs the same search and interpolation as
+without counting. The model bench runs the same search and code solution as
 pll_ctrl on this corner's measured oscillator points and DAC levels, and then
-runs the closed loop from the release in a nonlinear time-stepped model. The
-counting rules, window lengths and trim thresholds are kept in
-model/control_rules.py, which both the model and the logic follow.
+runs the closed loop from the release in a nonlinear time-stepped model.
+model/control_rules.py reads the window lengths, waits, codes, trim
+thresholds and lock limits from rtl/pll_ctrl_pkg.sv, so the model and the
+logic share one set of numbers.
 
 2. Counting
 ===========
 
+The sequence, the code solution and the cal_fail rules are those of the
+koupresetpll control logic document, section 3, and the lock rule is its
+section 5. The pump trim thresholds are given in the koupresetpll register
+map document, section 3.
+
 cnt_clk is the oscillator divided by 128. A window of W clk cycles opens at a
 phase p of cnt_clk (the fraction of a cnt_clk period to its next rising edge)
-and counts ceil(W f_osc / (128 f_clk) - p) edges. The phase of each window
-follows from the time the sequencer spends in the windows and waits before
-it, so a cold start is run from 16 starting phases and the worst one is kept.
-The rules are listed in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Window (clk cycles)
-     - Rule
-   * - Band search
-     - 256 at code 32
-     - Successive approximation on the band bits. A bit is kept while the
-       count is above 128
-   * - Band choice
-     - 1024 at code 32
-     - The search result and the band above it are measured again and the
-       one nearer 512 is chosen (the faster one on a tie)
-   * - Calibration
-     - 1024 at codes 8 and 56
-     - Code = 8 + 48 (512 - n8) / (n56 - n8), rounded half up, clamped to 0
-       to 63
-   * - Failure
-     -
-     - cal_fail when 512 lies more than 4 counts outside the two band counts,
-       or when n56 - n8 is below 4
-   * - Pump trim
-     -
-     - n56 - n8 of 14 or more gives x0.7, 10 to 13 gives x1, 7 to 9 gives
-       x1.4, below 7 gives x2
-   * - Lock
-     - four 256
-     - The sum equals 512, because a 0.3 % slip sums to 513 at some phases
-   * - Waits
-     - 26 before and 2 after each window
-     - Settling after a band or code change (24) and the synchroniser each
-       way (2)
+and counts ceil(W f_osc / (128 f_clk) - p) rising edges. The phase of each
+window follows from the time the sequencer spends in the windows and the
+waits between them, so a cold start is run from 16 starting phases and the
+worst one is kept. The wait after a window is the five cnt_clk edges of the
+echo, rounded up to a clk edge, and four clk cycles to the sequencer. Falling
+edges fall half a period after the rising ones, and the lock windows count
+both.
 
 3. Counted frequency
 ====================
@@ -181,9 +156,10 @@ that error. The loop has settled when every later reference cycle is within
 a run that does not settle in 400 reference cycles reports its length as a
 lower bound with relock_settled or coldstart_settled set to 0.
 
-coldstart_us is the bias start, the search and calibration windows with their
-waits, one reference period, and the later of settling and lock, where lock is
-counted by the rule of section 2 on the settling model's oscillator phase.
+coldstart_us is the power-up, the search and calibration windows with their
+waits, the code solution and preset, one reference period, and the later of
+settling and lock, where lock is counted by the rule of section 2 on the
+settling model's oscillator phase.
 
 5. Figures
 ==========
@@ -225,7 +201,11 @@ The preset stage adds the figures below to the model bench.
 ==========
 
 The results of `signoff sim signoff/koupresetpll.toml model` at each corner
-are listed in the table below.
+are listed in the table below. The ss and ff columns were made with an
+earlier band search and lock rule than those of the control logic document,
+so they must be run again. coldstart_us at tt includes a lock group spoiled
+by the settling tail, because lock is tested on fixed groups of four windows
+from the release.
 
 .. list-table::
    :header-rows: 1
@@ -235,27 +215,27 @@ are listed in the table below.
      - ss
      - ff
    * - preset_error_own_pct
-     - -0.190
+     - -0.079
      - +0.148
      - -0.232
    * - preset_error_cold_hot_pct
-     - -5.20
+     - -3.82
      - -5.70
      - -3.83
    * - preset_error_hot_cold_pct
-     - +5.81
+     - +4.17
      - +6.70
      - +4.02
    * - counted_offset_ppm
-     - +378
+     - +601
      - -1
      - +495
    * - vctrl_ripple_mv
-     - 54
+     - 58
      - 39
      - 68
    * - release_phase_ps
-     - 812
+     - 824
      - 1046
      - 633
    * - relock_bias_us
@@ -267,7 +247,7 @@ are listed in the table below.
      - 0.268
      - 0.152
    * - relock_own_us
-     - 1.17
+     - 1.15
      - 1.48
      - 1.01
    * - relock_us
@@ -275,7 +255,7 @@ are listed in the table below.
      - 2.92 (not settled)
      - 2.77 (not settled)
    * - coldstart_us
-     - 82.4
+     - 95.3
      - 82.4
      - 82.4
 
@@ -283,7 +263,7 @@ are listed in the table below.
 =======================================
 
 A code calibrated at one end of temperature and supply and used at the other
-misses 5.0 GHz by 5 to 6 %, five times the specification's 1 %, so
+misses 5.0 GHz by 4 to 7 %, four times the specification's 1 % or more, so
 preset_error and relock_time are not met. A band covers about 3 % over the
 control window, so the stored band cannot reach 5.0 GHz at the other end and
 the relock never settles. The search and interpolation are not the cause,
