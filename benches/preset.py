@@ -263,13 +263,18 @@ def bias_start(bench):
 
 
 def dac_settle(bench, levels):
-    """C1 plate from code 0 to code 63 to 1 LSB, judged against the stage's own DAC levels."""
+    """C1 plate from 0 V to 1 LSB of code 63 after preset rises, judged against
+    the stage's own DAC levels.
+
+    The DAC draws no current outside preset, so a relock from standby wakes it
+    with the code already set. A plate discharged to 0 V is the longest case.
+    """
     folder = bench.folder / "preset_dac"
-    text = spice.deck("preset DAC settling", dac_bench.settle_deck("", bench.vdd), bench.header, bench.netlist,
+    text = spice.deck("preset DAC wake", dac_bench.wake_deck(bench.vdd), bench.header, bench.netlist,
                       tops=False)
-    spice.run(text, folder, "settle")
+    spice.run(text, folder, "wake")
     lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
-    return dac_bench.settling(spice.read_table(folder / "settle.dat"), bench.vdd, levels[0], levels[-1], lsb)
+    return dac_bench.settling(spice.read_table(folder / "wake.dat"), bench.vdd, 0.0, levels[-1], lsb, "preset")
 
 
 # =============================================================================

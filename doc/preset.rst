@@ -133,8 +133,9 @@ A run at each end would double the stage's time.
 ========================
 
 relock_us is the sum of the bias start from standby (relock_bias_us, the bias
-bench's deck), the DAC settling of the C1 plate from code 0 to code 63 to 1 LSB
-(relock_dac_us, the dac bench's deck), one reference period for the retiming
+bench's deck), the DAC wake with preset rising at code 63 and the C1 plate
+from 0 V to 1 LSB (relock_dac_us, the dac bench's wake deck), one reference
+period for the retiming
 flip-flops, and the settling model from the release to within 50 ppm.
 
 The release phase (release_phase_ps) is measured on pll_top in preset with the
