@@ -97,6 +97,25 @@ def device_spectra(table):
     return devices
 
 
+def channel_gaps(path):
+    """Noise table in which a device's channel-noise column may be NaN.
+
+    At ff and -40 C the kit model returns NaN channel noise for the pump's
+    fully-on enable switches, and ngspice leaves it out of their device totals.
+    Those devices are named on stderr. Any other non-finite column fails.
+    """
+    with open(path) as handle:
+        header = handle.readline().split()
+    channels = {name for name in header if name.startswith("onoise.") and name.endswith(".id")}
+    table = spice.read_table(path, unset=channels)
+    table["time"] = next(iter(table.values()))
+    gaps = sorted(name[:-3] for name in channels if not np.all(np.isfinite(table[name])))
+    if gaps:
+        print(f"noise: channel noise of {', '.join(gaps)} is NaN in the kit model here and is left "
+              "out of their totals, so the pump noise is low by their channel share", file=sys.stderr)
+    return table
+
+
 def group_of(name, groups):
     for group, pattern in groups:
         if re.search(pattern, name + "."):
@@ -314,7 +333,7 @@ rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "pump_noise"))
     bench.run("pump_noise", body, tops=False)
-    table = bench.waves("pump_noise")
+    table = channel_gaps(bench.folder / "pump_noise.dat")
     devices, f_table = device_spectra(table), np.real(table["time"])
     total = group_psd(devices, PUMP_GROUPS, f_table, GRID)
     slow = group_psd(devices, PUMP_GROUPS, f_table, GRID, part=1)

@@ -94,8 +94,12 @@ def run(text, folder, name, wanted=()):
     return parse(output, wanted)
 
 
-def read_table(path, rows=10):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, rows=10, unset=()):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Columns named in unset may hold non-finite samples, which are kept as they
+    are for the caller to judge. Every other column must be finite.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
@@ -108,8 +112,10 @@ def read_table(path, rows=10):
     if data.shape[0] < rows or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
                               f"under {len(names)} names, {rows} rows or more needed")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: non-finite samples")
+    finite = np.all(np.isfinite(data), axis=0)
+    bad = [name for name, ok in zip(names, finite) if not ok and name not in unset]
+    if bad:
+        raise SimulationError(f"{path}: non-finite samples in {', '.join(bad[:3])}")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -217,3 +217,9 @@ the tank's amplitude bandwidth of several hundred MHz. The noise of the
 varactor gate bias string reaches the frequency in the same way as vctrl
 noise and is not counted. The CML buffer lies outside the loop and its noise
 is not in the figure.
+
+At ff and -40 C the kit model returns NaN channel noise for the pump's
+fully-on enable switches (xmnn1 and xmnr1), and ngspice leaves it out of
+their device totals, so the pump share there is low by their channel noise.
+The bench names such devices on stderr, and any other non-finite noise
+column fails the run.

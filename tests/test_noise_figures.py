@@ -96,3 +96,25 @@ def test_coil_inductance_is_read_from_the_pi_model(tmp_path):
     garbled.write_text(".subckt coil_pi a b vss\nrs a b 5.71\n.ends\n")
     with pytest.raises(spice.SimulationError, match="no series inductance"):
         noise.coil_inductance(garbled)
+
+
+def write_noise_table(path, device_total, channel):
+    names = ["frequency", "onoise_spectrum", "onoise.m.xcp.xmnn1.m0", "onoise.m.xcp.xmnn1.m0.id"]
+    rows = [[float(f), 1e-12, device_total, channel] for f in np.logspace(3, 6, 12)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(repr(v) for v in row) for row in rows) + "\n")
+
+
+def test_nan_channel_noise_is_named_and_left_out(tmp_path, capsys):
+    path = tmp_path / "pump_noise.dat"
+    write_noise_table(path, 2e-12, float("nan"))
+    table = noise.channel_gaps(path)
+    assert table["onoise.m.xcp.xmnn1.m0"][0] == pytest.approx(2e-12)
+    assert "onoise.m.xcp.xmnn1.m0 is NaN" in capsys.readouterr().err
+    assert list(noise.device_spectra(table)) == ["onoise.m.xcp.xmnn1.m0"]
+
+
+def test_nan_device_total_fails(tmp_path):
+    path = tmp_path / "pump_noise.dat"
+    write_noise_table(path, float("nan"), 1e-13)
+    with pytest.raises(spice.SimulationError, match="non-finite samples in onoise.m.xcp.xmnn1.m0"):
+        noise.channel_gaps(path)
