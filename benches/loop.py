@@ -176,9 +176,10 @@ set wr_vecnames
 # alone meets a singular matrix at the varactor's well node at ss and -40 C,
 # and ngspice then falls back on a transient operating point that drops the
 # tank's initial condition, so the oscillation builds only after 2 ns.
-# KLU gives the same waveforms as the default solver on these decks, a
-# quarter faster.
-TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter klu")
+# These decks keep the default sparse solver. With KLU the transistor run at
+# tt lost the varactor model (cosh out of range) at 58 ns, once the tail
+# mirror ratio became 38.6.
+TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter")
 
 
 # =============================================================================
