@@ -378,3 +378,21 @@ was seen in the bench or testbench run named in its cause.
        its branch imbalance made source stepping fail in the loop decks, and
        the start-ups that kept bias_start under 0.2 us failed the filter deck.
      - Reverted to the supply-scaled reference, listed on signoff/pending.
+   * - loop bench
+     - After the tail mirror ratio became 38.6, the transistor run at tt
+       stopped at 58 ns with the varactor model's cosh out of range under
+       KLU, and at 16.6 ns with a 2 ps step. The default sparse solver and
+       the former core both ran past 60 ns on the same deck.
+     - The whole-deck runs use the default sparse solver.
+   * - noise stage
+     - At ff and -40 C the kit model returned NaN channel noise for the
+       pump's fully-on enable switches, and the model bench stopped on the
+       non-finite table.
+     - Those channel columns are named on stderr and left out, and any other
+       non-finite column still fails the run.
+   * - preset stage
+     - After the DAC settling deck changed its arguments, the model bench
+       stopped at ss and ff with a TypeError.
+     - The stage runs the dac bench's wake deck, which is the relock case now
+       that the DAC is off outside preset.
+
