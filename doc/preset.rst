@@ -201,12 +201,14 @@ The preset stage adds the figures below to the model bench.
 6. Results
 ==========
 
-The results of `signoff sim signoff/koupresetpll.toml model` at each corner
-are listed in the table below. The ss and ff columns were made with an
-earlier band search and lock rule than those of the control logic document,
-so they must be run again. coldstart_us at tt includes a lock group spoiled
-by the settling tail, because lock is tested on fixed groups of four windows
-from the release.
+The table below gives the figures of `signoff sim signoff/koupresetpll.toml
+model` at each corner. The ss and ff columns come from runs of the merged
+tree (build/chk_model_ss and build/chk_model_ff, 2026-12-20), and the tt
+column from the run that set the present counting rules (build/rules_model),
+made before the DAC's current was turned off outside preset, so its
+relock_dac_us is the code step and not the wake. coldstart_us includes a lock
+group spoiled by the settling tail where it is near 95 us, because lock is
+tested on fixed groups of four windows from the release.
 
 .. list-table::
    :header-rows: 1
@@ -217,48 +219,48 @@ from the release.
      - ff
    * - preset_error_own_pct
      - -0.079
-     - +0.148
-     - -0.232
+     - +0.082
+     - -0.241
    * - preset_error_cold_hot_pct
      - -3.82
-     - -5.70
-     - -3.83
+     - -4.52
+     - -2.75
    * - preset_error_hot_cold_pct
      - +4.17
-     - +6.70
-     - +4.02
+     - +4.89
+     - +2.50
    * - counted_offset_ppm
      - +601
-     - -1
-     - +495
+     - +56
+     - +1289
    * - vctrl_ripple_mv
      - 58
-     - 39
-     - 68
+     - 36
+     - 85
    * - release_phase_ps
      - 824
-     - 1046
-     - 633
+     - 141
+     - -571
    * - relock_bias_us
      - 0.067
      - 0.083
      - 0.053
    * - relock_dac_us
      - 0.204
-     - 0.268
-     - 0.152
+     - 0.359
+     - 0.218
    * - relock_own_us
      - 1.15
-     - 1.48
-     - 1.01
+     - 1.15
+     - 0.95
    * - relock_us
      - 2.84 (not settled)
-     - 2.92 (not settled)
-     - 2.77 (not settled)
+     - 3.01 (not settled)
+     - 2.84 (not settled)
    * - coldstart_us
      - 95.3
-     - 82.4
-     - 82.4
+     - 82.2
+     - 95.3
 
 7. Preset across temperature and supply
 =======================================
