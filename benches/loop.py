@@ -31,16 +31,11 @@ N = 32
 F_TARGET = FREF * N
 T_REF = 1 / FREF
 
-# The oscillator runs in preset for 40 ns before the request. Start-up charge
-# from the varactor wells holds vctrl above int and drains through R1 over
-# tens of ns, and a release 4 ns after start-up left the transistor run
-# fighting 1000 ppm of that drift, where a relock from standby has 0.3 us of
-# preset behind it.
-T_REQUEST = 40e-9           # rst_fb, preset and cp_en requests
+T_REQUEST = 4e-9            # rst_fb, preset and cp_en requests, after oscillator start-up
 EDGE = 100e-12              # reference and control edges
 TANK_KICK = 0.05            # initial tank offset each side of its common mode (V)
 REF_STEP = 200e-12          # reference phase step after the releasing edge, with the release error's sign
-HELD_FROM = 20e-9           # held frequency read from here to the release
+HELD_FROM = 3e-9            # held frequency read from here to the release
 HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
 SETTLE_TIME = 1.6e-6        # settling run length after the release, doubled if short
 SETTLE_STEP = 50e-12        # largest step of the settling run
@@ -182,8 +177,8 @@ set wr_vecnames
 # and ngspice then falls back on a transient operating point that drops the
 # tank's initial condition, so the oscillation builds only after 2 ns.
 # These decks keep the default sparse solver. With KLU the transistor run at
-# tt lost the varactor model (cosh out of range) at 58 ns, once the tail
-# mirror ratio became 38.6.
+# tt lost the varactor model (cosh out of range) at 58 ns with a tail mirror
+# ratio of 38.6.
 TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter")
 
 

@@ -4,21 +4,16 @@
 .subckt vco_core outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
 
 * -----------------------------------------------------------------------------
-* Tail mirror, 100 uA in, 3.9 mA asked
+* Tail mirror, 100 uA in, 3 mA out
 * -----------------------------------------------------------------------------
-xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=42  l=0.5  nf=7
-+ ad=6.96  as=6.96  pd=50.32 ps=50.32 $ seven 6 um fingers
-xrf   ibias pg    vdd        sky130_fd_pr__res_high_po w=0.35 l=53.8 $ 50 k
-xcf   pg    vdd              sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 40 ns with xrf, corner at 4 MHz
+xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=8
++ ad=6.96  as=8.7   pd=50.32 ps=62.9  $ six 6 um fingers
+xrf   ibias pg    vdd        sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 k
+xcf   pg    vdd              sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 16 ns with xrf, filters mirror noise
 xmen  pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pulls the tail gate up in standby
-* Slow noise of the reference moves the tank amplitude and, through the
-* varactors, the frequency (about -130 MHz/mA of tail current). The mirror
-* asks for more current than the tail's headroom passes at ss and 105 C, where
-* this matters most. xrf still lets the tail gate settle to 5 % within 120 ns
-* of leaving standby. A larger ratio breaks the varactor model at ff and -40 C.
 xmt   tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=810 l=0.5 nf=162 m=2
-+ ad=117.4 as=118.9 pd=857   ps=867.6 $ ratio 38.6
++ ad=117.4 as=118.9 pd=857   ps=867.6 $ ratio 33.75, so 3 mA at the tail's lower Vds
 
 * -----------------------------------------------------------------------------
 * Cross-coupled pairs
