@@ -395,4 +395,13 @@ was seen in the bench or testbench run named in its cause.
        stopped at ss and ff with a TypeError.
      - The stage runs the dac bench's wake deck, which is the relock case now
        that the DAC is off outside preset.
+   * - vco_core
+     - With the tail mirror at ratio 38.6 and a 50 k gate filter, the whole
+       deck ran 2116 ppm above the oscillator bench at tt at the release,
+       twice the former offset, and the transistor run's error grew from
+       -224 to -229 ps at tt and locked fell to 0 at ff (bench loop). Waiting
+       40 ns before the request did not help, because the varactor gate bias
+       keeps drifting for hundreds of ns.
+     - The tail mirror and its gate filter went back to ratio 33.75 and 20 k,
+       and the jitter row is listed again.
 

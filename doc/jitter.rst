@@ -206,6 +206,11 @@ reason, while the cross-coupled pairs and the tank alone stay near
 pushing, so the slow corner gives the smallest figure. doc/attempts/jitter.md
 records the changes of the oscillator core that brought ss under the limit.
 
+The figures above were made with the tail mirror at ratio 38.6 and a 50 k
+gate filter. That core was taken back to ratio 33.75 and 20 k because the
+closed loop lost lock with it (doc/failures.rst), so the jitter at ss is
+again the figure on signoff/pending.
+
 5. Limits of the estimate
 =========================
 

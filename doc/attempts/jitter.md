@@ -65,9 +65,23 @@ oscillator at 0.366 ps and the pump at 0.258 ps. The oscillator bench passes
 at ff and -40 C (run vco_a2_ff, fmin 4.379 GHz, fmax 5.430 GHz, overlap
 105.7 %, smallest swing 1.644 V).
 
+## Attempt 3: attempt 2 in the closed loop
+
+With attempt 2 merged, the loop bench's transistor run lost lock. The whole
+deck then ran 2116 ppm above the oscillator bench at tt at the release,
+against 1083 ppm with the former tail, because the larger swing pumps more
+start-up charge through the varactor wells. The phase error grew from -224 to
+-229 ps over ten cycles at tt and locked fell to 0 at ff (bench loop, runs
+chk_loop and a clean-clone CI run stopped at the loop bench). Holding the
+request back to 40 ns after start-up did not help, because the varactor gate
+bias keeps drifting for hundreds of ns. The tail mirror and its gate filter
+went back to ratio 33.75 and 20 k, so the jitter row is missed again.
+
 ## Result
 
-The row is met at 1.133 ps (run model_ss_a2). The stretch row (1.1 ps) is
-not, because the bias references still carry 1.036 ps through the tail. A
+The best figure was 1.133 ps (run model_ss_a2), with a core that the closed
+loop could not hold. With the core as it stands the row is missed, at the
+figure given on signoff/pending. The bias references carry most of it
+through the tail. A
 quieter beta multiplier in the bias block, which lies outside the oscillator
 core, would remove most of it.
