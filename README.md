@@ -7,15 +7,17 @@ transmitter of a 10 Gb/s serial link. It multiplies a 156.25 MHz reference by
 frequency presetting, after *A fractional-N frequency synthesizer-based
 multi-standard I/Q carrier generation system in 0.13 um CMOS* (Journal of
 Semiconductors 32(6), 2011), section 2.2. A 4-bit MIM bank code and a 6-bit
-preset DAC code put the oscillator within 1 % of 5.0 GHz before the loop
-closes, and the feedback dividers and PFD are then released on a reference
-edge, so the loop only removes the residual error.
+preset DAC code put the oscillator near 5.0 GHz before the loop closes, and
+the feedback dividers and PFD are then released on a reference edge, so the
+loop only removes the residual error. The control logic pll_ctrl finds the
+codes by counting the oscillator, keeps them in a table across standby, and
+detects lock and loss of lock.
 
 ## 1. Block diagram
 
 Every analog block is a hand-written SPICE subcircuit in circuits/, one block
-a file. The levels above the leaves (vco, divchain, pll_top) are in
-circuits/pll_top.spice.
+a file. The levels above the leaves (vco, divchain, retime, pll_top) are in
+circuits/pll_top.spice. The control logic is SystemVerilog in rtl/.
 
 ```
               +-----+ up,dn +----+ cp  +-----+ vctrl +------------+     +---------+
@@ -24,17 +26,22 @@ circuits/pll_top.spice.
    |             ^ fb          ^ ib_cp    ^ int      +------------+
    |             |             |          |             ||     ^ b3..b0
    |          +------+     +------+    +-----+          ||     |
-   |          | div4 |     | bias |    | dac |<-- code5..code0, preset
+   |          | div4 |     | bias |    | dac |<-- code5..code0, preset_r
    |          +------+     +------+    +-----+          ||
    |             ^ 625 MHz                              ||
    |          +-----------+   +-----------+   +----------+
    |          | tspc_div2 |<--| tspc_div2 |<--| cml_div2 |
    |          +-----------+   +-----------+   +----------+
-   |          fb --> div4 --> cnt_clk 39.0625 MHz
-   +--> tspc_div2 --> clk 78.125 MHz (runs in standby too)
+   |          fb --> div4 --> cnt_clk 39.0625 MHz ---------------+
+   |                                                             v
+   +--> tspc_div2 --> clk 78.125 MHz (runs in standby too) --> pll_ctrl <--> APB (pclk)
+   |                                                             |
+   +--> retime (kit flip-flops on ref) <-- rst_fb, preset, cp_en +
 ```
 
-The ports of pll_top are listed below.
+The ports of pll_top are listed below. pll_ctrl drives band, code, preset,
+rst_fb, cp_en, pwr_en and the pump trim, and its own ports are in the control
+logic document (doc/control_logic.rst).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -43,65 +50,70 @@ The ports of pll_top are listed below.
 | fb, cnt_clk, clk | out | feedback clock, count clock (fb/4), logic clock (ref/2) |
 | vctrl | out | control voltage, for observation |
 | b3..b0 | in | oscillator band, a 1 switches a MIM unit in (higher code, lower frequency) |
-| code5..code0 | in | preset DAC code, 0.35 V (code 0) to 1.35 V (code 63) on the C1 plate |
-| preset | in | DAC current and R_T onto the C1 plate |
-| rst_fb | in | holds PFD, tspc_div2 and div4 in reset, outputs high |
+| code5..code0 | in | preset DAC code on the C1 plate, 0.36 to 1.17 V at 1.71 V and up to 0.42 to 1.34 V at 1.89 V (the span follows vdd) |
+| preset | in | DAC current and R_T onto the C1 plate; the DAC draws no current while it is low |
+| rst_fb | in | holds PFD, tspc_div2 and div4 in reset |
 | cp_en | in | enables the charge pump |
 | pwr_en | in | bias, oscillator, CML divider and buffer on |
 | icp1, icp0 | in | pump trim, 00 x0.7, 01 x1 (200 uA), 10 x1.4, 11 x2 |
 | vdd, vss | supply | 1.8 V and ground |
 
+rst_fb, preset and cp_en enter reset, preset or pump-off at once and leave it
+on the next reference edge, through kit flip-flops clocked by ref. The
+divider's reset state makes the first feedback period 6 oscillator cycles
+short, which offsets the flop delay and the divider latency at tt.
+
 ## 2. Results
 
-The table below is signoff's spec/table.md from the signoff run that .ci/run
-made on a clean clone on 2026-12-20, which ended SIGNOFF OPEN. A row marked
-model comes from the loop equations fed by block simulations at the same
-corner. Every other figure comes from the schematic (transistors with junction
-areas and estimated wire loads). Nothing comes from an extracted layout yet.
+No complete clean-clone sign-off run was made of this commit. The run that
+.ci/run started on 2026-12-20 was stopped after its loop bench showed that the
+oscillator core of that commit lost lock, and the core was then taken back to
+its former tail (doc/failures.rst). The table below therefore gives each row's
+figure from the bench run named beside it, made at the corners listed, and the
+CI run of this commit is the sign-off. A row marked model comes from the loop
+equations fed by block simulations at the same corner, and every other figure
+comes from the schematic (transistors with junction areas and estimated wire
+loads). Nothing comes from an extracted layout yet. The jitter figure is an
+estimate from simulated sensitivities and device noise (doc/jitter.rst),
+because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
-| Row | Limit | Worst | Where | Source | Status |
+| Row | Limit | Figure | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 4.875 GHz | 4.482 GHz | tt, -40 C | schematic | met |
-| Oscillator highest frequency | at least 5.125 GHz | 5.362 GHz | ff, 105 C | schematic | met |
-| Adjacent band overlap | at least 25 % | 38.3 % | ss, -40 C | schematic | met |
-| Loop bandwidth | 2 to 6 MHz | 2.86 MHz (to 3.50) | ff | model | met |
-| Phase margin | at least 50 deg | 58.8 deg | ff | model | met |
-| Integrated jitter at ss | at most 1.5 ps (1.1 stretch) | | | model | not built yet |
-| Preset error | at most 1 % | | | model | not built yet |
-| Relock time | at most 2 us | | | model | not built yet |
-| Cold start time | at most 100 us | | | model | not built yet |
-| Reference spur at ss | at most -40 dBc (-45 stretch) | -71.8 dBc | ss | schematic | met |
-| Static phase error, 16 mismatch samples a corner | at most 60 ps | 51.6 ps | ss, sample 5 | schematic | met |
-| Power in lock at tt | at most 36 mW | 18.5 mW | tt | schematic | met |
-| Lock at tt | 1 | 1 | tt | schematic | met |
-| Lock at every corner | 1 | 1 | tt, ss, ff | schematic | met |
-| Model against transistors | at most 20 % | | | model | not built yet |
-| Logic bench, reset test, slack, routing | | | | | not built yet |
-| Divider chain at 4.3 and 6.0 GHz | ratio 32 | 32 | every corner | schematic | met |
-| Bias start from standby | at most 0.2 us | 0.086 us | ss, -40 C | schematic | met |
-| DAC code 0 and code 63 | 0.35 to 1.35 V | 0.361 V, 1.323 V | ss -40 C, ff 105 C | schematic | met |
-| DAC smallest step | above 0.01 LSB | 0.944 LSB | ff, 105 C | schematic | met |
-| Buffer swing, duty cycle, tail margin | 0.6 V, 48 to 52 %, 0 mV | 0.897 V, 49.94 %, 143 mV | ss | schematic | met |
+| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.482 GHz, 5.362 GHz, 38.3 % | every corner, both temperature ends | schematic, bench vco in the previous sign-off run, before the coil's temperature coefficient (which moved ss at 105 C from 4.301 to 4.306 GHz, 5.736 to 5.760 GHz and 41.9 to 44.0 %) | met |
+| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench loop (build/chk_loop3) | met |
+| jitter | at most 1.5 ps at ss (1.1 stretch) | 1.94 ps | ss | model estimate, bench model (build/chk_model_ss2) | missed, on signoff/pending |
+| preset_error | at most 1 % | own condition within 0.25 %, across the temperature and supply ends 2.5 to 5.5 % | tt, ss, ff | model, bench model (build/chk_model_ss2 at ss, and at tt and ff runs made with the larger tail) | missed, on signoff/pending |
+| relock_time | at most 2 us | own condition 0.94 to 1.15 us, across the ends not settled (2.84 us or more) | tt, ss, ff | model, same runs | missed, on signoff/pending |
+| cold_start_time | at most 100 us | 82.2 us at ss, 95.3 us at tt and ff with the larger tail | tt, ss, ff | model, same runs | met |
+| reference_spur | at most -40 dBc at ss (-45 stretch) | -80.3 dBc | ss | schematic, bench pfdcp | met |
+| static_phase_error, static_phase_temp_ends | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 10 | schematic, bench pfdcp (80 samples over tt, ss and ff at both temperature ends) | met |
+| power | at most 36 mW at tt | 17.9 mW | tt | schematic, transistor run of bench loop (build/chk_loop3) | met |
+| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | transistor and settling runs of bench loop (build/chk_loop3) | met |
+| model_agreement | at most 20 % | 34.1 %, 36.6 %, 24.5 % | tt, ss, ff | model against the transistor run (build/chk_loop3) | missed, on signoff/pending |
+| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic (build/chk_logic) | met |
+| logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
+| dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.342 V, 1.147 V, 0.54 uA, 0.94 LSB | every corner, both temperature ends and crossings | schematic, bench dac (make crossings) | met |
+| divider, bias, buf budgets | ratio 32, start 0.2 us, swing 0.6 V, duty 48 to 52 %, tail margin 0 mV | 32, 0.086 us, met at every corner | every corner and crossing | schematic, make crossings | met |
 
-The last five rows are the project's own block budgets. The closed loop of the
-same run is summarised below for each corner. The transistor run starts in
-open loop on the band and DAC code nearest lock, releases the dividers and
-the PFD just after a reference edge and lasts ten reference cycles. The
-settling run keeps the PFD, pump, filter and DAC as transistors, with the
-oscillator and dividers behavioural and fitted to that corner.
+The closed loop of each corner is summarised below (build/chk_loop3). The
+transistor run starts on the band and DAC code nearest lock, releases the
+dividers and PFD on a reference edge, steps the reference 200 ps with the
+sign of the release error and lasts ten reference cycles. The settling run
+keeps the PFD, pump, filter and DAC as transistors, with the oscillator and
+dividers behavioural and fitted to that corner.
 
-| Corner | First phase error | After 10 cycles | Settled in | Final error | Power |
+| Corner | First phase error | After 10 cycles | Settled in | Runs apart | Power |
 |---|---|---|---|---|---|
-| tt | 412 ps | 105 ps | 0.71 us | 0.6 ppm | 18.5 mW |
-| ss | 840 ps | 341 ps | 0.92 us | -2.5 ppm | 15.4 mW |
-| ff | 240 ps | 40 ps | 0.57 us | -2.3 ppm | 21.8 mW |
+| tt | 240 ps | 139 ps | 0.94 us | 24.6 ps | 17.9 mW |
+| ss | 350 ps | 259 ps | 0.97 us | 12.9 ps | 14.9 mW |
+| ff | -769 ps | -621 ps | 0.93 us | 30.7 ps | 20.9 mW |
 
-The first phase error is the divider chain's latency plus a 48 ps lag of the
-release, larger than the 200 ps planned, because a reference edge placed
-before the release would be paired with the first fb edge. The figures that
-miss a budget of the plan (DAC settling at ss, the oscillator tail current,
-the PFD reset pulse in some samples, the pump mismatch at ss) are listed with
-their values in signoff/pending.
+The first phase error is the release error left by the divider's reset state
+plus the 200 ps reference step. The phase errors come from the transistor run,
+the settling time from the settling run, and runs apart is the largest
+difference between the two over their common cycles, which lock holds within
+50 ps.
 
 ## 3. Use
 
@@ -112,9 +124,11 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-Until the model's comparison with the transistor run is built, `make loop`
-prints its figures and then exits non-zero with a note, because `signoff sim`
-holds the loop bench's model_agreement row as not measured.
+`make loop CORNER=tt` took 27.3 minutes on a loaded 8-core machine during
+this work, against the bench's 30-minute limit, and its transistor run has
+since gained 40 ns of preset before the release. It prints each stage's start
+and elapsed time in its progress log, whose path it names, and a time-out is
+reported as a time-out. Cutting its time is still open (signoff/pending).
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -122,29 +136,63 @@ corner.
 | Target | What it runs |
 |---|---|
 | `make bench BLOCK=vco CORNER=ss TEMP=-40` | one bench (vco, pfdcp, model, loop, divider, bias, dac, buf) at one corner |
-| `make model CORNER=ff` | the block measurements and the linear loop figures |
+| `make model CORNER=ss` | the block measurements, the loop figures, preset, relock, cold start and jitter, and doc/plots/phase_noise_ss.png |
 | `make loop CORNER=tt STANDINS=vco_core,cml_div2` | the loop with the named leaves swapped for their behavioural stand-ins in benches/behavioural |
+| `make logic` | the cocotb testbench of pll_ctrl under Icarus, with the reset test |
+| `make cases` | rewrites the oscillator curves and DAC levels in tests/cases from a tt run of the vco and dac benches |
+| `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside CI) |
 | `make plots CORNER=tt` | the oscillator band plots in doc/plots |
-| `make unit` | the pytest suite of the measurement code and the loop model |
+| `make unit` | the pytest suite of the measurement code, the model and the testbench helpers |
 
-The plots in doc/plots are generated files. vco_tuning_tt_*.png comes from
-`make plots CORNER=tt` (benches/vco.py) and lock_transient_tt.png from
-`make loop CORNER=tt` (benches/loop.py).
+`make layout`, `make bringup` and `make datasheet` are not built yet and exit
+with an error that says so.
+
+The plots in doc/plots are generated files. The tuning curves below come
+from `make plots CORNER=tt` (benches/vco.py).
+
+![Oscillator bands at tt and -40 C](doc/plots/vco_tuning_tt_-40C.png)
+![Oscillator bands at tt and 105 C](doc/plots/vco_tuning_tt_105C.png)
+
+The lock transient below comes from `make loop CORNER=tt` (benches/loop.py),
+with the transistor run and the settling run on one time axis.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The phase noise by source below comes from `make model CORNER=ss`
+(benches/noise.py). It is an estimate from simulated sensitivities and device
+noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). signoff/koupresetpll.toml includes the locked limits in
-signoff/koupresetpll.limits.toml, lists the ten leaf cells and adds the
-benches, the block budget rows and the faults. Only a run whose last line is
-SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing
-item on signoff/pending, which is the one list of what is not met or not
-built yet, with a reason each.
+signoff/koupresetpll.limits.toml and the cells and benches in
+benches/benches.toml, and adds the logic bench, the block budget rows and the
+faults. signoff/vco_core.limits.toml holds the locked row of the drawn
+oscillator core, whose configuration comes with its layout. Only a run whose
+last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
+every failing item on signoff/pending, which is the one list of what is not
+met or not built yet, with a reason each. crossings/crossings.toml holds the
+corner crossings, which `make crossings` runs outside CI.
 
 ## 5. Verification
 
-.ci/run installs what it uses and calls `make test`. The CI wall time of the
-named run was 666 s (11 minutes) on 8 cores. The design review's findings and the test or
-run that covers each are in doc/design_review.rst, the design failures met
-while building are in doc/failures.rst, and the rules that the control logic
-must keep are in doc/control_logic.rst.
+.ci/run installs what it uses and calls `make test`, which runs the unit
+tests, `signoff run` on every configuration in signoff/ and prints
+signoff/pending. The last complete clean-clone run of .ci/run took 1958 s on a loaded machine and 1228 s on an idle one (8 cores, empty HOME) before this work added the model's preset, relock and noise stages and the logic bench. The clean-clone run of this work was stopped at its loop bench after 40 minutes on a machine also running a three-corner loop check, so its wall time was not measured.
+
+The control logic's rules and ports are in the control logic document
+(doc/control_logic.rst) and its registers in the register map
+(doc/registers.rst). The model's methods are in doc/jitter.rst (jitter from
+device noise), doc/preset.rst (counted frequency, preset, relock and cold
+start) and doc/agreement.rst (the model's agreement with the transistor run).
+doc/crossings.rst holds each block's shortest bench at the corner crossings,
+run by `make crossings` outside CI at the commit it names, where every row
+held. That commit had the larger oscillator tail since taken back, so the
+vco crossings are to be run again. The design reviews'
+findings and the test or run that covers each are in doc/design_review.rst,
+the design failures met while building are in doc/failures.rst, and the
+recorded attempts at the rows still missed are in doc/attempts.
