@@ -83,9 +83,9 @@ transient.
 | osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.482 GHz, 5.362 GHz, 38.3 % | every corner, both temperature ends | schematic, bench vco in the previous sign-off run, before the coil's temperature coefficient (which moved ss at 105 C from 4.301 to 4.306 GHz, 5.736 to 5.760 GHz and 41.9 to 44.0 %) | met |
 | loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench loop (build/chk_loop3) | met |
 | jitter | at most 1.5 ps at ss (1.1 stretch) | 1.94 ps | ss | model estimate, bench model (build/chk_model_ss2) | missed, on signoff/pending |
-| preset_error | at most 1 % | own condition within 0.25 %, across the temperature and supply ends 2.5 to 5.5 % | tt, ss, ff | model, bench model (build/chk_model_ss2 at ss, and at tt and ff runs made with the larger tail) | missed, on signoff/pending |
-| relock_time | at most 2 us | own condition 0.94 to 1.15 us, across the ends not settled (2.84 us or more) | tt, ss, ff | model, same runs | missed, on signoff/pending |
-| cold_start_time | at most 100 us | 82.2 us at ss, 95.3 us at tt and ff with the larger tail | tt, ss, ff | model, same runs | met |
+| preset_error | at most 1 % | own condition within 0.25 %, across the temperature and supply ends up to 3.1 % (ff) to 5.5 % (ss) | tt, ss, ff | model, bench model (build/chk_model_ss2 at ss, build/chk_model_ttff at tt and ff) | missed, on signoff/pending |
+| relock_time | at most 2 us | own condition about 1 us, across the ends not settled (2.84 us or more) | tt, ss, ff | model, same runs | missed, on signoff/pending |
+| cold_start_time | at most 100 us | 82.2 us | tt, ss, ff | model, same runs | met |
 | reference_spur | at most -40 dBc at ss (-45 stretch) | -80.3 dBc | ss | schematic, bench pfdcp | met |
 | static_phase_error, static_phase_temp_ends | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 10 | schematic, bench pfdcp (80 samples over tt, ss and ff at both temperature ends) | met |
 | power | at most 36 mW at tt | 17.9 mW | tt | schematic, transistor run of bench loop (build/chk_loop3) | met |
