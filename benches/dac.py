@@ -66,35 +66,30 @@ def sweep_deck(vdd):
     return body + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
-def settle_deck(vdd):
-    rise = f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + EDGE:g} {vdd})"
-    body = circuit(code_sources([rise] * BITS))
+def transient(body, stop, name, trigger):
     return body + f"""
 .control
 set num_threads=1
-tran {STEP:g} {STOP:g} 0 {STEP:g}
+tran {STEP:g} {stop:g} 0 {STEP:g}
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(int) v(code5)
+wrdata {name}.dat v(int) v({trigger})
 .endc
 """
+
+
+def rising(vdd):
+    return f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + EDGE:g} {vdd})"
+
+
+def settle_deck(vdd):
+    return transient(circuit(code_sources([rising(vdd)] * BITS)), STOP, "settle", "code5")
 
 
 def wake_deck(vdd):
-    rise = f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + EDGE:g} {vdd})"
-    body = circuit(code_sources(["{vdd}"] * BITS, preset=rise))
-    return body + f"""
-* The plate has no DC path while preset is low, so it starts from 0 V.
-.ic v(int)=0
-
-.control
-set num_threads=1
-tran {STEP:g} {WAKE_STOP:g} 0 {STEP:g}
-set wr_singlescale
-set wr_vecnames
-wrdata wake.dat v(int) v(preset)
-.endc
-"""
+    # The plate has no DC path while preset is low, so it starts from 0 V.
+    body = circuit(code_sources(["{vdd}"] * BITS, preset=rising(vdd))) + ".ic v(int)=0\n"
+    return transient(body, WAKE_STOP, "wake", "preset")
 
 
 def transfer(levels, supplies):
