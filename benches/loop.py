@@ -11,6 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy import interpolate
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
@@ -45,6 +46,7 @@ STEADY_PS = 5.0             # phase error spread allowed once settled
 STEADY_CYCLES = 20
 AGREE_PS = 50.0             # largest phase error difference between the two runs, cycle by cycle
 FIT_BAND = (1e4, 1e8)       # filter fit range (Hz)
+CURVE_STEP = 0.01           # step of the settling run's oscillator table (V)
 
 TRIMS = {0.7: (0, 0), 1.0: (0, 1), 1.4: (1, 0), 2.0: (1, 1)}
 KVCO_NOMINAL = 150e6
@@ -322,7 +324,8 @@ def model_stage(bench):
     f_code = np.interp(levels, curve[:, 0], curve[:, 1])
     code = int(np.argmin(np.abs(f_code - F_TARGET)))
     start = dict(band=band, code=code, trim=trim, volts=float(levels[code]),
-                 f_start=float(f_code[code]), curve=curve, kvco=kvco, vlock=vlock)
+                 f_start=float(f_code[code]), curve=curve, around=lock["around"], kvco=kvco,
+                 vlock=vlock)
 
     up, down = pump_current(bench, vlock, trim)
     icp = 0.5 * (up + down)
@@ -468,22 +471,24 @@ def settling_run(bench, start, probe, duration):
     vdd, level = bench.vdd, bench.vdd / 2
     psi0 = 1 - probe["latency"] * probe["f_held"] / N
     t_stop = probe["t_release"] + duration
+    volts, freqs, _ = settle_curve(start, probe["f_held"])
     body = f"""
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
 {controls(start, T_REQUEST, vdd)}
 {reference(vdd, reference_step(probe["release_error"]), t_stop)}
 xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
-xret   ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd 0 retime
-xpfd   ref fb rst_fb_r up upb dn dnb vdd 0 pfd
-xcp    up upb dn dnb cp cp_en_r icp1 icp0 ib_cp vdd 0 cp
+xret   ref rst_fb preset cp_en rst_fb_r preset_r pfd_rst vdd 0 retime
+xpfd   ref fb pfd_rst up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb cp pwr_en icp1 icp0 ib_cp vdd 0 cp
 xlpf   cp int vctrl 0 lpf
 xdac   code5 code4 code3 code2 code1 code0 preset_r int ib_dac vdd 0 dac
 
-* A straight line through the held point, with the gain measured around the
-* lock voltage, covers all that the loop visits from a preset code
-xosc   vctrl rst_fb_r fb vdd 0 osc_divider f0={probe["f_held"]:.10g} kvco={start["kvco"]:.6g}
-+ vmid={start["volts"]:.5f} cvar={start["cvar"]:.4g}
+* The band's measured curve, moved through the held frequency at the preset
+* voltage, covers all that the loop visits from a preset code (GHz)
+bfreq  freq 0 v = pwl(v(vctrl),
+{pwl_table(volts, freqs)})
+xosc   vctrl freq rst_fb_r fb vdd 0 osc_divider cvar={start["cvar"]:.4g}
 rvco   vdd ib_vco 10k
 rbuf   ib_buf 0 10k
 cw_fb    fb    0 3f
@@ -500,10 +505,36 @@ xcount fb rst_fb_r cnt_clk vdd 0 div4
 xclk   ref 0 clk vdd 0 tspc_div2
 .ic {preset_conditions(start["volts"], "")} v(xosc.phase)={psi0:.6f}
 """ + TOP_CONTROL.format(commands=f"""tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
-wrdata settle.dat v(ref) v(fb) v(rst_fb_r) v(vctrl) v(xosc.freq)""")
+wrdata settle.dat v(ref) v(fb) v(rst_fb_r) v(vctrl) v(freq)""")
     bench.run("settle", body)
     table = bench.waves("settle")
     return dict(settle_figures(table, level), psi0=psi0, table=table)
+
+
+def settle_curve(start, f_held):
+    """The behavioural oscillator's table: vctrl (V), frequency (Hz) and the
+    gain at the preset voltage (Hz/V).
+
+    The band's held points (the window's five and the two around the lock
+    voltage) are joined by a monotone cubic, so the gain follows the curve
+    wherever the loop takes vctrl, and the curve is moved to pass through the
+    whole deck's held frequency at the preset voltage.
+    """
+    points = np.array(sorted(set(map(tuple, start["curve"])) | set(start["around"])), dtype=float)
+    if points.shape[0] < 3 or np.any(np.diff(points[:, 0]) <= 0) or np.any(np.diff(points[:, 1]) <= 0):
+        raise spice.SimulationError("the band's held points do not rise with vctrl, so they cannot "
+                                    "give the settling run's oscillator")
+    shape = interpolate.PchipInterpolator(points[:, 0], points[:, 1])
+    volts = np.arange(points[0, 0], points[-1, 0] + CURVE_STEP / 2, CURVE_STEP)
+    freqs = shape(volts) - shape(start["volts"]) + f_held
+    return volts, freqs, float(shape.derivative()(start["volts"]))
+
+
+def pwl_table(volts, freqs):
+    """pwl() arguments of a B source, frequency in GHz, four pairs a line."""
+    pairs = [f"{v:.4f}, {f / 1e9:.9f}" for v, f in zip(volts, freqs)]
+    lines = [", ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return ",\n".join("+ " + line for line in lines)
 
 
 def settle_figures(table, level):
@@ -518,7 +549,7 @@ def settle_figures(table, level):
     # Oscillator frequency from the model's own frequency node, averaged over
     # FREQUENCY_CYCLES feedback cycles, so that neither the fb load's state
     # nor the pump's cycle-to-cycle correction enters
-    freq = table["v(xosc.freq)"] * 1e9
+    freq = table["v(freq)"] * 1e9
     if not np.all(np.isfinite(freq)):
         raise spice.SimulationError("the oscillator model's frequency node holds non-finite samples")
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
@@ -693,7 +724,7 @@ def main():
         final_freq_error_ppm=settle["final_ppm"],
         final_phase_error_ps=settle["final_error"] * 1e12,
         settle_first_ps=settle["errors"][0] * 1e12,
-        settle_kvco_mhz_per_v=start["kvco"] / 1e6,
+        settle_kvco_mhz_per_v=settle_curve(start, probe["f_held"])[2] / 1e6,
         runs_apart_ps=runs_apart(closed, settle) * 1e12), "the settling run")
 
     with stage("model comparison"):

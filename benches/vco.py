@@ -172,7 +172,8 @@ def kvco_at_lock(header, netlist, folder, target_hz=TARGET):
     around = [max(WINDOW[0], vlock - 0.1), min(WINDOW[1], vlock + 0.1)]
     pair = run_band(header, netlist, folder, band, around)
     kvco = measure.tuning_gain([p["vctrl"] for p in pair], [p["f"] for p in pair])
-    return dict(band=int(band), vctrl=vlock, kvco=float(kvco), curve=curve)
+    return dict(band=int(band), vctrl=vlock, kvco=float(kvco), curve=curve,
+                around=[(float(p["vctrl"]), float(p["f"])) for p in pair])
 
 
 # =============================================================================

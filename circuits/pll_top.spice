@@ -39,14 +39,19 @@ cw_d8b d8b vss 1f
 * The logic changes rst_fb, preset and cp_en on a clk edge, a TSPC delay
 * after a reference edge. Each is released on the next reference edge, so the
 * loop closes a fixed flop delay after ref. Entering reset, preset or pump off
-* is asynchronous, so a dead reference still opens the pump and holds vctrl.
-.subckt retime ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd vss
+* is asynchronous, so a dead reference still holds the PFD clear and vctrl.
+.subckt retime ref rst_fb preset cp_en rst_fb_r preset_r pfd_rst vdd vss
 xirst  rst_fb vss vss vdd vdd rst_fb_n sky130_fd_sc_hd__inv_1
 xipre  preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1
 xrrst  ref rst_fb rst_fb_n vss vss vdd vdd rst_fb_r sky130_fd_sc_hd__dfstp_1
 xrpre  ref preset preset_n vss vss vdd vdd preset_r sky130_fd_sc_hd__dfstp_1
 xrcp   ref cp_en cp_en vss vss vdd vdd cp_en_r sky130_fd_sc_hd__dfrtp_1
+* The pump's sources run whenever the loop is powered, so its dump and bias
+* nodes have settled before the release. cp_en acts by holding the PFD clear:
+* with up and dn low both currents go to the dump and out holds.
+xrpfd  rst_fb_r cp_en_r vss vss vdd vdd pfd_rst sky130_fd_sc_hd__or2b_1
 cw_rfb rst_fb_r vss 4f
+cw_rpf pfd_rst vss 2f
 .ends retime
 
 * -----------------------------------------------------------------------------
@@ -56,15 +61,15 @@ cw_rfb rst_fb_r vss 4f
 + b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd vss
 xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd vss bias
-xpfd   ref fb rst_fb_r up upb dn dnb vdd vss pfd
-xcp    up upb dn dnb cp cp_en_r icp1 icp0 ib_cp vdd vss cp
+xpfd   ref fb pfd_rst up upb dn dnb vdd vss pfd
+xcp    up upb dn dnb cp pwr_en icp1 icp0 ib_cp vdd vss cp
 xlpf   cp int vctrl vss lpf
 xdac   code5 code4 code3 code2 code1 code0 preset_r int ib_dac vdd vss dac
 xvco   tankp tankn vctrl b3 b2 b1 b0 ib_vco pwr_en vdd vss vco
 xdiv   tankp tankn fb rst_fb_r pwr_en vdd vss divchain
 xbuf   tankp tankn ck_p ck_n ib_buf pwr_en vdd vss cml_buf
 xcount fb rst_fb_r cnt_clk vdd vss div4
-xret   ref rst_fb preset cp_en rst_fb_r preset_r cp_en_r vdd vss retime
+xret   ref rst_fb preset cp_en rst_fb_r preset_r pfd_rst vdd vss retime
 
 * The reference divider has no reset and runs in standby too, because the
 * sequencer that leaves standby runs on clk.

@@ -64,7 +64,8 @@ band 0, code 0, icp 01).
      - Holds the PFD and the feedback dividers in reset
    * - cp_en
      - out
-     - Enables the charge pump
+     - Lets the pump drive vctrl. While it is low pll_top holds the PFD
+       clear, so vctrl holds
    * - band[3:0]
      - out
      - MIM bank code. The frequency falls as the code rises

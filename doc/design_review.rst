@@ -333,7 +333,9 @@ repaired with its layout, so their rows name the run that will cover them.
      - The settling run removed 8 to 19 % more phase error than the
        transistors by the tenth cycle
      - minor
-     - Behavioural gain measured 0.1 V either side of the lock voltage
+     - Behavioural gain measured 0.1 V either side of the lock voltage, and
+       then the band's whole measured curve, which the loop crosses at ff
+       from 0.85 to 0.59 V (doc/failures.rst)
      - row model_agreement, runs_apart_ps of bench loop
      - yes
    * - R14

@@ -405,3 +405,25 @@ was seen in the bench or testbench run named in its cause.
      - The tail mirror and its gate filter went back to ratio 33.75 and 20 k,
        and the jitter row is listed again.
 
+   * - cp, retime
+     - The first two pump pulses after the release moved no charge, so the
+       transistor run removed its phase error about half as fast as the
+       linear model and model_error_pct read 34.1 % at tt, 36.6 % at ss and
+       24.5 % at ff (bench loop, build/chk_loop3). cp_en switched the pump's
+       sources at the release: the PMOS source node jumped 0.56 V, kicked
+       vbp by 160 mV through the source's 2 pF gate, and the replica
+       amplifier took over 100 ns to bring it back while the dump sat 75 mV
+       below out (a 45 ns copy of the settling deck at tt).
+     - The sources run whenever the loop is powered (the pump's en is
+       pwr_en), and cp_en holds the PFD clear through a kit OR gate in the
+       retiming block, so with cp_en low both currents go to the dump. The
+       same copy then moved vctrl by 86 mV at the first pulse.
+   * - loop bench
+     - Once the pump acted from the first pulse, the loop at ff took vctrl
+       from 0.85 to 0.59 V, where the band's gain falls to 93 to 129 MHz/V,
+       while the settling run's oscillator kept the 150 MHz/V measured at
+       lock. The two runs drifted 50.9 ps apart and locked read 0 (bench
+       loop at ff, build/chk_loop4ff).
+     - The settling run's oscillator follows the band's seven held points,
+       joined by a monotone cubic and moved through the held frequency; the
+       runs then stayed within 6.8 ps at ff (build/chk_loop5ff).

@@ -139,10 +139,10 @@ the shares are those of the variance.
 4. Results
 ==========
 
-The table below gives the figures of the model bench on the schematic at
-each corner, from ``signoff sim signoff/koupresetpll.toml model --corner C``
-with the run folders build/noise/model_ss_final, model_tt_final and
-model_ff_final.
+The table below gives the figures of the model bench on the schematic of the
+final oscillator core (tail mirror ratio 33.75, 20 k gate filter) at each
+corner, from ``signoff sim signoff/koupresetpll.toml model --corner C`` with
+the run folders build/chk_model_ss2 (ss) and build/chk_model_ttff (tt and ff).
 Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
 
 .. list-table::
@@ -153,63 +153,62 @@ Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
      - tt (1.80 V, 27 C)
      - ff (1.89 V, -40 C)
    * - jitter_ps
-     - 1.133
-     - 2.273
-     - 3.672
+     - 1.944
+     - 3.803
+     - 5.942
    * - jitter_bias_ps (share)
-     - 1.036 (84 %)
-     - 2.143 (89 %)
-     - 3.481 (90 %)
+     - 1.851 (91 %)
+     - 3.676 (93 %)
+     - 5.764 (94 %)
    * - jitter_osc_ps (share)
-     - 0.366 (10 %)
-     - 0.733 (10 %)
-     - 1.164 (10 %)
+     - 0.496 (6.5 %)
+     - 0.947 (6.2 %)
+     - 1.433 (5.8 %)
    * - jitter_cp_ps (share)
-     - 0.258 (5 %)
-     - 0.182 (0.6 %)
-     - 0.095 (0.1 %)
+     - 0.311 (2.6 %)
+     - 0.227 (0.4 %)
+     - 0.158 (0.1 %)
    * - jitter_filter_ps
-     - 0.093
+     - 0.095
      - 0.075
-     - 0.041
+     - 0.055
    * - jitter_div_ps
-     - 0.021
-     - 0.017
-     - 0.014
+     - 0.015
+     - 0.012
+     - 0.010
    * - Free-running L at 1 MHz, all groups (dBc/Hz)
-     - -89.3
-     - -81.7
-     - -77.1
+     - -83.9
+     - -77.2
+     - -73.4
    * - Same without the bias block (dBc/Hz)
-     - -98.2
-     - -91.1
-     - -87.0
+     - -95.6
+     - -89.6
+     - -86.4
    * - Pushing (MHz/mA)
-     - -131
-     - -152
-     - -152
+     - -136
+     - -160
+     - -173
    * - Gamma_rms, Gamma_dc
-     - 0.758, 0.019
-     - 0.787, 0.042
-     - 0.824, 0.031
+     - 0.783, -0.010
+     - 0.842, -0.011
+     - 0.917, -0.017
    * - Loop bandwidth (MHz), phase margin (deg)
-     - 3.53, 62.2
-     - 3.62, 62.3
-     - 3.49, 59.3
+     - 3.40, 61.8
+     - 3.50, 61.6
+     - 3.36, 59.5
 
 The noise of the bias block's beta multiplier dominates at every corner. It
 reaches the tank through the 100 uA reference, the tail mirror and the
 pushing of the tail current. The free-running phase noise at 1 MHz lies well
 above the -110 to -120 dBc/Hz usual for a 5 GHz LC oscillator for the same
-reason, while the cross-coupled pairs and the tank alone stay near
--113 dBc/Hz. At ss the tail runs short of headroom at 105 C, which lowers its
-pushing, so the slow corner gives the smallest figure. doc/attempts/jitter.md
-records the changes of the oscillator core that brought ss under the limit.
+reason. At ss the tail runs short of headroom at 105 C, which lowers its
+pushing, so the slow corner gives the smallest figure, and the jitter row,
+held at ss, stays on signoff/pending at 1.94 ps.
 
-The figures above were made with the tail mirror at ratio 38.6 and a 50 k
-gate filter. That core was taken back to ratio 33.75 and 20 k because the
-closed loop lost lock with it (doc/failures.rst), so the jitter at ss is
-again the figure on signoff/pending.
+A larger tail mirror (ratio 38.6 with a 50 k gate filter) reached 1.133 ps
+at ss, 2.273 ps at tt and 3.672 ps at ff in the same bench, but the closed
+loop lost lock with it and that core was taken back (doc/failures.rst,
+doc/attempts/jitter.md).
 
 5. Limits of the estimate
 =========================

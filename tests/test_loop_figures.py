@@ -177,7 +177,7 @@ def settle_table(ppm_before, settled_edge, ppm_after=0.0, errors=None, cycles=80
     fbs = refs + errors
     ppm = np.where(t < fbs[settled_edge], ppm_before, ppm_after)
     return {"time": t, "v(ref)": clock(t, refs), "v(fb)": clock(t, fbs),
-            "v(rst_fb_r)": release(t), "v(xosc.freq)": loop.F_TARGET * (1 + 1e-6 * ppm) / 1e9}, fbs
+            "v(rst_fb_r)": release(t), "v(freq)": loop.F_TARGET * (1 + 1e-6 * ppm) / 1e9}, fbs
 
 
 # A window of ten cycles that holds m cycles at the early error reads m/10 of
@@ -231,7 +231,7 @@ def test_too_few_cycles_fail():
 
 def test_garbled_frequency_fails():
     table, _ = settle_table(1000, 20)
-    table["v(xosc.freq)"][3000] = np.nan
+    table["v(freq)"][3000] = np.nan
     with pytest.raises(spice.SimulationError, match="non-finite"):
         loop.settle_figures(table, LEVEL)
 
@@ -241,6 +241,45 @@ def test_missing_release_fails():
     table["v(rst_fb_r)"] = np.full(table["time"].size, VDD)
     with pytest.raises(spice.SimulationError, match=r"rst_fb_r\) falls 0 times"):
         loop.settle_figures(table, LEVEL)
+
+
+# The settling run's oscillator follows the band's held points
+CURVE = np.array([(0.35, 4.90e9), (0.60, 4.94e9), (0.85, 5.00e9), (1.10, 5.06e9), (1.35, 5.10e9)])
+
+
+def test_straight_points_give_a_straight_table():
+    line = np.column_stack([CURVE[:, 0], 5.0e9 + 150e6 * (CURVE[:, 0] - 0.85)])
+    start = dict(curve=line, around=[(0.75, 5.0e9 - 15e6), (0.95, 5.0e9 + 15e6)], volts=0.80)
+    volts, freqs, gain = loop.settle_curve(start, 5.006e9)
+    assert volts[0] == pytest.approx(0.35) and volts[-1] == pytest.approx(1.35)
+    assert np.diff(volts) == pytest.approx(np.full(volts.size - 1, loop.CURVE_STEP))
+    assert gain == pytest.approx(150e6, rel=1e-9)
+    assert freqs == pytest.approx(5.006e9 + 150e6 * (volts - 0.80), rel=1e-12)
+
+
+def test_table_passes_through_every_point_moved_by_the_held_offset():
+    start = dict(curve=CURVE, around=[(0.75, 4.975e9), (0.95, 5.025e9)], volts=0.85)
+    volts, freqs, gain = loop.settle_curve(start, 5.002e9)
+    for v, f in list(CURVE) + start["around"]:
+        assert np.interp(v, volts, freqs) == pytest.approx(f + 2e6, abs=1.0)
+    # monotone between the points, and the gain at lock is that of the two
+    # points around it (250 MHz/V each side), not the window's average
+    assert np.all(np.diff(freqs) > 0)
+    assert gain == pytest.approx(250e6, rel=1e-9)
+
+
+def test_table_in_the_deck_reads_back():
+    volts = np.array([0.35, 0.36, 0.37, 0.38, 0.39])
+    text = loop.pwl_table(volts, 5e9 + 1e8 * volts)
+    assert text.splitlines() == ["+ 0.3500, 5.035000000, 0.3600, 5.036000000, 0.3700, 5.037000000, "
+                                 "0.3800, 5.038000000,", "+ 0.3900, 5.039000000"]
+
+
+def test_falling_points_fail():
+    start = dict(curve=np.column_stack([CURVE[:, 0], CURVE[::-1, 1]]), around=[], volts=0.85)
+    with pytest.raises(spice.SimulationError, match="do not rise with vctrl"):
+        loop.settle_curve(start, 5e9)
+
 
 
 # =============================================================================

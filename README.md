@@ -53,8 +53,8 @@ logic document (doc/control_logic.rst).
 | code5..code0 | in | preset DAC code on the C1 plate, 0.36 to 1.17 V at 1.71 V and up to 0.42 to 1.34 V at 1.89 V (the span follows vdd) |
 | preset | in | DAC current and R_T onto the C1 plate; the DAC draws no current while it is low |
 | rst_fb | in | holds PFD, tspc_div2 and div4 in reset |
-| cp_en | in | enables the charge pump |
-| pwr_en | in | bias, oscillator, CML divider and buffer on |
+| cp_en | in | lets the charge pump drive vctrl; while it is low the PFD is held clear and vctrl holds (the pump's currents run whenever pwr_en is high) |
+| pwr_en | in | bias, pump currents, oscillator, CML divider and buffer on |
 | icp1, icp0 | in | pump trim, 00 x0.7, 01 x1 (200 uA), 10 x1.4, 11 x2 |
 | vdd, vss | supply | 1.8 V and ground |
 
@@ -81,33 +81,35 @@ transient.
 | Row | Limit | Figure | Where | Source and run | Status |
 |---|---|---|---|---|---|
 | osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.482 GHz, 5.362 GHz, 38.3 % | every corner, both temperature ends | schematic, bench vco in the previous sign-off run, before the coil's temperature coefficient (which moved ss at 105 C from 4.301 to 4.306 GHz, 5.736 to 5.760 GHz and 41.9 to 44.0 %) | met |
-| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench loop (build/chk_loop3) | met |
+| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench loop (build/chk_loop5tt, chk_loop5ss, chk_loop5ff) | met |
 | jitter | at most 1.5 ps at ss (1.1 stretch) | 1.94 ps | ss | model estimate, bench model (build/chk_model_ss2) | missed, on signoff/pending |
 | preset_error | at most 1 % | own condition within 0.25 %, across the temperature and supply ends up to 3.1 % (ff) to 5.5 % (ss) | tt, ss, ff | model, bench model (build/chk_model_ss2 at ss, build/chk_model_ttff at tt and ff) | missed, on signoff/pending |
 | relock_time | at most 2 us | own condition about 1 us, across the ends not settled (2.84 us or more) | tt, ss, ff | model, same runs | missed, on signoff/pending |
 | cold_start_time | at most 100 us | 82.2 us | tt, ss, ff | model, same runs | met |
 | reference_spur | at most -40 dBc at ss (-45 stretch) | -80.3 dBc | ss | schematic, bench pfdcp | met |
 | static_phase_error, static_phase_temp_ends | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 10 | schematic, bench pfdcp (80 samples over tt, ss and ff at both temperature ends) | met |
-| power | at most 36 mW at tt | 17.9 mW | tt | schematic, transistor run of bench loop (build/chk_loop3) | met |
-| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | transistor and settling runs of bench loop (build/chk_loop3) | met |
-| model_agreement | at most 20 % | 34.1 %, 36.6 %, 24.5 % | tt, ss, ff | model against the transistor run (build/chk_loop3) | missed, on signoff/pending |
+| power | at most 36 mW at tt | 18.0 mW | tt | schematic, transistor run of bench loop (build/chk_loop5tt) | met |
+| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | transistor and settling runs of bench loop (build/chk_loop5tt, chk_loop5ss, chk_loop5ff) | met |
+| model_agreement | at most 20 % | 2.19 %, 2.14 %, 11.8 % | tt, ss, ff | model against the transistor run (build/chk_loop5tt, chk_loop5ss, chk_loop5ff) | met |
 | logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic (build/chk_logic) | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
 | dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.342 V, 1.147 V, 0.54 uA, 0.94 LSB | every corner, both temperature ends and crossings | schematic, bench dac (make crossings) | met |
 | divider, bias, buf budgets | ratio 32, start 0.2 us, swing 0.6 V, duty 48 to 52 %, tail margin 0 mV | 32, 0.086 us, met at every corner | every corner and crossing | schematic, make crossings | met |
 
-The closed loop of each corner is summarised below (build/chk_loop3). The
+The closed loop of each corner is summarised below (build/chk_loop5tt,
+chk_loop5ss and chk_loop5ff). The
 transistor run starts on the band and DAC code nearest lock, releases the
 dividers and PFD on a reference edge, steps the reference 200 ps with the
 sign of the release error and lasts ten reference cycles. The settling run
 keeps the PFD, pump, filter and DAC as transistors, with the oscillator and
-dividers behavioural and fitted to that corner.
+dividers behavioural: the oscillator follows the band's curve measured at
+that corner, moved through the transistor run's held frequency.
 
 | Corner | First phase error | After 10 cycles | Settled in | Runs apart | Power |
 |---|---|---|---|---|---|
-| tt | 240 ps | 139 ps | 0.94 us | 24.6 ps | 17.9 mW |
-| ss | 350 ps | 259 ps | 0.97 us | 12.9 ps | 14.9 mW |
-| ff | -769 ps | -621 ps | 0.93 us | 30.7 ps | 20.9 mW |
+| tt | 241 ps | 61 ps | 0.93 us | 11.4 ps | 18.0 mW |
+| ss | 350 ps | 137 ps | 0.95 us | 17.0 ps | 15.1 mW |
+| ff | -768 ps | -523 ps | 0.88 us | 6.8 ps | 21.0 mW |
 
 The first phase error is the release error left by the divider's reset state
 plus the 200 ps reference step. The phase errors come from the transistor run,
