@@ -157,6 +157,14 @@ that error. The loop has settled when every later reference cycle is within
 a run that does not settle in 400 reference cycles reports its length as a
 lower bound with relock_settled or coldstart_settled set to 0.
 
+One effect of the release is not in the settling model. When preset falls,
+the DAC's output switches put about 74 fC on the C1 plate: int rose by 3.7 mV
+(about +126 ppm of frequency) at tt with code 26 in a 45 ns copy of the loop
+bench's settling deck, with the pump's currents already running, while cp
+stayed within 1 mV until the first pulse. The switches that turn off are those
+that carry current to out, so the charge is expected to change with the code;
+only code 26 at tt was run.
+
 coldstart_us is the power-up, the search and calibration windows with their
 waits, the code solution and preset, one reference period, and the later of
 settling and lock, where lock is counted by the rule of section 2 on the

@@ -65,39 +65,42 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-No complete clean-clone sign-off run was made of this commit. The run that
-.ci/run started on 2026-12-20 was stopped after its loop bench showed that the
-oscillator core of that commit lost lock, and the core was then taken back to
-its former tail (doc/failures.rst). The table below therefore gives each row's
-figure from the bench run named beside it, made at the corners listed, and the
-CI run of this commit is the sign-off. A row marked model comes from the loop
-equations fed by block simulations at the same corner, and every other figure
-comes from the schematic (transistors with junction areas and estimated wire
-loads). Nothing comes from an extracted layout yet. The jitter figure is an
-estimate from simulated sensitivities and device noise (doc/jitter.rst),
-because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+The figures below come from the clean-clone CI run of commit fc62766 on
+2026-12-20 (.ci/run with an empty HOME on an idle 8-core machine, 2254 s,
+ending SIGNOFF OPEN with every failing item on signoff/pending), read from its
+build/signoff/koupresetpll/spec. The same loop figures came from the separate
+bench runs build/chk_loop5tt, chk_loop5ss and chk_loop5ff of the same circuits.
+A row marked model comes from the loop equations fed by block simulations at
+the same corner, and every other figure comes from the schematic (transistors
+with junction areas and estimated wire loads). Nothing comes from an extracted
+layout yet. The jitter figure is an estimate from simulated sensitivities and
+device noise (doc/jitter.rst), because ngspice has no periodic noise analysis
+and its devices are silent in transient.
 
-| Row | Limit | Figure | Where | Source and run | Status |
+| Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.482 GHz, 5.362 GHz, 38.3 % | every corner, both temperature ends | schematic, bench vco in the previous sign-off run, before the coil's temperature coefficient (which moved ss at 105 C from 4.301 to 4.306 GHz, 5.736 to 5.760 GHz and 41.9 to 44.0 %) | met |
-| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench loop (build/chk_loop5tt, chk_loop5ss, chk_loop5ff) | met |
-| jitter | at most 1.5 ps at ss (1.1 stretch) | 1.94 ps | ss | model estimate, bench model (build/chk_model_ss2) | missed, on signoff/pending |
-| preset_error | at most 1 % | own condition within 0.25 %, across the temperature and supply ends up to 3.1 % (ff) to 5.5 % (ss) | tt, ss, ff | model, bench model (build/chk_model_ss2 at ss, build/chk_model_ttff at tt and ff) | missed, on signoff/pending |
-| relock_time | at most 2 us | own condition about 1 us, across the ends not settled (2.84 us or more) | tt, ss, ff | model, same runs | missed, on signoff/pending |
-| cold_start_time | at most 100 us | 82.2 us | tt, ss, ff | model, same runs | met |
-| reference_spur | at most -40 dBc at ss (-45 stretch) | -80.3 dBc | ss | schematic, bench pfdcp | met |
-| static_phase_error, static_phase_temp_ends | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 10 | schematic, bench pfdcp (80 samples over tt, ss and ff at both temperature ends) | met |
-| power | at most 36 mW at tt | 18.0 mW | tt | schematic, transistor run of bench loop (build/chk_loop5tt) | met |
-| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | transistor and settling runs of bench loop (build/chk_loop5tt, chk_loop5ss, chk_loop5ff) | met |
-| model_agreement | at most 20 % | 2.19 %, 2.14 %, 11.8 % | tt, ss, ff | model against the transistor run (build/chk_loop5tt, chk_loop5ss, chk_loop5ff) | met |
-| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic (build/chk_logic) | met |
+| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.459 GHz, 5.375 GHz, 36.4 % | worst at ss and -40 C, ff and 105 C, ss and -40 C | schematic, bench vco | met |
+| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench model | met |
+| jitter, jitter_stretch | at most 1.5 ps at ss (1.1 stretch) | 1.94 ps (3.80 ps at tt, 5.94 ps at ff) | ss | model estimate, bench model | missed, on signoff/pending |
+| preset_error | at most 1 % | own condition -0.22 %, +0.04 %, -0.24 % (tt, ss, ff); calibrated at one temperature and supply end and preset at the other, 3.1 % (ff) to 5.5 % (ss) | tt, ss, ff | model, bench model | missed, on signoff/pending |
+| relock_time | at most 2 us | across the ends not settled, lower bounds 2.84 to 3.01 us; own condition about 1 us | tt, ss, ff | model, bench model | missed, on signoff/pending |
+| cold_start_time | at most 100 us | 82.2 us | tt, ss, ff | model, bench model | met |
+| reference_spur, reference_spur_stretch | at most -40 dBc at ss (-45 stretch) | -89.5 dBc | ss | schematic, bench pfdcp | met |
+| static_phase_error | at most 60 ps with mismatch | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
+| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 5 | schematic, bench pfdcp | met |
+| power | at most 36 mW at tt | 18.0 mW | tt | schematic, transistor run of bench loop | met |
+| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | transistor and settling runs of bench loop | met |
+| model_agreement | at most 20 % | 2.19 %, 2.14 %, 11.8 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | met |
+| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
-| dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.342 V, 1.147 V, 0.54 uA, 0.94 LSB | every corner, both temperature ends and crossings | schematic, bench dac (make crossings) | met |
-| divider, bias, buf budgets | ratio 32, start 0.2 us, swing 0.6 V, duty 48 to 52 %, tail margin 0 mV | 32, 0.086 us, met at every corner | every corner and crossing | schematic, make crossings | met |
+| dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.333 V, 1.166 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
+| divider_ratio_low, divider_ratio_high, bias_start, buf_swing, buf_duty, buf_tail_margin (own) | ratio 32, at most 0.2 us, at least 0.6 V, 48 to 52 %, at least 0 mV | 32, 0.086 us, 0.897 V, 49.9 %, 143 mV | every corner (bias at both temperature ends) | schematic, benches divider, bias and buf | met |
 
-The closed loop of each corner is summarised below (build/chk_loop5tt,
-chk_loop5ss and chk_loop5ff). The
+The faults lpf_r1_slip, cp_replica_slip and band_search_slip were each caught
+in the same run (faults check, 818 s).
+
+The closed loop of each corner is summarised below, from the same CI run
+(bench loop). The
 transistor run starts on the band and DAC code nearest lock, releases the
 dividers and PFD on a reference edge, steps the reference 200 ps with the
 sign of the release error and lasts ten reference cycles. The settling run
@@ -155,8 +158,12 @@ from `make plots CORNER=tt` (benches/vco.py).
 ![Oscillator bands at tt and -40 C](doc/plots/vco_tuning_tt_-40C.png)
 ![Oscillator bands at tt and 105 C](doc/plots/vco_tuning_tt_105C.png)
 
-The lock transient below comes from `make loop CORNER=tt` (benches/loop.py),
-with the transistor run and the settling run on one time axis.
+The lock transient below comes from benches/loop.py at tt with the sign-off
+length of ten transistor cycles (`LOOP_PLOT=doc/plots/lock_transient_tt.png
+signoff sim signoff/koupresetpll.toml loop --corner tt`, run build/plot_loop_tt
+at commit fc62766), with the transistor run and the settling run on one time
+axis. `make loop CORNER=tt` draws the same plot from 40 transistor cycles; it
+was not run for this one.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -184,7 +191,12 @@ corner crossings, which `make crossings` runs outside CI.
 
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, `signoff run` on every configuration in signoff/ and prints
-signoff/pending. The last complete clean-clone run of .ci/run took 1958 s on a loaded machine and 1228 s on an idle one (8 cores, empty HOME) before this work added the model's preset, relock and noise stages and the logic bench. The clean-clone run of this work was stopped at its loop bench after 40 minutes on a machine also running a three-corner loop check, so its wall time was not measured.
+signoff/pending. The clean-clone run of commit fc62766 (empty HOME, idle
+8-core machine, 2026-12-20) took 2254 s: 7 s of unit tests, 1424 s for the
+benches of the spec check, where the loop bench's settling run (about 13
+minutes a corner) is the longest path, and 818 s for the three faults, where
+lpf_r1_slip runs the model bench again. That is 7.6 minutes over the 30-minute
+aim; the loop's speed is listed on signoff/pending.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
@@ -192,9 +204,8 @@ The control logic's rules and ports are in the control logic document
 device noise), doc/preset.rst (counted frequency, preset, relock and cold
 start) and doc/agreement.rst (the model's agreement with the transistor run).
 doc/crossings.rst holds each block's shortest bench at the corner crossings,
-run by `make crossings` outside CI at the commit it names, where every row
-held. That commit had the larger oscillator tail since taken back, so the
-vco crossings are to be run again. The design reviews'
+run by `make crossings` outside CI at the commit it names (fc62766, the
+final oscillator core), where every row held. The design reviews'
 findings and the test or run that covers each are in doc/design_review.rst,
 the design failures met while building are in doc/failures.rst, and the
 recorded attempts at the rows still missed are in doc/attempts.
