@@ -471,7 +471,7 @@ def settling_run(bench, start, probe, duration):
     vdd, level = bench.vdd, bench.vdd / 2
     psi0 = 1 - probe["latency"] * probe["f_held"] / N
     t_stop = probe["t_release"] + duration
-    volts, freqs, _ = settle_curve(start, probe["f_held"])
+    volts, freqs, gain = settle_curve(start, probe["f_held"])
     body = f"""
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
@@ -508,7 +508,7 @@ xclk   ref 0 clk vdd 0 tspc_div2
 wrdata settle.dat v(ref) v(fb) v(rst_fb_r) v(vctrl) v(freq)""")
     bench.run("settle", body)
     table = bench.waves("settle")
-    return dict(settle_figures(table, level), psi0=psi0, table=table)
+    return dict(settle_figures(table, level), psi0=psi0, kvco=gain, table=table)
 
 
 def settle_curve(start, f_held):
@@ -724,7 +724,7 @@ def main():
         final_freq_error_ppm=settle["final_ppm"],
         final_phase_error_ps=settle["final_error"] * 1e12,
         settle_first_ps=settle["errors"][0] * 1e12,
-        settle_kvco_mhz_per_v=settle_curve(start, probe["f_held"])[2] / 1e6,
+        settle_kvco_mhz_per_v=settle["kvco"] / 1e6,
         runs_apart_ps=runs_apart(closed, settle) * 1e12), "the settling run")
 
     with stage("model comparison"):

@@ -7,7 +7,7 @@
 * Tail mirror, 100 uA in, 3 mA out
 * -----------------------------------------------------------------------------
 xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=8
-+ ad=6.96  as=8.7   pd=50.32 ps=62.9  $ six 6 um fingers
++ ad=6.96  as=8.7   pd=50.32 ps=62.9  $ eight 6 um fingers
 xrf   ibias pg    vdd        sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 k
 xcf   pg    vdd              sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 16 ns with xrf, filters mirror noise
 xmen  pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1

@@ -377,7 +377,9 @@ was seen in the bench or testbench run named in its cause.
      - A bandgap unit current held code 63 at 1.31 to 1.34 V everywhere, but
        its branch imbalance made source stepping fail in the loop decks, and
        the start-ups that kept bias_start under 0.2 us failed the filter deck.
-     - Reverted to the supply-scaled reference, listed on signoff/pending.
+     - Reverted to the supply-scaled reference, with code 63 trimmed and the
+       own row dac_reach; a stored code then moves +15 % from 1.71 V and
+       -40 C to 1.89 V and 105 C, part of the preset_error miss.
    * - loop bench
      - After the tail mirror ratio became 38.6, the transistor run at tt
        stopped at 58 ns with the varactor model's cosh out of range under
