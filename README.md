@@ -191,12 +191,14 @@ corner crossings, which `make crossings` runs outside CI.
 
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, `signoff run` on every configuration in signoff/ and prints
-signoff/pending. The clean-clone run of commit fc62766 (empty HOME, idle
-8-core machine, 2026-12-20) took 2254 s: 7 s of unit tests, 1424 s for the
-benches of the spec check, where the loop bench's settling run (about 13
-minutes a corner) is the longest path, and 818 s for the three faults, where
-lpf_r1_slip runs the model bench again. That is 7.6 minutes over the 30-minute
-aim; the loop's speed is listed on signoff/pending.
+signoff/pending. The clean-clone run of commit 1ee5c0b (empty HOME, idle
+8-core machine, 2026-12-20) took 1970 s: a few seconds of unit tests, 1202 s
+for the benches of the spec check, where the loop bench's settling run (about
+13 minutes a corner) is the longest path, and 755 s for the three faults,
+where lpf_r1_slip runs the model bench again. That is 2.8 minutes over the
+30-minute aim. The run of commit fc62766 on the same machine, with the same
+circuits and figures, took 2254 s. The loop's speed is listed on
+signoff/pending.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
