@@ -37,35 +37,50 @@ xmn2  outn  outp  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 * 1 to 3 for the default l = 0.5.
 xccpa outp  gpa              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xccna outn  gna              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xvpa  gpa   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
-xvna  gna   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvpa  gpa   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvna  gna   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
 xrgpa gpa   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 k, 8 ns with the gate
 xrgna gna   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 
 xccpb outp  gpb              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xccnb outn  gnb              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xvpb  gpb   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
-xvnb  gnb   vctrl vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvpb  gpb   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvnb  gnb   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
 xrgpb gpb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 xrgnb gnb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 
-* Gate bias, 0.8 and 0.53 of vdd
-xrd1  vdd   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
-xrd2  vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=27
-xrd3  vga   vdd3  vss        sky130_fd_pr__res_high_po w=0.35 l=53
-xmdv  vdd3  en    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 19 uA string, off in standby
+* -----------------------------------------------------------------------------
+* Varactor gate reference
+* -----------------------------------------------------------------------------
+* The gate bias is a diode voltage plus a resistor drop, fed by a copy of the
+* tail mirror, so it does not follow vdd and the bias current's flicker reaches
+* it divided by the diode's gm.
+xmr   vgb   pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2
++ ad=1.74  as=3.48  pd=12.58 ps=25.16 $ 25 uA, a quarter of the mirror input
+xrb   vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=18
+xra   vga   vr    vss        sky130_fd_pr__res_high_po w=0.35 l=10
+xnr   vr    vr    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
 xcva  vga   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvb  vgb   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* -----------------------------------------------------------------------------
+* Varactor well filter
+* -----------------------------------------------------------------------------
+* The wells draw the tank's second harmonic. A local MIM returns it to ground
+* inside the core, and the series resistor keeps it off the loop filter.
+xrv   vctrl vct   vss        sky130_fd_pr__res_high_po w=1.41 l=2.2
+xcv   vct   vss              sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * -----------------------------------------------------------------------------
 * Capacitor bank, binary
 * -----------------------------------------------------------------------------
 * Each bit is a MIM pair with a differential NMOS switch between its bottom
-* plates. The plates are pulled through 46 k to the inverted bit, so an open
-* switch sits at vdd with its junctions reverse-biased. The smaller bits' MIMs
+* plates. The plates are pulled through 46 k to the inverted bit, whose
+* inverter runs from vga, so an open switch sits near 1 V. Its junctions stay
+* reverse-biased and its drain peaks under 1.8 V with the tank's swing on it. The smaller bits' MIMs
 * are drawn slightly larger to make up for their share of fixed parasitics.
-xip0  nb0   b0    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip0  nb0   b0    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin0  nb0   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -76,7 +91,7 @@ xms0  xp0   b0    xn0   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 nf=2
 xrp0  xp0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn0  xn0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip1  nb1   b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip1  nb1   b1    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin1  nb1   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -87,7 +102,7 @@ xms1  xp1   b1    xn1   vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.18 nf=4
 xrp1  xp1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn1  xn1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip2  nb2   b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip2  nb2   b2    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin2  nb2   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -98,7 +113,7 @@ xms2  xp2   b2    xn2   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 xrp2  xp2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn2  xn2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip3  nb3   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip3  nb3   b3    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin3  nb3   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
