@@ -47,7 +47,10 @@ def loads(netlist_text):
 
 def bench(load_lines):
     return f"""
-.options method=trap
+* Plain Newton from zero overflows the varactor model's log(cosh) at the
+* oscillator's current-fed gate bias, so the operating point starts with gmin
+* stepping.
+.options method=trap noopiter
 
 * -----------------------------------------------------------------------------
 * Supplies and enable

@@ -149,8 +149,10 @@ def coil_inductance(path=COIL):
 
 
 def circuit(band, vlock, vdd, folder, tag):
-    """The oscillator with its loads as the vco bench builds it, no analyses."""
-    text = vco._body(band, [vlock], vdd, folder, tag)
+    """The oscillator with its loads as the vco bench builds it, no analyses.
+    vctrl is held ideally here, since the filter's own noise is taken in the
+    closed loop."""
+    text = vco._body(band, [vlock], vdd, folder, tag, filtered=False)
     return text.split(".control")[0]
 
 

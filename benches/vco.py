@@ -26,6 +26,11 @@ SETTLED = 1.6e-9                    # start of the measuring window, ten cycles
 KICK = 0.05                         # tank imbalance at the start, each side
 DRIFT = 2e-3                        # halves of the window agreeing in frequency
 SWING_DEAD = 0.1                    # differential peak below this is no oscillation
+PUSH_STEP = 0.05                    # supply step either side for pushing
+RATED = ("nfet_01v8", "pfet_01v8", "cap_var")   # 1.8 V devices
+CORE = "vco_core"
+PORTS = dict(outp="tankp", outn="tankn", vctrl="vctrl", b3="b3", b2="b2", b1="b1", b0="b0",
+             ibias="ibias", en="en", vdd="vddc", vss="0")
 
 
 # =============================================================================
@@ -35,14 +40,57 @@ def _bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def _body(band, vctrls, vdd, folder, tag):
+def core_nets(netlist):
+    """Nets of the rated devices in the core's subcircuit, as the deck names them."""
+    lines, inside, ports = [], False, []
+    for raw in pathlib.Path(netlist).read_text().splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == CORE:
+            inside, ports = True, [word.lower() for word in words[2:]]
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and words[0] == "+" and lines:
+            lines[-1] += words[1:]
+        elif inside:
+            lines.append(words)
+    if not inside or ports != list(PORTS):
+        raise spice.SimulationError(f"{netlist}: no subcircuit {CORE} with ports {' '.join(PORTS)}")
+
+    devices = []
+    for words in lines:
+        models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
+        if not models or not any(kind in words[models[0]].lower() for kind in RATED):
+            continue
+        nets = [PORTS.get(net.lower(), f"xvco.xcore.{net.lower()}") for net in words[1:models[0]]]
+        if "cap_var" in words[models[0]].lower():
+            pairs = ((0, 1), (1, 2))            # gate to well, well to substrate
+        else:
+            pairs = tuple((a, b) for a in range(len(nets)) for b in range(a + 1, len(nets)))
+        devices.append((words[0].lower(), nets, pairs))
+    if not devices:
+        raise spice.SimulationError(f"{netlist}: no rated device in {CORE}")
+    return devices
+
+
+def _body(band, vctrls, vdd, folder, tag, nets=(), filtered=True):
     """One deck: the band held, one transient per control voltage."""
     b0, b1, b2, b3 = (vdd * bit for bit in _bits(band))
+    if filtered:
+        hold = """* The control voltage is held on C1 and reaches the core through the rest of
+* the loop filter, so the wells' harmonic current sees the loop's impedance.
+vctl   int   0 {vctrl:.6g}
+xlpf   cp    int   vctrl 0 lpf""".format(vctrl=vctrls[0])
+    else:
+        hold = f"vctl   vctrl 0 {vctrls[0]:.6g}"
+    probes = " ".join(f"v({net})" for net in nets)
     runs = []
     for index, vctrl in enumerate(vctrls):
         runs.append(f"alter vctl dc = {vctrl:.6g}\n"
                     f"tran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-                    f"wrdata {folder}/{tag}_{index}.dat v(tankp) v(tankn) i(vcore) i(vref)\n"
+                    f"wrdata {folder}/{tag}_{index}.dat v(tankp) v(tankn) i(vcore) i(vref) {probes}\n"
                     "destroy all")
     runs = "\n".join(runs)
     return f"""
@@ -50,11 +98,12 @@ def _body(band, vctrls, vdd, folder, tag):
 vsup   vdd   0 {vdd:.6g}
 vcore  vddc  0 {vdd:.6g}
 ven    en    0 {vdd:.6g}
-vctl   vctrl 0 {vctrls[0]:.6g}
 vb3    b3    0 {b3:.6g}
 vb2    b2    0 {b2:.6g}
 vb1    b1    0 {b1:.6g}
 vb0    b0    0 {b0:.6g}
+
+{hold}
 
 * bias block, oscillator and the two stages on the tank
 xbias  en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
@@ -76,7 +125,11 @@ xldac  ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.1
 * The tank starts from an imbalance whose coil current is near its final
 * amplitude, so the oscillation settles within a few cycles.
 .ic v(tankp)={0.7 + KICK:.3f} v(tankn)={0.7 - KICK:.3f}
-.options method=trap
+
+* The varactor gates hang on a current reference through 19 k, and plain
+* Newton from zero overflows the varactor model's log(cosh), so the operating
+* point starts with gmin stepping.
+.options method=trap noopiter
 
 .control
 set num_threads=1
@@ -85,14 +138,27 @@ set num_threads=1
 """
 
 
-def _load(path):
-    time, traces = spice.read_pairs(path, 4)
+def _load(path, probes=0):
+    time, traces = spice.read_pairs(path, 4 + probes)
     return (time, *traces)
 
 
-def _point(path, vctrl):
-    """Frequency, differential peak and core currents of one held run."""
-    t, vp, vn, i_core, i_ref = _load(path)
+def terminal_peak(window, nets, devices):
+    """Largest voltage between two terminals of one device, and that device."""
+    worst, name = -1.0, ""
+    for device, terminals, pairs in devices:
+        traces = [window[nets.index(net)] if net != "0" else np.zeros(window[0].size)
+                  for net in terminals]
+        peak = max(float(np.max(np.abs(traces[a] - traces[b]))) for a, b in pairs)
+        if peak > worst:
+            worst, name = peak, device
+    return worst, name
+
+
+def _point(path, vctrl, devices=()):
+    """Frequency, differential peak, core currents and device voltage of one held run."""
+    nets = sorted({net for _, terminals, _ in devices for net in terminals if net != "0"})
+    t, vp, vn, i_core, i_ref, *probes = _load(path, len(nets))
     window = t >= SETTLED
     vdiff = (vp - vn)[window]
     swing = 0.5 * float(np.ptp(vdiff))
@@ -113,10 +179,14 @@ def _point(path, vctrl):
     # vref; the 19 uA varactor bias string stays in the tail figure.
     supply = -float(np.mean(i_core[window]))
     reference = -float(np.mean(i_ref[window]))
-    return dict(vctrl=vctrl, f=freq, swing=swing, tail=supply - reference, reference=reference)
+    point = dict(vctrl=vctrl, f=freq, swing=swing, tail=supply - reference, reference=reference)
+    if devices:
+        point["vmax"], point["vmax_device"] = terminal_peak(
+            [trace[window] for trace in probes], nets, devices)
+    return point
 
 
-def run_band(header, netlist, folder, band, vctrls, vdd=None):
+def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=()):
     """Held runs of one band: a list of point dicts in the order of vctrls."""
     if not 0 <= band < BANDS:
         raise spice.SimulationError(f"band {band} outside 0 to {BANDS - 1}")
@@ -125,9 +195,11 @@ def run_band(header, netlist, folder, band, vctrls, vdd=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tag = f"vco_b{band:02d}_{len(list(folder.glob(f'vco_b{band:02d}_*.sp')))}"
-    body = _body(band, list(vctrls), vdd, folder, tag)
+    nets = sorted({net for _, terminals, _ in devices for net in terminals if net != "0"})
+    body = _body(band, list(vctrls), vdd, folder, tag, nets)
     spice.run(spice.deck(f"vco band {band}", body, header, netlist), folder, tag)
-    return [_point(folder / f"{tag}_{index}.dat", vctrl) for index, vctrl in enumerate(vctrls)]
+    return [_point(folder / f"{tag}_{index}.dat", vctrl, devices)
+            for index, vctrl in enumerate(vctrls)]
 
 
 def band_curve(header, netlist, folder, band, vctrls):
@@ -204,6 +276,32 @@ def band_figures(bands):
                 gains=gains, swing=min(swings), tail=float(np.mean(tails)))
 
 
+def lock_point(bands, target_hz=TARGET):
+    """Band crossing target_hz nearest mid-window, and its vctrl there."""
+    middle = 0.5 * sum(WINDOW)
+    best = None
+    for band, points in enumerate(bands):
+        volts = [p["vctrl"] for p in points]
+        freqs = [p["f"] for p in points]
+        if np.all(np.diff(freqs) > 0) and freqs[0] <= target_hz <= freqs[-1]:
+            vlock = float(np.interp(target_hz, freqs, volts))
+            if best is None or abs(vlock - middle) < abs(best[1] - middle):
+                best = (band, vlock)
+    if best is None:
+        raise spice.SimulationError(f"no band reaches {target_hz / 1e9:.3f} GHz inside the window")
+    return best
+
+
+def pushing(header, netlist, folder, band, vlock, vdd):
+    """Supply pushing and tuning gain at the lock point (Hz/V each)."""
+    around = [max(WINDOW[0], vlock - 0.1), min(WINDOW[1], vlock + 0.1)]
+    pair = run_band(header, netlist, folder, band, around, vdd)
+    low, high = (run_band(header, netlist, folder, band, [vlock], vdd + step)[0]["f"]
+                 for step in (-PUSH_STEP, PUSH_STEP))
+    gain = measure.tuning_gain(around, [p["f"] for p in pair])
+    return (high - low) / (2 * PUSH_STEP), gain
+
+
 def plot(path, bands, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -226,8 +324,12 @@ def plot(path, bands, corner):
 def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
-    bands = [run_band(header, netlist, folder, band, POINTS, vdd) for band in range(BANDS)]
+    devices = core_nets(netlist)
+    bands = [run_band(header, netlist, folder, band, POINTS, vdd, devices) for band in range(BANDS)]
     result = band_figures(bands)
+    worst = max((p for points in bands for p in points), key=lambda p: p["vmax"])
+    lock_band, vlock = lock_point(bands)
+    push, gain = pushing(header, netlist, folder, lock_band, vlock, vdd)
 
     print(f"fmin_ghz = {result['fmin'] / 1e9:.4f}")
     print(f"fmax_ghz = {result['fmax'] / 1e9:.4f}")
@@ -236,6 +338,13 @@ def main():
         print(f"kvco_b{band:02d}_mhz_per_v = {gain / 1e6:.1f}")
     print(f"swing_v = {result['swing']:.3f}")
     print(f"tail_ma = {result['tail'] * 1e3:.3f}")
+    print(f"vmax_v = {worst['vmax']:.3f}")
+    print(f"# largest terminal voltage on {worst['vmax_device']} at vctrl {worst['vctrl']:g} V")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_vctrl_v = {vlock:.3f}")
+    print(f"push_mhz_per_v = {push / 1e6:.1f}")
+    print(f"kvco_lock_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"push_ratio = {abs(push) / gain:.3f}")
 
     if os.environ.get("VCO_PLOT"):
         name, _, temp = spice.corner()

@@ -57,9 +57,9 @@ xrgnb gnb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 * it divided by the diode's gm.
 xmr   vgb   pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2
 + ad=1.74  as=3.48  pd=12.58 ps=25.16 $ 25 uA, a quarter of the mirror input
-xrb   vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=18
-xra   vga   vr    vss        sky130_fd_pr__res_high_po w=0.35 l=10
-xnr   vr    vr    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
+xrb   vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=14
+xra   vga   vr    vss        sky130_fd_pr__res_high_po w=0.35 l=12
+xnr   vr    vr    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
 xcva  vga   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvb  vgb   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -248,3 +248,74 @@ def test_probes_at_one_frequency_fail(monkeypatch):
 def test_band_outside_the_bank_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="band 16 outside"):
         vco.run_band(None, None, tmp_path, 16, [0.85], 1.8)
+
+
+# =============================================================================
+# Device voltages
+# =============================================================================
+NETLIST = """* core
+.subckt vco_core outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
+xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=95 l=0.35 nf=19
++ ad=14.5 as=14.5
+xms3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
+xvpa gpa vct vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xcp3 outp xp3 sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=8
+xrv vctrl vct vss sky130_fd_pr__res_high_po w=1.41 l=2.2
+.ends vco_core
+"""
+
+
+def test_core_nets_keep_rated_devices_with_deck_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    devices = {name: (nets, pairs) for name, nets, pairs in vco.core_nets(path)}
+    assert sorted(devices) == ["xmp1", "xms3", "xvpa"]
+    assert devices["xmp1"][0] == ["tankp", "tankn", "xvco.xcore.tail", "vddc"]
+    assert devices["xms3"][0] == ["xvco.xcore.xp3", "b3", "xvco.xcore.xn3", "0"]
+    assert len(devices["xms3"][1]) == 6
+    assert devices["xvpa"] == (["xvco.xcore.gpa", "xvco.xcore.vct", "0"], ((0, 1), (1, 2)))
+
+
+@pytest.mark.parametrize("text", ["", NETLIST.replace("vco_core outp outn", "vco_core outn outp"),
+                                  NETLIST.replace("sky130_fd_pr__", "nokit_")])
+def test_core_nets_refuse_a_wrong_core(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError, match="cells.spice"):
+        vco.core_nets(path)
+
+
+def test_terminal_peak_finds_the_worst_pair():
+    nets = ["a", "b", "c"]
+    window = [np.array([0.0, 1.9]), np.array([0.0, -0.1]), np.array([0.5, 0.5])]
+    devices = [("x1", ["a", "c", "0"], ((0, 1), (1, 2))),
+               ("x2", ["a", "b", "c", "0"], ((0, 1), (0, 2), (1, 2), (0, 3)))]
+    assert vco.terminal_peak(window, nets, devices) == (pytest.approx(2.0), "x2")
+    assert vco.terminal_peak(window, nets, devices[::-1]) == (pytest.approx(2.0), "x2")
+    # the varactor's gate to substrate is not one of its rated pairs
+    assert vco.terminal_peak(window, nets, devices[:1]) == (pytest.approx(1.4), "x1")
+
+
+# =============================================================================
+# Lock point and pushing
+# =============================================================================
+def test_lock_point_takes_the_band_nearest_mid_window():
+    bands = bank()
+    band, vlock = vco.lock_point(bands, target_hz=CENTRE[5])
+    assert band == 5
+    assert vlock == pytest.approx(MID_V, abs=2e-3)
+
+
+def test_lock_point_outside_every_band_fails():
+    with pytest.raises(spice.SimulationError, match="no band"):
+        vco.lock_point(bank(), target_hz=9e9)
+
+
+def test_pushing_is_the_supply_slope(monkeypatch):
+    def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=()):
+        return [dict(vctrl=v, f=5e9 + 150e6 * (v - 0.8) - 300e6 * (vdd - 1.8)) for v in vctrls]
+
+    monkeypatch.setattr(vco, "run_band", run_band)
+    push, gain = vco.pushing(None, None, None, 7, 0.8, 1.8)
+    assert push == pytest.approx(-300e6, rel=1e-9)
+    assert gain == pytest.approx(150e6, rel=1e-9)

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+# =============================================================================
+# core.py  Tank swing of the drawn oscillator core
+# =============================================================================
+import pathlib
+import sys
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(BENCHES)]
+
+import spice                        # noqa: E402
+import vco                          # noqa: E402
+
+EDGE_BANDS = (0, vco.BANDS - 1)
+
+
+def smallest_swing(bands):
+    """Smallest differential peak over the held runs of the edge bands."""
+    points = [point for runs in bands.values() for point in runs]
+    if not points:
+        raise spice.SimulationError("no held runs")
+    return min(point["swing"] for point in points)
+
+
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    _, vdd, _ = spice.corner()
+    bands = {band: vco.run_band(header, netlist, folder, band, vco.WINDOW, vdd)
+             for band in EDGE_BANDS}
+    for band, runs in bands.items():
+        for point in runs:
+            print(f"# band {band} at {point['vctrl']:g} V: {point['f'] / 1e9:.4f} GHz, "
+                  f"differential peak {point['swing']:.3f} V")
+    print(f"swing_v = {smallest_swing(bands):.3f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main("core", main)
