@@ -52,15 +52,15 @@ xrgnb gnb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 * -----------------------------------------------------------------------------
 * Varactor gate reference
 * -----------------------------------------------------------------------------
-* The gate bias is a diode voltage plus a resistor drop, fed by a copy of the
-* tail mirror, so it does not follow vdd and the bias current's flicker reaches
-* it divided by the diode's gm.
+* The gate bias is a diode voltage plus resistor drops, fed by a copy of the
+* tail mirror, so it follows vdd far less than a divider would. The diode's
+* fall with temperature offsets the rise of the current, so vr stays flat.
 xmr   vgb   pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2
 + ad=1.74  as=3.48  pd=12.58 ps=25.16 $ 25 uA, a quarter of the mirror input
-xrb   vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=14
-xra   vga   vr    vss        sky130_fd_pr__res_high_po w=0.35 l=12
+xrb   vgb   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=12
+xra   vga   vr    vss        sky130_fd_pr__res_high_po w=0.35 l=10
 xnr   vr    vr    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
++ ad=1.16  as=2.32  pd=8.58  ps=17.16 $ 0.2 V overdrive, where its drift cancels the current's
 xcva  vga   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvb  vgb   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -77,10 +77,11 @@ xcv   vct   vss              sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * -----------------------------------------------------------------------------
 * Each bit is a MIM pair with a differential NMOS switch between its bottom
 * plates. The plates are pulled through 46 k to the inverted bit, whose
-* inverter runs from vga, so an open switch sits near 1 V. Its junctions stay
-* reverse-biased and its drain peaks under 1.8 V with the tank's swing on it. The smaller bits' MIMs
+* inverter runs from the reference diode (vr, 0.70 to 0.75 V over corners), so
+* an open switch's plates swing about vr with their junctions reverse-biased
+* and stay under 1.95 V at ff with the tank rail to rail. The smaller bits' MIMs
 * are drawn slightly larger to make up for their share of fixed parasitics.
-xip0  nb0   b0    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip0  nb0   b0    vr    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin0  nb0   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -91,7 +92,7 @@ xms0  xp0   b0    xn0   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 nf=2
 xrp0  xp0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn0  xn0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip1  nb1   b1    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip1  nb1   b1    vr    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin1  nb1   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -102,7 +103,7 @@ xms1  xp1   b1    xn1   vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.18 nf=4
 xrp1  xp1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn1  xn1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip2  nb2   b2    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip2  nb2   b2    vr    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin2  nb2   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -113,7 +114,7 @@ xms2  xp2   b2    xn2   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 xrp2  xp2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn2  xn2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip3  nb3   b3    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xip3  nb3   b3    vr    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin3  nb3   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
