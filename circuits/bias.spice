@@ -12,11 +12,11 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * -----------------------------------------------------------------------------
 * Beta multiplier, 25 uA a branch
 * -----------------------------------------------------------------------------
-xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt, so the stack fits 1.71 V when cold
-xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 vbp vbn rs vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
-xrs   rs  vss vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ sets 25 uA at tt
+xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt, so the stack fits 1.71 V when cold
+xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2 vbp vbn rs vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K = 4
+xrs   rs  vss vss sky130_fd_pr__res_high_po w=1.41 l=15.3 $ sets 25 uA at tt
 
 * start-up
 xsup st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA while enabled
@@ -31,8 +31,8 @@ xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * -----------------------------------------------------------------------------
 * Oscillator and buffer references, 100 uA
 * -----------------------------------------------------------------------------
-xvco ib_vco vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4, Vdsat under 0.2 V for the tail diode's low pin
-xbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ x4
+xvco ib_vco vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ x4, Vdsat under 0.2 V for the tail diode's low pin
+xbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 m=4 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ x4
 
 * -----------------------------------------------------------------------------
 * Supply over resistor, pump and DAC references
@@ -50,7 +50,7 @@ xdiv8  vref  d1    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xdiv9  d1    vss   vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 
 * amplifier
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 25 uA from the beta multiplier
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 25 uA from the beta multiplier
 xina oa x tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for input range near 0.4 V
 xinb og vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xlda oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x settles 1.0 % below vref at tt and 4.8 % below at ff, 105 C and 1.71 V
