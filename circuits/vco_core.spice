@@ -37,15 +37,15 @@ xmn2  outn  outp  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 * 1 to 3 for the default l = 0.5.
 xccpa outp  gpa              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xccna outn  gna              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xvpa  gpa   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
-xvna  gna   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvpa  gpa   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=26
+xvna  gna   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=26
 xrgpa gpa   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 k, 8 ns with the gate
 xrgna gna   vga   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 
 xccpb outp  gpb              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xccnb outn  gnb              sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xvpb  gpb   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
-xvnb  gnb   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
+xvpb  gpb   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=26
+xvnb  gnb   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=26
 xrgpb gpb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 xrgnb gnb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -126,18 +126,4 @@ xms3b xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 xrp3  xp3   nb3   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn3  xn3   nb3   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-cw_outp outp vss 6f
-cw_outn outn vss 6f
-cw_tail tail vss 10f
-cw_xp0  xp0  vss 2f
-cw_xn0  xn0  vss 2f
-cw_xp1  xp1  vss 4f
-cw_xn1  xn1  vss 4f
-cw_xp2  xp2  vss 8f
-cw_xn2  xn2  vss 8f
-cw_xp3  xp3  vss 16f
-cw_xn3  xn3  vss 16f
 .ends vco_core
