@@ -16,9 +16,8 @@ set um 200
 # Rules and widths
 # -----------------------------------------------------------------------------
 set via1_min   52
-set via2_min   56
-set via3_min   64
 set gap        60
+set bus_gap    100
 set strap      80
 set wide_strap 200
 set trunk      100
@@ -105,24 +104,37 @@ proc centred {low high size} {
     return [list [expr {$middle - $size / 2}] [expr {$middle - $size / 2 + $size}]]
 }
 
-proc via_box {layer minimum x1 y1 x2 y2} {
-    lassign [centred $x1 $x2 $minimum] x1 x2
-    lassign [centred $y1 $y2 $minimum] y1 y2
-    paint_box $layer $x1 $y1 $x2 $y2
+# Each via: its smallest drawn size, the metals below and above it, and how
+# far each metal must reach past the drawn via to meet the KLayout deck's
+# enclosures (along the via's long side, or all round).
+set vias {
+    via1 {52  metal1 6 long metal2 6  long}
+    via2 {56  metal2 6 long metal3 6  all}
+    via3 {64  metal3 0 all  metal4 6  all}
+    via4 {236 metal4 0 all  metal5 24 all}
 }
 
-set via_layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+proc via_box {via x1 y1 x2 y2} {
+    global vias
+    lassign [dict get $vias $via] minimum below below_reach below_way above above_reach above_way
+    lassign [centred $x1 $x2 $minimum] x1 x2
+    lassign [centred $y1 $y2 $minimum] y1 y2
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    foreach metal [list $below $above] reach [list $below_reach $above_reach] way [list $below_way $above_way] {
+        set grow_x [expr {$way eq "all" || $along_x ? $reach : 0}]
+        set grow_y [expr {$way eq "all" || !$along_x ? $reach : 0}]
+        paint_box $metal [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
+    }
+    paint_box $via $x1 $y1 $x2 $y2
+}
 
 proc via_stack {from to x1 y1 x2 y2} {
-    global via1_min via2_min via3_min
-    set minimum [dict create via1 $via1_min via2 $via2_min via3 $via3_min via4 236]
     set levels {metal1 metal2 metal3 metal4 metal5}
     set low  [lsearch $levels $from]
     set high [lsearch $levels $to]
     if {$low > $high} {lassign [list $high $low] low high}
     for {set level $low} {$level < $high} {incr level} {
-        set via via[expr {$level + 1}]
-        via_box $via [dict get $minimum $via] $x1 $y1 $x2 $y2
+        via_box via[expr {$level + 1}] $x1 $y1 $x2 $y2
     }
 }
 
@@ -233,10 +245,13 @@ proc strap_height {net} {
 # below it, gate contacts are joined on metal 1 at both ends and by a column
 # outside the guard ring, and the body is taken from the ring's left side.
 proc draw_mos {name gencell wf l fingers nets x_right y_top} {
-    global via1_min gap
+    global via1_min gap bus_gap
     lassign $nets drain gate source body
     set kind [expr {[string match *cap_var* $gencell] ? "var" : "mos"}]
-    lassign [generate $gencell [list w $wf l $l nf $fingers m 1 viagl 100]] cell shapes
+    # The varactor's well is widened to reach 0.15 um past its gate contacts
+    set params [list w $wf l $l nf $fingers m 1 viagl 100]
+    if {$kind eq "var"} {lappend params sub_surround 0.4}
+    lassign [generate $gencell $params] cell shapes
     set tap [expr {$kind eq "var" ? "psubdiffcont" : ([string match *pfet* $gencell] ? "nsubdiffcont" : "psubdiffcont")}]
     set contact [expr {$kind eq "var" ? "nsubdiffcont" : ([string match *pfet* $gencell] ? "pdiffc" : "ndiffc")}]
 
@@ -252,15 +267,15 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
     }
     set columns [lsort -real -index 0 $columns]
     lassign [extent [concat [shapes_of $shapes locali] [shapes_of $shapes metal1]]] mx1 my1 mx2 my2
-    set above [expr {max(0, $my2 - $by2) + 2 * ($gap + 20) + [strap_height $source] + [strap_height $body]}]
+    set above [expr {max(0, $my2 - $by2) + 2 * $bus_gap + [strap_height $source] + [strap_height $body]}]
     lassign [place $cell $shapes $name $x_right [expr {$y_top - $above}]] dx dy
 
     set height [expr {max([strap_height $source], [strap_height $body], [strap_height $drain])}]
-    set source_y1 [expr {$my2 + $dy + $gap + 20}]
+    set source_y1 [expr {$my2 + $dy + $bus_gap}]
     set source_y2 [expr {$source_y1 + [strap_height $source]}]
-    set body_y1   [expr {$source_y2 + $gap + 20}]
+    set body_y1   [expr {$source_y2 + $bus_gap}]
     set body_y2   [expr {$body_y1 + [strap_height $body]}]
-    set drain_y2  [expr {$my1 + $dy - $gap - 20}]
+    set drain_y2  [expr {$my1 + $dy - $bus_gap}]
     set drain_y1  [expr {$drain_y2 - [strap_height $drain]}]
     set edge      [expr {$bx2 + $dx + 200}]
 
@@ -271,7 +286,7 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
     foreach rect $columns {
         lassign [shift $rect $dx $dy] x1 y1 x2 y2
         lassign [centred $x1 $x2 $via1_min] vx1 vx2
-        via_box via1 $via1_min $vx1 $y1 $vx2 $y2
+        via_box via1 $vx1 [expr {$y1 + 6}] $vx2 [expr {$y2 - 6}]
         if {$drain eq "" || $index % 2 == 0} {
             paint_box metal2 $vx1 $y1 $vx2 $source_y2
             if {$source_left eq ""} {set source_left $vx1}
@@ -306,13 +321,13 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
     set reach [lsort -real $reach]
     paint_box metal1 $gate_x [lindex $reach 0] [expr {$gate_x + 60}] [lindex $reach end]
     set gate_h [strap_height $gate]
-    via_box via1 $via1_min $gate_x [expr {$middle - $gate_h / 2}] [expr {$gate_x + 60}] [expr {$middle + $gate_h / 2}]
+    via_box via1 $gate_x [expr {$middle - $gate_h / 2}] [expr {$gate_x + 60}] [expr {$middle + $gate_h / 2}]
     pin $gate metal2 $gate_x [expr {$middle - $gate_h / 2}] $edge [expr {$middle + $gate_h / 2}]
 
     # Body from the ring's left side
     lassign [shift $ring_left $dx $dy] x1 y1 x2 y2
     lassign [centred $x1 $x2 $via1_min] vx1 vx2
-    via_box via1 $via1_min $vx1 [expr {$y2 - 120}] $vx2 $y2
+    via_box via1 $vx1 [expr {$y2 - 120}] $vx2 $y2
     paint_box metal2 $vx1 [expr {$y2 - 120}] $vx2 $body_y2
     pin $body metal2 $vx1 $body_y1 $edge $body_y2
 
@@ -323,7 +338,7 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
 # Resistors
 # -----------------------------------------------------------------------------
 proc draw_res {name w l nets x_right y_top} {
-    global via1_min gap
+    global via1_min gap bus_gap
     lassign $nets end1 end2 body
     set variant [format "%.2f" $w]
     set gencell sky130_fd_pr__res_high_po_[string map {. p} [format "%04.2f" $w]]
@@ -339,7 +354,7 @@ proc draw_res {name w l nets x_right y_top} {
     set ring_left [lindex $ring 0]
     set ends [lsort -real -decreasing -index 1 [shapes_of $shapes xpolycontact]]
     lassign [extent [concat [shapes_of $shapes locali] [shapes_of $shapes metal1]]] mx1 my1 mx2 my2
-    set above [expr {max(0, $my2 - $by2) + $gap + 20 + [strap_height $body]}]
+    set above [expr {max(0, $my2 - $by2) + $bus_gap + [strap_height $body]}]
     lassign [place $cell $shapes $name $x_right [expr {$y_top - $above}]] dx dy
     set edge [expr {$bx2 + $dx + 200}]
 
@@ -348,16 +363,16 @@ proc draw_res {name w l nets x_right y_top} {
         lassign [shift $rect $dx $dy] x1 y1 x2 y2
         set height [strap_height $net]
         set middle [expr {($y1 + $y2) / 2}]
-        via_box via1 $via1_min $x1 [expr {$middle - $height / 2}] $x2 [expr {$middle + $height / 2}]
+        via_box via1 $x1 [expr {$middle - $height / 2}] $x2 [expr {$middle + $height / 2}]
         pin $net metal2 $x1 [expr {$middle - $height / 2}] $edge [expr {$middle + $height / 2}]
     }
 
     # Body from the ring's left side
-    set body_y1 [expr {$my2 + $dy + $gap + 20}]
+    set body_y1 [expr {$my2 + $dy + $bus_gap}]
     set body_y2 [expr {$body_y1 + [strap_height $body]}]
     lassign [shift $ring_left $dx $dy] x1 y1 x2 y2
     lassign [centred $x1 $x2 $via1_min] vx1 vx2
-    via_box via1 $via1_min $vx1 [expr {$y2 - 120}] $vx2 $y2
+    via_box via1 $vx1 [expr {$y2 - 120}] $vx2 $y2
     paint_box metal2 $vx1 [expr {$y2 - 120}] $vx2 $body_y2
     pin $body metal2 $vx1 $body_y1 $edge $body_y2
     return [list [expr {$my1 + $dy}] $body_y2 [expr {$bx1 + $dx}] $edge]
@@ -369,7 +384,7 @@ proc draw_res {name w l nets x_right y_top} {
 # Units of one capacitor form an array; the bottom plates are merged on
 # metal 3 and the top plates are joined by a metal 4 bus above the array.
 proc draw_mim {name w l count nets x_right y_top} {
-    global gap
+    global gap bus_gap
     lassign $nets top_net bottom_net
     set rows [expr {$count > 4 && $count % 2 == 0 ? 2 : 1}]
     set columns [expr {$count / $rows}]
@@ -378,7 +393,7 @@ proc draw_mim {name w l count nets x_right y_top} {
     set top_h [strap_height $top_net]
     set bus_y2 $y_top
     set bus_y1 [expr {$bus_y2 - $top_h}]
-    set array_top [expr {$bus_y1 - $gap - 20}]
+    set array_top [expr {$bus_y1 - $bus_gap}]
     lassign [place $cell $shapes $name $x_right $array_top] dx dy
     set edge [expr {$bx2 + $dx + 200}]
 
@@ -633,13 +648,13 @@ foreach entry $strap_list {
         foreach other $placed {
             lassign $other o_sign o_net o_layer o_g1 o_y1 o_g2 o_y2
             if {$o_net eq $net || $o_layer ne $strap_layer} continue
-            if {$o_y1 >= $y2 + 70 || $o_y2 <= $y1 - 70 || $o_g1 >= $g2 + 70 || $o_g2 <= $g1 - 70} continue
+            if {$o_y1 >= $y2 + 90 || $o_y2 <= $y1 - 90 || $o_g1 >= $g2 + 90 || $o_g2 <= $g1 - 90} continue
             set strap_layer [expr {$layer eq "metal2" ? "metal4" : "metal2"}]
         }
         foreach other $placed {
             lassign $other o_sign o_net o_layer o_g1 o_y1 o_g2 o_y2
             if {$o_net eq $net || $o_layer ne $strap_layer} continue
-            if {$o_y1 >= $y2 + 70 || $o_y2 <= $y1 - 70 || $o_g1 >= $g2 + 70 || $o_g2 <= $g1 - 70} continue
+            if {$o_y1 >= $y2 + 90 || $o_y2 <= $y1 - 90 || $o_g1 >= $g2 + 90 || $o_g2 <= $g1 - 90} continue
             error "straps of $net and $o_net cross on both layers: $entry | $other | $g1 $g2"
         }
     }
@@ -647,11 +662,11 @@ foreach entry $strap_list {
     set side $sign
     paint_box $layer $x1 $y1 $x2 $y2
     if {$strap_layer ne $layer} {
-        via_stack $layer $strap_layer [expr {$x2 - 80}] $y1 $x2 $y2
+        via_stack $layer $strap_layer [expr {$x2 - 140}] $y1 $x2 $y2
     }
     lassign $trunk_x($net) t1 t2
     set local [expr {$sign > 0 ? [list $t1 $t2] : [list [expr {-$t2}] [expr {-$t1}]]}]
-    paint_box $strap_layer [expr {$strap_layer eq $layer ? $x2 : $x2 - 80}] $y1 [lindex $local 1] $y2
+    paint_box $strap_layer [expr {$strap_layer eq $layer ? $x2 : $x2 - 140}] $y1 [lindex $local 1] $y2
     via_stack $strap_layer metal3 [lindex $local 0] $y1 [lindex $local 1] $y2
     lappend reach($net) $y1 $y2
 }
@@ -673,7 +688,7 @@ foreach net $order {
     set ys [lsort -real $reach($net)]
     lassign $trunk_x($net) t1 t2
     set y2 [expr {$net in $ports ? $layout_top : [lindex $ys end]}]
-    paint_box metal3 $t1 [lindex $ys 0] $t2 $y2
+    paint_box metal3 $t1 [expr {[lindex $ys 0] - 40}] $t2 [expr {$y2 + 40}]
 }
 
 # Tank ports on metal 5, where the coil connects
