@@ -24,7 +24,7 @@ set trunk      100
 set wide_trunk 400
 set pitch_gap  80
 set slot_gap   300
-set max_fingers     {mos 40 var 13}
+set max_fingers {mos 60 var 18}
 set wide_nets  {outp outn tail vdd vss}
 set substrate  vss
 
@@ -211,17 +211,28 @@ proc shift {rect dx dy} {
 
 # Places a generated cell with its right edge at x_right and its top at
 # y_top, and returns its offset.
-proc place {cell shapes name x_right y_top} {
+# Places a generated cell with its right edge at x_right and its top at
+# y_top, turned by 90 degrees when asked, and returns its offset.
+proc place {cell shapes x_right y_top {turn 0}} {
     global side
     lassign [extent [all_rects $shapes]] x1 y1 x2 y2
     set dx [expr {$x_right - $x2}]
     set dy [expr {$y_top - $y2}]
-    if {$side > 0} {
-        getcell $cell child 0 0 parent $dx $dy
-    } else {
-        getcell $cell h child 0 0 parent [expr {-$dx}] $dy
-    }
+    set orientation [lindex {{0 h} {90 90h}} $turn [expr {$side > 0 ? 0 : 1}]]
+    getcell $cell $orientation child 0 0 parent [expr {$side * $dx}] $dy
     return [list $dx $dy]
+}
+
+# The shapes of a cell turned as Magic's orientation 90 turns it
+proc turned {shapes} {
+    set result [dict create]
+    dict for {layer rects} $shapes {
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            dict lappend result $layer [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+        }
+    }
+    return $result
 }
 
 # -----------------------------------------------------------------------------
@@ -268,7 +279,7 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
     set columns [lsort -real -index 0 $columns]
     lassign [extent [concat [shapes_of $shapes locali] [shapes_of $shapes metal1]]] mx1 my1 mx2 my2
     set above [expr {max(0, $my2 - $by2) + 2 * $bus_gap + [strap_height $source] + [strap_height $body]}]
-    lassign [place $cell $shapes $name $x_right [expr {$y_top - $above}]] dx dy
+    lassign [place $cell $shapes $x_right [expr {$y_top - $above}]] dx dy
 
     set height [expr {max([strap_height $source], [strap_height $body], [strap_height $drain])}]
     set source_y1 [expr {$my2 + $dy + $bus_gap}]
@@ -337,45 +348,54 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
 # -----------------------------------------------------------------------------
 # Resistors
 # -----------------------------------------------------------------------------
+# The resistor lies on its side: the end named first in the schematic is on
+# the right, the other end drops to a bus below, and the body is taken from
+# the ring's top side to a bus above.
 proc draw_res {name w l nets x_right y_top} {
-    global via1_min gap bus_gap
+    global via1_min bus_gap substrate
     lassign $nets end1 end2 body
-    set variant [format "%.2f" $w]
     set gencell sky130_fd_pr__res_high_po_[string map {. p} [format "%04.2f" $w]]
     if {[info procs sky130::${gencell}_defaults] eq ""} {
         error "$name: res_high_po has no generator of width $w; the widths are 0.35, 0.69, 1.41, 2.85 and 5.73"
     }
+
     # A body other than the substrate puts the resistor in its own n-well
-    global substrate
     set well [expr {$body ne $substrate}]
     lassign [generate $gencell [list l $l viagl 100 n_guard $well]] cell shapes
+    set shapes [turned $shapes]
     lassign [extent [all_rects $shapes]] bx1 by1 bx2 by2
-    set ring [lsort -real -index 0 [shapes_of $shapes [expr {$well ? "nsubdiffcont" : "psubdiffcont"}]]]
-    set ring_left [lindex $ring 0]
-    set ends [lsort -real -decreasing -index 1 [shapes_of $shapes xpolycontact]]
+    set ring [lsort -real -index 3 [shapes_of $shapes [expr {$well ? "nsubdiffcont" : "psubdiffcont"}]]]
+    set ring_top [lindex $ring end]
+    lassign [lsort -real -decreasing -index 0 [shapes_of $shapes xpolycontact]] right left
     lassign [extent [concat [shapes_of $shapes locali] [shapes_of $shapes metal1]]] mx1 my1 mx2 my2
     set above [expr {max(0, $my2 - $by2) + $bus_gap + [strap_height $body]}]
-    lassign [place $cell $shapes $name $x_right [expr {$y_top - $above}]] dx dy
+    lassign [place $cell $shapes $x_right [expr {$y_top - $above}] 1] dx dy
     set edge [expr {$bx2 + $dx + 200}]
 
-    # Ends
-    foreach rect $ends net [list $end1 $end2] {
-        lassign [shift $rect $dx $dy] x1 y1 x2 y2
-        set height [strap_height $net]
-        set middle [expr {($y1 + $y2) / 2}]
-        via_box via1 $x1 [expr {$middle - $height / 2}] $x2 [expr {$middle + $height / 2}]
-        pin $net metal2 $x1 [expr {$middle - $height / 2}] $edge [expr {$middle + $height / 2}]
-    }
+    # Right end
+    lassign [shift $right $dx $dy] x1 y1 x2 y2
+    set height [strap_height $end1]
+    set middle [expr {($y1 + $y2) / 2}]
+    via_box via1 [expr {$x1 + 6}] [expr {$middle - $height / 2}] [expr {$x2 - 6}] [expr {$middle + $height / 2}]
+    pin $end1 metal2 $x1 [expr {$middle - $height / 2}] $edge [expr {$middle + $height / 2}]
 
-    # Body from the ring's left side
+    # Left end
+    lassign [shift $left $dx $dy] x1 y1 x2 y2
+    set bus_y2 [expr {$my1 + $dy - $bus_gap}]
+    set bus_y1 [expr {$bus_y2 - [strap_height $end2]}]
+    via_box via1 [expr {$x1 + 6}] $y1 [expr {$x2 - 6}] $y2
+    paint_box metal2 $x1 $bus_y1 $x2 $y2
+    pin $end2 metal2 $x1 $bus_y1 $edge $bus_y2
+
+    # Body
     set body_y1 [expr {$my2 + $dy + $bus_gap}]
     set body_y2 [expr {$body_y1 + [strap_height $body]}]
-    lassign [shift $ring_left $dx $dy] x1 y1 x2 y2
-    lassign [centred $x1 $x2 $via1_min] vx1 vx2
-    via_box via1 $vx1 [expr {$y2 - 120}] $vx2 $y2
-    paint_box metal2 $vx1 [expr {$y2 - 120}] $vx2 $body_y2
-    pin $body metal2 $vx1 $body_y1 $edge $body_y2
-    return [list [expr {$my1 + $dy}] $body_y2 [expr {$bx1 + $dx}] $edge]
+    lassign [shift $ring_top $dx $dy] x1 y1 x2 y2
+    lassign [centred $y1 $y2 $via1_min] vy1 vy2
+    via_box via1 $x1 $vy1 [expr {$x1 + 120}] $vy2
+    paint_box metal2 $x1 $vy1 [expr {$x1 + 120}] $body_y2
+    pin $body metal2 $x1 $body_y1 $edge $body_y2
+    return [list $bus_y1 $body_y2 [expr {$bx1 + $dx}] $edge]
 }
 
 # -----------------------------------------------------------------------------
@@ -394,7 +414,7 @@ proc draw_mim {name w l count nets x_right y_top} {
     set bus_y2 $y_top
     set bus_y1 [expr {$bus_y2 - $top_h}]
     set array_top [expr {$bus_y1 - $bus_gap}]
-    lassign [place $cell $shapes $name $x_right $array_top] dx dy
+    lassign [place $cell $shapes $x_right $array_top] dx dy
     set edge [expr {$bx2 + $dx + 200}]
 
     # Bottom plates
