@@ -88,7 +88,7 @@ crossings: $(DEPS)
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -101,9 +101,28 @@ pending:
 test: unit signoff pending
 
 # -----------------------------------------------------------------------------
+# Oscillator core layout
+# -----------------------------------------------------------------------------
+# Magic exits 0 after a script error, so the GDS is removed first and its
+# absence is the failure.
+MAGIC     ?= magic
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT_PY   ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	@mkdir -p build/layout doc/plots
+	rm -f build/layout/vco_core.gds build/layout/vco_core.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@if grep -q "^Error\|^error" build/layout/magic.log || [ ! -s build/layout/vco_core.gds ]; then \
+	  grep -A8 "^Error\|^error" build/layout/magic.log >&2; echo "error: layout/vco_core.tcl failed; see build/layout/magic.log" >&2; exit 1; fi
+	@grep "^vco_core:" build/layout/magic.log
+	$(PLOT_PY) layout/plot.py
+
+# -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-layout bringup datasheet:
+bringup datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:

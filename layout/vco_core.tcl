@@ -630,8 +630,6 @@ set refused 0
 
 set y 0
 set strap_list {}
-if {[info exists env(SLOTS)]} {set slots [lrange $slots {*}$env(SLOTS)]}
-if {[info exists env(LIST)]} {set n 0; foreach slot $slots {puts "SLOT [incr n -0] $slot"; incr n}}
 foreach slot $slots {
     set bottom $y
     foreach part $slot sign {1 -1} {
@@ -704,7 +702,7 @@ foreach net $order {
 }
 set layout_top [expr {$layout_top + 2 * $um}]
 foreach net $order {
-    if {![info exists reach($net)]} {puts stderr "error: net $net has no pin"; continue}
+    if {![info exists reach($net)]} {error "net $net has no pin"}
     set ys [lsort -real $reach($net)]
     lassign $trunk_x($net) t1 t2
     set y2 [expr {$net in $ports ? $layout_top : [lindex $ys end]}]
@@ -721,7 +719,6 @@ foreach net {outp outn} {
 }
 
 foreach net $ports {
-    if {![info exists reach($net)]} continue
     lassign $trunk_x($net) t1 t2
     set layer [expr {$net in {outp outn} ? "metal5" : "metal3"}]
     set top [expr {$net in {outp outn} ? $layout_top + $pad : $layout_top}]
@@ -736,7 +733,10 @@ foreach net $ports {
 cellname delete vco_core_scratch
 load vco_core
 select top cell
-puts "vco_core: [box width] x [box height] internal units"
+lassign [box values] x1 y1 x2 y2
+set width  [expr {($x2 - $x1) / double($um)}]
+set height [expr {($y2 - $y1) / double($um)}]
+puts [format "vco_core: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 cellname filepath vco_core $out
 writeall force vco_core
 gds write $out/vco_core.gds
