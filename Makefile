@@ -117,6 +117,7 @@ layout:
 	@if grep -q "^Error\|^error" build/layout/magic.log || [ ! -s build/layout/vco_core.gds ]; then \
 	  grep -A8 "^Error\|^error" build/layout/magic.log >&2; echo "error: layout/vco_core.tcl failed; see build/layout/magic.log" >&2; exit 1; fi
 	@grep "^vco_core:" build/layout/magic.log
+	$(PLOT_PY) layout/taps.py
 	$(PLOT_PY) layout/plot.py
 
 # -----------------------------------------------------------------------------
