@@ -578,14 +578,13 @@ foreach bit [bits] {single xip$bit xin$bit}
 # Channel: one vertical metal 3 trunk a net
 # -----------------------------------------------------------------------------
 # The p-side nets lie left of the axis and their n-side twins at the mirror
-# places, with the nets the two sides share in between.
+# places. The shared nets lie in between, with the tail between the two
+# supplies, away from the mirror gate and the control nets.
+set shared_order {b3 b2 b1 b0 nb3 nb2 nb1 nb0 vss tail vdd pg ibias en vr vga vgb vct vctrl}
+
 proc twin {net} {
-    foreach {p n} {outp outn gpa gna gpb gnb} {
-        if {$net eq $p} {return $n}
-        if {$net eq $n} {return $p}
-    }
-    if {[regexp {^xp(\d+)$} $net -> bit]} {return xn$bit}
-    if {[regexp {^xn(\d+)$} $net -> bit]} {return xp$bit}
+    if {[regexp {^(out|g|x)p([a-z0-9]*)$} $net -> stem tail]} {return ${stem}n$tail}
+    if {[regexp {^(out|g|x)n([a-z0-9]*)$} $net -> stem tail]} {return ${stem}p$tail}
     return ""
 }
 
@@ -593,15 +592,19 @@ set nets {}
 dict for {name entry} $devices {
     foreach net [dict get $entry nodes] {if {$net ni $nets} {lappend nets $net}}
 }
-set left_nets {}
+set left_nets {outp}
 set middle_nets {}
-foreach net $nets {
-    set other [twin $net]
-    if {$other eq ""} {lappend middle_nets $net} elseif {[string match *p* [string range $net 0 end]] && [lsearch {outp gpa gpb} $net] >= 0 || [string match xp* $net]} {lappend left_nets $net}
+foreach net [lsort $nets] {
+    if {[twin $net] eq ""} {
+        lappend middle_nets $net
+    } elseif {[regexp {^(out|g|x)p} $net] && $net ne "outp"} {
+        lappend left_nets $net
+    }
 }
-set left_nets [lsort $left_nets]
-set left_nets [concat outp [lsearch -all -inline -not $left_nets outp]]
-set order [concat $left_nets [lsort $middle_nets]]
+set order $left_nets
+foreach net [concat $shared_order $middle_nets] {
+    if {$net in $middle_nets && $net ni $order} {lappend order $net}
+}
 foreach net [lreverse $left_nets] {lappend order [twin $net]}
 
 proc trunk_width {net} {
@@ -693,25 +696,29 @@ set side 1
 # -----------------------------------------------------------------------------
 # Trunks and ports
 # -----------------------------------------------------------------------------
+# The tank ports leave at the top, where the coil connects, and the others at
+# the bottom, beside the bias and the bank logic.
 set ports {outp outn vctrl b3 b2 b1 b0 ibias en vdd vss}
-set layout_top -1e9
-foreach net $order {
-    if {![info exists reach($net)]} continue
-    set ys [lsort -real $reach($net)]
-    set layout_top [expr {max($layout_top, [lindex $ys end])}]
-}
-set layout_top [expr {$layout_top + 2 * $um}]
+set tank_ports {outp outn}
+set ys {}
 foreach net $order {
     if {![info exists reach($net)]} {error "net $net has no pin"}
+    lappend ys {*}$reach($net)
+}
+set ys [lsort -real $ys]
+set layout_top    [expr {[lindex $ys end] + 2 * $um}]
+set layout_bottom [expr {[lindex $ys 0] - 2 * $um}]
+foreach net $order {
     set ys [lsort -real $reach($net)]
     lassign $trunk_x($net) t1 t2
-    set y2 [expr {$net in $ports ? $layout_top : [lindex $ys end]}]
-    paint_box metal3 $t1 [expr {[lindex $ys 0] - 40}] $t2 [expr {$y2 + 40}]
+    set y1 [expr {$net in $ports && $net ni $tank_ports ? $layout_bottom : [lindex $ys 0] - 40}]
+    set y2 [expr {$net in $tank_ports ? $layout_top : [lindex $ys end] + 40}]
+    paint_box metal3 $t1 $y1 $t2 $y2
 }
 
-# Tank ports on metal 5, where the coil connects
+# Tank ports on metal 5
 set pad [expr {6 * $um}]
-foreach net {outp outn} {
+foreach net $tank_ports {
     lassign $trunk_x($net) t1 t2
     via_stack metal3 metal5 $t1 [expr {$layout_top - $wide_trunk}] $t2 $layout_top
     set middle [expr {($t1 + $t2) / 2}]
@@ -720,10 +727,13 @@ foreach net {outp outn} {
 
 foreach net $ports {
     lassign $trunk_x($net) t1 t2
-    set layer [expr {$net in {outp outn} ? "metal5" : "metal3"}]
-    set top [expr {$net in {outp outn} ? $layout_top + $pad : $layout_top}]
-    box values [expr {int($t1)}] [expr {int($top - 100)}] [expr {int($t2)}] [expr {int($top)}]
-    label $net c $layer
+    if {$net in $tank_ports} {
+        box values [expr {int($t1)}] [expr {int($layout_top + $pad - 100)}] [expr {int($t2)}] [expr {int($layout_top + $pad)}]
+        label $net c metal5
+    } else {
+        box values [expr {int($t1)}] [expr {int($layout_bottom)}] [expr {int($t2)}] [expr {int($layout_bottom + 100)}]
+        label $net c metal3
+    }
     port make
 }
 
