@@ -7,8 +7,7 @@
 set root      [file normalize [file dirname [info script]]/..]
 set schematic $root/circuits/vco_core.spice
 set out       $root/build/layout
-set cells     $out
-file mkdir $cells
+file mkdir $out
 
 set um 200
 
@@ -16,7 +15,6 @@ set um 200
 # Rules and widths
 # -----------------------------------------------------------------------------
 set via1_min   52
-set gap        60
 set bus_gap    100
 set strap      80
 set wide_strap 200
@@ -24,6 +22,7 @@ set trunk      100
 set wide_trunk 400
 set pitch_gap  80
 set slot_gap   300
+set strap_gap  90
 set max_fingers {mos 60 var 18}
 set wide_nets  {outp outn tail vdd vss}
 set substrate  vss
@@ -32,13 +31,18 @@ set substrate  vss
 # Schematic
 # -----------------------------------------------------------------------------
 proc read_schematic {path} {
+    global ports
     set text [read [set file [open $path]]]
     close $file
     set cards {}
     set inside 0
     foreach line [split $text \n] {
         set line [string trim [lindex [split $line \$] 0]]
-        if {[string match -nocase .subckt* $line]} {set inside 1; continue}
+        if {[string match -nocase .subckt* $line]} {
+            set ports [string tolower [lrange $line 2 end]]
+            set inside 1
+            continue
+        }
         if {[string match -nocase .ends* $line]} {set inside 0}
         if {!$inside || $line eq "" || [string index $line 0] eq "*"} continue
         if {[string index $line 0] eq "+"} {
@@ -78,10 +82,6 @@ proc size {name key {default {}}} {
     if {[dict exists $params $key]} {return [dict get $params $key]}
     if {$default ne {}} {return $default}
     error "$name has no $key"
-}
-
-proc node {name index} {
-    return [lindex [dict get [device $name] nodes] $index]
 }
 
 # -----------------------------------------------------------------------------
@@ -144,7 +144,7 @@ proc via_stack {from to x1 y1 x2 y2} {
 set generated [dict create]
 
 proc generate {gencell params} {
-    global generated cells
+    global generated out
     set key "$gencell $params"
     if {[dict exists $generated $key]} {return [dict get $generated $key]}
     set defaults [sky130::${gencell}_defaults]
@@ -161,10 +161,10 @@ proc generate {gencell params} {
     box values 0 0 0 0
     set instance [magic::gencell_create $gencell sky130 $params]
     set cell [instance list celldef $instance]
-    cellname filepath $cell $cells
+    cellname filepath $cell $out
     writeall force $cell
     load vco_core
-    set shapes [read_shapes $cells/$cell.mag]
+    set shapes [read_shapes $out/$cell.mag]
     dict set generated $key [list $cell $shapes]
     return [list $cell $shapes]
 }
@@ -210,8 +210,6 @@ proc shift {rect dx dy} {
 }
 
 # Places a generated cell with its right edge at x_right and its top at
-# y_top, and returns its offset.
-# Places a generated cell with its right edge at x_right and its top at
 # y_top, turned by 90 degrees when asked, and returns its offset.
 proc place {cell shapes x_right y_top {turn 0}} {
     global side
@@ -255,33 +253,29 @@ proc strap_height {net} {
 # Sources rise on metal 2 to a bus above the device, drains drop to a bus
 # below it, gate contacts are joined on metal 1 at both ends and by a column
 # outside the guard ring, and the body is taken from the ring's left side.
-proc draw_mos {name gencell wf l fingers nets x_right y_top} {
-    global via1_min gap bus_gap
+proc draw_mos {gencell wf l fingers nets x_right y_top} {
+    global via1_min bus_gap
     lassign $nets drain gate source body
-    set kind [expr {[string match *cap_var* $gencell] ? "var" : "mos"}]
-    # The varactor's well is widened to reach 0.15 um past its gate contacts
     set params [list w $wf l $l nf $fingers m 1 viagl 100]
-    if {$kind eq "var"} {lappend params sub_surround 0.4}
+    switch -glob $gencell {
+        *cap_var* {
+            # The well is widened to reach 0.15 um past the gate contacts
+            lappend params sub_surround 0.4
+            lassign {psubdiffcont nsubdiffcont} tap contact
+        }
+        *pfet* {lassign {nsubdiffcont pdiffc} tap contact}
+        default {lassign {psubdiffcont ndiffc} tap contact}
+    }
     lassign [generate $gencell $params] cell shapes
-    set tap [expr {$kind eq "var" ? "psubdiffcont" : ([string match *pfet* $gencell] ? "nsubdiffcont" : "psubdiffcont")}]
-    set contact [expr {$kind eq "var" ? "nsubdiffcont" : ([string match *pfet* $gencell] ? "pdiffc" : "ndiffc")}]
 
     # Outline, ring and columns
     lassign [extent [all_rects $shapes]] bx1 by1 bx2 by2
-    set ring [lsort -real -index 0 [shapes_of $shapes $tap]]
-    set ring_left [lindex $ring 0]
-    set columns {}
-    foreach rect [shapes_of $shapes $contact] {
-        lassign $rect x1 y1 x2 y2
-        if {$kind eq "var" && ($x1 <= [lindex $ring_left 2] || $y2 - $y1 < $x2 - $x1)} continue
-        lappend columns $rect
-    }
-    set columns [lsort -real -index 0 $columns]
+    set ring_left [lindex [lsort -real -index 0 [shapes_of $shapes $tap]] 0]
+    set columns [lsort -real -index 0 [shapes_of $shapes $contact]]
     lassign [extent [concat [shapes_of $shapes locali] [shapes_of $shapes metal1]]] mx1 my1 mx2 my2
     set above [expr {max(0, $my2 - $by2) + 2 * $bus_gap + [strap_height $source] + [strap_height $body]}]
     lassign [place $cell $shapes $x_right [expr {$y_top - $above}]] dx dy
 
-    set height [expr {max([strap_height $source], [strap_height $body], [strap_height $drain])}]
     set source_y1 [expr {$my2 + $dy + $bus_gap}]
     set source_y2 [expr {$source_y1 + [strap_height $source]}]
     set body_y1   [expr {$source_y2 + $bus_gap}]
@@ -342,7 +336,7 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
     paint_box metal2 $vx1 [expr {$y2 - 120}] $vx2 $body_y2
     pin $body metal2 $vx1 $body_y1 $edge $body_y2
 
-    return [list [expr {$drain_y1 - 0}] $body_y2 [expr {$bx1 + $dx}] $edge]
+    return [list $drain_y1 $body_y2]
 }
 
 # -----------------------------------------------------------------------------
@@ -351,12 +345,12 @@ proc draw_mos {name gencell wf l fingers nets x_right y_top} {
 # The resistor lies on its side: the end named first in the schematic is on
 # the right, the other end drops to a bus below, and the body is taken from
 # the ring's top side to a bus above.
-proc draw_res {name w l nets x_right y_top} {
+proc draw_res {w l nets x_right y_top} {
     global via1_min bus_gap substrate
     lassign $nets end1 end2 body
     set gencell sky130_fd_pr__res_high_po_[string map {. p} [format "%04.2f" $w]]
     if {[info procs sky130::${gencell}_defaults] eq ""} {
-        error "$name: res_high_po has no generator of width $w; the widths are 0.35, 0.69, 1.41, 2.85 and 5.73"
+        error "res_high_po has no generator of width $w; the widths are 0.35, 0.69, 1.41, 2.85 and 5.73"
     }
 
     # A body other than the substrate puts the resistor in its own n-well
@@ -395,7 +389,7 @@ proc draw_res {name w l nets x_right y_top} {
     via_box via1 $x1 $vy1 [expr {$x1 + 120}] $vy2
     paint_box metal2 $x1 $vy1 [expr {$x1 + 120}] $body_y2
     pin $body metal2 $x1 $body_y1 $edge $body_y2
-    return [list $bus_y1 $body_y2 [expr {$bx1 + $dx}] $edge]
+    return [list $bus_y1 $body_y2]
 }
 
 # -----------------------------------------------------------------------------
@@ -403,8 +397,8 @@ proc draw_res {name w l nets x_right y_top} {
 # -----------------------------------------------------------------------------
 # Units of one capacitor form an array; the bottom plates are merged on
 # metal 3 and the top plates are joined by a metal 4 bus above the array.
-proc draw_mim {name w l count nets x_right y_top} {
-    global gap bus_gap
+proc draw_mim {w l count nets x_right y_top} {
+    global bus_gap
     lassign $nets top_net bottom_net
     set rows [expr {$count > 4 && $count % 2 == 0 ? 2 : 1}]
     set columns [expr {$count / $rows}]
@@ -438,7 +432,7 @@ proc draw_mim {name w l count nets x_right y_top} {
     }
     lassign [shift [extent $plates] $dx $dy] px1 py1 px2 py2
     pin $top_net metal4 [expr {$px1 - 2}] $bus_y1 $edge $bus_y2
-    return [list [expr {$by1 + $dy}] $bus_y2 [expr {$bx1 + $dx}] $edge]
+    return [list [expr {$by1 + $dy}] $bus_y2]
 }
 
 # -----------------------------------------------------------------------------
@@ -473,24 +467,22 @@ proc part {name {fingers 0} {nets {}}} {
 
 proc draw_part {part x_right y_top} {
     lassign $part name fingers nets
-    global part_count
     set model [string map {sky130_fd_pr__ {}} [dict get [device $name] model]]
-    set label ${name}_[incr part_count($name)]
     switch -glob $model {
         cap_var* {
             lassign $nets gate well body
-            return [draw_mos $label sky130_fd_pr__$model [size $name w] [size $name l] $fingers [list "" $gate $well $body] $x_right $y_top]
+            return [draw_mos sky130_fd_pr__$model [size $name w] [size $name l] $fingers [list "" $gate $well $body] $x_right $y_top]
         }
         *fet* {
             set nf [size $name nf 1]
             set wf [expr {[size $name w] / $nf}]
-            return [draw_mos $label sky130_fd_pr__$model $wf [size $name l] $fingers $nets $x_right $y_top]
+            return [draw_mos sky130_fd_pr__$model $wf [size $name l] $fingers $nets $x_right $y_top]
         }
         res_high_po* {
-            return [draw_res $label [size $name w] [size $name l] $nets $x_right $y_top]
+            return [draw_res [size $name w] [size $name l] $nets $x_right $y_top]
         }
         cap_mim_m3_1 {
-            return [draw_mim $label [size $name w] [size $name l] [expr {int([size $name m])}] $nets $x_right $y_top]
+            return [draw_mim [size $name w] [size $name l] [expr {int([size $name m])}] $nets $x_right $y_top]
         }
     }
     error "$name: no generator for $model"
@@ -574,6 +566,18 @@ single xcva xcvb
 single xrv  xcv
 foreach bit [bits] {single xip$bit xin$bit}
 
+# Every finger of the schematic is placed exactly once
+foreach slot $slots {
+    foreach part $slot {
+        if {$part ne ""} {dict incr placed_fingers [lindex $part 0] [lindex $part 1]}
+    }
+}
+foreach name [dict keys $devices] {
+    if {![dict exists $placed_fingers $name] || [dict get $placed_fingers $name] != [fingers_of $name]} {
+        error "the floorplan does not place all of $name"
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Channel: one vertical metal 3 trunk a net
 # -----------------------------------------------------------------------------
@@ -653,39 +657,36 @@ set side 1
 # A strap runs on its pin's layer from the pin to the far edge of its trunk.
 # Where a right-side strap would meet a left-side strap of another net at the
 # same height, it changes layer (metal 2 and metal 4) at the column edge.
-proc span {sign net x1 x2} {
-    global trunk_x
-    lassign $trunk_x($net) t1 t2
-    if {$sign > 0} {return [list $x1 $t2]}
-    return [list $t1 [expr {-$x1}]]
+# The net of a strap already drawn that this one would touch, if any
+proc meets {net layer x1 y1 x2 y2} {
+    global placed strap_gap
+    foreach other $placed {
+        lassign $other o_net o_layer o_x1 o_y1 o_x2 o_y2
+        if {$o_net eq $net || $o_layer ne $layer} continue
+        if {$o_y1 < $y2 + $strap_gap && $o_y2 > $y1 - $strap_gap && $o_x1 < $x2 + $strap_gap && $o_x2 > $x1 - $strap_gap} {
+            return $o_net
+        }
+    }
+    return ""
 }
 
 set placed {}
 foreach entry $strap_list {
     lassign $entry sign net layer x1 y1 x2 y2
-    lassign [span $sign $net $x1 $x2] g1 g2
+    lassign $trunk_x($net) t1 t2
+    lassign [expr {$sign > 0 ? [list $x1 $t2] : [list $t1 [expr {-$x1}]]}] g1 g2
     set strap_layer $layer
-    if {$sign < 0} {
-        foreach other $placed {
-            lassign $other o_sign o_net o_layer o_g1 o_y1 o_g2 o_y2
-            if {$o_net eq $net || $o_layer ne $strap_layer} continue
-            if {$o_y1 >= $y2 + 90 || $o_y2 <= $y1 - 90 || $o_g1 >= $g2 + 90 || $o_g2 <= $g1 - 90} continue
-            set strap_layer [expr {$layer eq "metal2" ? "metal4" : "metal2"}]
-        }
-        foreach other $placed {
-            lassign $other o_sign o_net o_layer o_g1 o_y1 o_g2 o_y2
-            if {$o_net eq $net || $o_layer ne $strap_layer} continue
-            if {$o_y1 >= $y2 + 90 || $o_y2 <= $y1 - 90 || $o_g1 >= $g2 + 90 || $o_g2 <= $g1 - 90} continue
-            error "straps of $net and $o_net cross on both layers: $entry | $other | $g1 $g2"
-        }
+    if {$sign < 0 && [meets $net $strap_layer $g1 $y1 $g2 $y2] ne ""} {
+        set strap_layer [expr {$layer eq "metal2" ? "metal4" : "metal2"}]
+        set other [meets $net $strap_layer $g1 $y1 $g2 $y2]
+        if {$other ne ""} {error "the straps of $net and $other cross on both layers at y = [expr {$y1 / double($um)}] um"}
     }
-    lappend placed [list $sign $net $strap_layer $g1 $y1 $g2 $y2]
+    lappend placed [list $net $strap_layer $g1 $y1 $g2 $y2]
     set side $sign
     paint_box $layer $x1 $y1 $x2 $y2
     if {$strap_layer ne $layer} {
         via_stack $layer $strap_layer [expr {$x2 - 140}] $y1 $x2 $y2
     }
-    lassign $trunk_x($net) t1 t2
     set local [expr {$sign > 0 ? [list $t1 $t2] : [list [expr {-$t2}] [expr {-$t1}]]}]
     paint_box $strap_layer [expr {$strap_layer eq $layer ? $x2 : $x2 - 140}] $y1 [lindex $local 1] $y2
     via_stack $strap_layer metal3 [lindex $local 0] $y1 [lindex $local 1] $y2
@@ -698,7 +699,6 @@ set side 1
 # -----------------------------------------------------------------------------
 # The tank ports leave at the top, where the coil connects, and the others at
 # the bottom, beside the bias and the bank logic.
-set ports {outp outn vctrl b3 b2 b1 b0 ibias en vdd vss}
 set tank_ports {outp outn}
 set ys {}
 foreach net $order {
