@@ -113,7 +113,7 @@ layout:
 	@mkdir -p build/layout doc/plots
 	rm -f build/layout/vco_core.gds build/layout/vco_core.mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log >&2; exit 1; }
+	  || { grep "^error" build/layout/magic.log >&2; exit 1; }
 	@if grep -q "^Error\|^error" build/layout/magic.log || [ ! -s build/layout/vco_core.gds ]; then \
 	  grep -A8 "^Error\|^error" build/layout/magic.log >&2; echo "error: layout/vco_core.tcl failed; see build/layout/magic.log" >&2; exit 1; fi
 	@grep "^vco_core:" build/layout/magic.log

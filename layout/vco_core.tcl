@@ -740,6 +740,10 @@ foreach net $ports {
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
+if {$refused} {
+    puts stderr "error: a generator refused a size, so no layout is written"
+    exit 1
+}
 cellname delete vco_core_scratch
 load vco_core
 select top cell
@@ -750,5 +754,4 @@ puts [format "vco_core: %.2f x %.2f um, %.0f um2" $width $height [expr {$width *
 cellname filepath vco_core $out
 writeall force vco_core
 gds write $out/vco_core.gds
-if {$refused} {puts stderr "error: a generator refused a size"; exit 1}
 quit -noprompt
