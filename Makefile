@@ -105,9 +105,9 @@ test: unit signoff pending
 # -----------------------------------------------------------------------------
 # Magic exits 0 after a script error, so the GDS is removed first and its
 # absence is the failure.
-MAGIC     ?= magic
-MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PLOT_PY   ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout:
 	@mkdir -p build/layout doc/plots
@@ -117,8 +117,8 @@ layout:
 	@if grep -q "^Error\|^error" build/layout/magic.log || [ ! -s build/layout/vco_core.gds ]; then \
 	  grep -A8 "^Error\|^error" build/layout/magic.log >&2; echo "error: layout/vco_core.tcl failed; see build/layout/magic.log" >&2; exit 1; fi
 	@grep "^vco_core:" build/layout/magic.log
-	$(PLOT_PY) layout/taps.py
-	$(PLOT_PY) layout/plot.py
+	$(KLAYOUT_PY) layout/taps.py
+	$(KLAYOUT_PY) layout/plot.py
 
 # -----------------------------------------------------------------------------
 # Parts not built yet
