@@ -22,7 +22,7 @@ UNMET     = { if grep -q "had not finished after" $(SIMLOG); then \
                 echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; \
               fi; exit 1; }
 
-.PHONY: all bench loop model plots logic cases crossings test unit signoff pending layout bringup datasheet clean check-corner
+.PHONY: all bench loop model plots logic cases crossings test unit signoff pending layout extract bringup datasheet clean check-corner
 
 all: test
 
@@ -88,7 +88,7 @@ crossings: $(DEPS)
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS) layout
+signoff: $(DEPS) extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -119,6 +119,12 @@ layout:
 	@grep "^vco_core:" build/layout/magic.log
 	$(KLAYOUT_PY) layout/taps.py
 	$(KLAYOUT_PY) layout/plot.py
+
+# The PLL's benches simulate the extracted core with its parallel fingers
+# merged, which keeps every capacitor and runs several times faster.
+extract: layout
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge.py build/extracted/vco_core.spice build/layout/vco_core_merged.spice
 
 # -----------------------------------------------------------------------------
 # Parts not built yet

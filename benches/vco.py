@@ -314,7 +314,7 @@ def plot(path, bands, corner):
     axes.axhspan(4.875, 5.125, color="0.85", zorder=0, label="4.875 to 5.125 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator bands at {corner}, schematic with its loads")
+    axes.set_title(f"Oscillator bands at {corner}, extracted core with its loads")
     axes.legend(fontsize=6, ncol=3, title="band", title_fontsize=7, loc="upper left")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -328,8 +328,6 @@ def main():
     bands = [run_band(header, netlist, folder, band, POINTS, vdd, devices) for band in range(BANDS)]
     result = band_figures(bands)
     worst = max((p for points in bands for p in points), key=lambda p: p["vmax"])
-    lock_band, vlock = lock_point(bands)
-    push, gain = pushing(header, netlist, folder, lock_band, vlock, vdd)
 
     print(f"fmin_ghz = {result['fmin'] / 1e9:.4f}")
     print(f"fmax_ghz = {result['fmax'] / 1e9:.4f}")
@@ -340,6 +338,9 @@ def main():
     print(f"tail_ma = {result['tail'] * 1e3:.3f}")
     print(f"vmax_v = {worst['vmax']:.3f}")
     print(f"# largest terminal voltage on {worst['vmax_device']} at vctrl {worst['vctrl']:g} V")
+
+    lock_band, vlock = lock_point(bands)
+    push, gain = pushing(header, netlist, folder, lock_band, vlock, vdd)
     print(f"lock_band = {lock_band}")
     print(f"lock_vctrl_v = {vlock:.3f}")
     print(f"push_mhz_per_v = {push / 1e6:.1f}")

@@ -530,6 +530,11 @@ proc single {a b} {
     lappend slots [list [part $a [fingers_of $a]] [part $b [fingers_of $b]]]
 }
 
+proc alone {a} {
+    global slots
+    lappend slots [list [part $a [fingers_of $a]] ""]
+}
+
 proc bits {} {
     set bits {}
     global devices
@@ -559,11 +564,11 @@ foreach bit [bits] {
 }
 shared xmt
 single xmd  xmen
-single xmr  xnr
+single xmr  xnr2
 single xrf  xcf
-single xrb  xra
+single xnr  xrv
 single xcva xcvb
-single xrv  xcv
+alone  xcv
 foreach bit [bits] {single xip$bit xin$bit}
 
 # Every finger of the schematic is placed exactly once
@@ -584,7 +589,7 @@ foreach name [dict keys $devices] {
 # The p-side nets lie left of the axis and their n-side twins at the mirror
 # places. The shared nets lie in between, with the tail between the two
 # supplies, away from the mirror gate and the control nets.
-set shared_order {b3 b2 b1 b0 nb3 nb2 nb1 nb0 vss tail vdd pg ibias en vr vga vgb vct vctrl}
+set shared_order {b3 b2 b1 b0 nb3 nb2 nb1 nb0 vss tail vdd pg ibias en vga vgb vct vctrl}
 
 proc twin {net} {
     if {[regexp {^(out|g|x)p([a-z0-9]*)$} $net -> stem tail]} {return ${stem}n$tail}

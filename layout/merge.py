@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+# =============================================================================
+# merge.py  Parallel fingers of an extracted netlist as one device
+# =============================================================================
+"""Magic extracts every finger and every varactor gate as its own device, so
+the drawn core holds about 300 devices where the schematic has 60, and each
+transient runs several times slower. Fingers with the same model, size and
+nets are written here as one device with m, keeping every capacitor."""
+import pathlib
+import re
+import sys
+
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def parse_device(line):
+    """Name, nets, model and parameters of one extracted device line."""
+    words = line.split()
+    models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_")]
+    if not models:
+        raise NetlistError(f"no kit model in: {line.strip()}")
+    params = {}
+    for word in words[models[0] + 1:]:
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise NetlistError(f"unparsed parameter {word!r} in: {line.strip()}")
+        params[key.lower()] = value
+    if "m" in params:
+        raise NetlistError(f"a multiplier is already set in: {line.strip()}")
+    return words[0], words[1:models[0]], words[models[0]], params
+
+
+def canonical(nets, model, params):
+    """Nets with a transistor's drain and source in a fixed order, and its
+    junctions to match."""
+    if "fet" in model.lower() and len(nets) == 4 and nets[0] > nets[2]:
+        nets = [nets[2], nets[1], nets[0], nets[3]]
+        params = dict(params)
+        for a, b in (("ad", "as"), ("pd", "ps")):
+            if a in params or b in params:
+                params[a], params[b] = params.get(b, "0"), params.get(a, "0")
+    return nets, params
+
+
+def merge(text):
+    """The netlist with parallel identical devices merged."""
+    out, groups, order = [], {}, []
+    for line in text.splitlines():
+        if line[:1] not in ("X", "x"):
+            out.append(line)
+            continue
+        name, nets, model, params = parse_device(line)
+        nets, params = canonical(nets, model, params)
+        size = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTIONS))
+        key = (model, tuple(nets), size)
+        if key not in groups:
+            groups[key] = dict(name=name, members=[])
+            order.append(key)
+            out.append(key)
+        groups[key]["members"].append(params)
+
+    lines = []
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        model, nets, size = item
+        group = groups[item]
+        members = group["members"]
+        words = [group["name"], *nets, model]
+        for key in JUNCTIONS:
+            values = [float(p[key]) for p in members if key in p]
+            if values:
+                words.append(f"{key}={sum(values) / len(values):.6g}")
+        words += [f"{k}={v}" for k, v in size]
+        if len(members) > 1:
+            words.append(f"m={len(members)}")
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def devices(text):
+    return sum(1 for line in text.splitlines() if line[:1] in ("X", "x"))
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge.py EXTRACTED.spice MERGED.spice")
+    source, target = (pathlib.Path(arg) for arg in sys.argv[1:])
+    try:
+        text = source.read_text()
+        merged = merge(text)
+    except (OSError, NetlistError) as error:
+        sys.exit(f"merge.py: {error}")
+    target.write_text(merged)
+    print(f"{target}: {devices(text)} devices merged into {devices(merged)}")
+
+
+if __name__ == "__main__":
+    main()
