@@ -91,7 +91,10 @@ def test_edge_figures_fail_when_a_kick_slows_an_edge():
 
 
 def test_coil_inductance_is_read_from_the_pi_model(tmp_path):
-    assert noise.coil_inductance() == pytest.approx(2.0e-9)
+    coil = tmp_path / "known.spice"
+    coil.write_text(".subckt coil_pi a b vss\nls    a  m   1.49n   $ three turns\nrs m b 4.26\n.ends\n")
+    assert noise.coil_inductance(coil) == pytest.approx(1.49e-9)
+    assert 0.5e-9 < noise.coil_inductance() < 5e-9
     garbled = tmp_path / "coil.spice"
     garbled.write_text(".subckt coil_pi a b vss\nrs a b 5.71\n.ends\n")
     with pytest.raises(spice.SimulationError, match="no series inductance"):
