@@ -124,7 +124,7 @@ layout:
 # merged, which keeps every capacitor and runs several times faster.
 extract: layout
 	$(SIGNOFF) extract signoff/vco_core.toml vco_core
-	$(PYTHON) layout/merge.py build/extracted/vco_core.spice build/layout/vco_core_merged.spice
+	$(PYTHON) layout/merge.py build/extracted/vco_core.spice circuits/vco_core.spice build/layout/vco_core_merged.spice
 
 # -----------------------------------------------------------------------------
 # Parts not built yet

@@ -206,8 +206,8 @@ The six cases of the second reading are listed below with what became of them.
 The first closed loop on transistors was reviewed by reading every netlist
 and bench and by running each block's shortest bench and the loop at
 crossings that CI does not run. Each finding below was seen in a simulation
-of that design. The oscillator core's own findings (R5, R6, R10, R11) are
-repaired with its layout, so their rows name the run that will cover them.
+of that design. The oscillator core's own findings (R5, R6, R10, R11) were
+settled with its layout.
 
 .. list-table::
    :header-rows: 1
@@ -268,16 +268,24 @@ repaired with its layout, so their rows name the run that will cover them.
      - Bank switch over its rating
      - ff at 105 C and 1.71 V, band 5: 2.33 V on an open switch's drain
      - serious
-     - Repaired with the oscillator core's layout
-     - own row on the worst terminal voltage in bench vco
-     - not yet
+     - Open bank plates biased from the gate reference's lower diode
+       (0.77 to 0.84 V) instead of vdd. At the crossing the largest
+       terminal voltage is now 1.77 V. At ff and 1.89 V the tank itself
+       still swings 80 mV below ground, so the row misses by about 1 %
+     - own row osc_device_voltage (bench vco, both temperature ends), on
+       signoff/pending with three attempts
+     - yes
    * - R6
      - Supply pushing larger than the gain
      - ss at -40 C, band 7: -382 MHz/V against 171 MHz/V of gain
      - serious
-     - Repaired with the oscillator core's layout
-     - own row on pushing in bench vco
-     - not yet
+     - Varactor gates on two diodes fed by a copy of the tail mirror (about
+       0.1 V/V of supply). The gate bias carried only about -60 MHz/V of
+       the pushing. Most of it comes from the tail current, which rises with
+       the supply at the edge of saturation, so the row stays unmet
+     - own row osc_pushing (bench vco, both temperature ends), on
+       signoff/pending with three attempts
+     - yes
    * - R7
      - Preset DAC short of the window
      - 0.36 to 1.16 V at ss and -40 C, and 0.5 mA drawn outside preset
@@ -307,17 +315,22 @@ repaired with its layout, so their rows name the run that will cover them.
      - Core deep in the voltage-limited regime
      - ff at 105 C and 1.71 V: tank -0.03 to 1.49 V, tail 3.6 mA of 5.5 mA
      - minor
-     - Repaired with the oscillator core's layout, guided by the phase noise
-       by source that the model now gives
-     - row jitter, osc rows
-     - not yet
+     - Not moved. The phase noise by source puts 85 to 95 % of the jitter
+       in the bias block's flicker through the tail, not in the tank's own
+       noise, and the tail current spans 2.2 to 5.3 mA over the corners, so
+       a core at the regime edge at ff would fall under the 0.9 V swing at
+       ss. The coil went from 2.0 to 1.49 nH with the extracted core, which
+       lowers the swing a little everywhere
+     - rows jitter and core_swing, budget_vco_tail on signoff/pending
+     - no
    * - R11
      - Harmonic ripple on vctrl
      - 35 to 65 mV pp at 10 GHz from the varactor wells in the closed loop
      - minor
-     - The preset model counts the frequency with vctrl fed through the
-       filter. The core's own repair goes with its layout
-     - row preset_error (counted_offset_ppm of bench model)
+     - A 1.0 pF MIM behind 500 ohm inside the core returns the wells'
+       harmonic current to ground, and the vco bench holds vctrl on C1
+       through the loop filter, as the loop does
+     - rows osc_fmin, osc_fmax, osc_overlap, preset_error
      - yes
    * - R12
      - Hot crossings preset off by 0.2 %

@@ -429,3 +429,96 @@ was seen in the bench or testbench run named in its cause.
      - The settling run's oscillator follows the band's seven held points,
        joined by a monotone cubic and moved through the held frequency; the
        runs then stayed within 6.8 ps at ff (build/chk_loop5ff).
+
+5. Oscillator core and its layout
+=================================
+
+The failures below were met while the oscillator core was repaired, drawn in
+Magic and re-centred on its extracted netlist. Each was seen in the bench,
+check or script run named in its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - vco_core
+     - The first supply-independent gate reference was a copy of the tail
+       mirror through two resistors into a diode. The bias block's flicker
+       reached the varactor gates through the resistors' drop, the pushing
+       by the tail current grew from -136 to -200 MHz/mA and the jitter
+       estimate at tt rose from 3.80 to 6.63 ps (bench model at tt,
+       build/m1).
+     - The gates hang on two stacked diodes fed by the mirror copy, so the
+       current's flicker reaches them only through the diodes' gm, and the
+       bias block's beta multiplier and its mirrors were drawn at twice the
+       width and length (4.99 ps at tt with the resistor reference, build/m2tt).
+   * - vco bench
+     - With the gates on the current reference, plain Newton from zero sent
+       the varactor model's log(cosh) out of range at the operating point
+       (bench vco at ss and -40 C, build/v1, and bench bias).
+     - The vco and bias decks start their operating point with gmin
+       stepping (noopiter), as the loop decks already did.
+   * - vco_core
+     - The open bank plates, pulled to vga, still reached 1.95 V at ff and
+       105 C because vga climbs to 1.2 V there with the reference current,
+       and the varactor gate reached 2.02 V against its well (bench vco at
+       ff, build/v2ff and build/v3ff).
+     - The open plates sit at the lower diode, which stays at 0.77 to
+       0.84 V over the corners, and the upper gate bias at 1.45 to 1.52 V.
+   * - layout
+     - Each finger and each varactor gate was extracted as its own device,
+       325 devices against the schematic's 58, and the vco bench on the
+       extracted core ran four to five times slower than on the schematic
+       (bench vco at tt, run in a copy of the tree).
+     - The tail mirror was redrawn with 24 um fingers, and make extract
+       writes the extracted netlist with parallel fingers of one size and
+       net merged into one device with m (layout/merge.py), which keeps
+       every capacitor. signoff's pex check holds it to the schematic.
+   * - vco_core
+     - Extraction put about 210 fF on each tank node against the 6 fF
+       assumed, so band 0 topped out at 4.97 GHz instead of 5.80 GHz at tt
+       and -40 C, and adjacent bands no longer overlapped at ss (-8 %)
+       (bench vco on the extracted core, build/e1). Most of it sits in the
+       devices' own wiring: making the tank trunks narrower saved only
+       25 fF.
+     - The bands were re-centred on the extracted core: coil 2.0 to
+       1.49 nH, varactors m = 26 to 36 with their coupling MIMs, bank units
+       trimmed for equal steps, and the tail mirror ratio raised from 33.75
+       to 44 to keep the swing with the smaller coil (build/e3).
+   * - layout
+     - vm = 26 on a varactor cannot be matched by LVS, which multiplies only
+       by m.
+     - The schematic uses m = 26 (now 36). The model gives 3.75 fF more per
+       varactor and slightly less series resistance with m.
+   * - layout
+     - xrf's body is vdd, and the generator's default p-tap guard ring, tied
+       to that body, shorted vdd to vss through the substrate (lvs).
+     - A resistor whose body is not vss gets the generator's n-well guard.
+   * - layout
+     - The filter that picked the top row of a MIM array compared shifted
+       coordinates with unshifted ones, so no top plate reached its bus
+       (lvs).
+     - The comparison uses the cell's own coordinates.
+   * - layout
+     - Magic's smallest via boxes leave 0.055 um of metal where the kit's
+       KLayout deck asks 0.085 um on two adjacent sides (m2.5, m3.4), and
+       small trunk ends and layer-change stacks fell under the metal 3 area
+       rule (drc).
+     - Metals reach 0.03 um past each via, trunks run 0.2 um past their last
+       via and stacks are 0.7 um long.
+   * - layout
+     - The kit generator leaves the varactor's n-well only 0.015 um past its
+       gate-contact poly (varac.5, drc).
+     - The generator is called with sub_surround 0.4.
+   * - layout
+     - The first floorplan put each device's top at its slot's top, so the
+       buses above it ran into the straps of the slot above (drc and lvs).
+     - Devices are placed below their own bus stack.
+   * - make layout
+     - Magic exits 0 after a script error, so a failed script left the old
+       GDS in place.
+     - make layout deletes the GDS first and fails when it is missing or the
+       log shows an error. A size that a generator refuses writes no layout.

@@ -17,8 +17,8 @@ class NetlistError(ValueError):
     pass
 
 
-def parse_device(line):
-    """Name, nets, model and parameters of one extracted device line."""
+def parse_device(line, extracted=True):
+    """Name, nets, model and parameters of one device line."""
     words = line.split()
     models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_")]
     if not models:
@@ -29,7 +29,7 @@ def parse_device(line):
         if not equals:
             raise NetlistError(f"unparsed parameter {word!r} in: {line.strip()}")
         params[key.lower()] = value
-    if "m" in params:
+    if extracted and "m" in params:
         raise NetlistError(f"a multiplier is already set in: {line.strip()}")
     return words[0], words[1:models[0]], words[models[0]], params
 
@@ -46,8 +46,55 @@ def canonical(nets, model, params):
     return nets, params
 
 
-def merge(text):
-    """The netlist with parallel identical devices merged."""
+def family(model):
+    """A model name without the width suffix that Magic adds to resistors."""
+    return re.sub(r"_\d+p\d+$", "", model.lower())
+
+
+def schematic_devices(text):
+    """Name, nets and model of each device of the schematic's subcircuit."""
+    devices, lines = [], []
+    for line in text.splitlines():
+        line = line.split("$")[0]
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line[:1] in ("X", "x"):
+            lines.append(line)
+    for line in lines:
+        name, nets, model, _ = parse_device(line, extracted=False)
+        devices.append((name.lower(), roles(nets, model), family(model)))
+    return devices
+
+
+def roles(nets, model):
+    """Nets in a form that ignores the order of a transistor's drain and source
+    and of a resistor's ends."""
+    nets = [net.lower() for net in nets]
+    if "fet" in model.lower() and len(nets) == 4:
+        return (tuple(sorted((nets[0], nets[2]))), nets[1], nets[3])
+    if "res" in model.lower() and len(nets) == 3:
+        return (tuple(sorted(nets[:2])), nets[2])
+    return tuple(nets)
+
+
+def names(groups, order, schematic):
+    """A schematic name for each merged device with the same model and nets,
+    so that probes and noise groups read the drawn core as the schematic."""
+    taken = {}
+    for key in order:
+        model, nets, _ = key
+        matches = sorted(name for name, s_nets, s_model in schematic
+                         if s_model == family(model) and s_nets == roles(nets, model))
+        if not matches:
+            continue
+        count = taken.get(matches[0], 0) + 1
+        taken[matches[0]] = count
+        groups[key]["name"] = matches[0] if count == 1 else f"{matches[0]}_{count}"
+
+
+def merge(text, schematic=""):
+    """The netlist with parallel identical devices merged, named after the
+    schematic's devices where one matches."""
     out, groups, order = [], {}, []
     for line in text.splitlines():
         if line[:1] not in ("X", "x"):
@@ -62,6 +109,9 @@ def merge(text):
             order.append(key)
             out.append(key)
         groups[key]["members"].append(params)
+
+    if schematic:
+        names(groups, order, schematic_devices(schematic))
 
     lines = []
     for item in out:
@@ -88,12 +138,12 @@ def devices(text):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge.py EXTRACTED.spice MERGED.spice")
-    source, target = (pathlib.Path(arg) for arg in sys.argv[1:])
+    if len(sys.argv) != 4:
+        sys.exit("usage: merge.py EXTRACTED.spice SCHEMATIC.spice MERGED.spice")
+    source, schematic, target = (pathlib.Path(arg) for arg in sys.argv[1:])
     try:
         text = source.read_text()
-        merged = merge(text)
+        merged = merge(text, schematic.read_text())
     except (OSError, NetlistError) as error:
         sys.exit(f"merge.py: {error}")
     target.write_text(merged)

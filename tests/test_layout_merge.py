@@ -25,7 +25,7 @@ C0 outp vss 6.2e-14
 
 
 def devices(text):
-    return [line.split() for line in text.splitlines() if line[:1] == "X"]
+    return [line.split() for line in text.splitlines() if line[:1] in ("X", "x")]
 
 
 def test_parallel_fingers_merge_with_their_junctions():
@@ -60,3 +60,19 @@ def test_capacitors_and_order_are_kept():
 def test_garbled_devices_fail(line):
     with pytest.raises(merge.NetlistError):
         merge.merge(EXTRACTED.replace("C0 outp", line + "\nC0 outp"))
+
+
+SCHEMATIC = """.subckt vco_core outp outn tail vdd vss
+xmt   tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2
++ ad=3.48 as=6.96 $ two fingers
+xvpa  gpa   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=2
+xrp0  xp0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
+.ends vco_core
+"""
+
+
+def test_merged_devices_take_the_schematic_names():
+    extracted = EXTRACTED.replace("C0 outp", "X7 nb0 xp0 vss sky130_fd_pr__res_high_po_0p35 l=50\nC0 outp")
+    merged = devices(merge.merge(extracted, SCHEMATIC))
+    # a second size on the same nets gets a suffix; MIMs with no match keep theirs
+    assert [line[0] for line in merged] == ["xmt", "xvpa", "xvpa_2", "X5", "X6", "xrp0"]
