@@ -42,8 +42,11 @@ def _bits(band):
 
 def core_nets(netlist):
     """Nets of the rated devices in the core's subcircuit, as the deck names them."""
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} does not exist")
     lines, inside, ports = [], False, []
-    for raw in pathlib.Path(netlist).read_text().splitlines():
+    for raw in path.read_text().splitlines():
         words = raw.split()
         if not words or words[0].startswith("*"):
             continue

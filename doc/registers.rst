@@ -190,13 +190,13 @@ A cold start sets icp from the count difference between DAC codes 8 and 56 in
 long windows, which measures the oscillator gain. The trim chosen brings
 Icp x Kvco nearest its value at 150 MHz/V by ratio, so the trim changes at the
 geometric means of adjacent trim gains (89.6, 126.8 and 179.3 MHz/V). The
-preset DAC steps 0.660 V between the two codes at tt (0.656 V at -40 C and
-0.665 V at 105 C, with its reference on vdd), so one count is 14.8 MHz/V and
-the changes fall at 6.06, 8.57 and 12.12 counts. The count bounds are the
+preset DAC steps 0.650 V between the two codes at tt and -40 C (0.659 V at
+105 C, with its reference on vdd, make cases on the extracted core), so one
+count is 15.0 MHz/V and the changes fall at 5.97, 8.44 and 11.94 counts. The count bounds are the
 parameters TRIM_X2_MAX, TRIM_X1P4_MAX and TRIM_X1_MAX in rtl/pll_ctrl_pkg.sv.
 
 The trims and the gains that read as each count difference are listed below.
-A gain within one count (14.8 MHz/V) of a change can read on either side of
+A gain within one count (15.0 MHz/V) of a change can read on either side of
 it, depending on the window phases.
 
 .. list-table::
@@ -207,19 +207,19 @@ it, depending on the window phases.
      - icp
      - Pump current
    * - 4 to 6
-     - up to 89 MHz/V
+     - up to 90 MHz/V
      - 11
      - x2
    * - 7 to 8
-     - 104 to 118 MHz/V
+     - 105 to 120 MHz/V
      - 10
      - x1.4
    * - 9 to 12
-     - 133 to 178 MHz/V
+     - 135 to 180 MHz/V
      - 01
      - x1
    * - 13 or more
-     - 192 MHz/V or more
+     - 195 MHz/V or more
      - 00
      - x0.7
 

@@ -30,11 +30,12 @@ package pll_ctrl_pkg;
   localparam int CAL_MIN_SPAN  = 4;       // counts between the two codes
 
   // Pump trim from the count difference between codes 8 and 56 in a long
-  // window. The DAC steps 0.660 V between the two codes at tt (0.656 V at
-  // -40 C, 0.665 V at 105 C), so one count is 14.8 MHz/V of oscillator gain.
+  // window. The DAC steps 0.650 V between the two codes at tt and -40 C and
+  // 0.659 V at 105 C, so one count is 14.8 to 15.0 MHz/V of oscillator gain.
   // The trims change at the geometric means of adjacent trim gains around
-  // 150 MHz/V (89.6, 126.8 and 179.3 MHz/V, or 6.06, 8.57 and 12.12 counts),
-  // so the largest difference kept by each trim is 88.8, 118.4 and 177.6 MHz/V.
+  // 150 MHz/V (89.6, 126.8 and 179.3 MHz/V, or 6.0, 8.5 and 12.0 counts), so
+  // the largest difference kept by each trim is 89 to 90, 119 to 120 and
+  // 178 to 180 MHz/V.
   localparam int TRIM_X2_MAX   = 6;
   localparam int TRIM_X1P4_MAX = 8;
   localparam int TRIM_X1_MAX   = 12;

@@ -148,9 +148,11 @@ corner.
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside CI) |
 | `make plots CORNER=tt` | the oscillator band plots in doc/plots |
 | `make unit` | the pytest suite of the measurement code, the model and the testbench helpers |
+| `make layout` | draws the oscillator core in Magic (layout/vco_core.tcl) into build/layout, checks its taps and redraws doc/plots/vco_core_layout.png |
+| `make extract` | `make layout`, then signoff's extraction of the core and its netlist with parallel fingers merged (build/layout/vco_core_merged.spice), which every bench of the PLL simulates |
 
-`make layout`, `make bringup` and `make datasheet` are not built yet and exit
-with an error that says so.
+`make bringup` and `make datasheet` are not built yet and exit with an error
+that says so.
 
 The plots in doc/plots are generated files. The tuning curves below come
 from `make plots CORNER=tt` (benches/vco.py).
@@ -174,14 +176,23 @@ silent in transient.
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
+The layout plot below is drawn from build/layout/vco_core.gds by
+layout/plot.py with the KLayout module (`make layout`), turned by 90 degrees
+with the tank ports at the left. doc/layout.rst describes the floorplan, the
+checks, the extracted parasitics and the re-centring on them.
+
+![Oscillator core layout](doc/plots/vco_core_layout.png)
+
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). signoff/koupresetpll.toml includes the locked limits in
 signoff/koupresetpll.limits.toml and the cells and benches in
 benches/benches.toml, and adds the logic bench, the block budget rows and the
-faults. signoff/vco_core.limits.toml holds the locked row of the drawn
-oscillator core, whose configuration comes with its layout. Only a run whose
+faults. signoff/vco_core.toml holds the drawn oscillator core to the locked
+row in signoff/vco_core.limits.toml (bench core, the tank swing of the
+extracted core with the coil model) and runs the kit's DRC, LVS and
+extraction on it, with the planted layout slip. Only a run whose
 last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
 every failing item on signoff/pending, which is the one list of what is not
 met or not built yet, with a reason each. crossings/crossings.toml holds the

@@ -41,8 +41,15 @@ attempts), so it was not kept.
 
 ## Where it stands
 
-What is left is the tank itself. At ff it swings rail to rail and 80 mV
-below ground because the core is deep in the voltage-limited regime (the
-tail gives 3.3 to 4.6 mA at ff against 1.9 mA at ss). The row stays on
-signoff/pending with 1.969 V until the tail current stops following the
-beta multiplier, which is the same open item as budget_vco_tail.
+The gate reference later became two stacked diodes, and the open bank
+plates now sit at its lower diode (vga, 0.77 to 0.84 V over the corners).
+On the re-centred extracted core the largest voltage is 1.942 V at ff and
+105 C and 1.972 V at ff and -40 C, where it is again the drain of a PMOS
+pair device at 80 mV below ground against its n-well at vdd (runs
+build/e3ff). Every other corner stays at 1.865 V or less.
+
+What is left is the tank itself. At ff it swings rail to rail because the
+core is deep in the voltage-limited regime (the tail gives 3.8 to 5.3 mA at
+ff against 2.2 mA at ss), so the row stays on signoff/pending with 1.972 V
+until the tail current stops following the beta multiplier, which is the
+same open item as budget_vco_tail.

@@ -52,11 +52,19 @@ kept.
 
 ## Where it stands
 
-With the gate reference as built, the vco bench on the schematic gives a
-ratio of 2.47 to 3.21 over tt, ss and ff at -40 and 105 C (pushing -296 to
--388 MHz/V, gain at lock 103 to 149 MHz/V, runs build/v6tt, build/v6ss,
-build/v6ff). Meeting the row at ff and 105 C, where the gain at lock is
-about 100 MHz/V, needs the tail current to move by less than about
-0.3 mA/V of supply. That takes a regulated supply or a cascoded reference
-for the core, a block the architecture does not have, so the row stays on
-signoff/pending with these figures.
+Two later changes, made for the jitter and for the extracted core, lowered
+the pushing. The gate reference became two stacked diodes with no resistor,
+so it follows the supply by about 0.1 V/V, and the bias block's beta
+multiplier was drawn at twice its width and length, which cut its own
+supply dependence. On the re-centred extracted core the vco bench gives
+-183 to -222 MHz/V against 114 to 147 MHz/V of gain at lock, a ratio of
+1.34 to 1.71 over tt, ss and ff at -40 and 105 C (runs build/e3tt,
+build/e3ss, build/e3ff). Stepping the core's supply and the bias block's
+supply apart at ss and 105 C (band 8, 0.886 V) gives -184 and -14 MHz/V:
+the tail current rises 3.2 mA for each volt, because the tail mirror keeps
+little voltage across it at 1.71 V.
+
+Meeting the row needs the tail current to move by less than about
+1.5 mA/V of supply at every corner. That takes a regulated supply or a
+cascoded tail for the core, for which 1.71 V leaves no headroom, so the row
+stays on signoff/pending with these figures.
