@@ -281,7 +281,8 @@ def dac_settle(bench, levels):
 # Loop filter as drawn
 # =============================================================================
 def drawn_filter(netlist_text):
-    """R1, C1, C2, R3 and C3 of the lpf cell from its kit devices at nominal sheet values."""
+    """R1, C1, C2, R3 and C3 of the lpf cell from its kit devices at nominal sheet values;
+    C3 is zero where the filter leaves it to the oscillator core."""
     found = re.search(r"(?ims)^\s*\.subckt\s+lpf\b(.*?)^\s*\.ends\b", netlist_text)
     if not found:
         raise spice.SimulationError("lpf is not a leaf of this netlist")
@@ -302,7 +303,8 @@ def drawn_filter(netlist_text):
             values[group] += SHEET_OHMS * l / w / m
         else:
             values[group] += MIM_FARADS * w * l * m
-    empty = [name for name, value in values.items() if value <= 0]
+    # C3 may lie wholly in the oscillator core, in the varactor load
+    empty = [name for name, value in values.items() if value <= 0 and name != "c3"]
     if empty:
         raise spice.SimulationError(f"lpf: no devices for {', '.join(empty)}")
     return values

@@ -19,10 +19,9 @@ xc1  int vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF
 * -----------------------------------------------------------------------------
 xc2  cp  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1     $ 0.3 pF
 xr3  cp  vctrl vss sky130_fd_pr__res_high_po w=1.41 l=11.8 $ 3 k
-* C3 totals 0.8 pF with the oscillator varactors on vctrl. An AC run of
-* vco_core, biased and not oscillating, puts 0.24 to 0.32 pF on vctrl over
-* 0.35 to 0.85 V, so 0.3 pF is taken near lock and 0.5 pF is drawn here.
-xc3  vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* C3 lies in the oscillator core, at the varactor wells: their well
+* capacitance and the core's own MIM give 0.8 pF on vctrl (the model
+* bench's varactor load), so none is drawn here.
 
 * wire loads
 cw_r1 r1b vss 4f

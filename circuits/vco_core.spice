@@ -68,10 +68,12 @@ xcvb  vgb   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * -----------------------------------------------------------------------------
 * Varactor well filter
 * -----------------------------------------------------------------------------
-* The wells draw the tank's second harmonic. A local MIM returns it to ground
-* inside the core, and the series resistor keeps it off the loop filter.
+* The wells draw the tank's second harmonic. Their own capacitance and a
+* local MIM return it to ground inside the core, and the series resistor
+* keeps it off the loop filter. Together they are the filter's C3, so the
+* MIM is only what the wells lack of 0.8 pF.
 xrv   vctrl vct   vss        sky130_fd_pr__res_high_po w=1.41 l=2.2
-xcv   vct   vss              sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcv   vct   vss              sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * -----------------------------------------------------------------------------
 * Capacitor bank, binary

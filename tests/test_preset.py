@@ -22,7 +22,12 @@ def test_drawn_filter_from_the_lpf_cell():
     assert values["r3"] == pytest.approx(325 * 11.8 / 1.41, rel=1e-9)
     assert values["c1"] == pytest.approx(2e-15 * 30 * 30 * 11, rel=1e-9)
     assert values["c2"] == pytest.approx(2e-15 * 12.1 * 12.1, rel=1e-9)
-    assert values["c3"] == pytest.approx(2e-15 * 15.6 * 15.6, rel=1e-9)
+    assert values["c3"] == 0.0
+
+
+def test_drawn_filter_reads_a_c3_where_one_is_drawn():
+    text = LPF.replace(".ends lpf", "xc3  vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6\n.ends lpf")
+    assert preset.drawn_filter(text)["c3"] == pytest.approx(2e-15 * 15.6 * 15.6, rel=1e-9)
 
 
 @pytest.mark.parametrize("text", ["", LPF.replace("xc1  int vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11",
