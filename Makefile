@@ -43,25 +43,25 @@ check-corner:
 	@case "$(TEMP)" in ""|-40|105|27|-40.0|105.0) ;; \
 	  *) echo "error: TEMP=$(TEMP) is outside the corners this IP is held to; use -40 or 105 (or leave it unset)" >&2; exit 2;; esac
 
-bench: $(DEPS) check-corner
+bench: $(DEPS) check-corner extract
 	@case " $(BENCHES) " in *" $(BLOCK) "*) ;; \
 	  *) echo "error: BLOCK=$(BLOCK) has no bench; use one of: $(BENCHES)" >&2; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) | tee $(SIMLOG) \
 	  || $(call UNMET,$(BLOCK))
 
-model: $(DEPS) check-corner
+model: $(DEPS) check-corner extract
 	@mkdir -p doc/plots
 	JITTER_PLOT=$(CURDIR)/doc/plots/phase_noise_$(CORNER).png LOOP_STANDINS=$(STANDINS) \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) | tee $(SIMLOG) \
 	  || $(call UNMET,model)
 
-loop: $(DEPS) check-corner
+loop: $(DEPS) check-corner extract
 	@mkdir -p doc/plots
 	@echo "the loop bench prints each stage as it starts and ends in $(call PROGRESS,loop)"
 	LOOP_CYCLES=40 LOOP_PLOT=$(CURDIR)/doc/plots/lock_transient_$(CORNER).png LOOP_STANDINS=$(STANDINS) \
 	  $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) | tee $(SIMLOG) || $(call UNMET,loop)
 
-plots: $(DEPS) check-corner
+plots: $(DEPS) check-corner extract
 	@mkdir -p doc/plots
 	VCO_PLOT=$(CURDIR)/doc/plots/vco_tuning_$(CORNER).png \
 	  $(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) | tee $(SIMLOG) \
@@ -73,13 +73,13 @@ plots: $(DEPS) check-corner
 logic: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic -j 1 || $(UNMET)
 
-cases: $(DEPS)
+cases: $(DEPS) extract
 	$(PYTHON) benches/logic_cases.py
 
 # -----------------------------------------------------------------------------
 # Corner crossings, outside CI (BLOCKS="dac bias" reruns some and keeps the rest)
 # -----------------------------------------------------------------------------
-crossings: $(DEPS)
+crossings: $(DEPS) extract
 	$(PYTHON) benches/crossings.py $(BLOCKS)
 
 # -----------------------------------------------------------------------------

@@ -488,6 +488,15 @@ check or script run named in its cause.
        1.49 nH, varactors m = 26 to 36 with their coupling MIMs, bank units
        trimmed for equal steps, and the tail mirror ratio raised from 33.75
        to 44 to keep the swing with the smaller coil (build/e3).
+   * - vco_core, lpf
+     - The core's 1.0 pF well MIM and the larger varactors' wells added to
+       the filter's C3, which the model bench measured as 1.67 pF of
+       varactor load at ff against 0.8 pF planned. C2 and C3 together then
+       stood at a ninth of C1 instead of a twentieth, and the phase margin
+       fell from 59.5 to 48.0 deg at ff and 48.1 deg at tt (bench model at
+       ff, build/m3ff, and bench loop at tt, build/l1tt).
+     - C3 now lies in the core: the wells and a 0.16 pF MIM at them make
+       the 0.8 pF, and the lpf draws no C3.
    * - layout
      - vm = 26 on a varactor cannot be matched by LVS, which multiplies only
        by m.
