@@ -56,7 +56,7 @@ named in the README's results.
        via stacks of the straps that change layer at the column edge, and
        fails lvs.
 
-The area is 71,163 um2 (156.8 x 455.6 um in Magic).
+The area is 69,132 um2 (156.8 x 442.6 um in Magic).
 
 3. Extracted netlist for simulation
 ===================================
