@@ -497,6 +497,16 @@ check or script run named in its cause.
        ff, build/m3ff, and bench loop at tt, build/l1tt).
      - C3 now lies in the core: the wells and a 0.16 pF MIM at them make
        the 0.8 pF, and the lpf draws no C3.
+   * - loop bench
+     - On the re-centred core the loop at ss took the x1 pump trim (gain at
+       lock 125 to 130 MHz/V, just above the x1.4 boundary), so its bandwidth
+       fell to 2.54 MHz. The settling run's 1.6 us ended inside the slow tail
+       of the filter's int node, at -79 ppm, so it was run again twice as
+       long and the bench passed its 30-minute limit in CI (bench loop at
+       ss, clean-clone run of commit 9f30d00). A 2.4 us copy of the same
+       deck, read with the bench's own settling rule, settled at 1.63 us.
+     - The settling run lasts 2.0 us, and the loop bench is allowed 40
+       minutes.
    * - layout
      - vm = 26 on a varactor cannot be matched by LVS, which multiplies only
        by m.

@@ -139,11 +139,12 @@ the shares are those of the variance.
 4. Results
 ==========
 
-The table below gives the figures of the model bench on the schematic of the
-final oscillator core (tail mirror ratio 33.75, 20 k gate filter) at each
-corner, from ``signoff sim signoff/koupresetpll.toml model --corner C`` with
-the run folders build/chk_model_ss2 (ss) and build/chk_model_ttff (tt and ff).
-Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
+The table below gives the figures of the model bench on the extracted
+oscillator core (re-centred, coil 1.49 nH, tail mirror ratio 44, gate bias on
+two diodes, bias block's beta multiplier at twice its size) at each corner,
+from ``signoff sim signoff/koupresetpll.toml model --corner C`` with the run
+folders build/m4ss, build/m4tt and build/m4ff. Only the slow corner is held
+to the specification's 1.5 ps (stretch 1.1 ps).
 
 .. list-table::
    :header-rows: 1
@@ -153,62 +154,62 @@ Only the slow corner is held to the specification's 1.5 ps (stretch 1.1 ps).
      - tt (1.80 V, 27 C)
      - ff (1.89 V, -40 C)
    * - jitter_ps
-     - 1.944
-     - 3.803
-     - 5.942
+     - 1.032
+     - 1.647
+     - 2.693
    * - jitter_bias_ps (share)
-     - 1.851 (91 %)
-     - 3.676 (93 %)
-     - 5.764 (94 %)
+     - 0.938 (82 %)
+     - 1.545 (88 %)
+     - 2.541 (89 %)
    * - jitter_osc_ps (share)
-     - 0.496 (6.5 %)
-     - 0.947 (6.2 %)
-     - 1.433 (5.8 %)
+     - 0.326 (10.0 %)
+     - 0.540 (10.8 %)
+     - 0.883 (10.8 %)
    * - jitter_cp_ps (share)
-     - 0.311 (2.6 %)
-     - 0.227 (0.4 %)
-     - 0.158 (0.1 %)
+     - 0.272 (6.9 %)
+     - 0.174 (1.1 %)
+     - 0.124 (0.2 %)
    * - jitter_filter_ps
-     - 0.095
-     - 0.075
-     - 0.055
+     - 0.082
+     - 0.054
+     - 0.041
    * - jitter_div_ps
-     - 0.015
+     - 0.014
      - 0.012
      - 0.010
    * - Free-running L at 1 MHz, all groups (dBc/Hz)
-     - -83.9
-     - -77.2
-     - -73.4
+     - -91.8
+     - -84.6
+     - -79.8
    * - Same without the bias block (dBc/Hz)
-     - -95.6
-     - -89.6
-     - -86.4
+     - -101.3
+     - -94.4
+     - -89.9
    * - Pushing (MHz/mA)
-     - -136
-     - -160
-     - -173
+     - -88
+     - -94
+     - -101
    * - Gamma_rms, Gamma_dc
-     - 0.783, -0.010
-     - 0.842, -0.011
-     - 0.917, -0.017
+     - 0.740, 0.015
+     - 0.783, -0.016
+     - 0.830, -0.027
    * - Loop bandwidth (MHz), phase margin (deg)
-     - 3.40, 61.8
-     - 3.50, 61.6
-     - 3.36, 59.5
+     - 2.54, 61.6
+     - 3.47, 59.9
+     - 3.55, 57.8
 
-The noise of the bias block's beta multiplier dominates at every corner. It
-reaches the tank through the 100 uA reference, the tail mirror and the
-pushing of the tail current. The free-running phase noise at 1 MHz lies well
-above the -110 to -120 dBc/Hz usual for a 5 GHz LC oscillator for the same
-reason. At ss the tail runs short of headroom at 105 C, which lowers its
-pushing, so the slow corner gives the smallest figure, and the jitter row,
-held at ss, stays on signoff/pending at 1.94 ps.
-
-A larger tail mirror (ratio 38.6 with a 50 k gate filter) reached 1.133 ps
-at ss, 2.273 ps at tt and 3.672 ps at ff in the same bench, but the closed
-loop lost lock with it and that core was taken back (doc/failures.rst,
-doc/attempts/jitter.md).
+The noise of the bias block's beta multiplier still dominates at every
+corner. It reaches the tank through the 100 uA reference, the tail mirror
+and the pushing of the tail current. Three changes made with the drawn core
+lowered it from the schematic core's 1.944 ps at ss (3.803 ps at tt,
+5.942 ps at ff). The beta multiplier and its mirrors were drawn at twice
+their width and length, which quarters their flicker density. The smaller
+coil and larger varactors of the re-centred core lower the pushing by the
+tail current from -136 to -173 MHz/mA to -88 to -101 MHz/mA. The varactor
+gates hang on two diodes instead of resistors, so the reference current's
+flicker hardly reaches them. A first gate reference through resistors had
+raised the estimate at tt to 6.63 ps (doc/failures.rst). The jitter row,
+held at ss, is met at 1.03 ps, inside the stretch of 1.1 ps.
 
 5. Limits of the estimate
 =========================
@@ -218,8 +219,10 @@ frozen bias point of the oscillator is a DC solution, so the tail node does
 not follow the cycle, and the common-mode injection into the tank is left
 out of the ISF. The pushing gain is measured at DC, which holds well below
 the tank's amplitude bandwidth of several hundred MHz. The noise of the
-varactor gate bias string reaches the frequency in the same way as vctrl
-noise and is not counted. The CML buffer lies outside the loop and its noise
+varactor gate reference's own diodes reaches the frequency in the same way
+as vctrl noise and is not counted. Its share through the reference current
+is in the pushing gain, which the pushing run measures with the reference
+current stepped. The CML buffer lies outside the loop and its noise
 is not in the figure.
 
 At ff and -40 C the kit model returns NaN channel noise for the pump's

@@ -210,13 +210,12 @@ The preset stage adds the figures below to the model bench.
 ==========
 
 The table below gives the figures of `signoff sim signoff/koupresetpll.toml
-model` at each corner. The ss and ff columns come from runs of the merged
-tree (build/chk_model_ss and build/chk_model_ff, 2026-12-20), and the tt
-column from the run that set the present counting rules (build/rules_model),
-made before the DAC's current was turned off outside preset, so its
-relock_dac_us is the code step and not the wake. coldstart_us includes a lock
-group spoiled by the settling tail where it is near 95 us, because lock is
-tested on fixed groups of four windows from the release.
+model` at each corner on the extracted oscillator core, from the run folders
+build/m4tt, build/m4ss and build/m4ff. The vco bench now holds vctrl on C1
+through the loop filter as the counted run does, so counted_offset_ppm is
+the remaining difference of the two runs. coldstart_us includes a lock group
+spoiled by the settling tail where it is near 95 us, because lock is tested
+on fixed groups of four windows from the release.
 
 .. list-table::
    :header-rows: 1
@@ -226,62 +225,64 @@ tested on fixed groups of four windows from the release.
      - ss
      - ff
    * - preset_error_own_pct
-     - -0.079
-     - +0.082
-     - -0.241
+     - -0.138
+     - +0.106
+     - -0.221
    * - preset_error_cold_hot_pct
-     - -3.82
-     - -4.52
-     - -2.75
+     - -2.61
+     - -3.13
+     - -2.11
    * - preset_error_hot_cold_pct
-     - +4.17
-     - +4.89
-     - +2.50
+     - +2.83
+     - +3.31
+     - +2.04
    * - counted_offset_ppm
-     - +601
-     - +56
-     - +1289
+     - -306
+     - -232
+     - -420
    * - vctrl_ripple_mv
-     - 58
-     - 36
-     - 85
+     - 32
+     - 18
+     - 48
    * - release_phase_ps
-     - 824
-     - 141
-     - -571
+     - -133
+     - 162
+     - -534
    * - relock_bias_us
-     - 0.067
-     - 0.083
-     - 0.053
+     - 0.096
+     - 0.106
+     - 0.082
    * - relock_dac_us
-     - 0.204
-     - 0.359
-     - 0.218
+     - 0.276
+     - 0.351
+     - 0.214
    * - relock_own_us
-     - 1.15
-     - 1.15
-     - 0.95
+     - 1.04
+     - 1.36
+     - 0.98
    * - relock_us
-     - 2.84 (not settled)
-     - 3.01 (not settled)
-     - 2.84 (not settled)
+     - 2.94 (not settled)
+     - 3.02 (not settled)
+     - 2.86 (not settled)
    * - coldstart_us
-     - 95.3
      - 82.2
      - 95.3
+     - 82.2
 
 7. Preset across temperature and supply
 =======================================
 
 A code calibrated at one end of temperature and supply and used at the other
-misses 5.0 GHz by 4 to 7 %, four times the specification's 1 % or more, so
-preset_error and relock_time are not met. A band covers about 3 % over the
+misses 5.0 GHz by 2.0 to 3.3 % on the extracted core (4 to 7 % on the
+schematic core before it was drawn), twice the specification's 1 % or more,
+so preset_error and relock_time are not met. A band covers about 3 % over the
 control window, so the stored band cannot reach 5.0 GHz at the other end and
 the relock never settles. The search and interpolation are not the cause,
 because the own-condition error stays within one count of the calibration.
 
-At a fixed band and vctrl the oscillator runs about 5.4 % slower at 1.89 V
-and 105 C than at 1.71 V and -40 C. Held runs of the oscillator bench at tt,
+On the schematic core before it was drawn, at a fixed band and vctrl the
+oscillator ran about 5.4 % slower at 1.89 V and 105 C than at 1.71 V and
+-40 C. Held runs of the oscillator bench at tt,
 band 6 and 0.75 V, with the tail mirror fed from a fixed current instead of
 the bias block, give the frequencies in the table below.
 

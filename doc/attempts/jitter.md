@@ -85,3 +85,13 @@ figure given on signoff/pending. The bias references carry most of it
 through the tail. A
 quieter beta multiplier in the bias block, which lies outside the oscillator
 core, would remove most of it.
+
+## Met with the drawn core
+
+The row was met once the core was drawn and re-centred on its extracted
+netlist: 1.032 ps at ss (model bench, build/m4ss), with 1.647 ps at tt and
+2.693 ps at ff. The beta multiplier of the bias block was drawn at twice its
+width and length, the re-centred core's pushing by the tail current fell to
+-88 MHz/mA at ss, and the varactor gates moved to a two-diode reference that
+the reference current's flicker hardly reaches. doc/jitter.rst gives the
+figures by source.
