@@ -315,7 +315,7 @@ settled with its layout.
      - Core deep in the voltage-limited regime
      - ff at 105 C and 1.71 V: tank -0.03 to 1.49 V, tail 3.6 mA of 5.5 mA
      - minor
-     - Not moved. The phase noise by source puts 85 to 95 % of the jitter
+     - Not moved. The phase noise by source puts 82 to 89 % of the jitter
        in the bias block's flicker through the tail, not in the tank's own
        noise, and the tail current spans 2.2 to 5.3 mA over the corners, so
        a core at the regime edge at ff would fall under the 0.9 V swing at

@@ -65,54 +65,61 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit fc62766 on
-2026-12-20 (.ci/run with an empty HOME on an idle 8-core machine, 2254 s,
-ending SIGNOFF OPEN with every failing item on signoff/pending), read from its
-build/signoff/koupresetpll/spec. The same loop figures came from the separate
-bench runs build/chk_loop5tt, chk_loop5ss and chk_loop5ff of the same circuits.
-A row marked model comes from the loop equations fed by block simulations at
-the same corner, and every other figure comes from the schematic (transistors
-with junction areas and estimated wire loads). Nothing comes from an extracted
-layout yet. The jitter figure is an estimate from simulated sensitivities and
+The figures below come from the clean-clone CI run of commit 4efe56a on
+2026-12-21 (.ci/run with an empty HOME on an idle 8-core machine, 2655 s,
+ending SIGNOFF OPEN for both configurations with every failing item on
+signoff/pending), read from its build/signoff/koupresetpll/spec and
+build/signoff/vco_core/spec. Every bench of the PLL simulates the drawn
+oscillator core as extracted from its layout (capacitance only, parallel
+fingers merged, doc/layout.rst), and every other block from its schematic
+(transistors with junction areas and estimated wire loads). A row marked
+model comes from the loop equations fed by block simulations at the same
+corner. The jitter figure is an estimate from simulated sensitivities and
 device noise (doc/jitter.rst), because ngspice has no periodic noise analysis
 and its devices are silent in transient.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.459 GHz, 5.375 GHz, 36.4 % | worst at ss and -40 C, ff and 105 C, ss and -40 C | schematic, bench vco | met |
-| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 3.36 to 3.50 MHz, 59.5 deg or more | tt, ss, ff | model, bench model | met |
-| jitter, jitter_stretch | at most 1.5 ps at ss (1.1 stretch) | 1.94 ps (3.80 ps at tt, 5.94 ps at ff) | ss | model estimate, bench model | missed, on signoff/pending |
-| preset_error | at most 1 % | own condition -0.22 %, +0.04 %, -0.24 % (tt, ss, ff); calibrated at one temperature and supply end and preset at the other, 3.1 % (ff) to 5.5 % (ss) | tt, ss, ff | model, bench model | missed, on signoff/pending |
-| relock_time | at most 2 us | across the ends not settled, lower bounds 2.84 to 3.01 us; own condition about 1 us | tt, ss, ff | model, bench model | missed, on signoff/pending |
-| cold_start_time | at most 100 us | 82.2 us | tt, ss, ff | model, bench model | met |
-| reference_spur, reference_spur_stretch | at most -40 dBc at ss (-45 stretch) | -89.5 dBc | ss | schematic, bench pfdcp | met |
+| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.700 GHz, 5.381 GHz, 65.1 % | worst at tt and -40 C, ff and 105 C, ss and -40 C | extracted core, bench vco | met |
+| core_swing (vco_core) | at least 0.9 V | 1.032 V | ss and 105 C | extracted core with the coil model, bench core | met |
+| osc_device_voltage (own) | at most 1.95 V | 1.970 V | ff and -40 C | extracted core, bench vco | missed, on signoff/pending |
+| osc_pushing (own) | at most 1 | 1.67 (1.30 to 1.67) | ss and 105 C | extracted core, bench vco | missed, on signoff/pending |
+| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 2.54 to 3.55 MHz, 57.8 deg or more | tt, ss, ff | model with the extracted core, bench model | met |
+| jitter, jitter_stretch | at most 1.5 ps at ss (1.1 stretch) | 1.03 ps (1.65 ps at tt, 2.69 ps at ff) | ss | model estimate with the extracted core, bench model | met |
+| preset_error | at most 1 % | own condition -0.14 %, +0.11 %, -0.22 % (tt, ss, ff); calibrated at one temperature and supply end and preset at the other, 2.0 % (ff) to 3.3 % (ss) | tt, ss, ff | model with the extracted core, bench model | missed, on signoff/pending |
+| relock_time | at most 2 us | across the ends not settled, lower bounds 2.86 to 3.02 us; own condition 0.98 to 1.36 us | tt, ss, ff | model with the extracted core, bench model | missed, on signoff/pending |
+| cold_start_time | at most 100 us | 95.3 us | ss and ff | model with the extracted core, bench model | met |
+| reference_spur, reference_spur_stretch | at most -40 dBc at ss (-45 stretch) | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met |
 | static_phase_error | at most 60 ps with mismatch | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
 | static_phase_temp_ends (own) | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 5 | schematic, bench pfdcp | met |
-| power | at most 36 mW at tt | 18.0 mW | tt | schematic, transistor run of bench loop | met |
-| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | transistor and settling runs of bench loop | met |
-| model_agreement | at most 20 % | 2.19 %, 2.14 %, 11.8 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | met |
+| power | at most 36 mW at tt | 19.2 mW | tt | extracted core, transistor run of bench loop | met |
+| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | extracted core, transistor and settling runs of bench loop | met |
+| model_agreement | at most 20 % | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff)STATUS |
 | logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
-| dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.333 V, 1.166 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
-| divider_ratio_low, divider_ratio_high, bias_start, buf_swing, buf_duty, buf_tail_margin (own) | ratio 32, at most 0.2 us, at least 0.6 V, 48 to 52 %, at least 0 mV | 32, 0.086 us, 0.897 V, 49.9 %, 143 mV | every corner (bias at both temperature ends) | schematic, benches divider, bias and buf | met |
+| dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.331 V, 1.165 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
+| divider_ratio_low, divider_ratio_high, bias_start, buf_swing, buf_duty, buf_tail_margin (own) | ratio 32, at most 0.2 us, at least 0.6 V, 48 to 52 %, at least 0 mV | 32, 0.106 us, 0.896 V, 49.9 %, 143 mV | every corner (bias at both temperature ends) | schematic, benches divider, bias and buf | met |
 
-The faults lpf_r1_slip, cp_replica_slip and band_search_slip were each caught
-in the same run (faults check, 818 s).
+The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
+the planted layout slip caught by lvs, and drc open on the one tool row for
+Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
+violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
+were each caught in the PLL's run (faults check, 826 s).
 
 The closed loop of each corner is summarised below, from the same CI run
-(bench loop). The
-transistor run starts on the band and DAC code nearest lock, releases the
-dividers and PFD on a reference edge, steps the reference 200 ps with the
-sign of the release error and lasts ten reference cycles. The settling run
-keeps the PFD, pump, filter and DAC as transistors, with the oscillator and
-dividers behavioural: the oscillator follows the band's curve measured at
-that corner, moved through the transistor run's held frequency.
+(bench loop). The transistor run starts on the band and DAC code nearest
+lock, releases the dividers and PFD on a reference edge, steps the reference
+200 ps with the sign of the release error and lasts ten reference cycles. The
+settling run keeps the PFD, pump, filter and DAC as transistors, with the
+oscillator and dividers behavioural: the oscillator follows the band's curve
+measured on the extracted core at that corner, moved through the transistor
+run's held frequency.
 
 | Corner | First phase error | After 10 cycles | Settled in | Runs apart | Power |
 |---|---|---|---|---|---|
-| tt | 241 ps | 61 ps | 0.93 us | 11.4 ps | 18.0 mW |
-| ss | 350 ps | 137 ps | 0.95 us | 17.0 ps | 15.1 mW |
-| ff | -768 ps | -523 ps | 0.88 us | 6.8 ps | 21.0 mW |
+| tt | -336 ps | -182 ps | 0.77 us | 18.6 ps | 19.2 mW |
+| ss | 364 ps | 237 ps | 1.64 us | 16.4 ps | 16.1 mW |
+| ff | -738 ps | -424 ps | 1.17 us | 29.7 ps | 22.2 mW |
 
 The first phase error is the release error left by the divider's reset state
 plus the 200 ps reference step. The phase errors come from the transistor run,
@@ -129,11 +136,12 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make loop CORNER=tt` took 27.3 minutes on a loaded 8-core machine during
-this work, against the bench's 30-minute limit, and its transistor run has
-since gained 40 ns of preset before the release. It prints each stage's start
-and elapsed time in its progress log, whose path it names, and a time-out is
-reported as a time-out. Cutting its time is still open (signoff/pending).
+`make loop CORNER=tt` took 27.3 minutes on a loaded 8-core machine before its
+transistor run gained 40 ns of preset and its settling run grew from 1.6 to
+2.0 us, so the loop bench is now allowed 40 minutes. It prints each stage's
+start and elapsed time in its progress log, whose path it names, and a
+time-out is reported as a time-out. Cutting its time is still open
+(signoff/pending).
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -154,8 +162,11 @@ corner.
 `make bringup` and `make datasheet` are not built yet and exit with an error
 that says so.
 
-The plots in doc/plots are generated files. The tuning curves below come
-from `make plots CORNER=tt` (benches/vco.py).
+The plots in doc/plots are generated files, redrawn at commit 4efe56a on the
+extracted core. The tuning curves below come from benches/vco.py at tt
+(`VCO_PLOT=doc/plots/vco_tuning_tt.png signoff sim signoff/koupresetpll.toml
+vco --corner tt`, run build/plot_vco, the bench that `make plots CORNER=tt`
+runs).
 
 ![Oscillator bands at tt and -40 C](doc/plots/vco_tuning_tt_-40C.png)
 ![Oscillator bands at tt and 105 C](doc/plots/vco_tuning_tt_105C.png)
@@ -163,14 +174,16 @@ from `make plots CORNER=tt` (benches/vco.py).
 The lock transient below comes from benches/loop.py at tt with the sign-off
 length of ten transistor cycles (`LOOP_PLOT=doc/plots/lock_transient_tt.png
 signoff sim signoff/koupresetpll.toml loop --corner tt`, run build/plot_loop_tt
-at commit fc62766), with the transistor run and the settling run on one time
+at commit 4efe56a), with the transistor run and the settling run on one time
 axis. `make loop CORNER=tt` draws the same plot from 40 transistor cycles; it
 was not run for this one.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The phase noise by source below comes from `make model CORNER=ss`
-(benches/noise.py). It is an estimate from simulated sensitivities and device
+The phase noise by source below comes from benches/noise.py at ss
+(`JITTER_PLOT=doc/plots/phase_noise_ss.png signoff sim
+signoff/koupresetpll.toml model --corner ss`, run build/plot_model_ss, the
+bench that `make model CORNER=ss` runs). It is an estimate from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
 silent in transient.
 
@@ -201,15 +214,16 @@ corner crossings, which `make crossings` runs outside CI.
 ## 5. Verification
 
 .ci/run installs what it uses and calls `make test`, which runs the unit
-tests, `signoff run` on every configuration in signoff/ and prints
-signoff/pending. The clean-clone run of commit 1ee5c0b (empty HOME, idle
-8-core machine, 2026-12-20) took 1970 s: a few seconds of unit tests, 1202 s
-for the benches of the spec check, where the loop bench's settling run (about
-13 minutes a corner) is the longest path, and 755 s for the three faults,
-where lpf_r1_slip runs the model bench again. That is 2.8 minutes over the
-30-minute aim. The run of commit fc62766 on the same machine, with the same
-circuits and figures, took 2254 s. The loop's speed is listed on
-signoff/pending.
+tests, draws and extracts the oscillator core (`make extract`), runs
+`signoff run` on every configuration in signoff/ and prints signoff/pending.
+The clean-clone run of commit 4efe56a (empty HOME, idle 8-core machine,
+2026-12-21) took 2655 s: 9 s of unit tests, 1590 s for the benches of the
+PLL's spec check, where the loop bench (its 2.0 us settling run beside the
+transistor run) is the longest path, 826 s for the PLL's three faults, where
+lpf_r1_slip runs the model bench again, and about 4 minutes for the drawn
+core's configuration. That is 14 minutes over the 30-minute aim. The
+previous run of this flow, on the schematic core, took 1970 s. The loop's
+speed is listed on signoff/pending.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
