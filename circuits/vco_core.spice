@@ -4,7 +4,7 @@
 .subckt vco_core outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
 
 * -----------------------------------------------------------------------------
-* Tail mirror, 100 uA in, 3 mA out
+* Tail mirror, ratio 44
 * -----------------------------------------------------------------------------
 xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=2
 + ad=6.96  as=13.92 pd=48.58 ps=97.16 $ two 24 um fingers, as the tail's
@@ -31,7 +31,7 @@ xmn2  outn  outp  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 * -----------------------------------------------------------------------------
 * Varactors
 * -----------------------------------------------------------------------------
-* The gates are AC-coupled and split into two groups biased 0.5 V apart, so the
+* The gates are AC-coupled and split into two groups biased 0.7 V apart, so the
 * gain is spread over the 0.35 to 1.35 V window instead of peaking near 0.4 V.
 * A short gate (l = 0.18) gives the varactor a Q of 6 to 15 at 5 GHz, against
 * 1 to 3 for the default l = 0.5.

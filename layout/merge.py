@@ -3,7 +3,7 @@
 # merge.py  Parallel fingers of an extracted netlist as one device
 # =============================================================================
 """Magic extracts every finger and every varactor gate as its own device, so
-the drawn core holds about 300 devices where the schematic has 60, and each
+the drawn core holds nearly 400 devices where the schematic has 56, and each
 transient runs several times slower. Fingers with the same model, size and
 nets are written here as one device with m, keeping every capacitor."""
 import pathlib
