@@ -80,8 +80,8 @@ def body(offsets, runs, stop, band=None):
     fb = clock("fb", [START + k * PERIOD + offset for k, offset in enumerate(offsets)])
 
     if band is None:
-        load = ("xvco_in ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8"
-                " ad=6.96 as=8.7 pd=50.32 ps=62.9")
+        load = ("xvco_in ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2"
+                " ad=6.96 as=13.92 pd=48.58 ps=97.16")
     else:
         bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
         load = (f"xvco tankp tankn vctrl {bits} ld_vco 0 vdd 0 vco\n"
@@ -99,7 +99,10 @@ def body(offsets, runs, stop, band=None):
     voltage, resistance, initial, _ = runs[0]
 
     return f"""
-.options method=trap
+* Plain Newton from zero can overflow the varactor model's log(cosh) at the
+* oscillator's current-fed gate bias, so the operating point starts with gmin
+* stepping.
+.options method=trap noopiter
 .param vh={voltage} rh={resistance} vic={initial}
 
 * -----------------------------------------------------------------------------

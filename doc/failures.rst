@@ -507,6 +507,15 @@ check or script run named in its cause.
        deck, read with the bench's own settling rule, settled at 1.63 us.
      - The settling run lasts 2.0 us, and the loop bench is allowed 40
        minutes.
+   * - pfdcp bench
+     - At the crossing ss_passive_low the spur deck's operating point
+       overflowed the varactor model's log(cosh) at the current-fed gate
+       bias, and the crossing gave no spur figure (make crossings at
+       c66717f). Its stand-in for the core's mirror diode was also still
+       drawn with eight fingers.
+     - The deck starts its operating point with gmin stepping, as the vco
+       and bias decks do, and the stand-in has the core's two fingers. At ss
+       the bench's figures are unchanged (24.0 ps, -76.1 dBc).
    * - layout
      - vm = 26 on a varactor cannot be matched by LVS, which multiplies only
        by m.
