@@ -231,8 +231,10 @@ The control logic's rules and ports are in the control logic document
 device noise), doc/preset.rst (counted frequency, preset, relock and cold
 start) and doc/agreement.rst (the model's agreement with the transistor run).
 doc/crossings.rst holds each block's shortest bench at the corner crossings,
-run by `make crossings` outside CI at the commit it names (fc62766, the
-final oscillator core), where every row held. The design reviews'
+run by `make crossings` outside CI on the extracted core at c66717f, with the
+pfdcp bench run again at 8fe1a8e. Every row held there but the two own rows
+of the core already on signoff/pending (osc_pushing at every crossing,
+osc_device_voltage at 1.956 V at ff with the passives high). The design reviews'
 findings and the test or run that covers each are in doc/design_review.rst,
 the design failures met while building are in doc/failures.rst, and the
 recorded attempts at the rows still missed are in doc/attempts.
