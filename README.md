@@ -216,14 +216,16 @@ corner crossings, which `make crossings` runs outside CI.
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, draws and extracts the oscillator core (`make extract`), runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
-The clean-clone run of commit 4efe56a (empty HOME, idle 8-core machine,
-2026-12-21) took 2655 s: 9 s of unit tests, 1590 s for the benches of the
-PLL's spec check, where the loop bench (its 2.0 us settling run beside the
-transistor run) is the longest path, 826 s for the PLL's three faults, where
+The clean-clone run of commit 8fe1a8e (empty HOME, 8-core machine, with one
+crossing run of the pfdcp bench beside it for its first minutes, 2026-12-21)
+took 2168 s: 9 s of unit tests, 1273 s for the benches of the PLL's spec
+check, where the loop bench (its 2.0 us settling run beside the transistor
+run) is the longest path, 672 s for the PLL's three faults, where
 lpf_r1_slip runs the model bench again, and about 4 minutes for the drawn
-core's configuration. That is 14 minutes over the 30-minute aim. The
-previous run of this flow, on the schematic core, took 1970 s. The loop's
-speed is listed on signoff/pending.
+core's configuration. That is 6 minutes over the 30-minute aim. Its figures
+equal those of the run of 4efe56a above (2655 s), which differed only in the
+pfdcp bench's operating-point start. The loop's speed is listed on
+signoff/pending.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
