@@ -187,12 +187,13 @@ TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter")
 # =============================================================================
 # Block measurements
 # =============================================================================
-def dac_levels(bench):
-    """DAC output voltage for every code, preset on, into the real filter."""
+def dac_levels(bench, codes=range(64), name="dac_levels"):
+    """DAC output voltage for each code, preset on, into the real filter."""
+    codes = list(codes)
     commands = []
-    for code in range(64):
-        for name, level in zip(("c5", "c4", "c3", "c2", "c1", "c0"), bits(code, 6)):
-            commands.append(f"alter v{name} = {level * bench.vdd}")
+    for code in codes:
+        for node, level in zip(("c5", "c4", "c3", "c2", "c1", "c0"), bits(code, 6)):
+            commands.append(f"alter v{node} = {level * bench.vdd}")
         commands += ["op", f"let dac_{code:02d} = v(int)", f"print dac_{code:02d}"]
     body = f"""
 vpll vdd 0 {{vdd}}
@@ -211,8 +212,44 @@ xcp   0 vdd 0 vdd cp 0 0 0 ib_cp vdd 0 cp
 rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands="\n".join(commands))
-    values = bench.run("dac_levels", body, [f"dac_{code:02d}" for code in range(64)], tops=False)
-    return np.array([values[f"dac_{code:02d}"] for code in range(64)])
+    values = bench.run(name, body, [f"dac_{code:02d}" for code in codes], tops=False)
+    return np.array([values[f"dac_{code:02d}"] for code in codes])
+
+
+def start_code(bench, curve, codes=64):
+    """Code whose DAC level on the band curve comes nearest the target, and
+    the levels run to find it (V by code).
+
+    The DAC rises with the code, so a few codes a deck bracket the target
+    instead of a sweep of all 64. Where the levels run do not rise, or the
+    target lies above the last code, the whole sweep is run as before.
+    """
+    levels = {}
+
+    def run(wanted):
+        wanted = sorted(set(wanted) - set(levels))
+        if wanted:
+            levels.update(zip(wanted, dac_levels(bench, wanted, f"dac_levels_{len(levels)}")))
+        known = [levels[code] for code in sorted(levels)]
+        return bool(np.all(np.diff(known) > 0))
+
+    def frequency(code):
+        return float(np.interp(levels[code], curve[:, 0], curve[:, 1]))
+
+    low, high = 0, codes - 1
+    rising = run(np.linspace(low, high, 5).round().astype(int))
+    while rising and high - low > 1 and frequency(low) < F_TARGET <= frequency(high):
+        probes = [int(code) for code in np.unique(np.linspace(low, high, 5).round())[1:-1]]
+        rising = run(probes)
+        low = max([low] + [code for code in probes if frequency(code) < F_TARGET])
+        high = min([high] + [code for code in probes if frequency(code) >= F_TARGET])
+    if not rising or frequency(codes - 1) < F_TARGET:
+        run(range(codes))
+        f_code = np.array([frequency(code) for code in range(codes)])
+        return int(np.argmin(np.abs(f_code - F_TARGET))), levels
+    if frequency(low) >= F_TARGET:
+        return low, levels
+    return (low if abs(frequency(low) - F_TARGET) <= abs(frequency(high) - F_TARGET) else high), levels
 
 
 def pump_trim(kvco):
@@ -319,13 +356,11 @@ def model_stage(bench):
         raise spice.SimulationError(f"oscillator gain {kvco:g} Hz/V at lock is not positive")
     factor, trim = pump_trim(kvco)
 
-    levels = dac_levels(bench)
     curve = np.array(sorted(lock["curve"]))
-    f_code = np.interp(levels, curve[:, 0], curve[:, 1])
-    code = int(np.argmin(np.abs(f_code - F_TARGET)))
+    code, levels = start_code(bench, curve)
     start = dict(band=band, code=code, trim=trim, volts=float(levels[code]),
-                 f_start=float(f_code[code]), curve=curve, around=lock["around"], kvco=kvco,
-                 vlock=vlock)
+                 f_start=float(np.interp(levels[code], curve[:, 0], curve[:, 1])), curve=curve,
+                 around=lock["around"], kvco=kvco, vlock=vlock)
 
     up, down = pump_current(bench, vlock, trim)
     icp = 0.5 * (up + down)
