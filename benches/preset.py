@@ -15,7 +15,7 @@ import measure
 import spice
 import vco
 from model import calibration, settling
-from model.control_rules import F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, SHORT_WINDOW
+from model.control_rules import CAL_CODES, CODES, F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, SHORT_WINDOW
 
 CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
 
@@ -26,7 +26,7 @@ COUNTED_STOP = 40e-9
 COUNTED_FROM = 25e-9
 T_REF = 1 / loop.FREF
 
-RELEASE_STOP = loop.T_REQUEST + 2 * T_REF   # first compared reference edge and half a period
+RELEASE_STOP = loop.T_REQUEST + 1.75 * T_REF   # first compared reference edge and a quarter period
 
 SHEET_OHMS = 325.0                  # res_high_po per square
 MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
@@ -82,6 +82,27 @@ print temp_seen vdd_seen
                                     f"{values['vdd_seen']:g} V, not {condition.temp:g} C and {condition.vdd:g} V")
 
 
+class DacLevels:
+    """DAC levels of one condition, run for the codes that the calibration asks for.
+
+    The search and the calibration visit a handful of the 64 codes, so a full
+    code sweep at each end condition would cost ten times the codes it uses.
+    """
+
+    def __init__(self, condition, known=None):
+        self.condition, self.values = condition, dict(known or {})
+
+    def fetch(self, codes):
+        wanted = sorted(set(codes) - set(self.values))
+        if wanted:
+            name = f"dac_levels_{len(list(self.condition.folder.glob('dac_levels_*.sp')))}"
+            self.values.update(zip(wanted, loop.dac_levels(self.condition, wanted, name)))
+
+    def __getitem__(self, code):
+        self.fetch([code])
+        return self.values[code]
+
+
 class CountedCurves:
     """Frequency that the counter sees at one condition, measured point by point on demand."""
 
@@ -91,9 +112,12 @@ class CountedCurves:
 
     def bench_frequency(self, band, code):
         if (band, code) not in self.bench_points:
-            point = vco.run_band(self.condition.header, self.condition.netlist, self.condition.folder,
-                                 band, [float(self.levels[code])], self.condition.vdd)[0]
-            self.bench_points[(band, code)] = point["f"]
+            # The calibration counts a band at both its codes, so they share a deck
+            codes = [c for c in (CAL_CODES if code in CAL_CODES else (code,))
+                     if (band, c) not in self.bench_points]
+            points = vco.run_band(self.condition.header, self.condition.netlist, self.condition.folder,
+                                  band, [float(self.levels[c]) for c in codes], self.condition.vdd)
+            self.bench_points.update({(band, c): point["f"] for c, point in zip(codes, points)})
         return self.bench_points[(band, code)]
 
     def __call__(self, band, code):
@@ -263,8 +287,8 @@ def bias_start(bench):
 
 
 def dac_settle(bench, levels):
-    """C1 plate from 0 V to 1 LSB of code 63 after preset rises, judged against
-    the stage's own DAC levels.
+    """C1 plate from 0 V to 1 LSB of the last code after preset rises, judged
+    against the stage's own DAC levels.
 
     The DAC draws no current outside preset, so a relock from standby wakes it
     with the code already set. A plate discharged to 0 V is the longest case.
@@ -273,8 +297,10 @@ def dac_settle(bench, levels):
     text = spice.deck("preset DAC wake", dac_bench.wake_deck(bench.vdd), bench.header, bench.netlist,
                       tops=False)
     spice.run(text, folder, "wake")
-    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
-    return dac_bench.settling(spice.read_table(folder / "wake.dat"), bench.vdd, 0.0, levels[-1], lsb, "preset")
+    last = CODES - 1
+    levels.fetch((0, last))
+    lsb = (levels[last] - levels[0]) / last
+    return dac_bench.settling(spice.read_table(folder / "wake.dat"), bench.vdd, 0.0, levels[last], lsb, "preset")
 
 
 # =============================================================================
@@ -340,17 +366,22 @@ def preset_stage(bench, start):
     band = start["band"]
     own = Condition(bench, "own", bench.vdd, bench.temp)
     ends = {name: Condition(bench, name, *values) for name, values in CROSS.items()}
-    levels = dict(own=start["levels"])
-    for condition in ends.values():
-        check_condition(condition)
-    levels.update(zip(ends, parallel([lambda c=c: loop.dac_levels(c) for c in ends.values()])))
+    levels = dict(own=DacLevels(own, start["levels"]),
+                  **{name: DacLevels(condition) for name, condition in ends.items()})
+
+    def prepare(name):
+        check_condition(ends[name])
+        levels[name].fetch((*CAL_CODES, MID_CODE))
+
+    parallel([lambda name=name: prepare(name) for name in ends]
+             + [lambda: levels["own"].fetch((0, CODES - 1, *CAL_CODES, MID_CODE))])
     curves = {name: CountedCurves(condition, levels[name])
               for name, condition in dict(own=own, **ends).items()}
 
     # Counted offset from one long run at mid-code, taken for both ends too
     # because a run at each end would double the stage's time
     jobs = [lambda: counted_offset(own, curves["own"], band, MID_CODE, start["kvco"]),
-            lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench, start["levels"])]
+            lambda: release_run(bench, start), lambda: bias_start(bench), lambda: dac_settle(bench, levels["own"])]
     counted, release, bias_time, dac_time = parallel(jobs)
     for name in curves:
         curves[name].offset = counted["offset"]
