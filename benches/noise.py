@@ -27,7 +27,7 @@ COIL = spice.ROOT / "circuits" / "coil_pi.spice"
 WORKERS = 2
 
 # Oscillator impulse sensitivity
-KICKS = 24
+KICKS = 16
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 4e-12
 KICK_EDGE = 1e-12
@@ -36,8 +36,9 @@ KICK_START = 2.4e-9                 # first kick, after the start-up
 QUIET = 3                           # cycles before each kick that the fit reads
 ISF_STEP = 1e-12                    # 200 steps a cycle
 HARMONICS = 6
-PHASES = 24                         # frozen bias points of the cycle
+PHASES = 12                         # frozen bias points of the cycle
 PUSH_AMPS = 4e-6                    # reference pushed either way, 4 % of 100 uA
+PUSH_STEP = 2e-12                   # 100 steps a cycle, for a difference of two frequencies
 PUSH_STOP = 5e-9
 PUSH_SETTLED = 2.5e-9
 
@@ -180,21 +181,25 @@ def isf_run(bench, start):
     return isf_figures(table["time"], table["v(tankp)"], table["v(tankn)"], kicks, period)
 
 
+def isf_shifts(rises, falls, kicks, ends, period):
+    """Phase steps of the kicks from the crossings in the QUIET cycles before each end."""
+    def quiet(times):
+        times = np.asarray(times, dtype=float)
+        keep = np.zeros(times.size, bool)
+        for end in ends:
+            keep |= (times > end - QUIET * period - 0.5 * KICK_WIDTH) & (times < end - KICK_WIDTH)
+        return times[keep & (times > vco.SETTLED)]
+
+    return jitter.phase_shifts(quiet(rises), quiet(falls), kicks, period)
+
+
 def isf_figures(t, vp, vn, kicks, period):
     """Phase steps of the kicks, and one unkicked cycle of both tank nodes."""
     kicks = np.asarray(kicks)
     vd = vp - vn
     rises = measure.crossings(t, vd, 0.0, "rise")
     falls = measure.crossings(t, vd, 0.0, "fall")
-    ends = np.append(kicks, t[-1] + period)
-
-    def quiet(times):
-        keep = np.zeros(times.size, bool)
-        for end in ends:
-            keep |= (times > end - QUIET * period - 0.5 * KICK_WIDTH) & (times < end - KICK_WIDTH)
-        return times[keep & (times > vco.SETTLED)]
-
-    phases, shifts, fitted = jitter.phase_shifts(quiet(rises), quiet(falls), kicks, period)
+    phases, shifts, fitted = isf_shifts(rises, falls, kicks, np.append(kicks, t[-1] + period), period)
 
     # one cycle before the first kick, from a rising crossing
     before = rises[(rises < kicks[0] - period) & (rises > vco.SETTLED)]
@@ -212,47 +217,51 @@ def isf_figures(t, vp, vn, kicks, period):
 # =============================================================================
 # Oscillator: device noise at frozen bias points
 # =============================================================================
-def frozen_body(start, vdd, folder, vp, vn, name):
-    """The tank held by sources; (i(vfp) - i(vfn)) / 2 is read on node sense."""
-    body = circuit(start["band"], start["vlock"], vdd, folder, name)
+def frozen_body(start, vdd, folder, vp, vn, names):
+    """The tank held by sources at each phase in turn, one .noise sweep each;
+    (i(vfp) - i(vfn)) / 2 is read on node sense.
+
+    The phases share one deck because loading the models costs as much as
+    several sweeps. Each sweep starts from its own operating point.
+    """
+    body = circuit(start["band"], start["vlock"], vdd, folder, names[0])
     body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".ic"))
+    sweeps = []
+    for p, n, name in zip(vp, vn, names):
+        sweeps += [f"alter vfp dc = {p:.6f}", f"alter vfn dc = {n:.6f}",
+                   noise_commands("v(sense)", "vdum", name), "destroy all"]
     return body + f"""
 * tank frozen at one phase of the cycle
-vfp   tankp 0 {vp:.6f}
-vfn   tankn 0 {vn:.6f}
+vfp   tankp 0 {vp[0]:.6f}
+vfn   tankn 0 {vn[0]:.6f}
 hsp   sense mid vfp 0.5
 hsn   mid   0   vfn -0.5
 vdum  dum   0 dc 0 ac 1
 rdum  dum   0 1k
-""" + CONTROL.format(commands=noise_commands("v(sense)", "vdum", name))
+""" + CONTROL.format(commands="\n".join(sweeps))
 
 
 def oscillator_noise(bench, start, isf):
     names = [f"osc_noise_{k:02d}" for k in range(PHASES)]
-
-    def one(k):
-        body = frozen_body(start, bench.vdd, bench.folder, isf["vp"][k], isf["vn"][k], names[k])
-        bench.run(names[k], body, tops=True)
-        return device_spectra(bench.waves(names[k]))
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        spectra = list(pool.map(one, range(PHASES)))
+    bench.run("osc_noise", frozen_body(start, bench.vdd, bench.folder, isf["vp"], isf["vn"], names), tops=True)
+    spectra = [device_spectra(bench.waves(name)) for name in names]
     f_table = np.real(bench.waves(names[0])["time"])
     return f_table, spectra
 
 
-def oscillator_psd(isf, f_table, spectra, f0):
-    """Free-running S_phi of each oscillator group on GRID from the ISF, and
-    the sensitivity. Flicker is taken here only for devices on a tank node,
-    whose sign into the tank holds over the cycle. Slow noise of the tail
-    current is left to pushing_psd."""
-    sensitivity = jitter.periodic_fit(isf["phases"], isf["shifts"] / KICK_CHARGE, HARMONICS, isf["x"])
+def oscillator_sources(f_table, spectra, f0, grid=GRID):
+    """White PSD at f0 of each oscillator group at every frozen phase, and the
+    flicker PSD on grid of each of its devices, shape (devices, phases, grid).
+
+    Flicker is taken here only for devices on a tank node, whose sign into the
+    tank holds over the cycle. Slow noise of the tail current is left to
+    pushing_psd.
+    """
     log_f = np.log(f_table)
     white_at = np.log(f0)
-
-    psd = {}
+    sources = {}
     for group, _ in OSC_GROUPS:
-        white = np.zeros(PHASES)
+        white = np.zeros(len(spectra))
         flicker = []
         for name in spectra[0]:
             if group_of(name, OSC_GROUPS) != group:
@@ -262,10 +271,18 @@ def oscillator_psd(isf, f_table, spectra, f0):
             thermal = np.clip(total ** 2 - slow ** 2, 0, None)
             white += np.exp(np.array([np.interp(white_at, log_f, np.log(row + 1e-60)) for row in thermal]))
             if group not in TAIL_FED and np.any(slow > 0):
-                flicker.append(np.exp([np.interp(np.log(GRID), log_f, np.log(row ** 2 + 1e-60))
+                flicker.append(np.exp([np.interp(np.log(grid), log_f, np.log(row ** 2 + 1e-60))
                                        for row in slow]))
-        psd[group] = jitter.oscillator_psd(GRID, sensitivity, white,
-                                           np.array(flicker) if flicker else None)
+        sources[group] = (white, np.array(flicker) if flicker else None)
+    return sources
+
+
+def oscillator_psd(isf, f_table, spectra, f0):
+    """Free-running S_phi of each oscillator group on GRID from the ISF, and
+    the sensitivity."""
+    sensitivity = jitter.periodic_fit(isf["phases"], isf["shifts"] / KICK_CHARGE, HARMONICS, isf["x"])
+    psd = {group: jitter.oscillator_psd(GRID, sensitivity, white, flicker)
+           for group, (white, flicker) in oscillator_sources(f_table, spectra, f0).items()}
     return psd, sensitivity
 
 
@@ -279,18 +296,22 @@ def pushing_run(bench, start):
     def one(index):
         body = circuit(start["band"], start["vlock"], bench.vdd, bench.folder, names[index])
         body += f"ipush ibias 0 dc {(2 * index - 1) * PUSH_AMPS:g}\n"
-        body += CONTROL.format(commands=f"tran {ISF_STEP:g} {PUSH_STOP:g} 0 {ISF_STEP:g}\n"
+        body += CONTROL.format(commands=f"tran {PUSH_STEP:g} {PUSH_STOP:g} 0 {PUSH_STEP:g}\n"
                                         f"wrdata {names[index]}.dat v(tankp) v(tankn) i(vcore)")
         bench.run(names[index], body, tops=True)
-        table = bench.waves(names[index])
-        settled = table["time"] > PUSH_SETTLED
-        vd = (table["v(tankp)"] - table["v(tankn)"])[settled]
-        return (measure.frequency(table["time"][settled], vd, 0.0),
-                -float(np.mean(table["i(vcore)"][settled])))
+        return push_point(bench.waves(names[index]))
 
     with ThreadPoolExecutor(WORKERS) as pool:
         (f_low, i_low), (f_high, i_high) = pool.map(one, range(2))
     return jitter.pushing_gain(f_low, f_high, i_low, i_high)
+
+
+def push_point(table):
+    """Frequency and core supply current of one pushed run after its start-up."""
+    settled = table["time"] > PUSH_SETTLED
+    vd = (table["v(tankp)"] - table["v(tankn)"])[settled]
+    return (measure.frequency(table["time"][settled], vd, 0.0),
+            -float(np.mean(table["i(vcore)"][settled])))
 
 
 def core_current_noise(bench, start):
