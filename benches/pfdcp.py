@@ -31,10 +31,19 @@ SCHEDULE = ((0.0, 2), (NULL_OFFSETS[0], 1), (NULL_OFFSETS[1], 1), (-SOLO, 1), (S
 # edge SOLO early still falls in the same window.
 LEAD = 2.2e-9
 
-SPUR_CYCLES = 6
+# A held run ends this long after its last fb edge, which leaves the last
+# solo pulse room to start at the slow corner when cold.
+TAIL = 1e-9
+
+# The free run settles for SPUR_SKIP cycles and ends with the charge window of
+# its last measured cycle.
 SPUR_SKIP = 2
+SPUR_CYCLES = 3
 OPEN = 1e12
 RIPPLE_FLOOR = 1e-9                 # V, below this the ripple is numerical noise
+
+# Only what load() reads is kept, in its order.
+VECTORS = ("i(vhold)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(vctrl)", "v(cp)", "v(ref)", "v(fb)")
 
 
 # =============================================================================
@@ -67,14 +76,26 @@ def window(cycle):
     return start, start + PERIOD
 
 
+def held_stop(offsets, last):
+    """End of a held run: TAIL after the last input edge, or the last charge window read."""
+    edges = START + (len(offsets) - 1) * PERIOD + max(offsets[-1], 0.0) + TAIL
+    return max([edges] + [window(cycle)[1] for offset, cycle in last.items() if abs(offset) < SOLO])
+
+
+def free_stop():
+    """End of the free run: TAIL after the last measured cycle's window."""
+    return window(SPUR_SKIP + SPUR_CYCLES - 1)[1] + TAIL
+
+
 # =============================================================================
 # Deck
 # =============================================================================
-def body(offsets, runs, stop, band=None):
-    """pfd, cp and lpf from the real bias block, one transient a run.
+def body(offsets, holds, stop, band=None):
+    """pfd, cp and lpf from the real bias block, one transient a hold.
 
-    runs holds (hold voltage, hold resistance, initial voltage, file) tuples.
-    With band given, the oscillator core loads vctrl, held off.
+    holds holds (voltage, file) pairs. Without band the pump output is held
+    at each voltage through 1 ohm. With band the oscillator core loads vctrl,
+    held off, and the filter runs free from the one voltage given.
     """
     ref = clock("ref", [START + k * PERIOD for k in range(len(offsets))])
     fb = clock("fb", [START + k * PERIOD + offset for k, offset in enumerate(offsets)])
@@ -82,28 +103,36 @@ def body(offsets, runs, stop, band=None):
     if band is None:
         load = ("xvco_in ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2"
                 " ad=6.96 as=13.92 pd=48.58 ps=97.16")
+        resistance = 1
+        start = ""
     else:
+        if len(holds) != 1:
+            raise spice.SimulationError(f"{len(holds)} free runs asked for, one allowed")
         bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
         load = (f"xvco tankp tankn vctrl {bits} ld_vco 0 vdd 0 vco\n"
                 "cw_tankp tankp 0 8f\n"
                 "cw_tankn tankn 0 8f")
+        resistance = OPEN
+        start = ".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}"
 
-    control = []
-    for index, (voltage, resistance, initial, name) in enumerate(runs):
+    # A held filter needs no initial condition, because the operating point
+    # through 1 ohm puts every filter node at the hold voltage. The next end
+    # then only alters the source, which saves reloading the deck.
+    control = ["save " + " ".join(VECTORS)]
+    for index, (voltage, name) in enumerate(holds):
         if index:
-            control += [f"alterparam vh={voltage}", f"alterparam rh={resistance}",
-                        f"alterparam vic={initial}", "reset"]
+            control.append(f"alter vhold dc={voltage}")
         control += [f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
-                    f"wrdata {name} i(vhold) v(up) v(dn) v(upb) v(dnb) v(vctrl) v(cp) v(ref) v(fb)"]
+                    f"wrdata {name} " + " ".join(VECTORS)]
     control = "\n".join(control)
-    voltage, resistance, initial, _ = runs[0]
+    voltage = holds[0][0]
 
     return f"""
 * Plain Newton from zero can overflow the varactor model's log(cosh) at the
 * oscillator's current-fed gate bias, so the operating point starts with gmin
 * stepping.
 .options method=trap noopiter
-.param vh={voltage} rh={resistance} vic={initial}
+.param vh={voltage} rh={resistance}
 
 * -----------------------------------------------------------------------------
 * Supply
@@ -142,10 +171,10 @@ cw_int   int   0 6f
 cw_vctrl vctrl 0 5f
 
 * The pump output is held at a window end through 1 ohm, or left to the
-* filter when the resistor is opened. Every filter node starts at vic.
+* filter when the resistor is opened.
 vhold hold 0 {{vh}}
 rhold hold cp {{rh}}
-.ic v(cp)={{vic}} v(int)={{vic}} v(vctrl)={{vic}}
+{start}
 
 .control
 set num_threads=1
@@ -235,7 +264,7 @@ def lock_point(lock, ends):
 
 def spur_figures(t, wave, kvco):
     """Ripple at the reference on the free-running vctrl and its sideband (V, dBc)."""
-    ripple = measure.fundamental(t, wave["vctrl"], FREF, window(SPUR_SKIP)[0], SPUR_CYCLES - SPUR_SKIP - 1)
+    ripple = measure.fundamental(t, wave["vctrl"], FREF, window(SPUR_SKIP)[0], SPUR_CYCLES)
     if ripple < RIPPLE_FLOOR:
         raise spice.SimulationError(f"vctrl shows no ripple at the reference ({ripple:.3g} V), "
                                     "so the pump is not reaching the filter")
@@ -251,10 +280,10 @@ def main():
 
     # pump output held at each window end
     offsets, last = expand(SCHEDULE)
-    stop = window(len(offsets) - 1)[1] + 0.5e-9
-    runs = [(v, 1, v, f"held_{k}.txt") for k, v in enumerate(WINDOW_ENDS)]
-    spice.run(spice.deck("pfdcp held", body(offsets, runs, stop), header, netlist), folder, "held")
-    ends = [held_end(*load(folder / name), last, vdd / 2) for *_, name in runs]
+    holds = [(voltage, f"held_{k}.txt") for k, voltage in enumerate(WINDOW_ENDS)]
+    spice.run(spice.deck("pfdcp held", body(offsets, holds, held_stop(offsets, last)), header, netlist),
+              folder, "held")
+    ends = [held_end(*load(folder / name), last, vdd / 2) for _, name in holds]
 
     result = held_figures(ends)
     print(f"static_phase_ps = {result['static_phase'] * 1e12:.3f}")
@@ -279,10 +308,9 @@ def main():
     vlock, kvco, band, null = lock_point(lock, ends)
 
     # filter free from the lock voltage, fb at the null offset there
-    stop = window(SPUR_CYCLES - 1)[1]
-    runs = [(vlock, OPEN, vlock, "free.txt")]
-    spice.run(spice.deck("pfdcp free", body([null] * SPUR_CYCLES, runs, stop, band), header, netlist),
-              folder, "free")
+    offsets = [null] * (SPUR_SKIP + SPUR_CYCLES)
+    deck = spice.deck("pfdcp free", body(offsets, [(vlock, "free.txt")], free_stop(), band), header, netlist)
+    spice.run(deck, folder, "free")
     ripple, spur = spur_figures(*load(folder / "free.txt"), kvco)
 
     print(f"spur_dbc = {spur:.2f}")
