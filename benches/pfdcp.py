@@ -15,9 +15,13 @@ import vco  # noqa: E402
 FREF = 156.25e6
 PERIOD = 1.0 / FREF
 EDGE = 100e-12
-START = 3e-9
 WINDOW_ENDS = (0.35, 1.35)
 MAX_STEP = 20e-12
+
+# The first ref edge comes 0.9 ns after the clear falls, which the PFD has
+# settled from at ss and -40 C. With 0.4 ns instead, the static phase of
+# mismatch sample 5 there moved by 0.04 ps.
+START = 2e-9
 
 # fb offset after ref for each reference cycle, as (offset, cycles). The
 # first cycle after the PFD leaves reset settles the bias nodes. The early
@@ -105,6 +109,7 @@ def body(offsets, holds, stop, band=None):
                 " ad=6.96 as=13.92 pd=48.58 ps=97.16")
         resistance = 1
         start = ""
+        solver = " klu"
     else:
         if len(holds) != 1:
             raise spice.SimulationError(f"{len(holds)} free runs asked for, one allowed")
@@ -114,6 +119,10 @@ def body(offsets, holds, stop, band=None):
                 "cw_tankn tankn 0 8f")
         resistance = OPEN
         start = ".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}"
+
+        # The varactor model lost its cosh range under KLU in the loop bench,
+        # so a deck with the oscillator core keeps the default sparse solver.
+        solver = ""
 
     # A held filter needs no initial condition, because the operating point
     # through 1 ohm puts every filter node at the hold voltage. The next end
@@ -131,7 +140,7 @@ def body(offsets, holds, stop, band=None):
 * Plain Newton from zero can overflow the varactor model's log(cosh) at the
 * oscillator's current-fed gate bias, so the operating point starts with gmin
 * stepping.
-.options method=trap noopiter
+.options method=trap noopiter{solver}
 .param vh={voltage} rh={resistance}
 
 * -----------------------------------------------------------------------------

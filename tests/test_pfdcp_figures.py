@@ -313,6 +313,7 @@ def test_held_deck_alters_the_hold_and_keeps_only_what_is_read():
     assert "alter vhold dc=1.35" in control and "reset" not in control
     assert "save " + " ".join(pfdcp.VECTORS) in control
     assert ".ic" not in text and ".param vh=0.35 rh=1" in text
+    assert ".options method=trap noopiter klu" in text
     assert "xvco " not in text
 
 
@@ -320,6 +321,7 @@ def test_free_deck_starts_the_open_filter_at_the_lock_voltage():
     text = pfdcp.body([1e-12] * 5, [(0.8, "free.txt")], pfdcp.free_stop(), band=9)
     assert ".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}" in text
     assert f".param vh=0.8 rh={pfdcp.OPEN}" in text
+    assert "klu" not in text
     assert "xvco tankp tankn vctrl vdd 0 0 vdd ld_vco 0 vdd 0 vco" in text
 
 
