@@ -12,6 +12,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path[:0] = [str(BENCHES)]
 
+import measure                      # noqa: E402
 import pfdcp                        # noqa: E402
 import spice                        # noqa: E402
 
@@ -40,19 +41,25 @@ def figures(folder):
     return {name: values[name] for name in sorted(values)}
 
 
-def last_edge(folder):
-    """Latest edge the held measurement reads, over both window ends (s)."""
+def last_delay(folder):
+    """Latest pump edge after the last ref edge, over both window ends (s).
+
+    Taken from the last ref rise in each file, so that it holds for a run
+    whose schedule started at another time.
+    """
     match = re.search(r"^\.param vdd=(\S+)", (folder / "header.spice").read_text(), re.M)
     if not match:
         raise spice.SimulationError(f"{folder}/header.spice sets no vdd")
     level = float(match.group(1)) / 2
-    _, last = pfdcp.expand(pfdcp.SCHEDULE)
-    edges = []
+    delays = []
     for index in range(len(pfdcp.WINDOW_ENDS)):
         t, wave = pfdcp.load(folder / f"held_{index}.txt")
-        cycle = last[pfdcp.SOLO]
-        edges.append(max(pfdcp.edge(t, wave[name], level, "rise", cycle, name) for name in ("up", "dn")))
-    return max(edges)
+        ref = measure.crossings(t, wave["ref"], level, "rise")
+        if len(ref) != len(pfdcp.expand(pfdcp.SCHEDULE)[0]):
+            raise spice.SimulationError(f"{folder}/held_{index}.txt: {len(ref)} ref edges")
+        pump = [measure.crossings(t, wave[name], level, "rise") for name in ("up", "dn")]
+        delays.append(max(edges[edges > ref[-1]].min() for edges in pump) - ref[-1])
+    return float(max(delays))
 
 
 # =============================================================================
@@ -81,7 +88,7 @@ def main():
         "corner": options.corner,
         "full": {name: figures(folder) for name, folder in full.items()},
         "cut": {name: figures(folder) for name, folder in cut.items()},
-        "full_last_edge_s": {name: last_edge(folder) for name, folder in full.items()},
+        "full_last_delay_s": {name: last_delay(folder) for name, folder in full.items()},
     }
     path = CASES / f"pfdcp_cut_{options.corner}.json"
     path.write_text(json.dumps(data, indent=1) + "\n")

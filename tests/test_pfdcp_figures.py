@@ -347,20 +347,53 @@ def cut_case():
 
 def test_case_holds_every_sample(cut_case):
     names = set(cut_case["full"])
-    assert names == set(cut_case["cut"]) == set(cut_case["full_last_edge_s"])
+    assert names == set(cut_case["cut"]) == set(cut_case["full_last_delay_s"])
     for prefix in ("ss_sample_", "ss_temp_-40_sample_", "ss_temp_105_sample_"):
         assert {f"{prefix}{index}" for index in range(1, 17)} <= names
     assert "spur_dbc" in cut_case["full"]["ss"] and "static_phase_ps" in cut_case["full"]["ss_sample_3"]
 
 
+# Two units of each figure's last printed digit. KLU and the earlier first
+# edge round the Newton solution differently, which moved 21 figures of the
+# 49 ss runs by one or two such units.
+NOISE = {"_ps": 0.002, "_fc": 0.0002, "reset_ps": 0.02, "_ua": 0.02, "_pct": 0.002,
+         "_dbc": 0.02, "_uv": 0.002, "_per_v": 0.02, "_v": 0.0002}
+
+
+def noise(figure):
+    return NOISE.get(figure) or next(value for end, value in NOISE.items() if figure.endswith(end))
+
+
+def test_noise_covers_every_printed_figure(cut_case):
+    assert noise("reset_ps") == 0.02 and noise("static_phase_135_ps") == 0.002
+    for figures in cut_case["full"].values():
+        for figure in figures:
+            assert noise(figure) > 0
+
+
 def test_cut_run_prints_the_figures_of_the_full_run(cut_case):
-    # the cut drops only time after what the bench reads, so every printed digit stays
     for name, full in cut_case["full"].items():
-        assert cut_case["cut"][name] == full, name
+        assert set(cut_case["cut"][name]) == set(full), name
+        for figure, value in full.items():
+            assert cut_case["cut"][name][figure] == pytest.approx(value, abs=noise(figure) + 1e-12), \
+                f"{name} {figure}"
+
+
+def test_worst_samples_of_the_rows_stay(cut_case):
+    cut = cut_case["cut"]
+    sampled = {name: figures for name, figures in cut.items() if "sample" in name}
+    worst = max(sampled, key=lambda name: sampled[name]["static_phase_ps"])
+    assert (worst, sampled[worst]["static_phase_ps"]) == ("ss_temp_-40_sample_5", 27.09)
+    assert max(cut[f"ss_sample_{index}"]["static_phase_ps"] for index in range(1, 17)) == 23.979
+    assert max(figures["skew_ps"] for figures in sampled.values()) == 6.899
+    assert min(figures["charge_fc"] for figures in sampled.values()) == -5.3693
+    assert cut["ss"]["spur_dbc"] == -76.13
 
 
 def test_cut_leaves_room_after_the_latest_edge_of_the_full_run(cut_case):
-    stop = pfdcp.held_stop(OFFSETS, LAST)
-    latest = max(cut_case["full_last_edge_s"].values())
-    assert latest > pfdcp.START + 5 * pfdcp.PERIOD + pfdcp.SOLO
-    assert stop - latest > 0.5e-9
+    # The delay is counted from the buffered ref edge, which trails the
+    # source edge by about 0.2 ns, so 0.7 ns here leaves 0.5 ns in the run.
+    latest = max(cut_case["full_last_delay_s"].values())
+    assert pfdcp.SOLO < latest < pfdcp.SOLO + 0.5e-9
+    last_ref = pfdcp.START + (len(OFFSETS) - 1) * pfdcp.PERIOD
+    assert pfdcp.held_stop(OFFSETS, LAST) - (last_ref + latest) > 0.7e-9
