@@ -18,9 +18,9 @@ EDGE = 100e-12
 WINDOW_ENDS = (0.35, 1.35)
 MAX_STEP = 20e-12
 
-# The first ref edge comes 0.9 ns after the clear falls, which the PFD has
-# settled from at ss and -40 C. With 0.4 ns instead, the static phase of
-# mismatch sample 5 there moved by 0.04 ps.
+# The first ref edge comes 0.9 ns after the clear falls. A held run of ss
+# mismatch sample 5 at -40 C with only 0.4 ns between them moved the static
+# phase from 27.090 to 27.126 ps, and 0.9 ns left it at 27.090 ps.
 START = 2e-9
 
 # fb offset after ref for each reference cycle, as (offset, cycles). The
@@ -35,8 +35,8 @@ SCHEDULE = ((0.0, 2), (NULL_OFFSETS[0], 1), (NULL_OFFSETS[1], 1), (-SOLO, 1), (S
 # edge SOLO early still falls in the same window.
 LEAD = 2.2e-9
 
-# A held run ends this long after its last fb edge, which leaves the last
-# solo pulse room to start at the slow corner when cold.
+# A held run ends this long after its last fb edge. The late solo pulse's dn
+# rose 0.35 ns after that edge in the 48 ss mismatch runs of signoff sim.
 TAIL = 1e-9
 
 # The free run settles for SPUR_SKIP cycles and ends with the charge window of
