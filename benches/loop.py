@@ -6,6 +6,7 @@ import contextlib
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +26,7 @@ from noise import jitter_stage      # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
 
 BEHAVIOURAL = BENCHES / "behavioural" / "osc_divider.spice"
+STEP_BOUND = BENCHES / "behavioural" / "fb_step.va"
 STANDINS = BENCHES / "behavioural"
 
 FREF = 156.25e6
@@ -39,7 +41,8 @@ REF_STEP = 200e-12          # reference phase step after the releasing edge, wit
 HELD_FROM = 3e-9            # held frequency read from here to the release
 HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
 SETTLE_TIME = 2.0e-6        # settling run length after the release, doubled if short
-SETTLE_STEP = 50e-12        # largest step of the settling run
+SETTLE_STEP = 1e-9          # largest step of the settling run
+HELD_SWING = 0.3            # held tank input of the load divider, each side of its common mode (V)
 PPM_LIMIT = 50
 FREQUENCY_CYCLES = 10       # feedback cycles a frequency reading averages
 STEADY_PS = 5.0             # phase error spread allowed once settled
@@ -349,6 +352,12 @@ PROBES = ("v(ref) v(fb) v(rst_fb) v(xtop.rst_fb_r) v(xtop.tankp) v(xtop.tankn) v
 RELEASE = "v(xtop.rst_fb_r)"
 
 
+def save_list(probes):
+    """A save line for the probes, so that ngspice keeps no other vector."""
+    names = [re.sub(r"^i\((\w+)\)$", r"\1#branch", probe) for probe in probes.split()]
+    return "save " + " ".join(names)
+
+
 def top_deck(start, step, t_stop, name, vdd, tank_cm):
     return f"""
 vpll vdd 0 {{vdd}}
@@ -360,7 +369,8 @@ cckp ck_p 0 60f
 cckn ck_n 0 60f
 .ic {preset_conditions(start["volts"], "xtop.")}
 + v(xtop.tankp)={tank_cm + TANK_KICK:.4f} v(xtop.tankn)={tank_cm - TANK_KICK:.4f}
-""" + TOP_CONTROL.format(commands=f"""tran 4p {t_stop:.6g} 0 4p
+""" + TOP_CONTROL.format(commands=f"""{save_list(PROBES)}
+tran 4p {t_stop:.6g} 0 4p
 wrdata {name}.dat {PROBES}""")
 
 
@@ -467,8 +477,23 @@ def closed_figures(table, level, vdd, node=RELEASE):
 # =============================================================================
 # Settling run
 # =============================================================================
+SETTLE_PROBES = "v(ref) v(fb) v(rst_fb_r) v(vctrl) v(freq)"
+
+
+def step_bound(folder):
+    """The feedback edge's step bound, compiled for ngspice's OSDI loader."""
+    target = pathlib.Path(folder) / "fb_step.osdi"
+    result = subprocess.run(["openvaf", str(STEP_BOUND), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise spice.SimulationError(f"openvaf could not compile {STEP_BOUND.name}: "
+                                    f"{(result.stderr or result.stdout).strip()[-300:]}")
+    return target
+
+
 def settling_run(bench, start, probe, duration):
     vdd, level = bench.vdd, bench.vdd / 2
+    bound = step_bound(bench.folder)
     psi0 = 1 - probe["latency"] * probe["f_held"] / N
     t_stop = probe["t_release"] + duration
     volts, freqs, gain = settle_curve(start, probe["f_held"])
@@ -496,16 +521,20 @@ cw_cp    cp    0 4f
 cw_int   int   0 6f
 cw_vctrl vctrl 0 5f
 
-* The feedback dividers still load rst_fb_r, with their clocks held, and the
-* count and reference dividers load fb and ref, so that the release and both
-* clock edges come as late as in the transistor run
-vtank  tank 0 {start["tank_cm"]:.4f}
-xdivload tank tank fb_held rst_fb_r 0 vdd 0 divchain
+* The feedback dividers still load rst_fb_r, and the count and reference
+* dividers load fb and ref, so that the release and both clock edges come as
+* late as in the transistor run. The load divider's tank inputs are held
+* apart, so that its latches hold one state instead of balancing.
+vtankp tankp 0 {start["tank_cm"] + HELD_SWING:.4f}
+vtankn tankn 0 {start["tank_cm"] - HELD_SWING:.4f}
+xdivload tankp tankn fb_held rst_fb_r 0 vdd 0 divchain
 xcount fb rst_fb_r cnt_clk vdd 0 div4
 xclk   ref 0 clk vdd 0 tspc_div2
 .ic {preset_conditions(start["volts"], "")} v(xosc.phase)={psi0:.6f}
-""" + TOP_CONTROL.format(commands=f"""tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
-wrdata settle.dat v(ref) v(fb) v(rst_fb_r) v(vctrl) v(freq)""")
+""" + TOP_CONTROL.format(commands=f"""pre_osdi {bound}
+{save_list(SETTLE_PROBES)}
+tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
+wrdata settle.dat {SETTLE_PROBES}""")
     bench.run("settle", body)
     table = bench.waves("settle")
     return dict(settle_figures(table, level), psi0=psi0, kvco=gain, table=table)

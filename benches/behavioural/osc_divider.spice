@@ -5,7 +5,8 @@
 * deck computes from vctrl along the band's measured curve. Its phase is
 * integrated in feedback cycles. While rst is high the phase holds at psi0 and
 * fb is held high, as the transistor dividers are, so psi0 places the first
-* fb edge where the divider puts it.
+* fb edge where the divider puts it. The bench loads fb_step.osdi, whose
+* instance bounds the time step at each rising fb edge and at the release.
 .subckt osc_divider vctrl freq rst fb vdd vss cvar=0.3p
 
 * Varactor load on the control node
@@ -20,4 +21,8 @@ bphase vss phase i = u(time - 1e-15)*1n*1e9/32*v(freq)*(0.5 - 0.5*tanh(20*(v(rst
 bfb    fbraw vss v = 0.5*v(vdd)*(1 + tanh(30*(sin(6.283185307*v(phase))
 +                    + 1 - tanh(32*v(phase) - 4))))
 rfb    fbraw fb 100
+
+* Step bound at the rising edge and the release
+nstep  phase freq rst vdd fb_step_bound
+.model fb_step_bound fb_step ratio=32 window=75p resolution=25p release_resolution=5p
 .ends osc_divider

@@ -1,0 +1,39 @@
+// =============================================================================
+// fb_step.va  Step bound at the behavioural feedback edge
+// =============================================================================
+`include "disciplines.vams"
+
+// The settling run's step is otherwise set by the PFD and pump alone, which
+// would let one step pass over a whole feedback edge. Near each rising edge
+// the step is held to resolution, and between edges it ends where the window
+// opens. While rst falls the step is held to release_resolution, because the
+// phase starts to run on that edge and a coarse step moves every later edge.
+// The module draws no current.
+module fb_step(phase, freq, rst, vdd);
+    inout phase, freq, rst, vdd;
+    electrical phase, freq, rst, vdd;
+
+    parameter real ratio              = 32;
+    parameter real window             = 75e-12 from (0:inf);
+    parameter real resolution         = 25e-12 from (0:inf);
+    parameter real release_resolution = 5e-12 from (0:inf);
+
+    real rate, fraction, ahead, behind;
+
+    analog begin
+        rate     = max(V(freq), 1e-6) * 1e9 / ratio;
+        fraction = V(phase) - floor(V(phase));
+        ahead    = (1 - fraction) / rate;
+        behind   = fraction / rate;
+
+        if (V(rst) > 0.02 * V(vdd) && V(rst) < 0.98 * V(vdd))
+            $bound_step(release_resolution);
+        else if (ahead < window || behind < window)
+            $bound_step(resolution);
+        else
+            $bound_step(max(ahead - window, resolution));
+
+        I(phase, freq) <+ 0;
+        I(rst, vdd) <+ 0;
+    end
+endmodule
