@@ -88,10 +88,21 @@ crossings: $(DEPS) extract
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# A bench that times out under a pending row still ends SIGNOFF OPEN, so
+# every run's output and report are searched for time-outs, which fail here.
+TIMEOUT := at [^,]*, the command of bench [^ ]* had not finished after [0-9.]* minutes
+
 signoff: $(DEPS) extract
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); log=build/signoff-run-$$name.log; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config | tee $$log; status=$$?; \
+	  if grep -qs "had not finished after" $$log build/signoff/$$name/report.json; then \
+	    echo "error: signoff run $$config: a bench timed out and gave no figures:" >&2; \
+	    grep -ohs "$(TIMEOUT)" $$log build/signoff/$$name/report.json | sort -u >&2; \
+	    exit 1; \
+	  fi; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 pending:

@@ -550,3 +550,36 @@ check or script run named in its cause.
        GDS in place.
      - make layout deletes the GDS first and fails when it is missing or the
        log shows an error. A size that a generator refuses writes no layout.
+
+6. Bench run time
+=================
+
+The benches were cut to fit CI on a two-core machine. The table below lists
+what the cuts showed and the failures met while timing the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Run
+     - Cause
+     - Fix
+   * - settling run
+     - ngspice's truncation check does not see a behavioural fb edge, so the
+       fixed 50 ps largest step alone placed every edge. Its first phase
+       errors were 6 to 12 ps off a run at 5 ps steps, and at ff a late
+       10-cycle window read 61 ppm from edge placement alone, so settling was
+       read at 1.17 us where the phase error had settled by 0.78 us (CI run
+       of 10ad9f5 against the loop bench at ff of 5bebe80).
+     - A step bound at each rising fb edge and at the release
+       (benches/behavioural/fb_step.va), with the step otherwise set by the
+       PFD and pump.
+   * - settling run
+     - The load divider's CML stage had both clock inputs tied to one held
+       voltage, which leaves its latches balanced between states.
+     - Its inputs are held 0.3 V either side of the tank's common mode.
+   * - signoff run
+     - A bench that timed out under a row on signoff/pending ended SIGNOFF
+       OPEN, so a time-out passed CI unseen.
+     - make signoff searches each run's output and report for a time-out and
+       fails, naming the bench and corner.
