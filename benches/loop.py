@@ -41,7 +41,10 @@ REF_STEP = 200e-12          # reference phase step after the releasing edge, wit
 HELD_FROM = 3e-9            # held frequency read from here to the release
 HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
 SETTLE_TIME = 2.0e-6        # settling run length after the release, doubled if short
-SETTLE_STEP = 1e-9          # largest step of the settling run
+# Steps of 1 ns between edges let vctrl drift 0.9 mV in one quiet cycle at ss,
+# 1.84 us after the release, which no pump pulse explains, so the largest step
+# stays at 50 ps and the fb edge's step bound only adds resolution
+SETTLE_STEP = 50e-12        # largest step of the settling run
 HELD_SWING = 0.3            # held tank input of the load divider, each side of its common mode (V)
 PPM_LIMIT = 50
 FREQUENCY_CYCLES = 10       # feedback cycles a frequency reading averages

@@ -568,12 +568,18 @@ what the cuts showed and the failures met while timing the runs.
      - ngspice's truncation check does not see a behavioural fb edge, so the
        fixed 50 ps largest step alone placed every edge. Its first phase
        errors were 6 to 12 ps off a run at 5 ps steps, and at ff a late
-       10-cycle window read 61 ppm from edge placement alone, so settling was
-       read at 1.17 us where the phase error had settled by 0.78 us (CI run
-       of 10ad9f5 against the loop bench at ff of 5bebe80).
+       10-cycle window read 61 ppm while the phase errors around it wandered
+       by several ps, so settling was read at 1.17 us (CI run of 10ad9f5).
      - A step bound at each rising fb edge and at the release
-       (benches/behavioural/fb_step.va), with the step otherwise set by the
-       PFD and pump.
+       (benches/behavioural/fb_step.va) under the same 50 ps largest step.
+   * - settling run
+     - With the largest step raised to 1 ns between edges, vctrl fell 0.9 mV
+       in one quiet cycle at ss 1.84 us after the release, with the phase
+       error settled at 3 ps and no pump pulse to explain it, so the run did
+       not settle in 2 us and was repeated at 4 us (loop bench at ss of
+       5bebe80).
+     - The largest step stays at 50 ps, and the settling run's cut is still
+       open (signoff/pending).
    * - settling run
      - The load divider's CML stage had both clock inputs tied to one held
        voltage, which leaves its latches balanced between states.

@@ -3,10 +3,10 @@
 // =============================================================================
 `include "disciplines.vams"
 
-// The settling run's step is otherwise set by the PFD and pump alone, which
-// would let one step pass over a whole feedback edge. Near each rising edge
-// the step is held to resolution, and between edges it ends where the window
-// opens. While rst falls the step is held to release_resolution, because the
+// ngspice's truncation check does not see the behavioural feedback edge, so
+// the settling run's largest step alone would place it, to within several ps
+// at 50 ps. Near each rising edge the step is held to resolution, and between
+// edges it ends where the window opens. While rst falls the step is held to release_resolution, because the
 // phase starts to run on that edge and a coarse step moves every later edge.
 // The module draws no current.
 module fb_step(phase, freq, rst, vdd);
