@@ -11,6 +11,7 @@ import model_cases
 import noise
 import preset
 from model import jitter
+from test_preset import Bench
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_cuts_tt.json"
 
@@ -185,15 +186,6 @@ def test_dac_levels_fail_when_a_code_is_not_printed(tmp_path, monkeypatch):
     monkeypatch.setattr(preset.loop, "dac_levels", sweep)
     with pytest.raises(preset.spice.SimulationError):
         preset.DacLevels(Condition(tmp_path))[5]
-
-
-class Bench:
-    corner = "tt"
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.header = folder / "corner.spice"
-        self.netlist = folder / "cells.spice"
 
 
 def test_calibration_codes_of_a_band_share_a_deck(tmp_path, monkeypatch):
