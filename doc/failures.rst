@@ -586,6 +586,7 @@ what the cuts showed and the failures met while timing the runs.
      - Its inputs are held 0.3 V either side of the tank's common mode.
    * - signoff run
      - A bench that timed out under a row on signoff/pending ended SIGNOFF
-       OPEN, so a time-out passed CI unseen.
+       OPEN, so a time-out passed CI unseen (a scratch configuration whose
+       one bench sleeps past its limit).
      - make signoff searches each run's output and report for a time-out and
        fails, naming the bench and corner.

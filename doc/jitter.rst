@@ -21,9 +21,12 @@ doc/plots/phase_noise_CORNER.png.
 One transient of the oscillator (vco_core with coil_pi, the bias block, the
 CML divider and buffer on the tank, as the vco bench loads it) runs at the
 lock band and lock vctrl. A bench current source between the tank nodes puts
-24 charge kicks of 5 fC into tankp and takes them out of tankn. Each kick lasts
-4 ps and follows the last by 7 cycles and 1/24 of a cycle, so the kicks cover
-the cycle. The zero crossings of the differential tank voltage in the 3 cycles
+16 charge kicks of 5 fC into tankp and takes them out of tankn. Each kick lasts
+4 ps and follows the last by 7 cycles and 1/16 of a cycle, so the kicks cover
+the cycle. At tt the RMS of the normalised ISF from 16 kicks lies 1.8 % above
+that from 24 (model bench runs at tt before and after the cut, recorded in
+tests/cases/model_cuts_tt.json), and tests/test_model_cuts.py holds it within
+2.5 %. The zero crossings of the differential tank voltage in the 3 cycles
 before each kick are fitted with one period, a cubic drift and one delay step
 per kick. The drift term takes up the slow frequency change of the varactor
 and tail bias nodes, which are still settling during the run. Each delay step
@@ -36,9 +39,10 @@ charge swing of the tank, V the differential peak and L = 2 nH.
 1.2 Device noise
 ----------------
 
-The tank voltages of the kicked run's first cycles are frozen at 24 phases by
-voltage sources, and .noise runs at each of these bias points with the default
-sparse solver. The output is the differential short-circuit current
+The tank voltages of the kicked run's first cycles are frozen at 12 phases by
+voltage sources, and .noise runs at each of these bias points, all in one deck,
+with the default sparse solver. Each group's phase noise from 12 phases lies
+within 0.3 dB of that from 24 on the same tt run (tests/test_model_cuts.py). The output is the differential short-circuit current
 (i_p - i_n) / 2 into the frozen tank, read through two current-controlled
 sources. ngspice reports every device's noise and its flicker part. The white
 density of each device is taken at 5 GHz and its flicker density on the loop

@@ -65,11 +65,13 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 4efe56a on
-2026-12-21 (.ci/run with an empty HOME on an idle 8-core machine, 2655 s,
+The figures below come from the clean-clone CI run of commit fe6d1c4 on
+2026-12-21 (.ci/run with an empty HOME on 6 cores of an 8-core machine, 4269 s,
 ending SIGNOFF OPEN for both configurations with every failing item on
 signoff/pending), read from its build/signoff/koupresetpll/spec and
-build/signoff/vco_core/spec. Every bench of the PLL simulates the drawn
+build/signoff/vco_core/spec. Every row reads as in the earlier CI runs of
+4efe56a and 8fe1a8e but the jitter at tt and ff, whose impulse-sensitivity run now has 16 kicks in
+place of 24. Every bench of the PLL simulates the drawn
 oscillator core as extracted from its layout (capacitance only, parallel
 fingers merged, doc/layout.rst), and every other block from its schematic
 (transistors with junction areas and estimated wire loads). A row marked
@@ -85,16 +87,16 @@ and its devices are silent in transient.
 | osc_device_voltage (own) | at most 1.95 V | 1.970 V | ff and -40 C | extracted core, bench vco | missed, on signoff/pending |
 | osc_pushing (own) | at most 1 | 1.67 (1.30 to 1.67) | ss and 105 C | extracted core, bench vco | missed, on signoff/pending |
 | loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 2.54 to 3.55 MHz, 57.8 deg or more | tt, ss, ff | model with the extracted core, bench model | met |
-| jitter, jitter_stretch | at most 1.5 ps at ss (1.1 stretch) | 1.03 ps (1.65 ps at tt, 2.69 ps at ff) | ss | model estimate with the extracted core, bench model | met |
+| jitter, jitter_stretch | at most 1.5 ps at ss (1.1 stretch) | 1.03 ps (1.64 ps at tt, 2.69 ps at ff) | ss | model estimate with the extracted core, bench model | met |
 | preset_error | at most 1 % | own condition -0.14 %, +0.11 %, -0.22 % (tt, ss, ff); calibrated at one temperature and supply end and preset at the other, 2.0 % (ff) to 3.3 % (ss) | tt, ss, ff | model with the extracted core, bench model | missed, on signoff/pending |
 | relock_time | at most 2 us | across the ends not settled, lower bounds 2.86 to 3.02 us; own condition 0.98 to 1.36 us | tt, ss, ff | model with the extracted core, bench model | missed, on signoff/pending |
-| cold_start_time | at most 100 us | 95.3 us | ss and ff | model with the extracted core, bench model | met |
+| cold_start_time | at most 100 us | 95.3 us (82.2 us at tt and ff) | ss | model with the extracted core, bench model | met |
 | reference_spur, reference_spur_stretch | at most -40 dBc at ss (-45 stretch) | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met |
 | static_phase_error | at most 60 ps with mismatch | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
 | static_phase_temp_ends (own) | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 5 | schematic, bench pfdcp | met |
 | power | at most 36 mW at tt | 19.2 mW | tt | extracted core, transistor run of bench loop | met |
 | lock_typical, lock_corners | 1 | 1 | tt, ss, ff | extracted core, transistor and settling runs of bench loop | met |
-| model_agreement | at most 20 % | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff)STATUS |
+| model_agreement | at most 20 % | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | met |
 | logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
 | dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.331 V, 1.165 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
@@ -117,15 +119,19 @@ run's held frequency.
 
 | Corner | First phase error | After 10 cycles | Settled in | Runs apart | Power |
 |---|---|---|---|---|---|
-| tt | -336 ps | -182 ps | 0.77 us | 18.6 ps | 19.2 mW |
-| ss | 364 ps | 237 ps | 1.64 us | 16.4 ps | 16.1 mW |
-| ff | -738 ps | -424 ps | 1.17 us | 29.7 ps | 22.2 mW |
+| tt | -336 ps | -182 ps | 0.88 us | 10.3 ps | 19.2 mW |
+| ss | 364 ps | 237 ps | 1.39 us | 18.5 ps | 16.1 mW |
+| ff | -738 ps | -424 ps | 0.79 us | 39.1 ps | 22.2 mW |
 
 The first phase error is the release error left by the divider's reset state
 plus the 200 ps reference step. The phase errors come from the transistor run,
 the settling time from the settling run, and runs apart is the largest
 difference between the two over their common cycles, which lock holds within
-50 ps.
+50 ps. The settling run's time step is bounded at each behavioural feedback
+edge and at the release since fe6d1c4. Before, the 50 ps largest step alone
+placed those edges, which read 0.77, 1.64 and 1.17 us and 18.6, 16.4 and
+29.7 ps in the CI run of 10ad9f5, so settling times and runs apart carry
+about 0.4 us and 10 ps of that run's edge placement (doc/failures.rst).
 
 ## 3. Use
 
@@ -136,12 +142,14 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make loop CORNER=tt` took 27.3 minutes on a loaded 8-core machine before its
-transistor run gained 40 ns of preset and its settling run grew from 1.6 to
-2.0 us, so the loop bench is now allowed 40 minutes. It prints each stage's
-start and elapsed time in its progress log, whose path it names, and a
-time-out is reported as a time-out. Cutting its time is still open
-(signoff/pending).
+The transistor run sets the loop's speed. Its ten cycles took 605 s at tt on
+a core of their own (loop bench of 10ad9f5 beside other work), about 57 CPU
+seconds a simulated reference cycle, and 1103 s in the CI run of fe6d1c4 on
+a fully loaded machine. `make loop CORNER=tt` with 40 cycles is therefore
+estimated at 35 to 50 minutes, and the loop bench is allowed 80. It prints
+each stage's start and elapsed time in its progress log, whose path it
+names, and a time-out is reported as a time-out. The 10-minute aim for
+`make loop` is not met (signoff/pending, loop_speed).
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -216,16 +224,39 @@ corner crossings, which `make crossings` runs outside CI.
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, draws and extracts the oscillator core (`make extract`), runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
-The clean-clone run of commit 8fe1a8e (empty HOME, 8-core machine, with one
-crossing run of the pfdcp bench beside it for its first minutes, 2026-12-21)
-took 2168 s: 9 s of unit tests, 1273 s for the benches of the PLL's spec
-check, where the loop bench (its 2.0 us settling run beside the transistor
-run) is the longest path, 672 s for the PLL's three faults, where
-lpf_r1_slip runs the model bench again, and about 4 minutes for the drawn
-core's configuration. That is 6 minutes over the 30-minute aim. Its figures
-equal those of the run of 4efe56a above (2655 s), which differed only in the
-pfdcp bench's operating-point start. The loop's speed is listed on
-signoff/pending.
+The table below gives CI's time in three clean-clone runs of
+`/usr/bin/time -v bash .ci/run` with an empty HOME on 2026-12-21. CPU time is
+user plus system time. Both runs of the second and third rows shared the
+machine with each other, and the first with bench runs on the other six
+cores, so their CPU times are higher than on an idle machine (the loop's
+ten-cycle transistor run took 605 s on a core of its own and 1103 s in the
+run of fe6d1c4).
+
+| Commit | Cores | Wall time | CPU time | Verdict |
+|---|---|---|---|---|
+| 10ad9f5 | 2 (taskset -c 0,1) | 170.9 min | 250.1 min | SIGNOFF FAIL, the loop bench at tt past its 40-minute limit |
+| fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
+| d26dd91 | 2 (taskset -c 0,1) | TWO_WALL | TWO_CPU | TWO_VERDICT |
+
+CI therefore misses both of its time aims: the 30 minutes that the
+specification aims at, and 110 CPU minutes before the flow (150 with it),
+with the two-core run inside 120 minutes. The cuts made so far leave every
+row with the same figure but the jitter at tt and ff, which moved by 0.3 %
+or less: the model bench's DAC levels, curve points,
+impulse-sensitivity kicks (16) and frozen noise phases (12) are cut to what
+its figures need, each pfdcp sample ends after its last measured edge with
+one deck load (11 % less ngspice time a sample), and the loop decks save only
+the vectors they write. The settling run is not cheaper, because a 1 ns
+largest step between feedback edges moved vctrl at ss with no cause in the
+circuit (doc/failures.rst). What remains is on signoff/pending (ci_time,
+loop_speed, budget_model_cpu).
+
+Each bench's time-out is about twice its longest wall time in the two-core
+run of 10ad9f5: the model bench 40 minutes, the logic bench 10 and every
+other bench signoff's 30. The loop bench ran past its 40 minutes at tt in
+that run and is now allowed 80. A bench that times out fails
+`make test` with its name and corner, even under a row of signoff/pending,
+where signoff alone would end SIGNOFF OPEN.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
