@@ -577,7 +577,9 @@ what the cuts showed and the failures met while timing the runs.
        in one quiet cycle at ss 1.84 us after the release, with the phase
        error settled at 3 ps and no pump pulse to explain it, so the run did
        not settle in 2 us and was repeated at 4 us (loop bench at ss of
-       5bebe80).
+       5bebe80). The same deck stopped at 1.95 us kept vctrl within 0.25 mV
+       through that cycle, with equal up and dn pulses, so the drift came
+       from the time steps alone.
      - The largest step stays at 50 ps, and the settling run's cut is still
        open (signoff/pending).
    * - settling run
