@@ -236,11 +236,13 @@ run of fe6d1c4).
 |---|---|---|---|---|
 | 10ad9f5 | 2 (taskset -c 0,1) | 170.9 min | 250.1 min | SIGNOFF FAIL, the loop bench at tt past its 40-minute limit |
 | fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
-| d26dd91 | 2 (taskset -c 0,1) | TWO_WALL | TWO_CPU | TWO_VERDICT |
+| d26dd91 | 2 (taskset -c 0,1) | 129.7 min (CI wall time 7777 s) | 241.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every figure as in the run of fe6d1c4 |
 
-CI therefore misses both of its time aims: the 30 minutes that the
-specification aims at, and 110 CPU minutes before the flow (150 with it),
-with the two-core run inside 120 minutes. The cuts made so far leave every
+CI therefore misses its time aims: the 30 minutes that the specification
+aims at, 110 CPU minutes before the flow (150 with it), and 120 minutes on
+two cores, which the run of d26dd91 missed by 10 minutes. The commits
+between fe6d1c4 and d26dd91 change a test helper and the loop bench's
+time-out only. The cuts made so far leave every
 row with the same figure but the jitter at tt and ff, which moved by 0.3 %
 or less: the model bench's DAC levels, curve points,
 impulse-sensitivity kicks (16) and frozen noise phases (12) are cut to what
