@@ -21,6 +21,7 @@ import measure                      # noqa: E402
 import spice                        # noqa: E402
 from model import loop_model        # noqa: E402
 from model import release           # noqa: E402
+from model.control_rules import CODES  # noqa: E402
 from divider import HEAD_START      # noqa: E402
 from noise import jitter_stage      # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
@@ -193,7 +194,7 @@ TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter")
 # =============================================================================
 # Block measurements
 # =============================================================================
-def dac_levels(bench, codes=range(64), name="dac_levels"):
+def dac_levels(bench, codes=range(CODES), name="dac_levels"):
     """DAC output voltage for each code, preset on, into the real filter."""
     codes = list(codes)
     commands = []
@@ -222,12 +223,12 @@ rbuf  ib_buf 0 10k
     return np.array([values[f"dac_{code:02d}"] for code in codes])
 
 
-def start_code(bench, curve, codes=64):
+def start_code(bench, curve, codes=CODES):
     """Code whose DAC level on the band curve comes nearest the target, and
     the levels run to find it (V by code).
 
     The DAC rises with the code, so a few codes a deck bracket the target
-    instead of a sweep of all 64. Where the levels run do not rise, or the
+    instead of a sweep of every code. Where the levels run do not rise, or the
     target lies above the last code, the whole sweep is run as before.
     """
     levels = {}

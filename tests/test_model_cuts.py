@@ -19,7 +19,7 @@ CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_cuts_tt.json"
 GAMMA_RMS_REL = 0.025               # ISF rms, 16 kicks against 24
 GAMMA_DC_ABS = 0.015                # ISF mean, of an rms near 0.8
 PHASE_NOISE_DB = 0.3                # each oscillator group, 12 frozen phases against 24
-PUSHING_REL = 0.01                  # pushing gain, 4 ps steps against 1 ps
+PUSHING_REL = 0.01                  # pushing gain, 2 ps steps against 1 ps
 LEVEL_VOLTS = 50e-6                 # DAC level, codes run alone against the full sweep
 RELEASE_SECONDS = 0.1e-12           # release phase, run stopped a quarter period after the edge
 
@@ -133,7 +133,7 @@ def gain(points):
                                points["push_low"]["i"], points["push_high"]["i"])
 
 
-def test_pushing_at_four_picoseconds_reads_as_at_one(case):
+def test_pushing_at_two_picoseconds_reads_as_at_one(case):
     full, cut = gain(case["push"]["full"]), gain(case["push"]["cut"])
     assert full < 0
     assert cut == pytest.approx(full, rel=PUSHING_REL)

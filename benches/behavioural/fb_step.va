@@ -6,9 +6,9 @@
 // ngspice's truncation check does not see the behavioural feedback edge, so
 // the settling run's largest step alone would place it, to within several ps
 // at 50 ps. Near each rising edge the step is held to resolution, and between
-// edges it ends where the window opens. While rst falls the step is held to release_resolution, because the
-// phase starts to run on that edge and a coarse step moves every later edge.
-// The module draws no current.
+// edges it ends where the window opens. While rst falls the step is held to
+// release_resolution, because the phase starts to run on that edge and a
+// coarse step moves every later edge. The module draws no current.
 module fb_step(phase, freq, rst, vdd);
     inout phase, freq, rst, vdd;
     electrical phase, freq, rst, vdd;
