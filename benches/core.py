@@ -6,12 +6,25 @@ import pathlib
 import sys
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(BENCHES)]
+sys.path[:0] = [str(BENCHES), str(BENCHES.parent / "layout")]
 
+import merge                        # noqa: E402
 import spice                        # noqa: E402
 import vco                          # noqa: E402
 
 EDGE_BANDS = (0, vco.BANDS - 1)
+
+
+def merged_netlist(netlist, folder):
+    """The extracted core with its parallel fingers as one device each, every
+    parasitic capacitor kept. Magic's 384 devices run about 25 times slower."""
+    try:
+        text = merge.merge(pathlib.Path(netlist).read_text())
+    except merge.NetlistError as error:
+        raise spice.SimulationError(f"{netlist}: {error}") from None
+    path = pathlib.Path(folder) / "cells_merged.spice"
+    path.write_text(text)
+    return path
 
 
 def smallest_swing(bands):
@@ -25,7 +38,9 @@ def smallest_swing(bands):
 def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
-    bands = {band: vco.run_band(header, netlist, folder, band, vco.WINDOW, vdd)
+    points = [(band, vctrl, vdd) for band in EDGE_BANDS for vctrl in vco.WINDOW]
+    found = vco.run_points(header, merged_netlist(netlist, folder), folder, "core_edges", points)
+    bands = {band: [point for (owner, _, _), point in zip(points, found) if owner == band]
              for band in EDGE_BANDS}
     for band, runs in bands.items():
         for point in runs:
