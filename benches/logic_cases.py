@@ -28,8 +28,9 @@ def band_points(folder):
     devices = vco.core_nets(folder / "cells.spice")
     bands = []
     for band in range(vco.BANDS):
-        paths = [folder / f"vco_b{band:02d}_0_{index}.dat" for index in range(len(vco.POINTS))]
-        points = [vco._point(path, vctrl, devices) for path, vctrl in zip(paths, vco.POINTS)]
+        first = band * len(vco.POINTS)
+        paths = [folder / f"vco_sweep_{first + index}.dat" for index in range(len(vco.POINTS))]
+        points = [vco._point(path, vctrl, devices, *vco.SWEEP) for path, vctrl in zip(paths, vco.POINTS)]
         bands.append([point["f"] for point in points])
     return bands
 

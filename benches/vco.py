@@ -23,6 +23,8 @@ TARGET = 5.0e9
 STEP = 4e-12                        # about 50 points a cycle
 STOP = 3.6e-9
 SETTLED = 1.6e-9                    # start of the measuring window, ten cycles
+SWEEP = (1.2e-9, 2.0e-9)            # window of the band sweep, four cycles
+RERUN = 2                           # sweep points of largest device voltage run again
 KICK = 0.05                         # tank imbalance at the start, each side
 DRIFT = 2e-3                        # halves of the window agreeing in frequency
 SWING_DEAD = 0.1                    # differential peak below this is no oscillation
@@ -78,24 +80,16 @@ def core_nets(netlist):
     return devices
 
 
-def _body(band, vctrls, vdd, folder, tag, nets=(), filtered=True):
-    """One deck: the band held, one transient per control voltage."""
+def _circuit(band, vctrl, vdd, filtered=True):
+    """The oscillator with its loads, the band and control held, no analyses."""
     b0, b1, b2, b3 = (vdd * bit for bit in _bits(band))
     if filtered:
         hold = """* The control voltage is held on C1 and reaches the core through the rest of
 * the loop filter, so the wells' harmonic current sees the loop's impedance.
 vctl   int   0 {vctrl:.6g}
-xlpf   cp    int   vctrl 0 lpf""".format(vctrl=vctrls[0])
+xlpf   cp    int   vctrl 0 lpf""".format(vctrl=vctrl)
     else:
-        hold = f"vctl   vctrl 0 {vctrls[0]:.6g}"
-    probes = " ".join(f"v({net})" for net in nets)
-    runs = []
-    for index, vctrl in enumerate(vctrls):
-        runs.append(f"alter vctl dc = {vctrl:.6g}\n"
-                    f"tran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-                    f"wrdata {folder}/{tag}_{index}.dat v(tankp) v(tankn) i(vcore) i(vref) {probes}\n"
-                    "destroy all")
-    runs = "\n".join(runs)
+        hold = f"vctl   vctrl 0 {vctrl:.6g}"
     return f"""
 * supplies and controls
 vsup   vdd   0 {vdd:.6g}
@@ -133,12 +127,48 @@ xldac  ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.1
 * Newton from zero overflows the varactor model's log(cosh), so the operating
 * point starts with gmin stepping.
 .options method=trap noopiter
+"""
 
+
+def _control(runs):
+    return f"""
 .control
 set num_threads=1
 {runs}
 .endc
 """
+
+
+def _run(stop, path, probes):
+    return (f"tran {STEP:g} {stop:g} 0 {STEP:g}\n"
+            f"wrdata {path} v(tankp) v(tankn) i(vcore) i(vref) {probes}\n"
+            "destroy all")
+
+
+def _body(band, vctrls, vdd, folder, tag, nets=(), filtered=True):
+    """One deck: the band held, one transient per control voltage."""
+    probes = " ".join(f"v({net})" for net in nets)
+    runs = "\n".join(f"alter vctl dc = {vctrl:.6g}\n" + _run(STOP, f"{folder}/{tag}_{index}.dat", probes)
+                     for index, vctrl in enumerate(vctrls))
+    return _circuit(band, vctrls[0], vdd, filtered) + _control(runs)
+
+
+def _points_body(points, folder, tag, nets, stop):
+    """One deck for many held runs, each (band, vctrl, vdd): the sources are
+    altered between runs, so the kit's models are read once."""
+    probes = " ".join(f"v({net})" for net in nets)
+    runs = []
+    for index, (band, vctrl, vdd) in enumerate(points):
+        levels = dict(vsup=vdd, vcore=vdd, ven=vdd, vctl=vctrl,
+                      **{f"vb{bit}": vdd * on for bit, on in enumerate(_bits(band))})
+        runs.append("".join(f"alter {name} dc = {value:.6g}\n" for name, value in levels.items())
+                    + _run(stop, f"{folder}/{tag}_{index}.dat", probes))
+    band, vctrl, vdd = points[0]
+    # A larger gmin factor takes 40 % fewer iterations to each operating point
+    # and lands on the same solution; source stepping took fewer still but met
+    # a singular matrix on its way.
+    return (_circuit(band, vctrl, vdd) + ".options gminfactor=30\n"
+            + _control("\n".join(runs)))
 
 
 def _load(path, probes=0):
@@ -158,11 +188,20 @@ def terminal_peak(window, nets, devices):
     return worst, name
 
 
-def _point(path, vctrl, devices=()):
+def _half_frequency(t, v):
+    """Frequency from every zero crossing, so that a half of a short window
+    holding fewer than two rising edges still gives one."""
+    edges = measure.crossings(t, v, 0.0, "both")
+    if edges.size < 3:
+        raise ValueError(f"frequency: {edges.size} zero crossings in a half window, at least 3 needed")
+    return (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+
+
+def _point(path, vctrl, devices=(), settled=SETTLED, stop=STOP):
     """Frequency, differential peak, core currents and device voltage of one held run."""
     nets = sorted({net for _, terminals, _ in devices for net in terminals if net != "0"})
     t, vp, vn, i_core, i_ref, *probes = _load(path, len(nets))
-    window = t >= SETTLED
+    window = t >= settled
     vdiff = (vp - vn)[window]
     swing = 0.5 * float(np.ptp(vdiff))
     if swing < SWING_DEAD:
@@ -170,9 +209,9 @@ def _point(path, vctrl, devices=()):
                                     f"(differential peak {swing:.3f} V)")
     try:
         freq = measure.frequency(t[window], vdiff, 0.0)
-        halves = [measure.frequency(t[part], (vp - vn)[part], 0.0)
-                  for part in (window & (t < 0.5 * (SETTLED + STOP)),
-                               window & (t >= 0.5 * (SETTLED + STOP)))]
+        halves = [_half_frequency(t[part], (vp - vn)[part])
+                  for part in (window & (t < 0.5 * (settled + stop)),
+                               window & (t >= 0.5 * (settled + stop)))]
     except ValueError as error:
         raise spice.SimulationError(f"{path}: {error}") from None
     if abs(halves[1] - halves[0]) > DRIFT * freq:
@@ -203,6 +242,22 @@ def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=()):
     spice.run(spice.deck(f"vco band {band}", body, header, netlist), folder, tag)
     return [_point(folder / f"{tag}_{index}.dat", vctrl, devices)
             for index, vctrl in enumerate(vctrls)]
+
+
+def run_points(header, netlist, folder, name, points, devices=(), timing=(SETTLED, STOP)):
+    """Held runs of (band, vctrl, vdd) points in one deck, as point dicts in order."""
+    if not points:
+        raise spice.SimulationError(f"{name}: no points to run")
+    for band, _, _ in points:
+        if not 0 <= band < BANDS:
+            raise spice.SimulationError(f"band {band} outside 0 to {BANDS - 1}")
+    settled, stop = timing
+    folder = pathlib.Path(folder)
+    nets = sorted({net for _, terminals, _ in devices for net in terminals if net != "0"})
+    body = _points_body(points, folder, name, nets, stop)
+    spice.run(spice.deck(f"vco {name}", body, header, netlist), folder, name)
+    return [_point(folder / f"{name}_{index}.dat", vctrl, devices, settled, stop)
+            for index, (_, vctrl, _) in enumerate(points)]
 
 
 def band_curve(header, netlist, folder, band, vctrls):
@@ -295,14 +350,18 @@ def lock_point(bands, target_hz=TARGET):
     return best
 
 
-def pushing(header, netlist, folder, band, vlock, vdd):
-    """Supply pushing and tuning gain at the lock point (Hz/V each)."""
+def push_points(band, vlock, vdd):
+    """Control pair either side of the lock point, then the lock point at the supply steps."""
     around = [max(WINDOW[0], vlock - 0.1), min(WINDOW[1], vlock + 0.1)]
-    pair = run_band(header, netlist, folder, band, around, vdd)
-    low, high = (run_band(header, netlist, folder, band, [vlock], vdd + step)[0]["f"]
-                 for step in (-PUSH_STEP, PUSH_STEP))
-    gain = measure.tuning_gain(around, [p["f"] for p in pair])
-    return (high - low) / (2 * PUSH_STEP), gain
+    return [(band, around[0], vdd), (band, around[1], vdd),
+            (band, vlock, vdd - PUSH_STEP), (band, vlock, vdd + PUSH_STEP)]
+
+
+def push_figures(points):
+    """Supply pushing and tuning gain (Hz/V each) from the runs of push_points."""
+    pair, (low, high) = points[:2], points[2:4]
+    gain = measure.tuning_gain([p["vctrl"] for p in pair], [p["f"] for p in pair])
+    return (high["f"] - low["f"]) / (2 * PUSH_STEP), gain
 
 
 def plot(path, bands, corner):
@@ -328,22 +387,32 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
     devices = core_nets(netlist)
-    bands = [run_band(header, netlist, folder, band, POINTS, vdd, devices) for band in range(BANDS)]
+
+    # Band sweep in one deck, on the short window
+    sweep = [(band, vctrl, vdd) for band in range(BANDS) for vctrl in POINTS]
+    found = run_points(header, netlist, folder, "vco_sweep", sweep, devices, SWEEP)
+    bands = [found[band * len(POINTS):(band + 1) * len(POINTS)] for band in range(BANDS)]
     result = band_figures(bands)
-    worst = max((p for points in bands for p in points), key=lambda p: p["vmax"])
+    lock_band, vlock = lock_point(bands)
+
+    # The pushing and the sweep points of largest device voltage run again on
+    # the full window. The pushing takes the difference of two held
+    # frequencies, and the bank's switch nodes are still charging at 2 ns.
+    worst = sorted(range(len(sweep)), key=lambda k: found[k]["vmax"], reverse=True)[:RERUN]
+    full = run_points(header, netlist, folder, "vco_full",
+                      push_points(lock_band, vlock, vdd) + [sweep[k] for k in worst], devices)
+    push, gain = push_figures(full[:4])
+    peak = max(found + full[4:], key=lambda p: p["vmax"])
 
     print(f"fmin_ghz = {result['fmin'] / 1e9:.4f}")
     print(f"fmax_ghz = {result['fmax'] / 1e9:.4f}")
     print(f"overlap_pct = {result['overlap']:.2f}")
-    for band, gain in enumerate(result["gains"]):
-        print(f"kvco_b{band:02d}_mhz_per_v = {gain / 1e6:.1f}")
+    for band, gain_hz in enumerate(result["gains"]):
+        print(f"kvco_b{band:02d}_mhz_per_v = {gain_hz / 1e6:.1f}")
     print(f"swing_v = {result['swing']:.3f}")
     print(f"tail_ma = {result['tail'] * 1e3:.3f}")
-    print(f"vmax_v = {worst['vmax']:.3f}")
-    print(f"# largest terminal voltage on {worst['vmax_device']} at vctrl {worst['vctrl']:g} V")
-
-    lock_band, vlock = lock_point(bands)
-    push, gain = pushing(header, netlist, folder, lock_band, vlock, vdd)
+    print(f"vmax_v = {peak['vmax']:.3f}")
+    print(f"# largest terminal voltage on {peak['vmax_device']} at vctrl {peak['vctrl']:g} V")
     print(f"lock_band = {lock_band}")
     print(f"lock_vctrl_v = {vlock:.3f}")
     print(f"push_mhz_per_v = {push / 1e6:.1f}")

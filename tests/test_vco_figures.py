@@ -311,11 +311,32 @@ def test_lock_point_outside_every_band_fails():
         vco.lock_point(bank(), target_hz=9e9)
 
 
-def test_pushing_is_the_supply_slope(monkeypatch):
-    def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=()):
-        return [dict(vctrl=v, f=5e9 + 150e6 * (v - 0.8) - 300e6 * (vdd - 1.8)) for v in vctrls]
-
-    monkeypatch.setattr(vco, "run_band", run_band)
-    push, gain = vco.pushing(None, None, None, 7, 0.8, 1.8)
+def test_pushing_is_the_supply_slope():
+    points = vco.push_points(7, 0.8, 1.8)
+    assert [band for band, _, _ in points] == [7] * 4
+    assert [v for _, v, _ in points] == pytest.approx([0.7, 0.9, 0.8, 0.8])
+    assert [vdd for _, _, vdd in points] == pytest.approx([1.8, 1.8, 1.75, 1.85])
+    runs = [dict(vctrl=v, f=5e9 + 150e6 * (v - 0.8) - 300e6 * (vdd - 1.8)) for _, v, vdd in points]
+    push, gain = vco.push_figures(runs)
     assert push == pytest.approx(-300e6, rel=1e-9)
     assert gain == pytest.approx(150e6, rel=1e-9)
+
+
+def test_pushing_pair_stays_inside_the_window():
+    points = vco.push_points(3, vco.WINDOW[1] - 0.02, 1.8)
+    assert [v for _, v, _ in points[:2]] == pytest.approx([vco.WINDOW[1] - 0.12, vco.WINDOW[1]])
+
+
+def test_sweep_deck_alters_every_source_of_each_point(tmp_path):
+    body = vco._points_body([(0, 0.35, 1.8), (9, 0.95, 1.75)], tmp_path, "sweep", ["tankp"], 2.2e-9)
+    runs = body.split(".control")[1].split("destroy all")
+    assert "alter vb3 dc = 1.75" in runs[1] and "alter vb0 dc = 1.75" in runs[1]
+    assert "alter vb1 dc = 0" in runs[1] and "alter vctl dc = 0.95" in runs[1]
+    assert "alter vsup dc = 1.75" in runs[1] and "alter vcore dc = 1.75" in runs[1]
+    assert "tran 4e-12 2.2e-09 0 4e-12" in runs[0]
+    assert f"wrdata {tmp_path}/sweep_1.dat" in runs[1]
+
+
+def test_run_points_refuses_a_band_outside_the_set(tmp_path):
+    with pytest.raises(spice.SimulationError, match="band 16"):
+        vco.run_points(None, None, tmp_path, "sweep", [(16, 0.85, 1.8)])

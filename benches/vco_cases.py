@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# =============================================================================
+# vco_cases.py  Held points of full and cut oscillator runs for the tests
+# =============================================================================
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(BENCHES)]
+
+import spice                        # noqa: E402
+import vco                          # noqa: E402
+
+CASES = BENCHES.parent / "tests" / "cases"
+KEPT = ("vctrl", "f", "swing", "tail", "vmax")
+
+
+def kept(point):
+    return {key: float(point[key]) for key in KEPT if key in point}
+
+
+def printed(folder):
+    log = folder / "command.log"
+    if not log.is_file():
+        raise spice.SimulationError(f"{log} was not written")
+    return spice.parse(log.read_text())
+
+
+# =============================================================================
+# vco bench
+# =============================================================================
+def full_vco(folder):
+    """Points of a run made before the cut: one deck a band, all on the full window."""
+    devices = vco.core_nets(folder / "cells.spice")
+    bands = [[kept(vco._point(folder / f"vco_b{band:02d}_0_{index}.dat", vctrl, devices))
+              for index, vctrl in enumerate(vco.POINTS)] for band in range(vco.BANDS)]
+    figures = printed(folder)
+    band, vlock = int(figures["lock_band"]), figures["lock_vctrl_v"]
+    decks = sorted(folder.glob(f"vco_b{band:02d}_[123].sp"))
+    if len(decks) != 3:
+        raise spice.SimulationError(f"{folder}: pushing decks of band {band} missing")
+    push = []
+    for deck in decks:
+        volts = [float(v) for v in re.findall(r"(?m)^alter vctl dc = (\S+)", deck.read_text())]
+        push += [kept(vco._point(folder / f"{deck.stem}_{index}.dat", vctrl))
+                 for index, vctrl in enumerate(volts)]
+    if len(push) != 4 or abs(push[2]["vctrl"] - vlock) > 1e-3:
+        raise spice.SimulationError(f"{folder}: pushing runs do not match lock point {vlock} V")
+    return dict(bands=bands, push=push, printed=figures)
+
+
+def cut_vco(folder):
+    """Points of a run after the cut: the sweep deck on its short window, then the
+    pushing and the reruns on the full one."""
+    devices = vco.core_nets(folder / "cells.spice")
+    found = [kept(vco._point(folder / f"vco_sweep_{index}.dat", vctrl, devices, *vco.SWEEP))
+             for index, vctrl in enumerate(vco.POINTS * vco.BANDS)]
+    bands = [found[band * len(vco.POINTS):(band + 1) * len(vco.POINTS)] for band in range(vco.BANDS)]
+    deck = (folder / "vco_full.sp").read_text()
+    volts = [float(v) for v in re.findall(r"(?m)^alter vctl dc = (\S+)", deck)]
+    full = [kept(vco._point(folder / f"vco_full_{index}.dat", vctrl, devices))
+            for index, vctrl in enumerate(volts)]
+    return dict(bands=bands, push=full[:4], reruns=full[4:], printed=printed(folder))
+
+
+# =============================================================================
+# core bench
+# =============================================================================
+def full_core(folder):
+    return dict(points=[kept(vco._point(folder / f"vco_b{band:02d}_0_{index}.dat", vctrl))
+                        for band in (0, vco.BANDS - 1) for index, vctrl in enumerate(vco.WINDOW)],
+                printed=printed(folder))
+
+
+def cut_core(folder):
+    return dict(points=[kept(vco._point(folder / f"core_edges_{index}.dat", vctrl))
+                        for index, vctrl in enumerate(vco.WINDOW * 2)],
+                printed=printed(folder))
+
+
+# =============================================================================
+# Main
+# =============================================================================
+def condition(folder):
+    found = sorted(pathlib.Path(folder).glob("spec/*/*/command.log"))
+    if len(found) != 1:
+        raise spice.SimulationError(f"{folder}: {len(found)} condition folders, one expected")
+    return found[0].parent
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write tests/cases/vco_cut_<condition>.json")
+    parser.add_argument("vco_full", help="--out folder of a vco bench run before the cut")
+    parser.add_argument("vco_cut", help="--out folder of a vco bench run after the cut")
+    parser.add_argument("core_full", help="--out folder of a core bench run before the cut")
+    parser.add_argument("core_cut", help="--out folder of a core bench run after the cut")
+    parser.add_argument("--command", default="", help="the signoff commands that made the folders")
+    arguments = parser.parse_args()
+    folders = [condition(arguments.vco_full), condition(arguments.vco_cut),
+               condition(arguments.core_full), condition(arguments.core_cut)]
+    if len({folder.name for folder in folders}) != 1:
+        raise spice.SimulationError(f"runs at different conditions: {[f.name for f in folders]}")
+
+    name = folders[0].name
+    case = dict(
+        generated=f"Generated by benches/vco_cases.py from {arguments.command or 'four bench runs'}; "
+                  "do not edit",
+        condition=name,
+        sweep_window_s=list(vco.SWEEP),
+        full_window_s=[vco.SETTLED, vco.STOP],
+        vco=dict(full=full_vco(folders[0]), cut=cut_vco(folders[1])),
+        core=dict(full=full_core(folders[2]), cut=cut_core(folders[3])),
+    )
+    path = CASES / f"vco_cut_{name}.json"
+    path.write_text(json.dumps(case, indent=1) + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    spice.bench_main("vco_cases", main)
