@@ -12,8 +12,10 @@ import vco
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "vco_cut_tt_temp_-40.0.json"
 
-# Agreement stated for each figure, about twice what the full bench itself
-# moves when its window starts 1 ns later (six conditions of the CI run of d26dd91)
+# Agreement stated for each figure. At the six conditions of the CI run of
+# d26dd91 the cut stayed within 80 % of each, and the full bench itself moves
+# by up to half of most of them (three quarters of the pushing's) when its
+# window starts 1 ns later.
 FREQUENCY_PPM = 250                 # each held point of the sweep
 EDGE_HZ = 1.0e6                     # fmin and fmax
 OVERLAP_PCT = 1.5
