@@ -39,6 +39,7 @@ T_REQUEST = 4e-9            # rst_fb, preset and cp_en requests, after oscillato
 EDGE = 100e-12              # reference and control edges
 TANK_KICK = 0.05            # initial tank offset each side of its common mode (V)
 REF_STEP = 200e-12          # reference phase step after the releasing edge, with the release error's sign
+PROBE_STOP = T_REQUEST + 1.75 * T_REF   # first compared reference edge and a quarter period
 HELD_FROM = 3e-9            # held frequency read from here to the release
 HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
 SETTLE_TIME = 2.0e-6        # settling run length after the release, doubled if short
@@ -86,9 +87,9 @@ class Bench:
         if self.standins:
             self.netlist = standin_netlist(self.netlist, self.standins, self.folder)
 
-    def run(self, name, body, wanted=(), tops=True):
+    def run(self, name, body, wanted=(), tops=True, shared=False):
         text = spice.deck(f"loop {name} {self.corner}", body, self.header, self.netlist, tops)
-        return spice.run(text, self.folder, name, wanted)
+        return spice.run(text, self.folder, name, wanted, shared)
 
     def waves(self, name):
         table = spice.read_table(self.folder / f"{name}.dat")
@@ -219,7 +220,7 @@ xcp   0 vdd 0 vdd cp 0 0 0 ib_cp vdd 0 cp
 rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands="\n".join(commands))
-    values = bench.run(name, body, [f"dac_{code:02d}" for code in codes], tops=False)
+    values = bench.run(name, body, [f"dac_{code:02d}" for code in codes], tops=False, shared=True)
     return np.array([values[f"dac_{code:02d}"] for code in codes])
 
 
@@ -292,7 +293,7 @@ rdac  vdd ib_dac 40k
 rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands="\n".join(commands))
-    values = bench.run("pump", body, ["i_up", "i_dn", "i_off"], tops=False)
+    values = bench.run("pump", body, ["i_up", "i_dn", "i_off"], tops=False, shared=True)
     up = values["i_up"] - values["i_off"]
     down = values["i_off"] - values["i_dn"]
     if up <= 0 or down <= 0:
@@ -346,7 +347,7 @@ let z_re = real(v(vctrl))
 let z_im = imag(v(vctrl))
 let c_var = real(imag(i(vvar))/(-2*pi*frequency))
 wrdata filter.dat z_re z_im c_var""")
-    tank_cm = bench.run("filter", body, ["tank_cm"])["tank_cm"]
+    tank_cm = bench.run("filter", body, ["tank_cm"], shared=True)["tank_cm"]
     table = bench.waves("filter")
     f = np.real(table["time"])
     band = (f > 1e6) & (f < 100e6)
@@ -357,7 +358,7 @@ wrdata filter.dat z_re z_im c_var""")
 
 
 def model_stage(bench):
-    lock = kvco_at_lock(bench.header, bench.netlist, bench.folder)
+    lock = kvco_at_lock(bench.header, bench.netlist, bench.folder, shared=True)
     band, vlock, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco"])
     if kvco <= 0:
         raise spice.SimulationError(f"oscillator gain {kvco:g} Hz/V at lock is not positive")
@@ -386,8 +387,8 @@ def model_stage(bench):
 # =============================================================================
 # Transistor run
 # =============================================================================
-PROBES = ("v(ref) v(fb) v(rst_fb) v(xtop.rst_fb_r) v(xtop.tankp) v(xtop.tankn) v(vctrl) "
-          "v(xtop.int) i(vpll)")
+PROBES = ("v(ref) v(fb) v(rst_fb) v(xtop.rst_fb_r) v(xtop.up) v(xtop.dn) v(xtop.tankp) v(xtop.tankn) "
+          "v(vctrl) v(xtop.int) i(vpll)")
 RELEASE = "v(xtop.rst_fb_r)"
 
 
@@ -445,22 +446,28 @@ def held_frequency(t, tank, t_from, t_to):
     return halves[1], 1e6 * (halves[1] / halves[0] - 1)
 
 
-def transistor_probe(bench, start):
-    """Release, first fb edge, release phase error and held frequency of the
-    whole deck, with no reference step.
+def probe_table(bench, start):
+    """The whole deck with no reference step, to a quarter period after the
+    first reference edge that the PFD compares.
 
-    The run stops half a period after the first reference edge that the PFD
-    compares, which is all the settling run needs to start.
+    The model bench reads its release phase from the same run, so the run is
+    shared and made once a corner.
     """
-    level = bench.vdd / 2
-    t_stop = T_REQUEST + 2 * T_REF
-    bench.run("probe", top_deck(start, 0.0, t_stop, "probe", bench.vdd, start["tank_cm"]))
+    bench.run("probe", top_deck(start, 0.0, PROBE_STOP, "probe", bench.vdd, start["tank_cm"]), shared=True)
     table = bench.waves("probe")
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     if abs(tank[0] - 2 * TANK_KICK) > 0.1 * TANK_KICK:
         raise spice.SimulationError(f"the tank starts at {tank[0]:.4f} V, not at its initial "
                                     f"condition of {2 * TANK_KICK:.4f} V")
+    return table
 
+
+def transistor_probe(bench, start):
+    """Release, first fb edge, release phase error and held frequency, which
+    are all the settling run needs to start."""
+    level = bench.vdd / 2
+    table = probe_table(bench, start)
+    tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     t = table["time"]
     t_release = release_time(table, level, RELEASE)
     after = t > t_release

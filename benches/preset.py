@@ -26,7 +26,6 @@ COUNTED_STOP = 40e-9
 COUNTED_FROM = 25e-9
 T_REF = 1 / loop.FREF
 
-RELEASE_STOP = loop.T_REQUEST + 1.75 * T_REF   # first compared reference edge and a quarter period
 
 SHEET_OHMS = 325.0                  # res_high_po per square
 MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
@@ -204,21 +203,6 @@ def counted_offset(condition, curves, band, code, kvco):
 # =============================================================================
 # Release phase
 # =============================================================================
-def release_deck(start, vdd):
-    return f"""
-vpll vdd 0 {vdd:g}
-{loop.controls(start, loop.T_REQUEST, vdd)}
-{loop.reference(vdd, 0.0, RELEASE_STOP)}
-xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
-+ preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
-cckp ck_p 0 60f
-cckn ck_n 0 60f
-.ic {loop.preset_conditions(start["volts"], "xtop.")}
-+ v(xtop.tankp)={start["tank_cm"] + KICK:.4f} v(xtop.tankn)={start["tank_cm"] - KICK:.4f}
-""" + loop.TOP_CONTROL.format(commands=f"""tran {STEP:g} {RELEASE_STOP:g} 0 {STEP:g}
-wrdata release.dat v(ref) v(fb) v(xtop.rst_fb_r) v(xtop.up) v(xtop.dn) v(xtop.tankp) v(xtop.tankn)""")
-
-
 def release_phase(t, ref, fb, release, up, down, tank, level):
     """First fb edge after the release against the reference edge the PFD pairs it with.
 
@@ -258,13 +242,7 @@ def release_phase(t, ref, fb, release, up, down, tank, level):
 
 def release_run(bench, start):
     """Phase error at the release, moved to the target frequency."""
-    body = release_deck(start, bench.vdd)
-    text = spice.deck(f"preset release {bench.corner}", body, bench.header, bench.netlist)
-    spice.run(text, bench.folder, "release")
-    table = spice.read_table(bench.folder / "release.dat", 100)
-    table["time"] = next(iter(table.values()))
-    spice.require(table, ("v(ref)", "v(fb)", "v(xtop.rst_fb_r)", "v(xtop.up)", "v(xtop.dn)",
-                          "v(xtop.tankp)", "v(xtop.tankn)"), "release table")
+    table = loop.probe_table(bench, start)
     result = release_phase(table["time"], table["v(ref)"], table["v(fb)"], table["v(xtop.rst_fb_r)"],
                            table["v(xtop.up)"], table["v(xtop.dn)"],
                            table["v(xtop.tankp)"] - table["v(xtop.tankn)"], bench.vdd / 2)

@@ -1,9 +1,13 @@
 # =============================================================================
 # spice.py  ngspice runner shared by the benches
 # =============================================================================
+import contextlib
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -11,6 +15,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOPS = ROOT / "circuits" / "pll_top.spice"
+SHARED = ROOT / "build" / "spice-shared"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -77,13 +82,49 @@ def check(text, log):
             raise SimulationError(f"{log}: {line.strip()}")
 
 
-def run(text, folder, name, wanted=()):
-    """Run one deck in batch mode and return its printed values."""
+def run(text, folder, name, wanted=(), shared=False):
+    """Run one deck in batch mode and return its printed values.
+
+    A shared deck's log and written tables are kept under build/spice-shared,
+    keyed by the deck and the whole text of every file it reads, so that a
+    second bench asking for the same run copies them instead.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(text)
+    if not shared:
+        return parse(simulate(path, log, folder), wanted)
+
+    key = deck_key(text, folder)
+    entry = SHARED / key
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "complete").is_file():
+            for kept in entry.iterdir():
+                if kept.name not in ("complete", "log"):
+                    shutil.copyfile(kept, folder / kept.name)
+            output = (entry / "log").read_text()
+            log.write_text(output)
+            print(f"spice: {name} reused from an identical run ({key[:12]})", file=sys.stderr, flush=True)
+        else:
+            output = simulate(path, log, folder)
+            staging = SHARED / f"{key}.{os.getpid()}"
+            shutil.rmtree(staging, ignore_errors=True)
+            staging.mkdir()
+            for table in written(text, folder):
+                shutil.copyfile(folder / table, staging / table)
+            (staging / "log").write_text(output)
+            (staging / "complete").write_text(f"{name}\n")
+            shutil.rmtree(entry, ignore_errors=True)
+            staging.rename(entry)
+    return parse(output, wanted)
+
+
+def simulate(path, log, folder):
+    """ngspice on one deck; its log and console, checked for failures."""
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)],
                             cwd=folder, capture_output=True, text=True)
     output = log.read_text() if log.exists() else ""
@@ -91,7 +132,73 @@ def run(text, folder, name, wanted=()):
     if result.returncode != 0:
         raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
     check(output, log)
-    return parse(output, wanted)
+    return output
+
+
+# =============================================================================
+# Shared runs
+# =============================================================================
+INCLUDE = re.compile(r'(?im)^(\s*(?:\.include|\.inc|\.lib|pre_osdi)\s+)"?([^"\s]+)"?(.*)$')
+WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
+_digests = {}
+
+
+def file_digest(path):
+    """Digest of a file and of every file it includes, comment lines left out."""
+    path = pathlib.Path(os.path.expandvars(str(path)))
+    if not path.is_file():
+        raise SimulationError(f"{path} does not exist")
+    stat = path.stat()
+    known = _digests.get(path)
+    if known and known[0] == (stat.st_mtime_ns, stat.st_size):
+        return known[1]
+    data = path.read_bytes()
+    if path.suffix == ".osdi":
+        digest = hashlib.sha256(data).hexdigest()
+    else:
+        digest = text_digest(data.decode(errors="replace"), path.parent)
+    _digests[path] = ((stat.st_mtime_ns, stat.st_size), digest)
+    return digest
+
+
+def text_digest(text, base):
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            target = pathlib.Path(os.path.expandvars(match.group(2)))
+            line = match.group(1) + file_digest(target if target.is_absolute() else base / target) + match.group(3)
+        lines.append(line)
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def deck_key(text, folder):
+    """Key of a deck: its text less the title, with the run folder and every
+    file read replaced by their digests, and the simulator's own identity."""
+    body = text.split("\n", 1)[1] if "\n" in text else ""
+    body = body.replace(str(pathlib.Path(folder).resolve()), "<run>").replace(str(folder), "<run>")
+    simulator = shutil.which("ngspice")
+    if not simulator:
+        raise SimulationError("ngspice is not on PATH")
+    stat = pathlib.Path(simulator).stat()
+    return hashlib.sha256(f"{simulator} {stat.st_size} {stat.st_mtime_ns}\n{text_digest(body, folder)}".encode()).hexdigest()
+
+
+def written(text, folder):
+    """Tables a deck writes, relative to its run folder."""
+    tables = []
+    root = pathlib.Path(folder).resolve()
+    for target in WRDATA.findall(text):
+        path = pathlib.Path(target)
+        path = (path if path.is_absolute() else root / path).resolve()
+        if path.parent != root:
+            raise SimulationError(f"a shared deck writes {target} outside its run folder")
+        if not path.is_file():
+            raise SimulationError(f"{path} was not written")
+        tables.append(path.name)
+    return tables
 
 
 def read_table(path, rows=10, unset=()):

@@ -7,6 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
+import loop
 import model_cases
 import noise
 import preset
@@ -148,7 +149,7 @@ def test_dac_codes_run_alone_read_as_in_the_full_sweep(case):
 def test_release_phase_of_the_shorter_run(case):
     full, cut = case["release"]["full"], case["release"]["cut"]
     assert cut["stop"] < full["stop"]
-    assert cut["stop"] == pytest.approx(preset.RELEASE_STOP, abs=1e-12)
+    assert cut["stop"] == pytest.approx(loop.PROBE_STOP, abs=1e-12)
     assert max(cut["t_fb"], cut["t_ref"]) < cut["stop"]
     assert cut["error"] == pytest.approx(full["error"], abs=RELEASE_SECONDS)
     assert cut["f_run"] == pytest.approx(full["f_run"], rel=1e-6)
