@@ -161,7 +161,9 @@ def file_digest(path):
     return digest
 
 
-def text_digest(text, base):
+def text_digest(text, base, folder=None):
+    """Digest of deck text with each included file replaced by its digest, and
+    the run folder, where given, by a placeholder."""
     lines = []
     for line in text.splitlines():
         if line.lstrip().startswith("*"):
@@ -169,7 +171,11 @@ def text_digest(text, base):
         match = INCLUDE.match(line)
         if match:
             target = pathlib.Path(os.path.expandvars(match.group(2)))
-            line = match.group(1) + file_digest(target if target.is_absolute() else base / target) + match.group(3)
+            target = target if target.is_absolute() else base / target
+            line = match.group(1) + file_digest(target) + match.group(3)
+        elif folder is not None:
+            for name in {str(pathlib.Path(folder).resolve()), str(folder)}:
+                line = line.replace(name, "<run>")
         lines.append(line)
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
@@ -178,12 +184,12 @@ def deck_key(text, folder):
     """Key of a deck: its text less the title, with the run folder and every
     file read replaced by their digests, and the simulator's own identity."""
     body = text.split("\n", 1)[1] if "\n" in text else ""
-    body = body.replace(str(pathlib.Path(folder).resolve()), "<run>").replace(str(folder), "<run>")
     simulator = shutil.which("ngspice")
     if not simulator:
         raise SimulationError("ngspice is not on PATH")
     stat = pathlib.Path(simulator).stat()
-    return hashlib.sha256(f"{simulator} {stat.st_size} {stat.st_mtime_ns}\n{text_digest(body, folder)}".encode()).hexdigest()
+    digest = text_digest(body, pathlib.Path(folder), folder)
+    return hashlib.sha256(f"{simulator} {stat.st_size} {stat.st_mtime_ns}\n{digest}".encode()).hexdigest()
 
 
 def written(text, folder):

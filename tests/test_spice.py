@@ -163,7 +163,9 @@ def test_bench_main_exits_non_zero_on_a_failed_simulation(capsys):
 # Shared runs
 # =============================================================================
 def shared_deck(folder, title="* deck"):
-    return (f"{title}\n.include {folder.parent / 'leaf.spice'}\nr1 a 0 1k\n"
+    folder.mkdir(exist_ok=True)
+    (folder / "header.spice").write_text(f"* models of {folder.name}\n.temp 27\n")
+    return (f"{title}\n.include {folder / 'header.spice'}\n.include {folder.parent / 'leaf.spice'}\nr1 a 0 1k\n"
             f".control\nop\nprint v(a)\nwrdata {folder}/table.dat v(a)\n.endc\n.end\n")
 
 
