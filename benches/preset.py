@@ -55,9 +55,9 @@ class Condition:
         self.header = self.folder / "header.spice"
         self.header.write_text(f".include {bench.header}\n.temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
 
-    def run(self, name, body, wanted=(), tops=True):
+    def run(self, name, body, wanted=(), tops=True, shared=False):
         text = spice.deck(f"preset {name} {self.corner}", body, self.header, self.netlist, tops)
-        return spice.run(text, self.folder, name, wanted)
+        return spice.run(text, self.folder, name, wanted, shared)
 
 
 def check_condition(condition):
