@@ -759,7 +759,7 @@ def main():
     cycles = int(os.environ.get("LOOP_CYCLES", "10"))
     if cycles < 10:
         raise SystemExit("LOOP_CYCLES must be 10 or more")
-    with stage("probe run (every block on transistors, to the first fb edge)"):
+    with stage("probe run (every block on transistors, shared with the model bench)"):
         probe = transistor_probe(bench, start)
 
     # The settling run needs only the probe, so it runs beside the transistor run

@@ -145,6 +145,8 @@ first fb edge is compared with the reference edge that the PFD pairs it with.
 That edge is found from whichever of up and dn rises first. The oscillator
 still runs fast from the charge on vctrl in this short run, so the fb edge is
 moved to where N cycles at 5.0 GHz would place it.
+The run is the loop bench's probe run, which ends a quarter period after the
+first compared reference edge and is made once a corner for both benches.
 
 The settling model steps a reference cycle in 16 parts. The PFD is the
 three-state machine, the pump delivers its measured up and down currents and
