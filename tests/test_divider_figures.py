@@ -102,3 +102,46 @@ def test_early_first_edge_is_reported_when_farther():
 def test_no_drive_fails():
     with pytest.raises(spice.SimulationError, match="no drive"):
         divider.chain_figures({})
+
+
+# =============================================================================
+# One deck for both drives
+# =============================================================================
+def test_every_drive_runs_in_one_deck_with_its_own_length():
+    control = divider.body(VDD).split(".control")[1]
+    runs = control.split("tran ")[1:]
+    assert len(runs) == len(divider.DRIVES)
+    for (tag, frequency), run in zip(divider.DRIVES, runs):
+        release, stop, step = divider.timing(frequency)
+        assert run.startswith(f"{step:.6g} {stop:.6g} 0 {step:.6g}")
+        assert f"wrdata divider_{tag}.dat" in run
+    later = control.split("tran ")[1]
+    assert f"alter @vtp[sin] = [ 0.75 0.45 {6.0e9:.6g} 0 0 0 ]" in later
+    assert f"alter @vrst[pwl] = [ 0 {VDD} " in later
+
+
+def test_run_length_covers_the_counted_cycles():
+    # First edges came 27 to 33.3 cycles after the release at tt, ss and ff
+    release, stop, _ = divider.timing(FREQUENCY)
+    assert release == pytest.approx(divider.SETTLE_CYCLES * PERIOD)
+    latest_edge = release + (divider.RATIO * divider.FB_CYCLES + 34) * PERIOD
+    assert stop > latest_edge + divider.RATIO / 8 * PERIOD
+
+
+def write_table(path, table):
+    header = " ".join(["time", "v(inp)", "v(inn)", "v(fb)", "v(rst)", "i(vdd)"])
+    np.savetxt(path, table, header=header, comments="")
+
+
+def test_table_of_another_drive_fails(tmp_path):
+    table = chain()
+    _, stop, _ = divider.timing(FREQUENCY)
+    write_table(tmp_path / "divider_6g0.dat", table[table[:, 0] <= stop])
+    with pytest.raises(spice.SimulationError, match="not at this drive"):
+        divider.read(tmp_path, "6g0", 6.0e9, VDD)
+
+
+def test_table_of_its_own_drive_is_read(tmp_path):
+    table = chain()
+    write_table(tmp_path / "divider_4g3.dat", table)
+    assert divider.read(tmp_path, "4g3", FREQUENCY, VDD)[0] == 32
