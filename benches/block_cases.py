@@ -76,9 +76,7 @@ def run_end(folder, name):
 
 
 def levels(folder):
-    """The 64 code levels, printed by the op sweep or written by the dc sweep."""
-    if (folder / "sweep.dat").is_file():
-        return [float(level) for level in dac.read_sweep(folder / "sweep.dat")[0]]
+    """The 64 code levels printed in the sweep log."""
     names = [f"dac_code_{code}" for code in range(dac.CODES)]
     values = spice.parse((folder / "sweep.log").read_text(), wanted=names)
     return [values[name] for name in names]

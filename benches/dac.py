@@ -10,7 +10,7 @@ CODES = 64
 BITS = 6
 STEP_AT = 50e-9
 STOP = 650e-9
-WAKE_STOP = 1050e-9
+WAKE_STOP = 1050e-9     # the preset stage's wake run
 STEP = 0.5e-9
 EDGE = 100e-12
 
@@ -52,7 +52,12 @@ xlpf   cp int vctrl 0 lpf
 
 
 def sweep_deck(vdd):
-    lines = ["set num_threads=1", "op"]
+    """Code sweep, supply current with preset low, then the step from code 0 to 63.
+
+    The ops take each source's dc value and the transient its pwl, so the
+    step needs no second netlist load.
+    """
+    lines = ["set num_threads=1"]
     for code in range(CODES):
         for bit in range(BITS):
             level = vdd if (code >> bit) & 1 else 0
@@ -62,7 +67,13 @@ def sweep_deck(vdd):
         lines.append(f"let dac_supply_{code} = -i(vdac)")
         lines.append(f"print dac_code_{code} dac_supply_{code}")
     lines += ["alter vpre dc = 0", "op", "let dac_off = -i(vdac)", "print dac_off"]
-    body = circuit(code_sources([0] * BITS))
+    lines += [f"alter vpre dc = {vdd}",
+              f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata settle.dat v(int) v(code5)"]
+    # The bias block's operating point never converges by plain Newton here
+    # (every op went on to gmin stepping), so that first attempt is skipped.
+    body = circuit(code_sources([f"dc 0 {rising(vdd)}"] * BITS)) + ".options noopiter\n"
     return body + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
@@ -82,14 +93,10 @@ def rising(vdd):
     return f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + EDGE:g} {vdd})"
 
 
-def settle_deck(vdd):
-    return transient(circuit(code_sources([rising(vdd)] * BITS)), STOP, "settle", "code5")
-
-
-def wake_deck(vdd):
+def wake_deck(vdd, stop=WAKE_STOP):
     # The plate has no DC path while preset is low, so it starts from 0 V.
     body = circuit(code_sources(["{vdd}"] * BITS, preset=rising(vdd))) + ".ic v(int)=0\n"
-    return transient(body, WAKE_STOP, "wake", "preset")
+    return transient(body, stop, "wake", "preset")
 
 
 def transfer(levels, supplies):
@@ -130,17 +137,14 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
 
-    text = spice.deck("preset DAC code sweep", sweep_deck(vdd), header, netlist, tops=False)
+    text = spice.deck("preset DAC code sweep and settling", sweep_deck(vdd), header, netlist, tops=False)
     names = [f"dac_code_{code}" for code in range(CODES)]
     supplies = [f"dac_supply_{code}" for code in range(CODES)]
     values = spice.run(text, folder, "sweep", wanted=names + supplies + ["dac_off"])
     result = transfer([values[name] for name in names], [values[name] for name in supplies])
-
-    text = spice.deck("preset DAC settling", settle_deck(vdd), header, netlist, tops=False)
-    spice.run(text, folder, "settle")
     settle = settling(spice.read_table(folder / "settle.dat"), vdd, result["vmin"], result["vmax"], result["lsb"])
 
-    text = spice.deck("preset DAC wake from preset", wake_deck(vdd), header, netlist, tops=False)
+    text = spice.deck("preset DAC wake from preset", wake_deck(vdd, STOP), header, netlist, tops=False)
     spice.run(text, folder, "wake")
     wake = settling(spice.read_table(folder / "wake.dat"), vdd, 0.0, result["vmax"], result["lsb"], "preset")
 

@@ -181,3 +181,22 @@ def test_missing_column_fails():
     del table["v(int)"]
     with pytest.raises(spice.SimulationError, match=r"lacks v\(int\)"):
         dac.settling(table, VDD, LOW, HIGH, LSB)
+
+
+# =============================================================================
+# Decks
+# =============================================================================
+def test_sweep_and_step_share_one_deck():
+    deck = dac.sweep_deck(VDD)
+    control = deck.split(".control")[1]
+    assert control.count("\nop\n") == dac.CODES + 1
+    assert control.index("print dac_off") < control.index(f"tran {dac.STEP:g} {dac.STOP:g} 0")
+    assert f"alter vpre dc = {VDD}" in control.split("print dac_off")[1]
+    for bit in range(dac.BITS):
+        assert f"vc{bit} c{bit}_in 0 dc 0 {dac.rising(VDD)}" in deck
+    assert ".options noopiter" in deck.split(".control")[0]
+
+
+def test_wake_runs_as_long_as_asked():
+    assert f"tran {dac.STEP:g} {dac.STOP:g} 0" in dac.wake_deck(VDD, dac.STOP)
+    assert f"tran {dac.STEP:g} {dac.WAKE_STOP:g} 0" in dac.wake_deck(VDD)
