@@ -11,11 +11,15 @@ import spice
 EDGE = 20e-9
 STOP = 800e-9
 STEP = 0.25e-9
+BENCH_STOP = 300e-9
 SETTLED = 0.05
 FINAL_WINDOW = 50e-9
 SMOOTH = 1e-9
 
 OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
+
+# The bias bench stops at BENCH_STOP, well after the latest start (0.11 us
+# after en). The preset stage of the model bench runs the same deck to STOP.
 
 # Consumer inputs, each the real cell's input branch
 CONSUMERS = {
@@ -45,7 +49,7 @@ def loads(netlist_text):
     return "\n".join(lines)
 
 
-def bench(load_lines):
+def bench(load_lines, stop=STOP):
     return f"""
 * Plain Newton from zero overflows the varactor model's log(cosh) at the
 * oscillator's current-fed gate bias, so the operating point starts with gmin
@@ -77,7 +81,7 @@ vm_buf ib_buf ld_buf 0
 
 .control
 set num_threads=1
-tran {STEP:g} {STOP:g} 0 {STEP:g}
+tran {STEP:g} {stop:g} 0 {STEP:g}
 set wr_singlescale
 set wr_vecnames
 wrdata bias.dat v(en) i(vm_cp) i(vm_dac) i(vm_vco) i(vm_buf) i(vcore)
@@ -95,14 +99,16 @@ def smooth(time, values):
     return np.interp(time, uniform, averaged)
 
 
-def figures(table, vdd):
+def figures(table, vdd, stop=STOP):
     spice.require(table, ("time", "v(en)", "i(vm_cp)", "i(vm_dac)", "i(vm_vco)", "i(vm_buf)", "i(vcore)"),
                   "start-up table")
     time = table["time"]
     edge = measure.single_crossing(time, table["v(en)"], 0.5 * vdd, "rise", "en")
 
     before = time < EDGE - 2e-9
-    final = time >= STOP - FINAL_WINDOW
+    if time[-1] < stop - STEP:
+        raise spice.SimulationError(f"the run ends at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.0f} ns")
+    final = time >= stop - FINAL_WINDOW
     if before.sum() < 3 or final.sum() < 3:
         raise spice.SimulationError("too few samples before the edge or at the end")
 
@@ -129,9 +135,9 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
     load_lines = loads(netlist.read_text())
-    text = spice.deck("bias start-up from standby", bench(load_lines), header, netlist, tops=False)
+    text = spice.deck("bias start-up from standby", bench(load_lines, BENCH_STOP), header, netlist, tops=False)
     spice.run(text, folder, "bias")
-    values = figures(spice.read_table(folder / "bias.dat"), vdd)
+    values = figures(spice.read_table(folder / "bias.dat"), vdd, BENCH_STOP)
     for name in ("bias_start_us", "ib_cp_ua", "ib_dac_ua", "ib_vco_ua", "ib_buf_ua", "standby_ua"):
         print(f"{name} = {values[name]:.4g}")
 

@@ -71,8 +71,19 @@ def test_second_enable_edge_fails():
 
 
 def test_short_run_fails():
-    with pytest.raises(spice.SimulationError, match="too few samples"):
+    with pytest.raises(spice.SimulationError, match="ends at 500.0 ns, before 800 ns"):
         bias.figures(start_up({}, stop=500e-9), VDD)
+
+
+def test_bench_run_reads_as_the_long_one():
+    taus = {"i(vm_vco)": 20e-9}
+    short = bias.figures(start_up(taus, stop=bias.BENCH_STOP), VDD, bias.BENCH_STOP)
+    assert short == pytest.approx(bias.figures(start_up(taus), VDD), rel=1e-5)
+
+
+def test_bench_deck_stops_at_its_own_length():
+    assert f"tran {bias.STEP:g} {bias.BENCH_STOP:g} 0 {bias.STEP:g}" in bias.bench("", bias.BENCH_STOP)
+    assert f"tran {bias.STEP:g} {bias.STOP:g} 0 {bias.STEP:g}" in bias.bench("")
 
 
 def test_missing_column_fails():
