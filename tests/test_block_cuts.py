@@ -4,8 +4,11 @@
 import json
 import pathlib
 
+import numpy as np
 import pytest
 
+import bias
+import dac
 import divider
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -13,6 +16,9 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 # Agreement stated for each cut
 FIRST_EDGE_CYCLES = 0.001           # first fb edge, 16.3 settle cycles against 24.3
 DIVIDER_AMPS = 0.1e-6               # chain current, 2 whole fb cycles against 4
+START_US = 0.25e-3                  # bias start, one time step
+BIAS_REL = 0.001                    # bias currents, still creeping after 300 ns
+LEVEL_VOLTS = 1e-9                  # DAC level, the same op with its plain Newton skipped
 
 
 def load(name):
@@ -50,3 +56,49 @@ def test_divider_cut_reads_the_first_edge_and_current_of_the_full_run(chain):
 
 def test_divider_cut_prints_the_figures_of_the_full_run(chain):
     assert chain["cut"]["printed"] == chain["full"]["printed"]
+
+
+# =============================================================================
+# Bias
+# =============================================================================
+@pytest.fixture(scope="module")
+def start():
+    return load("bias_cut_tt_temp_-40.json")
+
+
+def test_bias_runs_differ_in_the_cut_only(start):
+    assert start["full"]["stop"] == pytest.approx(bias.STOP)
+    assert start["cut"]["stop"] == pytest.approx(bias.BENCH_STOP)
+    assert start["cut"]["step"] == start["full"]["step"] == pytest.approx(bias.STEP)
+
+
+def test_bias_cut_prints_the_figures_of_the_full_run(start):
+    full, cut = start["full"]["printed"], start["cut"]["printed"]
+    assert set(cut) == set(full)
+    assert cut["bias_start_us"] == pytest.approx(full["bias_start_us"], abs=START_US)
+    for name in ("ib_cp_ua", "ib_dac_ua", "ib_vco_ua", "ib_buf_ua", "standby_ua"):
+        assert cut[name] == pytest.approx(full[name], rel=BIAS_REL), name
+
+
+# =============================================================================
+# DAC
+# =============================================================================
+@pytest.fixture(scope="module")
+def levels():
+    return load("dac_cut_tt_temp_-40.json")
+
+
+def test_dac_runs_differ_in_the_cut_only(levels):
+    assert levels["full"]["settle_stop"] == levels["cut"]["settle_stop"] == pytest.approx(dac.STOP)
+    assert levels["full"]["wake_stop"] == pytest.approx(dac.WAKE_STOP)
+    assert levels["cut"]["wake_stop"] == pytest.approx(dac.STOP)
+
+
+def test_dac_cut_sweeps_the_levels_of_the_full_run(levels):
+    full, cut = (np.array(levels[kind]["levels"]) for kind in ("full", "cut"))
+    assert full.shape == cut.shape == (dac.CODES,)
+    assert cut == pytest.approx(full, abs=LEVEL_VOLTS)
+
+
+def test_dac_cut_prints_the_figures_of_the_full_run(levels):
+    assert levels["cut"]["printed"] == levels["full"]["printed"]
