@@ -18,8 +18,9 @@ SMOOTH = 1e-9
 
 OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
 
-# The bias bench stops at BENCH_STOP, well after the latest start (0.11 us
-# after en). The preset stage of the model bench runs the same deck to STOP.
+# The bias bench and the model bench's preset stage stop at BENCH_STOP, well
+# after the latest start (0.11 us after en). STOP is the full run of the
+# known-answer test.
 
 # Consumer inputs, each the real cell's input branch
 CONSUMERS = {

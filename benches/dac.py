@@ -10,7 +10,7 @@ CODES = 64
 BITS = 6
 STEP_AT = 50e-9
 STOP = 650e-9
-WAKE_STOP = 1050e-9     # the preset stage's wake run
+WAKE_STOP = 1050e-9     # full wake run of the known-answer test
 STEP = 0.5e-9
 EDGE = 100e-12
 

@@ -259,9 +259,11 @@ def release_run(bench, start):
 def bias_start(bench):
     folder = bench.folder / "preset_bias"
     load_lines = bias_bench.loads(bench.netlist.read_text())
-    text = spice.deck("preset bias start", bias_bench.bench(load_lines), bench.header, bench.netlist, tops=False)
+    text = spice.deck("preset bias start", bias_bench.bench(load_lines, bias_bench.BENCH_STOP), bench.header,
+                      bench.netlist, tops=False)
     spice.run(text, folder, "bias")
-    return bias_bench.figures(spice.read_table(folder / "bias.dat"), bench.vdd)["bias_start_us"] * 1e-6
+    table = spice.read_table(folder / "bias.dat")
+    return bias_bench.figures(table, bench.vdd, bias_bench.BENCH_STOP)["bias_start_us"] * 1e-6
 
 
 def dac_settle(bench, levels):
@@ -272,8 +274,8 @@ def dac_settle(bench, levels):
     with the code already set. A plate discharged to 0 V is the longest case.
     """
     folder = bench.folder / "preset_dac"
-    text = spice.deck("preset DAC wake", dac_bench.wake_deck(bench.vdd), bench.header, bench.netlist,
-                      tops=False)
+    text = spice.deck("preset DAC wake", dac_bench.wake_deck(bench.vdd, dac_bench.STOP), bench.header,
+                      bench.netlist, tops=False)
     spice.run(text, folder, "wake")
     last = CODES - 1
     levels.fetch((0, last))
