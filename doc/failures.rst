@@ -592,3 +592,29 @@ what the cuts showed and the failures met while timing the runs.
        one bench sleeps past its limit).
      - make signoff searches each run's output and report for a time-out and
        fails, naming the bench and corner.
+   * - vco bench
+     - Read on a sweep window ending at 2.0 ns, the largest device voltage at
+       ff and 105 C came out 0.014 V low, because a bank switch node (band 1,
+       vctrl 1.35 V) is still charging then and its peak rises about 9 mV a
+       nanosecond to the end of the 3.6 ns run (CI run of d26dd91 against
+       the cut sweep, build/vco_cut_ff_105).
+     - The two sweep points of largest device voltage run again on the full
+       1.6 to 3.6 ns window, which gives the full bench's figure exactly at
+       all six conditions.
+   * - divider bench
+     - With the release after 8.3 oscillator cycles, the first fb edge at
+       4.3 GHz and tt came two cycles late (28.07 against 30.07), because
+       the CML stage had not settled and the release fell within a
+       picosecond of one of its edges.
+     - The release comes after 16.3 cycles, which gives every figure of
+       the 24.3-cycle run at tt, ss and ff.
+   * - bias bench
+     - At 0.5 ns steps, trapezoidal ringing on ib_buf at ff and -40 C failed
+       the bench's 1 % end check (build/bias_cut2_ff_-40).
+     - The step stays at 0.25 ns and only the run's stop is cut, to 300 ns.
+   * - dac bench
+     - A DC sweep of the codes, even one that changed nothing, fell back to
+       gmin stepping at every point (about 375 iterations a point), and
+       plain Newton failed on every one of the 66 operating points.
+     - The operating points are kept, in one deck with the code step, and
+       go straight to gmin stepping.
