@@ -176,7 +176,7 @@ def isf_run(bench, start):
     body += f"* charge kicks into tankp, out of tankn\nikick tankn tankp pwl({' '.join(points)})\n"
     body += CONTROL.format(commands=f"tran {ISF_STEP:g} {stop:.6g} 0 {ISF_STEP:g}\n"
                                     "wrdata isf.dat v(tankp) v(tankn)")
-    bench.run("isf", body, tops=True, shared=True)
+    bench.run("isf", body, tops=True)
     table = bench.waves("isf")
     return isf_figures(table["time"], table["v(tankp)"], table["v(tankn)"], kicks, period)
 
@@ -298,7 +298,7 @@ def pushing_run(bench, start):
         body += f"ipush ibias 0 dc {(2 * index - 1) * PUSH_AMPS:g}\n"
         body += CONTROL.format(commands=f"tran {PUSH_STEP:g} {PUSH_STOP:g} 0 {PUSH_STEP:g}\n"
                                         f"wrdata {names[index]}.dat v(tankp) v(tankn) i(vcore)")
-        bench.run(names[index], body, tops=True, shared=True)
+        bench.run(names[index], body, tops=True)
         return push_point(bench.waves(names[index]))
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -323,7 +323,7 @@ hcore sense 0 vcore 1
 vdum  dum   0 dc 0 ac 1
 rdum  dum   0 1k
 """ + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "core_noise"))
-    bench.run("core_noise", body, tops=True, shared=True)
+    bench.run("core_noise", body, tops=True)
     table = bench.waves("core_noise")
     psd = group_psd(device_spectra(table), OSC_GROUPS, np.real(table["time"]), GRID)
     return {group: psd[group] for group in TAIL_FED}
@@ -355,7 +355,7 @@ rdac  vdd ib_dac 40k
 rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "pump_noise"))
-    bench.run("pump_noise", body, tops=False, shared=True)
+    bench.run("pump_noise", body, tops=False)
     table = channel_gaps(bench.folder / "pump_noise.dat")
     devices, f_table = device_spectra(table), np.real(table["time"])
     total = group_psd(devices, PUMP_GROUPS, f_table, GRID)
@@ -374,7 +374,7 @@ cw_cp    cp    0 4f
 cw_int   int   0 6f
 cw_vctrl vctrl 0 5f
 """ + CONTROL.format(commands=noise_commands("v(vctrl)", "vhold", "filter_noise"))
-    bench.run("filter_noise", body, tops=False, shared=True)
+    bench.run("filter_noise", body, tops=False)
     table = bench.waves("filter_noise")
     return group_psd(device_spectra(table), FILTER_GROUPS, np.real(table["time"]), GRID)
 
@@ -457,7 +457,7 @@ def edge_run(bench, start):
     fb_period = N / vco.TARGET
 
     # a short plain run places the kicks
-    bench.run("edges_plain", edge_body(start, vdd, {}, 2, EDGE_STEP, "edges_plain"), tops=False, shared=True)
+    bench.run("edges_plain", edge_body(start, vdd, {}, 2, EDGE_STEP, "edges_plain"), tops=False)
     plain = bench.waves("edges_plain")
     fb = rising(plain, "fb", level)
     fb = fb[fb > release]
@@ -477,8 +477,7 @@ def edge_run(bench, start):
     on_time = min(widths)
 
     kicks = {node: t + fb_period for node, t in first.items()}
-    bench.run("edges_kicked", edge_body(start, vdd, kicks, 3, EDGE_STEP, "edges_kicked"), tops=False,
-              shared=True)
+    bench.run("edges_kicked", edge_body(start, vdd, kicks, 3, EDGE_STEP, "edges_kicked"), tops=False)
     kicked = bench.waves("edges_kicked")
     figures = edge_figures(kicked, kicks, fb_period, level, bench.temp)
     return dict(figures, on_time=on_time)

@@ -261,7 +261,7 @@ def bias_start(bench):
     load_lines = bias_bench.loads(bench.netlist.read_text())
     text = spice.deck("preset bias start", bias_bench.bench(load_lines, bias_bench.BENCH_STOP), bench.header,
                       bench.netlist, tops=False)
-    spice.run(text, folder, "bias", shared=True)
+    spice.run(text, folder, "bias")
     table = spice.read_table(folder / "bias.dat")
     return bias_bench.figures(table, bench.vdd, bias_bench.BENCH_STOP)["bias_start_us"] * 1e-6
 

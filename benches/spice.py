@@ -182,106 +182,16 @@ def text_digest(text, base, folder=None):
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
-def logical_lines(text):
-    """Lines with continuations joined and comment lines left out."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def instance_of(line):
-    """Subcircuit that an instance line names, or None."""
-    if not line[:1].lower() == "x":
-        return None
-    words = [word for word in line.split()[1:] if "=" not in word and not word.endswith(":")]
-    return words[-1].lower() if words else None
-
-
-def netlist_parts(text, base, folder):
-    """Top-level lines, with included files and the run folder replaced by
-    digests and a placeholder, and the subcircuits by name."""
-    top, subcircuits, block = [], {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if block is not None:
-            block.append(line)
-            if keyword == ".ends":
-                subcircuits.setdefault(block[0].split()[1].lower(), []).append("\n".join(block))
-                block = None
-            continue
-        if keyword == ".subckt" and len(words) > 1:
-            block = [line]
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            target = pathlib.Path(os.path.expandvars(match.group(2)))
-            target = target if target.is_absolute() else base / target
-            line = match.group(1) + file_digest(target) + match.group(3)
-        else:
-            for name in {str(pathlib.Path(folder).resolve()), str(folder)}:
-                line = line.replace(name, "<run>")
-        top.append(line)
-    if block is not None:
-        raise SimulationError(f"a subcircuit in {base} has no .ends")
-    return top, subcircuits
-
-
 def deck_key(text, folder):
-    """Key of a deck: its text less the title, each kit file read replaced by
-    its digest, and of the project's netlists only the subcircuits that the
-    deck instantiates, with the simulator's own identity.
-
-    A fault planted in one cell therefore changes the key of every deck that
-    instantiates it and of no other.
-    """
-    folder = pathlib.Path(folder)
+    """Key of a deck: its text less the title, with the run folder and every
+    file read replaced by their digests, and the simulator's own identity."""
     body = text.split("\n", 1)[1] if "\n" in text else ""
-    kit = os.environ.get("PDK_ROOT")
-    kit = str(pathlib.Path(kit).resolve()) if kit else None
-    own, netlists = [], []
-    for line in logical_lines(body):
-        match = INCLUDE.match(line)
-        target = pathlib.Path(os.path.expandvars(match.group(2))) if match else None
-        if target is not None and not target.is_absolute():
-            target = folder / target
-        if (match and match.group(1).strip().lower() in (".include", ".inc") and target.suffix != ".osdi"
-                and not (kit and str(target.resolve()).startswith(kit))):
-            netlists.append(target)
-        else:
-            own.append(line)
-    top, subcircuits = netlist_parts("\n".join(own), folder, folder)
-    for target in netlists:
-        if not target.is_file():
-            raise SimulationError(f"{target} does not exist")
-        lines, blocks = netlist_parts(target.read_text(errors="replace"), target.parent, folder)
-        top.extend(lines)
-        for name, texts in blocks.items():
-            subcircuits.setdefault(name, []).extend(texts)
-
-    # Subcircuits reached from the deck's own instances
-    reached, waiting = set(), [instance_of(line) for line in top]
-    while waiting:
-        name = waiting.pop()
-        if name is None or name in reached or name not in subcircuits:
-            continue
-        reached.add(name)
-        waiting += [instance_of(line) for text in subcircuits[name] for line in text.splitlines()]
-    parts = top + [text for name in sorted(reached) for text in subcircuits[name]]
-
     simulator = shutil.which("ngspice")
     if not simulator:
         raise SimulationError("ngspice is not on PATH")
     stat = pathlib.Path(simulator).stat()
-    parts.insert(0, f"{simulator} {stat.st_size} {stat.st_mtime_ns}")
-    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+    digest = text_digest(body, pathlib.Path(folder), folder)
+    return hashlib.sha256(f"{simulator} {stat.st_size} {stat.st_mtime_ns}\n{digest}".encode()).hexdigest()
 
 
 def written(text, folder):
