@@ -86,9 +86,9 @@ def run(text, folder, name, wanted=(), shared=False):
     """Run one deck in batch mode and return its printed values.
 
     A shared deck's log and written tables are kept under build/spice-shared,
-    keyed by the deck, the kit files it reads and the subcircuits it
-    instantiates (deck_key), so that a later run of the same circuit, by this
-    bench or another, copies them instead.
+    keyed by the deck and the text of every file it reads (deck_key), so that
+    a later run of the same deck, by this bench or another, copies them
+    instead.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,7 +109,7 @@ def run(text, folder, name, wanted=(), shared=False):
                     shutil.copyfile(kept, folder / kept.name)
             output = (entry / "log").read_text()
             log.write_text(output)
-            print(f"spice: {name} reused from a run of the same deck and circuit ({key[:12]})",
+            print(f"spice: {name} reused from a run of the same deck ({key[:12]})",
                   file=sys.stderr, flush=True)
         else:
             output = simulate(path, log, folder)
