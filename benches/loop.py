@@ -41,7 +41,11 @@ TANK_KICK = 0.05            # initial tank offset each side of its common mode (
 REF_STEP = 200e-12          # reference phase step after the releasing edge, with the release error's sign
 HELD_FROM = 3e-9            # held frequency read from here to the release
 HELD_STEADY_PPM = 500       # largest difference between the two halves of that reading
-SETTLE_TIME = 2.0e-6        # settling run length after the release, doubled if short
+SETTLE_TIME = 4.0e-6        # longest settling run after the release
+QUIET_FROM = 0.4e-6         # first check for a quiet loop after the release
+QUIET_EVERY = 8             # reference cycles between checks
+QUIET_PPM = 20              # every 10-cycle window of the last STEADY_CYCLES + 10 within this
+QUIET_PHASE = 0.3           # checks this far into a reference cycle, clear of every edge
 # Steps of 1 ns between edges let vctrl drift 0.9 mV in one quiet cycle at ss,
 # 1.84 us after the release, which no pump pulse explains, so the largest step
 # stays at 50 ps and the fb edge's step bound only adds resolution
@@ -530,12 +534,18 @@ def step_bound(folder):
     return target
 
 
-def settling_run(bench, start, probe, duration):
+def settling_run(bench, start, probe, duration, early=True):
     vdd, level = bench.vdd, bench.vdd / 2
     bound = step_bound(bench.folder)
     psi0 = 1 - probe["latency"] * probe["f_held"] / N
     t_stop = probe["t_release"] + duration
     volts, freqs, gain = settle_curve(start, probe["f_held"])
+    if early:
+        edges = reference_edges(reference_step(probe["release_error"]), t_stop)
+        t_first = edges[edges > probe["t_release"] + QUIET_FROM][0] + QUIET_PHASE * T_REF
+        analysis = quiet_stop(t_first, t_stop)
+    else:
+        analysis = f"tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}"
     body = f"""
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
@@ -572,11 +582,61 @@ xclk   ref 0 clk vdd 0 tspc_div2
 .ic {preset_conditions(start["volts"], "")} v(xosc.phase)={psi0:.6f}
 """ + TOP_CONTROL.format(commands=f"""pre_osdi {bound}
 {save_list(SETTLE_PROBES)}
-tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
+{analysis}
 wrdata settle.dat {SETTLE_PROBES}""")
     bench.run("settle", body)
     table = bench.waves("settle")
-    return dict(settle_figures(table, level), psi0=psi0, kvco=gain, table=table)
+    t_end = float(table["time"][-1])
+    return dict(settle_figures(table, level), psi0=psi0, kvco=gain, table=table,
+                length=t_end - probe["t_release"], cut=t_end < t_stop - T_REF)
+
+
+def quiet_stop(t_first, t_stop):
+    """Transient commands that end the settling run once the loop is quiet.
+
+    The run halts every QUIET_EVERY reference cycles from t_first. It ends
+    there when the oscillator model's frequency, averaged over each
+    FREQUENCY_CYCLES window that ends within the last STEADY_CYCLES cycles,
+    lies within QUIET_PPM of the target, which is half the settling limit, so
+    that settle_figures finds the run settled. Otherwise the halt is deleted
+    and the run resumes to the next check. ngspice puts a time point at each
+    halt, which restarts the step, so the checks come where no edge is near.
+    The save entries come first in ngspice's list of breakpoints, so each
+    halt's number follows them.
+    """
+    first = len(SETTLE_PROBES.split()) + 1
+    windows = STEADY_CYCLES + 1
+    return f"""let halt = {first}
+let t_check = {t_first:.6g}
+stop when time > $&t_check
+tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}
+let running = 1
+while running
+  let quiet = 1
+  let window = 0
+  while window < {windows}
+    let window_end = t_check - window * {T_REF:.6g}
+    let window_start = window_end - {FREQUENCY_CYCLES * T_REF:.6g}
+    meas tran freq_mean avg v(freq) from=$&window_start to=$&window_end
+    if abs(freq_mean / {F_TARGET / 1e9:.6g} - 1) >= {QUIET_PPM * 1e-6:.3g}
+      let quiet = 0
+    end
+    let window = window + 1
+  end
+  delete $&halt
+  let halt = halt + 1
+  let t_check = t_check + {QUIET_EVERY * T_REF:.6g}
+  if quiet
+    let running = 0
+  else
+    if t_check < {t_stop:.6g}
+      stop when time > $&t_check
+    else
+      let running = 0
+    end
+    resume
+  end
+end"""
 
 
 def settle_curve(start, f_held):
@@ -607,6 +667,12 @@ def pwl_table(volts, freqs):
 
 def settle_figures(table, level):
     """Settling decision, time and final errors of the settling run."""
+    return settle_decision(*settle_cycles(table, level))
+
+
+def settle_cycles(table, level):
+    """Phase errors, fb edges and counted oscillator cycles at those edges,
+    cycle by cycle after the release, and the release time."""
     t = table["time"]
     t_release = release_time(table, level, "v(rst_fb_r)")
     after = t > t_release
@@ -614,23 +680,27 @@ def settle_figures(table, level):
                                            t[after], table["v(fb)"][after], level))
     fb_edges = measure.crossings(t[after], table["v(fb)"][after], level, "rise")
 
-    # Oscillator frequency from the model's own frequency node, averaged over
-    # FREQUENCY_CYCLES feedback cycles, so that neither the fb load's state
-    # nor the pump's cycle-to-cycle correction enters
+    # Oscillator frequency from the model's own frequency node, so that
+    # neither the fb load's state nor the pump's cycle-to-cycle correction
+    # enters
     freq = table["v(freq)"] * 1e9
     if not np.all(np.isfinite(freq)):
         raise spice.SimulationError("the oscillator model's frequency node holds non-finite samples")
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
     cycles = min(errors.size, fb_edges.size)
     errors, fb_edges = errors[:cycles], fb_edges[:cycles]
+    return errors, fb_edges, np.interp(fb_edges, t, phase), t_release
+
+
+def settle_decision(errors, fb_edges, counted, t_release):
+    """Settled once every later FREQUENCY_CYCLES window is within 50 ppm, and
+    steady when the phase error then spreads by less than STEADY_PS over the
+    last cycles."""
+    cycles = errors.size
     if cycles < 3 * STEADY_CYCLES:
         raise spice.SimulationError(f"settling run has only {cycles} feedback cycles")
-    counted = np.interp(fb_edges, t, phase)
     span = FREQUENCY_CYCLES
     ppm = ((counted[span:] - counted[:-span]) / (fb_edges[span:] - fb_edges[:-span]) / F_TARGET - 1) * 1e6
-
-    # Settled once every later window is within 50 ppm, and steady when the
-    # phase error then spreads by less than STEADY_PS over the last cycles
     final = errors[-STEADY_CYCLES:]
     bad = np.flatnonzero(np.abs(ppm) >= PPM_LIMIT)
     settled_index = bad[-1] + span if bad.size else 0
@@ -764,9 +834,10 @@ def main():
     def settling_stage():
         with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
             settle = settling_run(bench, start, probe, SETTLE_TIME)
-            if not settle["settled"]:
-                note("not settled, so the settling run is repeated twice as long")
-                settle = settling_run(bench, start, probe, 2 * SETTLE_TIME)
+            note(f"settling run ended {settle['length'] * 1e6:.3f} us after the release")
+            if settle["cut"] and not settle["settled"]:
+                note("ended as quiet but not settled, so the run is repeated at full length")
+                settle = settling_run(bench, start, probe, SETTLE_TIME, early=False)
             return settle
 
     with ThreadPoolExecutor(2) as pool:

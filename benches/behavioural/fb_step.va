@@ -6,9 +6,13 @@
 // ngspice's truncation check does not see the behavioural feedback edge, so
 // the settling run's largest step alone would place it, to within several ps
 // at 50 ps. Near each rising edge the step is held to resolution, and between
-// edges it ends where the window opens. While rst falls the step is held to
-// release_resolution, because the phase starts to run on that edge and a
-// coarse step moves every later edge. The module draws no current.
+// edges it ends where the window opens. The resolution is kept for hold after
+// each edge, over the PFD reset pulse and the pump's switching, because steps
+// chosen there by the truncation check change whenever the edge moves a little
+// and move the pump's charge by a fraction of a fC, which the loop integrates
+// as a drift of vctrl. While rst falls the step is held to release_resolution,
+// because the phase starts to run on that edge and a coarse step moves every
+// later edge. The module draws no current.
 module fb_step(phase, freq, rst, vdd);
     inout phase, freq, rst, vdd;
     electrical phase, freq, rst, vdd;
@@ -17,6 +21,7 @@ module fb_step(phase, freq, rst, vdd);
     parameter real window             = 75e-12 from (0:inf);
     parameter real resolution         = 25e-12 from (0:inf);
     parameter real release_resolution = 5e-12 from (0:inf);
+    parameter real hold               = 0 from [0:inf);
 
     real rate, fraction, ahead, behind;
 
@@ -28,7 +33,7 @@ module fb_step(phase, freq, rst, vdd);
 
         if (V(rst) > 0.02 * V(vdd) && V(rst) < 0.98 * V(vdd))
             $bound_step(release_resolution);
-        else if (ahead < window || behind < window)
+        else if (ahead < window || behind < max(window, hold))
             $bound_step(resolution);
         else
             $bound_step(max(ahead - window, resolution));
