@@ -46,10 +46,9 @@ QUIET_FROM = 0.4e-6         # first check for a quiet loop after the release
 QUIET_EVERY = 8             # reference cycles between checks
 QUIET_PPM = 20              # every 10-cycle window of the last STEADY_CYCLES + 10 within this
 QUIET_PHASE = 0.3           # checks this far into a reference cycle, clear of every edge
-# Steps of 1 ns between edges let vctrl drift 0.9 mV in one quiet cycle at ss,
-# 1.84 us after the release, which no pump pulse explains, so the largest step
-# stays at 50 ps and the fb edge's step bound only adds resolution
-SETTLE_STEP = 50e-12        # largest step of the settling run
+# Between edges the step may grow to 1 ns, because the fb edge's step bound
+# holds the step over the pulses that move charge (fb_step.va)
+SETTLE_STEP = 1e-9          # largest step of the settling run
 HELD_SWING = 0.3            # held tank input of the load divider, each side of its common mode (V)
 PPM_LIMIT = 50
 FREQUENCY_CYCLES = 10       # feedback cycles a frequency reading averages

@@ -10,9 +10,11 @@
 // each edge, over the PFD reset pulse and the pump's switching, because steps
 // chosen there by the truncation check change whenever the edge moves a little
 // and move the pump's charge by a fraction of a fC, which the loop integrates
-// as a drift of vctrl. While rst falls the step is held to release_resolution,
-// because the phase starts to run on that edge and a coarse step moves every
-// later edge. The module draws no current.
+// as a drift of vctrl. The resolution also holds while rst is high, so that
+// the retiming flops release the loop as they do at the transistor run's fine
+// steps. While rst falls the step is held to release_resolution, because the
+// phase starts to run on that edge and a coarse step moves every later edge.
+// The module draws no current.
 module fb_step(phase, freq, rst, vdd);
     inout phase, freq, rst, vdd;
     electrical phase, freq, rst, vdd;
@@ -33,7 +35,7 @@ module fb_step(phase, freq, rst, vdd);
 
         if (V(rst) > 0.02 * V(vdd) && V(rst) < 0.98 * V(vdd))
             $bound_step(release_resolution);
-        else if (ahead < window || behind < max(window, hold))
+        else if (V(rst) >= 0.98 * V(vdd) || ahead < window || behind < max(window, hold))
             $bound_step(resolution);
         else
             $bound_step(max(ahead - window, resolution));

@@ -22,7 +22,8 @@ bfb    fbraw vss v = 0.5*v(vdd)*(1 + tanh(30*(sin(6.283185307*v(phase))
 +                    + 1 - tanh(32*v(phase) - 4))))
 rfb    fbraw fb 100
 
-* Step bound at the rising edge and the release
+* Step bound at the rising edge, over the PFD reset pulse after it, and at
+* the release
 nstep  phase freq rst vdd fb_step_bound
-.model fb_step_bound fb_step ratio=32 window=75p resolution=25p release_resolution=5p
+.model fb_step_bound fb_step ratio=32 window=75p resolution=25p release_resolution=5p hold=0.8n
 .ends osc_divider
