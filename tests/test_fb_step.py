@@ -26,7 +26,7 @@ bfb    fbraw 0 v = 0.9*(1 + tanh(30*sin(6.283185307*v(phase))))
 rfb    fbraw fb 100
 cfb    fb 0 3f
 nstep  phase freq rst vdd bound
-.model bound fb_step ratio=32 window=75p resolution=25p release_resolution=5p
+.model bound fb_step ratio=32 window=75p resolution=25p release_resolution=5p{hold}
 .ic v(phase)={phase0}
 .options method=trap
 .control
@@ -40,11 +40,11 @@ wrdata {data} v(fb)
 """
 
 
-def run_deck(tmp_path):
+def run_deck(tmp_path, hold=""):
     osdi = loop.step_bound(tmp_path)
     deck = tmp_path / "bound.sp"
     data = tmp_path / "bound.dat"
-    deck.write_text(DECK.format(phase0=PHASE0, osdi=osdi, data=data))
+    deck.write_text(DECK.format(phase0=PHASE0, osdi=osdi, data=data, hold=hold))
     subprocess.run(["ngspice", "-b", "-o", str(tmp_path / "bound.log"), str(deck)],
                    cwd=tmp_path, check=True, capture_output=True)
     table = spice.read_table(data)
@@ -63,6 +63,17 @@ def test_rising_edges_come_at_whole_cycles(tmp_path):
         near = (t > rise - 60e-12) & (t < rise + 60e-12)
         assert np.max(np.diff(t[near])) <= 25.01e-12
     assert np.max(np.diff(t)) > 500e-12
+
+
+def test_hold_keeps_the_resolution_after_each_edge(tmp_path):
+    t, fb = run_deck(tmp_path, " hold=0.8n")
+    rises = measure.crossings(t, fb, 0.9, "rise")
+    assert rises.size == 6
+    for rise in rises[:-1]:
+        held = (t > rise - 60e-12) & (t < rise + 0.8e-9)
+        assert np.max(np.diff(t[held])) <= 25.01e-12
+        later = (t > rise + 1e-9) & (t < rise + 5e-9)
+        assert np.max(np.diff(t[later])) > 500e-12
 
 
 def test_missing_source_fails(tmp_path, monkeypatch):
