@@ -574,14 +574,20 @@ what the cuts showed and the failures met while timing the runs.
        (benches/behavioural/fb_step.va) under the same 50 ps largest step.
    * - settling run
      - With the largest step raised to 1 ns between edges, vctrl fell 0.9 mV
-       in one quiet cycle at ss 1.84 us after the release, with the phase
-       error settled at 3 ps and no pump pulse to explain it, so the run did
-       not settle in 2 us and was repeated at 4 us (loop bench at ss of
-       5bebe80). The same deck stopped at 1.95 us kept vctrl within 0.25 mV
-       through that cycle, with equal up and dn pulses, so the drift came
-       from the time steps alone.
-     - The largest step stays at 50 ps, and the settling run's cut is still
-       open (signoff/pending).
+       in one quiet cycle at ss 1.84 us after the release, so the run did
+       not settle in 2 us (loop bench at ss of 5bebe80). The step bound's
+       75 ps window ended inside the PFD reset pulse. When the fb edge came
+       0.01 ps later, the window closed one step earlier, and the truncation
+       check chose other steps through the reset pulse and the pump's
+       switching, so the pump delivered about 0.6 fC more down charge a
+       cycle and int fell 20 to 40 uV a cycle. The same happened at 50 ps:
+       vctrl fell 2.5 mV at ss 1.23 us and 1.4 mV at tt 0.87 us in the CI
+       run of d26dd91, whose settling times of 1.39 and 0.88 us were set by
+       the step pattern.
+     - The step bound holds 25 ps for 0.8 ns after each fb edge and while
+       rst_fb_r is high, and the largest step is 1 ns. Run to 2 us at 1 ns,
+       ss settles at 0.953 us, tt at 0.659 us and ff at 0.806 us with no late
+       drift (scratch copies of the d26dd91 decks).
    * - settling run
      - The load divider's CML stage had both clock inputs tied to one held
        voltage, which leaves its latches balanced between states.
