@@ -65,13 +65,13 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit fe6d1c4 on
-2026-12-21 (.ci/run with an empty HOME on 6 cores of an 8-core machine, 4269 s,
-ending SIGNOFF OPEN for both configurations with every failing item on
-signoff/pending), read from its build/signoff/koupresetpll/spec and
-build/signoff/vco_core/spec. Every row reads as in the earlier CI runs of
-4efe56a and 8fe1a8e but the jitter at tt and ff, whose impulse-sensitivity run now has 16 kicks in
-place of 24. Every bench of the PLL simulates the drawn
+The figures below come from the clean-clone CI run of commit f32afa0 on
+2026-12-21 (.ci/run with an empty HOME on 2 cores of an otherwise idle 8-core
+machine, 4183 s, ending SIGNOFF OPEN for both configurations with every
+failing item on signoff/pending), read from its build/signoff/koupresetpll/spec
+and build/signoff/vco_core/spec. Every row keeps the verdict it had in the CI
+runs of fe6d1c4 and d26dd91, and the figures that the cuts for CI time moved
+are listed in section 5. Every bench of the PLL simulates the drawn
 oscillator core as extracted from its layout (capacitance only, parallel
 fingers merged, doc/layout.rst), and every other block from its schematic
 (transistors with junction areas and estimated wire loads). A row marked
@@ -82,7 +82,7 @@ and its devices are silent in transient.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.700 GHz, 5.381 GHz, 65.1 % | worst at tt and -40 C, ff and 105 C, ss and -40 C | extracted core, bench vco | met |
+| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.700 GHz, 5.381 GHz, 65.0 % | worst at tt and -40 C, ff and 105 C, ss and -40 C | extracted core, bench vco | met |
 | core_swing (vco_core) | at least 0.9 V | 1.032 V | ss and 105 C | extracted core with the coil model, bench core | met |
 | osc_device_voltage (own) | at most 1.95 V | 1.970 V | ff and -40 C | extracted core, bench vco | missed, on signoff/pending |
 | osc_pushing (own) | at most 1 | 1.67 (1.30 to 1.67) | ss and 105 C | extracted core, bench vco | missed, on signoff/pending |
@@ -106,7 +106,7 @@ The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
-were each caught in the PLL's run (faults check, 826 s).
+were each caught in the PLL's run (faults check, 1185 s).
 
 The closed loop of each corner is summarised below, from the same CI run
 (bench loop). The transistor run starts on the band and DAC code nearest
@@ -119,19 +119,21 @@ run's held frequency.
 
 | Corner | First phase error | After 10 cycles | Settled in | Runs apart | Power |
 |---|---|---|---|---|---|
-| tt | -336 ps | -182 ps | 0.88 us | 10.3 ps | 19.2 mW |
-| ss | 364 ps | 237 ps | 1.39 us | 18.5 ps | 16.1 mW |
-| ff | -738 ps | -424 ps | 0.79 us | 39.1 ps | 22.2 mW |
+| tt | -336 ps | -182 ps | 0.66 us | 8.6 ps | 19.2 mW |
+| ss | 364 ps | 237 ps | 0.95 us | 23.9 ps | 16.1 mW |
+| ff | -738 ps | -424 ps | 0.81 us | 29.2 ps | 22.2 mW |
 
 The first phase error is the release error left by the divider's reset state
 plus the 200 ps reference step. The phase errors come from the transistor run,
 the settling time from the settling run, and runs apart is the largest
 difference between the two over their common cycles, which lock holds within
-50 ps. The settling run's time step is bounded at each behavioural feedback
-edge and at the release since fe6d1c4. Before, the 50 ps largest step alone
-placed those edges, which read 0.77, 1.64 and 1.17 us and 18.6, 16.4 and
-29.7 ps in the CI run of 10ad9f5, so settling times and runs apart carry
-about 0.4 us and 10 ps of that run's edge placement (doc/failures.rst).
+50 ps. The settling run's time step is held to 25 ps at each behavioural
+feedback edge, over the PFD reset pulse after it and at the release, and may
+grow to 1 ns between, and the run ends once the loop is quiet. With a 50 ps
+largest step and a shorter hold, the steps chosen in the reset pulse had set
+the settling times (0.88, 1.39 and 0.79 us in the CI run of d26dd91,
+doc/failures.rst), and at tt the settling time still carries about 0.13 us
+of step noise (section 5).
 
 ## 3. Use
 
@@ -142,14 +144,16 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-The transistor run sets the loop's speed. Its ten cycles took 605 s at tt on
-a core of their own (loop bench of 10ad9f5 beside other work), about 57 CPU
-seconds a simulated reference cycle, and 1103 s in the CI run of fe6d1c4 on
-a fully loaded machine. `make loop CORNER=tt` with 40 cycles is therefore
-estimated at 35 to 50 minutes, and the loop bench is allowed 80. It prints
-each stage's start and elapsed time in its progress log, whose path it
-names, and a time-out is reported as a time-out. The 10-minute aim for
-`make loop` is not met (signoff/pending, loop_speed).
+The transistor run sets the loop's speed. Its 74.4 ns (ten cycles after the
+release, 11.6 reference cycles in all) took 493 s at tt in the two-core CI
+run of f32afa0, where it shared the cores with other runs (562 s at ss and
+587 s at ff), so it costs at most about 42 CPU seconds a simulated reference
+cycle. The settling run beside it took 260 to 497 s. `make loop CORNER=tt`
+with 40 cycles is therefore estimated at 30 to 35 minutes, and the loop bench
+is allowed 80. It prints each stage's
+start and elapsed time in its progress log, whose path it names, and a
+time-out is reported as a time-out. The 10-minute aim for `make loop` is not
+met (signoff/pending, loop_speed).
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -224,9 +228,10 @@ corner crossings, which `make crossings` runs outside CI.
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, draws and extracts the oscillator core (`make extract`), runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
-The table below gives CI's time in three clean-clone runs of
+The table below gives CI's time in clean-clone runs of
 `/usr/bin/time -v bash .ci/run` with an empty HOME on 2026-12-21. CPU time is
-user plus system time. Both runs of the second and third rows shared the
+user plus system time. The run of f32afa0 had the machine to itself, confined
+to two of its eight cores. Both runs of the second and third rows shared the
 machine with each other, and the first with bench runs on the other six
 cores, so their CPU times are higher than on an idle machine (the loop's
 ten-cycle transistor run took 605 s on a core of its own and 1103 s in the
@@ -237,26 +242,58 @@ run of fe6d1c4).
 | 10ad9f5 | 2 (taskset -c 0,1) | 170.9 min | 250.1 min | SIGNOFF FAIL, the loop bench at tt past its 40-minute limit |
 | fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
 | d26dd91 | 2 (taskset -c 0,1) | 129.7 min (CI wall time 7777 s) | 241.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every figure as in the run of fe6d1c4 |
+| f32afa0 | 2 (taskset -c 0,1), machine otherwise idle | 69.8 min (CI wall time 4183 s) | 134.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught |
 
-CI therefore misses its time aims: the 30 minutes that the specification
-aims at, 110 CPU minutes before the flow (150 with it), and 120 minutes on
-two cores, which the run of d26dd91 missed by 10 minutes. The commits
-between fe6d1c4 and d26dd91 change a test helper and the loop bench's
-time-out only. The cuts made so far leave every
-row with the same figure but the jitter at tt and ff, which moved by 0.3 %
-or less: the model bench's DAC levels, curve points,
-impulse-sensitivity kicks (16) and frozen noise phases (12) are cut to what
-its figures need, each pfdcp sample ends after its last measured edge with
-one deck load (11 % less ngspice time a sample), and the loop decks save only
-the vectors they write. The settling run is not cheaper, because a 1 ns
-largest step between feedback edges moved vctrl at ss with no cause in the
-circuit (doc/failures.rst). What remains is on signoff/pending (ci_time,
-loop_speed, budget_model_cpu).
+In the run of f32afa0 the PLL's spec check took 48.3 minutes, its faults
+19.8 and the core's configuration about 2. The time its ngspice runs took,
+summed over the runs of each part, is given below. The sum is 159 minutes
+against 134 CPU minutes, because up to four runs shared the two cores.
+
+| Part | Minutes |
+|---|---|
+| loop bench, 3 corners (transistor runs 27.4, settling runs 20.8) | 48.1 |
+| model bench, 3 corners | 36.5 |
+| lpf_r1_slip fault (the model bench at every corner) | 24.9 |
+| pfdcp bench (113 runs) | 22.5 |
+| cp_replica_slip fault | 11.4 |
+| vco bench, 6 conditions | 9.7 |
+| divider, dac, bias, buf and core benches | 5.6 |
+
+CI now finishes within the 120 minutes a landing gets on two cores, with 50
+minutes to spare. It still misses the 110 CPU minutes aimed at before the
+flow, which leaves the flow 16 of the 150 CPU minutes aimed at with it, and
+the 30 minutes that the specification aims at (signoff/pending, ci_time). Every row keeps its verdict. The cuts
+below moved no figure beyond the noise stated for it, which the known-answer
+test of each cut in tests/ holds (cut run against the full run at one
+corner):
+
+| Cut | Figures moved, largest over the conditions |
+|---|---|
+| Shared runs. A deck that two benches run is kept under build/spice-shared, keyed by its text and the text of every file it reads, and copied when asked for again. The loop bench takes its model stage and its probe run from the model bench's runs at the same corner, and the model bench reads its release phase from that probe run, which now ends a quarter period after the first compared reference edge. Each reuse is named in the bench's progress log. | none |
+| Settling run. It ends once the loop is quiet (ngspice halts every 8 reference cycles from 0.4 us after the release and ends the run when every 10-cycle frequency window over the last 30 cycles lies within 20 ppm, 4 us at most), the bench's own decision then judges it, and its largest step is 1 ns because the feedback edge's step bound holds 25 ps over the PFD reset pulse. It takes about three times fewer Newton iterations (57774 against 175459 at tt). | settling time and runs apart, below |
+| vco bench. The 64 band points run in one deck on a 1.2 to 2.0 ns window, and the pushing and the two points of largest device voltage run again on the full 1.6 to 3.6 ns window. | fmin and fmax 0.8 MHz, overlap 0.8 %, band gains 1.8 MHz/V, pushing ratio 0.005, device voltage none |
+| core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
+| divider bench. Both drives run in one deck, the release comes after 16.3 oscillator cycles (the model bench's edge runs use the same) and two whole feedback cycles are counted. | none |
+| bias and dac benches. The bias start-up run stops at 300 ns and the DAC wake at 650 ns, also in the model bench's preset stage, and the DAC's sweep and step share one deck. | bias start 0.25 ns, relock at ss 0.25 ns, one unit of the last digit of two bias currents |
+
+The settling times moved by more, because the old 50 ps steps had set them.
+The step bound's window ended inside the PFD reset pulse, and the steps
+that the truncation check chose there moved the pump's charge by a fraction
+of a fC a cycle, which the loop integrated as a drift of vctrl
+(doc/failures.rst). Settled in reads 0.66, 0.95 and 0.81 us at tt, ss and ff
+(0.88, 1.39 and 0.79 us before), and runs apart reads 8.6, 23.9 and 29.2 ps
+(10.3, 18.5 and 39.1 ps before). At tt the frequency error stays between 44
+and 52 ppm from 0.67 to 0.8 us after the release, so the settling time there
+carries about 0.13 us of step noise (a 50 ps run with the same step bound
+read 0.79 us).
 
 Each bench's time-out is about twice its longest wall time in the two-core
 run of 10ad9f5: the model bench 40 minutes, the logic bench 10 and every
 other bench signoff's 30. The loop bench ran past its 40 minutes at tt in
-that run and is now allowed 80. A bench that times out fails
+that run and is now allowed 80. In the two-core run of f32afa0 the longest
+runs took 13.0 minutes (the model bench at ss in the lpf_r1_slip fault),
+9.8 (the loop bench at tt) and 3.2 (the logic bench), so each limit holds
+three times the bench's time or more. A bench that times out fails
 `make test` with its name and corner, even under a row of signoff/pending,
 where signoff alone would end SIGNOFF OPEN.
 
