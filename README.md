@@ -148,12 +148,15 @@ The transistor run sets the loop's speed. Its 74.4 ns (ten cycles after the
 release, 11.6 reference cycles in all) took 493 s at tt in the two-core CI
 run of f32afa0, where it shared the cores with other runs (562 s at ss and
 587 s at ff), so it costs at most about 42 CPU seconds a simulated reference
-cycle. The settling run beside it took 260 to 497 s. `make loop CORNER=tt`
-with 40 cycles is therefore estimated at 30 to 35 minutes, and the loop bench
-is allowed 80. It prints each stage's
-start and elapsed time in its progress log, whose path it names, and a
-time-out is reported as a time-out. The 10-minute aim for `make loop` is not
-met (signoff/pending, loop_speed).
+cycle. Its 3433 equations take about 3.5 Newton iterations at each 4 ps step,
+and loading the BSIM4 devices takes three quarters of the time (ngspice's
+rusage of a 12 ns copy of the tt deck). Looser tolerances (reltol 2e-3 or
+vntol 1e-5) took no fewer iterations. The settling run beside it took 260 to
+497 s. `make loop CORNER=tt` with 40 cycles is therefore estimated at 30 to
+35 minutes, and the loop bench is allowed 80. It prints each stage's start
+and elapsed time in its progress log, whose path it names, and a time-out is
+reported as a time-out. The 10-minute aim for `make loop` is not met
+(signoff/pending, loop_speed).
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
