@@ -194,6 +194,10 @@ set wr_vecnames
 # ratio of 38.6.
 TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter")
 
+# The settling run has no varactor, so it takes KLU, which gives the same
+# waveforms as the sparse solver in about 15 % less time.
+SETTLE_CONTROL = TOP_CONTROL.replace("noopiter", "noopiter klu")
+
 
 # =============================================================================
 # Block measurements
@@ -586,7 +590,7 @@ xdivload tankp tankn fb_held rst_fb_r 0 vdd 0 divchain
 xcount fb rst_fb_r cnt_clk vdd 0 div4
 xclk   ref 0 clk vdd 0 tspc_div2
 .ic {preset_conditions(start["volts"], "")} v(xosc.phase)={psi0:.6f}
-""" + TOP_CONTROL.format(commands=f"""pre_osdi {bound}
+""" + SETTLE_CONTROL.format(commands=f"""pre_osdi {bound}
 {save_list(SETTLE_PROBES)}
 {analysis}
 wrdata settle.dat {SETTLE_PROBES}""")

@@ -396,8 +396,10 @@ def edge_body(start, vdd, kicks, cycles, step, name):
                        f"{begin + KICK_EDGE + KICK_WIDTH:.6e} {amplitude:.6g} "
                        f"{begin + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0)")
     edge = 100e-12
+
+    # No varactor here, so KLU serves, with the same edges in less time
     return f"""
-.options method=trap
+.options method=trap klu
 vdd    vdd   0 {vdd}
 vlogic logic 0 {vdd}
 ven    en    0 {vdd}
