@@ -65,13 +65,14 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit f32afa0 on
+The figures below come from the clean-clone CI run of commit fdc64d7 on
 2026-12-21 (.ci/run with an empty HOME on 2 cores of an otherwise idle 8-core
-machine, 4183 s, ending SIGNOFF OPEN for both configurations with every
+machine, 3382 s, ending SIGNOFF OPEN for both configurations with every
 failing item on signoff/pending), read from its build/signoff/koupresetpll/spec
-and build/signoff/vco_core/spec. Every row keeps the verdict it had in the CI
-runs of fe6d1c4 and d26dd91, and the figures that the cuts for CI time moved
-are listed in section 5. Every bench of the PLL simulates the drawn
+and build/signoff/vco_core/spec. They are those of the CI runs of f32afa0
+and e109fba. Every row keeps the verdict it had in the CI runs of fe6d1c4 and
+d26dd91, and the figures that the cuts for CI time moved are listed in
+section 5. Every bench of the PLL simulates the drawn
 oscillator core as extracted from its layout (capacitance only, parallel
 fingers merged, doc/layout.rst), and every other block from its schematic
 (transistors with junction areas and estimated wire loads). A row marked
@@ -106,7 +107,7 @@ The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
-were each caught in the PLL's run (faults check, 1185 s).
+were each caught in the PLL's run (faults check, 1019 s).
 
 The closed loop of each corner is summarised below, from the same CI run
 (bench loop). The transistor run starts on the band and DAC code nearest
@@ -145,15 +146,19 @@ make test               # unit tests, then signoff run on every configuration, t
 ```
 
 The transistor run sets the loop's speed. Its 74.4 ns (ten cycles after the
-release, 11.6 reference cycles in all) took 493 s at tt in the two-core CI
-run of f32afa0, where it shared the cores with other runs (562 s at ss and
-587 s at ff), so it costs at most about 42 CPU seconds a simulated reference
-cycle. Its 3433 equations take about 3.5 Newton iterations at each 4 ps step,
-and loading the BSIM4 devices takes three quarters of the time (ngspice's
-rusage of a 12 ns copy of the tt deck). Looser tolerances (reltol 2e-3 or
-vntol 1e-5) took no fewer iterations. The settling run beside it took 260 to
-497 s. `make loop CORNER=tt` with 40 cycles is therefore estimated at 30 to
-35 minutes, and the loop bench is allowed 80. It prints each stage's start
+release, 11.6 reference cycles in all) took 263 s at tt in `make bench
+BLOCK=loop CORNER=tt` on two cores of an otherwise idle 8-core AMD EPYC
+machine, with the settling run on the other core (at e109fba with the
+settling run on KLU), so it costs about 23 CPU seconds a simulated reference
+cycle. In the two-core CI run of f32afa0 on another machine, beside other
+runs, it took 493 s, at most about 42 CPU seconds a cycle. Its 3433
+equations take about 3.5 Newton iterations at each 4 ps step, and loading
+the BSIM4 devices takes three quarters of the time (ngspice's rusage of a
+12 ns copy of the tt deck). Looser tolerances (reltol 2e-3 or vntol 1e-5)
+took no fewer iterations. The settling run beside it took 164 s.
+`make loop CORNER=tt` with 40 cycles is therefore estimated at 16 to 18
+minutes on the AMD EPYC machine (it was not run), and the loop bench is
+allowed 80. It prints each stage's start
 and elapsed time in its progress log, whose path it names, and a time-out is
 reported as a time-out. The 10-minute aim for `make loop` is not met
 (signoff/pending, loop_speed).
@@ -233,12 +238,19 @@ tests, draws and extracts the oscillator core (`make extract`), runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
 The table below gives CI's time in clean-clone runs of
 `/usr/bin/time -v bash .ci/run` with an empty HOME on 2026-12-21. CPU time is
-user plus system time. The run of f32afa0 had the machine to itself, confined
-to two of its eight cores. Both runs of the second and third rows shared the
-machine with each other, and the first with bench runs on the other six
-cores, so their CPU times are higher than on an idle machine (the loop's
-ten-cycle transistor run took 605 s on a core of its own and 1103 s in the
-run of fe6d1c4).
+user plus system time. The first four runs were made on one 8-core machine.
+Both runs of the second and third rows shared it with each other, and the
+first with bench runs on the other six cores, so their CPU times are higher
+than on an idle machine (the loop's ten-cycle transistor run took 605 s on a
+core of its own and 1103 s in the run of fe6d1c4). The runs of f32afa0,
+e109fba and fdc64d7 had their machine to themselves, confined to two of its
+eight cores. The last two ran on another 8-core machine (AMD EPYC, 8 MB of
+shared L3 cache). e109fba differs from f32afa0 only in the README, so the
+drop from 134.1 to 76.5 CPU minutes is the machine's. fdc64d7 differs from
+e109fba only in the solver of two decks and in its documents, yet every
+bench that it left as it was (the pfdcp samples, divider, bias and dac)
+took 50 to 60 % longer in its run, an hour later on the same machine. CPU time on one machine therefore
+varies by that much from run to run.
 
 | Commit | Cores | Wall time | CPU time | Verdict |
 |---|---|---|---|---|
@@ -246,29 +258,38 @@ run of fe6d1c4).
 | fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
 | d26dd91 | 2 (taskset -c 0,1) | 129.7 min (CI wall time 7777 s) | 241.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every figure as in the run of fe6d1c4 |
 | f32afa0 | 2 (taskset -c 0,1), machine otherwise idle | 69.8 min (CI wall time 4183 s) | 134.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught |
+| e109fba | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 40.1 min (CI wall time 2401 s) | 76.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of f32afa0 |
+| fdc64d7 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 56.4 min (CI wall time 3382 s) | 107.4 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of e109fba but two final errors of the settling run at ss |
 
-In the run of f32afa0 the PLL's spec check took 48.3 minutes, its faults
-19.8 and the core's configuration about 2. The time its ngspice runs took,
-summed over the runs of each part, is given below. The sum is 159 minutes
-against 134 CPU minutes, because up to four runs shared the two cores.
+The time that the ngspice runs of each part took, summed over its runs, is
+given below for the runs of f32afa0, e109fba and fdc64d7. The PLL's spec
+check took 48.3, 26.6 and 37.7 minutes and its faults 19.8, 12.3 and 17.0.
+The sums exceed the CPU time, because up to four runs shared the two cores.
 
-| Part | Minutes |
-|---|---|
-| loop bench, 3 corners (transistor runs 27.4, settling runs 20.8) | 48.1 |
-| model bench, 3 corners | 36.5 |
-| lpf_r1_slip fault (the model bench at every corner) | 24.9 |
-| pfdcp bench (113 runs) | 22.5 |
-| cp_replica_slip fault | 11.4 |
-| vco bench, 6 conditions | 9.7 |
-| divider, dac, bias, buf and core benches | 5.6 |
+| Part | f32afa0 | e109fba | fdc64d7 |
+|---|---|---|---|
+| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 |
+| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 |
+| model bench, 3 corners | 36.5 | 12.7 | 18.2 |
+| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 |
+| pfdcp bench (113 runs) | 22.5 | 13.2 | 21.5 |
+| cp_replica_slip fault | 11.4 | 7.1 | 9.2 |
+| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 |
+| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 |
 
-CI now finishes within the 120 minutes a landing gets on two cores, with 50
-minutes to spare. It still misses the 110 CPU minutes aimed at before the
-flow, which leaves the flow 16 of the 150 CPU minutes aimed at with it, and
-the 30 minutes that the specification aims at (signoff/pending, ci_time). Every row keeps its verdict. The cuts
-below moved no figure beyond the noise stated for it, which the known-answer
-test of each cut in tests/ holds (cut run against the full run at one
-corner):
+CI finishes within the 120 minutes a landing gets on two cores, with 64
+minutes to spare in the slower of the two runs on the AMD EPYC machine, and
+within the 110 CPU minutes aimed at before the flow. That leaves the flow
+43 of the 150 CPU minutes aimed at with it in the slower run, and 74 in the
+faster. It still misses the 30 minutes that the specification aims at
+(signoff/pending, ci_time). The model bench alone took 4.93, 4.75 and 4.81
+CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
+BLOCK=model` at e109fba with the settling run on KLU, and at ff again with
+the edge runs on KLU, which took 12 s off), within the 5 aimed at. Every row
+keeps its verdict. The cuts below moved no figure beyond the noise stated
+for it, which the known-answer test of each cut in tests/ holds (cut run
+against the full run at one corner). KLU has no such test, and its row
+gives what the CI runs of e109fba and fdc64d7 showed.
 
 | Cut | Figures moved, largest over the conditions |
 |---|---|
@@ -278,6 +299,7 @@ corner):
 | core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
 | divider bench. Both drives run in one deck, the release comes after 16.3 oscillator cycles (the model bench's edge runs use the same) and two whole feedback cycles are counted. | none |
 | bias and dac benches. The bias start-up run stops at 300 ns and the DAC wake at 650 ns, also in the model bench's preset stage, and the DAC's sweep and step share one deck. | bias start 0.25 ns, relock at ss 0.25 ns, one unit of the last digit of two bias currents |
+| KLU. The settling run and the model bench's edge runs, which hold no varactor, use KLU in place of the sparse solver. Over the first 250 ns of the tt settling run it moved no fb edge by more than 1e-6 ps and vctrl by less than 1 nV. | the settling run's final frequency error 0.006 ppm and final phase error 0.002 ps at ss (CI runs of e109fba and fdc64d7), nothing else |
 
 The settling times moved by more, because the old 50 ps steps had set them.
 The step bound's window ended inside the PFD reset pulse, and the steps
@@ -290,13 +312,22 @@ and 52 ppm from 0.67 to 0.8 us after the release, so the settling time there
 carries about 0.13 us of step noise (a 50 ps run with the same step bound
 read 0.79 us).
 
+The settling run was to become five times faster. Rerun with ngspice's rusage
+on the AMD EPYC machine, two decks at a time on two cores, the tt settling
+deck of fdc64d7 takes 159.8 CPU s and that of 10ad9f5 (the oscillator at the
+tank's frequency, 50 ps steps, 2 us) 574.5 s, so it is 3.5 times faster
+(signoff/pending, settle_speed, with its attempts in
+doc/attempts/settle_speed.md).
+
 Each bench's time-out is about twice its longest wall time in the two-core
 run of 10ad9f5: the model bench 40 minutes, the logic bench 10 and every
 other bench signoff's 30. The loop bench ran past its 40 minutes at tt in
 that run and is now allowed 80. In the two-core run of f32afa0 the longest
 runs took 13.0 minutes (the model bench at ss in the lpf_r1_slip fault),
-9.8 (the loop bench at tt) and 3.2 (the logic bench), so each limit holds
-three times the bench's time or more. A bench that times out fails
+9.8 (the loop bench at tt) and 3.2 (the logic bench), and in that of fdc64d7
+12.0 (the model bench at ff in the lpf_r1_slip fault), 8.9 (the loop bench
+at tt) and 2.9 (the logic bench), so each limit holds three times the
+bench's time or more. A bench that times out fails
 `make test` with its name and corner, even under a row of signoff/pending,
 where signoff alone would end SIGNOFF OPEN.
 
