@@ -382,6 +382,24 @@ cw_vctrl vctrl 0 5f
 # =============================================================================
 # PFD and divider edges
 # =============================================================================
+def flat_divchain(ports):
+    """The divchain subcircuit of pll_top as top-level lines, its ports on the
+    given nodes and its inner nodes under their own names."""
+    found = re.search(r"(?ims)^\.subckt\s+divchain\s+([^\n]*)\n(.*?)^\.ends\b", spice.TOPS.read_text())
+    if not found:
+        raise spice.SimulationError(f"{spice.TOPS} holds no divchain subcircuit")
+    names = found.group(1).split()
+    if sorted(names) != sorted(ports):
+        raise spice.SimulationError(f"divchain ports {' '.join(names)} are not {' '.join(ports)}")
+    lines = []
+    for line in found.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        lines.append(" ".join(ports.get(word, word) for word in words))
+    return "\n".join(lines)
+
+
 def edge_body(start, vdd, kicks, cycles, step, name):
     """Divider chain at 5 GHz into the PFD and pump, with charge kicks."""
     period = 1 / vco.TARGET
@@ -418,11 +436,7 @@ rref_src ref_src ref_in 50
 xref_buf ref_in 0 0 logic logic ref sky130_fd_sc_hd__buf_4
 
 * divchain of pll_top, laid out flat so that its inner nodes can be kicked
-xcml   inp inn d2p d2n en vdd 0 cml_div2
-xdiv4  d2p rst d4 vdd 0 tspc_div2
-xdiv8  d4 rst d8 vdd 0 tspc_div2
-xdiv32 d8 rst fb vdd 0 div4
-cw_d2n d2n 0 2f
+{flat_divchain(dict(inp="inp", inn="inn", fb="fb", rst="rst", en="en", vdd="vdd", vss="0"))}
 
 * loads: count divider, PFD and pump at the lock voltage
 xcnt  fb rst cnt_clk vdd 0 div4

@@ -392,6 +392,15 @@ was seen in the bench or testbench run named in its cause.
        non-finite table.
      - Those channel columns are named on stderr and left out, and any other
        non-finite column still fails the run.
+   * - noise stage
+     - The edge runs kept their own flat copy of the feedback divider, which
+       lacked the two inverters that divchain gained in 8108798, so the
+       divider's edge noise came from another chain than the one drawn
+       (edge jitter 64.6 fs and PFD on-time 286.0 ps at ss, bench model in
+       the CI run of fdc64d7).
+     - The edge runs lay out divchain from pll_top.spice itself. At ss the
+       edge jitter reads 63.5 fs, the on-time 284.8 ps and the jitter
+       1.0308 ps in place of 1.0309 ps.
    * - preset stage
      - After the DAC settling deck changed its arguments, the model bench
        stopped at ss and ff with a TypeError.
