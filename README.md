@@ -284,8 +284,8 @@ within the 110 CPU minutes aimed at before the flow. That leaves the flow
 faster. It still misses the 30 minutes that the specification aims at
 (signoff/pending, ci_time). The model bench alone took 4.93, 4.75 and 4.81
 CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
-BLOCK=model` at e109fba with the settling run on KLU, and at ff again with
-the edge runs on KLU, which took 12 s off), within the 5 aimed at. Every row
+BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
+took 12 s off), within the 5 aimed at. Every row
 keeps its verdict. The cuts below moved no figure beyond the noise stated
 for it, which the known-answer test of each cut in tests/ holds (cut run
 against the full run at one corner). KLU has no such test, and its row
@@ -294,7 +294,7 @@ gives what the CI runs of e109fba and fdc64d7 showed.
 | Cut | Figures moved, largest over the conditions |
 |---|---|
 | Shared runs. A deck that two benches run is kept under build/spice-shared, keyed by its text and the text of every file it reads, and copied when asked for again. The loop bench takes its model stage and its probe run from the model bench's runs at the same corner, and the model bench reads its release phase from that probe run, which now ends a quarter period after the first compared reference edge. Each reuse is named in the bench's progress log. | none |
-| Settling run. It ends once the loop is quiet (ngspice halts every 8 reference cycles from 0.4 us after the release and ends the run when every 10-cycle frequency window over the last 30 cycles lies within 20 ppm, 4 us at most), the bench's own decision then judges it, and its largest step is 1 ns because the feedback edge's step bound holds 25 ps over the PFD reset pulse. It takes about three times fewer Newton iterations (57774 against 175459 at tt). | settling time and runs apart, below |
+| Settling run. It ends once the loop is quiet (ngspice halts every 8 reference cycles from 0.4 us after the release and ends the run when every 10-cycle frequency window over the last 30 cycles lies within 20 ppm, 4 us at most), the bench's own decision then judges it, and its largest step is 1 ns because the feedback edge's step bound holds 25 ps over the PFD reset pulse. It takes about three times fewer Newton iterations (57774 against 169764 for the deck of 10ad9f5 at tt). | settling time and runs apart, below |
 | vco bench. The 64 band points run in one deck on a 1.2 to 2.0 ns window, and the pushing and the two points of largest device voltage run again on the full 1.6 to 3.6 ns window. | fmin and fmax 0.8 MHz, overlap 0.8 %, band gains 1.8 MHz/V, pushing ratio 0.005, device voltage none |
 | core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
 | divider bench. Both drives run in one deck, the release comes after 16.3 oscillator cycles (the model bench's edge runs use the same) and two whole feedback cycles are counted. | none |
