@@ -121,3 +121,27 @@ def test_nan_device_total_fails(tmp_path):
     write_noise_table(path, float("nan"), 1e-13)
     with pytest.raises(spice.SimulationError, match="non-finite samples in onoise.m.xcp.xmnn1.m0"):
         noise.channel_gaps(path)
+
+
+# =============================================================================
+# Divider chain of the edge runs
+# =============================================================================
+PORTS = dict(inp="inp", inn="inn", fb="fb", rst="rst", en="en", vdd="vdd", vss="0")
+
+
+def test_flat_divchain_keeps_every_stage_of_pll_top():
+    lines = noise.flat_divchain(PORTS).splitlines()
+    names = [line.split()[0] for line in lines]
+    assert names[:6] == ["xcml", "xdiv4", "xinv4", "xdiv8", "xinv8", "xdiv32"]
+    assert "xdiv8 d4b rst d8 vdd 0 tspc_div2" in lines
+    assert not any(" vss" in line for line in lines)
+
+
+def test_flat_divchain_refuses_other_ports(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError, match="divchain ports"):
+        noise.flat_divchain(dict(PORTS, extra="x"))
+    tops = tmp_path / "pll_top.spice"
+    tops.write_text(".subckt other a b\n.ends other\n")
+    monkeypatch.setattr(spice, "TOPS", tops)
+    with pytest.raises(spice.SimulationError, match="no divchain"):
+        noise.flat_divchain(PORTS)
