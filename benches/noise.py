@@ -385,14 +385,14 @@ cw_vctrl vctrl 0 5f
 def flat_divchain(ports):
     """The divchain subcircuit of pll_top as top-level lines, its ports on the
     given nodes and its inner nodes under their own names."""
-    found = re.search(r"(?ims)^\.subckt\s+divchain\s+([^\n]*)\n(.*?)^\.ends\b", spice.TOPS.read_text())
+    found = spice.subckt(spice.TOPS.read_text(), "divchain")
     if not found:
         raise spice.SimulationError(f"{spice.TOPS} holds no divchain subcircuit")
-    names = found.group(1).split()
+    names, body = found
     if sorted(names) != sorted(ports):
         raise spice.SimulationError(f"divchain ports {' '.join(names)} are not {' '.join(ports)}")
     lines = []
-    for line in found.group(2).splitlines():
+    for line in body:
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue

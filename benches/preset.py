@@ -289,11 +289,11 @@ def dac_settle(bench, levels):
 def drawn_filter(netlist_text):
     """R1, C1, C2, R3 and C3 of the lpf cell from its kit devices at nominal sheet values;
     C3 is zero where the filter leaves it to the oscillator core."""
-    found = re.search(r"(?ims)^\s*\.subckt\s+lpf\b(.*?)^\s*\.ends\b", netlist_text)
+    found = spice.subckt(netlist_text, "lpf")
     if not found:
         raise spice.SimulationError("lpf is not a leaf of this netlist")
     values = {name: 0.0 for name in FILTER_GROUPS}
-    for line in found.group(1).splitlines():
+    for line in found[1]:
         words = line.split("$")[0].split()
         if not words or not words[0].lower().startswith("x"):
             continue

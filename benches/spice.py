@@ -30,6 +30,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+def subckt(text, name):
+    """Ports and body lines of subcircuit name in netlist text, or None."""
+    found = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\b([^\n]*)\n(.*?)^\s*\.ends\b", text)
+    return (found.group(1).split(), found.group(2).splitlines()) if found else None
+
+
 def signoff_paths():
     """Header, netlist and run folder that signoff hands a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
