@@ -65,12 +65,13 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit fdc64d7 on
+The figures below come from the clean-clone CI run of commit 0d5c6e0 on
 2026-12-21 (.ci/run with an empty HOME on 2 cores of an otherwise idle 8-core
-machine, 3382 s, ending SIGNOFF OPEN for both configurations with every
+machine, 4187 s, ending SIGNOFF OPEN for both configurations with every
 failing item on signoff/pending), read from its build/signoff/koupresetpll/spec
-and build/signoff/vco_core/spec. They are those of the CI runs of f32afa0
-and e109fba. Every row keeps the verdict it had in the CI runs of fe6d1c4 and
+and build/signoff/vco_core/spec. They are those of the CI runs of f32afa0,
+e109fba and fdc64d7 but the jitter, which moved in its fourth digit when the
+edge runs took the divider chain as drawn (doc/failures.rst). Every row keeps the verdict it had in the CI runs of fe6d1c4 and
 d26dd91, and the figures that the cuts for CI time moved are listed in
 section 5. Every bench of the PLL simulates the drawn
 oscillator core as extracted from its layout (capacitance only, parallel
@@ -107,7 +108,7 @@ The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
-were each caught in the PLL's run (faults check, 1019 s).
+were each caught in the PLL's run (faults check, 1020 s).
 
 The closed loop of each corner is summarised below, from the same CI run
 (bench loop). The transistor run starts on the band and DAC code nearest
@@ -156,9 +157,10 @@ equations take about 3.5 Newton iterations at each 4 ps step, and loading
 the BSIM4 devices takes three quarters of the time (ngspice's rusage of a
 12 ns copy of the tt deck). Looser tolerances (reltol 2e-3 or vntol 1e-5)
 took no fewer iterations. The settling run beside it took 164 s.
-`make loop CORNER=tt` with 40 cycles is therefore estimated at 16 to 18
-minutes on the AMD EPYC machine (it was not run), and the loop bench is
-allowed 80. It prints each stage's start
+`make loop CORNER=tt` with 40 cycles took 25.7 minutes on two cores of the
+same machine at e79db74 (its transistor run 1412 s, about 34 CPU seconds a
+cycle, with a model bench on two other cores for part of the time), and the
+loop bench is allowed 80. It prints each stage's start
 and elapsed time in its progress log, whose path it names, and a time-out is
 reported as a time-out. The 10-minute aim for `make loop` is not met
 (signoff/pending, loop_speed).
@@ -243,13 +245,15 @@ Both runs of the second and third rows shared it with each other, and the
 first with bench runs on the other six cores, so their CPU times are higher
 than on an idle machine (the loop's ten-cycle transistor run took 605 s on a
 core of its own and 1103 s in the run of fe6d1c4). The runs of f32afa0,
-e109fba and fdc64d7 had their machine to themselves, confined to two of its
-eight cores. The last two ran on another 8-core machine (AMD EPYC, 8 MB of
+e109fba, fdc64d7 and 0d5c6e0 had their machine to themselves, confined to two
+of its eight cores. The last three ran on another 8-core machine (AMD EPYC, 8 MB of
 shared L3 cache). e109fba differs from f32afa0 only in the README, so the
 drop from 134.1 to 76.5 CPU minutes is the machine's. fdc64d7 differs from
 e109fba only in the solver of two decks and in its documents, yet every
 bench that it left as it was (the pfdcp samples, divider, bias and dac)
-took 50 to 60 % longer in its run, an hour later on the same machine. CPU time on one machine therefore
+took 50 to 60 % longer in its run, an hour later on the same machine, and
+0d5c6e0, which adds two inverters to the model bench's edge runs, took 26 %
+more CPU time again, two hours later. CPU time on this machine therefore
 varies by that much from run to run.
 
 | Commit | Cores | Wall time | CPU time | Verdict |
@@ -260,29 +264,31 @@ varies by that much from run to run.
 | f32afa0 | 2 (taskset -c 0,1), machine otherwise idle | 69.8 min (CI wall time 4183 s) | 134.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught |
 | e109fba | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 40.1 min (CI wall time 2401 s) | 76.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of f32afa0 |
 | fdc64d7 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 56.4 min (CI wall time 3382 s) | 107.4 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of e109fba but two final errors of the settling run at ss |
+| 0d5c6e0 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 69.9 min (CI wall time 4187 s) | 135.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of fdc64d7 but the jitter in its fourth digit |
 
 The time that the ngspice runs of each part took, summed over its runs, is
-given below for the runs of f32afa0, e109fba and fdc64d7. The PLL's spec
-check took 48.3, 26.6 and 37.7 minutes and its faults 19.8, 12.3 and 17.0.
+given below for the runs of f32afa0, e109fba, fdc64d7 and 0d5c6e0. The
+PLL's spec check took 48.3, 26.6, 37.7 and 51.5 minutes and its faults 19.8,
+12.3, 17.0 and 17.0.
 The sums exceed the CPU time, because up to four runs shared the two cores.
 
-| Part | f32afa0 | e109fba | fdc64d7 |
-|---|---|---|---|
-| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 |
-| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 |
-| model bench, 3 corners | 36.5 | 12.7 | 18.2 |
-| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 |
-| pfdcp bench (113 runs) | 22.5 | 13.2 | 21.5 |
-| cp_replica_slip fault | 11.4 | 7.1 | 9.2 |
-| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 |
-| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 |
+| Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 |
+|---|---|---|---|---|
+| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 | 31.8 |
+| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 | 21.5 |
+| model bench, 3 corners | 36.5 | 12.7 | 18.2 | 28.0 |
+| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 | 21.2 |
+| pfdcp bench (113 runs) | 22.5 | 13.2 | 21.5 | 27.4 |
+| cp_replica_slip fault | 11.4 | 7.1 | 9.2 | 9.7 |
+| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 | 11.8 |
+| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 | 5.8 |
 
-CI finishes within the 120 minutes a landing gets on two cores, with 64
-minutes to spare in the slower of the two runs on the AMD EPYC machine, and
-within the 110 CPU minutes aimed at before the flow. That leaves the flow
-43 of the 150 CPU minutes aimed at with it in the slower run, and 74 in the
-faster. It still misses the 30 minutes that the specification aims at
-(signoff/pending, ci_time). The model bench alone took 4.93, 4.75 and 4.81
+CI finishes within the 120 minutes a landing gets on two cores, with 50
+minutes to spare in the slowest of the three runs on the AMD EPYC machine,
+and within the 150 CPU minutes aimed at with the flow. It met the 110 CPU
+minutes aimed at before the flow in the runs of e109fba and fdc64d7 and
+missed it in that of 0d5c6e0, and it misses the 30 minutes that the
+specification aims at (signoff/pending, ci_time). The model bench alone took 4.93, 4.75 and 4.81
 CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
 BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
 took 12 s off), within the 5 aimed at. Every row
@@ -326,7 +332,9 @@ that run and is now allowed 80. In the two-core run of f32afa0 the longest
 runs took 13.0 minutes (the model bench at ss in the lpf_r1_slip fault),
 9.8 (the loop bench at tt) and 3.2 (the logic bench), and in that of fdc64d7
 12.0 (the model bench at ff in the lpf_r1_slip fault), 8.9 (the loop bench
-at tt) and 2.9 (the logic bench), so each limit holds three times the
+at tt) and 2.9 (the logic bench), and in that of 0d5c6e0 11.7 (the loop
+bench at tt), 11.5 (the model bench at ss in the lpf_r1_slip fault) and 3.9
+(the logic bench), so each limit holds three times the
 bench's time or more. A bench that times out fails
 `make test` with its name and corner, even under a row of signoff/pending,
 where signoff alone would end SIGNOFF OPEN.
