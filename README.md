@@ -65,11 +65,12 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 0d5c6e0 on
+The figures below come from the clean-clone CI run of commit 0816b27 on
 2026-12-21 (.ci/run with an empty HOME on 2 cores of an otherwise idle 8-core
-machine, 4187 s, ending SIGNOFF OPEN for both configurations with every
+machine, 3369 s, ending SIGNOFF OPEN for both configurations with every
 failing item on signoff/pending), read from its build/signoff/koupresetpll/spec
-and build/signoff/vco_core/spec. They are those of the CI runs of f32afa0,
+and build/signoff/vco_core/spec, whose values are those of the run of 0d5c6e0
+line for line. They are those of the CI runs of f32afa0,
 e109fba and fdc64d7 but the jitter, which moved in its fourth digit when the
 edge runs took the divider chain as drawn (doc/failures.rst). Every row keeps the verdict it had in the CI runs of fe6d1c4 and
 d26dd91, and the figures that the cuts for CI time moved are listed in
@@ -245,8 +246,9 @@ Both runs of the second and third rows shared it with each other, and the
 first with bench runs on the other six cores, so their CPU times are higher
 than on an idle machine (the loop's ten-cycle transistor run took 605 s on a
 core of its own and 1103 s in the run of fe6d1c4). The runs of f32afa0,
-e109fba, fdc64d7 and 0d5c6e0 had their machine to themselves, confined to two
-of its eight cores. The last three ran on another 8-core machine (AMD EPYC, 8 MB of
+e109fba, fdc64d7, 0d5c6e0 and 0816b27 had their machine to themselves,
+confined to two of its eight cores but for the first run of 0816b27, which
+had all eight. The last five ran on another 8-core machine (AMD EPYC, 8 MB of
 shared L3 cache). e109fba differs from f32afa0 only in the README, so the
 drop from 134.1 to 76.5 CPU minutes is the machine's. fdc64d7 differs from
 e109fba only in the solver of two decks and in its documents, yet every
@@ -254,7 +256,12 @@ bench that it left as it was (the pfdcp samples, divider, bias and dac)
 took 50 to 60 % longer in its run, an hour later on the same machine, and
 0d5c6e0, which adds two inverters to the model bench's edge runs, took 26 %
 more CPU time again, two hours later. CPU time on this machine therefore
-varies by that much from run to run.
+varies by that much from run to run. A short deck run on each core in turn
+shows why: within one hour the same deck took from 3.2 to 13.4 CPU s, from
+core to core and from minute to minute, while nothing else of this project
+ran (doc/attempts/ci_time.md). Before and after the two-core run of 0816b27
+it took 3.19 to 3.46 s on every core, and between its two runs 4.07 to
+11.82 s.
 
 | Commit | Cores | Wall time | CPU time | Verdict |
 |---|---|---|---|---|
@@ -265,30 +272,36 @@ varies by that much from run to run.
 | e109fba | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 40.1 min (CI wall time 2401 s) | 76.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of f32afa0 |
 | fdc64d7 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 56.4 min (CI wall time 3382 s) | 107.4 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of e109fba but two final errors of the settling run at ss |
 | 0d5c6e0 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 69.9 min (CI wall time 4187 s) | 135.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of fdc64d7 but the jitter in its fourth digit |
+| 0816b27 | all 8 of the AMD EPYC machine, otherwise idle | 29.5 min (CI wall time 1766 s) | 140.7 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
+| 0816b27 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, run after the one above | 56.3 min (CI wall time 3369 s) | 108.2 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
 
 The time that the ngspice runs of each part took, summed over its runs, is
-given below for the runs of f32afa0, e109fba, fdc64d7 and 0d5c6e0. The
-PLL's spec check took 48.3, 26.6, 37.7 and 51.5 minutes and its faults 19.8,
-12.3, 17.0 and 17.0.
-The sums exceed the CPU time, because up to four runs shared the two cores.
+given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
+(8 and 2 cores). The PLL's spec check took 48.3, 26.6, 37.7, 51.5, 13.7 and
+43.1 minutes and its faults 19.8, 12.3, 17.0, 17.0, 14.4 and 11.5. The sums
+exceed the CPU time, because up to four runs shared two cores, and up to
+sixteen eight.
 
-| Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 |
-|---|---|---|---|---|
-| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 | 31.8 |
-| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 | 21.5 |
-| model bench, 3 corners | 36.5 | 12.7 | 18.2 | 28.0 |
-| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 | 21.2 |
-| pfdcp bench (113 runs) | 22.5 | 13.2 | 21.5 | 27.4 |
-| cp_replica_slip fault | 11.4 | 7.1 | 9.2 | 9.7 |
-| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 | 11.8 |
-| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 | 5.8 |
+| Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 | 0816b27, 8 cores | 0816b27, 2 cores |
+|---|---|---|---|---|---|---|
+| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 | 31.8 | 24.0 | 19.2 |
+| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 | 21.5 | 17.9 | 13.2 |
+| model bench, 3 corners | 36.5 | 12.7 | 18.2 | 28.0 | 29.9 | 29.2 |
+| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 | 21.2 | 25.0 | 14.7 |
+| pfdcp bench (113 runs, 81 of them simulated from 0816b27 on) | 22.5 | 13.2 | 21.5 | 27.4 | 23.3 | 19.7 |
+| cp_replica_slip fault | 11.4 | 7.1 | 9.2 | 9.7 | 10.3 | 6.8 |
+| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 | 11.8 | 15.5 | 16.4 |
+| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 | 5.8 | 9.5 | 3.3 |
 
 CI finishes within the 120 minutes a landing gets on two cores, with 50
-minutes to spare in the slowest of the three runs on the AMD EPYC machine,
-and within the 150 CPU minutes aimed at with the flow. It met the 110 CPU
-minutes aimed at before the flow in the runs of e109fba and fdc64d7 and
-missed it in that of 0d5c6e0, and it misses the 30 minutes that the
-specification aims at (signoff/pending, ci_time). The model bench alone took 4.93, 4.75 and 4.81
+minutes to spare in the slowest of the four two-core runs on the AMD EPYC
+machine, and within the 150 CPU minutes aimed at with the flow in every run
+but the one of 0816b27 on eight cores (140.7 minutes), where sixteen runs
+shared the 8 MB cache. It met the 110 CPU minutes aimed at before the flow
+in the two-core runs of e109fba, fdc64d7 and 0816b27 (108.2 minutes) and
+missed it in that of 0d5c6e0 and in the eight-core run of 0816b27, and it
+misses the 30 minutes that the specification aims at (signoff/pending,
+ci_time, with its three attempts in doc/attempts/ci_time.md). The model bench alone took 4.93, 4.75 and 4.81
 CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
 BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
 took 12 s off), within the 5 aimed at. Every row
@@ -299,7 +312,7 @@ gives what the CI runs of e109fba and fdc64d7 showed.
 
 | Cut | Figures moved, largest over the conditions |
 |---|---|
-| Shared runs. A deck that two benches run is kept under build/spice-shared, keyed by its text and the text of every file it reads, and copied when asked for again. The loop bench takes its model stage and its probe run from the model bench's runs at the same corner, and the model bench reads its release phase from that probe run, which now ends a quarter period after the first compared reference edge. Each reuse is named in the bench's progress log. | none |
+| Shared runs. A deck that two benches run is kept under build/spice-shared, keyed by its text and the text of every file it reads, and copied when asked for again. The pfdcp bench's held run is shared, so the 32 temperature-end samples of the slow corner (105 C) and the fast corner (-40 C), which are the same decks as those corners' own samples, are copied (from 0816b27 on). The loop bench takes its model stage and its probe run from the model bench's runs at the same corner, and the model bench reads its release phase from that probe run, which now ends a quarter period after the first compared reference edge. Each reuse is named in the bench's progress log. | none |
 | Settling run. It ends once the loop is quiet (ngspice halts every 8 reference cycles from 0.4 us after the release and ends the run when every 10-cycle frequency window over the last 30 cycles lies within 20 ppm, 4 us at most), the bench's own decision then judges it, and its largest step is 1 ns because the feedback edge's step bound holds 25 ps over the PFD reset pulse. It takes about three times fewer Newton iterations (57774 against 169764 for the deck of 10ad9f5 at tt). | settling time and runs apart, below |
 | vco bench. The 64 band points run in one deck on a 1.2 to 2.0 ns window, and the pushing and the two points of largest device voltage run again on the full 1.6 to 3.6 ns window. | fmin and fmax 0.8 MHz, overlap 0.8 %, band gains 1.8 MHz/V, pushing ratio 0.005, device voltage none |
 | core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
@@ -334,7 +347,9 @@ runs took 13.0 minutes (the model bench at ss in the lpf_r1_slip fault),
 12.0 (the model bench at ff in the lpf_r1_slip fault), 8.9 (the loop bench
 at tt) and 2.9 (the logic bench), and in that of 0d5c6e0 11.7 (the loop
 bench at tt), 11.5 (the model bench at ss in the lpf_r1_slip fault) and 3.9
-(the logic bench), so each limit holds three times the
+(the logic bench), and in that of 0816b27 9.2 (the model bench at tt), 7.6
+(the model bench at ff in the lpf_r1_slip fault), 7.2 (the loop bench at tt)
+and 2.4 (the logic bench), so each limit holds three times the
 bench's time or more. A bench that times out fails
 `make test` with its name and corner, even under a row of signoff/pending,
 where signoff alone would end SIGNOFF OPEN.
