@@ -109,7 +109,7 @@ The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
-were each caught in the PLL's run (faults check, 1020 s).
+were each caught in the PLL's run (faults check, 691 s).
 
 The closed loop of each corner is summarised below, from the same CI run
 (bench loop). The transistor run starts on the band and DAC code nearest
@@ -256,12 +256,10 @@ bench that it left as it was (the pfdcp samples, divider, bias and dac)
 took 50 to 60 % longer in its run, an hour later on the same machine, and
 0d5c6e0, which adds two inverters to the model bench's edge runs, took 26 %
 more CPU time again, two hours later. CPU time on this machine therefore
-varies by that much from run to run. A short deck run on each core in turn
-shows why: within one hour the same deck took from 3.2 to 13.4 CPU s, from
-core to core and from minute to minute, while nothing else of this project
-ran (doc/attempts/ci_time.md). Before and after the two-core run of 0816b27
-it took 3.19 to 3.46 s on every core, and between its two runs 4.07 to
-11.82 s.
+varies by that much from run to run: one short deck, run on each core in
+turn while nothing else of this project ran, took from 3.2 to 13.4 CPU s
+within one hour (doc/attempts/ci_time.md, with the speed before, between and
+after the two runs of 0816b27).
 
 | Commit | Cores | Wall time | CPU time | Verdict |
 |---|---|---|---|---|
@@ -280,7 +278,7 @@ given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
 (8 and 2 cores). The PLL's spec check took 48.3, 26.6, 37.7, 51.5, 13.7 and
 43.1 minutes and its faults 19.8, 12.3, 17.0, 17.0, 14.4 and 11.5. The sums
 exceed the CPU time, because up to four runs shared two cores, and up to
-sixteen eight.
+sixteen shared eight.
 
 | Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 | 0816b27, 8 cores | 0816b27, 2 cores |
 |---|---|---|---|---|---|---|
@@ -341,16 +339,13 @@ doc/attempts/settle_speed.md).
 Each bench's time-out is about twice its longest wall time in the two-core
 run of 10ad9f5: the model bench 40 minutes, the logic bench 10 and every
 other bench signoff's 30. The loop bench ran past its 40 minutes at tt in
-that run and is now allowed 80. In the two-core run of f32afa0 the longest
-runs took 13.0 minutes (the model bench at ss in the lpf_r1_slip fault),
-9.8 (the loop bench at tt) and 3.2 (the logic bench), and in that of fdc64d7
-12.0 (the model bench at ff in the lpf_r1_slip fault), 8.9 (the loop bench
-at tt) and 2.9 (the logic bench), and in that of 0d5c6e0 11.7 (the loop
-bench at tt), 11.5 (the model bench at ss in the lpf_r1_slip fault) and 3.9
-(the logic bench), and in that of 0816b27 9.2 (the model bench at tt), 7.6
-(the model bench at ff in the lpf_r1_slip fault), 7.2 (the loop bench at tt)
-and 2.4 (the logic bench), so each limit holds three times the
-bench's time or more. A bench that times out fails
+that run and is now allowed 80. Over the two-core runs of f32afa0, fdc64d7,
+0d5c6e0 and 0816b27 the longest model bench took 13.0 minutes (at ss in the
+lpf_r1_slip fault, run of f32afa0), the longest loop bench 11.7 (at tt, run
+of 0d5c6e0), the logic bench 3.9 (run of 0d5c6e0) and every other bench 3.8
+or less (the vco bench at ff and -40 C, run of 0816b27), so each limit holds
+at least 2.5 times the bench's longest time (the logic bench's 10 minutes
+against 3.9). A bench that times out fails
 `make test` with its name and corner, even under a row of signoff/pending,
 where signoff alone would end SIGNOFF OPEN.
 
