@@ -272,6 +272,7 @@ after the two runs of 0816b27).
 | 0d5c6e0 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 69.9 min (CI wall time 4187 s) | 135.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of fdc64d7 but the jitter in its fourth digit |
 | 0816b27 | all 8 of the AMD EPYC machine, otherwise idle | 29.5 min (CI wall time 1766 s) | 140.7 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
 | 0816b27 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, run after the one above | 56.3 min (CI wall time 3369 s) | 108.2 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
+| 855e30a (0816b27 with documents only changed) | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, the short deck at 3.2 to 3.4 CPU s on both cores before and after | 39.1 min (CI wall time 2345 s) | 75.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0816b27 |
 
 The time that the ngspice runs of each part took, summed over its runs, is
 given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
@@ -296,7 +297,8 @@ minutes to spare in the slowest of the four two-core runs on the AMD EPYC
 machine, and within the 150 CPU minutes aimed at with the flow in every run
 but the one of 0816b27 on eight cores (140.7 minutes), where sixteen runs
 shared the 8 MB cache. It met the 110 CPU minutes aimed at before the flow
-in the two-core runs of e109fba, fdc64d7 and 0816b27 (108.2 minutes) and
+in the two-core runs of e109fba, fdc64d7, 0816b27 (108.2 minutes) and
+855e30a (75.1 minutes) and
 missed it in that of 0d5c6e0 and in the eight-core run of 0816b27, and it
 misses the 30 minutes that the specification aims at (signoff/pending,
 ci_time, with its three attempts in doc/attempts/ci_time.md). The model bench alone took 4.93, 4.75 and 4.81

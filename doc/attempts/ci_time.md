@@ -46,9 +46,11 @@ pfdcp runs and moves no figure (values.csv of the run of 0816b27 is that of
 ## Outcome
 
 The two-core run of 0816b27 met the 110 CPU minutes (108.2) and the eight-core
-run of the same commit did not (140.7), and neither met the 30 minutes of the
-specification, so the row ci_time stays on signoff/pending with these
-figures.
+run of the same commit did not (140.7). A two-core run of 855e30a, which
+changes only documents, took 39.1 minutes and 75.1 CPU minutes, with the short
+deck below at 3.2 to 3.4 CPU s on cores 0 and 1 before and after it. No run
+met the 30 minutes of the specification, so the row ci_time stays on
+signoff/pending with these figures.
 
 ## The machine
 
