@@ -77,6 +77,20 @@ cases: $(DEPS) extract
 	$(PYTHON) benches/logic_cases.py
 
 # -----------------------------------------------------------------------------
+# C driver and its bring-up on pll_ctrl
+# -----------------------------------------------------------------------------
+DRIVER_CC     ?= gcc
+DRIVER_CFLAGS := -std=c11 -Wall -Wextra -Werror -O2
+DRIVER_LIB    := build/driver/libpll_driver.so
+
+$(DRIVER_LIB): driver/pll_driver.c driver/pll_driver.h
+	@mkdir -p $(@D)
+	$(DRIVER_CC) $(DRIVER_CFLAGS) -fPIC -shared -o $@ driver/pll_driver.c
+
+bringup: $(DEPS) $(DRIVER_LIB)
+	$(PYTHON) benches/bringup.py $(DRIVER_LIB)
+
+# -----------------------------------------------------------------------------
 # Corner crossings, outside CI (BLOCKS="dac bias" reruns some and keeps the rest)
 # -----------------------------------------------------------------------------
 crossings: $(DEPS) extract
@@ -109,7 +123,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit bringup signoff pending
 
 # -----------------------------------------------------------------------------
 # Oscillator core layout
@@ -140,7 +154,7 @@ extract: layout
 # -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-bringup datasheet:
+datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:
