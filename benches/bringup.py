@@ -91,12 +91,14 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         print("usage: bringup.py LIBRARY", file=sys.stderr)
         sys.exit(2)
+    # The cocotb runner reports a failed build or simulator start as
+    # SystemExit, so every exception from main ends the bench.
     try:
-        sys.exit(main(sys.argv[1]))
+        status = main(sys.argv[1])
     except SystemExit as error:
-        if error.code not in (0, None):
-            print(f"bringup: stopped ({error.code})", file=sys.stderr)
-            sys.exit(1)
+        print(f"bringup: simulator run stopped ({error.code})", file=sys.stderr)
+        sys.exit(1)
     except Exception as error:
         print(f"bringup: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
+    sys.exit(status)
