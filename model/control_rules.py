@@ -62,8 +62,8 @@ BAND_CYCLES     = _PACKAGE["BAND_CYCLES"]
 SETTLE_CYCLES   = _PACKAGE["SETTLE_CYCLES"]
 PRESET_CYCLES   = _PACKAGE["PRESET_CYCLES"]
 CLOSING_CYCLES  = _PACKAGE["CLOSING_CYCLES"]
-SOLVE_CYCLES    = 8                     # one bit a cycle, 2 when the code is clamped
-SOLVE_CLAMPED_CYCLES = 2
+SOLVE_CYCLES    = 10                    # line, bounds, check, six bits, store
+SOLVE_CLAMPED_CYCLES = 4               # line, bounds, check, store
 
 # A window result reaches the sequencer after the closing mark has taken
 # three cnt_clk edges to be seen and two more to be echoed, then two clk

@@ -77,14 +77,20 @@ module pll_sequencer
   logic [15:0]        count_first;
   logic [15:0]        count_low;
   logic signed [17:0] span;
+  logic signed [17:0] gap;
   logic signed [25:0] numerator;
+  logic signed [25:0] limit;
+  logic signed [25:0] rounded;
   logic signed [25:0] remainder;
-  logic [2:0]         bit_index;
+  logic signed [25:0] divisor;
+  logic [3:0]         bit_index;
   logic [5:0]         quotient;
 
   wire [15:0] short_window = {2'b00, window[15:2]};
   wire [17:0] four_count   = {count, 2'b00};
-  wire signed [25:0] span_wide = {{8{span[17]}}, span};
+  wire signed [25:0] span_wide  = {{8{span[17]}}, span};
+  wire signed [25:0] gap_wide   = {{8{gap[17]}}, gap};
+  wire signed [25:0] difference = remainder - divisor;
 
   // Bands fall in frequency as the code rises, so the search looks for the
   // first band below target between 1 and 15.
@@ -142,8 +148,12 @@ module pll_sequencer
       count_first        <= '0;
       count_low          <= '0;
       span               <= '0;
+      gap                <= '0;
       numerator          <= '0;
+      limit              <= '0;
+      rounded            <= '0;
       remainder          <= '0;
+      divisor            <= '0;
       bit_index          <= '0;
       quotient           <= '0;
       restored           <= 1'b0;
@@ -315,10 +325,8 @@ module pll_sequencer
 
                 default: begin
                   span      <= $signed({2'b00, count}) - $signed({2'b00, count_low});
-                  numerator <= (CAL_HIGH_CODE - CAL_LOW_CODE) *
-                               ($signed({10'd0, target}) - $signed({10'd0, count_low}))
-                             + CAL_LOW_CODE * ($signed({10'd0, count}) - $signed({10'd0, count_low}));
-                  bit_index <= 3'd7;
+                  gap       <= $signed({2'b00, target}) - $signed({2'b00, count_low});
+                  bit_index <= 4'd9;
                   state     <= ST_SOLVE;
                 end
               endcase
@@ -327,13 +335,26 @@ module pll_sequencer
           // ===================================================================
           // Code that gives target: numerator / span, rounded, one bit a cycle
           // ===================================================================
+          // The line through the two codes is formed over two cycles and
+          // divided one bit a cycle, so that no clk path holds more than one
+          // wide add or compare at the slow corner.
           ST_SOLVE:
-            if (bit_index == 3'd7) begin
+            if (bit_index == 4'd9) begin
+              numerator <= (CAL_HIGH_CODE - CAL_LOW_CODE) * gap_wide + CAL_LOW_CODE * span_wide;
+              limit     <= 63 * span_wide + (CAL_HIGH_CODE - CAL_LOW_CODE);
+              bit_index <= 4'd8;
+
+            end else if (bit_index == 4'd8) begin
+              rounded   <= numerator + (span_wide >>> 1);
+              divisor   <= span_wide <<< 5;
+              bit_index <= 4'd7;
+
+            end else if (bit_index == 4'd7) begin
               // The line through codes 8 and 56 may overshoot 0 or 63 by one
               // count of quantisation before the band counts as missing target.
               if (span < CAL_MIN_SPAN
                   || numerator < -(CAL_HIGH_CODE - CAL_LOW_CODE)
-                  || numerator > 63 * span + (CAL_HIGH_CODE - CAL_LOW_CODE)) begin
+                  || numerator > limit) begin
                 cal_fail <= 1'b1;
                 state    <= ST_IDLE;
                 pwr_en   <= 1'b0;
@@ -341,17 +362,17 @@ module pll_sequencer
                 rst_fb   <= 1'b1;
               end else if (numerator < 0) begin
                 quotient  <= 6'd0;
-                bit_index <= 3'd6;
-              end else if (numerator + (span >>> 1) >= 64 * span) begin
+                bit_index <= 4'd6;
+              end else if (rounded >= (span_wide <<< 6)) begin
                 quotient  <= 6'd63;
-                bit_index <= 3'd6;
+                bit_index <= 4'd6;
               end else begin
-                remainder <= numerator + (span >>> 1);
+                remainder <= rounded;
                 quotient  <= 6'd0;
-                bit_index <= 3'd5;
+                bit_index <= 4'd5;
               end
 
-            end else if (bit_index == 3'd6) begin
+            end else if (bit_index == 4'd6) begin
               code          <= quotient;
               icp           <= trim(span);
               table_band    <= band;
@@ -363,11 +384,12 @@ module pll_sequencer
               state         <= ST_PRESET;
 
             end else begin
-              if (remainder >= (span_wide <<< bit_index)) begin
-                remainder           <= remainder - (span_wide <<< bit_index);
+              if (!difference[25]) begin
+                remainder           <= difference;
                 quotient[bit_index] <= 1'b1;
               end
-              bit_index <= (bit_index == 3'd0) ? 3'd6 : bit_index - 3'd1;
+              divisor   <= divisor >>> 1;
+              bit_index <= (bit_index == 4'd0) ? 4'd6 : bit_index - 4'd1;
             end
 
           // ===================================================================
