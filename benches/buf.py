@@ -21,8 +21,8 @@ SERIALIZER_LOAD = "60f"
 
 # Operating points are read by instance path, so a renamed tail or diode in
 # cml_buf fails the run rather than reading another device.
-TAIL = "m.xbuf.xmt.msky130_fd_pr__nfet_01v8"
-DIODE = "m.xbuf.xmd.msky130_fd_pr__nfet_01v8"
+TAIL = "m.xbuf.xmnt.msky130_fd_pr__nfet_01v8"
+DIODE = "m.xbuf.xmnd.msky130_fd_pr__nfet_01v8"
 
 BENCH = f"""
 .options method=trap

@@ -48,7 +48,7 @@ EDGE_STEP = 10e-12                  # edges within 10 % of a 2 ps run
 EDGE_NODES = ("d2p", "d4", "d8", "fb", "up", "dn")
 
 OSC_GROUPS = (("pair", r"\.xcore\.xm[pn][12](_\d+)?\."),
-              ("tail", r"\.xcore\.(xmt|xmd|xrf|xcf|xmen)(_\d+)?\."),
+              ("tail", r"\.xcore\.(xmpt|xmpd|xrf|xcf|xmpen)(_\d+)?\."),
               ("bias", r"\.xbias\."),
               ("tank", r"."))
 TAIL_FED = ("tail", "bias")

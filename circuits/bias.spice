@@ -6,8 +6,8 @@
 * -----------------------------------------------------------------------------
 * Enable
 * -----------------------------------------------------------------------------
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standby clamp drive
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpinv enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standby clamp drive
+xmninv enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * -----------------------------------------------------------------------------
 * Beta multiplier, 25 uA a branch
@@ -19,26 +19,26 @@ xmn2 vbp vbn rs vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 m=4 ad=2.32 as=2.32 pd=
 xrs   rs  vss vss sky130_fd_pr__res_high_po w=1.41 l=15.3 $ sets 25 uA at tt
 
 * start-up
-xsup st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA while enabled
-xsus st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once the core runs
-xsuk vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down from the zero state
-xsuc st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpsup st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA while enabled
+xmnsus st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once the core runs
+xmnsuk vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down from the zero state
+xmnsuc st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * standby clamps
-xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Oscillator and buffer references, 100 uA
 * -----------------------------------------------------------------------------
-xvco ib_vco vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ x4, Vdsat under 0.2 V for the tail diode's low pin
-xbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 m=4 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ x4
+xmnvco ib_vco vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ x4, Vdsat under 0.2 V for the tail diode's low pin
+xmpbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 m=4 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ x4
 
 * -----------------------------------------------------------------------------
 * Supply over resistor, pump and DAC references
 * -----------------------------------------------------------------------------
 * divider, vref = 2/9 vdd
-xdivs dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 % of the string, turned off in standby
+xmpdivs dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 % of the string, turned off in standby
 xdiv1  dtop  d8    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xdiv2  d8    d7    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xdiv3  d7    d6    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
@@ -50,30 +50,30 @@ xdiv8  vref  d1    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xdiv9  d1    vss   vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 
 * amplifier
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 25 uA from the beta multiplier
-xina oa x tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for input range near 0.4 V
-xinb og vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xlda oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x settles 1.0 % below vref at tt and 4.8 % below at ff, 105 C and 1.71 V
-xldb og oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 25 uA from the beta multiplier
+xmpina oa x tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for input range near 0.4 V
+xmpinb og vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnlda oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x settles 1.0 % below vref at tt and 4.8 % below at ff, 105 C and 1.71 V
+xmnldb og oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcc   og vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ dominant pole, 60 deg with the pole at x
-xoffg og en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffx x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with og, keeps the input pair from conducting in standby
+xmpoffg og en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpoffx x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with og, keeps the input pair from conducting in standby
 
 * 40 uA through four segments drawn like the DAC's R_T, so the DAC output
 * follows vdd alone
-xref x og vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so og stays inside the amplifier's range at ss
+xmpref x og vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so og stays inside the amplifier's range at ss
 xrb1  x    rb1 vss sky130_fd_pr__res_high_po w=1.41 l=8.56 $ each segment equals R_T
 xrb2  rb1  rb2 vss sky130_fd_pr__res_high_po w=1.41 l=8.56
 xrb3  rb2  rb3 vss sky130_fd_pr__res_high_po w=1.41 l=8.56
 xrb4  rb3  rbs vss sky130_fd_pr__res_high_po w=1.41 l=8.56
-xrbs rbs en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same on-resistance ratio as the DAC's R_T switch
+xmnrbs rbs en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same on-resistance ratio as the DAC's R_T switch
 
 * 20 uA copies, sunk
-xcopy nd og vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ half of xref, 20 uA
-xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xoffd nd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp ib_cp nd vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 nf=2 ad=2.204 as=4.408 pd=15.78 ps=31.56 $ trimmed to 20 uA at tt
-xdac ib_dac nd vss vss sky130_fd_pr__nfet_01v8 w=16.15 l=4 nf=2 ad=2.342 as=4.684 pd=16.73 ps=33.46 $ code 63 near 1.34 V at 1.89 V
+xmpcopy nd og vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ half of xmpref, 20 uA
+xmnnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmnoffd nd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncp ib_cp nd vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 nf=2 ad=2.204 as=4.408 pd=15.78 ps=31.56 $ trimmed to 20 uA at tt
+xmndac ib_dac nd vss vss sky130_fd_pr__nfet_01v8 w=16.15 l=4 nf=2 ad=2.342 as=4.684 pd=16.73 ps=33.46 $ code 63 near 1.34 V at 1.89 V
 
 cw_og  og  vss 2f
 cw_x   x   vss 3f

@@ -15,9 +15,9 @@ xcb   ibias vss              sky130_fd_pr__cap_mim_m3_1 w=15   l=15   $ holds th
 * -----------------------------------------------------------------------------
 * Pair and loads
 * -----------------------------------------------------------------------------
-xm1   outn  gp    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
+xmn1  outn  gp    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
 + ad=3.48  as=4.64  pd=25.74 ps=34.32 $ lvt for tail headroom, narrow for gate swing
-xm2   outp  gn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
+xmn2  outp  gn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
 + ad=3.48  as=4.64  pd=25.74 ps=34.32
 xnp   gp    outp             sky130_fd_pr__cap_mim_m3_1 w=2.4  l=2.4  $ about Cgd, cancels the Miller load on the gate
 xnn   gn    outn             sky130_fd_pr__cap_mim_m3_1 w=2.4  l=2.4
@@ -31,17 +31,17 @@ xrln  vdd   outn  vss        sky130_fd_pr__res_high_po w=5.73 l=3.4
 * then sits near 100 uA times that resistor, clear of the tail's saturation edge
 * at every corner, which a divider from vdd would not give at the slow corner.
 xrx   ibias nb    vss        sky130_fd_pr__res_high_po w=1.41 l=20   $ about 4.9 k, tail node near 0.4 V
-xmd   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=1
+xmnd  nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=1
 + ad=2.9   as=2.9   pd=20.58  ps=20.58  $ one tail finger
-xmt   tail  nb    vss   vss  sky130_fd_pr__nfet_01v8 w=450 l=0.5 nf=45
+xmnt  tail  nb    vss   vss  sky130_fd_pr__nfet_01v8 w=450 l=0.5 nf=45
 + ad=66.7  as=66.7  pd=473.34 ps=473.34 $ 45 fingers, 4.2 mA at 100 uA
 
 * Enable
-xmip  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+xmpinv enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
-xmin  enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xmninv enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmoff nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xmnoff nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds the idle diode at vss
 
 * Wire loads

@@ -6,13 +6,13 @@
 * -----------------------------------------------------------------------------
 * Tail mirror, ratio 44
 * -----------------------------------------------------------------------------
-xmd   ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=2
+xmpd  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5  nf=2
 + ad=6.96  as=13.92 pd=48.58 ps=97.16 $ two 24 um fingers, as the tail's
 xrf   ibias pg    vdd        sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 k
 xcf   pg    vdd              sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 16 ns with xrf, filters mirror noise
-xmen  pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xmpen pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pulls the tail gate up in standby
-xmt   tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=528 l=0.5 nf=22 m=4
+xmpt  tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=528 l=0.5 nf=22 m=4
 + ad=76.56 as=83.52 pd=534.4 ps=583   $ ratio 44, so 3.5 mA at the tail's lower Vds
 
 * -----------------------------------------------------------------------------
@@ -56,11 +56,11 @@ xrgnb gnb   vgb   vss        sky130_fd_pr__res_high_po w=0.35 l=20
 * follows vdd by about 0.1 V/V, and the bias current's flicker reaches it
 * only through the diodes' gm. The diodes' fall with temperature offsets the
 * rise of the current, so vga and vgb stay within 70 mV over the corners.
-xmr   vgb   pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2
+xmpr  vgb   pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2
 + ad=1.74  as=3.48  pd=12.58 ps=25.16 $ 25 uA, a quarter of the mirror input
-xnr2  vgb   vgb   vga   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2
+xmnr2 vgb   vgb   vga   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2
 + ad=2.32  as=4.64  pd=16.58 ps=33.16 $ low threshold, so vgb stays near 1.5 V
-xnr   vga   vga   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+xmnr  vga   vga   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 0.25 V overdrive, where its drift cancels the current's
 xcva  vga   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvb  vgb   vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -84,48 +84,48 @@ xcv   vct   vss              sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * corners), so an open switch's plates swing about vga with their junctions
 * reverse-biased and stay under 1.95 V at ff with the tank rail to rail. The smaller bits' MIMs
 * are drawn slightly larger to make up for their share of fixed parasitics.
-xip0  nb0   b0    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xmpinv0 nb0   b0    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin0  nb0   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
+xmninv0 nb0   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
 xcp0  outp  xp0              sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=1
 xcn0  outn  xn0              sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=1
-xms0  xp0   b0    xn0   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 nf=2
+xmns0 xp0   b0    xn0   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 nf=2
 + ad=1.392 as=2.784 pd=10.18 ps=20.36 $ width follows the MIM, so every bit has one RC
 xrp0  xp0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn0  xn0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip1  nb1   b1    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xmpinv1 nb1   b1    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin1  nb1   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
+xmninv1 nb1   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
 xcp1  outp  xp1              sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33 m=2
 xcn1  outn  xn1              sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33 m=2
-xms1  xp1   b1    xn1   vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.18 nf=4
+xmns1 xp1   b1    xn1   vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.18 nf=4
 + ad=2.784 as=4.176 pd=20.36 ps=30.54
 xrp1  xp1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn1  xn1   nb1   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip2  nb2   b2    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xmpinv2 nb2   b2    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin2  nb2   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
+xmninv2 nb2   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
 xcp2  outp  xp2              sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17 m=4
 xcn2  outn  xn2              sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17 m=4
-xms2  xp2   b2    xn2   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
+xmns2 xp2   b2    xn2   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 + ad=5.568 as=6.96  pd=40.72 ps=50.9
 xrp2  xp2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn2  xn2   nb2   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 
-xip3  nb3   b3    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xmpinv3 nb3   b3    vga   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin3  nb3   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
+xmninv3 nb3   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58  ps=1.58
 xcp3  outp  xp3              sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 m=8
 xcn3  outn  xn3              sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 m=8
-xms3a xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
+xmns3a xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 + ad=5.568 as=6.96  pd=40.72 ps=50.9  $ two copies of the bit 2 switch
-xms3b xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
+xmns3b xp3   b3    xn3   vss  sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 + ad=5.568 as=6.96  pd=40.72 ps=50.9
 xrp3  xp3   nb3   vss        sky130_fd_pr__res_high_po w=0.35 l=50
 xrn3  xn3   nb3   vss        sky130_fd_pr__res_high_po w=0.35 l=50

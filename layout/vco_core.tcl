@@ -558,18 +558,18 @@ single xrgpb xrgnb
 foreach bit [bits] {
     single xcp$bit xcn$bit
     foreach name [lsort [dict keys $devices]] {
-        if {[regexp "^xms${bit}\[a-z\]*$" $name]} {shared $name 1}
+        if {[regexp "^xmns${bit}\[a-z\]*$" $name]} {shared $name 1}
     }
     single xrp$bit xrn$bit
 }
-shared xmt
-single xmd  xmen
-single xmr  xnr2
+shared xmpt
+single xmpd xmpen
+single xmpr xmnr2
 single xrf  xcf
-single xnr  xrv
+single xmnr xrv
 single xcva xcvb
 alone  xcv
-foreach bit [bits] {single xip$bit xin$bit}
+foreach bit [bits] {single xmpinv$bit xmninv$bit}
 
 # Every finger of the schematic is placed exactly once
 foreach slot $slots {

@@ -63,7 +63,7 @@ def test_garbled_devices_fail(line):
 
 
 SCHEMATIC = """.subckt vco_core outp outn tail vdd vss
-xmt   tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2
+xmpt  tail  pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2
 + ad=3.48 as=6.96 $ two fingers
 xvpa  gpa   vct   vss        sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=2
 xrp0  xp0   nb0   vss        sky130_fd_pr__res_high_po w=0.35 l=50
@@ -75,4 +75,4 @@ def test_merged_devices_take_the_schematic_names():
     extracted = EXTRACTED.replace("C0 outp", "X7 nb0 xp0 vss sky130_fd_pr__res_high_po_0p35 l=50\nC0 outp")
     merged = devices(merge.merge(extracted, SCHEMATIC))
     # a second size on the same nets gets a suffix; MIMs with no match keep theirs
-    assert [line[0] for line in merged] == ["xmt", "xvpa", "xvpa_2", "X5", "X6", "xrp0"]
+    assert [line[0] for line in merged] == ["xmpt", "xvpa", "xvpa_2", "X5", "X6", "xrp0"]

@@ -257,7 +257,7 @@ NETLIST = """* core
 .subckt vco_core outp outn vctrl b3 b2 b1 b0 ibias en vdd vss
 xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=95 l=0.35 nf=19
 + ad=14.5 as=14.5
-xms3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
+xmns3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8 w=38.4 l=0.18 nf=8
 xvpa gpa vct vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=26
 xcp3 outp xp3 sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=8
 xrv vctrl vct vss sky130_fd_pr__res_high_po w=1.41 l=2.2
@@ -269,10 +269,10 @@ def test_core_nets_keep_rated_devices_with_deck_names(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
     devices = {name: (nets, pairs) for name, nets, pairs in vco.core_nets(path)}
-    assert sorted(devices) == ["xmp1", "xms3", "xvpa"]
+    assert sorted(devices) == ["xmns3", "xmp1", "xvpa"]
     assert devices["xmp1"][0] == ["tankp", "tankn", "xvco.xcore.tail", "vddc"]
-    assert devices["xms3"][0] == ["xvco.xcore.xp3", "b3", "xvco.xcore.xn3", "0"]
-    assert len(devices["xms3"][1]) == 6
+    assert devices["xmns3"][0] == ["xvco.xcore.xp3", "b3", "xvco.xcore.xn3", "0"]
+    assert len(devices["xmns3"][1]) == 6
     assert devices["xvpa"] == (["xvco.xcore.gpa", "xvco.xcore.vct", "0"], ((0, 1), (1, 2)))
 
 

@@ -40,7 +40,7 @@ model_ss_a1m on.
 
 A higher mirror ratio asks for more current than the tail's headroom passes
 at ss, so the tank moves toward voltage limiting, where a change of tail
-current moves the amplitude and the frequency less. The mirror diode xmd of
+current moves the amplitude and the frequency less. The mirror diode xmpd of
 vco_core went from 48/0.5 (8 fingers) to 36/0.5 (6 fingers), a ratio of 45
 instead of 33.75.
 
