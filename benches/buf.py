@@ -1,10 +1,9 @@
 # =============================================================================
 # buf.py  CML clock buffer driven like the tank
 # =============================================================================
-import sys
-
 import numpy as np
 
+import loads
 import measure
 import spice
 
@@ -17,7 +16,6 @@ START = 30 * PERIOD
 TANK_COMMON = 0.7
 TANK_PEAK = 0.45
 TANK_SOURCE = 250
-SERIALIZER_LOAD = "60f"
 
 # Operating points are read by instance path, so a renamed tail or diode in
 # cml_buf fails the run rather than reading another device.
@@ -54,8 +52,8 @@ rtankp  tankp inp {TANK_SOURCE}
 rtankn  tankn inn {TANK_SOURCE}
 
 xbuf    inp inn outp outn ib_buf en vddbuf 0 cml_buf
-cserp   outp 0 {SERIALIZER_LOAD}
-csern   outn 0 {SERIALIZER_LOAD}
+cserp   outp 0 {loads.SERIALIZER}
+csern   outn 0 {loads.SERIALIZER}
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 # =============================================================================
 import numpy as np
 
+import loads
 import measure
 import spice
 
@@ -75,7 +76,7 @@ xrst  rst_in 0 0 logic logic rst sky130_fd_sc_hd__buf_2
 xdiv  inp inn fb rst vdd vdd 0 divchain
 xpfd  fb logic logic 0 0 logic logic pfd_q sky130_fd_sc_hd__dfrtp_1
 xcnt  fb rst cnt_clk logic 0 div4
-cw_fb fb 0 3f
+cw_fb fb 0 {loads.FEEDBACK}
 
 .control
 set num_threads=1

@@ -17,6 +17,7 @@ from scipy import interpolate
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 
+import loads                        # noqa: E402
 import measure                      # noqa: E402
 import spice                        # noqa: E402
 from model import loop_model        # noqa: E402
@@ -327,11 +328,11 @@ xdac  c5 c4 c3 c2 c1 c0 0 int ib_dac vdd 0 dac
 xvco  tankp tankn vctrl b3 b2 b1 b0 ib_vco en vdd 0 vco
 xdiv  tankp tankn d2p d2n en vdd 0 cml_div2
 xbuf  tankp tankn ck_p ck_n ib_buf en vdd 0 cml_buf
-cckp  ck_p 0 60f
-cckn  ck_n 0 60f
-cw_cp    cp    0 4f
-cw_int   int   0 6f
-cw_vctrl vctrl 0 5f
+cckp  ck_p 0 {loads.SERIALIZER}
+cckn  ck_n 0 {loads.SERIALIZER}
+cw_cp    cp    0 {loads.PUMP_OUTPUT}
+cw_int   int   0 {loads.FILTER_INT}
+cw_vctrl vctrl 0 {loads.CONTROL}
 vhold hold 0 {vctrl:.5f}
 lhold hold cp 1e9
 iac   0 cp dc 0 ac 1
@@ -341,8 +342,8 @@ xbias2 en ib_cp2 ib_dac2 ib_vco2 ib_buf2 vdd 0 bias
 xvco2  tank2p tank2n vctrl2 b3 b2 b1 b0 ib_vco2 en vdd 0 vco
 xdiv2  tank2p tank2n e2p e2n en vdd 0 cml_div2
 xbuf2  tank2p tank2n ck2p ck2n ib_buf2 en vdd 0 cml_buf
-cck2p  ck2p 0 60f
-cck2n  ck2n 0 60f
+cck2p  ck2p 0 {loads.SERIALIZER}
+cck2n  ck2n 0 {loads.SERIALIZER}
 rcp2   vdd ib_cp2 40k
 rdac2  vdd ib_dac2 40k
 vvar   vctrl2 0 dc {vctrl:.5f} ac 1
@@ -412,8 +413,8 @@ vpll vdd 0 {{vdd}}
 {reference(vdd, step, t_stop)}
 xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
-cckp ck_p 0 60f
-cckn ck_n 0 60f
+cckp ck_p 0 {loads.SERIALIZER}
+cckn ck_n 0 {loads.SERIALIZER}
 .ic {preset_conditions(start["volts"], "xtop.")}
 + v(xtop.tankp)={tank_cm + TANK_KICK:.4f} v(xtop.tankn)={tank_cm - TANK_KICK:.4f}
 """ + TOP_CONTROL.format(commands=f"""{save_list(PROBES)}
@@ -575,10 +576,10 @@ bfreq  freq 0 v = pwl(v(vctrl),
 xosc   vctrl freq rst_fb_r fb vdd 0 osc_divider cvar={start["cvar"]:.4g}
 rvco   vdd ib_vco 10k
 rbuf   ib_buf 0 10k
-cw_fb    fb    0 3f
-cw_cp    cp    0 4f
-cw_int   int   0 6f
-cw_vctrl vctrl 0 5f
+cw_fb    fb    0 {loads.FEEDBACK}
+cw_cp    cp    0 {loads.PUMP_OUTPUT}
+cw_int   int   0 {loads.FILTER_INT}
+cw_vctrl vctrl 0 {loads.CONTROL}
 
 * The feedback dividers still load rst_fb_r, and the count and reference
 * dividers load fb and ref, so that the release and both clock edges come as

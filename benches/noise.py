@@ -13,6 +13,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 
 import divider                      # noqa: E402
+import loads                        # noqa: E402
 import measure                      # noqa: E402
 import spice                        # noqa: E402
 import vco                          # noqa: E402
@@ -370,9 +371,9 @@ vhold hold 0 dc {start["vlock"]:.5f} ac 1
 lhold hold cp 1e9
 xlpf  cp int vctrl 0 lpf
 cvar  vctrl 0 {start["cvar"]:.4g}
-cw_cp    cp    0 4f
-cw_int   int   0 6f
-cw_vctrl vctrl 0 5f
+cw_cp    cp    0 {loads.PUMP_OUTPUT}
+cw_int   int   0 {loads.FILTER_INT}
+cw_vctrl vctrl 0 {loads.CONTROL}
 """ + CONTROL.format(commands=noise_commands("v(vctrl)", "vhold", "filter_noise"))
     bench.run("filter_noise", body, tops=False)
     table = bench.waves("filter_noise")
@@ -440,7 +441,7 @@ xref_buf ref_in 0 0 logic logic ref sky130_fd_sc_hd__buf_4
 
 * loads: count divider, PFD and pump at the lock voltage
 xcnt  fb rst cnt_clk vdd 0 div4
-cw_fb fb 0 3f
+cw_fb fb 0 {loads.FEEDBACK}
 xpfd  ref fb rst up upb dn dnb vdd 0 pfd
 vi1   i1 0 {start["trim"][0] * vdd}
 vi0   i0 0 {start["trim"][1] * vdd}

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loads  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
@@ -115,8 +116,8 @@ def body(offsets, holds, stop, band=None):
             raise spice.SimulationError(f"{len(holds)} free runs asked for, one allowed")
         bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
         load = (f"xvco tankp tankn vctrl {bits} ld_vco 0 vdd 0 vco\n"
-                "cw_tankp tankp 0 8f\n"
-                "cw_tankn tankn 0 8f")
+                f"cw_tankp tankp 0 {loads.TANK}\n"
+                f"cw_tankn tankn 0 {loads.TANK}")
         resistance = OPEN
         start = ".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}"
 
@@ -175,9 +176,9 @@ xbuf_in ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 xpfd ref fb rst up upb dn dnb vdd 0 pfd
 xcp  up upb dn dnb cp vdd 0 vdd ib_cp vdd 0 cp
 xlpf cp int vctrl 0 lpf
-cw_cp    cp    0 4f
-cw_int   int   0 6f
-cw_vctrl vctrl 0 5f
+cw_cp    cp    0 {loads.PUMP_OUTPUT}
+cw_int   int   0 {loads.FILTER_INT}
+cw_vctrl vctrl 0 {loads.CONTROL}
 
 * The pump output is held at a window end through 1 ohm, or left to the
 * filter when the resistor is opened.

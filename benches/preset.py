@@ -10,6 +10,7 @@ import numpy as np
 
 import bias as bias_bench
 import dac as dac_bench
+import loads
 import loop
 import measure
 import spice
@@ -145,15 +146,15 @@ xdiv  tankp tankn d2p d2n en vdd 0 cml_div2
 xbuf  tankp tankn ck_p ck_n ib_buf en vdd 0 cml_buf
 
 * loads: TSPC clock pins, serializer inputs, wires
-cl_d2p   d2p   0 3f
-cl_d2n   d2n   0 3f
-cckp     ck_p  0 60f
-cckn     ck_n  0 60f
-cw_tankp tankp 0 8f
-cw_tankn tankn 0 8f
-cw_cp    cp    0 4f
-cw_int   int   0 6f
-cw_vctrl vctrl 0 5f
+cl_d2p   d2p   0 {loads.DIVIDER_CLOCK}
+cl_d2n   d2n   0 {loads.DIVIDER_CLOCK}
+cckp     ck_p  0 {loads.SERIALIZER}
+cckn     ck_n  0 {loads.SERIALIZER}
+cw_tankp tankp 0 {loads.TANK}
+cw_tankn tankn 0 {loads.TANK}
+cw_cp    cp    0 {loads.PUMP_OUTPUT}
+cw_int   int   0 {loads.FILTER_INT}
+cw_vctrl vctrl 0 {loads.CONTROL}
 
 * temperature and supply as the simulator sees them
 btemp tcheck 0 v=temper

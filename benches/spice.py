@@ -1,7 +1,6 @@
 # =============================================================================
 # spice.py  ngspice runner shared by the benches
 # =============================================================================
-import contextlib
 import fcntl
 import hashlib
 import os

@@ -11,6 +11,7 @@ import numpy as np
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES)]
 
+import loads                        # noqa: E402
 import measure                      # noqa: E402
 import spice                        # noqa: E402
 
@@ -108,14 +109,14 @@ vref   ib_vco ibias 0                      $ ammeter for the mirror reference
 xvco   tankp tankn vctrl b3 b2 b1 b0 ibias en vddc 0 vco
 xdiv   tankp tankn d2p d2n en vdd 0 cml_div2
 xbuf   tankp tankn ckp ckn ib_buf en vdd 0 cml_buf
-cw_tankp tankp 0 8f
-cw_tankn tankn 0 8f
+cw_tankp tankp 0 {loads.TANK}
+cw_tankn tankn 0 {loads.TANK}
 
 * next stages: TSPC clock pins, serializer clock input, pump and DAC diodes
-cl_d2p d2p 0 3f
-cl_d2n d2n 0 3f
-cl_ckp ckp 0 60f
-cl_ckn ckn 0 60f
+cl_d2p d2p 0 {loads.DIVIDER_CLOCK}
+cl_d2n d2n 0 {loads.DIVIDER_CLOCK}
+cl_ckp ckp 0 {loads.SERIALIZER}
+cl_ckn ckn 0 {loads.SERIALIZER}
 xlcp   ib_cp  ib_cp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldac  ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -258,12 +259,6 @@ def run_points(header, netlist, folder, name, points, devices=(), timing=(SETTLE
     spice.run(spice.deck(f"vco {name}", body, header, netlist), folder, name)
     return [_point(folder / f"{name}_{index}.dat", vctrl, devices, settled, stop)
             for index, (_, vctrl, _) in enumerate(points)]
-
-
-def band_curve(header, netlist, folder, band, vctrls):
-    """(vctrl, f_hz) pairs of one band, for the behavioural oscillator fit."""
-    points = run_band(header, netlist, folder, band, vctrls)
-    return [(float(point["vctrl"]), float(point["f"])) for point in points]
 
 
 # =============================================================================
