@@ -138,9 +138,20 @@ extract: layout
 	$(PYTHON) layout/merge.py build/extracted/vco_core.spice circuits/vco_core.spice build/layout/vco_core_merged.spice
 
 # -----------------------------------------------------------------------------
+# Datasheet from a sign-off run
+# -----------------------------------------------------------------------------
+RUN ?= build/signoff
+
+datasheet:
+	@if [ -z "$(strip $(RUN_NAME))" ]; then \
+	  echo "error: make datasheet needs RUN_NAME, the run as the datasheet names it," \
+	       "for example RUN_NAME=\"CI run of 1a2b3c4 on 2026-12-22\"" >&2; exit 2; fi
+	$(PYTHON) doc/datasheet.py --run $(RUN) --name "$(RUN_NAME)" --out doc/datasheet.rst
+
+# -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-bringup datasheet:
+bringup:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:
