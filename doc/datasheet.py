@@ -15,6 +15,9 @@ import textwrap
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.control_rules import CLOSING_CYCLES, F_REF, F_TARGET  # noqa: E402
+
 CONFIGS = ("koupresetpll", "vco_core")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -43,7 +46,8 @@ MODES = [
      "The DAC holds the C1 plate at the preset code and the pump is off. "
      "The feedback chain runs, and pll_ctrl counts the oscillator on cnt_clk."),
     ("Closing", "Closing", "1", "1", "1", "0",
-     "The PFD and the feedback dividers are held in reset for 4 clk cycles while the plate settles. "
+     f"The PFD and the feedback dividers are held in reset for {CLOSING_CYCLES} clk cycles "
+     "while the plate settles. "
      "The release is retimed to the next ref edge."),
     ("Closed loop", "Locking, locked", "1", "0", "0", "1",
      "The PFD and pump drive vctrl, and the lock detector counts short windows from the release."),
@@ -320,8 +324,6 @@ def conditions_table(corners):
         raise DatasheetError("the configuration has no tt corner")
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
-    sys.path.insert(0, str(ROOT))
-    from model.control_rules import F_REF, F_TARGET
     return [
         ("Supply (vdd)", f"{min(supplies):.2f}", f"{by_name['tt']['vdd']:.2f}", f"{max(supplies):.2f}", "V"),
         ("Temperature", f"{min(temperatures):g}", f"{by_name['tt']['temp']:g}", f"{max(temperatures):g}", "C"),
@@ -416,7 +418,8 @@ def build(run, run_name, pending_path=ROOT / "signoff" / "pending"):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the datasheet from a sign-off run.")
-    parser.add_argument("--run", required=True, help="folder of a signoff run, holding koupresetpll/ and vco_core/")
+    parser.add_argument("--run", required=True,
+                        help="folder of a signoff run, holding koupresetpll/ and vco_core/")
     parser.add_argument("--name", required=True, help="the run as the datasheet names it")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()

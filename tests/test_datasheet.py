@@ -59,7 +59,8 @@ def test_header_names_generator_and_run(run):
 def test_least_typical_greatest_in_their_columns(run):
     rows = table_rows(build(run), "5. Electrical characteristics")
     assert rows["Row"] == ["Min", "Typ", "Max", "Limit", "Unit", "Verdict", "Source"]
-    assert rows["buf_swing"] == ["0.896", "0.9649", "1.021", "at least 0.6", "V", "met on the schematic", "schematic"]
+    assert rows["buf_swing"] == ["0.896", "0.9649", "1.021", "at least 0.6", "V", "met on the schematic",
+                                 "schematic"]
     assert rows["osc_pushing"] == ["1.30", "1.30 to 1.41", "1.67", "at most 1", "", "missed", "extracted layout"]
     assert rows["core_swing"] == ["1.032", "1.441", "1.441", "at least 0.9", "V", "met", "extracted layout"]
     assert rows["logic_setup_slack"] == ["", "", "", "at least 0", "ns", "not measured", "RTL"]
