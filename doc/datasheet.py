@@ -102,7 +102,7 @@ def load_config(path, found=None):
 
 
 def read_values(path):
-    """values.csv rows as {row: [(where, value text, value, unit)]}, in file order."""
+    """values.csv rows as {row: [(where, value, unit)]}, in file order."""
     rows = {}
     with open_or_fail(path) as handle:
         lines = list(csv.reader(handle))
@@ -118,7 +118,7 @@ def read_values(path):
             raise DatasheetError(f"{path}: line {number}: {text!r} is not a number") from None
         if not math.isfinite(value) or not row or not where:
             raise DatasheetError(f"{path}: line {number} is incomplete or not finite")
-        rows.setdefault(row, []).append((where, text, value, unit))
+        rows.setdefault(row, []).append((where, value, unit))
     if not rows:
         raise DatasheetError(f"{path}: no figures")
     return rows
@@ -151,7 +151,11 @@ def read_status(path, rows):
         raise DatasheetError(f"{path}: the header is not {' | '.join(TABLE_HEADER)}")
     names = {}
     for name, row in rows.items():
-        names[row.get("about", name)] = name
+        about = row.get("about", name)
+        if names.get(about, name) != name:
+            raise DatasheetError(f"rows {names[about]} and {name} share a description, "
+                                 "so table.md cannot tell them apart")
+        names[about] = name
         names[name] = name
     status = {}
     for cells in body:
@@ -237,8 +241,8 @@ def register_table(path):
 # =============================================================================
 def span(values):
     """Least, typical (tt) and greatest figure, to the five digits of signoff's table."""
-    numbers = [value for _, _, value, _ in values]
-    typical = [value for where, _, value, _ in values if where.split()[0] == "tt"]
+    numbers = [value for _, value, _ in values]
+    typical = [value for where, value, _ in values if where.split()[0] == "tt"]
     if not typical:
         middle = ""
     elif f"{min(typical):.5g}" == f"{max(typical):.5g}":
@@ -272,7 +276,7 @@ def characteristics(run):
             row = rows[name]
             figures = values.get(name)
             least, typical, greatest = span(figures) if figures else ("", "", "")
-            unit = figures[0][3] if figures else row.get("unit", "")
+            unit = figures[0][2] if figures else row.get("unit", "")
             entries.append(dict(config=config, name=name, least=least, typical=typical, greatest=greatest,
                                 limit=judged["Limit"], unit=unit, status=verdict(judged["Status"]),
                                 worst=judged["Worst"], where=judged["Where"],
