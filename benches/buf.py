@@ -1,10 +1,9 @@
 # =============================================================================
 # buf.py  CML clock buffer driven like the tank
 # =============================================================================
-import sys
-
 import numpy as np
 
+import loads
 import measure
 import spice
 
@@ -17,12 +16,11 @@ START = 30 * PERIOD
 TANK_COMMON = 0.7
 TANK_PEAK = 0.45
 TANK_SOURCE = 250
-SERIALIZER_LOAD = "60f"
 
 # Operating points are read by instance path, so a renamed tail or diode in
 # cml_buf fails the run rather than reading another device.
-TAIL = "m.xbuf.xmt.msky130_fd_pr__nfet_01v8"
-DIODE = "m.xbuf.xmd.msky130_fd_pr__nfet_01v8"
+TAIL = "m.xbuf.xmnt.msky130_fd_pr__nfet_01v8"
+DIODE = "m.xbuf.xmnd.msky130_fd_pr__nfet_01v8"
 
 BENCH = f"""
 .options method=trap
@@ -54,8 +52,8 @@ rtankp  tankp inp {TANK_SOURCE}
 rtankn  tankn inn {TANK_SOURCE}
 
 xbuf    inp inn outp outn ib_buf en vddbuf 0 cml_buf
-cserp   outp 0 {SERIALIZER_LOAD}
-csern   outn 0 {SERIALIZER_LOAD}
+cserp   outp 0 {loads.SERIALIZER}
+csern   outn 0 {loads.SERIALIZER}
 
 .control
 set num_threads=1
