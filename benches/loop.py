@@ -3,9 +3,11 @@
 # loop.py  Loop model figures and the closed loop on transistors
 # =============================================================================
 import contextlib
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -27,6 +29,10 @@ from noise import jitter_stage      # noqa: E402
 from vco import kvco_at_lock        # noqa: E402
 
 BEHAVIOURAL = BENCHES / "behavioural" / "osc_divider.spice"
+LOGIC_TOP = BENCHES / "loop_logic.sv"
+LOGIC_SOURCES = [BENCHES.parent / "rtl" / name for name in (
+    "pll_ctrl_pkg.sv", "pll_sync.sv", "pll_reset_sync.sv", "pll_counter.sv", "pll_lock.sv",
+    "pll_sequencer.sv", "pll_regs.sv", "pll_ctrl.sv")] + [LOGIC_TOP]
 STEP_BOUND = BENCHES / "behavioural" / "fb_step.va"
 STANDINS = BENCHES / "behavioural"
 
@@ -58,6 +64,18 @@ STEADY_CYCLES = 20
 AGREE_PS = 50.0             # largest phase error difference between the two runs, cycle by cycle
 FIT_BAND = (1e4, 1e8)       # filter fit range (Hz)
 CURVE_STEP = 0.01           # step of the settling run's oscillator table (V)
+
+# Control logic under d_cosim
+SETUP_PERIOD = 10e-12       # pclk while pll_ctrl is brought to its last preset cycle
+SETUP_CYCLES = 80
+PCLK_START = 2e-9           # 50 MHz bench pclk from here on
+PCLK_PERIOD = 20e-9
+BRIDGE_DELAY = 1e-12        # adc_bridge on clk, cnt_clk and pclk
+COSIM_DELAY = 2e-12         # d_cosim outputs
+LOGIC_DELAY = 1e-9          # longest clk edge to control switch, bridges and buffer included
+LOGIC_OUTPUTS = ("pwr_en", "preset", "rst_fb", "cp_en", "b3", "b2", "b1", "b0",
+                 "code5", "code4", "code3", "code2", "code1", "code0", "icp1", "icp0")
+SWITCHED = ("preset", "rst_fb", "cp_en")
 
 TRIMS = {0.7: (0, 0), 1.0: (0, 1), 1.4: (1, 0), 2.0: (1, 1)}
 KVCO_NOMINAL = 150e6
@@ -165,6 +183,133 @@ def controls(start, t_request, vdd):
     text += switched_input("rst_fb", 1, 0, t_request, vdd)
     text += switched_input("cp_en", 0, 1, t_request, vdd)
     return text
+
+
+# =============================================================================
+# Control logic
+# =============================================================================
+def logic_parameters(start):
+    return {"START_BAND": int(start["band"]), "START_CODE": int(start["code"]),
+            "START_ICP": 2 * int(start["trim"][0]) + int(start["trim"][1])}
+
+
+def logic_model(folder, start):
+    """pll_ctrl under the bench top, compiled by Icarus for d_cosim.
+
+    The file name carries a digest of the sources and the start point, so the
+    key of a shared deck changes with the logic.
+    """
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise spice.SimulationError(f"{tool} is not on PATH, so the loop's control logic cannot run")
+    parameters = logic_parameters(start)
+    digest = hashlib.sha256()
+    for source in LOGIC_SOURCES:
+        digest.update(source.read_bytes())
+    digest.update(repr(sorted(parameters.items())).encode())
+    target = pathlib.Path(folder).resolve() / f"loop_logic_{digest.hexdigest()[:16]}.vvp"
+    if target.is_file():
+        return target
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", str(target)]
+    command += [f"-Ploop_logic.{name}={value}" for name, value in parameters.items()]
+    result = subprocess.run(command + [str(source) for source in LOGIC_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise spice.SimulationError("iverilog could not compile the loop's control logic: "
+                                    f"{(result.stderr or result.stdout).strip()[-300:]}")
+    return target
+
+
+def preset_state(start):
+    """Level of every logic output in the preset state that the run starts from."""
+    levels = dict(pwr_en=1, preset=1, rst_fb=1, cp_en=0)
+    levels.update(zip(("b3", "b2", "b1", "b0"), bits(start["band"], 4)))
+    levels.update(zip(("code5", "code4", "code3", "code2", "code1", "code0"), bits(start["code"], 6)))
+    levels.update(zip(("icp1", "icp0"), start["trim"]))
+    return levels
+
+
+def pclk_wave(vdd):
+    """A fast burst for the set-up, then 50 MHz."""
+    points = [(0.0, 0.0)]
+    for cycle in range(SETUP_CYCLES):
+        rise = (cycle + 0.1) * SETUP_PERIOD
+        points += [(rise, 0.0), (rise + 0.1 * SETUP_PERIOD, vdd),
+                   (rise + 0.5 * SETUP_PERIOD, vdd), (rise + 0.6 * SETUP_PERIOD, 0.0)]
+    return points
+
+
+def logic_controls(start, vvp, vdd, t_stop):
+    """pll_ctrl drives every control of pll_top through kit buffers on the bench supply.
+
+    clk and cnt_clk come from pll_top itself, pclk from a bench source.
+    """
+    points = pclk_wave(vdd)
+    for rise in np.arange(PCLK_START, t_stop, PCLK_PERIOD):
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PCLK_PERIOD / 2, vdd),
+                   (rise + PCLK_PERIOD / 2 + EDGE, 0.0)]
+    wave = " ".join(f"{t:.6g} {level:.4g}" for t, level in points)
+    high = preset_state(start)
+    outputs = " ".join(f"~{node}_d" if high[node] else f"{node}_d" for node in LOGIC_OUTPUTS)
+    digital = " ".join(f"{node}_d" for node in LOGIC_OUTPUTS)
+    driven = " ".join(f"{node}_src" for node in LOGIC_OUTPUTS)
+    text = f"""vbench vbench 0 {{vdd}}
+vpclk pclk 0 pwl({wave})
+alogic_in [clk cnt_clk pclk] [clk_d cnt_clk_d pclk_d] logic_in
+alogic [clk_d cnt_clk_d pclk_d] [{outputs}] logic
+alogic_out [{digital}] [{driven}] logic_out
+.model logic_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={BRIDGE_DELAY:.3g} fall_delay={BRIDGE_DELAY:.3g}
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY:.3g}
+.model logic_out dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={EDGE:.3g} t_fall={EDGE:.3g}
+"""
+    for node in LOGIC_OUTPUTS:
+        cell = "buf_4" if node in SWITCHED else "buf_1"
+        text += f"x{node}_buf {node}_src 0 0 vbench vbench {node} sky130_fd_sc_hd__{cell}\n"
+    return text
+
+
+def logic_loaded(log):
+    """Fail where ngspice could not load the logic; it goes on without it."""
+    text = pathlib.Path(log).read_text(errors="replace") if pathlib.Path(log).is_file() else ""
+    for line in text.splitlines():
+        if re.search(r"(?i)d_cosim failed|cannot open shared library|unable to open input file", line):
+            raise spice.SimulationError(f"{log}: the control logic did not load ({line.strip()})")
+
+
+def logic_release(table, level):
+    """The logic's closing edge on clk, its switch of rst_fb, preset and cp_en,
+    and the reference edge that releases the loop.
+
+    Each control switches exactly once, all three within LOGIC_DELAY after one
+    clk rising edge, and rst_fb_r falls on the first reference edge after.
+    """
+    t = table["time"]
+    switches = {}
+    for node, way in (("rst_fb", "fall"), ("preset", "fall"), ("cp_en", "rise")):
+        wave = table[f"v({node})"]
+        wanted = measure.crossings(t, wave, level, way)
+        other = measure.crossings(t, wave, level, "rise" if way == "fall" else "fall")
+        if wanted.size != 1 or other.size != 0:
+            raise spice.SimulationError(f"{node} from the logic crosses mid-supply {wanted.size} times "
+                                        f"as it should ({way}) and {other.size} times the other way")
+        switches[node] = float(wanted[0])
+    clk_edges = measure.crossings(t, table["v(clk)"], level, "rise")
+    before = clk_edges[clk_edges < min(switches.values())]
+    if before.size == 0:
+        raise spice.SimulationError("the logic switched its controls with no clk edge before")
+    t_clk = float(before[-1])
+    late = {node: at - t_clk for node, at in switches.items() if at - t_clk > LOGIC_DELAY}
+    if late:
+        raise spice.SimulationError("the logic's controls do not follow one clk edge: " + ", ".join(
+            f"{node} {1e9 * delay:.2f} ns after it" for node, delay in late.items()))
+    t_switch = max(switches.values())
+    ref_edges = measure.crossings(t, table["v(ref)"], level, "rise")
+    after = ref_edges[ref_edges > t_switch]
+    t_release = release_time(table, level, RELEASE)
+    if after.size == 0 or not after[0] < t_release < after[0] + LOGIC_DELAY:
+        raise spice.SimulationError(f"rst_fb_r falls at {1e9 * t_release:.3f} ns, not on the first "
+                                    f"reference edge after the logic's switch at {1e9 * t_switch:.3f} ns")
+    return dict(t_clk=t_clk, t_switch=t_switch, t_ref=float(after[0]), t_release=t_release)
 
 
 def preset_conditions(volts, prefix):
@@ -395,7 +540,7 @@ def model_stage(bench):
 # Transistor run
 # =============================================================================
 PROBES = ("v(ref) v(fb) v(rst_fb) v(xtop.rst_fb_r) v(xtop.up) v(xtop.dn) v(xtop.tankp) v(xtop.tankn) "
-          "v(vctrl) v(xtop.int) i(vpll)")
+          "v(vctrl) v(xtop.int) i(vpll) v(clk) v(preset) v(cp_en)")
 RELEASE = "v(xtop.rst_fb_r)"
 
 
@@ -405,10 +550,10 @@ def save_list(probes):
     return "save " + " ".join(names)
 
 
-def top_deck(start, step, t_stop, name, vdd, tank_cm):
+def top_deck(start, step, t_stop, name, vdd, tank_cm, vvp):
     return f"""
 vpll vdd 0 {{vdd}}
-{controls(start, T_REQUEST, vdd)}
+{logic_controls(start, vvp, vdd, t_stop)}
 {reference(vdd, step, t_stop)}
 xtop ref ck_p ck_n fb clk cnt_clk vctrl b3 b2 b1 b0 code5 code4 code3 code2 code1 code0
 + preset rst_fb cp_en pwr_en icp1 icp0 vdd 0 pll_top
@@ -416,7 +561,8 @@ cckp ck_p 0 60f
 cckn ck_n 0 60f
 .ic {preset_conditions(start["volts"], "xtop.")}
 + v(xtop.tankp)={tank_cm + TANK_KICK:.4f} v(xtop.tankn)={tank_cm - TANK_KICK:.4f}
-""" + TOP_CONTROL.format(commands=f"""{save_list(PROBES)}
+""" + TOP_CONTROL.format(commands=f"""set xtrtol=7
+{save_list(PROBES)}
 tran 4p {t_stop:.6g} 0 4p
 wrdata {name}.dat {PROBES}""")
 
@@ -460,7 +606,10 @@ def probe_table(bench, start):
     The model bench reads its release phase from the same run, so the run is
     shared and made once a corner.
     """
-    bench.run("probe", top_deck(start, 0.0, PROBE_STOP, "probe", bench.vdd, start["tank_cm"]), shared=True)
+    vvp = logic_model(bench.folder, start)
+    bench.run("probe", top_deck(start, 0.0, PROBE_STOP, "probe", bench.vdd, start["tank_cm"], vvp),
+              shared=True)
+    logic_loaded(bench.folder / "probe.log")
     table = bench.waves("probe")
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     if abs(tank[0] - 2 * TANK_KICK) > 0.1 * TANK_KICK:
@@ -476,13 +625,15 @@ def transistor_probe(bench, start):
     table = probe_table(bench, start)
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     t = table["time"]
-    t_release = release_time(table, level, RELEASE)
+    logic = logic_release(table, level)
+    t_release = logic["t_release"]
     after = t > t_release
     release_error = measure.phase_errors(t[after], table["v(ref)"][after], t[after],
                                          table["v(fb)"][after], level)[0]
     f_held, held_spread = held_frequency(t, tank, HELD_FROM, t_release)
     return dict(t_release=t_release, latency=first_edge(table, level, t_release) - t_release,
-                release_error=release_error, f_held=f_held, held_spread_ppm=held_spread)
+                release_error=release_error, f_held=f_held, held_spread_ppm=held_spread,
+                t_request=logic["t_switch"] - EDGE / 2, logic=logic)
 
 
 def reference_step(release_error):
@@ -494,9 +645,15 @@ def transistor_run(bench, start, probe, cycles):
     # The run ends half a period after the reference edge of the last cycle
     t_stop = T_REQUEST + (cycles + 1) * T_REF
     step = reference_step(probe["release_error"])
-    bench.run("closed", top_deck(start, step, t_stop, "closed", bench.vdd, start["tank_cm"]))
+    vvp = logic_model(bench.folder, start)
+    bench.run("closed", top_deck(start, step, t_stop, "closed", bench.vdd, start["tank_cm"], vvp))
+    logic_loaded(bench.folder / "closed.log")
     table = bench.waves("closed")
-    return dict(closed_figures(table, bench.vdd / 2, bench.vdd), table=table)
+    logic = logic_release(table, bench.vdd / 2)
+    if abs(logic["t_release"] - probe["t_release"]) > EDGE:
+        raise spice.SimulationError(f"the logic released the loop at {1e9 * logic['t_release']:.3f} ns, "
+                                    f"the probe run at {1e9 * probe['t_release']:.3f} ns")
+    return dict(closed_figures(table, bench.vdd / 2, bench.vdd), table=table, logic=logic)
 
 
 def closed_figures(table, level, vdd, node=RELEASE):
@@ -559,7 +716,7 @@ def settling_run(bench, start, probe, duration, early=True):
     body = f"""
 .include {BEHAVIOURAL}
 vpll vdd 0 {{vdd}}
-{controls(start, T_REQUEST, vdd)}
+{controls(start, probe["t_request"], vdd)}
 {reference(vdd, reference_step(probe["release_error"]), t_stop)}
 xbias  pwr_en ib_cp ib_dac ib_vco ib_buf vdd 0 bias
 xret   ref rst_fb preset cp_en rst_fb_r preset_r pfd_rst vdd 0 retime
