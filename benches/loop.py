@@ -41,7 +41,7 @@ N = 32
 F_TARGET = FREF * N
 T_REF = 1 / FREF
 
-T_REQUEST = 4e-9            # rst_fb, preset and cp_en requests, after oscillator start-up
+T_REQUEST = 4e-9            # half a reference period before the releasing edge
 EDGE = 100e-12              # reference and control edges
 TANK_KICK = 0.05            # initial tank offset each side of its common mode (V)
 REF_STEP = 200e-12          # reference phase step after the releasing edge, with the release error's sign
@@ -143,10 +143,10 @@ def switched_input(node, before, after, t_switch, vdd):
 def reference_edges(step, t_stop):
     """Rising edges of the reference source up to t_stop.
 
-    An edge comes half a period after the request, so the retiming flops see
-    the request with the widest setup and hold margins. That edge releases
-    the loop, and every later edge comes step early, which is the phase step
-    the loop then removes.
+    The logic requests the release on the clk edge that follows the first
+    reference edge, and the edge at T_REQUEST plus half a period releases
+    the loop. Every later edge comes step early, which is the phase step the
+    loop then removes.
     """
     first = (T_REQUEST + T_REF / 2) % T_REF
     edges = first + T_REF * np.arange(int(np.ceil((t_stop - first) / T_REF)) + 1)
@@ -189,8 +189,10 @@ def controls(start, t_request, vdd):
 # Control logic
 # =============================================================================
 def logic_parameters(start):
-    return {"START_BAND": int(start["band"]), "START_CODE": int(start["code"]),
-            "START_ICP": 2 * int(start["trim"][0]) + int(start["trim"][1])}
+    band, code, trim = start["band"], start["code"], tuple(start["trim"])
+    if band not in range(16) or code not in range(CODES) or trim not in TRIMS.values():
+        raise ValueError(f"band {band}, code {code} and trim {trim} are no start point of pll_ctrl")
+    return {"START_BAND": int(band), "START_CODE": int(code), "START_ICP": 2 * trim[0] + trim[1]}
 
 
 def logic_model(folder, start):
@@ -222,6 +224,7 @@ def logic_model(folder, start):
 
 def preset_state(start):
     """Level of every logic output in the preset state that the run starts from."""
+    logic_parameters(start)
     levels = dict(pwr_en=1, preset=1, rst_fb=1, cp_en=0)
     levels.update(zip(("b3", "b2", "b1", "b0"), bits(start["band"], 4)))
     levels.update(zip(("code5", "code4", "code3", "code2", "code1", "code0"), bits(start["code"], 6)))
@@ -626,6 +629,11 @@ def transistor_probe(bench, start):
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
     t = table["time"]
     logic = logic_release(table, level)
+    releasing = T_REQUEST + T_REF / 2
+    if abs(logic["t_ref"] - releasing) > T_REF / 4:
+        raise spice.SimulationError(f"the logic released the loop on the reference edge at "
+                                    f"{1e9 * logic['t_ref']:.3f} ns, but the reference steps after "
+                                    f"the one at {1e9 * releasing:.3f} ns")
     t_release = logic["t_release"]
     after = t > t_release
     release_error = measure.phase_errors(t[after], table["v(ref)"][after], t[after],
