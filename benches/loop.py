@@ -166,10 +166,9 @@ def reference(vdd, step, t_stop):
 
 
 def controls(start, t_request, vdd):
-    """Closing mode until t_request, then closed loop.
+    """Closing mode until t_request, then closed loop, for the settling run.
 
-    Static inputs share one buffer for each level, tied on by 0 V sources,
-    because thirteen more buffers would double the run time.
+    Static inputs share one buffer for each level, tied on by 0 V sources.
     """
     band_bits = dict(zip(("b3", "b2", "b1", "b0"), bits(start["band"], 4)))
     code_bits = dict(zip(("code5", "code4", "code3", "code2", "code1", "code0"),
@@ -233,19 +232,21 @@ def preset_state(start):
 
 
 def pclk_wave(vdd):
-    """A fast burst for the set-up, then 50 MHz."""
+    """The set-up burst as a triangle wave, which puts two breakpoints a cycle
+    instead of four."""
     points = [(0.0, 0.0)]
     for cycle in range(SETUP_CYCLES):
-        rise = (cycle + 0.1) * SETUP_PERIOD
-        points += [(rise, 0.0), (rise + 0.1 * SETUP_PERIOD, vdd),
-                   (rise + 0.5 * SETUP_PERIOD, vdd), (rise + 0.6 * SETUP_PERIOD, 0.0)]
+        points += [((cycle + 0.5) * SETUP_PERIOD, vdd), ((cycle + 1) * SETUP_PERIOD, 0.0)]
     return points
 
 
 def logic_controls(start, vvp, vdd, t_stop):
     """pll_ctrl drives every control of pll_top through kit buffers on the bench supply.
 
-    clk and cnt_clk come from pll_top itself, pclk from a bench source.
+    clk and cnt_clk come from pll_top itself and pclk from a bench source.
+    The three controls that switch keep a buf_4 each. The thirteen static
+    lines take buf_1, the smallest kit buffer, which adds 52 devices to the
+    586 of the deck where buf_4 would add 130.
     """
     points = pclk_wave(vdd)
     for rise in np.arange(PCLK_START, t_stop, PCLK_PERIOD):
