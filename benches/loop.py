@@ -245,8 +245,9 @@ def logic_controls(start, vvp, vdd, t_stop):
 
     clk and cnt_clk come from pll_top itself and pclk from a bench source.
     The three controls that switch keep a buf_4 each. The thirteen static
-    lines take buf_1, the smallest kit buffer, which adds 52 devices to the
-    586 of the deck where buf_4 would add 130.
+    lines take buf_1, the smallest kit buffer. On a 12 ns copy of the probe
+    deck at tt they ran as fast as a 2 kohm resistor from the bridge in place
+    of each buffer, where buf_4 took a third longer.
     """
     points = pclk_wave(vdd)
     for rise in np.arange(PCLK_START, t_stop, PCLK_PERIOD):
