@@ -139,9 +139,10 @@ period for the retiming
 flip-flops, and the settling model from the release to within 50 ppm.
 
 The release phase (release_phase_ps) is measured on pll_top in preset with the
-reference running. The request falls 1 ns before a reference edge, the
-retiming flip-flops release rst_fb, preset and cp_en on that edge, and the
-first fb edge is compared with the reference edge that the PFD pairs it with.
+reference running. pll_ctrl itself, run in Icarus through ngspice's d_cosim,
+drops rst_fb and preset and raises cp_en on a clk edge, the retiming
+flip-flops release them on the next reference edge, and the first fb edge is
+compared with the reference edge that the PFD pairs it with.
 That edge is found from whichever of up and dn rises first. The oscillator
 still runs fast from the charge on vctrl in this short run, so the fb edge is
 moved to where N cycles at 5.0 GHz would place it.
