@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from logic_tests import Bench, check, spaced, synthetic, tt_curves   # noqa: E402
+from logic_tests import Bench, check, scaled, spaced, synthetic, tt_curves   # noqa: E402
 
 HEADER = ROOT / "driver" / "pll_driver.h"
 
@@ -75,7 +75,8 @@ class Handle(ctypes.Structure):
 
 class Status(ctypes.Structure):
     _fields_ = [("locked", ctypes.c_bool), ("lol", ctypes.c_bool), ("cal_done", ctypes.c_bool),
-                ("cal_fail", ctypes.c_bool), ("ref_dead", ctypes.c_bool), ("state", ctypes.c_uint32)]
+                ("cal_fail", ctypes.c_bool), ("ref_dead", ctypes.c_bool), ("fell_back", ctypes.c_bool),
+                ("state", ctypes.c_uint32)]
 
 
 def _library():
@@ -86,7 +87,7 @@ def _library():
     handle = ctypes.POINTER(Handle)
     words = ctypes.POINTER(ctypes.c_uint32)
     signatures = {"pll_cold_start":    [handle],
-                  "pll_relock":        [handle, ctypes.c_uint32],
+                  "pll_relock":        [handle, ctypes.c_uint32, ctypes.POINTER(ctypes.c_bool)],
                   "pll_read_status":   [handle, ctypes.POINTER(Status)],
                   "pll_table_save":    [handle, words],
                   "pll_table_restore": [handle, words]}
@@ -162,7 +163,10 @@ class Bus:
         return await self.call("pll_cold_start", ctypes.byref(self.handle))
 
     async def relock(self, band):
-        return await self.call("pll_relock", ctypes.byref(self.handle), band)
+        """Return code of pll_relock and whether it reported a fall-back."""
+        fell_back = ctypes.c_bool(True)
+        result = await self.call("pll_relock", ctypes.byref(self.handle), band, ctypes.byref(fell_back))
+        return result, fell_back.value
 
     async def status(self):
         status = Status()
@@ -183,7 +187,8 @@ class Bus:
 
 def describe(status):
     return (f"locked {status.locked:d}, lol {status.lol:d}, cal_done {status.cal_done:d}, "
-            f"cal_fail {status.cal_fail:d}, ref_dead {status.ref_dead:d}, state {status.state}")
+            f"cal_fail {status.cal_fail:d}, ref_dead {status.ref_dead:d}, fell_back {status.fell_back:d}, "
+            f"state {status.state}")
 
 
 async def locked_by_cold_start(dut, bus):
@@ -224,11 +229,12 @@ async def relock_from_stored_codes(dut):
     stored = await bus.save()
 
     start = get_sim_time("us")
-    result = await bus.relock(band)
+    result, fell_back = await bus.relock(band)
     status = await bus.status()
-    dut._log.info(f"pll_relock({band}): {code_name(result)} after {get_sim_time('us') - start:.1f} us, "
-                  f"{describe(status)}")
+    dut._log.info(f"pll_relock({band}): {code_name(result)}, fell_back {fell_back:d}, after "
+                  f"{get_sim_time('us') - start:.1f} us, {describe(status)}")
     check(result == OK, f"pll_relock returned {code_name(result)} ({describe(status)})")
+    check(not fell_back and not status.fell_back, "pll_relock fell back from a good entry")
     check(status.locked and not (status.cal_fail or status.ref_dead), f"after the relock {describe(status)}")
     check(int(dut.band.value) == band and int(dut.code.value) == stored[band] & CODE_MASK
           and int(dut.icp.value) == (stored[band] & ICP_MASK) >> ICP_SHIFT,
@@ -254,15 +260,42 @@ async def relock_after_table_restore(dut):
     check(await bus.save() == [0] * BANDS, "TABLE not cleared by the reset")
 
     await bus.restore(stored)
-    result = await bus.relock(band)
+    result, fell_back = await bus.relock(band)
     status = await bus.status()
-    dut._log.info(f"pll_relock({band}) after the restore: {code_name(result)}, {describe(status)}")
-    check(result == OK, f"pll_relock returned {code_name(result)} ({describe(status)})")
+    dut._log.info(f"pll_relock({band}) after the restore: {code_name(result)}, fell_back {fell_back:d}, "
+                  f"{describe(status)}")
+    check(result == OK and not fell_back, f"pll_relock returned {code_name(result)}, fell_back {fell_back:d} "
+                                          f"({describe(status)})")
     check(int(dut.band.value) == band and int(dut.code.value) == stored[band] & CODE_MASK,
           f"loop runs at band {int(dut.band.value)} code {int(dut.code.value)}, TABLE{band} {stored[band]:#x}")
     ctrl = await bench.read(HEADER_VALUES["PLL_REG_CTRL"])
     check(not ctrl & HEADER_VALUES["PLL_CTRL_OVERRIDE"], f"override left set after the relock (CTRL {ctrl:#x})")
     check(await bus.save() == stored, "TABLE changed on the relock")
+
+
+@cocotb.test()
+async def relock_falls_back(dut):
+    bench = await Bench.create(dut, tt_curves("-40"))
+    bus = Bus(bench)
+    band = await locked_by_cold_start(dut, bus)
+    stored = await bus.save()
+
+    # the whole curve set 3 % fast, out of reach of the stored code
+    bench.osc.curves = scaled(bench.osc.curves, 1.03)
+    start = get_sim_time("us")
+    result, fell_back = await bus.relock(band)
+    status = await bus.status()
+    after = await bus.save()
+    now = int(dut.band.value)
+    dut._log.info(f"pll_relock({band}) with the curves 3 % fast: {code_name(result)}, fell_back {fell_back:d}, "
+                  f"after {get_sim_time('us') - start:.1f} us, band {now}, TABLE{now} {after[now]:#x}, "
+                  f"{describe(status)}")
+    check(result == OK, f"pll_relock returned {code_name(result)} ({describe(status)})")
+    check(fell_back and status.fell_back, f"no fall-back reported ({describe(status)})")
+    check(status.locked and status.cal_done and not status.cal_fail, f"after the fall-back {describe(status)}")
+    check(after[now] & VALID and after[now] & CODE_MASK == int(dut.code.value),
+          f"TABLE{now} holds {after[now]:#x}, the loop runs at code {int(dut.code.value)}")
+    check(after != stored, "TABLE not rewritten by the fall-back")
 
 
 @cocotb.test()
@@ -312,7 +345,7 @@ async def calibration_failure(dut):
 
     # a relock of a band with no valid entry is refused before any write
     writes = bus.writes
-    result = await bus.relock(5)
+    result, _ = await bus.relock(5)
     check(result == ERR_CAL_FAIL and bus.writes == writes,
           f"pll_relock(5) with TABLE5 empty returned {code_name(result)} after {bus.writes - writes} writes")
 
@@ -326,7 +359,7 @@ async def lock_timeout(dut):
     # cnt_clk stopped, so the lock detector never declares lock
     bench.osc.divider_works = False
     reads = bus.reads
-    result = await bus.relock(band)
+    result, _ = await bus.relock(band)
     taken = bus.reads - reads
     status = await bus.status()
     dut._log.info(f"pll_relock({band}) with cnt_clk stopped: {code_name(result)} after {taken} reads, "
@@ -356,10 +389,10 @@ async def bad_arguments(dut):
         ("cold start, null handle",            "pll_cold_start",    None),
         ("cold start, null read",              "pll_cold_start",    ctypes.byref(no_read)),
         ("cold start, null write",             "pll_cold_start",    ctypes.byref(no_write)),
-        ("relock, null handle",                "pll_relock",        None, 3),
-        ("relock, null read",                  "pll_relock",        ctypes.byref(no_read), 3),
-        ("relock, band 16",                    "pll_relock",        handle, BANDS),
-        ("relock, band 0xffffffff",            "pll_relock",        handle, 0xffffffff),
+        ("relock, null handle",                "pll_relock",        None, 3, None),
+        ("relock, null read",                  "pll_relock",        ctypes.byref(no_read), 3, None),
+        ("relock, band 16",                    "pll_relock",        handle, BANDS, None),
+        ("relock, band 0xffffffff",            "pll_relock",        handle, 0xffffffff, None),
         ("status, null handle",                "pll_read_status",   None, ctypes.byref(status)),
         ("status, null result",                "pll_read_status",   handle, None),
         ("save, null handle",                  "pll_table_save",    None, good),

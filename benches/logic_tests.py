@@ -55,7 +55,7 @@ ADDR, STATE, ICP = _read_constants()
 
 # register fields
 ENABLE, START, RELOCK, AUTO_RELOCK, OVERRIDE = 1, 2, 4, 8, 16
-LOCKED, LOL, CAL_DONE, CAL_FAIL, REF_DEAD = 1, 2, 4, 8, 16
+LOCKED, LOL, CAL_DONE, CAL_FAIL, REF_DEAD, FELL_BACK = 1, 2, 4, 8, 16, 32
 VALID = 1 << 31
 
 
@@ -87,6 +87,10 @@ def synthetic(centres_hz, gain, base=None):
 
 def spaced(band_at, f_at, step=75e6):
     return [f_at - step * (band - band_at) for band in range(16)]
+
+
+def scaled(curves, factor):
+    return BandCurves(curves.vctrl, curves.bands * factor, curves.dac)
 
 
 # =============================================================================
@@ -425,6 +429,94 @@ async def auto_relock_after_lol(dut):
     bench.osc.divider_works = True
     check(await bench.wait_status(LOCKED, LOCKED, 80), "auto_relock did not lock again")
     check((await bench.status()) & LOL, "lol not kept after the relock")
+
+
+# =============================================================================
+# Relock fall-back
+# =============================================================================
+COUNTING = ("SEARCH", "REMEASURE", "CAL_LOW", "CAL_HIGH")
+
+
+async def relock_sweep(dut, factor, limit_us):
+    """Relock at 16 window phases after a cold start, with the curves then scaled by factor.
+
+    Returns, for each phase, the states seen, the STATUS at the end, TABLE
+    before and after, the band and code driven and the time to lock.
+    """
+    runs = []
+    for index in range(16):
+        bench = await Bench.create(dut, tt_curves("-40"), phase=index / 16 + 0.02)
+        check(await bench.cold_start(), f"no lock after the cold start at phase index {index}")
+        stored = await bench.table()
+        bench.osc.curves = scaled(bench.osc.curves, factor)
+
+        start = get_sim_time("us")
+        await bench.write(ADDR["CTRL"], ENABLE | RELOCK)
+        check(await bench.wait_state(["PRESET"], 2, poll_ns=20), "relock not taken")
+        seen = []
+        for _ in range(int(limit_us * 10)):
+            if not seen or seen[-1] != bench.state():
+                seen.append(bench.state())
+            if bench.state() == STATE["LOCKED"] and (await bench.status()) & LOCKED:
+                break
+            await Timer(100, "ns")
+        elapsed = get_sim_time("us") - start
+        status = await bench.status()
+        runs.append(dict(index=index, seen=seen, status=status, stored=stored, table=await bench.table(),
+                         band=int(dut.band.value), code=int(dut.code.value), elapsed=elapsed))
+        dut._log.info(f"relock at phase index {index}, curves x{factor}: STATUS {status:#x}, "
+                      f"band {runs[-1]['band']}, code {runs[-1]['code']}, {elapsed:.1f} us, states {seen}")
+        bench.close()
+    return runs
+
+
+@cocotb.test()
+async def relock_falls_back_3pct(dut):
+    wrong = []
+    for run in await relock_sweep(dut, 1.03, 300):
+        band, entry = run["band"], run["table"][run["band"]]
+        faults = []
+        if run["status"] & (LOCKED | FELL_BACK | CAL_DONE | CAL_FAIL) != LOCKED | FELL_BACK | CAL_DONE:
+            faults.append(f"STATUS {run['status']:#x}")
+        if STATE["SEARCH"] not in run["seen"]:
+            faults.append("no band search")
+        if not entry & VALID or entry & 0x3f != run["code"] or run["table"] == run["stored"]:
+            faults.append(f"TABLE{band} {entry:#x} against code {run['code']}")
+        if faults:
+            wrong.append((run["index"], ", ".join(faults)))
+    check(not wrong, f"(phase index, fault) of relocks from curves 3 % off the entry: {wrong}")
+
+
+@cocotb.test()
+async def relock_good_entry_no_fall_back(dut):
+    wrong = []
+    for run in await relock_sweep(dut, 1.0, 60):
+        counted = set(run["seen"]) & {STATE[name] for name in COUNTING}
+        faults = []
+        if run["status"] & (LOCKED | FELL_BACK | CAL_FAIL) != LOCKED:
+            faults.append(f"STATUS {run['status']:#x}")
+        if counted:
+            faults.append(f"counting states {sorted(counted)}")
+        if run["table"] != run["stored"]:
+            faults.append("TABLE changed")
+        if faults:
+            wrong.append((run["index"], ", ".join(faults)))
+    check(not wrong, f"(phase index, fault) of relocks from a good entry: {wrong}")
+
+
+@cocotb.test()
+async def auto_relock_falls_back(dut):
+    bench = await cold_start_case(dut, "105")
+    stored = await bench.table()
+    await bench.write(ADDR["CTRL"], ENABLE | AUTO_RELOCK)
+    bench.osc.curves = scaled(bench.osc.curves, 0.97)
+    check(await bench.wait_status(LOL, LOL, 20), "no lol with the curves 3 % slow")
+    check(await bench.wait_status(LOCKED | FELL_BACK, LOCKED | FELL_BACK, 300),
+          f"auto_relock did not lock through a fall-back (STATUS {await bench.status():#x})")
+    band = int(dut.band.value)
+    table = await bench.table()
+    check(table != stored and table[band] & VALID and table[band] & 0x3f == int(dut.code.value),
+          f"TABLE{band} holds {table[band]:#x}, the loop runs at code {int(dut.code.value)}")
 
 
 # =============================================================================

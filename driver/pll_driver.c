@@ -58,11 +58,12 @@ static int wait_taken(const struct pll_handle *pll)
     return PLL_ERR_TIMEOUT;
 }
 
-static int wait_locked(const struct pll_handle *pll, uint32_t polls)
+static int wait_locked(const struct pll_handle *pll, uint32_t polls, uint32_t *last)
 {
     for (uint32_t poll = 0; poll < polls; poll++) {
         uint32_t status = reg_read(pll, PLL_REG_STATUS);
 
+        *last = status;
         if (status & PLL_STATUS_REF_DEAD)
             return PLL_ERR_REF_DEAD;
         if (status & PLL_STATUS_LOCKED)
@@ -91,16 +92,19 @@ int pll_cold_start(const struct pll_handle *pll)
     if (result != PLL_OK)
         return result;
 
-    return wait_locked(pll, PLL_START_POLLS);
+    uint32_t status = 0;
+    return wait_locked(pll, PLL_START_POLLS, &status);
 }
 
 /* -----------------------------------------------------------------------------
  * Relock from TABLE
  * ----------------------------------------------------------------------------- */
-int pll_relock(const struct pll_handle *pll, uint32_t band)
+int pll_relock(const struct pll_handle *pll, uint32_t band, bool *fell_back)
 {
     if (!usable(pll) || band >= PLL_BANDS)
         return PLL_ERR_ARG;
+    if (fell_back != NULL)
+        *fell_back = false;
 
     uint32_t entry = reg_read(pll, PLL_REG_TABLE_ENTRY(band));
     if (!(entry & PLL_TABLE_VALID))
@@ -111,24 +115,36 @@ int pll_relock(const struct pll_handle *pll, uint32_t band)
     if (result != PLL_OK)
         return result;
 
-    /* The logic relocks the band it drives. Another band is selected by one
-     * relock under override with the stored codes, after which override is
-     * cleared and later relocks read TABLE for that band. */
-    if ((reg_read(pll, PLL_REG_BAND) & PLL_BAND_MASK) == band) {
-        reg_write(pll, PLL_REG_CTRL, keep | PLL_CTRL_ENABLE | PLL_CTRL_RELOCK);
-        result = wait_taken(pll);
-    } else {
+    /* The logic relocks the band it drives. Another band is selected first by
+     * a relock under override with the stored codes. The loop then goes back
+     * to standby with override cleared, so that the relock itself reads TABLE
+     * for that band and can fall back, which a relock under override never
+     * does. */
+    if ((reg_read(pll, PLL_REG_BAND) & PLL_BAND_MASK) != band) {
         reg_write(pll, PLL_REG_BAND, band);
         reg_write(pll, PLL_REG_DAC, entry & PLL_TABLE_CODE_MASK);
         reg_write(pll, PLL_REG_ICP, (entry & PLL_TABLE_ICP_MASK) >> PLL_TABLE_ICP_SHIFT);
         reg_write(pll, PLL_REG_CTRL, keep | PLL_CTRL_ENABLE | PLL_CTRL_OVERRIDE | PLL_CTRL_RELOCK);
         result = wait_taken(pll);
-        reg_write(pll, PLL_REG_CTRL, keep | PLL_CTRL_ENABLE);
+        if (result != PLL_OK) {
+            reg_write(pll, PLL_REG_CTRL, keep | PLL_CTRL_ENABLE);
+            return result;
+        }
+        result = enter_standby(pll, keep);
+        if (result != PLL_OK)
+            return result;
     }
+
+    reg_write(pll, PLL_REG_CTRL, keep | PLL_CTRL_ENABLE | PLL_CTRL_RELOCK);
+    result = wait_taken(pll);
     if (result != PLL_OK)
         return result;
 
-    return wait_locked(pll, PLL_RELOCK_POLLS);
+    uint32_t status = 0;
+    result = wait_locked(pll, PLL_RELOCK_POLLS, &status);
+    if (fell_back != NULL)
+        *fell_back = (status & PLL_STATUS_FELL_BACK) != 0;
+    return result;
 }
 
 /* -----------------------------------------------------------------------------
@@ -141,12 +157,13 @@ int pll_read_status(const struct pll_handle *pll, struct pll_status *status)
 
     uint32_t value = reg_read(pll, PLL_REG_STATUS);
 
-    status->locked   = (value & PLL_STATUS_LOCKED) != 0;
-    status->lol      = (value & PLL_STATUS_LOL) != 0;
-    status->cal_done = (value & PLL_STATUS_CAL_DONE) != 0;
-    status->cal_fail = (value & PLL_STATUS_CAL_FAIL) != 0;
-    status->ref_dead = (value & PLL_STATUS_REF_DEAD) != 0;
-    status->state    = state_of(value);
+    status->locked    = (value & PLL_STATUS_LOCKED) != 0;
+    status->lol       = (value & PLL_STATUS_LOL) != 0;
+    status->cal_done  = (value & PLL_STATUS_CAL_DONE) != 0;
+    status->cal_fail  = (value & PLL_STATUS_CAL_FAIL) != 0;
+    status->ref_dead  = (value & PLL_STATUS_REF_DEAD) != 0;
+    status->fell_back = (value & PLL_STATUS_FELL_BACK) != 0;
+    status->state     = state_of(value);
     return PLL_OK;
 }
 

@@ -41,6 +41,7 @@ extern "C" {
 #define PLL_STATUS_CAL_DONE      (1u << 2)
 #define PLL_STATUS_CAL_FAIL      (1u << 3)
 #define PLL_STATUS_REF_DEAD      (1u << 4)
+#define PLL_STATUS_FELL_BACK     (1u << 5)
 #define PLL_STATUS_STATE_SHIFT   8u
 #define PLL_STATUS_STATE_MASK    (0xFu << PLL_STATUS_STATE_SHIFT)
 
@@ -74,11 +75,13 @@ extern "C" {
  * ----------------------------------------------------------------------------- */
 /* A read takes at least two pclk cycles (10 ns at 200 MHz), so each bound
  * covers its step at the fastest bus: 0.64 us to reach idle or take a
- * command, 164 us for a cold start and 82 us for a relock. */
+ * command, 164 us for a cold start and 246 us for a relock. The relock bound
+ * is 82 us for a relock from its TABLE entry plus a cold start, because a
+ * relock that does not lock from its entry falls back to one. */
 #define PLL_IDLE_POLLS           64u
 #define PLL_TAKE_POLLS           64u
 #define PLL_START_POLLS          16384u
-#define PLL_RELOCK_POLLS         8192u
+#define PLL_RELOCK_POLLS         24576u
 
 /* -----------------------------------------------------------------------------
  * Return codes
@@ -107,6 +110,7 @@ struct pll_status {
     bool     cal_done;
     bool     cal_fail;
     bool     ref_dead;
+    bool     fell_back;
     uint32_t state;
 };
 
@@ -114,7 +118,10 @@ struct pll_status {
  * Calls
  * ----------------------------------------------------------------------------- */
 int pll_cold_start(const struct pll_handle *pll);
-int pll_relock(const struct pll_handle *pll, uint32_t band);
+/* pll_relock sets *fell_back when the stored codes did not lock and the logic
+ * ran a band search and calibration instead, which rewrites TABLE. fell_back
+ * may be NULL. */
+int pll_relock(const struct pll_handle *pll, uint32_t band, bool *fell_back);
 int pll_read_status(const struct pll_handle *pll, struct pll_status *status);
 int pll_table_save(const struct pll_handle *pll, uint32_t table[PLL_BANDS]);
 int pll_table_restore(const struct pll_handle *pll, const uint32_t table[PLL_BANDS]);

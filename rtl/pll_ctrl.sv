@@ -71,6 +71,7 @@ module pll_ctrl
   logic        lol;
   logic        cal_done;
   logic        cal_fail;
+  logic        fell_back;
   state_t      state;
   logic [15:0] count_last;
   logic        count_toggle;
@@ -91,7 +92,8 @@ module pll_ctrl
     .table_request(table_request), .table_ack(table_ack_bus),
     .table_band(table_band), .table_code(table_code), .table_icp(table_icp),
     .heartbeat(heartbeat), .locked(locked), .lol(lol), .cal_done(cal_done),
-    .cal_fail(cal_fail), .state(state), .count(count_last), .count_toggle(count_toggle),
+    .cal_fail(cal_fail), .fell_back(fell_back), .state(state), .count(count_last),
+    .count_toggle(count_toggle),
     .band(band), .code(code), .icp(icp), .ref_dead(ref_dead));
 
   // ===========================================================================
@@ -162,7 +164,7 @@ module pll_ctrl
     .cp_en(cp_en_next), .band(band_next), .code(code_next), .icp(icp_next),
     .table_request(table_request), .table_ack(table_ack),
     .table_band(table_band), .table_code(table_code), .table_icp(table_icp),
-    .state(state), .cal_done(cal_done), .cal_fail(cal_fail), .lol(lol));
+    .state(state), .cal_done(cal_done), .cal_fail(cal_fail), .fell_back(fell_back), .lol(lol));
 
   // ===========================================================================
   // Outputs, heartbeat and last count

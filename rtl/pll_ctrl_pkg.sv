@@ -52,6 +52,17 @@ package pll_ctrl_pkg;
   localparam int LOL_WINDOW_QUARTER = 12; // three counts in one window
 
   // ---------------------------------------------------------------------------
+  // Relock fall-back
+  // ---------------------------------------------------------------------------
+  // A relock that has not declared lock after this many groups of four short
+  // windows (13.1 us each) runs the band search and calibration of a cold
+  // start. The first group holds the settling transient and can miss. The
+  // phase tail after settling can spoil the second as well, so the model's
+  // cold start at ss locks on the third group at its worst window phase. The
+  // fourth group is margin.
+  localparam int RELOCK_GROUPS = 4;
+
+  // ---------------------------------------------------------------------------
   // Reference watch
   // ---------------------------------------------------------------------------
   localparam int HEARTBEAT_HALF   = 8;    // clk cycles a heartbeat level lasts

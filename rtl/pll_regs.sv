@@ -45,6 +45,7 @@ module pll_regs
   input  logic        lol,
   input  logic        cal_done,
   input  logic        cal_fail,
+  input  logic        fell_back,
   input  logic [3:0]  state,
   input  logic [15:0] count,
   input  logic        count_toggle,
@@ -82,6 +83,7 @@ module pll_regs
   logic        locked_sync;
   logic        done_sync;
   logic        fail_sync;
+  logic        back_sync;
   logic [3:0]  band_sync;
   logic [5:0]  code_sync;
   logic [1:0]  icp_sync;
@@ -91,10 +93,11 @@ module pll_regs
     .d({command_ack, table_request, heartbeat, lol, count_toggle}),
     .q({ack_sync, request_sync, beat_sync, lol_sync, toggle_sync}));
 
-  pll_sync #(.WIDTH(23)) status_sync (
+  pll_sync #(.WIDTH(24)) status_sync (
     .clk(pclk), .rst_n(rst_n),
-    .d({held_band, state, locked, cal_done, cal_fail, band, code, icp}),
-    .q({held_sync, state_sync, locked_sync, done_sync, fail_sync, band_sync, code_sync, icp_sync}));
+    .d({held_band, state, locked, cal_done, cal_fail, fell_back, band, code, icp}),
+    .q({held_sync, state_sync, locked_sync, done_sync, fail_sync, back_sync, band_sync, code_sync,
+        icp_sync}));
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -210,7 +213,7 @@ module pll_regs
     if (access && !pwrite && in_map) begin
       case (paddr)
         ADDR_CTRL:   prdata = {27'd0, override, auto_relock, 2'b00, enable};
-        ADDR_STATUS: prdata = {20'd0, state_sync, 3'd0, ref_dead, fail_sync,
+        ADDR_STATUS: prdata = {20'd0, state_sync, 2'd0, back_sync, ref_dead, fail_sync,
                                done_sync, lol_sticky, locked_sync};
         ADDR_BAND:   prdata = {28'd0, band_sync};
         ADDR_DAC:    prdata = {26'd0, code_sync};

@@ -62,6 +62,7 @@ module pll_sequencer
   output state_t      state,
   output logic        cal_done,
   output logic        cal_fail,
+  output logic        fell_back,
   output logic        lol
 );
 
@@ -69,6 +70,8 @@ module pll_sequencer
   logic [15:0]        timer;
   logic               measuring;
   logic               cold;
+  logic               relocking;
+  logic [7:0]         relock_windows;
   logic [3:0]         low_band;
   logic [3:0]         high_band;
   logic [3:0]         first_band;
@@ -91,6 +94,7 @@ module pll_sequencer
   wire signed [25:0] span_wide  = {{8{span[17]}}, span};
   wire signed [25:0] gap_wide   = {{8{gap[17]}}, gap};
   wire signed [25:0] difference = remainder - divisor;
+  wire               give_up    = relocking && relock_windows == RELOCK_GROUPS * 4;
 
   // Bands fall in frequency as the code rises, so the search looks for the
   // first band below target between 1 and 15.
@@ -136,10 +140,13 @@ module pll_sequencer
       table_icp          <= '0;
       cal_done           <= 1'b0;
       cal_fail           <= 1'b0;
+      fell_back          <= 1'b0;
       lol                <= 1'b0;
       timer              <= '0;
       measuring          <= 1'b0;
       cold               <= 1'b0;
+      relocking          <= 1'b0;
+      relock_windows     <= '0;
       low_band           <= '0;
       high_band          <= '0;
       first_band         <= '0;
@@ -186,6 +193,7 @@ module pll_sequencer
         cp_en        <= 1'b0;
         counter_stop <= 1'b1;
         lock_clear   <= 1'b1;
+        relocking    <= 1'b0;
         if (command_valid)
           command_ack <= 1'b1;
 
@@ -193,13 +201,16 @@ module pll_sequencer
       // Start or relock
       // =======================================================================
       end else if (command_valid && !command_ack) begin
-        command_ack  <= 1'b1;
-        counter_stop <= 1'b1;
-        lock_clear   <= 1'b1;
-        lol          <= 1'b0;
-        cal_fail     <= 1'b0;
-        drive        <= 1'b1;
-        cold         <= command_start && !override;
+        command_ack    <= 1'b1;
+        counter_stop   <= 1'b1;
+        lock_clear     <= 1'b1;
+        lol            <= 1'b0;
+        cal_fail       <= 1'b0;
+        fell_back      <= 1'b0;
+        drive          <= 1'b1;
+        cold           <= command_start && !override;
+        relocking      <= !command_start && !override;
+        relock_windows <= '0;
         if (command_start)
           cal_done <= 1'b0;
 
@@ -254,11 +265,15 @@ module pll_sequencer
           // ===================================================================
           ST_SEARCH, ST_REMEASURE, ST_CAL_LOW, ST_CAL_HIGH:
             if (!measuring) begin
+              // The lock detector is cleared at every open-loop window.
+              // Otherwise four search windows whose half counts happen to sum
+              // to twice TARGET declare lock in the middle of a cold start.
               if (timer <= 16'd1) begin
                 measuring          <= 1'b1;
                 counter_start      <= 1'b1;
                 counter_continuous <= 1'b0;
                 counter_length     <= (state == ST_SEARCH) ? short_window : window;
+                lock_clear         <= 1'b1;
               end else begin
                 timer <= timer - 16'd1;
               end
@@ -422,9 +437,12 @@ module pll_sequencer
             if (counter_timeout || lost) begin
               lol <= 1'b1;
               if (auto_relock && (entry_valid || override)) begin
-                counter_stop <= 1'b1;
-                lock_clear   <= 1'b1;
-                cold         <= 1'b0;
+                counter_stop   <= 1'b1;
+                lock_clear     <= 1'b1;
+                cold           <= 1'b0;
+                fell_back      <= 1'b0;
+                relocking      <= !override;
+                relock_windows <= '0;
                 preset       <= 1'b1;
                 cp_en        <= 1'b0;
                 code         <= override ? host_code : entry_code;
@@ -439,7 +457,30 @@ module pll_sequencer
                 state      <= ST_LOCKING;
               end
             end else if (locked) begin
-              state <= ST_LOCKED;
+              relocking <= 1'b0;
+              state     <= ST_LOCKED;
+
+            // The stored codes no longer reach target, so a cold start runs.
+            // relock_windows and locked take the same window's result on the
+            // same edge, so the last group is judged before the bound acts.
+            end else if (give_up) begin
+              relocking    <= 1'b0;
+              fell_back    <= 1'b1;
+              cold         <= 1'b1;
+              cal_done     <= 1'b0;
+              counter_stop <= 1'b1;
+              lock_clear   <= 1'b1;
+              preset       <= 1'b1;
+              cp_en        <= 1'b0;
+              band         <= BANDS / 2;
+              code         <= MID_CODE;
+              low_band     <= 4'd1;
+              high_band    <= BANDS - 1;
+              timer        <= 16'd1;
+              state        <= ST_POWER_UP;
+
+            end else if (counter_done && relocking) begin
+              relock_windows <= relock_windows + 8'd1;
             end
 
           default: ;
