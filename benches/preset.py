@@ -16,7 +16,8 @@ import measure
 import spice
 import vco
 from model import calibration, settling
-from model.control_rules import CAL_CODES, CODES, F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, SHORT_WINDOW
+from model.control_rules import (CAL_CODES, CODES, F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, RELOCK_GROUPS,
+                                 SHORT_WINDOW)
 
 CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
 
@@ -343,6 +344,45 @@ def settle_run(curve, start, parts, v_start, error, phase_error):
                            SETTLE_CYCLES_MODEL)
 
 
+def declared_after(run, psi, groups=None):
+    """Lock time after the release of a settled run, or None."""
+    if not run["settled"]:
+        return None
+    # Lock windows go in fixed groups from the release, so the trace must hold a whole group after settling
+    length = max(run["settle_time"] + 3 * LOCK_GROUP, (groups or 0) * LOCK_GROUP + LOCK_GROUP)
+    time, cycles = settling.locked_trace(run, length)
+    return calibration.lock_declared(time, cycles, psi, groups)
+
+
+def relock_path(run, phases, frequency, settle_from):
+    """Path and times after the release of a relock from stored codes, worst over window phases.
+
+    run is the settling from the stored codes. At a phase where lock is not
+    declared within RELOCK_GROUPS groups the relock falls back to a cold
+    start on frequency, whose settling settle_from(band, code) gives. Times
+    are the 50 ppm point (settled) and lock (declared), each inf when never
+    reached.
+    """
+    worst = None
+    for phase in phases:
+        declared = declared_after(run, phase, RELOCK_GROUPS)
+        path = calibration.relock(frequency, declared, phase)
+        if path["path"] == "direct":
+            found = dict(path="direct", settled=run["settle_time"], declared=declared)
+        elif path["cal_fail"]:
+            found = dict(path="fall-back", settled=math.inf, declared=math.inf, reason=path["reason"])
+        else:
+            after = settle_from(path["band"], path["code"])
+            declared = declared_after(after, path["psi"])
+            found = dict(path="fall-back", band=path["band"], code=path["code"],
+                         settled=path["time"] + T_REF + after["settle_time"] if after["settled"] else math.inf,
+                         declared=path["time"] + T_REF + max(declared, after["settle_time"])
+                         if declared is not None else math.inf)
+        if worst is None or (found["declared"], found["settled"]) > (worst["declared"], worst["settled"]):
+            worst = dict(found, phase=float(phase))
+    return worst
+
+
 def preset_stage(bench, start):
     band = start["band"]
     own = Condition(bench, "own", bench.vdd, bench.temp)
@@ -389,6 +429,25 @@ def preset_stage(bench, start):
     settle = relock[max(relock, key=lambda case: relock[case]["settle_time"])]
     fixed = bias_time + dac_time + T_REF
 
+    # Path of each relock case, the fall-back calibrating at the preset condition
+    for case, run in relock.items():
+        condition = cases[case][1]
+        fall_back_runs = {}
+
+        def settle_from(band, code, condition=condition, fall_back_runs=fall_back_runs):
+            if (band, code) not in fall_back_runs:
+                error = calibration.preset_error(curves[condition], band, code)
+                fall_back_runs[band, code] = settle_run(curve, start, parts, float(levels[condition][code]),
+                                                        error, phase_error)
+            return fall_back_runs[band, code]
+
+        path = relock_path(run, phases, curves[condition], settle_from)
+        where = (f" to band {path['band']} code {path['code']}" if "band" in path
+                 else f" ({path['reason']})" if "reason" in path else "")
+        print(f"preset: relock {case}: {path['path']}{where} at window phase {path['phase']:.3f}, "
+              f"{1e6 * (fixed + path['settled']):.2f} us to 50 ppm and {1e6 * (fixed + path['declared']):.2f} us "
+              "to lock after the relock write", file=sys.stderr)
+
     def bounded(run):
         return run["settle_time"] if run["settled"] else SETTLE_CYCLES_MODEL * T_REF
 
@@ -407,9 +466,7 @@ def preset_stage(bench, start):
             cold_settled = False
             coldstart = max(coldstart, result["time"] + T_REF + SETTLE_CYCLES_MODEL * T_REF)
             continue
-        # Lock windows go in fixed groups from the release, so the trace must hold a whole group after settling
-        time, cycles = settling.locked_trace(run, run["settle_time"] + 3 * LOCK_GROUP)
-        declared = calibration.lock_declared(time, cycles, result["psi"])
+        declared = declared_after(run, result["psi"])
         if declared is None:
             raise spice.SimulationError(f"lock is never declared after the cold start at window phase {phase:.3f}")
         coldstart = max(coldstart, result["time"] + T_REF + max(declared, run["settle_time"]))

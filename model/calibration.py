@@ -8,9 +8,9 @@ import numpy as np
 
 from model.control_rules import (BAND_CYCLES, BANDS, CAL_CODES, CAL_MIN_SPAN, CODES, COUNT_DIVIDE,
                                  DONE_CYCLES, ECHO_EDGES, F_CLK, F_TARGET, LOCK_WINDOWS, LOL_TOTAL_QUARTER,
-                                 LOL_WINDOW_QUARTER, MID_CODE, POWER_UP_CYCLES, PRESET_CYCLES, SEARCH_BANDS,
-                                 SETTLE_CYCLES, SHORT_WINDOW, SOLVE_CLAMPED_CYCLES, SOLVE_CYCLES, TARGET,
-                                 TRIM_ROWS, WINDOW)
+                                 LOL_WINDOW_QUARTER, MID_CODE, POWER_UP_CYCLES, PRESET_CYCLES, RELOCK_GROUPS,
+                                 SEARCH_BANDS, SETTLE_CYCLES, SHORT_WINDOW, SOLVE_CLAMPED_CYCLES, SOLVE_CYCLES,
+                                 TARGET, TRIM_ROWS, WINDOW)
 
 T_CLK = 1 / F_CLK
 MIN_PHASES = 8
@@ -187,13 +187,15 @@ def pump_trim(span):
     raise ValueError(f"no trim row for a span of {span}")
 
 
-def cold_start(frequency, phase, time=0.0):
+def cold_start(frequency, phase, time=0.0, powered=False):
     """Search and calibration on frequency(band, code) from a start taken at time (s).
 
+    powered skips the bias start, as for a start with pwr_en already high.
     time in the result is the release of the loop, psi the cnt_clk phase there.
     """
     sequencer = Sequencer(frequency, phase, time)
-    sequencer.wait(POWER_UP_CYCLES - 1, frequency(sum(SEARCH_BANDS) // 2, MID_CODE))
+    power_up = 1 if powered else POWER_UP_CYCLES
+    sequencer.wait(power_up - 1, frequency(sum(SEARCH_BANDS) // 2, MID_CODE))
     result = dict(cal_fail=True, windows=sequencer.windows)
     try:
         search = search_band(sequencer)
@@ -245,14 +247,19 @@ def worst_preset(calibrate_on, preset_on, phases):
 # =============================================================================
 # Lock detection
 # =============================================================================
-def lock_declared(time, cycles, psi):
+# A window's result reaches the sequencer this long after the window closes
+LOCK_LATENCY = ECHO_EDGES * COUNT_DIVIDE / F_TARGET + (DONE_CYCLES + 1) * T_CLK
+
+
+def lock_declared(time, cycles, psi, groups=None):
     """Time after the release at which a group of LOCK_WINDOWS short windows first sums to target.
 
     time and cycles trace the oscillator's phase (in oscillator cycles) from
     the release, and psi is the cnt_clk phase there. The first window opens
     at the release and the rest follow back to back. Rising and falling
     edges are both counted, and the half counts of each group of four must
-    sum to exactly twice TARGET. None when the trace ends first.
+    sum to exactly twice TARGET. None when the trace ends first, or when
+    groups is given and that many groups have missed.
     """
     time = np.asarray(time, dtype=float)
     cycles = np.asarray(cycles, dtype=float)
@@ -264,17 +271,43 @@ def lock_declared(time, cycles, psi):
     def half_edges(t):
         return math.floor(2 * (psi + (np.interp(t, time, cycles) - cycles[0]) / COUNT_DIVIDE))
 
-    latency = ECHO_EDGES * COUNT_DIVIDE / F_TARGET + (DONE_CYCLES + 1) * T_CLK
-    opening, group = time[0], []
-    while opening + SHORT_WINDOW * T_CLK <= time[-1]:
+    if groups is not None:
+        groups = _integer("groups", groups, 1)
+    opening, group, judged = time[0], [], 0
+    while opening + SHORT_WINDOW * T_CLK <= time[-1] and (groups is None or judged < groups):
         closing = opening + SHORT_WINDOW * T_CLK
         group.append(half_edges(closing) - half_edges(opening))
         if len(group) == LOCK_WINDOWS:
             if sum(group) == 2 * TARGET:
-                return closing + latency - time[0]
+                return closing + LOCK_LATENCY - time[0]
             group = []
+            judged += 1
         opening = closing
     return None
+
+
+# =============================================================================
+# Relock
+# =============================================================================
+# The sequencer sees the last group's result on one edge and gives up on the next
+FALL_BACK_TIME = RELOCK_GROUPS * LOCK_WINDOWS * SHORT_WINDOW * T_CLK + LOCK_LATENCY + T_CLK
+
+
+def relock(frequency, declared, phase):
+    """Path of a relock released from its stored codes.
+
+    declared is the time after the release at which lock is declared on the
+    stored codes (None when it never is). Lock within RELOCK_GROUPS groups is
+    the direct path. Otherwise the sequencer falls back FALL_BACK_TIME after
+    the release to the band search and calibration of a cold start on
+    frequency(band, code), with pwr_en already high, from the cnt_clk phase
+    given. For a fall-back the result holds the cold start's result, whose
+    time is its own release counted from the relock's release.
+    """
+    if declared is not None and declared <= FALL_BACK_TIME:
+        return dict(path="direct", cal_fail=False, time=0.0, declared=declared)
+    result = cold_start(frequency, phase, FALL_BACK_TIME, powered=True)
+    return dict(result, path="fall-back")
 
 
 def lock_lost(half_counts):

@@ -10,7 +10,7 @@ PACKAGE_NAMES = (
     "POWER_UP_CYCLES", "BAND_CYCLES", "SETTLE_CYCLES", "PRESET_CYCLES", "CLOSING_CYCLES",
     "TARGET_RESET", "WINDOW_RESET", "BANDS", "MID_CODE", "CAL_LOW_CODE", "CAL_HIGH_CODE",
     "CAL_MIN_SPAN", "TRIM_X2_MAX", "TRIM_X1P4_MAX", "TRIM_X1_MAX",
-    "LOL_TOTAL_QUARTER", "LOL_WINDOW_QUARTER",
+    "LOL_TOTAL_QUARTER", "LOL_WINDOW_QUARTER", "RELOCK_GROUPS",
 )
 
 
@@ -106,3 +106,8 @@ TRIM_ROWS = (
 # -----------------------------------------------------------------------------
 LOL_TOTAL_QUARTER  = _PACKAGE["LOL_TOTAL_QUARTER"]
 LOL_WINDOW_QUARTER = _PACKAGE["LOL_WINDOW_QUARTER"]
+
+# -----------------------------------------------------------------------------
+# Relock
+# -----------------------------------------------------------------------------
+RELOCK_GROUPS      = _PACKAGE["RELOCK_GROUPS"]   # lock groups before the fall-back

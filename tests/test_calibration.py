@@ -6,8 +6,8 @@ import pytest
 
 from model import calibration
 from model import control_rules
-from model.control_rules import (BAND_CYCLES, CAL_CODES, F_CLK, F_TARGET, POWER_UP_CYCLES, PRESET_CYCLES,
-                                 SETTLE_CYCLES, SHORT_WINDOW, SOLVE_CYCLES)
+from model.control_rules import (BAND_CYCLES, CAL_CODES, F_CLK, F_TARGET, LOCK_WINDOWS, POWER_UP_CYCLES,
+                                 PRESET_CYCLES, RELOCK_GROUPS, SETTLE_CYCLES, SHORT_WINDOW, SOLVE_CYCLES)
 
 COUNT_HZ = 9.765625e6               # one count of a 1024-cycle window
 
@@ -296,6 +296,62 @@ def test_lock_lost_rules():
     assert calibration.lock_lost([250]) == 0
     with pytest.raises(ValueError):
         calibration.lock_lost([256, 256.5])
+
+
+# =============================================================================
+# Relock
+# =============================================================================
+def test_relock_groups_read_from_the_package():
+    assert control_rules.read_package()["RELOCK_GROUPS"] == RELOCK_GROUPS >= 2
+
+
+def test_lock_declared_within_groups():
+    # A phase step inside the first group spoils it, so lock comes on the second
+    time = np.linspace(0, 60e-6, 6001)
+    window = SHORT_WINDOW / F_CLK
+    cycles = F_TARGET * time + np.where(time > window, 64.0, 0.0)
+    assert calibration.lock_declared(time, cycles, 0.25, groups=1) is None
+    assert calibration.lock_declared(time, cycles, 0.25, groups=2) == pytest.approx(
+        calibration.lock_declared(time, cycles, 0.25), rel=1e-12)
+    with pytest.raises(ValueError):
+        calibration.lock_declared(time, cycles, 0.25, groups=0)
+
+
+def test_fall_back_time():
+    # the last group's result arrives LOCK_LATENCY after it closes, the fall-back one clk later
+    windows = RELOCK_GROUPS * LOCK_WINDOWS * SHORT_WINDOW
+    assert calibration.FALL_BACK_TIME == pytest.approx((windows + 1) / F_CLK + calibration.LOCK_LATENCY,
+                                                       rel=1e-12)
+
+
+def test_relock_direct_when_locked_in_time():
+    frequency = oscillator(5.0e9 + 8 * 60e6, 60e6, COUNT_HZ / 4)
+    time = np.linspace(0, 30e-6, 3001)
+    declared = calibration.lock_declared(time, F_TARGET * time, 0.3, groups=RELOCK_GROUPS)
+    result = calibration.relock(frequency, declared, 0.3)
+    assert result["path"] == "direct" and result["declared"] == declared
+    assert "windows" not in result
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.7])
+def test_relock_falls_back_to_a_cold_start(phase):
+    # Stored codes 3 % off never lock, so a powered cold start begins at the bound
+    frequency = oscillator(5.0e9 + 12 * COUNT_HZ / 4 + 8 * 100e6, 100e6, COUNT_HZ / 4)
+    time = np.linspace(0, 80e-6, 8001)
+    declared = calibration.lock_declared(time, 1.03 * F_TARGET * time, phase, groups=RELOCK_GROUPS)
+    assert declared is None
+    result = calibration.relock(frequency, declared, phase)
+    cold = calibration.cold_start(frequency, phase)
+    assert result["path"] == "fall-back" and not result["cal_fail"]
+    assert (result["band"], result["code"]) == (cold["band"], cold["code"])
+    assert result["time"] - calibration.FALL_BACK_TIME == pytest.approx(
+        cold["time"] - (POWER_UP_CYCLES - 1) / F_CLK, abs=2 / F_CLK)
+
+
+def test_relock_after_the_bound_falls_back():
+    frequency = oscillator(5.0e9 + 8 * 60e6, 60e6, COUNT_HZ / 4)
+    late = calibration.FALL_BACK_TIME + 1e-6
+    assert calibration.relock(frequency, late, 0.5)["path"] == "fall-back"
 
 
 def test_lock_declared_refuses_garbled_traces():
