@@ -107,9 +107,11 @@ windows and keeps the nearer one. It then measures that band at codes 8 and
 trim from the count difference, and stores code, trim and valid in
 TABLE[band]. The loop is then preset and closed. A relock raises pwr_en,
 presets from TABLE[band] for the band in use and closes the loop with no
-counting. A relock with no valid entry sets cal_fail and leaves the outputs
-as they are. Under override, start and relock both preset from BAND, DAC and
-ICP and close the loop, and TABLE is not written.
+counting before the release. It falls back to a band search when lock does
+not follow (section 3.1). A relock with no valid entry sets cal_fail and
+leaves the outputs as they are. Under override, start and relock both preset
+from BAND, DAC and ICP and close the loop, TABLE is not written and a relock
+never falls back.
 
 The steps and their lengths in clk cycles (12.8 ns) are given below. The
 parameters are in rtl/pll_ctrl_pkg.sv.
@@ -174,6 +176,47 @@ clamped.
 A cold start on the tt curves locks 83 us after the start write, as polled
 through STATUS in the logic testbench.
 
+3.1 Relock fall-back
+--------------------
+
+A stored code that no longer reaches 5.0 GHz, after a change of temperature
+or supply larger than the band's control range, leaves the loop railed and
+lock is never declared. The relock therefore counts the short windows from
+its release. When RELOCK_GROUPS (4) groups of four windows have passed
+without lock, 52.6 us after the release, the sequencer runs the band search
+and calibration of a cold start. pwr_en stays high, so the power-up step is
+skipped. The new code and trim are written to TABLE for the band found,
+which may differ from the band of the old entry, and the loop is preset and
+closed as after a cold start. STATUS.fell_back is set from the fall-back
+until the next start or relock, and cal_done is set again by the
+calibration. A calibration that fails ends in standby with cal_fail set, as
+a cold start does.
+
+The first group after a release carries the settling transient and can
+miss. A later group misses only while the loop phase still moves, and the
+cold start of the model bench at ss locks on the third group at its worst
+window phase, so the fourth group is margin. A good relock therefore never
+reaches the bound, and the release itself is not delayed, so relock_time
+measures the same path as before. An auto relock after a loss of lock
+follows the same path.
+
+The logic testbench gives the times in the table below, from the relock
+write to STATUS.locked on the -40 C tt curves over 16 window phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Relock
+     - Path
+     - Time to lock
+   * - From the stored entry
+     - Direct, on the first or second group
+     - 13.7 or 26.9 us
+   * - With the curves 3 % fast
+     - Fall-back to band 13
+     - 135.1 to 148.3 us
+
 4. Counting
 ===========
 
@@ -209,7 +252,12 @@ After lock, the error of every window is added back to back. locked is
 cleared and lol is set when the total reaches two counts, or when one window
 is three or more counts away. The detector then starts again, so lock can be
 declared a second time. With auto_relock set, the sequencer relocks from
-TABLE instead.
+TABLE instead, and falls back as a relock does.
+
+The detector is also cleared at the start of every open-loop window. Four
+band search windows can otherwise sum to exactly twice TARGET and declare
+lock in the middle of a cold start, which was seen at window phase 0.02 on
+the -40 C tt curves.
 
 6. Reference loss
 =================
@@ -292,6 +340,17 @@ prints failures, cases and unknown_outputs.
    * - Loss of lock with auto_relock
      - Locks again, lol kept
      - auto_relock_after_lol
+   * - Relock after a cold start, 16 window phases, with the curves then
+       3 % fast
+     - Falls back and locks, fell_back and cal_done set, the new entry
+       written and used
+     - relock_falls_back_3pct
+   * - Relock after a cold start, 16 window phases, curves unchanged
+     - Locks with no counting state, fell_back clear, TABLE kept
+     - relock_good_entry_no_fall_back
+   * - Loss of lock with auto_relock after the curves fall by 3 %
+     - Falls back and locks, TABLE rewritten
+     - auto_relock_falls_back
    * - Register writes under override
      - Outputs follow BAND, DAC and ICP, TABLE not written, pslverr outside
        the map

@@ -384,3 +384,36 @@ settled with its layout.
      - The README gives the wall time of the named clean-clone run
      - README section 5
      - yes
+
+4. Review of the CI-time landing
+================================
+
+The landing that brought CI within two cores was reviewed by a clean-clone CI
+confined to two cores, by copies of the loop, settling and vco decks, and by
+the model bench at tt. The finding on the control logic is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 23 14 6
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R26
+     - A relock from codes out of reach never recovers
+     - `make model CORNER=tt`: the loop does not settle within 400 reference
+       cycles from the hot-cold preset error (+2.83 %), and the relock and
+       the auto relock preset the same entry again
+     - serious
+     - The relock releases from the stored codes as before. When lock is not
+       declared within four lock groups, the band search and calibration of
+       a cold start run, TABLE is rewritten and STATUS.fell_back is set
+     - logic bench cases relock_falls_back_3pct and
+       relock_good_entry_no_fall_back (16 window phases each) and
+       auto_relock_falls_back, bring-up case relock_falls_back, the model
+       bench's relock path notes, tests/test_calibration.py
+     - yes

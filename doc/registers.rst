@@ -54,6 +54,7 @@ writing 1.
      - W
      - 0
      - Relock from the TABLE entry of the band in use, with no counting
+       unless it falls back
    * -
      -
      - auto_relock
@@ -88,7 +89,7 @@ writing 1.
      - 2
      - RO
      - 0
-     - The last cold start stored its codes
+     - The last cold start or fall-back stored its codes
    * -
      -
      - cal_fail
@@ -103,6 +104,15 @@ writing 1.
      - RO
      - 0
      - The reference stopped. Cleared by start and relock
+   * -
+     -
+     - fell_back
+     - 5
+     - RO
+     - 0
+     - The last relock did not lock from its TABLE entry and ran a band
+       search and calibration, which rewrote TABLE for the band found.
+       Cleared by start and relock
    * -
      -
      - state
@@ -178,6 +188,12 @@ TARGET and WINDOW must be written while no sequence runs, because the clk
 domain takes them through a plain two-flop synchroniser. WINDOW must be 64 or
 more. At the reset values one count is 9.8 MHz of oscillator frequency in a
 long window and 39 MHz in a short one.
+
+A relock that has not declared lock after 16 short windows (52.6 us at the
+reset values) falls back to the band search and calibration of a cold start.
+The band in use and its TABLE entry can then change. fell_back is set when
+the fall-back starts and cal_done when its calibration stores the codes. A
+relock under override never falls back.
 
 start and relock are taken only when enable is set in the same write. A second
 command written within a few clk cycles of the first, before the clk domain has

@@ -443,13 +443,13 @@ module pll_sequencer
                 fell_back      <= 1'b0;
                 relocking      <= !override;
                 relock_windows <= '0;
-                preset       <= 1'b1;
-                cp_en        <= 1'b0;
-                code         <= override ? host_code : entry_code;
-                icp          <= override ? host_icp  : entry_icp;
-                band         <= override ? host_band : band;
-                timer        <= PRESET_CYCLES - CLOSING_CYCLES;
-                state        <= ST_PRESET;
+                preset         <= 1'b1;
+                cp_en          <= 1'b0;
+                code           <= override ? host_code : entry_code;
+                icp            <= override ? host_icp  : entry_icp;
+                band           <= override ? host_band : band;
+                timer          <= PRESET_CYCLES - CLOSING_CYCLES;
+                state          <= ST_PRESET;
               end else begin
                 if (counter_timeout)
                   counter_start <= 1'b1;
