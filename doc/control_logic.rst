@@ -359,7 +359,9 @@ prints failures, cases and unknown_outputs.
      - No output or read-data bit unknown
      - reset_in_every_mode
 
-Every case passes (failures = 0 of 22, unknown_outputs = 0) in
-`make logic`. The planted fault band_search_slip, which keeps the farther of
-the two re-measured bands, fails 12 of the 22 cases in a patched copy, among
-them band_tie_phase_sweep, band_misread_phase_sweep and both cold starts.
+Every case passes (failures = 0 of 25, unknown_outputs = 0) in `signoff sim
+signoff/koupresetpll.toml logic --corner tt` at commit 464bc42, in 106 s on
+one core. The planted fault band_search_slip, which keeps the farther of the
+two re-measured bands, fails 13 of the 25 cases in a patched copy, among them
+band_tie_phase_sweep, band_misread_phase_sweep, both cold starts and
+auto_relock_falls_back.

@@ -172,6 +172,37 @@ waits, the code solution and preset, one reference period, and the later of
 settling and lock, where lock is counted by the rule of section 2 on the
 settling model's oscillator phase.
 
+Each relock case is also followed to lock by the sequence rules of
+model/calibration.py, at each of the 16 window phases. A relock whose lock
+is not declared within RELOCK_GROUPS groups falls back to a cold start at
+the preset condition with pwr_en already high, and its own settling and lock
+follow. The stage prints, for each case, the path (direct or fall-back) at
+its worst window phase with the times to 50 ppm and to lock from the relock
+write. relock_us keeps the worst settling from the stored codes, so the
+fall-back does not enter it. The tt run of commit 2bb819a (`signoff sim
+signoff/koupresetpll.toml model --corner tt`) gives the paths in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Path
+     - To 50 ppm
+     - To lock
+   * - own
+     - Direct
+     - 1.04 us
+     - 26.77 us
+   * - cold_hot
+     - Fall-back to band 7, code 35
+     - 122.23 us
+     - 135.02 us
+   * - hot_cold
+     - Fall-back to band 10, code 38
+     - 122.23 us
+     - 135.00 us
+
 5. Figures
 ==========
 

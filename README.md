@@ -100,7 +100,7 @@ and its devices are silent in transient.
 | power | at most 36 mW at tt | 19.2 mW | tt | extracted core, transistor run of bench loop | met |
 | lock_typical, lock_corners | 1 | 1 | tt, ss, ff | extracted core, transistor and settling runs of bench loop | met |
 | model_agreement | at most 20 % | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | met |
-| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 22, 0 | tt | cocotb and Icarus, bench logic | met |
+| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 25, 0 | tt | cocotb and Icarus, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
 | dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.331 V, 1.165 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
 | divider_ratio_low, divider_ratio_high, bias_start, buf_swing, buf_duty, buf_tail_margin (own) | ratio 32, at most 0.2 us, at least 0.6 V, 48 to 52 %, at least 0 mV | 32, 0.106 us, 0.896 V, 49.9 %, 143 mV | every corner (bias at both temperature ends) | schematic, benches divider, bias and buf | met |
