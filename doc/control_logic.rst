@@ -360,7 +360,7 @@ prints failures, cases and unknown_outputs.
      - reset_in_every_mode
 
 Every case passes (failures = 0 of 25, unknown_outputs = 0) in `signoff sim
-signoff/koupresetpll.toml logic --corner tt` at commit 464bc42, in 106 s on
+signoff/koupresetpll.toml logic --corner tt` at commit f0c3067, in 102 s on
 one core. The planted fault band_search_slip, which keeps the farther of the
 two re-measured bands, fails 13 of the 25 cases in a patched copy, among them
 band_tie_phase_sweep, band_misread_phase_sweep, both cold starts and
