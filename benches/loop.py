@@ -189,14 +189,11 @@ set wr_vecnames
 # alone meets a singular matrix at the varactor's well node at ss and -40 C,
 # and ngspice then falls back on a transient operating point that drops the
 # tank's initial condition, so the oscillation builds only after 2 ns.
-# These decks keep the default sparse solver. With KLU the transistor run at
-# tt lost the varactor model (cosh out of range) at 58 ns with a tail mirror
-# ratio of 38.6.
-TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter")
-
-# The settling run has no varactor, so it takes KLU, which gives the same
-# waveforms as the sparse solver in about 15 % less time.
-SETTLE_CONTROL = TOP_CONTROL.replace("noopiter", "noopiter klu")
+# KLU gives the same waveforms as the sparse solver in about 15 % less time.
+# With the tail mirror ratio of 38.6 it lost the varactor model (cosh out of
+# range) at 58 ns at tt, and the core of ratio 44 runs the whole 40 cycles.
+TOP_CONTROL = CONTROL.replace("noopiter gminsteps=0", "noopiter klu")
+SETTLE_CONTROL = TOP_CONTROL
 
 
 # =============================================================================
