@@ -385,7 +385,9 @@ was seen in the bench or testbench run named in its cause.
        stopped at 58 ns with the varactor model's cosh out of range under
        KLU, and at 16.6 ns with a 2 ps step. The default sparse solver and
        the former core both ran past 60 ns on the same deck.
-     - The whole-deck runs use the default sparse solver.
+     - The whole-deck runs used the default sparse solver until the core
+       of ratio 44, which runs them on KLU at tt, ss and ff (Speed of the
+       loop bench, section 3).
    * - noise stage
      - At ff and -40 C the kit model returned NaN channel noise for the
        pump's fully-on enable switches, and the model bench stopped on the

@@ -147,24 +147,23 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-The transistor run sets the loop's speed. Its 74.4 ns (ten cycles after the
-release, 11.6 reference cycles in all) took 263 s at tt in `make bench
-BLOCK=loop CORNER=tt` on two cores of an otherwise idle 8-core AMD EPYC
-machine, with the settling run on the other core (at e109fba with the
-settling run on KLU), so it costs about 23 CPU seconds a simulated reference
-cycle. In the two-core CI run of f32afa0 on another machine, beside other
-runs, it took 493 s, at most about 42 CPU seconds a cycle. Its 3433
-equations take about 3.5 Newton iterations at each 4 ps step, and loading
-the BSIM4 devices takes three quarters of the time (ngspice's rusage of a
-12 ns copy of the tt deck). Looser tolerances (reltol 2e-3 or vntol 1e-5)
-took no fewer iterations. The settling run beside it took 164 s.
-`make loop CORNER=tt` with 40 cycles took 25.7 minutes on two cores of the
-same machine at e79db74 (its transistor run 1412 s, about 34 CPU seconds a
-cycle, with a model bench on two other cores for part of the time), and the
-loop bench is allowed 80. It prints each stage's start
-and elapsed time in its progress log, whose path it names, and a time-out is
-reported as a time-out. The 10-minute aim for `make loop` is not met
-(signoff/pending, loop_speed).
+The transistor run sets the loop's speed, which is 10.8 CPU seconds a
+simulated reference cycle at tt. That figure comes from `make loop
+CORNER=tt` at b6eadd7, run with an empty build/spice-shared on two cores of
+an 8-core machine whose other cores ran other work on 2026-12-22. Its
+transistor run took 451 CPU s for 41.6 reference cycles, and the whole
+target took 8.8 minutes (527 s), within the 10 minutes aimed at. A run
+just before it took 9.0 minutes, at 11.4 CPU seconds a cycle. The
+transistor run holds 3433 equations on 4 ps steps, which the tank's
+frequency needs. It takes about 3.5 Newton iterations a step, and loading
+the BSIM4 devices takes 70 % of the time. KLU took about 15 % off it.
+Looser tolerances took no fewer iterations, and bypass or a longer step
+moved the held frequency by 100 ppm or more (Speed of the loop bench,
+sections 2 and 3). The machine's speed varies by up to
+a factor of two, and at its slowest, as on 2026-12-21, `make loop` will take
+about 15 minutes. The loop bench is allowed 80 minutes. It prints each
+stage's start and elapsed time in its progress log, whose path it names,
+and a time-out is reported as a time-out.
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -307,8 +306,10 @@ BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
 took 12 s off), within the 5 aimed at. Every row
 keeps its verdict. The cuts below moved no figure beyond the noise stated
 for it, which the known-answer test of each cut in tests/ holds (cut run
-against the full run at one corner). KLU has no such test, and its row
-gives what the CI runs of e109fba and fdc64d7 showed.
+against the full run at one corner). KLU in the settling run and the edge
+runs has no such test, and its row gives what the CI runs of e109fba and
+fdc64d7 showed. KLU in the loop bench's probe and transistor runs is tested
+against the sparse solver at tt, ss and ff.
 
 | Cut | Figures moved, largest over the conditions |
 |---|---|
@@ -318,7 +319,7 @@ gives what the CI runs of e109fba and fdc64d7 showed.
 | core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
 | divider bench. Both drives run in one deck, the release comes after 16.3 oscillator cycles (the model bench's edge runs use the same) and two whole feedback cycles are counted. | none |
 | bias and dac benches. The bias start-up run stops at 300 ns and the DAC wake at 650 ns, also in the model bench's preset stage, and the DAC's sweep and step share one deck. | bias start 0.25 ns, relock at ss 0.25 ns, one unit of the last digit of two bias currents |
-| KLU. The settling run and the model bench's edge runs, which hold no varactor, use KLU in place of the sparse solver. Over the first 250 ns of the tt settling run it moved no fb edge by more than 1e-6 ps and vctrl by less than 1 nV. | the settling run's final frequency error 0.006 ppm and final phase error 0.002 ps at ss (CI runs of e109fba and fdc64d7), nothing else |
+| KLU. The settling run and the model bench's edge runs, which hold no varactor, use KLU in place of the sparse solver. Over the first 250 ns of the tt settling run it moved no fb edge by more than 1e-6 ps and vctrl by less than 1 nV. From b6eadd7 the loop bench's probe and transistor runs use it too, which takes about 15 % off the transistor run. | the settling run's final frequency error 0.006 ppm and final phase error 0.002 ps at ss (CI runs of e109fba and fdc64d7); with the probe and transistor runs on KLU, the held frequency 0.003 ppm, the last phase error 0.003 ps, runs apart 0.004 ps and the model error 0.002 % (ten-cycle loop benches at tt, ss and ff at b6eadd7 against ee82fc9) |
 
 The settling times moved by more, because the old 50 ps steps had set them.
 The step bound's window ended inside the PFD reset pulse, and the steps
