@@ -113,7 +113,11 @@ build/loop_tt cut to 20 ns, with `tran 4p 2e-8 0 5p` or `tran 4p 2e-8 0
 20p`, or with `bypass=1 reltol=1e-4` added to its options line.
 
 KLU left every other printed figure unchanged at every corner, and a
-known-answer test in tests/ holds the eight runs. At ss the two benches took
+known-answer test in tests/ holds the eight runs. The model bench reads its
+release phase from the same probe run, and it printed the same 54 figures at
+tt on both solvers (`signoff sim signoff/koupresetpll.toml model --corner tt
+--out build/model_klu -j 2` with the bench of b6eadd7, and into
+build/model_base with the bench of ee82fc9). At ss the two benches took
 233 s and 157 s back to back, and at ff 198.5 s and 198.3 s, so the time of
 a single run carries the machine's drift.
 
