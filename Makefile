@@ -22,7 +22,7 @@ UNMET     = { if grep -q "had not finished after" $(SIMLOG); then \
                 echo "note: signoff sim exits non-zero while a row of this bench is unmet or not measured yet; signoff/pending lists them" >&2; \
               fi; exit 1; }
 
-.PHONY: all bench loop model plots logic cases crossings test unit signoff pending layout extract bringup datasheet clean check-corner
+.PHONY: all bench loop model plots logic flow cases crossings test unit signoff pending layout extract bringup datasheet clean check-corner
 
 all: test
 
@@ -72,6 +72,9 @@ plots: $(DEPS) check-corner extract
 # -----------------------------------------------------------------------------
 logic: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic -j 1 || $(UNMET)
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow_sim -j $(or $(JOBS),$(shell nproc)) || $(UNMET)
 
 cases: $(DEPS) extract
 	$(PYTHON) benches/logic_cases.py

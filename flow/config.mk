@@ -1,0 +1,53 @@
+# =============================================================================
+# config.mk  ORFS settings of pll_ctrl on sky130hd
+# =============================================================================
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# -----------------------------------------------------------------------------
+# Design
+# -----------------------------------------------------------------------------
+export DESIGN_NAME     = pll_ctrl
+export DESIGN_NICKNAME = pll_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(RTL_DIR)/pll_ctrl_pkg.sv \
+                       $(filter-out %/pll_ctrl_pkg.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+export LOGIC_SDC     = $(FLOW_DIR)/constraint.sdc
+
+# -----------------------------------------------------------------------------
+# Synthesis
+# -----------------------------------------------------------------------------
+export SYNTH_HDL_FRONTEND = slang
+
+# The platform maps every adder onto the slow full-adder cells, and -noabc
+# does not stop it, so the map file is emptied.
+export ADDER_MAP_FILE :=
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# -----------------------------------------------------------------------------
+# Floorplan and placement
+# -----------------------------------------------------------------------------
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+
+# -----------------------------------------------------------------------------
+# Timing repair
+# -----------------------------------------------------------------------------
+export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# -----------------------------------------------------------------------------
+# Routing
+# -----------------------------------------------------------------------------
+export OR_SEED = 7
