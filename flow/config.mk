@@ -51,3 +51,7 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # Routing
 # -----------------------------------------------------------------------------
 export OR_SEED = 7
+
+# Global route has already found the pin access points and kept them up to
+# date through its repairs, so detailed route reuses them.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -no_pin_access -verbose 1

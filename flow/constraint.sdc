@@ -9,11 +9,12 @@ set built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 # Clocks
 # -----------------------------------------------------------------------------
 set clk_period     12.8
-set cnt_clk_period [expr {1000.0 / 47}]
+set cnt_clk_period 21.25
 set pclk_period    20.0
 
-# cnt_clk is held to the fastest open-loop feedback rate, not the 39.0625 MHz
-# it runs at in lock.
+# cnt_clk is held to the fastest open-loop feedback rate (47 MHz), not the
+# 39.0625 MHz it runs at in lock. Its period is rounded down to 21.25 ns so
+# that clk and cnt_clk have a common period for the timer.
 create_clock -name clk     -period $clk_period     [get_ports clk]
 create_clock -name cnt_clk -period $cnt_clk_period [get_ports cnt_clk]
 create_clock -name pclk    -period $pclk_period    [get_ports pclk]
