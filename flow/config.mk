@@ -36,14 +36,17 @@ export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # -----------------------------------------------------------------------------
 # Floorplan and placement
 # -----------------------------------------------------------------------------
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
+
+# One free site each side of every cell eases pin access in detailed route
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # -----------------------------------------------------------------------------
 # Timing repair
 # -----------------------------------------------------------------------------
 export HOLD_SLACK_MARGIN      = 0.1
-export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
@@ -53,5 +56,9 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export OR_SEED = 7
 
 # Global route has already found the pin access points and kept them up to
-# date through its repairs, so detailed route reuses them.
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -no_pin_access -verbose 1
+# date through its repairs, so detailed route reuses them. The stock antenna
+# loop would reroute with the same arguments and fail on the new diodes, so
+# post_route.tcl takes its place.
+export DETAILED_ROUTE_ARGS             = -or_seed $(OR_SEED) -no_pin_access -verbose 1
+export SKIP_ANTENNA_REPAIR_POST_DRT    = 1
+export POST_DETAIL_ROUTE_TCL           = $(FLOW_DIR)/post_route.tcl

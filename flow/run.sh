@@ -25,7 +25,7 @@ fail() {
 # Fresh work area
 rm -rf "$work"
 mkdir -p "$work"
-: > "$log"
+echo "run.sh: $NUM_CORES cores, work area $work" > "$log"
 
 # Synthesis to detailed route
 # The target is the routed database itself, so the fill, final report and
