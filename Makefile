@@ -74,7 +74,7 @@ logic: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic -j 1 || $(UNMET)
 
 flow:
-	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow_sim -j $(or $(JOBS),$(shell nproc)) || $(UNMET)
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow_sim -j 1 || $(UNMET)
 
 cases: $(DEPS) extract
 	$(PYTHON) benches/logic_cases.py

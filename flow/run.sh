@@ -10,7 +10,9 @@ work=$out/orfs
 log=$out/flow.log
 
 export TMPDIR=/tmp
-export NUM_CORES=$(nproc)
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its simulators,
+# so the cores are counted from the affinity alone.
+export NUM_CORES=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export WORK_HOME=$work
 export LOGIC_ROOT=$root
 export RESULTS_DIR=$work/results/sky130hd/pll_ctrl/base
