@@ -15,6 +15,8 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES = $(RTL_DIR)/pll_ctrl_pkg.sv \
                        $(filter-out %/pll_ctrl_pkg.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# SDC_FILE is unset by the time POST_CTS_TCL runs
 export LOGIC_SDC     = $(FLOW_DIR)/constraint.sdc
 
 # -----------------------------------------------------------------------------

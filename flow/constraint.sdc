@@ -8,6 +8,7 @@ set built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 # -----------------------------------------------------------------------------
 # Clocks
 # -----------------------------------------------------------------------------
+# ORFS takes the synthesis target from the first 'set clk_period' line
 set clk_period     12.8
 set cnt_clk_period 21.25
 set pclk_period    20.0
@@ -32,7 +33,6 @@ set_timing_derate -late  1.05
 # -----------------------------------------------------------------------------
 # Drivers and loads
 # -----------------------------------------------------------------------------
-set clock_ports   [get_ports {clk cnt_clk pclk}]
 set bus_inputs    [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set bus_outputs   [get_ports {prdata[*] pready pslverr}]
 set release_ports [get_ports {rst_fb preset cp_en}]
@@ -75,9 +75,9 @@ set_input_delay  {*}$on_pclk -min 0.0                                  [get_port
 set_max_delay 5.0 -to $release_ports
 set_false_path -hold -to $release_ports
 
-# band, code and icp are quasi-static. They change only while the loop is held
-# in reset or preset, many ref cycles before the release, so a bound of one
-# clk period serves and hold is not checked.
+# band, code and icp drive the MIM bank, the preset DAC and the pump trim, and
+# no clock samples them. They are quasi-static, so a bound of one clk period
+# serves and hold is not checked.
 set_max_delay $clk_period -to $code_ports
 set_false_path -hold -to $code_ports
 

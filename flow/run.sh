@@ -11,8 +11,10 @@ log=$out/flow.log
 
 export TMPDIR=/tmp
 # nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its simulators,
-# so the cores are counted from the affinity alone.
+# so the cores are counted from the affinity alone and OpenROAD's OpenMP
+# parts get them all too.
 export NUM_CORES=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+export OMP_NUM_THREADS=$NUM_CORES
 export WORK_HOME=$work
 export LOGIC_ROOT=$root
 export RESULTS_DIR=$work/results/sky130hd/pll_ctrl/base
