@@ -635,3 +635,47 @@ what the cuts showed and the failures met while timing the runs.
        plain Newton failed on every one of the 66 operating points.
      - The operating points are kept, in one deck with the code step, and
        go straight to gmin stepping.
+
+7. Logic flow, driver and the logic in the loop
+===============================================
+
+The failures below were met while pll_ctrl was taken through the OpenROAD
+flow, brought up under the C driver and placed in the loop bench's transistor
+run. Each was seen in the run named in its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - pll_lock
+     - Four band-search windows at window phase 0.02 summed exactly to the
+       lock target, so STATUS.locked rose during the re-measure of a cold
+       start and the driver's cold start reported lock before calibration
+       had run (logic testbench, the 16-phase relock cases).
+     - The lock detector is cleared at the start of every open-loop counting
+       window, so it only sums windows of the closed loop.
+   * - flow
+     - The first routed run of pll_ctrl took 13.7 minutes and 32 CPU
+       minutes on three cores. Pin access ran three times (global route,
+       detailed route, and the stock antenna loop's second detailed route),
+       and the stock loop's reroute failed on its own new diodes (DRT-0218).
+     - Detailed route reuses global route's pin access, the flow's own
+       antenna loop reroutes only where check_antennas finds a violation,
+       and a lower placement density with one site of padding halved the
+       first pass's violations. The bench then took 11.4 minutes and 18.4
+       CPU minutes on two cores.
+   * - flow
+     - Under signoff the flow ran on one thread, because signoff sets
+       OMP_NUM_THREADS to 1 for its simulators and nproc follows it.
+     - flow/run.sh counts the cores from the CPU affinity and sets the
+       OpenMP thread count to match.
+   * - loop bench
+     - The XSPICE digital nodes of d_cosim start at 0 at the operating
+       point, so the first deck with pll_ctrl in it powered pll_top down
+       (pwr_en, preset and rst_fb low) until 0.1 ns (probe run at tt).
+     - The bench top drives each logic output as its change from the preset
+       state, and the deck inverts the lines that start high, so the
+       operating point sees the preset state.
