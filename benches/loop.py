@@ -534,7 +534,7 @@ def model_stage(bench):
     start.update(icp=icp, icp_up=up, icp_dn=down, f_filter=f, z_filter=z, trim_factor=factor, levels=levels)
     g = loop_model.open_loop(f, icp, kvco, N, z)
     h = loop_model.closed_loop(g, N)
-    figures = dict(bw_mhz=loop_model.bandwidth(f, h) / 1e6, pm_deg=loop_model.phase_margin(f, g),
+    figures = dict(bw_mhz=loop_model.bandwidth(f, h, N) / 1e6, pm_deg=loop_model.phase_margin(f, g),
                    crossover_mhz=loop_model.crossover(f, g) / 1e6,
                    kvco_mhz_per_v=kvco / 1e6, icp_ua=icp * 1e6,
                    icp_mismatch_pct=100 * (up - down) / icp, pump_trim=factor,

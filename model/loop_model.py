@@ -8,6 +8,7 @@ import numpy as np
 from scipy import signal
 
 GRID_HZ = np.logspace(1, 11, 4001)
+LOW_GAIN_TOLERANCE = 1e-3   # |H| / N at the grid's first point
 
 
 # =============================================================================
@@ -153,24 +154,34 @@ def phase_margin(f, g):
     return float((math.degrees(phase) + 360.0) % 360.0 - 180.0)
 
 
-def bandwidth(f, h):
-    """-3 dB frequency of |H| against its value at the lowest frequency (Hz)."""
+def _low_frequency_gain(f, magnitude, n, name):
+    # Figures are taken against N, which a type-2 loop reaches at low
+    # frequency. A grid that starts inside the loop's band would read a wider
+    # loop with less peaking, so it is refused.
+    error = magnitude[0] / n - 1
+    if abs(error) > LOW_GAIN_TOLERANCE:
+        raise ValueError(f"{name}: |H| is {magnitude[0]:.6g} at {f[0]:g} Hz, {100 * error:+.3g} % "
+                         f"from N = {n:g}; start the grid lower, where the loop gain is large")
+
+
+def bandwidth(f, h, n):
+    """-3 dB frequency of |H| against N (Hz)."""
     f = _grid(f)
     h = _response("h", f, h)
-    reference = abs(h[0])
-    if reference == 0:
-        raise ValueError("bandwidth: |h| is zero at the lowest frequency")
-    return _falling_through(f, np.abs(h) / reference, 1 / math.sqrt(2), "bandwidth")
+    n = _value("n", n)
+    magnitude = np.abs(h)
+    _low_frequency_gain(f, magnitude, n, "bandwidth")
+    return _falling_through(f, magnitude / n, 1 / math.sqrt(2), "bandwidth")
 
 
-def peaking_db(h):
-    """Peak of |H| above its low-frequency value (dB)."""
-    magnitude = np.abs(np.asarray(h, dtype=complex))
-    if magnitude.ndim != 1 or magnitude.size < 2 or not np.all(np.isfinite(magnitude)):
-        raise ValueError("h: needs a finite 1-D response of at least 2 points")
-    if magnitude[0] == 0:
-        raise ValueError("h: zero at the lowest frequency")
-    return float(20 * math.log10(magnitude.max() / magnitude[0]))
+def peaking_db(f, h, n):
+    """Peak of |H| above N (dB)."""
+    f = _grid(f)
+    h = _response("h", f, h)
+    n = _value("n", n)
+    magnitude = np.abs(h)
+    _low_frequency_gain(f, magnitude, n, "peaking")
+    return float(20 * math.log10(magnitude.max() / n))
 
 
 # =============================================================================
@@ -223,8 +234,8 @@ def phase_step(t, icp, kvco, n, r1, c1, c2, r3, c3, step=1.0):
 def figures(f, g, n):
     """Crossover, bandwidth, phase margin and peaking from G on the grid f."""
     h = closed_loop(g, n)
-    return dict(crossover_hz=crossover(f, g), bw_hz=bandwidth(f, h),
-                pm_deg=phase_margin(f, g), peaking_db=peaking_db(h))
+    return dict(crossover_hz=crossover(f, g), bw_hz=bandwidth(f, h, n),
+                pm_deg=phase_margin(f, g), peaking_db=peaking_db(f, h, n))
 
 
 def loop_figures(icp, kvco, n, r1, c1, c2, r3, c3, f=GRID_HZ):

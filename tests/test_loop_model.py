@@ -17,6 +17,14 @@ SECOND = dict(r1=10e3, c1=100e-12, c2=0.0, r3=0.0, c3=0.0)
 SECOND_ICP, SECOND_KVCO = 100e-6, 48e6
 WZ = 1 / (SECOND["r1"] * SECOND["c1"])
 
+# third-order passive example of PLL Performance, Simulation, and Design
+# (Banerjee, 5th edition): R2 C2 in the zero, C1 shunt, R3 C3 extra pole
+PUBLISHED = dict(r1=2.5835e3, c1=85.5896e-9, c2=6.5817e-9, r3=33.8818e3, c3=0.4660e-9)
+PUBLISHED_ICP, PUBLISHED_KVCO, PUBLISHED_N = 4e-3, 30e6, 23200
+PUBLISHED_CROSSOVER_HZ, PUBLISHED_PM_DEG = 2000.0, 47.1
+CROSSOVER_TOLERANCE = 5e-4      # the book's 2.000 kHz to its last digit
+MARGIN_TOLERANCE_DEG = 0.1
+
 
 # =============================================================================
 # Filter
@@ -102,6 +110,84 @@ def test_zero_far_above_crossover_leaves_little_margin():
 
 
 # =============================================================================
+# Published third-order loop
+# =============================================================================
+def matches_published(figures):
+    crossover = abs(figures["crossover_hz"] / PUBLISHED_CROSSOVER_HZ - 1) <= CROSSOVER_TOLERANCE
+    margin = abs(figures["pm_deg"] - PUBLISHED_PM_DEG) <= MARGIN_TOLERANCE_DEG
+    return crossover and margin
+
+
+def test_published_third_order_loop():
+    figures = loop_model.loop_figures(PUBLISHED_ICP, PUBLISHED_KVCO, PUBLISHED_N, **PUBLISHED)
+    assert figures["crossover_hz"] == pytest.approx(PUBLISHED_CROSSOVER_HZ, rel=CROSSOVER_TOLERANCE)
+    assert figures["pm_deg"] == pytest.approx(PUBLISHED_PM_DEG, abs=MARGIN_TOLERANCE_DEG)
+    assert matches_published(figures)
+
+
+@pytest.mark.parametrize("icp, kvco, parts", [
+    (PUBLISHED_ICP, PUBLISHED_KVCO, dict(PUBLISHED, c1=PUBLISHED["c2"], c2=PUBLISHED["c1"])),
+    (PUBLISHED_ICP, PUBLISHED_KVCO, dict(PUBLISHED, c2=PUBLISHED["c3"], c3=PUBLISHED["c2"])),
+    (PUBLISHED_ICP, PUBLISHED_KVCO, dict(PUBLISHED, r1=PUBLISHED["r3"], r3=PUBLISHED["r1"])),
+    (2 * PUBLISHED_ICP, PUBLISHED_KVCO, PUBLISHED),
+    (PUBLISHED_ICP, 2 * math.pi * PUBLISHED_KVCO, PUBLISHED),
+    (PUBLISHED_ICP, PUBLISHED_KVCO, dict(PUBLISHED, r1=0.5 * PUBLISHED["r1"])),
+], ids=["c1_c2_swapped", "c2_c3_swapped", "r1_r3_swapped", "icp_doubled", "kvco_in_rad", "r1_halved"])
+def test_published_loop_catches_a_slip(icp, kvco, parts):
+    figures = loop_model.loop_figures(icp, kvco, PUBLISHED_N, **parts)
+    assert not matches_published(figures)
+
+
+# =============================================================================
+# Normalised to N
+# =============================================================================
+def slow_published_loop():
+    # The published loop with every capacitor 2000/21 times larger and Kvco as
+    # much smaller, so its crossover falls to 21 Hz and its shape is kept.
+    scale = 2000.0 / 21.0
+    parts = dict(PUBLISHED, c1=PUBLISHED["c1"] * scale, c2=PUBLISHED["c2"] * scale,
+                 c3=PUBLISHED["c3"] * scale)
+    return PUBLISHED_KVCO / scale, parts
+
+
+def test_slow_loop_on_a_low_grid():
+    kvco, parts = slow_published_loop()
+    published = loop_model.loop_figures(PUBLISHED_ICP, PUBLISHED_KVCO, PUBLISHED_N, **PUBLISHED)
+    slow = loop_model.loop_figures(PUBLISHED_ICP, kvco, PUBLISHED_N, **parts,
+                                   f=np.logspace(-2, 4, 3001))
+    assert slow["crossover_hz"] == pytest.approx(21.0, rel=1e-3)
+    assert slow["bw_hz"] == pytest.approx(published["bw_hz"] * 21.0 / 2000.0, rel=1e-3)
+    assert slow["peaking_db"] == pytest.approx(published["peaking_db"], abs=0.01)
+
+
+def test_grid_that_starts_inside_the_loop_fails():
+    # Against the grid's first point, as before, this loop read 30.0 Hz for
+    # 37.8 Hz and 0.34 dB of peaking for 2.78 dB.
+    kvco, parts = slow_published_loop()
+    with pytest.raises(ValueError, match=r"bandwidth: \|H\| is .* at 10 Hz, \+32.4 % from N = 23200"):
+        loop_model.loop_figures(PUBLISHED_ICP, kvco, PUBLISHED_N, **parts)
+
+    f = loop_model.GRID_HZ
+    h = loop_model.closed_loop(loop_model.open_loop(
+        f, PUBLISHED_ICP, kvco, PUBLISHED_N, loop_model.filter_impedance(f, **parts)), PUBLISHED_N)
+    with pytest.raises(ValueError, match="bandwidth: .* start the grid lower"):
+        loop_model.bandwidth(f, h, PUBLISHED_N)
+    with pytest.raises(ValueError, match="peaking: .* start the grid lower"):
+        loop_model.peaking_db(f, h, PUBLISHED_N)
+
+
+def test_low_frequency_gain_within_a_tenth_of_a_percent():
+    f = np.logspace(3, 6, 31)
+    flat = np.full(f.size, 32.0)
+    flat[10:] = 16.0
+    assert f[9] < loop_model.bandwidth(f, flat * 1.0009, 32) < f[10]
+    with pytest.raises(ValueError, match="0.11 % from N"):
+        loop_model.bandwidth(f, flat * 1.0011, 32)
+    with pytest.raises(ValueError, match="-0.11 % from N"):
+        loop_model.peaking_db(f, flat * 0.9989, 32)
+
+
+# =============================================================================
 # First-cut filter
 # =============================================================================
 def test_first_cut_at_150_mhz_per_volt():
@@ -177,7 +263,9 @@ def test_responses_reject_garbled_arrays(f, values, message):
     with pytest.raises(ValueError, match=message):
         loop_model.crossover(f, values)
     with pytest.raises(ValueError, match=message):
-        loop_model.bandwidth(f, values)
+        loop_model.bandwidth(f, values, N)
+    with pytest.raises(ValueError, match=message):
+        loop_model.peaking_db(f, values, N)
 
 
 def test_crossover_must_exist_on_the_grid():
@@ -187,4 +275,4 @@ def test_crossover_must_exist_on_the_grid():
     with pytest.raises(ValueError, match="crossover"):
         loop_model.phase_margin(f, np.full(f.size, 2.0))
     with pytest.raises(ValueError, match="bandwidth"):
-        loop_model.bandwidth(f, np.full(f.size, 32.0))
+        loop_model.bandwidth(f, np.full(f.size, 32.0), N)
