@@ -40,8 +40,10 @@ $(DEPS): requirements.txt
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: CORNER=$(CORNER) is not a corner of this IP; use one of: $(CORNERS)" >&2; exit 2;; esac
-	@case "$(TEMP)" in ""|-40|105|27|-40.0|105.0) ;; \
-	  *) echo "error: TEMP=$(TEMP) is outside the corners this IP is held to; use -40 or 105 (or leave it unset)" >&2; exit 2;; esac
+	@if [ -n "$(TEMP)" ]; then \
+	  echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' \
+	    && awk 'BEGIN { exit !($(TEMP) >= -40 && $(TEMP) <= 105) }' \
+	    || { echo "error: TEMP=$(TEMP) is not a temperature from -40 to 105 C, the range this IP is held to (leave it unset for the corner's own)" >&2; exit 2; }; fi
 
 bench: $(DEPS) check-corner extract
 	@case " $(BENCHES) " in *" $(BLOCK) "*) ;; \
