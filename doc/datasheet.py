@@ -71,6 +71,9 @@ PLOTS = [
 ]
 
 
+LOOP_TITLE = "Loop gain, bandwidth and phase margin"
+
+
 class DatasheetError(Exception):
     pass
 
@@ -236,6 +239,26 @@ def register_table(path):
     return lines[table:end]
 
 
+def loop_section(path):
+    """Body of the loop gain section of the jitter document, as written there."""
+    lines = read_text(path).splitlines()
+    start = next((k for k, line in enumerate(lines[:-1])
+                  if re.fullmatch(rf"\d+\. {re.escape(LOOP_TITLE)}", line) and lines[k + 1].startswith("===")),
+                 None)
+    if start is None:
+        raise DatasheetError(f"{path}: no section '{LOOP_TITLE}'")
+    end = next((k for k in range(start + 2, len(lines) - 1)
+                if re.fullmatch(r"\d+\. .+", lines[k]) and lines[k + 1].startswith("===")), len(lines))
+    body = lines[start + 2:end]
+    while body and not body[0].strip():
+        body.pop(0)
+    while body and not body[-1].strip():
+        body.pop()
+    if not any(line.startswith(".. list-table::") for line in body):
+        raise DatasheetError(f"{path}: section '{LOOP_TITLE}' has no table")
+    return body
+
+
 # =============================================================================
 # Figures
 # =============================================================================
@@ -356,6 +379,7 @@ def build(run, run_name, pending_path=ROOT / "signoff" / "pending"):
     entries = characteristics(run)
     pending = read_pending(pending_path)
     registers = register_table(ROOT / "doc" / "registers.rst")
+    loop = loop_section(ROOT / "doc" / "jitter.rst")
     for name, _, _ in PLOTS:
         if not (ROOT / "doc" / "plots" / name).is_file():
             raise DatasheetError(f"doc/plots/{name}: no such plot")
@@ -404,9 +428,11 @@ def build(run, run_name, pending_path=ROOT / "signoff" / "pending"):
                       [(entry["name"], entry["least"], entry["typical"], entry["greatest"], entry["limit"],
                         entry["unit"], entry["status"], entry["source"]) for entry in entries],
                       widths=(18, 8, 10, 8, 14, 6, 14, 14))
+    out += heading(f"5.1 {LOOP_TITLE}", "-")
+    out += loop + [""]
     unmet = [entry for entry in entries if not met(entry)]
     if unmet:
-        out += heading("5.1 Unmet rows", "-")
+        out += heading("5.2 Unmet rows", "-")
         out += wrap("The rows below are not met in this run. Each is listed with its worst figure and "
                     "the reason recorded for it in the sign-off's list of open items.")
         out += list_table(("Row", "Figure", "Reason"),

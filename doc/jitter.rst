@@ -120,7 +120,92 @@ Each loop source is taken from a .noise run of its block at lock:
   independent, so their variances add, and the PFD sees a white phase noise
   of one-sided density 2 (2 pi f_ref sigma_t)^2 / f_ref.
 
-3. Loop shaping and integration
+3. Loop gain, bandwidth and phase margin
+========================================
+
+The open-loop gain of the loop is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco} Z(s)}{N s}
+
+with the pump current I_cp in A (the mean of the up and dn currents at the
+lock voltage), the oscillator gain K_vco in Hz/V, the filter transimpedance
+Z(s) from the pump current into cp to vctrl in ohm, N = 32 and
+s = j 2 pi f in rad/s, so G has no unit. The factor 2 pi enters twice and
+cancels. The phase detector and pump give I_cp / (2 pi) in A/rad, and the
+oscillator gives 2 pi K_vco / s in rad/(V s). Where K_vco is taken in
+rad/(s V), the gain becomes I_cp K_vco Z(s) / (2 pi N s).
+
+The closed-loop phase transfer from the reference phase to the output phase
+is H = N G / (1 + G). The loop is of type 2, so :math:`|H|` tends to N at
+low frequency. The loop figures are defined in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Definition
+   * - loop_bandwidth (bw_mhz)
+     - Frequency at which :math:`|H|` falls through N / sqrt(2), the -3 dB
+       frequency of the closed-loop phase transfer
+   * - crossover_mhz
+     - Frequency at which :math:`|G|` falls through 1, the open-loop
+       unity-gain frequency
+   * - phase_margin (pm_deg)
+     - 180 deg plus the phase of G at the crossover
+   * - Peaking
+     - Largest :math:`|H|` over N, in dB
+
+Both closed-loop figures are taken against N. The model refuses a frequency
+grid whose first point gives a :math:`|H|` more than 0.1 % from N, because a
+grid that starts inside the loop's band reads a wider loop with less peaking.
+
+The model bench measures Z(s) with an .ac run of the filter, the pump and
+the oscillator's varactor load at the lock voltage, from 10 kHz to 1 GHz.
+The filter of circuits/lpf.spice is a third-order passive filter. Its parts
+carry the names below, beside the names that vendors' loop filter notes
+commonly use (as in *PLL Performance, Simulation, and Design*, Banerjee,
+5th edition).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 36 20
+
+   * - Project
+     - Between
+     - Common name
+     - Role
+     - Value
+   * - r1
+     - cp and int
+     - R2
+     - Resistor of the zero
+     - 14 k
+   * - c1
+     - int and vss
+     - C2
+     - Capacitor of the zero, driven by the preset DAC
+     - 20 pF
+   * - c2
+     - cp and vss
+     - C1
+     - Shunt capacitor at the pump output
+     - 0.3 pF
+   * - r3
+     - cp and vctrl
+     - R3
+     - Resistor of the extra pole
+     - 3 k
+   * - c3
+     - vctrl and vss
+     - C3
+     - Capacitor of the extra pole, the varactor wells and the core's MIM
+       (not drawn in lpf)
+     - about 0.8 pF
+
+4. Loop shaping and integration
 ===============================
 
 The loop gain G comes from the oscillator gain, the pump current and the
@@ -140,7 +225,7 @@ both sidebands, as power laws between grid points:
 with f0 = 5 GHz. The jitter of each source follows from its own L(f), and
 the shares are those of the variance.
 
-4. Results
+5. Results
 ==========
 
 The table below gives the figures of the model bench on the extracted
@@ -215,7 +300,7 @@ flicker hardly reaches them. A first gate reference through resistors had
 raised the estimate at tt to 6.63 ps (doc/failures.rst). The jitter row,
 held at ss, is met at 1.03 ps, inside the stretch of 1.1 ps.
 
-5. Limits of the estimate
+6. Limits of the estimate
 =========================
 
 The estimate rests on a linear, quasi-static picture of each block. Every

@@ -67,7 +67,7 @@ def test_least_typical_greatest_in_their_columns(run):
 
 
 def test_unmet_rows_carry_figure_and_reason(run):
-    rows = table_rows(build(run), "5.1 Unmet rows")
+    rows = table_rows(build(run), "5.2 Unmet rows")
     assert rows["osc_pushing"] == ["1.67 at ss temp=105", "tail current rises with the supply"]
     assert rows["logic_setup_slack"] == ["not measured", "the flow is not built yet"]
     assert rows["jitter_stretch"] == ["1.2 ps at ss", "stretch goal, which gates nothing"]
@@ -80,6 +80,16 @@ def test_register_table_is_read_from_the_register_map(run):
     table = text[text.index("6. Register map"):text.index("7. Plots")]
     start = table.index(".. list-table::")
     assert table[start:].strip() in registers
+
+
+def test_loop_definitions_are_read_from_the_jitter_document(run):
+    text = build(run)
+    section = text[text.index("5.1 Loop gain, bandwidth and phase margin"):text.index("5.2 Unmet rows")]
+    assert "-3 dB frequency" in section and "G(s) = " in section
+    assert "180 deg plus the phase of G at the crossover" in section
+    filter_names = table_rows(section, "commonly use")
+    assert filter_names["r1"][:2] == ["cp and int", "R2"]
+    assert filter_names["c2"][:2] == ["cp and vss", "C1"]
 
 
 # =============================================================================
@@ -127,3 +137,11 @@ def test_make_needs_a_run_name():
     result = subprocess.run(["make", "-s", "datasheet", "RUN_NAME="], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "make datasheet needs RUN_NAME" in result.stderr
+
+
+def test_jitter_document_without_the_loop_section_fails(tmp_path):
+    document = tmp_path / "jitter.rst"
+    text = (ROOT / "doc" / "jitter.rst").read_text()
+    document.write_text(text.replace("Loop gain, bandwidth and phase margin", "Loop gain"))
+    with pytest.raises(datasheet.DatasheetError, match="no section 'Loop gain, bandwidth and phase margin'"):
+        datasheet.loop_section(document)
