@@ -389,8 +389,10 @@ settled with its layout.
 ================================
 
 The landing that brought CI within two cores was reviewed by a clean-clone CI
-confined to two cores, by copies of the loop, settling and vco decks, and by
-the model bench at tt. The finding on the control logic is listed below.
+confined to two cores, by copies of the loop, settling and vco decks, by
+the model bench at tt, and by feeding published loop designs into the
+model's own functions. Its findings keep the numbers of that review, and
+each is listed below once its repair is in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -403,6 +405,24 @@ the model bench at tt. The finding on the control logic is listed below.
      - Fix
      - Covered by
      - Exists
+   * - R25
+     - Loop bandwidth not defined in the documents
+     - loop_bandwidth is the closed-loop -3 dB frequency, 1.49 to 1.63
+       times the crossover here (about 1.70 MHz of crossover at ss for
+       2.54 MHz), and no document said so. bandwidth() and peaking_db()
+       normalised to the first grid point, so a 21 Hz loop on a grid from
+       10 Hz read 30.2 Hz for 36.0 Hz and 0.22 dB of peaking for 2.28 dB
+     - minor
+     - Open-loop gain with its units, loop bandwidth, phase margin and the
+       filter's common part names defined in the jitter document, section
+       3, which the datasheet reads, and in the README. The model bench
+       prints crossover_mhz at every corner. Bandwidth and peaking are taken
+       against N, and a grid that starts more than 0.1 % off N is refused
+     - tests/test_loop_model.py (the third-order passive example of *PLL
+       Performance, Simulation, and Design*, Banerjee, 5th edition, within
+       0.05 % of crossover and 0.1 deg of margin, six slips it must catch,
+       and a 21 Hz loop on a grid from 10 Hz), tests/test_datasheet.py
+     - yes
    * - R26
      - A relock from codes out of reach never recovers
      - `make model CORNER=tt`: the loop does not settle within 400 reference
