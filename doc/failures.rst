@@ -598,6 +598,16 @@ what the cuts showed and the failures met while timing the runs.
        ss settles at 0.953 us, tt at 0.659 us and ff at 0.806 us with no late
        drift (scratch copies of the d26dd91 decks).
    * - settling run
+     - The behavioural oscillator's phase integrator (1 nF) had a 1 Gohm
+       leak for its operating point. By 4 us the phase reaches about 700 V
+       and the leak draws 4 ppm of the integrated frequency, so at the end of
+       a full-length run at tt the frequency node read 3.79 ppm high while
+       the fb edges held the reference.
+     - The leak is 1e13 ohm. With vctrl held and the frequency node at
+       5 GHz, the phase ran 4.04 ppm slow at 4 us before and 0.0004 ppm
+       after. The full-length run at tt ends at -0.15 ppm, within the 20-cycle
+       window's resolution, and still settles in 0.653 us (0.659 us before).
+   * - settling run
      - The load divider's CML stage had both clock inputs tied to one held
        voltage, which leaves its latches balanced between states.
      - Its inputs are held 0.3 V either side of the tank's common mode.
