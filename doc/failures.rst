@@ -601,12 +601,14 @@ what the cuts showed and the failures met while timing the runs.
      - The behavioural oscillator's phase integrator (1 nF) had a 1 Gohm
        leak for its operating point. By 4 us the phase reaches about 700 V
        and the leak draws 4 ppm of the integrated frequency, so at the end of
-       a full-length run at tt the frequency node read 3.79 ppm high while
-       the fb edges held the reference.
-     - The leak is 1e13 ohm. With vctrl held and the frequency node at
-       5 GHz, the phase ran 4.04 ppm slow at 4 us before and 0.0004 ppm
-       after. The full-length run at tt ends at -0.15 ppm, within the 20-cycle
-       window's resolution, and still settles in 0.653 us (0.659 us before).
+       a full-length settling run the frequency node reads about 4 ppm high
+       while the fb edges hold the reference.
+     - The leak is 1e13 ohm. In a deck of osc_divider alone with vctrl held
+       and the frequency node at 5 GHz, the phase ran 4.04 ppm slow at 4 us
+       before and 0.0004 ppm after. The tt settling deck of 24105c9, run to
+       4 us with each leak, ends at -0.15 ppm (3.79 ppm before), within the
+       resolution of its 20-cycle window, and settles in 0.653 us (0.659 us
+       before).
    * - settling run
      - The load divider's CML stage had both clock inputs tied to one held
        voltage, which leaves its latches balanced between states.
