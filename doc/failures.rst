@@ -605,7 +605,7 @@ what the cuts showed and the failures met while timing the runs.
        while the fb edges hold the reference.
      - The leak is 1e13 ohm. In a deck of osc_divider alone with vctrl held
        and the frequency node at 5 GHz, the phase ran 4.04 ppm slow at 4 us
-       before and 0.0004 ppm after. The tt settling deck of 24105c9, run to
+       before and 0.0004 ppm after. The tt settling deck of a262c98, run to
        4 us with each leak, ends at -0.15 ppm (3.79 ppm before), within the
        resolution of its 20-cycle window, and settles in 0.653 us (0.659 us
        before).
