@@ -300,6 +300,32 @@ flicker hardly reaches them. A first gate reference through resistors had
 raised the estimate at tt to 6.63 ps (doc/failures.rst). The jitter row,
 held at ss, is met at 1.03 ps, inside the stretch of 1.1 ps.
 
+The loop figures defined in section 3 are given below for each corner,
+from ``signoff sim signoff/koupresetpll.toml model --corner C -j 1`` at
+b954616 (run folders build/model_final_tt, build/model_final_ss and
+build/model_final_ff). The bandwidth lies 1.53 to 1.56 times above the
+crossover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss (1.71 V, 105 C)
+     - tt (1.80 V, 27 C)
+     - ff (1.89 V, -40 C)
+   * - crossover_mhz
+     - 1.659
+     - 2.223
+     - 2.281
+   * - bw_mhz
+     - 2.542
+     - 3.475
+     - 3.547
+   * - pm_deg
+     - 61.6
+     - 59.9
+     - 57.8
+
 6. Limits of the estimate
 =========================
 

@@ -105,6 +105,28 @@ and its devices are silent in transient.
 | dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.331 V, 1.165 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
 | divider_ratio_low, divider_ratio_high, bias_start, buf_swing, buf_duty, buf_tail_margin (own) | ratio 32, at most 0.2 us, at least 0.6 V, 48 to 52 %, at least 0 mV | 32, 0.106 us, 0.896 V, 49.9 %, 143 mV | every corner (bias at both temperature ends) | schematic, benches divider, bias and buf | met |
 
+loop_bandwidth is the -3 dB frequency of the closed-loop phase transfer
+H = N G / (1 + G), taken against N, which H reaches at low frequency. The
+open-loop gain is G = Icp Kvco Z(s) / (N s), with Icp in A, Kvco in Hz/V,
+the filter transimpedance Z from the pump current into cp to vctrl in ohm
+and s = j 2 pi f. The 2 pi in the detector's gain (Icp / 2 pi in A/rad)
+cancels the one in the oscillator's (2 pi Kvco / s). phase_margin is 180 deg
+plus the phase of G at the crossover, where |G| falls through 1. The model
+bench prints the crossover as crossover_mhz beside bw_mhz, and at tt it read
+2.223 MHz for a loop_bandwidth of 3.475 MHz (`signoff sim
+signoff/koupresetpll.toml model --corner tt` at b954616). The integrated
+jitter document (doc/jitter.rst) gives the same definitions with the rules
+of the model in section 3 and the figures of every corner in section 5. The
+filter's parts map to the names of vendors' loop filter notes as below.
+
+| circuits/lpf.spice | Between | Common name | Role |
+|---|---|---|---|
+| r1 | cp and int | R2 | resistor of the zero |
+| c1 | int and vss | C2 | capacitor of the zero, driven by the preset DAC |
+| c2 | cp and vss | C1 | shunt capacitor |
+| r3 | cp and vctrl | R3 | resistor of the extra pole |
+| c3 | vctrl and vss | C3 | capacitor of the extra pole, the varactor wells and the core's MIM (not drawn in lpf) |
+
 The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
@@ -171,7 +193,7 @@ corner.
 
 | Target | What it runs |
 |---|---|
-| `make bench BLOCK=vco CORNER=ss TEMP=-40` | one bench (vco, pfdcp, model, loop, divider, bias, dac, buf) at one corner |
+| `make bench BLOCK=vco CORNER=ss TEMP=-40` | one bench (vco, pfdcp, model, loop, divider, bias, dac, buf) at one corner, at any TEMP from -40 to 105 C |
 | `make model CORNER=ss` | the block measurements, the loop figures, preset, relock, cold start and jitter, and doc/plots/phase_noise_ss.png |
 | `make loop CORNER=tt STANDINS=vco_core,cml_div2` | the loop with the named leaves swapped for their behavioural stand-ins in benches/behavioural |
 | `make logic` | the cocotb testbench of pll_ctrl under Icarus, with the reset test |
