@@ -85,8 +85,9 @@ def test_register_table_is_read_from_the_register_map(run):
 def test_loop_definitions_are_read_from_the_jitter_document(run):
     text = build(run)
     section = text[text.index("5.1 Loop gain, bandwidth and phase margin"):text.index("5.2 Unmet rows")]
-    assert "-3 dB frequency" in section and "G(s) = " in section
-    assert "180 deg plus the phase of G at the crossover" in section
+    words = " ".join(section.split())
+    assert "the -3 dB frequency of the closed-loop phase transfer" in words and "G(s) = " in words
+    assert "180 deg plus the phase of G at the crossover" in words
     filter_names = table_rows(section, "commonly use")
     assert filter_names["r1"][:2] == ["cp and int", "R2"]
     assert filter_names["c2"][:2] == ["cp and vss", "C1"]
