@@ -599,16 +599,18 @@ what the cuts showed and the failures met while timing the runs.
        drift (scratch copies of the d26dd91 decks).
    * - settling run
      - The behavioural oscillator's phase integrator (1 nF) had a 1 Gohm
-       leak for its operating point. By 4 us the phase reaches about 700 V
+       leak for its operating point. By 4 us the phase reaches about 625 V
        and the leak draws 4 ppm of the integrated frequency, so at the end of
        a full-length settling run the frequency node reads about 4 ppm high
        while the fb edges hold the reference.
      - The leak is 1e13 ohm. In a deck of osc_divider alone with vctrl held
        and the frequency node at 5 GHz, the phase ran 4.04 ppm slow at 4 us
-       before and 0.0004 ppm after. The tt settling deck of a262c98, run to
+       before and 0.0004 ppm after, and tests/test_osc_divider.py holds that
+       deck within 0.1 ppm. The tt settling deck of a262c98, run to
        4 us with each leak, ends at -0.15 ppm (3.79 ppm before), within the
        resolution of its 20-cycle window, and settles in 0.653 us (0.659 us
-       before).
+       before). The tt settling deck of b954616 with the new leak settles in
+       0.659 us and also ends at -0.15 ppm.
    * - settling run
      - The load divider's CML stage had both clock inputs tied to one held
        voltage, which leaves its latches balanced between states.

@@ -20,7 +20,7 @@ vf   freq 0 5.0
 vdd  vdd  0 1.8
 vrst rst  0 0
 cphase phase 0 1n
-rphase phase 0 1g
+rphase phase 0 1e13
 bphase 0 phase i = u(time - 1e-15)*1n*1e9/32*v(freq)
 bfb    fbraw 0 v = 0.9*(1 + tanh(30*sin(6.283185307*v(phase))))
 rfb    fbraw fb 100

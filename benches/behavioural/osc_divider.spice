@@ -13,9 +13,9 @@
 cvar   vctrl vss {cvar}
 
 * Phase (feedback cycles)
-* rphase only gives the operating point a DC path. It must stay near 1e13,
-* because the phase reaches about 700 V by 4 us and 1g drew 4 ppm of the
-* integrated frequency there.
+* rphase only gives the operating point a DC path. Keep it near 1e13,
+* because the phase reaches about 625 V by 4 us, where 1g drew 4 ppm of the
+* integrated frequency.
 cphase phase vss 1n
 rphase phase vss 1e13
 bphase vss phase i = u(time - 1e-15)*1n*1e9/32*v(freq)*(0.5 - 0.5*tanh(20*(v(rst) - 0.5*v(vdd))))
