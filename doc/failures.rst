@@ -600,6 +600,20 @@ what the cuts showed and the failures met while timing the runs.
        ss settles at 0.953 us, tt at 0.659 us and ff at 0.806 us with no late
        drift (scratch copies of the d26dd91 decks).
    * - settling run
+     - The behavioural oscillator's phase integrator (1 nF) had a 1 Gohm
+       leak for its operating point. By 4 us the phase reaches about 625 V
+       and the leak draws 4 ppm of the integrated frequency, so at the end of
+       a full-length settling run the frequency node reads about 4 ppm high
+       while the fb edges hold the reference.
+     - The leak is 1e13 ohm. In a deck of osc_divider alone with vctrl held
+       and the frequency node at 5 GHz, the phase ran 4.04 ppm slow at 4 us
+       before and 0.0004 ppm after, and tests/test_osc_divider.py holds that
+       deck within 0.1 ppm. The tt settling deck of a262c98, run to
+       4 us with each leak, ends at -0.15 ppm (3.79 ppm before), within the
+       resolution of its 20-cycle window, and settles in 0.653 us (0.659 us
+       before). The tt settling deck of b954616 with the new leak settles in
+       0.659 us and also ends at -0.15 ppm.
+   * - settling run
      - The load divider's CML stage had both clock inputs tied to one held
        voltage, which leaves its latches balanced between states.
      - Its inputs are held 0.3 V either side of the tank's common mode.
