@@ -74,7 +74,7 @@ line for line. They are those of the CI runs of f32afa0,
 e109fba and fdc64d7 but the jitter, which moved in its fourth digit when the
 edge runs took the divider chain as drawn (doc/failures.rst). Every row keeps the verdict it had in the CI runs of fe6d1c4 and
 d26dd91, and the figures that the cuts for CI time moved are listed in
-section 5. Every bench of the PLL simulates the drawn
+section 6. Every bench of the PLL simulates the drawn
 oscillator core as extracted from its layout (capacitance only, parallel
 fingers merged, doc/layout.rst), and every other block from its schematic
 (transistors with junction areas and estimated wire loads). A row marked
@@ -158,7 +158,7 @@ grow to 1 ns between, and the run ends once the loop is quiet. With a 50 ps
 largest step and a shorter hold, the steps chosen in the reset pulse had set
 the settling times (0.88, 1.39 and 0.79 us in the CI run of d26dd91,
 doc/failures.rst), and at tt the settling time still carries about 0.13 us
-of step noise (section 5).
+of step noise (section 6).
 
 ## 3. Use
 
@@ -169,23 +169,26 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-The transistor run sets the loop's speed, which is 10.8 CPU seconds a
-simulated reference cycle at tt. That figure comes from `make loop
-CORNER=tt` at b6eadd7, run with an empty build/spice-shared on two cores of
-an 8-core machine whose other cores ran other work on 2026-12-22. Its
-transistor run took 451 CPU s for 41.6 reference cycles, and the whole
-target took 8.8 minutes (527 s), within the 10 minutes aimed at. A run
-just before it took 9.0 minutes, at 11.4 CPU seconds a cycle. The
-transistor run holds 3433 equations on 4 ps steps, which the tank's
-frequency needs. It takes about 3.5 Newton iterations a step, and loading
-the BSIM4 devices takes 70 % of the time. KLU took about 15 % off it.
-Looser tolerances took no fewer iterations, and bypass or a longer step
-moved the held frequency by 100 ppm or more (Speed of the loop bench,
-sections 2 and 3). The machine's speed varies by up to
-a factor of two, and at its slowest, as on 2026-12-21, `make loop` will take
-about 15 minutes. The loop bench is allowed 80 minutes. It prints each
-stage's start and elapsed time in its progress log, whose path it names,
-and a time-out is reported as a time-out.
+The transistor run sets the loop's speed, which is 10.3 CPU seconds a simulated
+reference cycle at tt with pll_ctrl in the run. That figure comes from `make
+loop CORNER=tt` at 23a1442 on two cores of an 8-core machine whose other
+cores ran other work on 2026-12-22, where the 40-cycle transistor run (41.6
+reference cycles) ran 428 s on a core of its own, within the target's 443 s (7.4 minutes). Its
+model stage and probe run were taken from an earlier run of the same decks,
+and they take about 55 s more when run afresh, so the whole target takes
+about 8.3 minutes, within the 10 minutes aimed at. Without the logic the
+same run took 10.8 CPU seconds a cycle with KLU at
+b6eadd7 (Speed of the loop bench). The transistor run holds 3613 equations
+on 4 ps steps, which the tank's frequency needs. It takes about 3.5 Newton
+iterations a step, and loading the BSIM4 devices takes 70 % of the time.
+KLU took about 15 % off it and d_cosim with Icarus adds about 15 % (20.5
+CPU s on the ten-cycle run at tt). Looser tolerances took no fewer
+iterations, and bypass or a longer step moved the held frequency by 100 ppm
+or more (Speed of the loop bench, sections 2 and 3). The machine's speed
+varies by up to a factor of two, and at its slowest, as on 2026-12-21, `make
+loop` will take about 15 minutes. The loop bench is allowed 80 minutes. It
+prints each stage's start and elapsed time in its progress log, whose path
+it names, and a time-out is reported as a time-out.
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -196,6 +199,8 @@ corner.
 | `make model CORNER=ss` | the block measurements, the loop figures, preset, relock, cold start and jitter, and doc/plots/phase_noise_ss.png |
 | `make loop CORNER=tt STANDINS=vco_core,cml_div2` | the loop with the named leaves swapped for their behavioural stand-ins in benches/behavioural |
 | `make logic` | the cocotb testbench of pll_ctrl under Icarus, with the reset test |
+| `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd to detailed routing, timed at the slow and fast corners (section 4) |
+| `make bringup` | the C driver built as a shared library and run under cocotb and Icarus against pll_ctrl and the oscillator model (section 4) |
 | `make cases` | rewrites the oscillator curves and DAC levels in tests/cases from a tt run of the vco and dac benches |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside CI) |
 | `make plots CORNER=tt` | the oscillator band plots in doc/plots |
@@ -203,8 +208,6 @@ corner.
 | `make layout` | draws the oscillator core in Magic (layout/vco_core.tcl) into build/layout, checks its taps and redraws doc/plots/vco_core_layout.png |
 | `make extract` | `make layout`, then signoff's extraction of the core and its netlist with parallel fingers merged (build/layout/vco_core_merged.spice), which every bench of the PLL simulates |
 | `make datasheet RUN_NAME="CI run of 1a2b3c4 on 2026-12-22"` | doc/datasheet.rst from the sign-off run in RUN (build/signoff unless given), named as RUN_NAME says |
-
-`make bringup` is not built yet and exits with an error that says so.
 
 doc/datasheet.rst is generated by doc/datasheet.py and is committed with it.
 It takes the design text, block diagram and pin table from section 1 of this
@@ -223,12 +226,12 @@ runs).
 ![Oscillator bands at tt and -40 C](doc/plots/vco_tuning_tt_-40C.png)
 ![Oscillator bands at tt and 105 C](doc/plots/vco_tuning_tt_105C.png)
 
-The lock transient below comes from benches/loop.py at tt with the sign-off
-length of ten transistor cycles (`LOOP_PLOT=doc/plots/lock_transient_tt.png
-signoff sim signoff/koupresetpll.toml loop --corner tt`, run build/plot_loop_tt
-at commit 4efe56a), with the transistor run and the settling run on one time
-axis. `make loop CORNER=tt` draws the same plot from 40 transistor cycles; it
-was not run for this one.
+The lock transient below comes from `make loop CORNER=tt` at 23a1442, with
+the 40 cycles of the transistor run and the settling run on one time axis.
+Note that the transistor run's vctrl rises above the settling run's after
+the first swing, because at the same vctrl the transistor oscillator runs
+several hundred ppm below the settling run's stand-in (the design review of
+the CI-time landing, finding R22).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -248,7 +251,89 @@ checks, the extracted parasitics and the re-centring on them.
 
 ![Oscillator core layout](doc/plots/vco_core_layout.png)
 
-## 4. Sign-off
+## 4. Control logic, driver and flow
+
+pll_ctrl is synthesisable SystemVerilog in rtl/, with its rules in the
+control logic document (doc/control_logic.rst) and its registers in the
+register map (doc/registers.rst). The logic bench (`make logic`, bench logic)
+runs 25 self-checking cases under cocotb and Icarus around the oscillator
+model, with the count cases over 16 window phases and a reset test that fails
+on any unknown output. A relock releases from the stored codes. Where lock is
+not declared within four lock groups after the release, the logic runs the
+band search and calibration of a cold start, rewrites the table entry and
+sets STATUS.fell_back.
+
+The host driver is plain C11 in driver/. It reaches the registers only through
+two accessors in `struct pll_handle`, a 32-bit read and a 32-bit write at a
+byte address, each passed a context pointer. Addresses, field bits, states
+and poll bounds are defined once in driver/pll_driver.h, and a unit test
+checks them against the register block's RTL. The calls are listed below.
+
+| Call | Action |
+|---|---|
+| `pll_cold_start(pll)` | Puts the loop in standby, writes start and waits for lock |
+| `pll_relock(pll, band, &fell_back)` | Relocks from TABLE[band] and tells whether the logic fell back to a band search |
+| `pll_read_status(pll, &status)` | Reads locked, lol, cal_done, cal_fail, ref_dead, fell_back and state |
+| `pll_table_save(pll, table)` | Reads the 16 TABLE entries into the caller's array |
+| `pll_table_restore(pll, table)` | Checks all 16 entries, then writes them |
+
+Every call returns one of the codes below.
+
+| Code | Value | Meaning |
+|---|---|---|
+| PLL_OK | 0 | Done |
+| PLL_ERR_ARG | -1 | Null handle, accessor or array, a band of 16 or more, or a table entry with bits outside valid, icp and code; the bus is not touched |
+| PLL_ERR_TIMEOUT | -2 | A poll bound ran out |
+| PLL_ERR_REF_DEAD | -3 | STATUS.ref_dead was seen |
+| PLL_ERR_CAL_FAIL | -4 | The logic set cal_fail, or TABLE[band] is not valid for a relock |
+
+Every wait is bounded by a number of STATUS reads, never by time: 64 reads to
+reach idle, 64 for the command to be taken, 16384 for a cold start and 24576
+for a relock, which covers a relock that falls back to a cold start.
+`make bringup` builds the driver with `-std=c11 -Wall -Wextra -Werror -O2` as
+build/driver/libpll_driver.so and runs it under cocotb with Icarus on
+pll_ctrl. The driver is loaded with ctypes, each driver call runs in a cocotb
+bridge thread, and each accessor resumes into the simulator for one APB
+transfer. The oscillator model and clocks of the logic testbench close the
+loop. The run prints a line a case and a closing line `N passed, N failed`,
+and it fails on a failed case unless that case is listed on signoff/pending
+as `bringup:CASE`. Its cases are cold_start (ends locked with the code and
+trim stored), relock_from_stored_codes, relock_after_table_restore,
+relock_falls_back (curves 3 % off the stored entry), reference_dead_in_cold_start
+(the driver returns PLL_ERR_REF_DEAD and all 16 entries are untouched),
+calibration_failure, lock_timeout and bad_arguments. All eight passed in 35 s
+at 2bb819a.
+
+The loop bench's transistor run takes its controls from pll_ctrl itself, run
+in Icarus inside ngspice through d_cosim under a bench top
+(benches/loop_logic.sv). For the first 0.8 ns a fast bench pclk clocks every
+domain of the logic, and the top resets pll_ctrl, writes TABLE for the run's
+band with its code and trim, and relocks from it as after a standby, so the
+logic sits in its last preset cycle. pll_top's own clk (ref/2 from its
+tspc_div2) and cnt_clk then take over. The logic's outputs reach pll_top
+through dac_bridge and kit buffers on the bench supply, buf_4 for rst_fb,
+preset and cp_en and buf_1 for the static codes. The bench fails unless each
+of rst_fb, preset and cp_en changes once, within 1 ns of one clk edge, and
+rst_fb_r falls on the next reference edge. The settling run keeps PWL
+controls, switched at the time read from the probe run.
+
+`make flow` runs the bench flow (flow/run.sh). It takes pll_ctrl through the
+stock OpenROAD-flow-scripts flow for sky130hd up to detailed routing and then
+times the routed block in OpenROAD with OpenRCX parasitics. Both library
+corners are repaired and timed in one run (ss at 100 C and 1.60 V, ff at
+-40 C and 1.95 V) with a 5 % early and late derate. clk is timed at
+78.125 MHz, cnt_clk at 21.25 ns (just above its 47 MHz open-loop maximum) and
+pclk at 50 MHz. The two-flop synchronisers, the handshake data and the reset
+synchronisers are bounded to 12.8 ns without clock latency and have no hold
+check. rst_fb, preset and cp_en are retimed on ref by kit flip-flops in
+pll_top and are held to 5.0 ns from the clk edge, and the quasi-static band,
+code and icp to 12.8 ns. Nothing the flow builds is committed, and its
+`make lvs` is not used. In `signoff sim signoff/koupresetpll.toml flow` at
+23a1442 on two cores the worst setup slack was 0.487 ns and the worst hold
+slack 0.102 ns, and detailed routing ended with no violation, in 11.0 minutes
+and 19.1 CPU minutes. The bench is allowed 35 minutes.
+
+## 5. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). signoff/koupresetpll.toml includes the locked limits in
@@ -263,7 +348,7 @@ every failing item on signoff/pending, which is the one list of what is not
 met or not built yet, with a reason each. crossings/crossings.toml holds the
 corner crossings, which `make crossings` runs outside CI.
 
-## 5. Verification
+## 6. Verification
 
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, draws and extracts the oscillator core (`make extract`), runs
