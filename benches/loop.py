@@ -4,12 +4,14 @@
 # =============================================================================
 import contextlib
 import hashlib
+import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -52,7 +54,7 @@ HELD_STEADY_PPM = 500       # largest difference between the two halves of that 
 SETTLE_TIME = 4.0e-6        # longest settling run after the release
 QUIET_FROM = 0.4e-6         # first check for a quiet loop after the release
 QUIET_EVERY = 8             # reference cycles between checks
-QUIET_PPM = 20              # every 10-cycle window of the last STEADY_CYCLES + 10 within this
+QUIET_PPM = 20              # every 10-cycle window over the quiet span within this
 QUIET_PHASE = 0.3           # checks this far into a reference cycle, clear of every edge
 # Between edges the step may grow to 1 ns, because the fb edge's step bound
 # holds the step over the pulses that move charge (fb_step.va)
@@ -109,9 +111,9 @@ class Bench:
         if self.standins:
             self.netlist = standin_netlist(self.netlist, self.standins, self.folder)
 
-    def run(self, name, body, wanted=(), tops=True, shared=False):
+    def run(self, name, body, wanted=(), tops=True):
         text = spice.deck(f"loop {name} {self.corner}", body, self.header, self.netlist, tops)
-        return spice.run(text, self.folder, name, wanted, shared)
+        return spice.run(text, self.folder, name, wanted)
 
     def waves(self, name):
         table = spice.read_table(self.folder / f"{name}.dat")
@@ -199,7 +201,7 @@ def logic_model(folder, start):
     """pll_ctrl under the bench top, compiled by Icarus for d_cosim.
 
     The file name carries a digest of the sources and the start point, so the
-    key of a shared deck changes with the logic.
+    probe and closed runs compile it once.
     """
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -378,7 +380,7 @@ xcp   0 vdd 0 vdd cp 0 0 0 ib_cp vdd 0 cp
 rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands="\n".join(commands))
-    values = bench.run(name, body, [f"dac_{code:02d}" for code in codes], tops=False, shared=True)
+    values = bench.run(name, body, [f"dac_{code:02d}" for code in codes], tops=False)
     return np.array([values[f"dac_{code:02d}"] for code in codes])
 
 
@@ -451,7 +453,7 @@ rdac  vdd ib_dac 40k
 rvco  vdd ib_vco 10k
 rbuf  ib_buf 0 10k
 """ + CONTROL.format(commands="\n".join(commands))
-    values = bench.run("pump", body, ["i_up", "i_dn", "i_off"], tops=False, shared=True)
+    values = bench.run("pump", body, ["i_up", "i_dn", "i_off"], tops=False)
     up = values["i_up"] - values["i_off"]
     down = values["i_off"] - values["i_dn"]
     if up <= 0 or down <= 0:
@@ -505,7 +507,7 @@ let z_re = real(v(vctrl))
 let z_im = imag(v(vctrl))
 let c_var = real(imag(i(vvar))/(-2*pi*frequency))
 wrdata filter.dat z_re z_im c_var""")
-    tank_cm = bench.run("filter", body, ["tank_cm"], shared=True)["tank_cm"]
+    tank_cm = bench.run("filter", body, ["tank_cm"])["tank_cm"]
     table = bench.waves("filter")
     f = np.real(table["time"])
     band = (f > 1e6) & (f < 100e6)
@@ -516,7 +518,7 @@ wrdata filter.dat z_re z_im c_var""")
 
 
 def model_stage(bench):
-    lock = kvco_at_lock(bench.header, bench.netlist, bench.folder, shared=True)
+    lock = kvco_at_lock(bench.header, bench.netlist, bench.folder)
     band, vlock, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco"])
     if kvco <= 0:
         raise spice.SimulationError(f"oscillator gain {kvco:g} Hz/V at lock is not positive")
@@ -607,14 +609,9 @@ def held_frequency(t, tank, t_from, t_to):
 
 def probe_table(bench, start):
     """The whole deck with no reference step, to a quarter period after the
-    first reference edge that the PFD compares.
-
-    The model bench reads its release phase from the same run, so the run is
-    shared and made once a corner.
-    """
+    first reference edge that the PFD compares."""
     vvp = logic_model(bench.folder, start)
-    bench.run("probe", top_deck(start, 0.0, PROBE_STOP, "probe", bench.vdd, start["tank_cm"], vvp),
-              shared=True)
+    bench.run("probe", top_deck(start, 0.0, PROBE_STOP, "probe", bench.vdd, start["tank_cm"], vvp))
     logic_loaded(bench.folder / "probe.log")
     table = bench.waves("probe")
     tank = table["v(xtop.tankp)"] - table["v(xtop.tankn)"]
@@ -704,24 +701,40 @@ SETTLE_PROBES = "v(ref) v(fb) v(rst_fb_r) v(vctrl) v(freq)"
 def step_bound(folder):
     """The feedback edge's step bound, compiled for ngspice's OSDI loader."""
     target = pathlib.Path(folder) / "fb_step.osdi"
-    result = subprocess.run(["openvaf", str(STEP_BOUND), "-o", str(target)],
+
+    # Compiled under a name of its own and moved, because settling runs side
+    # by side would otherwise load a half-written file
+    staging = target.with_name(f"fb_step_{os.getpid()}_{threading.get_ident()}.osdi")
+    result = subprocess.run(["openvaf", str(STEP_BOUND), "-o", str(staging)],
                             capture_output=True, text=True)
-    if result.returncode != 0 or not target.is_file():
+    if result.returncode != 0 or not staging.is_file():
         raise spice.SimulationError(f"openvaf could not compile {STEP_BOUND.name}: "
                                     f"{(result.stderr or result.stdout).strip()[-300:]}")
+    os.replace(staging, target)
     return target
 
 
-def settling_run(bench, start, probe, duration, early=True):
+def settling_run(bench, start, probe, duration, early=True, gain_scale=1.0, name="settle"):
+    """The settling deck, ended once quiet or run to its full duration.
+
+    gain_scale divides the oscillator's gain about the held frequency, for the
+    known-answer case of a slowly ringing loop.
+    """
     vdd, level = bench.vdd, bench.vdd / 2
     bound = step_bound(bench.folder)
     psi0 = 1 - probe["latency"] * probe["f_held"] / N
     t_stop = probe["t_release"] + duration
     volts, freqs, gain = settle_curve(start, probe["f_held"])
+    freqs = probe["f_held"] + (freqs - probe["f_held"]) * gain_scale
+    gain *= gain_scale
+    f_natural = natural_frequency(start["f_filter"],
+                                  loop_model.open_loop(start["f_filter"], start["icp"], gain, N,
+                                                       start["z_filter"]))
+    quiet = quiet_cycles(f_natural)
+    edges = reference_edges(reference_step(probe["release_error"]), t_stop)
+    t_first = first_check(edges, probe["t_release"], quiet)
     if early:
-        edges = reference_edges(reference_step(probe["release_error"]), t_stop)
-        t_first = edges[edges > probe["t_release"] + QUIET_FROM][0] + QUIET_PHASE * T_REF
-        analysis = quiet_stop(t_first, t_stop)
+        analysis = quiet_stop(t_first, t_stop, quiet)
     else:
         analysis = f"tran 10p {t_stop:.6g} 0 {SETTLE_STEP:.3g}"
     body = f"""
@@ -761,29 +774,73 @@ xclk   ref 0 clk vdd 0 tspc_div2
 """ + SETTLE_CONTROL.format(commands=f"""pre_osdi {bound}
 {save_list(SETTLE_PROBES)}
 {analysis}
-wrdata settle.dat {SETTLE_PROBES}""")
-    bench.run("settle", body)
-    table = bench.waves("settle")
+wrdata {name}.dat {SETTLE_PROBES}""")
+    bench.run(name, body)
+    table = bench.waves(name)
     t_end = float(table["time"][-1])
-    return dict(settle_figures(table, level), psi0=psi0, kvco=gain, table=table,
-                length=t_end - probe["t_release"], cut=t_end < t_stop - T_REF)
+    return dict(settle_figures(table, level, quiet), psi0=psi0, kvco=gain, table=table,
+                length=t_end - probe["t_release"], cut=t_end < t_stop - T_REF,
+                f_natural=f_natural, quiet=quiet, t_first=t_first, t_stop=t_stop)
 
 
-def quiet_stop(t_first, t_stop):
+# =============================================================================
+# Quiet stop
+# =============================================================================
+def natural_frequency(f, g):
+    """Natural frequency of the loop (Hz), where the open loop's low-frequency
+    asymptote K / f**2 falls through 1.
+
+    It lies below the crossover in a damped loop, so a span of one natural
+    period is the longer of the two.
+    """
+    try:
+        f = np.asarray(f, dtype=float)
+        g = np.asarray(g, dtype=complex)
+    except (TypeError, ValueError):
+        raise spice.SimulationError("the open loop is not a sequence of numbers") from None
+    if f.ndim != 1 or f.size < 2 or g.shape != f.shape:
+        raise spice.SimulationError("the open loop needs matching grids of two points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(g)) and f[0] > 0 and np.all(np.diff(f) > 0)):
+        raise spice.SimulationError("the open loop's grid or gain is not finite and rising")
+    magnitude = float(np.abs(g[0]))
+    if not magnitude > 1:
+        raise spice.SimulationError(f"the open loop's gain at {f[0]:g} Hz is {magnitude:g}, "
+                                    "so no natural frequency lies above the grid's start")
+    return float(f[0] * math.sqrt(magnitude))
+
+
+def quiet_cycles(f_natural):
+    """Reference cycles the quiet check covers: one natural period, and never
+    fewer than the steady cycles plus one frequency window."""
+    if not (np.isfinite(f_natural) and f_natural > 0):
+        raise spice.SimulationError(f"natural frequency {f_natural!r} is not positive")
+    return max(STEADY_CYCLES + FREQUENCY_CYCLES, math.ceil(FREF / f_natural - 1e-9))
+
+
+def first_check(edges, t_release, quiet):
+    """Time of the first quiet check, QUIET_PHASE into a reference cycle and
+    late enough that its windows start after the release."""
+    earliest = t_release + max(QUIET_FROM, quiet * T_REF)
+    later = edges[edges > earliest]
+    if later.size == 0:
+        raise spice.SimulationError("no reference edge left for the first quiet check")
+    return float(later[0] + QUIET_PHASE * T_REF)
+
+
+def quiet_stop(t_first, t_stop, quiet):
     """Transient commands that end the settling run once the loop is quiet.
 
     The run halts every QUIET_EVERY reference cycles from t_first. It ends
-    there when the oscillator model's frequency, averaged over each
-    FREQUENCY_CYCLES window that ends within the last STEADY_CYCLES cycles,
-    lies within QUIET_PPM of the target, which is half the settling limit, so
-    that settle_figures finds the run settled. Otherwise the halt is deleted
-    and the run resumes to the next check. ngspice puts a time point at each
-    halt, which restarts the step, so the checks come where no edge is near.
-    The save entries come first in ngspice's list of breakpoints, so each
-    halt's number follows them.
+    there when the oscillator model's frequency, averaged over every
+    FREQUENCY_CYCLES window inside the last quiet cycles, lies within
+    QUIET_PPM of the target, which is half the settling limit. Otherwise the
+    halt is deleted and the run resumes to the next check. ngspice puts a time
+    point at each halt, which restarts the step, so the checks come where no
+    edge is near. The save entries come first in ngspice's list of
+    breakpoints, so each halt's number follows them.
     """
     first = len(SETTLE_PROBES.split()) + 1
-    windows = STEADY_CYCLES + 1
+    windows = quiet - FREQUENCY_CYCLES + 1
     return f"""let halt = {first}
 let t_check = {t_first:.6g}
 stop when time > $&t_check
@@ -817,6 +874,29 @@ while running
 end"""
 
 
+def quiet_stop_time(t, phase, t_first, t_stop, quiet):
+    """Where quiet_stop ends a run, replayed from the oscillator model's
+    accumulated phase (cycles) at times t."""
+    t, phase = np.asarray(t, dtype=float), np.asarray(phase, dtype=float)
+    if t.ndim != 1 or t.size < 2 or phase.shape != t.shape or np.any(np.diff(t) <= 0):
+        raise spice.SimulationError("the replayed phase needs rising times, one phase for each")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(phase))):
+        raise spice.SimulationError("the replayed phase holds non-finite values")
+    windows = quiet - FREQUENCY_CYCLES + 1
+    t_check = t_first
+    while t_check < t_stop:
+        ends = t_check - T_REF * np.arange(windows)
+        starts = ends - FREQUENCY_CYCLES * T_REF
+        if starts[-1] < t[0] or t_check > t[-1]:
+            raise spice.SimulationError(f"the check at {t_check * 1e6:.3f} us lies outside the "
+                                        "replayed phase")
+        mean = (np.interp(ends, t, phase) - np.interp(starts, t, phase)) / (ends - starts)
+        if np.all(np.abs(mean / F_TARGET - 1) < QUIET_PPM * 1e-6):
+            return float(t_check)
+        t_check += QUIET_EVERY * T_REF
+    return float(t_stop)
+
+
 def settle_curve(start, f_held):
     """The behavioural oscillator's table: vctrl (V), frequency (Hz) and the
     gain at the preset voltage (Hz/V).
@@ -843,9 +923,17 @@ def pwl_table(volts, freqs):
     return ",\n".join("+ " + line for line in lines)
 
 
-def settle_figures(table, level):
-    """Settling decision, time and final errors of the settling run."""
-    return settle_decision(*settle_cycles(table, level))
+def settle_figures(table, level, quiet=STEADY_CYCLES + FREQUENCY_CYCLES):
+    """Settling decision, time and the errors where the settling run stops."""
+    return settle_decision(*settle_cycles(table, level), quiet)
+
+
+def oscillator_phase(table):
+    """Accumulated phase of the oscillator model (cycles) at each time point."""
+    freq = table["v(freq)"] * 1e9
+    if not np.all(np.isfinite(freq)):
+        raise spice.SimulationError("the oscillator model's frequency node holds non-finite samples")
+    return np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(table["time"]))])
 
 
 def settle_cycles(table, level):
@@ -861,34 +949,34 @@ def settle_cycles(table, level):
     # Oscillator frequency from the model's own frequency node, so that
     # neither the fb load's state nor the pump's cycle-to-cycle correction
     # enters
-    freq = table["v(freq)"] * 1e9
-    if not np.all(np.isfinite(freq)):
-        raise spice.SimulationError("the oscillator model's frequency node holds non-finite samples")
-    phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
+    phase = oscillator_phase(table)
     cycles = min(errors.size, fb_edges.size)
     errors, fb_edges = errors[:cycles], fb_edges[:cycles]
     return errors, fb_edges, np.interp(fb_edges, t, phase), t_release
 
 
-def settle_decision(errors, fb_edges, counted, t_release):
-    """Settled once every later FREQUENCY_CYCLES window is within 50 ppm, and
-    steady when the phase error then spreads by less than STEADY_PS over the
-    last cycles."""
+def settle_decision(errors, fb_edges, counted, t_release, quiet=STEADY_CYCLES + FREQUENCY_CYCLES):
+    """Settled once every later FREQUENCY_CYCLES window is within 50 ppm and
+    those windows cover at least the last quiet cycles, and steady when the
+    phase error spreads by less than STEADY_PS over the last STEADY_CYCLES."""
     cycles = errors.size
     if cycles < 3 * STEADY_CYCLES:
         raise spice.SimulationError(f"settling run has only {cycles} feedback cycles")
+    if quiet < STEADY_CYCLES + FREQUENCY_CYCLES:
+        raise spice.SimulationError(f"a quiet span of {quiet} cycles is shorter than the steady cycles "
+                                    "and one frequency window")
     span = FREQUENCY_CYCLES
     ppm = ((counted[span:] - counted[:-span]) / (fb_edges[span:] - fb_edges[:-span]) / F_TARGET - 1) * 1e6
     final = errors[-STEADY_CYCLES:]
     bad = np.flatnonzero(np.abs(ppm) >= PPM_LIMIT)
     settled_index = bad[-1] + span if bad.size else 0
     steady = np.ptp(final) < STEADY_PS * 1e-12
-    settled = bool(steady and settled_index <= cycles - STEADY_CYCLES)
-    final_ppm = ((counted[-1] - counted[-STEADY_CYCLES]) / (fb_edges[-1] - fb_edges[-STEADY_CYCLES])
-                 / F_TARGET - 1) * 1e6
+    settled = bool(steady and settled_index <= cycles - quiet + FREQUENCY_CYCLES)
+    stop_ppm = ((counted[-1] - counted[-STEADY_CYCLES]) / (fb_edges[-1] - fb_edges[-STEADY_CYCLES])
+                / F_TARGET - 1) * 1e6
     return dict(settled=settled, errors=errors, ppm=ppm, edges=fb_edges, t_release=t_release,
                 settle_us=(fb_edges[min(settled_index, cycles - 1)] - t_release) * 1e6,
-                final_ppm=float(final_ppm), final_error=float(final.mean()))
+                stop_ppm=float(stop_ppm), stop_error=float(final.mean()))
 
 
 # =============================================================================
@@ -1000,7 +1088,7 @@ def main():
     cycles = int(os.environ.get("LOOP_CYCLES", "10"))
     if cycles < 10:
         raise SystemExit("LOOP_CYCLES must be 10 or more")
-    with stage("probe run (every block on transistors, shared with the model bench)"):
+    with stage("probe run (every block on transistors)"):
         probe = transistor_probe(bench, start)
 
     # The settling run needs only the probe, so it runs beside the transistor run
@@ -1012,6 +1100,8 @@ def main():
     def settling_stage():
         with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
             settle = settling_run(bench, start, probe, SETTLE_TIME)
+            note(f"quiet span {settle['quiet']} reference cycles, one natural period at "
+                 f"{settle['f_natural'] / 1e6:.3g} MHz")
             note(f"settling run ended {settle['length'] * 1e6:.3f} us after the release")
             if settle["cut"] and not settle["settled"]:
                 note("ended as quiet but not settled, so the run is repeated at full length")
@@ -1038,8 +1128,10 @@ def main():
     sequence("settling run", settle["errors"][:closed["errors"].size])
     report(dict(
         settle_us=settle["settle_us"],
-        final_freq_error_ppm=settle["final_ppm"],
-        final_phase_error_ps=settle["final_error"] * 1e12,
+        stop_freq_error_ppm=settle["stop_ppm"],
+        stop_phase_error_ps=settle["stop_error"] * 1e12,
+        settle_stop_us=settle["length"] * 1e6,
+        quiet_span_cycles=settle["quiet"],
         settle_first_ps=settle["errors"][0] * 1e12,
         settle_kvco_mhz_per_v=settle["kvco"] / 1e6,
         runs_apart_ps=runs_apart(closed, settle) * 1e12), "the settling run")

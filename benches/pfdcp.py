@@ -288,13 +288,11 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
 
-    # pump output held at each window end; shared, because the slow corner
-    # runs at 105 C and the fast at -40 C, so their temperature-end samples
-    # are the same decks as the corner's own samples
+    # Pump output held at each window end
     offsets, last = expand(SCHEDULE)
     holds = [(voltage, f"held_{k}.txt") for k, voltage in enumerate(WINDOW_ENDS)]
     spice.run(spice.deck("pfdcp held", body(offsets, holds, held_stop(offsets, last)), header, netlist),
-              folder, "held", shared=True)
+              folder, "held")
     ends = [held_end(*load(folder / name), last, vdd / 2) for _, name in holds]
 
     result = held_figures(ends)

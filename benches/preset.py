@@ -56,9 +56,9 @@ class Condition:
         self.header = self.folder / "header.spice"
         self.header.write_text(f".include {bench.header}\n.temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
 
-    def run(self, name, body, wanted=(), tops=True, shared=False):
+    def run(self, name, body, wanted=(), tops=True):
         text = spice.deck(f"preset {name} {self.corner}", body, self.header, self.netlist, tops)
-        return spice.run(text, self.folder, name, wanted, shared)
+        return spice.run(text, self.folder, name, wanted)
 
 
 def check_condition(condition):

@@ -1,20 +1,18 @@
 # =============================================================================
 # spice.py  ngspice runner shared by the benches
 # =============================================================================
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOPS = ROOT / "circuits" / "pll_top.spice"
-SHARED = ROOT / "build" / "spice-shared"
+CPU_SECONDS = {}                    # ngspice's user and system time, by deck name
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -87,131 +85,36 @@ def check(text, log):
             raise SimulationError(f"{log}: {line.strip()}")
 
 
-def run(text, folder, name, wanted=(), shared=False):
-    """Run one deck in batch mode and return its printed values.
-
-    A shared deck's log and written tables are kept under build/spice-shared,
-    keyed by the deck and the text of every file it reads (deck_key), so that
-    a later run of the same deck, by this bench or another, copies them
-    instead.
-    """
+def run(text, folder, name, wanted=()):
+    """Run one deck in batch mode and return its printed values."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(text)
-    if not shared:
-        return parse(simulate(path, log, folder), wanted)
-
-    key = deck_key(text, folder)
-    entry = SHARED / key
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "complete").is_file():
-            for kept in entry.iterdir():
-                if kept.name not in ("complete", "log"):
-                    shutil.copyfile(kept, folder / kept.name)
-            output = (entry / "log").read_text()
-            log.write_text(output)
-            print(f"spice: {name} reused from a run of the same deck ({key[:12]})",
-                  file=sys.stderr, flush=True)
-        else:
-            output = simulate(path, log, folder)
-            staging = SHARED / f"{key}.{os.getpid()}"
-            shutil.rmtree(staging, ignore_errors=True)
-            staging.mkdir()
-            for table in written(text, folder):
-                shutil.copyfile(folder / table, staging / table)
-            (staging / "log").write_text(output)
-            (staging / "complete").write_text(f"{name}\n")
-            shutil.rmtree(entry, ignore_errors=True)
-            staging.rename(entry)
-    return parse(output, wanted)
+    return parse(simulate(path, log, folder), wanted)
 
 
 def simulate(path, log, folder):
     """ngspice on one deck; its log and console, checked for failures."""
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)],
-                            cwd=folder, capture_output=True, text=True)
+    with tempfile.TemporaryFile() as console:
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                                   stdout=console, stderr=subprocess.STDOUT)
+
+        # wait4 gives this run's own CPU time, where benches run decks side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        console.seek(0)
+        printed = console.read().decode(errors="replace")
+    name = pathlib.Path(path).stem
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    print(f"spice: {name} took {CPU_SECONDS[name]:.1f} CPU s", file=sys.stderr, flush=True)
     output = log.read_text() if log.exists() else ""
-    output += result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    output += printed
+    if process.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {process.returncode}")
     check(output, log)
     return output
-
-
-# =============================================================================
-# Shared runs
-# =============================================================================
-INCLUDE = re.compile(r'(?im)^(\s*(?:\.include|\.inc|\.lib|pre_osdi)\s+)"?([^"\s]+)"?(.*)$')
-WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
-_digests = {}
-
-
-def file_digest(path):
-    """Digest of a file and of every file it includes, comment lines left out."""
-    path = pathlib.Path(os.path.expandvars(str(path)))
-    if not path.is_file():
-        raise SimulationError(f"{path} does not exist")
-    stat = path.stat()
-    known = _digests.get(path)
-    if known and known[0] == (stat.st_mtime_ns, stat.st_size):
-        return known[1]
-    data = path.read_bytes()
-    if path.suffix == ".osdi":
-        digest = hashlib.sha256(data).hexdigest()
-    else:
-        digest = text_digest(data.decode(errors="replace"), path.parent)
-    _digests[path] = ((stat.st_mtime_ns, stat.st_size), digest)
-    return digest
-
-
-def text_digest(text, base, folder=None):
-    """Digest of deck text with each included file replaced by its digest, and
-    the run folder, where given, by a placeholder."""
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            target = pathlib.Path(os.path.expandvars(match.group(2)))
-            target = target if target.is_absolute() else base / target
-            line = match.group(1) + file_digest(target) + match.group(3)
-        elif folder is not None:
-            for name in {str(pathlib.Path(folder).resolve()), str(folder)}:
-                line = line.replace(name, "<run>")
-        lines.append(line)
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-
-def deck_key(text, folder):
-    """Key of a deck: its text less the title, with the run folder and every
-    file read replaced by their digests, and the simulator's own identity."""
-    body = text.split("\n", 1)[1] if "\n" in text else ""
-    simulator = shutil.which("ngspice")
-    if not simulator:
-        raise SimulationError("ngspice is not on PATH")
-    stat = pathlib.Path(simulator).stat()
-    digest = text_digest(body, pathlib.Path(folder), folder)
-    return hashlib.sha256(f"{simulator} {stat.st_size} {stat.st_mtime_ns}\n{digest}".encode()).hexdigest()
-
-
-def written(text, folder):
-    """Tables a deck writes, relative to its run folder."""
-    tables = []
-    root = pathlib.Path(folder).resolve()
-    for target in WRDATA.findall(text):
-        path = pathlib.Path(target)
-        path = (path if path.is_absolute() else root / path).resolve()
-        if path.parent != root:
-            raise SimulationError(f"a shared deck writes {target} outside its run folder")
-        if not path.is_file():
-            raise SimulationError(f"{path} was not written")
-        tables.append(path.name)
-    return tables
 
 
 def read_table(path, rows=10, unset=()):

@@ -229,7 +229,7 @@ def _point(path, vctrl, devices=(), settled=SETTLED, stop=STOP):
     return point
 
 
-def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=(), shared=False):
+def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=()):
     """Held runs of one band: a list of point dicts in the order of vctrls."""
     if not 0 <= band < BANDS:
         raise spice.SimulationError(f"band {band} outside 0 to {BANDS - 1}")
@@ -240,7 +240,7 @@ def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=(), shared
     tag = f"vco_b{band:02d}_{len(list(folder.glob(f'vco_b{band:02d}_*.sp')))}"
     nets = sorted({net for _, terminals, _ in devices for net in terminals if net != "0"})
     body = _body(band, list(vctrls), vdd, folder, tag, nets)
-    spice.run(spice.deck(f"vco band {band}", body, header, netlist), folder, tag, shared=shared)
+    spice.run(spice.deck(f"vco band {band}", body, header, netlist), folder, tag)
     return [_point(folder / f"{tag}_{index}.dat", vctrl, devices)
             for index, vctrl in enumerate(vctrls)]
 
@@ -264,14 +264,14 @@ def run_points(header, netlist, folder, name, points, devices=(), timing=(SETTLE
 # =============================================================================
 # Gain at lock, for the pump and loop benches
 # =============================================================================
-def kvco_at_lock(header, netlist, folder, target_hz=TARGET, shared=False):
+def kvco_at_lock(header, netlist, folder, target_hz=TARGET):
     """Band crossing target_hz nearest mid-window, its vctrl and gain there."""
     middle = 0.5 * sum(WINDOW)
 
     # Tank capacitance is linear in the band code, so 1/f^2 at mid-window
     # through two probe bands predicts the band centred nearest the target.
     probes = (3, 12)
-    inverse = [run_band(header, netlist, folder, band, [middle], shared=shared)[0]["f"] ** -2
+    inverse = [run_band(header, netlist, folder, band, [middle])[0]["f"] ** -2
                for band in probes]
     if not inverse[1] > inverse[0]:
         raise spice.SimulationError(f"band {probes[1]} does not run below band {probes[0]}")
@@ -281,7 +281,7 @@ def kvco_at_lock(header, netlist, folder, target_hz=TARGET, shared=False):
     tried = set()
     while True:
         tried.add(band)
-        points = run_band(header, netlist, folder, band, np.linspace(*WINDOW, 5), shared=shared)
+        points = run_band(header, netlist, folder, band, np.linspace(*WINDOW, 5))
         curve = [(float(p["vctrl"]), float(p["f"])) for p in points]
         volts = np.array([c[0] for c in curve])
         freqs = np.array([c[1] for c in curve])
@@ -296,7 +296,7 @@ def kvco_at_lock(header, netlist, folder, target_hz=TARGET, shared=False):
 
     # Gain from two held points 0.1 V either side of the lock voltage
     around = [max(WINDOW[0], vlock - 0.1), min(WINDOW[1], vlock + 0.1)]
-    pair = run_band(header, netlist, folder, band, around, shared=shared)
+    pair = run_band(header, netlist, folder, band, around)
     kvco = measure.tuning_gain([p["vctrl"] for p in pair], [p["f"] for p in pair])
     return dict(band=int(band), vctrl=vlock, kvco=float(kvco), curve=curve,
                 around=[(float(p["vctrl"]), float(p["f"])) for p in pair])

@@ -189,8 +189,8 @@ def test_settling_edge_from_the_frequency_windows(ppm, extra):
     result = loop.settle_figures(table, LEVEL)
     assert result["settled"]
     assert result["settle_us"] == pytest.approx((fbs[30 + extra] - RELEASE) * 1e6, abs=1e-6)
-    assert result["final_ppm"] == pytest.approx(0, abs=0.01)
-    assert result["final_error"] == pytest.approx(2e-12, abs=0.05e-12)
+    assert result["stop_ppm"] == pytest.approx(0, abs=0.01)
+    assert result["stop_error"] == pytest.approx(2e-12, abs=0.05e-12)
 
 
 def test_frequency_inside_the_limit_from_the_start():
@@ -198,7 +198,7 @@ def test_frequency_inside_the_limit_from_the_start():
     result = loop.settle_figures(table, LEVEL)
     assert result["settled"]
     assert result["settle_us"] == pytest.approx((fbs[0] - RELEASE) * 1e6, abs=1e-6)
-    assert result["final_ppm"] == pytest.approx(40, abs=0.01)
+    assert result["stop_ppm"] == pytest.approx(40, abs=0.01)
 
 
 @pytest.mark.parametrize("ppm", [55, -55])
@@ -206,7 +206,7 @@ def test_frequency_off_to_the_end_is_not_settled(ppm):
     table, _ = settle_table(ppm, 30, ppm_after=ppm)
     result = loop.settle_figures(table, LEVEL)
     assert not result["settled"]
-    assert result["final_ppm"] == pytest.approx(ppm, abs=0.01)
+    assert result["stop_ppm"] == pytest.approx(ppm, abs=0.01)
 
 
 def test_late_settling_is_not_settled():
@@ -215,13 +215,26 @@ def test_late_settling_is_not_settled():
     assert not loop.settle_figures(settle_table(1000, 52)[0], LEVEL)["settled"]
 
 
+def test_longer_quiet_span_needs_longer_settled():
+    # a 60-cycle span leaves the last bad window ending 50 cycles before the end
+    table = settle_table(1000, 21)[0]
+    assert loop.settle_figures(table, LEVEL, quiet=60)["settled"]
+    assert not loop.settle_figures(settle_table(1000, 22)[0], LEVEL, quiet=60)["settled"]
+    assert loop.settle_figures(settle_table(1000, 22)[0], LEVEL)["settled"]
+
+
+def test_quiet_span_below_the_steady_cycles_fails():
+    with pytest.raises(spice.SimulationError, match="shorter than the steady cycles"):
+        loop.settle_figures(settle_table(1000, 20)[0], LEVEL, quiet=29)
+
+
 @pytest.mark.parametrize("spread, settled", [(4e-12, True), (6e-12, False)])
 def test_phase_error_spread_at_the_end(spread, settled):
     errors = np.full(80, 2e-12)
     errors[-10:] += spread
     result = loop.settle_figures(settle_table(1000, 20, errors=errors)[0], LEVEL)
     assert result["settled"] is settled
-    assert result["final_error"] == pytest.approx(2e-12 + spread / 2, abs=0.05e-12)
+    assert result["stop_error"] == pytest.approx(2e-12 + spread / 2, abs=0.05e-12)
 
 
 def test_too_few_cycles_fail():

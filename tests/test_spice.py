@@ -1,6 +1,8 @@
 # =============================================================================
 # test_spice.py  Result parsing and failure checks of the ngspice runner
 # =============================================================================
+import re
+
 import numpy as np
 import pytest
 
@@ -159,79 +161,9 @@ def test_bench_main_exits_non_zero_on_a_failed_simulation(capsys):
     assert "vco: run.log" in capsys.readouterr().err
 
 
-# =============================================================================
-# Shared runs
-# =============================================================================
-def shared_deck(folder, title="* deck"):
-    folder.mkdir(exist_ok=True)
-    (folder / "header.spice").write_text(f"* models of {folder.name}\n.temp 27\n")
-    return (f"{title}\n.include {folder / 'header.spice'}\n.include {folder.parent / 'leaf.spice'}\nr1 a 0 1k\n"
-            f".control\nop\nprint v(a)\nwrdata {folder}/table.dat v(a)\n.endc\n.end\n")
-
-
-@pytest.fixture
-def leaf(tmp_path):
-    path = tmp_path / "leaf.spice"
-    path.write_text("* leaf\n.subckt leaf a\nr1 a 0 1k\n.ends\n")
-    return path
-
-
-def test_key_ignores_title_comments_and_folder(tmp_path, leaf):
-    first, second = tmp_path / "model", tmp_path / "loop"
-    key = spice.deck_key(shared_deck(first, "* model probe"), first)
-    assert spice.deck_key(shared_deck(second, "* loop probe"), second) == key
-
-    leaf.write_text("* the leaf, commented again\n.subckt leaf a\nr1 a 0 1k\n.ends\n")
-    spice._digests.clear()
-    assert spice.deck_key(shared_deck(first), first) == key
-
-
-def test_key_follows_an_included_file(tmp_path, leaf):
-    folder = tmp_path / "model"
-    key = spice.deck_key(shared_deck(folder), folder)
-    leaf.write_text("* leaf\n.subckt leaf a\nr1 a 0 2k\n.ends\n")
-    spice._digests.clear()
-    assert spice.deck_key(shared_deck(folder), folder) != key
-
-
-def test_missing_include_fails(tmp_path):
-    folder = tmp_path / "model"
-    with pytest.raises(spice.SimulationError):
-        spice.deck_key(shared_deck(folder), folder)
-
-
-def test_shared_run_is_made_once(tmp_path, leaf, monkeypatch):
-    monkeypatch.setattr(spice, "SHARED", tmp_path / "shared")
-    runs = []
-
-    def simulate(path, log, folder):
-        runs.append(path)
-        (folder / "table.dat").write_text("v(a)\n0.5\n")
-        log.write_text("va = 5.000000e-01\n")
-        return log.read_text()
-
-    monkeypatch.setattr(spice, "simulate", simulate)
-    first, second = tmp_path / "model", tmp_path / "loop"
-    assert spice.run(shared_deck(first), first, "probe", ["va"], shared=True) == {"va": 0.5}
-    values = spice.run(shared_deck(second), second, "release", ["va"], shared=True)
-    assert len(runs) == 1
-    assert (second / "table.dat").read_text() == "v(a)\n0.5\n"
-    assert (second / "release.log").is_file() and (second / "release.sp").is_file()
-    assert values == {"va": 0.5}
-    assert spice.run(shared_deck(first), first, "probe", shared=True) == values
-    assert len(runs) == 1
-
-
-def test_shared_deck_writing_elsewhere_fails(tmp_path, leaf, monkeypatch):
-    monkeypatch.setattr(spice, "SHARED", tmp_path / "shared")
-    folder = tmp_path / "model"
-
-    def simulate(path, log, folder_):
-        (tmp_path / "table.dat").write_text("v(a)\n0.5\n")
-        return ""
-
-    monkeypatch.setattr(spice, "simulate", simulate)
-    deck = shared_deck(folder).replace(f"{folder}/table.dat", f"{tmp_path}/table.dat")
-    with pytest.raises(spice.SimulationError):
-        spice.run(deck, folder, "probe", shared=True)
-    assert not list((tmp_path / "shared").glob("*/complete"))
+def test_simulate_records_its_own_cpu_time(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    output = spice.simulate(deck, tmp_path / "divider.log", tmp_path)
+    assert re.search(r"v\(b\) = 5\.0+e-01", output)
+    assert spice.CPU_SECONDS["divider"] >= 0.0

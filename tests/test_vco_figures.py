@@ -174,7 +174,7 @@ def oscillator(monkeypatch):
     """A bank whose frequency falls linearly with the band code, so the probe estimate misses."""
     calls = []
 
-    def run_band(header, netlist, folder, band, vctrls, vdd=None, shared=False):
+    def run_band(header, netlist, folder, band, vctrls, vdd=None):
         calls.append((band, [float(v) for v in vctrls]))
         if not 0 <= band < vco.BANDS:
             raise AssertionError(f"band {band} run")
@@ -222,7 +222,7 @@ def test_target_above_every_band_fails(oscillator):
 
 
 def test_target_in_a_gap_fails(monkeypatch):
-    def run_band(header, netlist, folder, band, vctrls, vdd=None, shared=False):
+    def run_band(header, netlist, folder, band, vctrls, vdd=None):
         return [dict(vctrl=float(v), f=middle(band) * (1 + 0.005 * (v - MID_V))) for v in vctrls]
     monkeypatch.setattr(vco, "run_band", run_band)
     with pytest.raises(spice.SimulationError, match="no band reaches"):
@@ -230,7 +230,7 @@ def test_target_in_a_gap_fails(monkeypatch):
 
 
 def test_falling_band_fails(monkeypatch):
-    def run_band(header, netlist, folder, band, vctrls, vdd=None, shared=False):
+    def run_band(header, netlist, folder, band, vctrls, vdd=None):
         return [dict(vctrl=float(v), f=middle(band) * (1 - SLOPE * (v - MID_V))) for v in vctrls]
     monkeypatch.setattr(vco, "run_band", run_band)
     with pytest.raises(spice.SimulationError, match="does not rise with vctrl"):
@@ -238,7 +238,7 @@ def test_falling_band_fails(monkeypatch):
 
 
 def test_probes_at_one_frequency_fail(monkeypatch):
-    def run_band(header, netlist, folder, band, vctrls, vdd=None, shared=False):
+    def run_band(header, netlist, folder, band, vctrls, vdd=None):
         return [dict(vctrl=float(v), f=5e9) for v in vctrls]
     monkeypatch.setattr(vco, "run_band", run_band)
     with pytest.raises(spice.SimulationError, match="band 12 does not run below band 3"):
