@@ -717,7 +717,7 @@ def step_bound(folder):
 def settling_run(bench, start, probe, duration, early=True, gain_scale=1.0, name="settle"):
     """The settling deck, ended once quiet or run to its full duration.
 
-    gain_scale divides the oscillator's gain about the held frequency, for the
+    gain_scale scales the oscillator's gain about the held frequency, for the
     known-answer case of a slowly ringing loop.
     """
     vdd, level = bench.vdd, bench.vdd / 2

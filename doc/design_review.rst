@@ -228,8 +228,9 @@ settled with its layout.
      - serious
      - Current-steering pump with a dump held at out by a follower,
        single-phase PFD states and stronger drivers
-     - own row static_phase_temp_ends (bench pfdcp, 16 samples at ss and ff,
-       -40 and 105 C), fault cp_replica_slip
+     - own rows static_phase_temp_ends and static_phase_temp_ends_hot
+       (bench pfdcp, 16 samples at ss and -40 C and at ff and 105 C), fault
+       cp_replica_slip
      - yes
    * - R2
      - The whole loop deck does not start cold
@@ -383,4 +384,51 @@ settled with its layout.
      - minor
      - The README gives the wall time of the named clean-clone run
      - README section 5
+     - yes
+
+4. Review of the CI-time landing
+================================
+
+The benches cut for CI time were reviewed by a clean-clone CI run on two
+cores and by copies of the loop, settling and vco decks run with signoff's
+ngspice start-up file. Each finding below was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 23 14 6
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R23
+     - The early stop passes a ringing loop
+     - tt settling deck with the oscillator gain divided by 8: stopped at
+       3.528 us and judged settled at 3.206 us on a 2.5 ps spread, while the
+       same deck run to 4 us is +39 ppm and rising. The errors printed as
+       final were the stop point's (12.6 ppm against 0.0 ppm at tt)
+     - serious
+     - The quiet check and the settling decision span one natural period of
+       the loop, taken from the model stage's open loop at the settling
+       run's own gain and never less than 30 cycles. The errors at the end
+       are printed as the stop point's
+     - tests/test_settle_cut.py on cases at tt and ss and the gain divided
+       by 8, made by benches/settle_cases.py through the bench's own
+       full-length run, and tests/test_quiet_stop.py
+     - yes
+   * - R24
+     - Benches share results through a cache
+     - A deck run twice through build/spice-shared, the second time with one
+       more line in signoff's start-up file, returned 0.460 V where the deck
+       gives 0.999 mV
+     - serious
+     - Cache removed. Each bench runs at its own corner what it needs, and
+       the temperature-end rows run only at the end other than the corner's
+       own (static_phase_temp_ends at ss and -40 C,
+       static_phase_temp_ends_hot at ff and 105 C)
+     - bench runs of loop (tt, ss), model (tt) and pfdcp (ss), CI time in
+       the README
      - yes

@@ -96,7 +96,7 @@ and its devices are silent in transient.
 | cold_start_time | at most 100 us | 95.3 us (82.2 us at tt and ff) | ss | model with the extracted core, bench model | met |
 | reference_spur, reference_spur_stretch | at most -40 dBc at ss (-45 stretch) | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met |
 | static_phase_error | at most 60 ps with mismatch | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
-| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 27.1 ps | ss at -40 C, sample 5 | schematic, bench pfdcp | met |
+| static_phase_temp_ends, static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples, ss at -40 C and ff at 105 C | 27.1 ps | ss at -40 C, sample 5 | schematic, bench pfdcp | met |
 | power | at most 36 mW at tt | 19.2 mW | tt | extracted core, transistor run of bench loop | met |
 | lock_typical, lock_corners | 1 | 1 | tt, ss, ff | extracted core, transistor and settling runs of bench loop | met |
 | model_agreement | at most 20 % | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | met |
@@ -132,7 +132,8 @@ the settling time from the settling run, and runs apart is the largest
 difference between the two over their common cycles, which lock holds within
 50 ps. The settling run's time step is held to 25 ps at each behavioural
 feedback edge, over the PFD reset pulse after it and at the release, and may
-grow to 1 ns between, and the run ends once the loop is quiet. With a 50 ps
+grow to 1 ns between, and the run ends once the loop has been quiet for one
+natural period of the loop (section 5). With a 50 ps
 largest step and a shorter hold, the steps chosen in the reset pulse had set
 the settling times (0.88, 1.39 and 0.79 us in the CI run of d26dd91,
 doc/failures.rst), and at tt the settling time still carries about 0.13 us
@@ -247,81 +248,28 @@ corner crossings, which `make crossings` runs outside CI.
 .ci/run installs what it uses and calls `make test`, which runs the unit
 tests, draws and extracts the oscillator core (`make extract`), runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
-The table below gives CI's time in clean-clone runs of
-`/usr/bin/time -v bash .ci/run` with an empty HOME on 2026-12-21. CPU time is
-user plus system time. The first four runs were made on one 8-core machine.
-Both runs of the second and third rows shared it with each other, and the
-first with bench runs on the other six cores, so their CPU times are higher
-than on an idle machine (the loop's ten-cycle transistor run took 605 s on a
-core of its own and 1103 s in the run of fe6d1c4). The runs of f32afa0,
-e109fba, fdc64d7, 0d5c6e0 and 0816b27 had their machine to themselves,
-confined to two of its eight cores but for the first run of 0816b27, which
-had all eight. The last five ran on another 8-core machine (AMD EPYC, 8 MB of
-shared L3 cache). e109fba differs from f32afa0 only in the README, so the
-drop from 134.1 to 76.5 CPU minutes is the machine's. fdc64d7 differs from
-e109fba only in the solver of two decks and in its documents, yet every
-bench that it left as it was (the pfdcp samples, divider, bias and dac)
-took 50 to 60 % longer in its run, an hour later on the same machine, and
-0d5c6e0, which adds two inverters to the model bench's edge runs, took 26 %
-more CPU time again, two hours later. CPU time on this machine therefore
-varies by that much from run to run: one short deck, run on each core in
-turn while nothing else of this project ran, took from 3.2 to 13.4 CPU s
-within one hour (doc/attempts/ci_time.md, with the speed before, between and
-after the two runs of 0816b27).
+CI's time is measured in a clean-clone run of `/usr/bin/time -v bash .ci/run`
+with an empty HOME, confined to two cores (`taskset -c 0,1`) of an otherwise
+idle machine. CPU time is user plus system time. CI must finish within 120
+minutes on two cores and stay under 150 CPU minutes once the OpenROAD flow
+runs in it. The specification aims at 30 minutes, which no run has met
+(signoff/pending, ci_time). The speed of the machine changes by nearly a
+factor of two from run to run, so each figure names its run. Earlier runs and
+the time of each part are kept in the CI time record (doc/attempts/ci_time.md).
 
-| Commit | Cores | Wall time | CPU time | Verdict |
-|---|---|---|---|---|
-| 10ad9f5 | 2 (taskset -c 0,1) | 170.9 min | 250.1 min | SIGNOFF FAIL, the loop bench at tt past its 40-minute limit |
-| fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
-| d26dd91 | 2 (taskset -c 0,1) | 129.7 min (CI wall time 7777 s) | 241.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every figure as in the run of fe6d1c4 |
-| f32afa0 | 2 (taskset -c 0,1), machine otherwise idle | 69.8 min (CI wall time 4183 s) | 134.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught |
-| e109fba | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 40.1 min (CI wall time 2401 s) | 76.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of f32afa0 |
-| fdc64d7 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 56.4 min (CI wall time 3382 s) | 107.4 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of e109fba but two final errors of the settling run at ss |
-| 0d5c6e0 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 69.9 min (CI wall time 4187 s) | 135.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of fdc64d7 but the jitter in its fourth digit |
-| 0816b27 | all 8 of the AMD EPYC machine, otherwise idle | 29.5 min (CI wall time 1766 s) | 140.7 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
-| 0816b27 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, run after the one above | 56.3 min (CI wall time 3369 s) | 108.2 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
-| 855e30a (0816b27 with documents only changed) | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, the short deck at 3.2 to 3.4 CPU s on both cores before and after | 39.1 min (CI wall time 2345 s) | 75.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0816b27 |
+The last clean-clone run will be given here after the final CI run.
 
-The time that the ngspice runs of each part took, summed over its runs, is
-given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
-(8 and 2 cores). The PLL's spec check took 48.3, 26.6, 37.7, 51.5, 13.7 and
-43.1 minutes and its faults 19.8, 12.3, 17.0, 17.0, 14.4 and 11.5. The sums
-exceed the CPU time, because up to four runs shared two cores, and up to
-sixteen shared eight.
-
-| Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 | 0816b27, 8 cores | 0816b27, 2 cores |
-|---|---|---|---|---|---|---|
-| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 | 31.8 | 24.0 | 19.2 |
-| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 | 21.5 | 17.9 | 13.2 |
-| model bench, 3 corners | 36.5 | 12.7 | 18.2 | 28.0 | 29.9 | 29.2 |
-| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 | 21.2 | 25.0 | 14.7 |
-| pfdcp bench (113 runs, 81 of them simulated from 0816b27 on) | 22.5 | 13.2 | 21.5 | 27.4 | 23.3 | 19.7 |
-| cp_replica_slip fault | 11.4 | 7.1 | 9.2 | 9.7 | 10.3 | 6.8 |
-| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 | 11.8 | 15.5 | 16.4 |
-| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 | 5.8 | 9.5 | 3.3 |
-
-CI finishes within the 120 minutes a landing gets on two cores, with 50
-minutes to spare in the slowest of the four two-core runs on the AMD EPYC
-machine, and within the 150 CPU minutes aimed at with the flow in every run
-but the one of 0816b27 on eight cores (140.7 minutes), where sixteen runs
-shared the 8 MB cache. It met the 110 CPU minutes aimed at before the flow
-in the two-core runs of e109fba, fdc64d7, 0816b27 (108.2 minutes) and
-855e30a (75.1 minutes) and
-missed it in that of 0d5c6e0 and in the eight-core run of 0816b27, and it
-misses the 30 minutes that the specification aims at (signoff/pending,
-ci_time, with its three attempts in doc/attempts/ci_time.md). The model bench alone took 4.93, 4.75 and 4.81
-CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
-BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
-took 12 s off), within the 5 aimed at. Every row
-keeps its verdict. The cuts below moved no figure beyond the noise stated
-for it, which the known-answer test of each cut in tests/ holds (cut run
-against the full run at one corner). KLU has no such test, and its row
-gives what the CI runs of e109fba and fdc64d7 showed.
+The cuts below shorten the runs without moving any figure beyond the noise
+stated for it, which the known-answer test of each cut in tests/ holds (cut
+run against the full run at one corner, and at tt and ss for the settling
+run, whose cases include the tt loop with its oscillator gain divided by 8,
+which must never be judged settled early). KLU has no such test, and its row
+gives what the CI runs of e109fba and fdc64d7 showed. A cut that shared runs
+between benches was removed, because benches share no results.
 
 | Cut | Figures moved, largest over the conditions |
 |---|---|
-| Shared runs. A deck that two benches run is kept under build/spice-shared, keyed by its text and the text of every file it reads, and copied when asked for again. The pfdcp bench's held run is shared, so the 32 temperature-end samples of the slow corner (105 C) and the fast corner (-40 C), which are the same decks as those corners' own samples, are copied (from 0816b27 on). The loop bench takes its model stage and its probe run from the model bench's runs at the same corner, and the model bench reads its release phase from that probe run, which now ends a quarter period after the first compared reference edge. Each reuse is named in the bench's progress log. | none |
-| Settling run. It ends once the loop is quiet (ngspice halts every 8 reference cycles from 0.4 us after the release and ends the run when every 10-cycle frequency window over the last 30 cycles lies within 20 ppm, 4 us at most), the bench's own decision then judges it, and its largest step is 1 ns because the feedback edge's step bound holds 25 ps over the PFD reset pulse. It takes about three times fewer Newton iterations (57774 against 169764 for the deck of 10ad9f5 at tt). | settling time and runs apart, below |
+| Settling run. It ends once the loop is quiet: ngspice halts every 8 reference cycles, the first halt coming at least one natural period of the loop after the release, and ends the run when every 10-cycle frequency window over the last natural period lies within 20 ppm (4 us at most). The natural period comes from the open loop of the model stage at the settling run's own oscillator gain, and the span is never shorter than 30 cycles. The bench's own decision then judges the run, and its largest step is 1 ns because the feedback edge's step bound holds 25 ps over the PFD reset pulse. | settling time and runs apart, below |
 | vco bench. The 64 band points run in one deck on a 1.2 to 2.0 ns window, and the pushing and the two points of largest device voltage run again on the full 1.6 to 3.6 ns window. | fmin and fmax 0.8 MHz, overlap 0.8 %, band gains 1.8 MHz/V, pushing ratio 0.005, device voltage none |
 | core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
 | divider bench. Both drives run in one deck, the release comes after 16.3 oscillator cycles (the model bench's edge runs use the same) and two whole feedback cycles are counted. | none |

@@ -52,6 +52,75 @@ deck below at 3.2 to 3.4 CPU s on cores 0 and 1 before and after it. No run
 met the 30 minutes of the specification, so the row ci_time stays on
 signoff/pending with these figures.
 
+## Clean-clone runs
+
+The table below gives CI's time in the clean-clone runs of
+`/usr/bin/time -v bash .ci/run` with an empty HOME on 2026-12-21. CPU time is
+user plus system time. The first four runs were made on one 8-core machine.
+Both runs of the second and third rows shared it with each other, and the
+first with bench runs on the other six cores, so their CPU times are higher
+than on an idle machine (the loop's ten-cycle transistor run took 605 s on a
+core of its own and 1103 s in the run of fe6d1c4). The runs of f32afa0,
+e109fba, fdc64d7, 0d5c6e0 and 0816b27 had their machine to themselves,
+confined to two of its eight cores but for the first run of 0816b27, which
+had all eight. The last five ran on another 8-core machine (AMD EPYC, 8 MB of
+shared L3 cache). e109fba differs from f32afa0 only in the README, so the
+drop from 134.1 to 76.5 CPU minutes is the machine's. fdc64d7 differs from
+e109fba only in the solver of two decks and in its documents, yet every
+bench that it left as it was (the pfdcp samples, divider, bias and dac)
+took 50 to 60 % longer in its run, an hour later on the same machine, and
+0d5c6e0, which adds two inverters to the model bench's edge runs, took 26 %
+more CPU time again, two hours later. CPU time on this machine therefore
+varies by that much from run to run: one short deck, run on each core in
+turn while nothing else of this project ran, took from 3.2 to 13.4 CPU s
+within one hour (section "The machine", below, with the speed before,
+between and after the two runs of 0816b27).
+
+| Commit | Cores | Wall time | CPU time | Verdict |
+|---|---|---|---|---|
+| 10ad9f5 | 2 (taskset -c 0,1) | 170.9 min | 250.1 min | SIGNOFF FAIL, the loop bench at tt past its 40-minute limit |
+| fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
+| d26dd91 | 2 (taskset -c 0,1) | 129.7 min (CI wall time 7777 s) | 241.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every figure as in the run of fe6d1c4 |
+| f32afa0 | 2 (taskset -c 0,1), machine otherwise idle | 69.8 min (CI wall time 4183 s) | 134.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught |
+| e109fba | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 40.1 min (CI wall time 2401 s) | 76.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of f32afa0 |
+| fdc64d7 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 56.4 min (CI wall time 3382 s) | 107.4 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of e109fba but two final errors of the settling run at ss |
+| 0d5c6e0 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 69.9 min (CI wall time 4187 s) | 135.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of fdc64d7 but the jitter in its fourth digit |
+| 0816b27 | all 8 of the AMD EPYC machine, otherwise idle | 29.5 min (CI wall time 1766 s) | 140.7 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
+| 0816b27 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, run after the one above | 56.3 min (CI wall time 3369 s) | 108.2 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
+| 855e30a (0816b27 with documents only changed) | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, the short deck at 3.2 to 3.4 CPU s on both cores before and after | 39.1 min (CI wall time 2345 s) | 75.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0816b27 |
+
+The time that the ngspice runs of each part took, summed over its runs, is
+given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
+(8 and 2 cores). The PLL's spec check took 48.3, 26.6, 37.7, 51.5, 13.7 and
+43.1 minutes and its faults 19.8, 12.3, 17.0, 17.0, 14.4 and 11.5. The sums
+exceed the CPU time, because up to four runs shared two cores, and up to
+sixteen shared eight.
+
+| Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 | 0816b27, 8 cores | 0816b27, 2 cores |
+|---|---|---|---|---|---|---|
+| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 | 31.8 | 24.0 | 19.2 |
+| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 | 21.5 | 17.9 | 13.2 |
+| model bench, 3 corners | 36.5 | 12.7 | 18.2 | 28.0 | 29.9 | 29.2 |
+| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 | 21.2 | 25.0 | 14.7 |
+| pfdcp bench (113 runs, 81 of them simulated from 0816b27 on) | 22.5 | 13.2 | 21.5 | 27.4 | 23.3 | 19.7 |
+| cp_replica_slip fault | 11.4 | 7.1 | 9.2 | 9.7 | 10.3 | 6.8 |
+| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 | 11.8 | 15.5 | 16.4 |
+| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 | 5.8 | 9.5 | 3.3 |
+
+CI finishes within the 120 minutes a landing gets on two cores, with 50
+minutes to spare in the slowest of the four two-core runs on the AMD EPYC
+machine, and within the 150 CPU minutes aimed at with the flow in every run
+but the one of 0816b27 on eight cores (140.7 minutes), where sixteen runs
+shared the 8 MB cache. It met the 110 CPU minutes aimed at before the flow
+in the two-core runs of e109fba, fdc64d7, 0816b27 (108.2 minutes) and
+855e30a (75.1 minutes) and
+missed it in that of 0d5c6e0 and in the eight-core run of 0816b27, and it
+misses the 30 minutes that the specification aims at (signoff/pending,
+ci_time, with its three attempts above). The model bench alone took 4.93, 4.75 and 4.81
+CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
+BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
+took 12 s off), within the 5 aimed at. Every row kept its verdict.
+
 ## The machine
 
 The machine of these runs is an 8-core AMD EPYC virtual machine with 8 MB
