@@ -143,5 +143,13 @@ def test_shorter_quiet_span_would_pass_the_ringing_loop(slow):
 
 
 def test_wider_window_would_pass_the_ringing_loop(slow, monkeypatch):
-    monkeypatch.setattr(loop, "QUIET_PPM", 2 * loop.QUIET_PPM)
-    assert judged_early(slow["full"])
+    # A 60-cycle span holds the ringing loop at 20 ppm and no wider
+    assert not judged_early(slow["full"], quiet=60)
+    monkeypatch.setattr(loop, "QUIET_PPM", 25)
+    assert judged_early(slow["full"], quiet=60)
+
+
+def test_old_stop_ends_where_the_review_saw_it(slow):
+    # 3.528 us after the release in the review's copy of the deck, one check apart at most
+    stop = replayed_stop(slow["full"], quiet=loop.STEADY_CYCLES + loop.FREQUENCY_CYCLES)
+    assert stop - slow["full"]["t_release"] == pytest.approx(3.528e-6, abs=loop.QUIET_EVERY * loop.T_REF)
