@@ -52,6 +52,41 @@ deck below at 3.2 to 3.4 CPU s on cores 0 and 1 before and after it. No run
 met the 30 minutes of the specification, so the row ci_time stays on
 signoff/pending with these figures.
 
+## Shared runs removed and the quiet stop lengthened
+
+The shared runs of attempts 1 and 3 were removed, because benches share no
+results, and the settling run's quiet check was made to wait one natural
+period of the loop. Each bench below was run alone with
+`signoff sim signoff/koupresetpll.toml BENCH --corner C -j 2` on two cores
+while other work ran on the remaining six, before (52a49f9) and after
+(64e1167). The loop bench of 52a49f9 at tt ran after the model bench at tt,
+so it copied the model stage and the probe run from it as CI did. Each
+settling figure is ngspice's own CPU time of the deck as the bench prints it,
+but the tt figure before, which is the deck of that run run again alone with
+signoff's start-up file. Whole benches give user plus system time.
+
+The settling runs' CPU time and length are given below.
+
+| Corner | Before | After | Stop after the release, before and after | Quiet span after |
+|---|---|---|---|---|
+| tt | 82.6 s | 132.7 s | 1.071 us, 1.775 us | 140 cycles (natural frequency 1.12 MHz) |
+| ss | 88.6 s | 179.0 s | 1.172 us, 2.164 us | 185 cycles (0.846 MHz) |
+| ff | 98.1 s | 135.4 s | 0.968 us, 1.551 us | 121 cycles (1.30 MHz) |
+
+The whole benches are given below.
+
+| Bench | Before | After | Note |
+|---|---|---|---|
+| loop at tt | 281.7 s | 353.9 s | the model stage (19.0 s) and the probe run (44.0 s) now run in the bench |
+| model at tt | 210.5 s | 203.8 s | every figure the same, nothing read from another bench |
+| pfdcp at ss, 16 samples | 192.6 s | 276.4 s | signoff sim runs every row's conditions at the asked corner, so both runs hold a 105 C set at ss, copied before and simulated after (75.7 s of ngspice) |
+
+CI runs the pfdcp bench's 105 C set only at ff and its -40 C set only at ss,
+the ends other than the corners' own, so it runs the same decks as before.
+Removing the shared runs therefore adds the loop bench's model stage and
+probe run at each corner, about 1 CPU minute each, and the longer quiet
+stop adds about 3 CPU minutes over the three corners.
+
 ## Clean-clone runs
 
 The table below gives CI's time in the clean-clone runs of
