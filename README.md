@@ -274,7 +274,7 @@ between benches was removed, because benches share no results.
 | core bench. The extracted core runs with its parallel fingers merged (layout/merge.py), as every PLL bench does, and both edge bands run in one deck. | none |
 | divider bench. Both drives run in one deck, the release comes after 16.3 oscillator cycles (the model bench's edge runs use the same) and two whole feedback cycles are counted. | none |
 | bias and dac benches. The bias start-up run stops at 300 ns and the DAC wake at 650 ns, also in the model bench's preset stage, and the DAC's sweep and step share one deck. | bias start 0.25 ns, relock at ss 0.25 ns, one unit of the last digit of two bias currents |
-| KLU. The settling run and the model bench's edge runs, which hold no varactor, use KLU in place of the sparse solver. Over the first 250 ns of the tt settling run it moved no fb edge by more than 1e-6 ps and vctrl by less than 1 nV. | the settling run's final frequency error 0.006 ppm and final phase error 0.002 ps at ss (CI runs of e109fba and fdc64d7), nothing else |
+| KLU. The settling run and the model bench's edge runs, which hold no varactor, use KLU in place of the sparse solver. Over the first 250 ns of the tt settling run it moved no fb edge by more than 1e-6 ps and vctrl by less than 1 nV. | the frequency and phase errors where the settling run stops, 0.006 ppm and 0.002 ps at ss (CI runs of e109fba and fdc64d7), nothing else |
 
 The settling times moved by more, because the old 50 ps steps had set them.
 The step bound's window ended inside the PFD reset pulse, and the steps
@@ -286,6 +286,14 @@ of a fC a cycle, which the loop integrated as a drift of vctrl
 and 52 ppm from 0.67 to 0.8 us after the release, so the settling time there
 carries about 0.13 us of step noise (a 50 ps run with the same step bound
 read 0.79 us).
+
+The quiet check's span of one natural period moved no settling time and no
+runs apart (loop bench of 64e1167 against 52a49f9 at tt, ss and ff, run by
+`signoff sim`). It moved the errors where the run stops, because the run
+now stops later. These read 1.74, 1.62 and 1.30 ppm and 1.31, 5.19 and
+-6.44 ps at tt, ss and ff, where the 30-cycle span had stopped at 12.6,
+-10.7 and -5.3 ppm and 3.47, 0.82 and -6.68 ps. The same decks run to 4 us
+end at 3.79 and 3.85 ppm and 1.27 and 5.33 ps at tt and ss.
 
 The settling run was to become five times faster. Rerun with ngspice's rusage
 on the AMD EPYC machine, two decks at a time on two cores, the tt settling
