@@ -52,6 +52,110 @@ deck below at 3.2 to 3.4 CPU s on cores 0 and 1 before and after it. No run
 met the 30 minutes of the specification, so the row ci_time stays on
 signoff/pending with these figures.
 
+## Shared runs removed and the quiet stop lengthened
+
+The shared runs of attempts 1 and 3 were removed, because benches share no
+results, and the settling run's quiet check was made to wait one natural
+period of the loop. Each bench below was run alone with
+`signoff sim signoff/koupresetpll.toml BENCH --corner C -j 2` on two cores
+while other work ran on the remaining six, before (52a49f9) and after
+(64e1167). The loop bench of 52a49f9 at tt ran after the model bench at tt,
+so it copied the model stage and the probe run from it as CI did. Each
+settling figure is ngspice's own CPU time of the deck as the bench prints it,
+but the tt figure before, which is the deck of that run run again alone with
+signoff's start-up file. Whole benches give user plus system time.
+
+The settling runs' CPU time and length are given below.
+
+| Corner | Before | After | Stop after the release, before and after | Quiet span after |
+|---|---|---|---|---|
+| tt | 82.6 s | 132.7 s | 1.071 us, 1.775 us | 140 cycles (natural frequency 1.12 MHz) |
+| ss | 88.6 s | 179.0 s | 1.172 us, 2.164 us | 185 cycles (0.846 MHz) |
+| ff | 98.1 s | 135.4 s | 0.968 us, 1.551 us | 121 cycles (1.30 MHz) |
+
+The whole benches are given below.
+
+| Bench | Before | After | Note |
+|---|---|---|---|
+| loop at tt | 281.7 s | 353.9 s | the model stage (19.0 s) and the probe run (44.0 s) now run in the bench |
+| model at tt | 210.5 s | 203.8 s | every figure the same, nothing read from another bench |
+| pfdcp at ss, 16 samples | 192.6 s | 276.4 s | signoff sim runs every row's conditions at the asked corner, so both runs hold a 105 C set at ss, copied before and simulated after (75.7 s of ngspice) |
+
+CI runs the pfdcp bench's 105 C set only at ff and its -40 C set only at ss,
+the ends other than the corners' own, so it runs the same decks as before.
+Removing the shared runs therefore adds the loop bench's model stage and
+probe run at each corner, about 1 CPU minute each, and the longer quiet
+stop adds about 3 CPU minutes over the three corners.
+
+## Clean-clone runs
+
+The table below gives CI's time in the clean-clone runs of
+`/usr/bin/time -v bash .ci/run` with an empty HOME on 2026-12-21. CPU time is
+user plus system time. The first four runs were made on one 8-core machine.
+Both runs of the second and third rows shared it with each other, and the
+first with bench runs on the other six cores, so their CPU times are higher
+than on an idle machine (the loop's ten-cycle transistor run took 605 s on a
+core of its own and 1103 s in the run of fe6d1c4). The runs of f32afa0,
+e109fba, fdc64d7, 0d5c6e0 and 0816b27 had their machine to themselves,
+confined to two of its eight cores but for the first run of 0816b27, which
+had all eight. The last five ran on another 8-core machine (AMD EPYC, 8 MB of
+shared L3 cache). e109fba differs from f32afa0 only in the README, so the
+drop from 134.1 to 76.5 CPU minutes is the machine's. fdc64d7 differs from
+e109fba only in the solver of two decks and in its documents, yet every
+bench that it left as it was (the pfdcp samples, divider, bias and dac)
+took 50 to 60 % longer in its run, an hour later on the same machine, and
+0d5c6e0, which adds two inverters to the model bench's edge runs, took 26 %
+more CPU time again, two hours later. CPU time on this machine therefore
+varies by that much from run to run: one short deck, run on each core in
+turn while nothing else of this project ran, took from 3.2 to 13.4 CPU s
+within one hour (section "The machine", below, with the speed before,
+between and after the two runs of 0816b27).
+
+| Commit | Cores | Wall time | CPU time | Verdict |
+|---|---|---|---|---|
+| 10ad9f5 | 2 (taskset -c 0,1) | 170.9 min | 250.1 min | SIGNOFF FAIL, the loop bench at tt past its 40-minute limit |
+| fe6d1c4 | 6 (taskset -c 2-7) | 71.2 min (CI wall time 4269 s) | 283.1 min | SIGNOFF OPEN on both configurations |
+| d26dd91 | 2 (taskset -c 0,1) | 129.7 min (CI wall time 7777 s) | 241.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every figure as in the run of fe6d1c4 |
+| f32afa0 | 2 (taskset -c 0,1), machine otherwise idle | 69.8 min (CI wall time 4183 s) | 134.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught |
+| e109fba | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 40.1 min (CI wall time 2401 s) | 76.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of f32afa0 |
+| fdc64d7 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 56.4 min (CI wall time 3382 s) | 107.4 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of e109fba but two final errors of the settling run at ss |
+| 0d5c6e0 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle | 69.9 min (CI wall time 4187 s) | 135.0 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of fdc64d7 but the jitter in its fourth digit |
+| 0816b27 | all 8 of the AMD EPYC machine, otherwise idle | 29.5 min (CI wall time 1766 s) | 140.7 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
+| 0816b27 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, run after the one above | 56.3 min (CI wall time 3369 s) | 108.2 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
+| 855e30a (0816b27 with documents only changed) | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, the short deck at 3.2 to 3.4 CPU s on both cores before and after | 39.1 min (CI wall time 2345 s) | 75.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0816b27 |
+
+The time that the ngspice runs of each part took, summed over its runs, is
+given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
+(8 and 2 cores). The PLL's spec check took 48.3, 26.6, 37.7, 51.5, 13.7 and
+43.1 minutes and its faults 19.8, 12.3, 17.0, 17.0, 14.4 and 11.5. The sums
+exceed the CPU time, because up to four runs shared two cores, and up to
+sixteen shared eight.
+
+| Part | f32afa0 | e109fba | fdc64d7 | 0d5c6e0 | 0816b27, 8 cores | 0816b27, 2 cores |
+|---|---|---|---|---|---|---|
+| loop bench, 3 corners: transistor runs | 27.4 | 18.3 | 22.8 | 31.8 | 24.0 | 19.2 |
+| loop bench, 3 corners: settling runs | 20.8 | 14.3 | 19.0 | 21.5 | 17.9 | 13.2 |
+| model bench, 3 corners | 36.5 | 12.7 | 18.2 | 28.0 | 29.9 | 29.2 |
+| lpf_r1_slip fault (the model bench at every corner) | 24.9 | 15.2 | 21.4 | 21.2 | 25.0 | 14.7 |
+| pfdcp bench (113 runs, 81 of them simulated from 0816b27 on) | 22.5 | 13.2 | 21.5 | 27.4 | 23.3 | 19.7 |
+| cp_replica_slip fault | 11.4 | 7.1 | 9.2 | 9.7 | 10.3 | 6.8 |
+| vco bench, 6 conditions | 9.7 | 5.0 | 6.4 | 11.8 | 15.5 | 16.4 |
+| divider, dac, bias, buf and core benches | 5.6 | 3.9 | 6.6 | 5.8 | 9.5 | 3.3 |
+
+CI finishes within the 120 minutes a landing gets on two cores, with 50
+minutes to spare in the slowest of the four two-core runs on the AMD EPYC
+machine, and within the 150 CPU minutes aimed at with the flow in every run
+but the one of 0816b27 on eight cores (140.7 minutes), where sixteen runs
+shared the 8 MB cache. It met the 110 CPU minutes aimed at before the flow
+in the two-core runs of e109fba, fdc64d7, 0816b27 (108.2 minutes) and
+855e30a (75.1 minutes) and
+missed it in that of 0d5c6e0 and in the eight-core run of 0816b27, and it
+misses the 30 minutes that the specification aims at (signoff/pending,
+ci_time, with its three attempts above). The model bench alone took 4.93, 4.75 and 4.81
+CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
+BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
+took 12 s off), within the 5 aimed at. Every row kept its verdict.
+
 ## The machine
 
 The machine of these runs is an 8-core AMD EPYC virtual machine with 8 MB
