@@ -22,6 +22,7 @@ sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 import loads                        # noqa: E402
 import measure                      # noqa: E402
 import spice                        # noqa: E402
+import steady                       # noqa: E402
 from model import loop_model        # noqa: E402
 from model import release           # noqa: E402
 from model.control_rules import CODES  # noqa: E402
@@ -567,6 +568,7 @@ cckp ck_p 0 {loads.SERIALIZER}
 cckn ck_n 0 {loads.SERIALIZER}
 .ic {preset_conditions(start["volts"], "xtop.")}
 + v(xtop.tankp)={tank_cm + TANK_KICK:.4f} v(xtop.tankn)={tank_cm - TANK_KICK:.4f}
++ {steady.initial_conditions(start["slow"], "xtop.xvco.xcore.")}
 """ + TOP_CONTROL.format(commands=f"""set xtrtol=7
 {save_list(PROBES)}
 tran 4p {t_stop:.6g} 0 4p
@@ -605,6 +607,16 @@ def held_frequency(t, tank, t_from, t_to):
     return halves[1], 1e6 * (halves[1] / halves[0] - 1)
 
 
+def slow_start(bench, start):
+    """The core's slow nodes at their oscillating values for the band and
+    preset voltage of start, found once a run and kept in start."""
+    if "slow" not in start:
+        start["slow"] = steady.oscillating_values(bench.header, bench.netlist, bench.folder,
+                                                  start["band"], start["volts"], bench.vdd,
+                                                  start["tank_cm"])
+    return start["slow"]
+
+
 def probe_table(bench, start):
     """The whole deck with no reference step, to a quarter period after the
     first reference edge that the PFD compares.
@@ -612,6 +624,7 @@ def probe_table(bench, start):
     The model bench reads its release phase from the same run, so the run is
     shared and made once a corner.
     """
+    slow_start(bench, start)
     vvp = logic_model(bench.folder, start)
     bench.run("probe", top_deck(start, 0.0, PROBE_STOP, "probe", bench.vdd, start["tank_cm"], vvp),
               shared=True)
@@ -656,6 +669,7 @@ def transistor_run(bench, start, probe, cycles):
     # The run ends half a period after the reference edge of the last cycle
     t_stop = T_REQUEST + (cycles + 1) * T_REF
     step = reference_step(probe["release_error"])
+    slow_start(bench, start)
     vvp = logic_model(bench.folder, start)
     bench.run("closed", top_deck(start, step, t_stop, "closed", bench.vdd, start["tank_cm"], vvp))
     logic_loaded(bench.folder / "closed.log")
@@ -921,6 +935,51 @@ def runs_apart(closed, settle):
     return float(np.max(np.abs(closed["errors"][:common] - settle["errors"][:common])))
 
 
+def cycle_means(t, fb, vctrl, level, t_release):
+    """Oscillator frequency (N over each fb period) and mean vctrl of every
+    whole fb cycle after the release."""
+    t, fb, vctrl = (np.asarray(a, dtype=float) for a in (t, fb, vctrl))
+    if not (t.size == fb.size == vctrl.size) or t.size < 4:
+        raise ValueError("cycle_means: time, fb and vctrl must hold the same four or more samples")
+    if not (np.all(np.isfinite(fb)) and np.all(np.isfinite(vctrl))):
+        raise ValueError("cycle_means: non-finite sample")
+    edges = measure.crossings(t, fb, level, "rise")
+    edges = edges[edges > t_release]
+    if edges.size < 3:
+        raise ValueError(f"cycle_means: {edges.size} fb edges after the release, at least 3 needed")
+    freqs, volts = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t <= last)
+        grid = np.concatenate(([first], t[inside], [last]))
+        trace = np.interp(grid, t, vctrl)
+        freqs.append(N / (last - first))
+        volts.append(float(np.trapezoid(trace, grid) / (last - first)))
+    return np.array(freqs), np.array(volts)
+
+
+def runs_apart_means(closed_means, settle_means):
+    """Largest difference of the two runs' cycle-averaged frequency (ppm of
+    the target) and vctrl (mV) over their common cycles."""
+    (f_closed, v_closed), (f_settle, v_settle) = closed_means, settle_means
+    common = min(len(f_closed), len(f_settle))
+    if common < 3 or len(v_closed) != len(f_closed) or len(v_settle) != len(f_settle):
+        raise ValueError(f"runs_apart_means: {common} common cycles, at least 3 needed, "
+                         "each with a frequency and a vctrl")
+    ppm = np.abs(np.asarray(f_closed[:common]) - np.asarray(f_settle[:common])) / F_TARGET * 1e6
+    volts = np.abs(np.asarray(v_closed[:common]) - np.asarray(v_settle[:common]))
+    if not (np.all(np.isfinite(ppm)) and np.all(np.isfinite(volts))):
+        raise ValueError("runs_apart_means: non-finite sample")
+    return float(np.max(ppm)), float(np.max(volts) * 1e3)
+
+
+def run_means(run, level):
+    table = run["table"]
+    try:
+        return cycle_means(table["time"], table["v(fb)"], table["v(vctrl)"], level, run["t_release"])
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+
+
 def locked(closed, settle):
     """Lock needs a divide by N and a shrinking error on transistors, a steady
     held frequency, a settled run, and both runs agreeing cycle by cycle."""
@@ -1018,9 +1077,15 @@ def main():
                 settle = settling_run(bench, start, probe, SETTLE_TIME, early=False)
             return settle
 
-    with ThreadPoolExecutor(2) as pool:
-        jobs = pool.submit(transistor_stage), pool.submit(settling_stage)
-        closed, settle = (job.result() for job in jobs)
+    def drift_stage():
+        with stage("held drift (core and bias from the transistor run's start, against a bypassed copy)"):
+            gain = settle_curve(start, probe["f_held"])[2]
+            return steady.drift_figure(bench.header, bench.netlist, bench.folder, start["band"],
+                                       start["volts"], bench.vdd, start["tank_cm"], start["slow"], gain)
+
+    with ThreadPoolExecutor(3) as pool:
+        jobs = pool.submit(transistor_stage), pool.submit(settling_stage), pool.submit(drift_stage)
+        closed, settle, (held_drift, tested, referenced) = (job.result() for job in jobs)
 
     sequence("transistor run", closed["errors"])
     report(dict(
@@ -1043,6 +1108,13 @@ def main():
         settle_first_ps=settle["errors"][0] * 1e12,
         settle_kvco_mhz_per_v=settle["kvco"] / 1e6,
         runs_apart_ps=runs_apart(closed, settle) * 1e12), "the settling run")
+
+    apart_ppm, apart_mv = runs_apart_means(run_means(closed, bench.vdd / 2), run_means(settle, bench.vdd / 2))
+    report(dict(runs_apart_ppm=apart_ppm, runs_apart_mv=apart_mv),
+            "the transistor and settling runs, cycle-averaged over their common cycles")
+    note("held drift windows (MHz from the reference): " + " ".join(
+        f"{(f - np.mean(referenced[0])) / 1e6:.3f}" for f in tested[0]))
+    report(dict(held_drift_ppm=held_drift), "the core and bias deck against its bypassed copy")
 
     with stage("model comparison"):
         model = model_comparison(start, closed)
