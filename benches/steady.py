@@ -17,13 +17,14 @@ BYPASSED = ("xrf", "xrgpa", "xrgna", "xrgpb", "xrgnb",
             "xrp0", "xrn0", "xrp1", "xrn1", "xrp2", "xrn2", "xrp3", "xrn3")
 BYPASS_SIEMENS = 1e-3       # about 0.6 ns on the gates and plates
 SENSE_FARAD = 0.5e-12       # 0.5 ns with 1 k, so the bypass carries no tank current
-BYPASS_END = 24e-9          # bypass held to here, then ramped off
+FIRST_BYPASS = 60e-9        # first bypassed run, from the operating point
+BYPASS_END = 40e-9          # second bypassed run, from the first one's values, to its release
 BYPASS_RAMP = 0.5e-9
-RELEASED = 8e-9             # run on after the release before the values are read
-AVERAGE = 3e-9              # cycle average of each slow node over the run's end
+RELEASED = 16e-9            # reference span after the release
+AVERAGE = 3e-9              # cycle average of a slow node
 SHOOT = (1.5e-9, 3.5e-9)    # window of the plain run that measures the start's own offset
 SHOOTS = 3                  # plain runs, each correcting the start values by its offset
-DRIFT_FROM = 2e-9           # the tank's own start-up left out of the drift figure
+DRIFT_FROM = 3e-9           # the tank's own start-up left out, as the held frequency leaves it
 DRIFT_LENGTH = 75e-9        # length of the transistor run
 DRIFT_WINDOW = 2e-9         # cycle-averaged frequency of the drift figure
 STEP = 4e-12
@@ -33,7 +34,7 @@ KICK = 0.05
 # =============================================================================
 # Deck pieces
 # =============================================================================
-def bypassed_netlist(netlist, folder, end=BYPASS_END):
+def bypassed_netlist(netlist, folder, end, name="netlist_bypassed"):
     """The leaves with a conductance across each slow filter resistor of
     vco_core, ramped off after end.
 
@@ -58,7 +59,7 @@ def bypassed_netlist(netlist, folder, end=BYPASS_END):
                   f"csense_{tag} sense_{tag} 0 {SENSE_FARAD:g}",
                   f"bbypass_{tag} {a} {b} i = v(sense_{tag}) * {BYPASS_SIEMENS:g} * "
                   f"max(0, min(1, ({end:.6g} - time) / {BYPASS_RAMP:g}))"]
-    path = pathlib.Path(folder) / "netlist_bypassed.spice"
+    path = pathlib.Path(folder) / f"{name}.spice"
     path.write_text(text[:found.start(1)] + "\n".join(lines) + "\n" + text[found.start(1):])
     return path
 
@@ -122,8 +123,8 @@ def windowed_frequency(t, vdiff, vctrl, window):
         if inside.size < 3 or inside[-1] < start + 0.5 * window:
             break
         freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
-        span = (t >= inside[0]) & (t <= inside[-1])
-        volts.append(float(np.trapezoid(vctrl[span], t[span]) / (inside[-1] - inside[0])))
+        grid = np.concatenate(([inside[0]], t[(t > inside[0]) & (t < inside[-1])], [inside[-1]]))
+        volts.append(float(np.trapezoid(np.interp(grid, t, vctrl), grid) / (inside[-1] - inside[0])))
         start = inside[-1]
     if len(freqs) < 2:
         raise ValueError(f"windowed_frequency: {len(freqs)} windows of {window:g} s, at least 2 needed")
@@ -157,29 +158,55 @@ def held_drift(test, reference, gain):
 def oscillating_values(header, netlist, folder, band, vctrl, vdd, tank_cm, name="steady"):
     """Start values of the slow nodes that hold once the core oscillates.
 
-    A bypassed run brings the nodes to their oscillating averages. The kicked
-    start itself moves the floating gates and plates by tens of mV, and not
+    A bypassed run brings the nodes near their oscillating averages, and the
+    last of it is extrapolated, because the gate reference diodes have no
+    resistor to bypass and settle with about 35 ns at ss. The kicked start
+    itself moves the floating gates and plates by tens of mV, and not
     linearly, so short plain runs correct the start values in turn until their
-    early averages meet the bypassed run's.
+    early averages meet the bypassed run's. A second bypassed run from those
+    values repeats both steps, and its released span is the drift reference.
     """
     folder = pathlib.Path(folder)
-    bypassed = bypassed_netlist(netlist, folder)
-    stop = BYPASS_END + BYPASS_RAMP + RELEASED
-    spice.run(spice.deck(f"{name} bypassed", core_body(band, vctrl, vdd, tank_cm, None, stop,
-                                                        f"{name}_bypassed"), header, bypassed),
-              folder, f"{name}_bypassed")
-    run = read_core(folder / f"{name}_bypassed.dat")
-    settled = averages(run, stop - AVERAGE, stop)
+    settled = bypassed_run(header, netlist, folder, band, vctrl, vdd, tank_cm, None,
+                           FIRST_BYPASS, f"{name}_first")
+    values = shoot(header, netlist, folder, band, vctrl, vdd, tank_cm, settled, settled, f"{name}_first")
+    settled = bypassed_run(header, netlist, folder, band, vctrl, vdd, tank_cm, values,
+                           BYPASS_END, f"{name}_bypassed", RELEASED)
+    return shoot(header, netlist, folder, band, vctrl, vdd, tank_cm, settled, values, name)
 
-    values = dict(settled)
+
+def bypassed_run(header, netlist, folder, band, vctrl, vdd, tank_cm, values, end, name, released=0.0):
+    """Slow-node averages extrapolated from a run bypassed to end."""
+    bypassed = bypassed_netlist(netlist, folder, end, f"netlist_{name}")
+    stop = end + (BYPASS_RAMP + released if released else 0.0)
+    spice.run(spice.deck(f"{name}", core_body(band, vctrl, vdd, tank_cm, values, stop, name),
+                         header, bypassed), folder, name)
+    run = read_core(folder / f"{name}.dat")
+    spacing = (end - AVERAGE) / 2.5
+    marks = [averages(run, end - k * spacing - AVERAGE, end - k * spacing) for k in (2, 1, 0)]
+    return {node: settle_limit(*(mark[node] for mark in marks)) for node in SLOW_NODES}
+
+
+def shoot(header, netlist, folder, band, vctrl, vdd, tank_cm, settled, values, name):
     for attempt in range(SHOOTS):
-        shoot = f"{name}_shoot{attempt}"
-        spice.run(spice.deck(f"{name} shoot {attempt}", core_body(band, vctrl, vdd, tank_cm, values,
-                                                                  SHOOT[1], shoot), header, netlist),
-                  folder, shoot)
-        early = averages(read_core(folder / f"{shoot}.dat"), *SHOOT)
+        run = f"{name}_shoot{attempt}"
+        spice.run(spice.deck(run, core_body(band, vctrl, vdd, tank_cm, values, SHOOT[1], run),
+                             header, netlist), folder, run)
+        early = averages(read_core(folder / f"{run}.dat"), *SHOOT)
         values = {node: values[node] + settled[node] - early[node] for node in SLOW_NODES}
     return values
+
+
+def settle_limit(first, second, third):
+    """Final value of an exponential settling from three equally spaced
+    samples (Aitken), or the last sample where the three do not settle."""
+    values = np.array([first, second, third], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("settle_limit: non-finite sample")
+    step, last = second - first, third - second
+    if step == 0 or last == 0 or np.sign(step) != np.sign(last) or abs(last) >= abs(step):
+        return float(third)
+    return float(third - last * last / (last - step))
 
 
 def averages(run, t_from, t_to):
@@ -190,28 +217,23 @@ def averages(run, t_from, t_to):
         raise spice.SimulationError(str(error)) from None
 
 
-def drift_figure(header, netlist, folder, band, vctrl, vdd, tank_cm, values, gain, name="held_drift"):
-    """held_drift_ppm of a start from values against the bypassed reference,
-    and the two runs' windowed frequencies."""
+def drift_figure(header, netlist, folder, band, vctrl, vdd, tank_cm, values, gain,
+                 reference="steady_bypassed", name="held_drift"):
+    """held_drift_ppm of a start from values against the released span of the
+    bypassed run of oscillating_values, and the two runs' windowed frequencies."""
     folder = pathlib.Path(folder)
     spice.run(spice.deck(f"{name} test", core_body(band, vctrl, vdd, tank_cm, values, DRIFT_LENGTH,
                                                     f"{name}_test"), header, netlist),
               folder, f"{name}_test")
-    bypassed = bypassed_netlist(netlist, folder)
-    released = BYPASS_END + BYPASS_RAMP
-    spice.run(spice.deck(f"{name} reference", core_body(band, vctrl, vdd, tank_cm, None,
-                                                         released + RELEASED + AVERAGE,
-                                                         f"{name}_reference"), header, bypassed),
-              folder, f"{name}_reference")
-    test, reference = read_core(folder / f"{name}_test.dat"), read_core(folder / f"{name}_reference.dat")
+    test, bypassed = read_core(folder / f"{name}_test.dat"), read_core(folder / f"{reference}.dat")
     try:
         kept = test["time"] >= DRIFT_FROM
         tested = windowed_frequency(test["time"][kept], (test["tankp"] - test["tankn"])[kept],
                                     test["vctrl"][kept], DRIFT_WINDOW)
-        later = reference["time"] >= released + 1e-9
-        referenced = windowed_frequency(reference["time"][later],
-                                        (reference["tankp"] - reference["tankn"])[later],
-                                        reference["vctrl"][later], DRIFT_WINDOW)
+        later = bypassed["time"] >= BYPASS_END + BYPASS_RAMP + 1e-9
+        referenced = windowed_frequency(bypassed["time"][later],
+                                        (bypassed["tankp"] - bypassed["tankn"])[later],
+                                        bypassed["vctrl"][later], DRIFT_WINDOW)
         return held_drift(tested, referenced, gain), tested, referenced
     except ValueError as error:
         raise spice.SimulationError(str(error)) from None
