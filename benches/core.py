@@ -39,7 +39,9 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
     points = [(band, vctrl, vdd) for band in EDGE_BANDS for vctrl in vco.WINDOW]
-    found = vco.run_points(header, merged_netlist(netlist, folder), folder, "core_edges", points)
+    merged = merged_netlist(netlist, folder)
+    slow = vco.sweep_start(header, merged, folder, vdd)
+    found = vco.run_points(header, merged, folder, "core_edges", points, slow=slow)
     bands = {band: [point for (owner, _, _), point in zip(points, found) if owner == band]
              for band in EDGE_BANDS}
     for band, runs in bands.items():

@@ -655,8 +655,17 @@ def transistor_probe(bench, start):
     release_error = measure.phase_errors(t[after], table["v(ref)"][after], t[after],
                                          table["v(fb)"][after], level)[0]
     f_held, held_spread = held_frequency(t, tank, HELD_FROM, t_release)
+
+    # The wells pull vctrl below the DAC's level on int while the core runs,
+    # so the held frequency belongs to the held vctrl. The settling run's
+    # curve passes through the preset voltage, so its anchor is the held
+    # frequency moved there along the band's gain.
+    held = (t >= 0.5 * (HELD_FROM + t_release)) & (t <= t_release)
+    v_held = float(np.trapezoid(table["v(vctrl)"][held], t[held]) / (t[held][-1] - t[held][0]))
+    gain = settle_curve(start, f_held)[2]
     return dict(t_release=t_release, latency=first_edge(table, level, t_release) - t_release,
                 release_error=release_error, f_held=f_held, held_spread_ppm=held_spread,
+                v_held=v_held, f_anchor=f_held + gain * (start["volts"] - v_held),
                 t_request=logic["t_switch"] - EDGE / 2, logic=logic)
 
 
@@ -1070,11 +1079,12 @@ def main():
 
     def settling_stage():
         with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
-            settle = settling_run(bench, start, probe, SETTLE_TIME)
+            anchored = dict(probe, f_held=probe["f_anchor"])
+            settle = settling_run(bench, start, anchored, SETTLE_TIME)
             note(f"settling run ended {settle['length'] * 1e6:.3f} us after the release")
             if settle["cut"] and not settle["settled"]:
                 note("ended as quiet but not settled, so the run is repeated at full length")
-                settle = settling_run(bench, start, probe, SETTLE_TIME, early=False)
+                settle = settling_run(bench, start, anchored, SETTLE_TIME, early=False)
             return settle
 
     def drift_stage():
@@ -1098,7 +1108,8 @@ def main():
         divider_latency_ps=(closed["latency"] - (N - HEAD_START) / closed["f_held"]) * 1e12,
         release_after_ref_ps=closed["release_after_ref"] * 1e12,
         held_freq_error_ppm=(closed["f_held"] / F_TARGET - 1) * 1e6,
-        held_spread_ppm=closed["held_spread_ppm"]), "the transistor run")
+        held_spread_ppm=closed["held_spread_ppm"],
+        held_vctrl_offset_mv=(probe["v_held"] - start["volts"]) * 1e3), "the transistor run")
 
     sequence("settling run", settle["errors"][:closed["errors"].size])
     report(dict(

@@ -81,8 +81,9 @@ def core_nets(netlist):
     return devices
 
 
-def _circuit(band, vctrl, vdd, filtered=True):
-    """The oscillator with its loads, the band and control held, no analyses."""
+def _circuit(band, vctrl, vdd, filtered=True, slow=None):
+    """The oscillator with its loads, the band and control held, no analyses,
+    with the core's slow nodes started at slow (node: V) where given."""
     b0, b1, b2, b3 = (vdd * bit for bit in _bits(band))
     if filtered:
         hold = """* The control voltage is held on C1 and reaches the core through the rest of
@@ -122,13 +123,17 @@ xldac  ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.1
 
 * The tank starts from an imbalance whose coil current is near its final
 * amplitude, so the oscillation settles within a few cycles.
-.ic v(tankp)={0.7 + KICK:.3f} v(tankn)={0.7 - KICK:.3f}
+.ic v(tankp)={0.7 + KICK:.3f} v(tankn)={0.7 - KICK:.3f} {slow_conditions(slow)}
 
 * The varactor gates hang on a current reference through 19 k, and plain
 * Newton from zero overflows the varactor model's log(cosh), so the operating
 * point starts with gmin stepping.
 .options method=trap noopiter
 """
+
+
+def slow_conditions(slow):
+    return " ".join(f"v(xvco.xcore.{node})={volts:.5f}" for node, volts in (slow or {}).items())
 
 
 def _control(runs):
@@ -154,7 +159,7 @@ def _body(band, vctrls, vdd, folder, tag, nets=(), filtered=True):
     return _circuit(band, vctrls[0], vdd, filtered) + _control(runs)
 
 
-def _points_body(points, folder, tag, nets, stop):
+def _points_body(points, folder, tag, nets, stop, slow=None):
     """One deck for many held runs, each (band, vctrl, vdd): the sources are
     altered between runs, so the kit's models are read once."""
     probes = " ".join(f"v({net})" for net in nets)
@@ -168,7 +173,7 @@ def _points_body(points, folder, tag, nets, stop):
     # A larger gmin factor takes 40 % fewer iterations to each operating point
     # and lands on the same solution; source stepping took fewer still but met
     # a singular matrix on its way.
-    return (_circuit(band, vctrl, vdd) + ".options gminfactor=30\n"
+    return (_circuit(band, vctrl, vdd, slow=slow) + ".options gminfactor=30\n"
             + _control("\n".join(runs)))
 
 
@@ -245,7 +250,7 @@ def run_band(header, netlist, folder, band, vctrls, vdd=None, devices=(), shared
             for index, vctrl in enumerate(vctrls)]
 
 
-def run_points(header, netlist, folder, name, points, devices=(), timing=(SETTLED, STOP)):
+def run_points(header, netlist, folder, name, points, devices=(), timing=(SETTLED, STOP), slow=None):
     """Held runs of (band, vctrl, vdd) points in one deck, as point dicts in order."""
     if not points:
         raise spice.SimulationError(f"{name}: no points to run")
@@ -255,10 +260,28 @@ def run_points(header, netlist, folder, name, points, devices=(), timing=(SETTLE
     settled, stop = timing
     folder = pathlib.Path(folder)
     nets = sorted({net for _, terminals, _ in devices for net in terminals if net != "0"})
-    body = _points_body(points, folder, name, nets, stop)
+    body = _points_body(points, folder, name, nets, stop, slow)
     spice.run(spice.deck(f"vco {name}", body, header, netlist), folder, name)
     return [_point(folder / f"{name}_{index}.dat", vctrl, devices, settled, stop)
             for index, (_, vctrl, _) in enumerate(points)]
+
+
+# Bank plates settle to a level that differs with each bit's state, so one
+# deck of many bands leaves them at their operating point.
+SWEEP_SLOW = ("pg", "vga", "vgb", "gpa", "gna", "gpb", "gnb")
+STEADY_BAND = 8
+STEADY_VCTRL = 0.85
+
+
+def sweep_start(header, netlist, folder, vdd, band=STEADY_BAND, vctrl=STEADY_VCTRL):
+    """Oscillating values of the tail gate, gate reference and varactor gates
+    at one band, vctrl and supply, for the held runs of the bench there."""
+    import steady
+    name = f"steady_b{band:02d}_{vdd * 1e3:.0f}mv"
+    values = steady.oscillating_values(header, netlist, folder, band, vctrl, vdd, 0.7, name)
+    print(f"# steady start at band {band}, {vctrl:.3f} V and vdd {vdd:.3f} V: "
+          + ", ".join(f"{node} {values[node]:.4f}" for node in SWEEP_SLOW))
+    return {node: values[node] for node in SWEEP_SLOW}
 
 
 # =============================================================================
@@ -383,10 +406,11 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     _, vdd, _ = spice.corner()
     devices = core_nets(netlist)
+    slow = sweep_start(header, netlist, folder, vdd)
 
     # Band sweep in one deck, on the short window
     sweep = [(band, vctrl, vdd) for band in range(BANDS) for vctrl in POINTS]
-    found = run_points(header, netlist, folder, "vco_sweep", sweep, devices, SWEEP)
+    found = run_points(header, netlist, folder, "vco_sweep", sweep, devices, SWEEP, slow)
     bands = [found[band * len(POINTS):(band + 1) * len(POINTS)] for band in range(BANDS)]
     result = band_figures(bands)
     lock_band, vlock = lock_point(bands)
@@ -394,9 +418,16 @@ def main():
     # The pushing and the sweep points of largest device voltage run again on
     # the full window. The pushing takes the difference of two held
     # frequencies, and the bank's switch nodes are still charging at 2 ns.
+    # The tail gate moves the frequency by about 2.5 MHz a mV, so each supply
+    # step of the pushing gets its own steady start, in its own deck.
     worst = sorted(range(len(sweep)), key=lambda k: found[k]["vmax"], reverse=True)[:RERUN]
-    full = run_points(header, netlist, folder, "vco_full",
-                      push_points(lock_band, vlock, vdd) + [sweep[k] for k in worst], devices)
+    pushing = push_points(lock_band, vlock, vdd)
+    full = run_points(header, netlist, folder, "vco_full", pushing[:2] + [sweep[k] for k in worst],
+                      devices, slow=slow)
+    for index, point in enumerate(pushing[2:]):
+        stepped = sweep_start(header, netlist, folder, point[2], lock_band, vlock)
+        full[2 + index:2 + index] = run_points(header, netlist, folder, f"vco_push{index}", [point],
+                                               devices, slow=stepped)
     push, gain = push_figures(full[:4])
     peak = max(found + full[4:], key=lambda p: p["vmax"])
 
