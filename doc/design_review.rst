@@ -384,3 +384,50 @@ settled with its layout.
      - The README gives the wall time of the named clean-clone run
      - README section 5
      - yes
+
+4. Review of the CI-time landing
+================================
+
+The landing that brought CI within two cores was reviewed by copies of the
+loop and vco decks run with signoff's ngspice start-up file. The two findings
+below concern what the oscillator runs measure, and each was seen in such a
+copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 23 14 6
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R21
+     - Oscillator runs start before the slow nodes settle
+     - tt transistor deck with cp_en held low: -225 ppm at 20 ns and
+       -544 ppm at 78 ns against the 5 to 9 ns frequency, while the held
+       frequency is read at 5.3 to 7.6 ns. vco bench at ss and -40 C: 25 to
+       30 ns reads 199 to 360 ppm above the 1.2 to 2.0 ns window
+     - serious
+     - The tail gate, gate reference, varactor gates and bank plates start at
+       their oscillating values, found at each corner by two bypassed runs of
+       the core and bias and three short plain runs (benches/steady.py).
+       The vco and core benches start every held run from the values of a mid
+       band, and each pushing supply step from its own
+     - own row held_drift_ppm (bench loop, tt, ss and ff),
+       tests/test_steady_figures.py with a wrong tail gate start
+     - yes
+   * - R22
+     - Lock compares phase only
+     - Runs apart 8.6 ps (tt) and 23.9 ps (ss) while the transistor
+       oscillator runs 611 and 810 ppm below the stand-in at the same vctrl,
+       and vctrl differs by 22.7 and 25.6 mV
+     - serious
+     - The runs are also compared in cycle-averaged frequency and vctrl, and
+       the settling run's curve is anchored at the preset voltage from the
+       probe's held vctrl
+     - own row runs_apart_ppm (bench loop, tt, ss and ff), runs_apart_mv
+       printed beside it, tests/test_steady_figures.py
+     - yes

@@ -633,3 +633,55 @@ what the cuts showed and the failures met while timing the runs.
        plain Newton failed on every one of the 66 operating points.
      - The operating points are kept, in one deck with the code step, and
        go straight to gmin stepping.
+
+7. Steady start of the oscillator
+=================================
+
+The failures below were met while the oscillator runs were made to start at
+the values that the core's slow nodes hold while it oscillates. Every run was
+a deck of the core and bias with vctrl held through the loop filter, at ss and
+-40 C on band 8 unless another bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - vco_core
+     - Started from the operating point with the tank kicked, the frequency
+       rose 520 ppm over 72 ns and was still moving 4 ppm/ns. The tail gate
+       carries the wide tail device's gate behind its 20 k and settled with
+       about 140 ns in that run, and 1 mV on it moves the frequency by about
+       2.3 MHz (from the pushing failure below). The kick also leaves the AC-coupled varactor gates
+       30 to 60 mV apart, and they return over tens of ns.
+     - The slow nodes start at their oscillating values. A copy of the core
+       with a conductance across each filter resistor finds them, and short
+       plain runs take off the offset that the kick itself puts on the gates.
+   * - steady start
+     - A plain 1 mS bypass across the gate resistors carried the tank's
+       current into the reference diodes and moved vga by 30 mV, and a start
+       from its values ran 260 ppm below its released copy.
+     - The bypass acts on each resistor's voltage through a 0.5 ns low-pass.
+   * - steady start
+     - The gate reference diodes have no resistor to bypass and settle with
+       about 35 ns, so a single 24 ns bypassed run left vga 3 mV short, and a
+       start from its values moved 77 ppm over the next 60 ns, corrected for
+       vctrl.
+     - Three averages of the first bypassed run, 23 ns apart, are
+       extrapolated node by node, and a second bypassed run started there
+       gives the start values and the drift reference. A start from those
+       values then held within 15 ppm from 13 to 75 ns, corrected for vctrl.
+   * - vco bench
+     - With one set of start values for every held run, the pushing read
+       -2468 MHz/V against -174 MHz/V at ss and -40 C, because the supply-stepped runs started
+       their tail gate at the nominal supply's value.
+     - Each supply step of the pushing starts from values found at that
+       supply, in its own deck.
+   * - loop bench
+     - The probe run's held frequency was paired with the DAC's level on int,
+       but the varactor wells pull vctrl 1.0 mV below it while the core runs
+       (tt).
+     - The settling run's curve is anchored at the preset voltage from the
+       held vctrl along the band's gain.

@@ -210,3 +210,16 @@ def test_settle_limit_keeps_the_last_where_nothing_settles(samples):
 def test_settle_limit_garbled_fails():
     with pytest.raises(ValueError, match="non-finite"):
         steady.settle_limit(0.77, float("nan"), 0.78)
+
+
+# =============================================================================
+# vco bench start values
+# =============================================================================
+def test_held_runs_start_at_the_given_values(tmp_path):
+    import vco
+    slow = dict(pg=0.9638, vga=0.7761)
+    body = vco._points_body([(8, 0.85, 1.71), (9, 0.95, 1.71)], tmp_path, "sweep", ["tankp"], 2.2e-9, slow)
+    start = next(line for line in body.splitlines() if line.startswith(".ic"))
+    assert "v(xvco.xcore.pg)=0.96380" in start
+    assert "v(xvco.xcore.vga)=0.77610" in start
+    assert vco.slow_conditions(None) == ""
