@@ -24,6 +24,10 @@ RELEASED = 16e-9            # reference span after the release
 AVERAGE = 3e-9              # cycle average of a slow node
 SHOOT = (1.5e-9, 3.5e-9)    # window of the plain run that measures the start's own offset
 SHOOTS = 3                  # plain runs, each correcting the start values by its offset
+# The reference diodes pull vga and vgb back within a few ns, so the kick
+# leaves no offset on them to correct, and correcting them runs away.
+KICKED = tuple(node for node in SLOW_NODES if node not in ("vga", "vgb"))
+RATIO_MAX = 0.75            # largest settling ratio that is extrapolated in full
 DRIFT_FROM = 3e-9           # the tank's own start-up left out, as the held frequency leaves it
 DRIFT_LENGTH = 75e-9        # length of the transistor run
 DRIFT_WINDOW = 2e-9         # cycle-averaged frequency of the drift figure
@@ -193,20 +197,23 @@ def shoot(header, netlist, folder, band, vctrl, vdd, tank_cm, settled, values, n
         spice.run(spice.deck(run, core_body(band, vctrl, vdd, tank_cm, values, SHOOT[1], run),
                              header, netlist), folder, run)
         early = averages(read_core(folder / f"{run}.dat"), *SHOOT)
-        values = {node: values[node] + settled[node] - early[node] for node in SLOW_NODES}
+        values = {node: values[node] + (settled[node] - early[node] if node in KICKED else 0.0)
+                  for node in SLOW_NODES}
     return values
 
 
 def settle_limit(first, second, third):
     """Final value of an exponential settling from three equally spaced
-    samples (Aitken), or the last sample where the three do not settle."""
+    samples (Aitken), or the last sample where the three do not settle. A
+    slow settling is extrapolated no further than its ratio RATIO_MAX gives."""
     values = np.array([first, second, third], dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("settle_limit: non-finite sample")
     step, last = second - first, third - second
     if step == 0 or last == 0 or np.sign(step) != np.sign(last) or abs(last) >= abs(step):
         return float(third)
-    return float(third - last * last / (last - step))
+    ratio = min(last / step, RATIO_MAX)
+    return float(third + last * ratio / (1 - ratio))
 
 
 def averages(run, t_from, t_to):

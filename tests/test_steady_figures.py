@@ -223,3 +223,9 @@ def test_held_runs_start_at_the_given_values(tmp_path):
     assert "v(xvco.xcore.pg)=0.96380" in start
     assert "v(xvco.xcore.vga)=0.77610" in start
     assert vco.slow_conditions(None) == ""
+
+
+def test_settle_limit_of_a_slow_settling_is_bounded():
+    samples = [0.80 - 0.03 * math.exp(-t / 400e-9) for t in (15e-9, 37e-9, 60e-9)]
+    last = samples[2] - samples[1]
+    assert steady.settle_limit(*samples) == pytest.approx(samples[2] + 3 * last, rel=1e-9)
