@@ -656,17 +656,14 @@ def transistor_probe(bench, start):
                                          table["v(fb)"][after], level)[0]
     f_held, held_spread = held_frequency(t, tank, HELD_FROM, t_release)
 
-    # The wells pull vctrl below the DAC's level on int while the core runs,
-    # so the held frequency belongs to the held vctrl. The settling run's
-    # curve passes through the preset voltage, so its anchor is the held
-    # frequency moved there along the band's gain.
+    # The wells move vctrl off the DAC's level on int as the core starts, and
+    # it returns over more than 75 ns. The settling run has no wells, so its
+    # curve stays anchored at the preset voltage, and the offset is printed.
     held = (t >= 0.5 * (HELD_FROM + t_release)) & (t <= t_release)
     v_held = float(np.trapezoid(table["v(vctrl)"][held], t[held]) / (t[held][-1] - t[held][0]))
-    gain = settle_curve(start, f_held)[2]
     return dict(t_release=t_release, latency=first_edge(table, level, t_release) - t_release,
                 release_error=release_error, f_held=f_held, held_spread_ppm=held_spread,
-                v_held=v_held, f_anchor=f_held + gain * (start["volts"] - v_held),
-                t_request=logic["t_switch"] - EDGE / 2, logic=logic)
+                v_held=v_held, t_request=logic["t_switch"] - EDGE / 2, logic=logic)
 
 
 def reference_step(release_error):
@@ -1079,12 +1076,11 @@ def main():
 
     def settling_stage():
         with stage("settling run (oscillator and dividers behavioural, the rest on transistors)"):
-            anchored = dict(probe, f_held=probe["f_anchor"])
-            settle = settling_run(bench, start, anchored, SETTLE_TIME)
+            settle = settling_run(bench, start, probe, SETTLE_TIME)
             note(f"settling run ended {settle['length'] * 1e6:.3f} us after the release")
             if settle["cut"] and not settle["settled"]:
                 note("ended as quiet but not settled, so the run is repeated at full length")
-                settle = settling_run(bench, start, anchored, SETTLE_TIME, early=False)
+                settle = settling_run(bench, start, probe, SETTLE_TIME, early=False)
             return settle
 
     def drift_stage():

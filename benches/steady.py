@@ -52,12 +52,12 @@ def bypassed_netlist(netlist, folder, end, name="netlist_bypassed"):
         raise spice.SimulationError(f"{netlist}: no subcircuit vco_core")
     body = text[found.start():found.start(1)]
     lines = []
-    for name in BYPASSED:
-        device = re.search(rf"(?im)^\s*{name}\s+(\S+)\s+(\S+)\s", body)
+    for resistor in BYPASSED:
+        device = re.search(rf"(?im)^\s*{resistor}\s+(\S+)\s+(\S+)\s", body)
         if not device:
-            raise spice.SimulationError(f"{netlist}: vco_core has no resistor {name}")
+            raise spice.SimulationError(f"{netlist}: vco_core has no resistor {resistor}")
         a, b = device.group(1), device.group(2)
-        tag = name[1:]
+        tag = resistor[1:]
         lines += [f"bsense_{tag} sense_{tag} 0 i = -v({a},{b}) * 1m",
                   f"rsense_{tag} sense_{tag} 0 1k",
                   f"csense_{tag} sense_{tag} 0 {SENSE_FARAD:g}",
