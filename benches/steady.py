@@ -13,8 +13,9 @@ import vco
 # Nodes of vco_core that hang on a filter or a high-value bias resistor
 SLOW_NODES = ("pg", "vga", "vgb", "gpa", "gna", "gpb", "gnb",
               "xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3")
-BYPASSED = ("xrf", "xrgpa", "xrgna", "xrgpb", "xrgnb",
-            "xrp0", "xrn0", "xrp1", "xrn1", "xrp2", "xrn2", "xrp3", "xrn3")
+# Filter resistors by their nets, because Magic's extraction renames them
+BYPASSED = (("pg", "ibias"), ("gpa", "vga"), ("gna", "vga"), ("gpb", "vgb"), ("gnb", "vgb"),
+            *((f"{plate}{bit}", f"nb{bit}") for bit in range(4) for plate in ("xp", "xn")))
 BYPASS_SIEMENS = 1e-3       # about 0.6 ns on the gates and plates
 SENSE_FARAD = 0.5e-12       # 0.5 ns with 1 k, so the bypass carries no tank current
 FIRST_BYPASS = 60e-9        # first bypassed run, from the operating point
@@ -51,18 +52,20 @@ def bypassed_netlist(netlist, folder, end, name="netlist_bypassed"):
     if not found:
         raise spice.SimulationError(f"{netlist}: no subcircuit vco_core")
     body = text[found.start():found.start(1)]
+    resistors = [line.split() for line in body.splitlines()
+                 if len(line.split()) > 3 and "res_high_po" in line.lower()]
     lines = []
-    for resistor in BYPASSED:
-        device = re.search(rf"(?im)^\s*{resistor}\s+(\S+)\s+(\S+)\s", body)
-        if not device:
-            raise spice.SimulationError(f"{netlist}: vco_core has no resistor {resistor}")
-        a, b = device.group(1), device.group(2)
-        tag = resistor[1:]
-        lines += [f"bsense_{tag} sense_{tag} 0 i = -v({a},{b}) * 1m",
-                  f"rsense_{tag} sense_{tag} 0 1k",
-                  f"csense_{tag} sense_{tag} 0 {SENSE_FARAD:g}",
-                  f"bbypass_{tag} {a} {b} i = v(sense_{tag}) * {BYPASS_SIEMENS:g} * "
-                  f"max(0, min(1, ({end:.6g} - time) / {BYPASS_RAMP:g}))"]
+    for pair in BYPASSED:
+        matched = [words for words in resistors if {words[1].lower(), words[2].lower()} == set(pair)]
+        if not matched:
+            raise spice.SimulationError(f"{netlist}: vco_core has no resistor between {pair[0]} and {pair[1]}")
+        for words in matched:
+            a, b, tag = words[1], words[2], words[0].lower()
+            lines += [f"bsense_{tag} sense_{tag} 0 i = -v({a},{b}) * 1m",
+                      f"rsense_{tag} sense_{tag} 0 1k",
+                      f"csense_{tag} sense_{tag} 0 {SENSE_FARAD:g}",
+                      f"bbypass_{tag} {a} {b} i = v(sense_{tag}) * {BYPASS_SIEMENS:g} * "
+                      f"max(0, min(1, ({end:.6g} - time) / {BYPASS_RAMP:g}))"]
     path = pathlib.Path(folder) / f"{name}.spice"
     path.write_text(text[:found.start(1)] + "\n".join(lines) + "\n" + text[found.start(1):])
     return path

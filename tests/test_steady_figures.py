@@ -126,20 +126,27 @@ def core_text(missing=()):
     return "\n".join(lines + [".ends vco_core", ""])
 
 
+def test_bypass_finds_renamed_resistors_by_their_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(core_text().replace("xrgna gna vga", "X78 gna vga").replace("xrf pg ibias", "X3 ibias pg"))
+    body = steady.bypassed_netlist(netlist, tmp_path, 40e-9).read_text()
+    assert "bbypass_x78 gna vga" in body and "bbypass_x3 ibias pg" in body
+
+
 def test_bypass_sits_across_each_filter_resistor(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(core_text())
     text = steady.bypassed_netlist(netlist, tmp_path, 40e-9).read_text()
     body = text[:text.index(".ends")]
-    assert "bbypass_rf pg ibias i = v(sense_rf)" in body
-    assert "bsense_rgna sense_rgna 0 i = -v(gna,vga)" in body
+    assert "bbypass_xrf pg ibias i = v(sense_xrf)" in body
+    assert "bsense_xrgna sense_xrgna 0 i = -v(gna,vga)" in body
     assert body.count("bbypass_") == len(steady.BYPASSED)
 
 
 def test_bypass_of_a_missing_resistor_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(core_text(missing=("xrgpb",)))
-    with pytest.raises(Exception, match="xrgpb"):
+    with pytest.raises(Exception, match="between gpb and vgb"):
         steady.bypassed_netlist(netlist, tmp_path, 40e-9)
 
 
