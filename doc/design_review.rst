@@ -413,7 +413,7 @@ copy.
      - serious
      - The tail gate, gate reference, varactor gates and bank plates start at
        their oscillating values, found at each corner by two bypassed runs of
-       the core and bias and three short plain runs (benches/steady.py).
+       the core and bias and short plain runs (benches/steady.py).
        The vco and core benches start every held run from the values of a mid
        band, and each pushing supply step from its own
      - own row held_drift_ppm (bench loop, tt, ss and ff),
@@ -425,9 +425,8 @@ copy.
        oscillator runs 611 and 810 ppm below the stand-in at the same vctrl,
        and vctrl differs by 22.7 and 25.6 mV
      - serious
-     - The runs are also compared in cycle-averaged frequency and vctrl, and
-       the settling run's curve is anchored at the preset voltage from the
-       probe's held vctrl
+     - The runs are also compared in cycle-averaged frequency and vctrl over
+       their common cycles, and the probe's held vctrl offset is printed
      - own row runs_apart_ppm (bench loop, tt, ss and ff), runs_apart_mv
        printed beside it, tests/test_steady_figures.py
      - yes

@@ -680,8 +680,11 @@ a deck of the core and bias with vctrl held through the loop filter, at ss and
      - Each supply step of the pushing starts from values found at that
        supply, in its own deck.
    * - loop bench
-     - The probe run's held frequency was paired with the DAC's level on int,
-       but the varactor wells pull vctrl 1.0 mV below it while the core runs
-       (tt).
-     - The settling run's curve is anchored at the preset voltage from the
-       held vctrl along the band's gain.
+     - The varactor wells move vctrl off the DAC's level on int as the core
+       starts (-1.0 mV at tt, -13.0 mV at ss and +14.4 mV at ff at the
+       release), and it returns over more than 75 ns. With the settling
+       run's curve anchored at the held vctrl, the stand-in started away from
+       the transistor oscillator, and at ff the runs came 56.1 ps apart and
+       lock was lost.
+     - The curve stays anchored at the preset voltage, and the offset is
+       printed as held_vctrl_offset_mv.

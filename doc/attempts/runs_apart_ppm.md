@@ -20,26 +20,26 @@ apart, while the held frequency was read on a core still drifting by about
 The core's slow nodes start at their oscillating values in the probe and
 transistor runs, so the held frequency is read on a settled core. The loop
 bench at tt (first steady start, one 24 ns bypassed run) gave 566 ppm,
-16.5 mV and 25.7 ps of runs apart in phase. At the same vctrl the two
-oscillators then agree within 300 ppm in the first cycles and within 10 ppm
-from the seventh, so most of the difference is vctrl.
+16.5 mV and 25.7 ps of runs apart in phase.
 
 ## Attempt 2: anchor at the held vctrl
 
-The varactor wells pull vctrl below the DAC's level on int while the core
-starts (1.0 mV at tt, 13.0 mV at ss), and the settling run's curve had paired
-the held frequency with the level on int. The curve is now anchored at the
-preset voltage from the held vctrl along the band's gain. The table below
-gives the loop bench with the final steady start.
+The varactor wells move vctrl off the DAC's level on int as the core starts
+(-1.0 mV at tt, -13.0 mV at ss, +14.4 mV at ff at the release), and the
+settling run's curve pairs the held frequency with the level on int. The
+curve was anchored at the preset voltage from the held vctrl along the
+band's gain (commit a373abd). The table below gives the loop bench with it.
 
-| Corner | runs_apart_ppm | runs_apart_mv | runs_apart_ps | held vctrl offset |
+| Corner | runs_apart_ppm | runs_apart_mv | runs_apart_ps | locked |
 |---|---|---|---|---|
-| tt | 567 | 15.5 | 29.5 | -1.0 mV |
-| ss | 469 | 18.0 | 14.2 | -13.0 mV |
-| ff | FF_PPM | FF_MV | FF_PS | FF_OFFSET |
+| tt | 567 | 15.5 | 29.5 | 1 |
+| ss | 469 | 18.0 | 14.2 | 1 |
+| ff | 1171 | 19.2 | 56.1 | 0 |
 
-The tt figures come from the run before the final start values, whose held
-drift was 48.5 ppm.
+The wells' offset returns over more than 75 ns in the transistor run, and
+the settling run has no wells, so the moved anchor started the stand-in
+away from the transistor oscillator. At ff it lost lock, and the change was
+not kept (commit 3fa4433).
 
 ## Attempt 3: stand-in fb edge
 
@@ -53,8 +53,19 @@ the change was not kept.
 
 ## Outcome
 
-The row misses at every corner and is on signoff/pending with the best
-figures. The remaining difference is the pump charge of the first cycles and
-the wells' pull on vctrl, which recovers over more than 75 ns in the
-transistor run and is absent from the settling run. Both lie in the settling
-run's behavioural oscillator and divider, which this work did not change.
+The table below gives the loop bench with the final steady start and the
+anchor at the preset voltage (signoff sim signoff/koupresetpll.toml loop at
+each corner, commit 3fa4433 for tt and ff and 5f0c503 for ss).
+
+| Corner | runs_apart_ppm | runs_apart_mv | runs_apart_ps |
+|---|---|---|---|
+| tt | 635 | 14.7 | 30.9 |
+| ss | SS_PPM | SS_MV | SS_PS |
+| ff | 863 | 20.5 | 39.9 |
+
+The row misses at every corner and is on signoff/pending with these
+figures. In the tt run of attempt 2, at the same vctrl the two oscillators
+agree within about 300 ppm in the first cycles and within 10 ppm from the
+eighth, so the difference is mostly vctrl. It comes from the pump charge of the first cycles and the
+wells' offset on vctrl, both of which lie in the settling run's behavioural
+oscillator and divider, which this work did not change.
