@@ -42,7 +42,7 @@ below gives the loop bench with this start.
 | Corner | held_drift_ppm | Run |
 |---|---|---|
 | tt | 27.5 | signoff sim loop --corner tt, commit 3fa4433 |
-| ss | SS_DRIFT | signoff sim loop --corner ss, commit 5f0c503 |
+| ss | 21.1 | signoff sim loop --corner ss, commit 5f0c503 |
 | ff | 53.5 | signoff sim loop --corner ff, commit 3fa4433 |
 
 At ff the frequency after the gain correction falls by about 0.3 MHz over

@@ -60,7 +60,7 @@ each corner, commit 3fa4433 for tt and ff and 5f0c503 for ss).
 | Corner | runs_apart_ppm | runs_apart_mv | runs_apart_ps |
 |---|---|---|---|
 | tt | 635 | 14.7 | 30.9 |
-| ss | SS_PPM | SS_MV | SS_PS |
+| ss | 406 | 13.4 | 4.5 |
 | ff | 863 | 20.5 | 39.9 |
 
 The row misses at every corner and is on signoff/pending with these
