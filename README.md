@@ -65,45 +65,77 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 0816b27 on
-2026-12-21 (.ci/run with an empty HOME on 2 cores of an otherwise idle 8-core
-machine, 3369 s, ending SIGNOFF OPEN for both configurations with every
-failing item on signoff/pending), read from its build/signoff/koupresetpll/spec
-and build/signoff/vco_core/spec, whose values are those of the run of 0d5c6e0
-line for line. They are those of the CI runs of f32afa0,
-e109fba and fdc64d7 but the jitter, which moved in its fourth digit when the
-edge runs took the divider chain as drawn (doc/failures.rst). Every row keeps the verdict it had in the CI runs of fe6d1c4 and
-d26dd91, and the figures that the cuts for CI time moved are listed in
-section 6. Every bench of the PLL simulates the drawn
-oscillator core as extracted from its layout (capacitance only, parallel
-fingers merged, doc/layout.rst), and every other block from its schematic
-(transistors with junction areas and estimated wire loads). A row marked
-model comes from the loop equations fed by block simulations at the same
-corner. The jitter figure is an estimate from simulated sensitivities and
-device noise (doc/jitter.rst), because ngspice has no periodic noise analysis
-and its devices are silent in transient.
+The figures below come from the clean-clone CI run of commit a3e7f7c on
+2026-12-22 (.ci/run with an empty HOME on two cores of an 8-core machine,
+section 6), read row by row from its build/signoff/koupresetpll/spec and
+build/signoff/vco_core/spec. Both configurations ended SIGNOFF OPEN, with
+every failing row on signoff/pending. The column before gives the figure of
+the clean-clone CI run of 0816b27 on 2026-12-21 where it moved, and a dash
+where the row is new. Every bench of the PLL simulates the drawn oscillator
+core as extracted from its layout (capacitance only, parallel fingers merged,
+doc/layout.rst), and every other block from its schematic (transistors with
+junction areas and estimated wire loads). A row marked model comes from the
+loop equations fed by block simulations at the same corner. The jitter figure
+is an estimate from simulated sensitivities and device noise (doc/jitter.rst),
+because ngspice has no periodic noise analysis and its devices are silent in
+transient. The datasheet (doc/datasheet.rst) gives the least and greatest
+figure of every row over the corners.
 
-| Row | Limit | Figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| osc_fmin, osc_fmax, osc_overlap | at most 4.875 GHz, at least 5.125 GHz, at least 25 % | 4.700 GHz, 5.381 GHz, 65.0 % | worst at tt and -40 C, ff and 105 C, ss and -40 C | extracted core, bench vco | met |
-| core_swing (vco_core) | at least 0.9 V | 1.032 V | ss and 105 C | extracted core with the coil model, bench core | met |
-| osc_device_voltage (own) | at most 1.95 V | 1.970 V | ff and -40 C | extracted core, bench vco | missed, on signoff/pending |
-| osc_pushing (own) | at most 1 | 1.67 (1.30 to 1.67) | ss and 105 C | extracted core, bench vco | missed, on signoff/pending |
-| loop_bandwidth, phase_margin | 2 to 6 MHz, at least 50 deg | 2.54 to 3.55 MHz, 57.8 deg or more | tt, ss, ff | model with the extracted core, bench model | met |
-| jitter, jitter_stretch | at most 1.5 ps at ss (1.1 stretch) | 1.03 ps (1.64 ps at tt, 2.69 ps at ff) | ss | model estimate with the extracted core, bench model | met |
-| preset_error | at most 1 % | own condition -0.14 %, +0.11 %, -0.22 % (tt, ss, ff); calibrated at one temperature and supply end and preset at the other, 2.0 % (ff) to 3.3 % (ss) | tt, ss, ff | model with the extracted core, bench model | missed, on signoff/pending |
-| relock_time | at most 2 us | across the ends not settled, lower bounds 2.86 to 3.02 us; own condition 0.98 to 1.36 us | tt, ss, ff | model with the extracted core, bench model | missed, on signoff/pending |
-| cold_start_time | at most 100 us | 95.3 us (82.2 us at tt and ff) | ss | model with the extracted core, bench model | met |
-| reference_spur, reference_spur_stretch | at most -40 dBc at ss (-45 stretch) | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met |
-| static_phase_error | at most 60 ps with mismatch | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
-| static_phase_temp_ends, static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples, ss at -40 C and ff at 105 C | 27.1 ps | ss at -40 C, sample 5 | schematic, bench pfdcp | met |
-| power | at most 36 mW at tt | 19.2 mW | tt | extracted core, transistor run of bench loop | met |
-| lock_typical, lock_corners | 1 | 1 | tt, ss, ff | extracted core, transistor and settling runs of bench loop | met |
-| model_agreement | at most 20 % | 9.0 %, 4.8 %, 14.6 % (tt, ss, ff) | tt, ss, ff | model against the transistor run, bench loop | met |
-| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0 of 25, 0 | tt | cocotb and Icarus, bench logic | met |
-| logic_setup_slack, logic_hold_slack, logic_route | | | | OpenROAD flow | not built yet |
-| dac_span_low, dac_span_high, dac_reach, dac_off, dac_monotonic (own) | 0.35 to 1.35 V, code 63 at least 1.14 V, at most 1 uA off, steps above 0.01 LSB | 0.364 V, 1.331 V, 1.165 V, 0.54 uA, 0.94 LSB | every corner at both temperature ends | schematic, bench dac | met |
-| divider_ratio_low, divider_ratio_high, bias_start, buf_swing, buf_duty, buf_tail_margin (own) | ratio 32, at most 0.2 us, at least 0.6 V, 48 to 52 %, at least 0 mV | 32, 0.106 us, 0.896 V, 49.9 %, 143 mV | every corner (bias at both temperature ends) | schematic, benches divider, bias and buf | met |
+| Row | Limit | Figure | Before | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| osc_fmin | at most 4.875 GHz | 4.701 GHz | 4.700 GHz | tt, -40 C | extracted core, bench vco | met |
+| osc_fmax | at least 5.125 GHz | 5.389 GHz | 5.381 GHz | ff, 105 C | extracted core, bench vco | met |
+| osc_overlap | at least 25 % | 67.2 % | 65.0 % | ss, -40 C | extracted core, bench vco | met |
+| core_swing (vco_core) | at least 0.9 V | 1.033 V | 1.032 V | ss, 105 C | extracted core with the coil model, bench core | met |
+| osc_device_voltage (own) | at most 1.95 V | 1.971 V | 1.970 V | ff, -40 C | extracted core, bench vco | missed, on signoff/pending |
+| osc_pushing (own) | at most 1 | 1.495 | 1.67 | ss, 105 C | extracted core, bench vco | missed, on signoff/pending |
+| loop_bandwidth | 2 to 6 MHz | 2.54 MHz (3.48 at tt, 3.55 at ff) | | ss | model with the extracted core, bench model | met |
+| phase_margin | at least 50 deg | 57.8 deg | | ff | model with the extracted core, bench model | met |
+| jitter | at most 1.5 ps at ss | 1.03 ps (1.64 at tt, 2.69 at ff) | | ss | model estimate with the extracted core, bench model | met |
+| jitter_stretch | at most 1.1 ps at ss | 1.03 ps | | ss | model estimate, bench model | met (stretch) |
+| preset_error | at most 1 % | 3.31 % (own condition -0.14, +0.11 and -0.22 % at tt, ss, ff) | | ss, calibrated at one end of temperature and supply and preset at the other | model with the extracted core, bench model | missed, on signoff/pending |
+| relock_time | at most 2 us | 3.02 us, not settled (own condition 0.98 to 1.37 us) | | ss, from codes stored at the other end | model with the extracted core, bench model | missed, on signoff/pending |
+| cold_start_time | at most 100 us | 95.3 us (82.2 at tt and ff) | | ss | model with the extracted core, bench model | met |
+| reference_spur | at most -40 dBc at ss | -76.1 dBc | | ss | extracted core's gain, bench pfdcp | met |
+| reference_spur_stretch | at most -45 dBc at ss | -76.1 dBc | | ss | extracted core's gain, bench pfdcp | met (stretch) |
+| static_phase_error | at most 60 ps, 16 samples | 24.0 ps | | ss, sample 3 | schematic, bench pfdcp | met |
+| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 27.1 ps | | ss, -40 C, sample 5 | schematic, bench pfdcp | met |
+| static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples | 16.8 ps | - | ff, 105 C, sample 1 | schematic, bench pfdcp | met |
+| power | at most 36 mW at tt | 19.15 mW | 19.16 mW | tt | extracted core, transistor run of bench loop | met |
+| lock_typical | 1 at tt | 1 | | tt | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
+| lock_corners | 1 at every corner | 1 | | tt, ss, ff | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
+| model_agreement | at most 20 % | 15.5 % (15.2 at tt, 2.7 at ss) | 14.6 % (9.0 at tt, 4.8 at ss) | ff | model against the transistor run, bench loop | met |
+| held_drift_ppm (own) | at most 50 ppm | 53.5 ppm (27.5 at tt, 21.1 at ss) | - | ff | extracted core, bench loop | missed, on signoff/pending |
+| runs_apart_ppm (own) | at most 100 ppm | 863 ppm (635 at tt, 406 at ss) | - | ff | transistor run against settling run, bench loop | missed, on signoff/pending |
+| logic_bench | 0 failed cases | 0 of 25 | 0 of 22 | tt | pll_ctrl RTL, cocotb and Icarus, bench logic | met |
+| logic_reset | 0 unknown outputs | 0 | | tt | pll_ctrl RTL, Icarus, bench logic | met |
+| logic_setup_slack | at least 0 ns | 0.487 ns | - | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
+| logic_hold_slack | at least 0 ns | 0.102 ns | - | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
+| logic_route | 0 violations | 0 | - | routed | OpenROAD flow on sky130hd, bench flow | met |
+| divider_ratio_low (own) | exactly 32 at 4.3 GHz | 32 | | every corner | schematic, bench divider | met |
+| divider_ratio_high (own) | exactly 32 at 6.0 GHz | 32 | | every corner | schematic, bench divider | met |
+| bias_start (own) | at most 0.2 us | 0.106 us | | ss, 105 C | schematic, bench bias | met |
+| dac_span_low (own) | at least 0.35 V | 0.364 V | | ss, -40 C | schematic, bench dac | met |
+| dac_span_high (own) | at most 1.35 V | 1.331 V | | ff, 105 C | schematic, bench dac | met |
+| dac_reach (own) | at least 1.14 V | 1.165 V | | ss, -40 C | schematic, bench dac | met |
+| dac_off (own) | at most 1 uA | 0.54 uA | | ff, 105 C | schematic, bench dac | met |
+| dac_monotonic (own) | at least 0.01 LSB | 0.94 LSB | | ff, 105 C | schematic, bench dac | met |
+| buf_swing (own) | at least 0.6 V | 0.896 V | | ss | schematic, bench buf | met |
+| buf_duty (own) | 48 to 52 % | 49.94 % | | ss | schematic, bench buf | met |
+| buf_tail_margin (own) | at least 0 mV | 143 mV | | ss | schematic, bench buf | met |
+
+The oscillator rows moved because every held run of the vco bench now starts
+with the core's slow nodes at their oscillating values (benches/steady.py),
+and model_agreement because the transistor run does too. The per-band gains
+rose 2 to 3 % at ss and -40 C (band 8 from 130.8 to 134.1 MHz/V), and the
+gain at lock fell from 125.1 to 120.7 MHz/V there (bench vco at ss and -40 C
+before and after the steady start, on the branch that brought it).
+held_drift_ppm compares the transistor run's start with a copy whose slow
+filters are bypassed until steady, and runs_apart_ppm shows that at the same
+vctrl the settling run's behavioural oscillator still runs several hundred
+ppm above the transistors, and the two runs differ mostly in vctrl
+(runs_apart_mv 14.7, 13.4 and 20.5 mV at tt, ss and ff). Both rows are
+on signoff/pending with three recorded attempts each (doc/attempts).
 
 loop_bandwidth is the -3 dB frequency of the closed-loop phase transfer
 H = N G / (1 + G), taken against N, which H reaches at low frequency. The
@@ -131,22 +163,25 @@ The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
-were each caught in the PLL's run (faults check, 691 s).
+were each caught in the PLL's run (faults check, 614 s, spec check 2550 s).
 
 The closed loop of each corner is summarised below, from the same CI run
-(bench loop). The transistor run starts on the band and DAC code nearest
-lock, releases the dividers and PFD on a reference edge, steps the reference
-200 ps with the sign of the release error and lasts ten reference cycles. The
-settling run keeps the PFD, pump, filter and DAC as transistors, with the
-oscillator and dividers behavioural: the oscillator follows the band's curve
-measured on the extracted core at that corner, moved through the transistor
-run's held frequency.
+(bench loop), with the figures of the CI run of 0816b27 in brackets. The
+transistor run starts on the band and DAC code nearest lock, with pll_ctrl in
+its last preset cycle and the core's slow nodes at their oscillating values.
+The logic releases the dividers and PFD through the retiming flip-flops on a
+reference edge, the reference steps 200 ps with the sign of the release
+error, and the run lasts ten reference cycles. The settling run keeps the
+PFD, pump, filter and DAC as transistors, with the oscillator and dividers
+behavioural: the oscillator follows the band's curve measured on the
+extracted core at that corner, moved through the transistor run's held
+frequency.
 
-| Corner | First phase error | After 10 cycles | Settled in | Runs apart | Power |
-|---|---|---|---|---|---|
-| tt | -336 ps | -182 ps | 0.66 us | 8.6 ps | 19.2 mW |
-| ss | 364 ps | 237 ps | 0.95 us | 23.9 ps | 16.1 mW |
-| ff | -738 ps | -424 ps | 0.81 us | 29.2 ps | 22.2 mW |
+| Corner | First phase error | After 10 cycles | Settled in | Runs apart | Frequency apart | Power |
+|---|---|---|---|---|---|---|
+| tt | -329 ps (-336) | -169 ps (-182) | 0.69 us (0.66) | 30.9 ps (8.6) | 635 ppm | 19.15 mW |
+| ss | 375 ps (364) | 262 ps (237) | 0.86 us (0.95) | 4.5 ps (23.9) | 406 ppm | 16.09 mW |
+| ff | -731 ps (-738) | -401 ps (-424) | 0.79 us (0.81) | 39.9 ps (29.2) | 863 ppm | 22.25 mW |
 
 The first phase error is the release error left by the divider's reset state
 plus the 200 ps reference step. The phase errors come from the transistor run,
@@ -155,7 +190,7 @@ difference between the two over their common cycles, which lock holds within
 50 ps. The settling run's time step is held to 25 ps at each behavioural
 feedback edge, over the PFD reset pulse after it and at the release, and may
 grow to 1 ns between, and the run ends once the loop has been quiet for one
-natural period of the loop (section 5). With a 50 ps
+natural period of the loop (section 6). With a 50 ps
 largest step and a shorter hold, the steps chosen in the reset pulse had set
 the settling times (0.88, 1.39 and 0.79 us in the CI run of d26dd91,
 doc/failures.rst), and at tt the settling time still carries about 0.13 us
@@ -363,7 +398,32 @@ runs in it. The specification aims at 30 minutes, which no run has met
 factor of two from run to run, so each figure names its run. Earlier runs and
 the time of each part are kept in the CI time record (doc/attempts/ci_time.md).
 
-The last clean-clone run will be given here after the final CI run.
+The last clean-clone run, of commit a3e7f7c on 2026-12-22, confined to two
+cores (`taskset -c 0,1`) of an 8-core AMD EPYC machine with an empty HOME,
+took 56.3 minutes of wall time (CI wall time 3377 s) and 107.9 CPU minutes
+(6337.7 s user and 136.2 s system), and ended SIGNOFF OPEN on both
+configurations with no bench timed out and every fault caught. The spec check
+of the PLL took 2550 s and its faults 614 s. The other six cores ran no bench
+of this project during the run. It fits the 120 minutes a landing gets on two
+cores and the 150 CPU minutes.
+
+The runs added since the CI run of 0816b27 cost the CPU time below, each
+measured in the run named on one of the project's branches before they were
+merged, so each is an estimate of what it adds to CI.
+
+| Run added | CPU time it adds | Measured in |
+|---|---|---|
+| flow bench (OpenROAD flow of pll_ctrl) | 19.1 min | `signoff sim ... flow` at 23a1442 on two cores, 11.0 minutes of wall time |
+| steady start in the loop bench (two bypassed runs, six short runs and the 75 ns drift run) | about 73 s a corner | /usr/bin/time of each run at ss, at 3fa4433 |
+| steady start in the vco bench | 121 s at ss and -40 C (55.5 to 176.7 s) | `signoff sim ... vco --corner ss --at temp=-40`, before and after |
+| steady start in the core bench | 94 s for its two temperatures at ss (13.6 to 107.4 s) | `signoff sim signoff/vco_core.toml core --corner ss`, before and after |
+| steady start of the model bench's probe run | about 51 s a corner (estimated from the loop bench's, not run alone) | |
+| the loop bench's own model stage and probe run, taken from the model bench before | 19.0 and 44.0 s at tt | `signoff sim ... loop --corner tt` at 64e1167 |
+| the settling run's quiet span of one natural period | 50.1, 90.4 and 37.3 s at tt, ss and ff | settling runs at 64e1167 against 52a49f9 |
+| d_cosim with Icarus in the probe and transistor runs | 20.5 s on the ten-cycle transistor run at tt | ngspice's rusage on copies of the tt deck at 764f48b |
+| logic bench with the relock fall-back cases | 51 s (50.9 to 102.2 s) | `signoff sim ... logic` at a262c98 and f0c3067 |
+| make bringup | 35 s | `make bringup` at 2bb819a |
+
 
 The cuts below shorten the runs without moving any figure beyond the noise
 stated for it, which the known-answer test of each cut in tests/ holds (cut
@@ -408,18 +468,18 @@ tank's frequency, 50 ps steps, 2 us) 574.5 s, so it is 3.5 times faster
 (signoff/pending, settle_speed, with its attempts in
 doc/attempts/settle_speed.md).
 
-Each bench's time-out is about twice its longest wall time in the two-core
-run of 10ad9f5: the model bench 40 minutes, the logic bench 10 and every
-other bench signoff's 30. The loop bench ran past its 40 minutes at tt in
-that run and is now allowed 80. Over the two-core runs of f32afa0, fdc64d7,
-0d5c6e0 and 0816b27 the longest model bench took 13.0 minutes (at ss in the
-lpf_r1_slip fault, run of f32afa0), the longest loop bench 11.7 (at tt, run
-of 0d5c6e0), the logic bench 3.9 (run of 0d5c6e0) and every other bench 3.8
-or less (the vco bench at ff and -40 C, run of 0816b27), so each limit holds
-at least 2.5 times the bench's longest time (the logic bench's 10 minutes
-against 3.9). A bench that times out fails
-`make test` with its name and corner, even under a row of signoff/pending,
-where signoff alone would end SIGNOFF OPEN.
+Each bench's time-out holds at least 2.4 times its longest wall time in a
+two-core CI run: the model bench 40 minutes, the loop bench 80, the flow
+bench 35, the logic bench 10 and every other bench signoff's 30. In the run
+of a3e7f7c the flow bench took about 14.4 minutes beside the other benches
+(11.0 minutes alone on two cores), the longest loop bench about 7.4 (tt), the
+longest model bench about 4.3 and the logic bench about 2.3, read from the
+first and last files of each bench's run folder. Over the two-core runs of
+f32afa0, fdc64d7, 0d5c6e0 and 0816b27 the longest model bench took 13.0
+minutes (at ss in the lpf_r1_slip fault, run of f32afa0), the longest loop
+bench 11.7 (at tt, run of 0d5c6e0) and the logic bench 3.9 (run of 0d5c6e0).
+A bench that times out fails `make test` with its name and corner, even under
+a row of signoff/pending, where signoff alone would end SIGNOFF OPEN.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
