@@ -205,26 +205,28 @@ make loop CORNER=tt     # 40 reference cycles on transistors, then the settling 
 make test               # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-The transistor run sets the loop's speed, which is 10.3 CPU seconds a simulated
-reference cycle at tt with pll_ctrl in the run. That figure comes from `make
-loop CORNER=tt` at 23a1442 on two cores of an 8-core machine whose other
-cores ran other work on 2026-12-22, where the 40-cycle transistor run (41.6
-reference cycles) ran 428 s on a core of its own, within the target's 443 s (7.4 minutes). Its
-model stage and probe run were taken from an earlier run of the same decks,
-and they take about 55 s more when run afresh, so the whole target takes
-about 8.3 minutes, within the 10 minutes aimed at. Without the logic the
-same run took 10.8 CPU seconds a cycle with KLU at
-b6eadd7 (Speed of the loop bench). The transistor run holds 3613 equations
-on 4 ps steps, which the tank's frequency needs. It takes about 3.5 Newton
-iterations a step, and loading the BSIM4 devices takes 70 % of the time.
-KLU took about 15 % off it and d_cosim with Icarus adds about 15 % (20.5
-CPU s on the ten-cycle run at tt). Looser tolerances took no fewer
-iterations, and bypass or a longer step moved the held frequency by 100 ppm
-or more (Speed of the loop bench, sections 2 and 3). The machine's speed
-varies by up to a factor of two, and at its slowest, as on 2026-12-21, `make
-loop` will take about 15 minutes. The loop bench is allowed 80 minutes. It
-prints each stage's start and elapsed time in its progress log, whose path
-it names, and a time-out is reported as a time-out.
+The transistor run sets the loop's speed, which is 11.5 CPU seconds a
+simulated reference cycle at tt with pll_ctrl in the run. That figure comes
+from `make loop CORNER=tt` at 1816773, run on two cores (`taskset -c 2,3`) of
+the 8-core AMD EPYC machine on 2026-12-22 with nothing else of this project
+running, where the 40-cycle transistor run (41.6 reference cycles) took 479 s
+and the whole target 9.9 minutes (595 s), just within the 10 minutes aimed
+at. The model stage took 19 s and the probe run 81 s, with the steady start
+of the core's slow nodes, and the settling run (145 s) and the held drift run
+(22 s) ran beside the transistor run. In that run locked read 1, runs apart
+40.8 ps and the model error 18.4 % over the 40 cycles. Without the logic and
+the steady start the transistor run took 10.8 CPU seconds a cycle with KLU at
+b6eadd7 (Speed of the loop bench). It holds 3613 equations on 4 ps steps,
+which the tank's frequency needs. It takes about 3.5 Newton iterations a
+step, and loading the BSIM4 devices takes 70 % of the time. KLU took about
+15 % off it and d_cosim with Icarus adds about 15 % (20.5 CPU s on the
+ten-cycle run at tt). Looser tolerances took no fewer iterations, and bypass
+or a longer step moved the held frequency by 100 ppm or more (Speed of the
+loop bench, sections 2 and 3). The machine's speed varies by up to a factor
+of two, and at its slowest, as on 2026-12-21, `make loop` will take about 18
+minutes. The loop bench is allowed 80 minutes. It prints each stage's start
+and elapsed time in its progress log, whose path it names, and a time-out is
+reported as a time-out.
 
 Other targets serve block work. Each bench runs through `signoff sim` at one
 corner.
@@ -262,12 +264,12 @@ runs).
 ![Oscillator bands at tt and -40 C](doc/plots/vco_tuning_tt_-40C.png)
 ![Oscillator bands at tt and 105 C](doc/plots/vco_tuning_tt_105C.png)
 
-The lock transient below comes from `make loop CORNER=tt` at 23a1442, with
-the 40 cycles of the transistor run and the settling run on one time axis.
-Note that the transistor run's vctrl rises above the settling run's after
-the first swing, because at the same vctrl the transistor oscillator runs
-several hundred ppm below the settling run's stand-in (the design review of
-the CI-time landing, finding R22).
+The lock transient below comes from the same run of `make loop CORNER=tt` at
+1816773, with the 40 cycles of the transistor run and the settling run on
+one time axis. Note that the transistor run's vctrl rises above the settling
+run's after the first swing, because at the same vctrl the transistor
+oscillator runs several hundred ppm below the settling run's stand-in
+(runs_apart_ppm, on signoff/pending).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
