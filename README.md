@@ -426,7 +426,6 @@ merged, so each is an estimate of what it adds to CI.
 | logic bench with the relock fall-back cases | 51 s (50.9 to 102.2 s) | `signoff sim ... logic` at a262c98 and f0c3067 |
 | make bringup | 35 s | `make bringup` at 2bb819a |
 
-
 The cuts below shorten the runs without moving any figure beyond the noise
 stated for it, which the known-answer test of each cut in tests/ holds (cut
 run against the full run at one corner, and at tt and ss for the settling
