@@ -34,10 +34,9 @@ OUTPUTS = ["pwr_en", "preset", "rst_fb", "cp_en", "band", "code", "icp", "prdata
 # Facts read from the RTL
 # =============================================================================
 def _read_constants():
-    regs = (ROOT / "rtl" / "pll_regs.sv").read_text()
     package = (ROOT / "rtl" / "pll_ctrl_pkg.sv").read_text()
     address = {name: int(value, 16) for name, value in
-               re.findall(r"ADDR_(\w+)\s*=\s*8'h([0-9a-fA-F]+)", regs)}
+               re.findall(r"ADDR_(\w+)\s*=\s*8'h([0-9a-fA-F]+)", package)}
     states = {name: int(value) for name, value in re.findall(r"ST_(\w+)\s*=\s*4'd(\d+)", package)}
     icp = {name: int(value, 2) for name, value in re.findall(r"ICP_(\w+)\s*=\s*2'b([01]+)", package)}
     for group, names in ((address, ["CTRL", "STATUS", "BAND", "DAC", "ICP", "COUNT", "TARGET",

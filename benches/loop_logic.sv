@@ -22,12 +22,6 @@ module loop_logic
   output logic [1:0] icp
 );
 
-  localparam logic [7:0] ADDR_CTRL  = 8'h00;
-  localparam logic [7:0] ADDR_BAND  = 8'h08;
-  localparam logic [7:0] ADDR_DAC   = 8'h0c;
-  localparam logic [7:0] ADDR_ICP   = 8'h10;
-  localparam logic [7:0] ADDR_TABLE = 8'h40;
-
   localparam logic [31:0] CTRL_ENABLE   = 32'h01;
   localparam logic [31:0] CTRL_RELOCK   = 32'h04;
   localparam logic [31:0] CTRL_OVERRIDE = 32'h10;

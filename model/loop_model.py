@@ -164,24 +164,26 @@ def _low_frequency_gain(f, magnitude, n, name):
                          f"from N = {n:g}; start the grid lower, where the loop gain is large")
 
 
-def bandwidth(f, h, n):
-    """-3 dB frequency of |H| against N (Hz)."""
+def _against_n(f, h, n, name):
+    """Grid and |H| / N, refused where the grid starts off N."""
     f = _grid(f)
     h = _response("h", f, h)
     n = _value("n", n)
     magnitude = np.abs(h)
-    _low_frequency_gain(f, magnitude, n, "bandwidth")
-    return _falling_through(f, magnitude / n, 1 / math.sqrt(2), "bandwidth")
+    _low_frequency_gain(f, magnitude, n, name)
+    return f, magnitude / n
+
+
+def bandwidth(f, h, n):
+    """-3 dB frequency of |H| against N (Hz)."""
+    f, relative = _against_n(f, h, n, "bandwidth")
+    return _falling_through(f, relative, 1 / math.sqrt(2), "bandwidth")
 
 
 def peaking_db(f, h, n):
     """Peak of |H| above N (dB)."""
-    f = _grid(f)
-    h = _response("h", f, h)
-    n = _value("n", n)
-    magnitude = np.abs(h)
-    _low_frequency_gain(f, magnitude, n, "peaking")
-    return float(20 * math.log10(magnitude.max() / n))
+    _, relative = _against_n(f, h, n, "peaking")
+    return float(20 * math.log10(relative.max()))
 
 
 # =============================================================================

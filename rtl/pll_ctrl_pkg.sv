@@ -15,6 +15,19 @@ package pll_ctrl_pkg;
   localparam int CLOSING_CYCLES  = 4;     // last preset cycles with rst_fb high
 
   // ---------------------------------------------------------------------------
+  // Register addresses, shared by the register block and the benches
+  // ---------------------------------------------------------------------------
+  localparam logic [7:0] ADDR_CTRL   = 8'h00;
+  localparam logic [7:0] ADDR_STATUS = 8'h04;
+  localparam logic [7:0] ADDR_BAND   = 8'h08;
+  localparam logic [7:0] ADDR_DAC    = 8'h0c;
+  localparam logic [7:0] ADDR_ICP    = 8'h10;
+  localparam logic [7:0] ADDR_COUNT  = 8'h14;
+  localparam logic [7:0] ADDR_TARGET = 8'h18;
+  localparam logic [7:0] ADDR_WINDOW = 8'h1c;
+  localparam logic [7:0] ADDR_TABLE  = 8'h40;
+
+  // ---------------------------------------------------------------------------
   // Register reset values
   // ---------------------------------------------------------------------------
   localparam int TARGET_RESET = 512;      // counts in WINDOW cycles at 5.0 GHz

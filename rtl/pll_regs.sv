@@ -56,19 +56,6 @@ module pll_regs
 );
 
   // ---------------------------------------------------------------------------
-  // Addresses
-  // ---------------------------------------------------------------------------
-  localparam logic [7:0] ADDR_CTRL   = 8'h00;
-  localparam logic [7:0] ADDR_STATUS = 8'h04;
-  localparam logic [7:0] ADDR_BAND   = 8'h08;
-  localparam logic [7:0] ADDR_DAC    = 8'h0c;
-  localparam logic [7:0] ADDR_ICP    = 8'h10;
-  localparam logic [7:0] ADDR_COUNT  = 8'h14;
-  localparam logic [7:0] ADDR_TARGET = 8'h18;
-  localparam logic [7:0] ADDR_WINDOW = 8'h1c;
-  localparam logic [7:0] ADDR_TABLE  = 8'h40;
-
-  // ---------------------------------------------------------------------------
   // Crossings into pclk
   // ---------------------------------------------------------------------------
   logic        ack_sync;

@@ -65,7 +65,7 @@ def header(tmp_path_factory):
 # =============================================================================
 def rtl_text():
     # comments removed, so that a commented-out line is never read
-    text = REGS.read_text()
+    text = REGS.read_text() + PACKAGE.read_text()
     return re.sub(r"//[^\n]*", "", text)
 
 
