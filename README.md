@@ -409,6 +409,13 @@ of the PLL took 2550 s and its faults 614 s. The other six cores ran no bench
 of this project during the run. It fits the 120 minutes a landing gets on two
 cores and the 150 CPU minutes.
 
+Commit cfb6714, which moves the register addresses into the control package
+and shares the model's normalisation to N, was run the same way on all eight
+cores: 20.6 minutes of wall time (CI wall time 1230 s) and 113.5 CPU minutes
+(6658.0 s user and 150.0 s system), SIGNOFF OPEN on both configurations, no
+bench timed out, every fault caught, and its values.csv equal to that of
+a3e7f7c line for line.
+
 The runs added since the CI run of 0816b27 cost the CPU time below, each
 measured in the run named on one of the project's branches before they were
 merged, so each is an estimate of what it adds to CI.

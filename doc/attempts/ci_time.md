@@ -124,6 +124,7 @@ between and after the two runs of 0816b27).
 | 0816b27 | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, run after the one above | 56.3 min (CI wall time 3369 s) | 108.2 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0d5c6e0 |
 | 855e30a (0816b27 with documents only changed) | 2 (taskset -c 0,1) of the AMD EPYC machine, otherwise idle, the short deck at 3.2 to 3.4 CPU s on both cores before and after | 39.1 min (CI wall time 2345 s) | 75.1 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, every figure as in the run of 0816b27 |
 | a3e7f7c (the OpenROAD flow, the C driver's bring-up, the logic in the transistor run, the steady start, the quiet span of one natural period, no shared runs) | 2 (taskset -c 0,1) of the AMD EPYC machine, nothing else of this project running | 56.3 min (CI wall time 3377 s) | 107.9 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught; the flow rows met and the rows that moved are given in the README's results |
+| cfb6714 (a3e7f7c with the register addresses in the control package) | all 8 of the AMD EPYC machine, nothing else running | 20.6 min (CI wall time 1230 s) | 113.5 min | SIGNOFF OPEN on both configurations, no bench timed out, every fault caught, values.csv equal to that of a3e7f7c |
 
 The time that the ngspice runs of each part took, summed over its runs, is
 given below for the runs of f32afa0, e109fba, fdc64d7, 0d5c6e0 and 0816b27
