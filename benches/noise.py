@@ -316,7 +316,8 @@ def push_point(table):
 
 
 def core_current_noise(bench, start):
-    """Slow noise of the core supply current of each tail-fed group, balanced tank."""
+    """Slow noise of the core supply current of each tail-fed group, balanced tank,
+    whole and its flicker part."""
     body = circuit(start["band"], start["vlock"], bench.vdd, bench.folder, "core_noise")
     body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".ic"))
     body += """
@@ -326,8 +327,10 @@ rdum  dum   0 1k
 """ + CONTROL.format(commands=noise_commands("v(sense)", "vdum", "core_noise"))
     bench.run("core_noise", body, tops=True)
     table = bench.waves("core_noise")
-    psd = group_psd(device_spectra(table), OSC_GROUPS, np.real(table["time"]), GRID)
-    return {group: psd[group] for group in TAIL_FED}
+    devices, f_table = device_spectra(table), np.real(table["time"])
+    psd = group_psd(devices, OSC_GROUPS, f_table, GRID)
+    slow = group_psd(devices, OSC_GROUPS, f_table, GRID, part=1)
+    return {group: (psd[group], slow[group]) for group in TAIL_FED}
 
 
 # =============================================================================
@@ -533,8 +536,10 @@ def jitter_stage(bench, start):
     f_table, spectra = oscillator_noise(bench, start, isf)
     free, sensitivity = oscillator_psd(isf, f_table, spectra, f0)
     pushing = pushing_run(bench, start)
-    for group, psd in core_current_noise(bench, start).items():
+    flicker = {}
+    for group, (psd, slow) in core_current_noise(bench, start).items():
         free[group] = free[group] + jitter.pushing_psd(GRID, pushing, psd)
+        flicker[group] = jitter.pushing_psd(GRID, pushing, slow)
     q_max = jitter.tank_charge(1 / isf["period"], coil_inductance(), isf["amplitude"])
     gamma_rms, gamma_dc = jitter.gamma_figures(sensitivity * q_max)
 
@@ -575,6 +580,12 @@ def jitter_stage(bench, start):
     for group in ("pair", "tail", "tank", "bias"):
         figures[f"jitter_osc_{group}_ps"] = parts[f"osc_{group}"] * 1e12
     figures["jitter_cp_bias_ps"] = parts["cp_bias"] * 1e12
+
+    # Flicker part of the tail current's noise
+    for group, psd in flicker.items():
+        shaped_flicker = jitter.output_psd(GRID, start["icp"], start["kvco"], N, z, oscillator=psd)["oscillator"]
+        figures[f"jitter_osc_{group}_flicker_ps"] = jitter.rms_jitter(GRID, shaped_flicker / 2, f0, *BAND) * 1e12
+
     figures.update(pn_osc_1mhz_dbc=pn_1mhz, pn_osc_core_1mhz_dbc=pn_core,
                    pushing_mhz_per_ma=pushing / 1e9, isf_gamma_rms=gamma_rms, isf_gamma_dc=gamma_dc,
                    isf_qmax_fc=q_max * 1e15, isf_kicks=len(isf["shifts"]),

@@ -10,16 +10,25 @@ import numpy as np
 
 import bias as bias_bench
 import dac as dac_bench
+import hold
 import loads
 import loop
 import measure
 import spice
 import vco
-from model import calibration, settling
+from model import calibration, drift, settling
 from model.control_rules import (CAL_CODES, CODES, F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, RELOCK_GROUPS,
                                  SHORT_WINDOW)
 
 CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
+
+# Each supply end at both temperature ends, for the hold ramp
+RAMP_ENDS = {
+    "low_cold":  CROSS["cold"],
+    "low_hot":   (CROSS["cold"][0], CROSS["hot"][1]),
+    "high_cold": (CROSS["hot"][0], CROSS["cold"][1]),
+    "high_hot":  CROSS["hot"],
+}
 
 STEP = 4e-12
 KICK = 0.05                         # tank imbalance at the start, each side
@@ -34,6 +43,7 @@ MIM_FARADS = 2e-15                  # cap_mim_m3_1 per um2
 FILTER_GROUPS = {"r1": "xr1", "r3": "xr3", "c1": "xc1", "c2": "xc2", "c3": "xc3"}
 
 PHASES = 16
+TRACK_SHARE = 0.01                  # largest tracking error for a quasi-static ramp, of the lock slip
 SETTLE_CYCLES_MODEL = 400           # reference cycles of the settling model, 2.56 us
 LOCK_GROUP = LOCK_WINDOWS * SHORT_WINDOW / F_CLK
 WORKERS = 2
@@ -406,13 +416,38 @@ def preset_stage(bench, start):
     counted, release, bias_time, dac_time = parallel(jobs)
     for name in curves:
         curves[name].offset = counted["offset"]
+    phases = calibration.window_phases(PHASES)
+
+    # Hold ramp ends, in folders of their own so that they run beside the
+    # rest of the stage; the cross ends lend their MID_CODE level
+    ramp_ends = {name: Condition(bench, f"ramp_{name}", *values) for name, values in RAMP_ENDS.items()}
+    ramp_levels = {name: DacLevels(condition, {MID_CODE: levels[cross][MID_CODE] for cross in CROSS
+                                               if CROSS[cross] == RAMP_ENDS[name]})
+                   for name, condition in ramp_ends.items()}
+
+    def ramp_job():
+        for condition in ramp_ends.values():
+            check_condition(condition)
+        return hold.hold_stage({name: CountedCurves(condition, ramp_levels[name], counted["offset"])
+                                for name, condition in ramp_ends.items()}, phases)
+
+    ramp_pool = concurrent.futures.ThreadPoolExecutor(1)
+    ramp_future = ramp_pool.submit(ramp_job)
 
     # Preset error, own condition and across the ends
-    phases = calibration.window_phases(PHASES)
     cases = {"own": ("own", "own"), "cold_hot": ("cold", "hot"), "hot_cold": ("hot", "cold")}
     worst = {case: calibration.worst_preset(curves[calibrate], curves[preset], phases)
              for case, (calibrate, preset) in cases.items()}
     worst_case = max(worst, key=lambda case: abs(worst[case]["error"]))
+
+    # Drift from cold to hot at every band and code that calibration stores
+    # here over the window phases, each end with its own DAC level
+    stored = sorted({(result["band"], result["code"]) for result in
+                     (calibration.cold_start(curves["own"], phase) for phase in phases) if not result["cal_fail"]})
+    osc_drift = drift.worst_drift([(band, code, curves["cold"].bench_frequency(band, code),
+                                    curves["hot"].bench_frequency(band, code)) for band, code in stored])
+    print(f"preset: drift from cold to hot {osc_drift['pct']:+.3f} % at stored band {osc_drift['band']} "
+          f"code {osc_drift['code']}, worst of {len(stored)} stored points", file=sys.stderr)
 
     # Relock from standby, from the worst stored code of each case, either sign
     curve = np.array(start["curve"], dtype=float)
@@ -427,7 +462,10 @@ def preset_stage(bench, start):
                  for sign in (1, -1)]
         relock[case] = max(signs, key=lambda run: run["settle_time"])
     settle = relock[max(relock, key=lambda case: relock[case]["settle_time"])]
-    fixed = bias_time + dac_time + T_REF
+
+    # Wake from standby, then one reference cycle to the release
+    wake_time = bias_time + dac_time
+    fixed = wake_time + T_REF
 
     # Path of each relock case, the fall-back calibrating at the preset condition
     for case, run in relock.items():
@@ -471,6 +509,22 @@ def preset_stage(bench, start):
             raise spice.SimulationError(f"lock is never declared after the cold start at window phase {phase:.3f}")
         coldstart = max(coldstart, result["time"] + T_REF + max(declared, run["settle_time"]))
 
+    # Hold ramps, and the tracking error of the fastest ramp
+    ramps = ramp_future.result()
+    ramp_pool.shutdown()
+    for ramp, found in ramps.items():
+        print(f"preset: hold ramp {ramp}: band {found['band']}, lock at {found['v_lock']:.3f} V, end at "
+              f"{found['v_end']:.3f} V, {1e3 * found['margin']:.1f} mV inside the window at worst", file=sys.stderr)
+    span = max(found["span"] for found in ramps.values())
+    track = drift.tracking_error(span, parts["c1"] + parts["c2"] + parts["c3"], start["icp"])
+    share = drift.tracking_share(track)
+    print(f"preset: a full ramp in {1e3 * drift.RAMP_TIME:g} ms slews vctrl by {span:.3f} V with a steady phase "
+          f"error of {1e15 * track:.3g} fs, {share:.2g} of the {1e9 * drift.LOCK_SLIP:.1f} ns slip that clears "
+          "locked", file=sys.stderr)
+    if share > TRACK_SHARE:
+        raise spice.SimulationError(f"the ramp's tracking error is {share:.2g} of the lock slip, so the loop "
+                                    "does not follow it quasi-statically")
+
     if not settle["settled"]:
         print(f"preset: the loop does not settle within {SETTLE_CYCLES_MODEL} reference cycles from the "
               f"{worst_case} preset error, so relock_us is a lower bound", file=sys.stderr)
@@ -492,7 +546,14 @@ def preset_stage(bench, start):
         relock_settled=int(settle["settled"]),
         relock_us=1e6 * (fixed + bounded(settle)),
         relock_own_us=1e6 * (fixed + bounded(relock["own"])),
+        relock_cold_hot_us=1e6 * (fixed + bounded(relock["cold_hot"])),
+        relock_hot_cold_us=1e6 * (fixed + bounded(relock["hot_cold"])),
+        relock_wake_us=1e6 * wake_time,
         coldstart_us=1e6 * coldstart,
         coldstart_settled=int(cold_settled),
         preset_points=sum(len(c.bench_points) for c in curves.values()),
+        osc_drift_pct=abs(osc_drift["pct"]),
+        hold_ramp_mv=1e3 * min(found["margin"] for found in ramps.values()),
+        **{f"hold_ramp_{ramp}_mv": 1e3 * found["margin"] for ramp, found in ramps.items()},
+        ramp_track_fs=1e15 * track,
     )
