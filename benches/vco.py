@@ -224,7 +224,9 @@ def _point(path, vctrl, devices=(), settled=SETTLED, stop=STOP):
         raise spice.SimulationError(f"{path}: frequency still moving at vctrl {vctrl} V "
                                     f"({halves[0] / 1e9:.4f} then {halves[1] / 1e9:.4f} GHz)")
     # The core's supply less the reference that the bias block sinks through
-    # vref; the 19 uA varactor bias string stays in the tail figure.
+    # vref. The varactor bias string stays in the tail figure: a quarter of
+    # the reference, 23 uA at tt, 27 C and 1.80 V (16 uA at 1.71 V and -40 C,
+    # 31 uA at 1.89 V and 105 C) in operating points of this circuit at 138cb71.
     supply = -float(np.mean(i_core[window]))
     reference = -float(np.mean(i_ref[window]))
     point = dict(vctrl=vctrl, f=freq, swing=swing, tail=supply - reference, reference=reference)

@@ -34,7 +34,8 @@ gives the phase step of one kick, and a Fourier series of 6 harmonics through
 the steps gives the sensitivity s(x) in rad/C at any phase x of the cycle.
 
 The normalised ISF is Gamma(x) = s(x) q_max, with q_max = V / (w0^2 L) the
-charge swing of the tank, V the differential peak and L = 2 nH.
+charge swing of the tank, V the differential peak and L = 1.49 nH, the
+series inductance of the coil model.
 
 1.2 Device noise
 ----------------
