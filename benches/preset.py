@@ -519,7 +519,7 @@ def preset_stage(bench, start):
     track = drift.tracking_error(span, parts["c1"] + parts["c2"] + parts["c3"], start["icp"])
     share = drift.tracking_share(track)
     print(f"preset: a full ramp in {1e3 * drift.RAMP_TIME:g} ms slews vctrl by {span:.3f} V with a steady phase "
-          f"error of {1e15 * track:.3g} fs, {share:.2g} of the {1e9 * drift.LOCK_SLIP:.1f} ns slip that clears "
+          f"error of {1e12 * track:.3g} ps, {share:.2g} of the {1e9 * drift.LOCK_SLIP:.1f} ns slip that clears "
           "locked", file=sys.stderr)
     if share > TRACK_SHARE:
         raise spice.SimulationError(f"the ramp's tracking error is {share:.2g} of the lock slip, so the loop "
@@ -555,5 +555,5 @@ def preset_stage(bench, start):
         osc_drift_pct=abs(osc_drift["pct"]),
         hold_ramp_mv=1e3 * min(found["margin"] for found in ramps.values()),
         **{f"hold_ramp_{ramp}_mv": 1e3 * found["margin"] for ramp, found in ramps.items()},
-        ramp_track_fs=1e15 * track,
+        ramp_track_ps=1e12 * track,
     )
