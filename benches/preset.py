@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -419,25 +420,37 @@ def preset_stage(bench, start):
     phases = calibration.window_phases(PHASES)
 
     # Hold ramp ends, in folders of their own so that they run beside the
-    # rest of the stage; the cross ends lend their MID_CODE level
+    # rest of the stage. The ends shared with CROSS take its MID_CODE level
+    # and, once the preset cases below have run there, its bench points.
     ramp_ends = {name: Condition(bench, f"ramp_{name}", *values) for name, values in RAMP_ENDS.items()}
-    ramp_levels = {name: DacLevels(condition, {MID_CODE: levels[cross][MID_CODE] for cross in CROSS
-                                               if CROSS[cross] == RAMP_ENDS[name]})
+    shared = {name: cross for name, values in RAMP_ENDS.items() for cross in CROSS if CROSS[cross] == values}
+    ramp_levels = {name: DacLevels(condition, {MID_CODE: levels[shared[name]][MID_CODE]} if name in shared else {})
                    for name, condition in ramp_ends.items()}
+    crossed = threading.Event()
 
     def ramp_job():
         for condition in ramp_ends.values():
             check_condition(condition)
-        return hold.hold_stage({name: CountedCurves(condition, ramp_levels[name], counted["offset"])
-                                for name, condition in ramp_ends.items()}, phases)
+        counted_ends = {name: CountedCurves(condition, ramp_levels[name], counted["offset"])
+                        for name, condition in ramp_ends.items()}
+        for name in counted_ends.keys() - shared.keys():
+            drift.searched_bands(counted_ends[name], phases)
+        crossed.wait()
+        for name, cross in shared.items():
+            counted_ends[name].bench_points.update(dict(curves[cross].bench_points))
+        return hold.hold_stage(counted_ends, phases)
 
     ramp_pool = concurrent.futures.ThreadPoolExecutor(1)
     ramp_future = ramp_pool.submit(ramp_job)
 
-    # Preset error, own condition and across the ends
+    # Preset error, own condition and across the ends. The event is set on
+    # failure too, or the ramp's thread would hold the bench open.
     cases = {"own": ("own", "own"), "cold_hot": ("cold", "hot"), "hot_cold": ("hot", "cold")}
-    worst = {case: calibration.worst_preset(curves[calibrate], curves[preset], phases)
-             for case, (calibrate, preset) in cases.items()}
+    try:
+        worst = {case: calibration.worst_preset(curves[calibrate], curves[preset], phases)
+                 for case, (calibrate, preset) in cases.items()}
+    finally:
+        crossed.set()
     worst_case = max(worst, key=lambda case: abs(worst[case]["error"]))
 
     # Drift from cold to hot at every band and code that calibration stores
