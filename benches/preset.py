@@ -433,6 +433,7 @@ def preset_stage(bench, start):
             check_condition(condition)
         counted_ends = {name: CountedCurves(condition, ramp_levels[name], counted["offset"])
                         for name, condition in ramp_ends.items()}
+        # Search at the ramp's own ends while the preset cases run
         for name in counted_ends.keys() - shared.keys():
             drift.searched_bands(counted_ends[name], phases)
         crossed.wait()

@@ -233,8 +233,23 @@ The preset stage adds the figures below to the model bench.
      - Relock from standby to 50 ppm from the worst stored code of all cases
    * - relock_own_us
      - The same from the own-condition stored code
+   * - relock_cold_hot_us, relock_hot_cold_us
+     - The same from the code stored at one end and preset at the other
    * - relock_bias_us, relock_dac_us, relock_settle_us
      - Parts of relock_us (the last includes the retiming period)
+   * - relock_wake_us
+     - Wake from standby before the retiming period, the sum of the bias
+       start and the DAC wake
+   * - osc_drift_pct
+     - Largest move of the oscillator at a stored band and code from the
+       cold to the hot end, magnitude (section 8)
+   * - hold_ramp_mv
+     - Smallest margin of vctrl inside the control window over the four
+       hold ramps (section 8)
+   * - hold_ramp_1v71_cold_hot_mv and the three like it
+     - The same for one ramp, by supply and direction
+   * - ramp_track_ps
+     - Steady phase error of the fastest ramp
    * - coldstart_us
      - Cold start to lock and 50 ppm, worst over window phases
    * - preset_points
@@ -341,3 +356,108 @@ from the cold end to the hot end, which recovers only 0.3 %, and a DAC shift
 that recovered 5 % would need more than the whole control window. The preset
 needs an oscillator whose frequency at a fixed code moves by less than about
 0.85 % between the two ends.
+
+8. Drift at the stored code and the hold ramp
+=============================================
+
+osc_drift_pct is taken at every band and code that the calibration stores at
+the corner's own condition over the 16 window phases. Each is run at
+1.71 V and -40 C and at 1.89 V and 105 C with the DAC level of the code at
+that end, and the largest move is given as a share of 5.0 GHz.
+
+Band search keeps the band of a pair whose long count at code 32 lies nearer
+TARGET, so 5.0 GHz may sit anywhere from half the step to the slower band
+below the band's own frequency at code 32 to half the step to the faster band
+above it, and one count further where a count rounds the wrong way. The two
+worst lock points are where the band's curve gives those two frequencies.
+From each, the loop follows the oscillator to the other temperature end at
+the same supply, and vctrl moves to where the curve of the moment gives the
+same frequency. The curve between the two measured ends is taken as linear in
+temperature. hold_ramp_mv is the smallest distance of vctrl from the nearer
+edge of the 0.35 to 1.35 V window over the four ramps listed below. A
+negative figure is a loss of lock, read from curves extended straight past
+the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Supply
+     - From
+     - To
+   * - 1v71_cold_hot
+     - 1.71 V
+     - -40 C
+     - 105 C
+   * - 1v71_hot_cold
+     - 1.71 V
+     - 105 C
+     - -40 C
+   * - 1v89_cold_hot
+     - 1.89 V
+     - -40 C
+     - 105 C
+   * - 1v89_hot_cold
+     - 1.89 V
+     - 105 C
+     - -40 C
+
+Only the bands that the search keeps at a ramp's start are run, each at 9
+control voltages across the window at both ends of the ramp. The ends at
+1.71 V and 105 C and at 1.89 V and -40 C get their own DAC level of code 32
+and their own search. The four ends run in folders of their own beside the
+preset cases, and the two ends shared with those cases take their bench
+points.
+
+The ramp is slow against the loop, so it is followed quasi-statically. The
+pump must charge the filter's capacitance at C dv/dt, which takes a steady
+phase error of C (dv/dt) T_ref / Icp. For a full -40 to 105 C ramp in 1 ms
+this is 0.62 ps at tt, 1.91 ps at ss and 0.24 ps at ff. Lock is cleared only
+once the fb phase slips by 8 quarter counts, 256 oscillator cycles or
+51.2 ns, so the tracking error is at most 4e-5 of it. The bench fails where
+it would reach a hundredth.
+
+The table below gives the figures of `signoff sim signoff/koupresetpll.toml
+model` on the extracted oscillator core at commits 138cb71 (tt), a43d5b3 (ss)
+and c27eadb (ff), which differ only in files that do not bear on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - osc_drift_pct
+     - 2.81 (band 8, code 19)
+     - 3.20 (band 8, code 42)
+     - 2.06 (band 8, code 19)
+   * - hold_ramp_1v71_cold_hot_mv
+     - -888
+     - -1827
+     - -181
+   * - hold_ramp_1v71_hot_cold_mv
+     - -848
+     - -1245
+     - -472
+   * - hold_ramp_1v89_cold_hot_mv
+     - -1078
+     - -2009
+     - -220
+   * - hold_ramp_1v89_hot_cold_mv
+     - -814
+     - -1119
+     - -444
+   * - relock_cold_hot_us, relock_hot_cold_us
+     - 2.94 (not settled)
+     - 3.02 (not settled)
+     - 2.86 (not settled)
+   * - relock_wake_us
+     - 0.372
+     - 0.457
+     - 0.296
+
+The oscillator falls by 2.1 to 3.2 % from the cold to the hot end at every
+corner, so vctrl would have to cross 0.5 to 2.0 V to hold lock over a ramp,
+and lock is lost in every ramp. The figures follow osc_drift and will move
+with a tail current that is flat over temperature and supply.
