@@ -88,7 +88,9 @@ the core's supply current from each of the two groups, and
 
    S_\phi(f) = \frac{K^2 S_i(f)}{f^2}
 
-is added to their ISF white noise.
+is added to their ISF white noise. The same sum over the flicker part of S_i
+alone gives jitter_osc_tail_flicker_ps and jitter_osc_bias_flicker_ps, so the
+flicker and white shares of the tail-fed path are known apart.
 
 2. Loop sources
 ===============
