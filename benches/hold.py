@@ -1,5 +1,5 @@
 # =============================================================================
-# hold.py  Band curves at the temperature ends for the hold ramp
+# hold.py  Band curves at the temperature ends of the hold ramp
 # =============================================================================
 import numpy as np
 

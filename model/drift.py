@@ -1,5 +1,5 @@
 # =============================================================================
-# drift.py  Oscillator drift at stored codes and lock over a ramp
+# drift.py  Drift at stored codes and lock over a ramp
 # =============================================================================
 import math
 
