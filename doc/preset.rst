@@ -418,8 +418,8 @@ once the fb phase slips by 8 quarter counts, 256 oscillator cycles or
 it would reach a hundredth.
 
 The table below gives the figures of `signoff sim signoff/koupresetpll.toml
-model` on the extracted oscillator core at commits 138cb71 (tt), a43d5b3 (ss)
-and c27eadb (ff), which differ only in files that do not bear on them.
+model` on the extracted oscillator core at commits 42a02dc (tt), 053ceb1 (ss)
+and ee0c898 (ff), which differ only in comments and documents.
 
 .. list-table::
    :header-rows: 1

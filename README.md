@@ -95,9 +95,9 @@ figure of every row over the corners.
 | jitter_stretch | at most 1.1 ps at ss | 1.03 ps | | ss | model estimate, bench model | met (stretch) |
 | preset_error | at most 1 % | 3.31 % (own condition -0.14, +0.11 and -0.22 % at tt, ss, ff) | | ss, calibrated at one end of temperature and supply and preset at the other | model with the extracted core, bench model | missed, on signoff/pending |
 | relock_time | at most 2 us | 3.02 us, not settled (own condition 0.98 to 1.37 us) | | ss, from codes stored at the other end | model with the extracted core, bench model | missed, on signoff/pending |
-| osc_drift (own) | at most 0.5 % | 3.20 % (2.81 at tt, 2.06 at ff) | - | ss, stored band 8 code 42 | model with the extracted core, bench model at a43d5b3 | missed, on signoff/pending |
-| hold_ramp (own) | at least 50 mV | -2009 mV (-1078 at tt, -472 at ff) | - | ss, 1.89 V, -40 to 105 C | model with the extracted core, bench model at a43d5b3 | missed, on signoff/pending |
-| jitter_corners (own) | at most 1.1 ps | 2.69 ps (1.64 at tt, 1.03 at ss) | - | ff | model estimate with the extracted core, bench model at c27eadb | missed, on signoff/pending |
+| osc_drift (own) | at most 0.5 % | 3.20 % (2.81 at tt, 2.06 at ff) | - | ss, stored band 8 code 42 | model with the extracted core, bench model at 053ceb1 | missed, on signoff/pending |
+| hold_ramp (own) | at least 50 mV | -2009 mV (-1078 at tt, -472 at ff) | - | ss, 1.89 V, -40 to 105 C | model with the extracted core, bench model at 053ceb1 | missed, on signoff/pending |
+| jitter_corners (own) | at most 1.1 ps | 2.69 ps (1.64 at tt, 1.03 at ss) | - | ff | model estimate with the extracted core, bench model at ee0c898 | missed, on signoff/pending |
 | cold_start_time | at most 100 us | 95.3 us (82.2 at tt and ff) | | ss | model with the extracted core, bench model | met |
 | reference_spur | at most -40 dBc at ss | -76.1 dBc | | ss | extracted core's gain, bench pfdcp | met |
 | reference_spur_stretch | at most -45 dBc at ss | -76.1 dBc | | ss | extracted core's gain, bench pfdcp | met (stretch) |

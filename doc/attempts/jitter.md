@@ -100,6 +100,6 @@ The bias references still carry 88 % of the jitter power at tt, 82 % at ss
 and 89 % at ff, through the pushing of the tail current. Of that power 40 %
 is flicker and 60 % white at tt, 36 % and 64 % at ss, and 47 % and 53 % at ff
 (jitter_osc_bias_flicker_ps against jitter_osc_bias_ps, 0.979 of 1.542 ps,
-0.559 of 0.936 ps and 1.746 of 2.535 ps, model bench at 138cb71 for tt,
-a43d5b3 for ss and c27eadb for ff). A filter on the tail gate must therefore
+0.559 of 0.936 ps and 1.746 of 2.535 ps, model bench at 42a02dc for tt,
+053ceb1 for ss and ee0c898 for ff). A filter on the tail gate must therefore
 take out the white part inside the loop band as well as the flicker.
