@@ -29,10 +29,25 @@ xmpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
-* Oscillator and buffer references, 100 uA
+* Buffer reference, 100 uA
 * -----------------------------------------------------------------------------
-xmnvco ib_vco vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ x4, Vdsat under 0.2 V for the tail diode's low pin
 xmpbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 m=4 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ x4
+
+* -----------------------------------------------------------------------------
+* Oscillator reference, flat 100 uA
+* -----------------------------------------------------------------------------
+* The gate-source voltage of xmnvs sits across xrvt and falls with
+* temperature. The beta multiplier copy xmnvp rises, and xmnvo carries the
+* sum, so its drain is the output and acts as its own cascode. xmpvs returns
+* a supply-over-resistor current to va because the beta multiplier rises
+* about 3 % from 1.71 to 1.89 V and the resistor term does not.
+xmpvb  vb     vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16  $ 25 uA, as xmp2
+xmnvs  vb     va  vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16  $ near weak inversion, va 0.53 to 0.58 V
+xmnvo  ib_vco vb  va  vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5  as=17.4  pd=102.9  ps=123.48 $ wide, so vb stays low enough for xmpvb at 1.71 V
+xrvt   va     vss vss     sky130_fd_pr__res_high_po   w=1.41 l=27                                          $ 84 uA at tt, drawn as xrs
+xmnvp  va     vbn vss vss sky130_fd_pr__nfet_01v8     w=8.4 l=2   nf=1  ad=2.436 as=2.436 pd=17.38  ps=17.38  $ 27 uA, weighted against the slope of xrvt
+xmpvs  va     og  vdd vdd sky130_fd_pr__pfet_01v8     w=18  l=2   nf=2  ad=2.61  as=5.22  pd=18.58  ps=37.16  $ 10 uA, cancels the beta multiplier's supply term
+xmnvsb vb     enb vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * -----------------------------------------------------------------------------
 * Supply over resistor, pump and DAC references
@@ -79,4 +94,6 @@ cw_og  og  vss 2f
 cw_x   x   vss 3f
 cw_vbp vbp vss 3f
 cw_vbn vbn vss 3f
+cw_vb  vb  vss 3f
+cw_va  va  vss 5f
 .ends bias
