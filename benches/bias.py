@@ -13,10 +13,15 @@ STOP = 800e-9
 STEP = 0.25e-9
 BENCH_STOP = 300e-9
 SETTLED = 0.05
+VCO_SETTLED = 0.005
 FINAL_WINDOW = 50e-9
 SMOOTH = 1e-9
 
 OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
+
+SUPPLY_ENDS = (1.71, 1.89)
+TEMPERATURE_ENDS = (-40.0, 105.0)
+ENDS = tuple((vdd, temp) for vdd in SUPPLY_ENDS for temp in TEMPERATURE_ENDS)
 
 # The bias bench and the model bench's preset stage stop at BENCH_STOP, well
 # after the latest start (0.11 us after en). STOP is the full run of the
@@ -50,19 +55,14 @@ def loads(netlist_text):
     return "\n".join(lines)
 
 
-def bench(load_lines, stop=STOP):
+def circuit(load_lines, enable):
     return f"""
-* Plain Newton from zero overflows the varactor model's log(cosh) at the
-* oscillator's current-fed gate bias, so the operating point starts with gmin
-* stepping.
-.options method=trap noopiter
-
 * -----------------------------------------------------------------------------
 * Supplies and enable
 * -----------------------------------------------------------------------------
 vvdd   vdd   0 {{vdd}}
 vcore  vcore 0 {{vdd}}
-vin    en_in 0 pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})
+vin    en_in 0 {enable}
 xen    en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 cw_en  en 0 5f
 
@@ -79,7 +79,17 @@ vm_buf ib_buf ld_buf 0
 * Consumers
 * -----------------------------------------------------------------------------
 {load_lines}
+"""
 
+
+def bench(load_lines, stop=STOP):
+    start = f"pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})"
+    return """
+* Plain Newton from zero overflows the varactor model's log(cosh) at the
+* oscillator's current-fed gate bias, so the operating point starts with gmin
+* stepping.
+.options method=trap noopiter
+""" + circuit(load_lines, start) + f"""
 .control
 set num_threads=1
 tran {STEP:g} {stop:g} 0 {STEP:g}
@@ -88,6 +98,29 @@ set wr_vecnames
 wrdata bias.dat v(en) i(vm_cp) i(vm_dac) i(vm_vco) i(vm_buf) i(vcore)
 .endc
 """
+
+
+def flat_bench(load_lines):
+    """Operating points at the four supply and temperature ends, enabled."""
+    steps = []
+    for index, (vdd, temp) in enumerate(ENDS):
+        steps += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}", "op",
+                  f'echo "vco_end{index} = $&i(vm_vco)"']
+    return """
+* With the core's tail running, gmin stepping also overflows the varactor's
+* log(cosh) at ss and 105 C, so these points use source stepping alone.
+.options noopiter gminsteps=0
+""" + circuit(load_lines, "{vdd}") + "\n.control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n"
+
+
+def flatness(values):
+    """Spread of ib_vco over the four ends, (max - min) / mean in percent."""
+    names = [f"vco_end{index}" for index in range(len(ENDS))]
+    spice.require(values, names, "ib_vco at the ends")
+    currents = np.array([values[name] for name in names])
+    if not np.all(np.isfinite(currents)) or currents.min() < 1e-6:
+        raise spice.SimulationError(f"ib_vco at the ends reads {currents}")
+    return 100 * np.ptp(currents) / currents.mean()
 
 
 def smooth(time, values):
@@ -115,6 +148,7 @@ def figures(table, vdd, stop=STOP):
 
     values = {}
     latest = edge
+    vco_latest = edge
     for output, column in zip(OUTPUTS, ("i(vm_cp)", "i(vm_dac)", "i(vm_vco)", "i(vm_buf)")):
         current = smooth(time, table[column])
         settled = current[final].mean()
@@ -125,9 +159,14 @@ def figures(table, vdd, stop=STOP):
         outside = np.nonzero((time > edge) & (np.abs(current - settled) > SETTLED * abs(settled)))[0]
         if outside.size:
             latest = max(latest, time[min(outside[-1] + 1, time.size - 1)])
+        if output == "ib_vco":
+            outside = np.nonzero((time > edge) & (np.abs(current - settled) > VCO_SETTLED * abs(settled)))[0]
+            if outside.size:
+                vco_latest = time[min(outside[-1] + 1, time.size - 1)]
         values[f"{output}_ua"] = settled * 1e6
 
     values["bias_start_us"] = (latest - edge) * 1e6
+    values["vco_settle_us"] = (vco_latest - edge) * 1e6
     values["standby_ua"] = -table["i(vcore)"][before].mean() * 1e6
     return values
 
@@ -139,7 +178,13 @@ def main():
     text = spice.deck("bias start-up from standby", bench(load_lines, BENCH_STOP), header, netlist, tops=False)
     spice.run(text, folder, "bias")
     values = figures(spice.read_table(folder / "bias.dat"), vdd, BENCH_STOP)
-    for name in ("bias_start_us", "ib_cp_ua", "ib_dac_ua", "ib_vco_ua", "ib_buf_ua", "standby_ua"):
+
+    wanted = [f"vco_end{index}" for index in range(len(ENDS))]
+    text = spice.deck("ib_vco at the supply and temperature ends", flat_bench(load_lines), header, netlist, tops=False)
+    values["vco_flat_pct"] = flatness(spice.run(text, folder, "flat", wanted))
+
+    for name in ("bias_start_us", "vco_settle_us", "ib_cp_ua", "ib_dac_ua", "ib_vco_ua", "ib_buf_ua", "standby_ua",
+                 "vco_flat_pct"):
         print(f"{name} = {values[name]:.4g}")
 
 

@@ -104,3 +104,30 @@ def test_smoothing_keeps_a_ramp_and_removes_ringing():
     assert np.allclose(bias.smooth(time, ramp)[inside], 1e6 * (time[inside] - lag), atol=1e-9)
     assert np.allclose(bias.smooth(time, ringing)[inside], 1e6 * (time[inside] - lag), atol=1e-4)
 
+
+
+def test_flatness_is_range_over_mean():
+    ends = {"vco_end0": 99e-6, "vco_end1": 101e-6, "vco_end2": 100e-6, "vco_end3": 102e-6}
+    assert bias.flatness(ends) == pytest.approx(100 * 3 / 100.5, rel=1e-9)
+
+
+def test_flatness_needs_every_end():
+    with pytest.raises(spice.SimulationError, match="lacks vco_end3"):
+        bias.flatness({"vco_end0": 1e-4, "vco_end1": 1e-4, "vco_end2": 1e-4})
+
+
+def test_flatness_of_a_dead_output_fails():
+    with pytest.raises(spice.SimulationError, match="ib_vco at the ends"):
+        bias.flatness({"vco_end0": 1e-4, "vco_end1": 1e-4, "vco_end2": 0.0, "vco_end3": 1e-4})
+
+
+def test_flat_deck_visits_the_four_ends():
+    deck = bias.flat_bench("")
+    for index, (vdd, temp) in enumerate(bias.ENDS):
+        assert f"alterparam vdd={vdd:g}\nreset\noption temp={temp:g}\nop\necho \"vco_end{index} = $&i(vm_vco)\"" in deck
+    assert sorted(bias.ENDS) == [(1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0)]
+
+
+def test_vco_settles_to_half_a_percent():
+    result = bias.figures(start_up({"i(vm_vco)": 20e-9}), VDD)
+    assert result["vco_settle_us"] == pytest.approx(20e-3 * math.log(200), abs=0.3e-3)
