@@ -53,7 +53,7 @@ xmnvsb vb     enb vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 
 * Supply over resistor, pump and DAC references
 * -----------------------------------------------------------------------------
 * divider, vref = 2/9 vdd
-xmpdivs dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 % of the string, turned off in standby
+xmpdivs dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.7 % of the string, turned off in standby
 xdiv1  dtop  d8    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xdiv2  d8    d7    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xdiv3  d7    d6    vss sky130_fd_pr__res_high_po w=0.35 l=12.6
@@ -68,14 +68,14 @@ xdiv9  d1    vss   vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xmptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 25 uA from the beta multiplier
 xmpina oa x tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for input range near 0.4 V
 xmpinb og vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmnlda oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x settles 1.0 % below vref at tt and 4.8 % below at ff, 105 C and 1.71 V
+xmnlda oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x settles 1.0 % below vref at tt and 5.2 % below at ff, 105 C and 1.71 V
 xmnldb og oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcc   og vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ dominant pole, 60 deg with the pole at x
 xmpoffg og en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpoffx x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with og, keeps the input pair from conducting in standby
 
-* 40 uA through four segments drawn like the DAC's R_T, so the DAC output
-* follows vdd alone
+* 43 uA through four segments drawn like the DAC's R_T, so the resistor's
+* spread and temperature coefficient cancel in the DAC output
 xmpref x og vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so og stays inside the amplifier's range at ss
 xrb1  x    rb1 vss sky130_fd_pr__res_high_po w=1.41 l=8.56 $ each segment equals R_T
 xrb2  rb1  rb2 vss sky130_fd_pr__res_high_po w=1.41 l=8.56
@@ -84,7 +84,7 @@ xrb4  rb3  rbs vss sky130_fd_pr__res_high_po w=1.41 l=8.56
 xmnrbs rbs en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same on-resistance ratio as the DAC's R_T switch
 
 * 20 uA copies, sunk
-xmpcopy nd og vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ half of xmpref, 20 uA
+xmpcopy nd og vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ half of xmpref, 21.5 uA
 xmnnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmnoffd nd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmncp ib_cp nd vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 nf=2 ad=2.204 as=4.408 pd=15.78 ps=31.56 $ trimmed to 20 uA at tt
