@@ -88,7 +88,9 @@ xmpcopy nd og vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.
 xmnnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmnoffd nd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmncp ib_cp nd vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 nf=2 ad=2.204 as=4.408 pd=15.78 ps=31.56 $ trimmed to 20 uA at tt
-xmndac ib_dac nd vss vss sky130_fd_pr__nfet_01v8 w=16.15 l=4 nf=2 ad=2.342 as=4.684 pd=16.73 ps=33.46 $ code 63 near 1.34 V at 1.89 V
+* The DAC output rises about 1.5 % from -40 to 105 C at a fixed code, 1.240 to
+* 1.260 V at tt and 1.312 to 1.331 V at ff (bench dac, commit 38abdb7)
+xmndac ib_dac nd vss vss sky130_fd_pr__nfet_01v8 w=16.15 l=4 nf=2 ad=2.342 as=4.684 pd=16.73 ps=33.46 $ code 63 near 1.33 V at 1.89 V
 
 cw_og  og  vss 2f
 cw_x   x   vss 3f
