@@ -22,6 +22,10 @@ OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
 SUPPLY_ENDS = (1.71, 1.89)
 TEMPERATURE_ENDS = (-40.0, 105.0)
 ENDS = tuple((vdd, temp) for vdd in SUPPLY_ENDS for temp in TEMPERATURE_ENDS)
+FLAT_STEP = 1e-9
+FLAT_STOP = 260e-9
+FLAT_WINDOW = 40e-9
+FLAT_DRIFT = 0.001
 
 # The bias bench and the model bench's preset stage stop at BENCH_STOP, well
 # after the latest start (0.11 us after en). STOP is the full run of the
@@ -101,25 +105,34 @@ wrdata bias.dat v(en) i(vm_cp) i(vm_dac) i(vm_vco) i(vm_buf) i(vcore)
 
 
 def flat_bench(load_lines):
-    """Operating points at the four supply and temperature ends, enabled."""
+    """ib_vco at the four supply and temperature ends, each a start from standby."""
+    start = f"pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})"
+    early = f"from={FLAT_STOP - 2 * FLAT_WINDOW:g} to={FLAT_STOP - FLAT_WINDOW:g}"
+    late = f"from={FLAT_STOP - FLAT_WINDOW:g} to={FLAT_STOP:g}"
     steps = []
     for index, (vdd, temp) in enumerate(ENDS):
-        steps += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}", "op",
-                  f'echo "vco_end{index} = $&i(vm_vco)"']
+        steps += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}",
+                  f"tran {FLAT_STEP:g} {FLAT_STOP:g} 0 {FLAT_STEP:g}",
+                  f"meas tran vco_early{index} avg i(vm_vco) {early}",
+                  f"meas tran vco_end{index} avg i(vm_vco) {late}"]
     return """
-* With the core's tail running, gmin stepping also overflows the varactor's
-* log(cosh) at ss and 105 C, so these points use source stepping alone.
-.options noopiter gminsteps=0
-""" + circuit(load_lines, "{vdd}") + "\n.control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n"
+* An operating point with the core's tail running overflows the varactor
+* model's log(cosh) at some corners, so each end starts from standby as the
+* start-up run does.
+.options method=trap noopiter
+""" + circuit(load_lines, start) + "\n.control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n"
 
 
 def flatness(values):
     """Spread of ib_vco over the four ends, (max - min) / mean in percent."""
     names = [f"vco_end{index}" for index in range(len(ENDS))]
-    spice.require(values, names, "ib_vco at the ends")
+    spice.require(values, names + [f"vco_early{index}" for index in range(len(ENDS))], "ib_vco at the ends")
     currents = np.array([values[name] for name in names])
     if not np.all(np.isfinite(currents)) or currents.min() < 1e-6:
         raise spice.SimulationError(f"ib_vco at the ends reads {currents}")
+    for index, current in enumerate(currents):
+        if abs(values[f"vco_early{index}"] - current) > FLAT_DRIFT * current:
+            raise spice.SimulationError(f"ib_vco still moves at {ENDS[index][0]:g} V and {ENDS[index][1]:g} C")
     return 100 * np.ptp(currents) / currents.mean()
 
 
@@ -179,7 +192,7 @@ def main():
     spice.run(text, folder, "bias")
     values = figures(spice.read_table(folder / "bias.dat"), vdd, BENCH_STOP)
 
-    wanted = [f"vco_end{index}" for index in range(len(ENDS))]
+    wanted = [f"vco_{part}{index}" for part in ("early", "end") for index in range(len(ENDS))]
     text = spice.deck("ib_vco at the supply and temperature ends", flat_bench(load_lines), header, netlist, tops=False)
     values["vco_flat_pct"] = flatness(spice.run(text, folder, "flat", wanted))
 

@@ -106,25 +106,42 @@ def test_smoothing_keeps_a_ramp_and_removes_ringing():
 
 
 
+def flat_ends(currents, drift=0.0):
+    values = {f"vco_end{index}": current for index, current in enumerate(currents)}
+    values.update({f"vco_early{index}": current * (1 + drift) for index, current in enumerate(currents)})
+    return values
+
+
 def test_flatness_is_range_over_mean():
-    ends = {"vco_end0": 99e-6, "vco_end1": 101e-6, "vco_end2": 100e-6, "vco_end3": 102e-6}
-    assert bias.flatness(ends) == pytest.approx(100 * 3 / 100.5, rel=1e-9)
+    assert bias.flatness(flat_ends([99e-6, 101e-6, 100e-6, 102e-6])) == pytest.approx(100 * 3 / 100.5, rel=1e-9)
 
 
 def test_flatness_needs_every_end():
+    values = flat_ends([1e-4] * 4)
+    del values["vco_end3"]
     with pytest.raises(spice.SimulationError, match="lacks vco_end3"):
-        bias.flatness({"vco_end0": 1e-4, "vco_end1": 1e-4, "vco_end2": 1e-4})
+        bias.flatness(values)
 
 
 def test_flatness_of_a_dead_output_fails():
     with pytest.raises(spice.SimulationError, match="ib_vco at the ends"):
-        bias.flatness({"vco_end0": 1e-4, "vco_end1": 1e-4, "vco_end2": 0.0, "vco_end3": 1e-4})
+        bias.flatness(flat_ends([1e-4, 1e-4, 0.0, 1e-4]))
 
 
-def test_flat_deck_visits_the_four_ends():
+def test_flatness_of_a_moving_output_fails():
+    assert bias.flatness(flat_ends([1e-4] * 4, drift=0.0009)) == 0
+    with pytest.raises(spice.SimulationError, match="still moves at 1.71 V and -40 C"):
+        bias.flatness(flat_ends([1e-4] * 4, drift=0.002))
+
+
+def test_flat_deck_starts_each_end_from_standby():
     deck = bias.flat_bench("")
     for index, (vdd, temp) in enumerate(bias.ENDS):
-        assert f"alterparam vdd={vdd:g}\nreset\noption temp={temp:g}\nop\necho \"vco_end{index} = $&i(vm_vco)\"" in deck
+        assert (f"alterparam vdd={vdd:g}\nreset\noption temp={temp:g}\n"
+                f"tran {bias.FLAT_STEP:g} {bias.FLAT_STOP:g} 0 {bias.FLAT_STEP:g}\n"
+                f"meas tran vco_early{index} avg i(vm_vco) from=1.8e-07 to=2.2e-07\n"
+                f"meas tran vco_end{index} avg i(vm_vco) from=2.2e-07 to=2.6e-07") in deck
+    assert "vin    en_in 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})" in deck
     assert sorted(bias.ENDS) == [(1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0)]
 
 
