@@ -40,7 +40,10 @@ xmpbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 m=4 ad=2.32 
 * temperature. The beta multiplier copy xmnvp rises, and xmnvo carries the
 * sum, so its drain is the output and acts as its own cascode. xmpvs returns
 * a supply-over-resistor current to va because the beta multiplier rises
-* about 3 % from 1.71 to 1.89 V and the resistor term does not.
+* about 3 % from 1.71 to 1.89 V and the resistor term does not. The beta
+* multiplier's slope moves with the process corner and the resistor term's
+* hardly does, so the weight that is flat at tt leaves 2.7 % at ss and 2.8 %
+* at ff over the supply and temperature ends (bench bias, commit 1443a33).
 xmpvb  vb     vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16  $ 25 uA, as xmp2
 xmnvs  vb     va  vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16  $ near weak inversion, va 0.53 to 0.58 V
 xmnvo  ib_vco vb  va  vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5  as=17.4  pd=102.9  ps=123.48 $ wide, so vb stays low enough for xmpvb at 1.71 V
