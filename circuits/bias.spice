@@ -36,21 +36,26 @@ xmpbuf ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 m=4 ad=2.32 
 * -----------------------------------------------------------------------------
 * Oscillator reference, flat 100 uA
 * -----------------------------------------------------------------------------
-* The gate-source voltage of xmnvs sits across xrvt and falls with
-* temperature. The beta multiplier copy xmnvp rises, and xmnvo carries the
-* sum, so its drain is the output and acts as its own cascode. xmpvs returns
-* a supply-over-resistor current to va because the beta multiplier rises
-* about 3 % from 1.71 to 1.89 V and the resistor term does not. The beta
-* multiplier's slope moves with the process corner and the resistor term's
-* hardly does, so the weight that is flat at tt leaves 2.7 % at ss and 2.8 %
-* at ff over the supply and temperature ends (bench bias, commit 1443a33).
-xmpvb  vb     vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16  $ 25 uA, as xmp2
-xmnvs  vb     va  vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16  $ near weak inversion, va 0.53 to 0.58 V
-xmnvo  ib_vco vb  va  vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5  as=17.4  pd=102.9  ps=123.48 $ wide, so vb stays low enough for xmpvb at 1.71 V
-xrvt   va     vss vss     sky130_fd_pr__res_high_po   w=1.41 l=27                                          $ 84 uA at tt, drawn as xrs
-xmnvp  va     vbn vss vss sky130_fd_pr__nfet_01v8     w=8.4 l=2   nf=1  ad=2.436 as=2.436 pd=17.38  ps=17.38  $ 27 uA, weighted against the slope of xrvt
-xmpvs  va     og  vdd vdd sky130_fd_pr__pfet_01v8     w=18  l=2   nf=2  ad=2.61  as=5.22  pd=18.58  ps=37.16  $ 10 uA, cancels the beta multiplier's supply term
-xmnvsb vb     enb vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+* xmnvo holds va at the gate-source voltage of xmnvs and carries every current
+* drawn from va, so its drain is the output and acts as its own cascode. xrvt
+* turns that voltage into a current that falls with temperature. xrvq carries
+* the difference of the gate-source voltages of xmnvq and the wide xmnvw, which
+* rises with absolute temperature, less the beta multiplier copy of xmpvp.
+* A plain beta multiplier copy in place of the xrvq term scales with the
+* threshold corner as well as the resistor's and left 2.7 % at ss and 2.8 % at
+* ff (bench bias, commit 1443a33). The rising terms cancel in part, so xmpvp,
+* xmnvw and xrvq keep their ratios to each other.
+xmpvb   vb     vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2   nf=2  ad=2.32   as=4.64   pd=16.58   ps=33.16   $ 25 uA, as xmp2
+xmnvs   vb     va  vss vss sky130_fd_pr__nfet_01v8_lvt w=20   l=1   nf=2  ad=2.9    as=5.8    pd=20.58   ps=41.16   $ near weak inversion, va 0.53 to 0.58 V
+xmnvo   ib_vco vb  va  vss sky130_fd_pr__nfet_01v8_lvt w=100  l=0.5 nf=10 ad=14.5   as=17.4   pd=102.9   ps=123.48  $ wide, so vb stays low enough for xmpvb at 1.71 V
+xrvt    va     vss vss     sky130_fd_pr__res_high_po   w=1.41 l=30                                               $ 76 uA at tt, drawn as xrs
+xmpvq   vq     vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2   nf=2  ad=2.32   as=4.64   pd=16.58   ps=33.16   $ 25 uA, as xmp2
+xmnvq   vq     vq  vss vss sky130_fd_pr__nfet_01v8_lvt w=20   l=2   nf=2  ad=2.9    as=5.8    pd=20.58   ps=41.16
+xmnvw   va     vq  vqs vss sky130_fd_pr__nfet_01v8_lvt w=1470 l=0.5 nf=24 ad=213.15 as=230.91 pd=1476.96 ps=1600.04 $ 294 times the width over length of xmnvq at the same current, weak inversion
+xrvq    vqs    vss vss     sky130_fd_pr__res_high_po   w=1.41 l=8.15                                             $ 85 uA at tt, 0.13 to 0.26 V across it
+xmpvp   vqs    vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.2 l=2   nf=2  ad=5.394  as=10.788 pd=37.78   ps=75.56   $ 60 uA returned, sets the slope against xrvt
+xmnvsb  vb     enb vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58    ps=2.58
+xmnvqsb vq     enb vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * -----------------------------------------------------------------------------
 * Supply over resistor, pump and DAC references
@@ -101,4 +106,6 @@ cw_vbp vbp vss 3f
 cw_vbn vbn vss 3f
 cw_vb  vb  vss 3f
 cw_va  va  vss 5f
+cw_vq  vq  vss 10f
+cw_vqs vqs vss 10f
 .ends bias
