@@ -21,7 +21,7 @@ xrs   rs  vss vss sky130_fd_pr__res_high_po w=1.41 l=15.3 $ sets 25 uA at tt
 * start-up
 xmpsup st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 3 uA while enabled
 xmnsus st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once the core runs
-xmnsuk vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls vbp down from the zero state, weak so that the core overshoots little
+xmnsuk vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls vbp down from the zero state, weak so that the core overshoots little
 xmnsuc st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * standby clamps
