@@ -16,6 +16,7 @@ SETTLED = 0.05
 VCO_SETTLED = 0.005
 FINAL_WINDOW = 50e-9
 SMOOTH = 1e-9
+RISE = f"pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})"
 
 OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
 
@@ -87,13 +88,12 @@ vm_buf ib_buf ld_buf 0
 
 
 def bench(load_lines, stop=STOP):
-    start = f"pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})"
     return """
 * Plain Newton from zero overflows the varactor model's log(cosh) at the
 * oscillator's current-fed gate bias, so the operating point starts with gmin
 * stepping.
 .options method=trap noopiter
-""" + circuit(load_lines, start) + f"""
+""" + circuit(load_lines, RISE) + f"""
 .control
 set num_threads=1
 tran {STEP:g} {stop:g} 0 {STEP:g}
@@ -106,7 +106,6 @@ wrdata bias.dat v(en) i(vm_cp) i(vm_dac) i(vm_vco) i(vm_buf) i(vcore)
 
 def flat_bench(load_lines):
     """ib_vco at the four supply and temperature ends, each a start from standby."""
-    start = f"pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})"
     early = f"from={FLAT_STOP - 2 * FLAT_WINDOW:g} to={FLAT_STOP - FLAT_WINDOW:g}"
     late = f"from={FLAT_STOP - FLAT_WINDOW:g} to={FLAT_STOP:g}"
     steps = []
@@ -120,7 +119,7 @@ def flat_bench(load_lines):
 * model's log(cosh) at some corners, so each end starts from standby as the
 * start-up run does.
 .options method=trap noopiter
-""" + circuit(load_lines, start) + "\n.control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n"
+""" + circuit(load_lines, RISE) + "\n.control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n"
 
 
 def flatness(values):
