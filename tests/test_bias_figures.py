@@ -104,3 +104,47 @@ def test_smoothing_keeps_a_ramp_and_removes_ringing():
     assert np.allclose(bias.smooth(time, ramp)[inside], 1e6 * (time[inside] - lag), atol=1e-9)
     assert np.allclose(bias.smooth(time, ringing)[inside], 1e6 * (time[inside] - lag), atol=1e-4)
 
+
+
+def flat_ends(currents, drift=0.0):
+    values = {f"vco_end{index}": current for index, current in enumerate(currents)}
+    values.update({f"vco_early{index}": current * (1 + drift) for index, current in enumerate(currents)})
+    return values
+
+
+def test_flatness_is_range_over_mean():
+    assert bias.flatness(flat_ends([99e-6, 101e-6, 100e-6, 102e-6])) == pytest.approx(100 * 3 / 100.5, rel=1e-9)
+
+
+def test_flatness_needs_every_end():
+    values = flat_ends([1e-4] * 4)
+    del values["vco_end3"]
+    with pytest.raises(spice.SimulationError, match="lacks vco_end3"):
+        bias.flatness(values)
+
+
+def test_flatness_of_a_dead_output_fails():
+    with pytest.raises(spice.SimulationError, match="ib_vco at the ends"):
+        bias.flatness(flat_ends([1e-4, 1e-4, 0.0, 1e-4]))
+
+
+def test_flatness_of_a_moving_output_fails():
+    assert bias.flatness(flat_ends([1e-4] * 4, drift=0.0009)) == 0
+    with pytest.raises(spice.SimulationError, match="still moves at 1.71 V and -40 C"):
+        bias.flatness(flat_ends([1e-4] * 4, drift=0.002))
+
+
+def test_flat_deck_starts_each_end_from_standby():
+    deck = bias.flat_bench("")
+    for index, (vdd, temp) in enumerate(bias.ENDS):
+        assert (f"alterparam vdd={vdd:g}\nreset\noption temp={temp:g}\n"
+                f"tran {bias.FLAT_STEP:g} {bias.FLAT_STOP:g} 0 {bias.FLAT_STEP:g}\n"
+                f"meas tran vco_early{index} avg i(vm_vco) from=1.8e-07 to=2.2e-07\n"
+                f"meas tran vco_end{index} avg i(vm_vco) from=2.2e-07 to=2.6e-07") in deck
+    assert "vin    en_in 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})" in deck
+    assert sorted(bias.ENDS) == [(1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0)]
+
+
+def test_vco_settles_to_half_a_percent():
+    result = bias.figures(start_up({"i(vm_vco)": 20e-9}), VDD)
+    assert result["vco_settle_us"] == pytest.approx(20e-3 * math.log(200), abs=0.3e-3)
