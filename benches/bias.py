@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+import ends
 import measure
 import spice
 
@@ -20,9 +21,6 @@ RISE = f"pwl(0 0 {EDGE:g} 0 {EDGE + 100e-12:g} {{vdd}})"
 
 OUTPUTS = ("ib_cp", "ib_dac", "ib_vco", "ib_buf")
 
-SUPPLY_ENDS = (1.71, 1.89)
-TEMPERATURE_ENDS = (-40.0, 105.0)
-ENDS = tuple((vdd, temp) for vdd in SUPPLY_ENDS for temp in TEMPERATURE_ENDS)
 FLAT_STEP = 1e-9
 FLAT_STOP = 260e-9
 FLAT_WINDOW = 40e-9
@@ -109,7 +107,7 @@ def flat_bench(load_lines):
     early = f"from={FLAT_STOP - 2 * FLAT_WINDOW:g} to={FLAT_STOP - FLAT_WINDOW:g}"
     late = f"from={FLAT_STOP - FLAT_WINDOW:g} to={FLAT_STOP:g}"
     steps = []
-    for index, (vdd, temp) in enumerate(ENDS):
+    for index, (vdd, temp) in enumerate(ends.FOUR):
         steps += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}",
                   f"tran {FLAT_STEP:g} {FLAT_STOP:g} 0 {FLAT_STEP:g}",
                   f"meas tran vco_early{index} avg i(vm_vco) {early}",
@@ -124,14 +122,14 @@ def flat_bench(load_lines):
 
 def flatness(values):
     """Spread of ib_vco over the four ends, (max - min) / mean in percent."""
-    names = [f"vco_end{index}" for index in range(len(ENDS))]
-    spice.require(values, names + [f"vco_early{index}" for index in range(len(ENDS))], "ib_vco at the ends")
+    names = [f"vco_end{index}" for index in range(len(ends.FOUR))]
+    spice.require(values, names + [f"vco_early{index}" for index in range(len(ends.FOUR))], "ib_vco at the ends")
     currents = np.array([values[name] for name in names])
     if not np.all(np.isfinite(currents)) or currents.min() < 1e-6:
         raise spice.SimulationError(f"ib_vco at the ends reads {currents}")
     for index, current in enumerate(currents):
         if abs(values[f"vco_early{index}"] - current) > FLAT_DRIFT * current:
-            raise spice.SimulationError(f"ib_vco still moves at {ENDS[index][0]:g} V and {ENDS[index][1]:g} C")
+            raise spice.SimulationError(f"ib_vco still moves at {ends.FOUR[index][0]:g} V and {ends.FOUR[index][1]:g} C")
     return 100 * np.ptp(currents) / currents.mean()
 
 
@@ -191,7 +189,7 @@ def main():
     spice.run(text, folder, "bias")
     values = figures(spice.read_table(folder / "bias.dat"), vdd, BENCH_STOP)
 
-    wanted = [f"vco_{part}{index}" for part in ("early", "end") for index in range(len(ENDS))]
+    wanted = [f"vco_{part}{index}" for part in ("early", "end") for index in range(len(ends.FOUR))]
     text = spice.deck("ib_vco at the supply and temperature ends", flat_bench(load_lines), header, netlist, tops=False)
     values["vco_flat_pct"] = flatness(spice.run(text, folder, "flat", wanted))
 

@@ -12,6 +12,7 @@ import numpy as np
 import bias as bias_bench
 import dac as dac_bench
 import hold
+import ends
 import loads
 import loop
 import measure
@@ -21,7 +22,7 @@ from model import calibration, drift, settling
 from model.control_rules import (CAL_CODES, CODES, F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, RELOCK_GROUPS,
                                  SHORT_WINDOW)
 
-CROSS = {"cold": (1.71, -40.0), "hot": (1.89, 105.0)}   # supply and temperature ends
+CROSS = {"cold": ends.COLD, "hot": ends.HOT}
 
 # Each supply end at both temperature ends, for the hold ramp
 RAMP_ENDS = {
@@ -397,18 +398,18 @@ def relock_path(run, phases, frequency, settle_from):
 def preset_stage(bench, start):
     band = start["band"]
     own = Condition(bench, "own", bench.vdd, bench.temp)
-    ends = {name: Condition(bench, name, *values) for name, values in CROSS.items()}
+    far = {name: Condition(bench, name, *values) for name, values in CROSS.items()}
     levels = dict(own=DacLevels(own, start["levels"]),
-                  **{name: DacLevels(condition) for name, condition in ends.items()})
+                  **{name: DacLevels(condition) for name, condition in far.items()})
 
     def prepare(name):
-        check_condition(ends[name])
+        check_condition(far[name])
         levels[name].fetch((*CAL_CODES, MID_CODE))
 
-    parallel([lambda name=name: prepare(name) for name in ends]
+    parallel([lambda name=name: prepare(name) for name in far]
              + [lambda: levels["own"].fetch((0, CODES - 1, *CAL_CODES, MID_CODE))])
     curves = {name: CountedCurves(condition, levels[name])
-              for name, condition in dict(own=own, **ends).items()}
+              for name, condition in dict(own=own, **far).items()}
 
     # Counted offset from one long run at mid-code, taken for both ends too
     # because a run at each end would double the stage's time

@@ -136,13 +136,13 @@ def test_flatness_of_a_moving_output_fails():
 
 def test_flat_deck_starts_each_end_from_standby():
     deck = bias.flat_bench("")
-    for index, (vdd, temp) in enumerate(bias.ENDS):
+    for index, (vdd, temp) in enumerate(bias.ends.FOUR):
         assert (f"alterparam vdd={vdd:g}\nreset\noption temp={temp:g}\n"
                 f"tran {bias.FLAT_STEP:g} {bias.FLAT_STOP:g} 0 {bias.FLAT_STEP:g}\n"
                 f"meas tran vco_early{index} avg i(vm_vco) from=1.8e-07 to=2.2e-07\n"
                 f"meas tran vco_end{index} avg i(vm_vco) from=2.2e-07 to=2.6e-07") in deck
     assert "vin    en_in 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})" in deck
-    assert sorted(bias.ENDS) == [(1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0)]
+    assert sorted(bias.ends.FOUR) == [(1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0)]
 
 
 def test_vco_settles_to_half_a_percent():
