@@ -17,7 +17,6 @@ import loads
 import loop
 import measure
 import spice
-import steady
 import vco
 from model import calibration, drift, settling
 from model.control_rules import (CAL_CODES, CODES, F_CLK, F_TARGET, LOCK_WINDOWS, MID_CODE, N, RELOCK_GROUPS,
@@ -180,7 +179,7 @@ rvdd  vcheck 0 1k
 * overflowed the varactor model's log(cosh) at tt on a core with a flat tail.
 .ic v(cp)={volts:.5f} v(int)={volts:.5f} v(vctrl)={volts:.5f}
 + v(tankp)={TANK_START + KICK:.3f} v(tankn)={TANK_START - KICK:.3f}
-+ {steady.gate_levels("xvco.xcore.")}
++ {vco.gate_levels("xvco.xcore.")}
 """ + loop.CONTROL.format(commands=f"""tran {STEP:g} {COUNTED_STOP:g} 0 {STEP:g}
 wrdata counted.dat v(tankp) v(tankn) v(int) v(vctrl) v(tcheck) v(vcheck)""")
 

@@ -11,7 +11,6 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES)]
 
 import spice                        # noqa: E402
-import steady                       # noqa: E402
 import vco                          # noqa: E402
 
 BAND = vco.STEADY_BAND
@@ -36,13 +35,11 @@ def kick(at, volts=KICK_VOLTS):
 
 
 def startup_body(vdd, name):
-    """The vco bench's circuit with no start condition on the tank. Gmin
-    stepping overflows the varactor model's log(cosh) where the varactor gates
-    float, so their levels are given as an operating-point hint."""
+    """The vco bench's circuit with no start condition on the tank, whose
+    operating point takes the varactor gates' levels as a hint."""
     body = vco._circuit(BAND, VCTRL, vdd)
     body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".ic"))
     return body + f"""
-.nodeset {steady.gate_levels("xvco.xcore.")}
 {kick(KICK_AT)}
 .control
 set num_threads=1

@@ -16,7 +16,6 @@ SLOW_NODES = ("pg", "vga", "vgb", "gpa", "gna", "gpb", "gnb",
 # Filter resistors by their nets, because Magic's extraction renames them
 BYPASSED = (("pg", "ibias"), ("gpa", "vga"), ("gna", "vga"), ("gpb", "vgb"), ("gnb", "vgb"),
             *((f"{plate}{bit}", f"nb{bit}") for bit in range(4) for plate in ("xp", "xn")))
-GATE_LEVELS = dict(vga=0.81, vgb=1.53, gpa=0.81, gna=0.81, gpb=1.53, gnb=1.53)   # varactor gates, oscillating
 BYPASS_SIEMENS = 1e-3       # about 0.6 ns on the gates and plates
 SENSE_FARAD = 0.5e-12       # 0.5 ns with 1 k, so the bypass carries no tank current
 FIRST_BYPASS = 60e-9        # first bypassed run, from the operating point
@@ -40,10 +39,6 @@ KICK = 0.05
 # =============================================================================
 # Deck pieces
 # =============================================================================
-
-def gate_levels(prefix):
-    """The varactor gates at GATE_LEVELS, as node=volts entries under prefix."""
-    return " ".join(f"v({prefix}{node})={volts:g}" for node, volts in GATE_LEVELS.items())
 
 def bypassed_netlist(netlist, folder, end, name="netlist_bypassed"):
     """The leaves with a conductance across each slow filter resistor of
@@ -93,7 +88,7 @@ def core_body(band, vctrl, vdd, tank_cm, values, stop, name, step=STEP):
     # log(cosh) at ff and -40 C, so the gates start at their levels and the
     # operating point takes source stepping.
     if not values:
-        slow = gate_levels("xvco.xcore.")
+        slow = vco.gate_levels("xvco.xcore.")
         body += "\n.options gminsteps=0"
     probes = "v(tankp) v(tankn) v(vctrl) " + " ".join(f"v(xvco.xcore.{node})" for node in SLOW_NODES)
     return body + f"""

@@ -32,6 +32,7 @@ SWING_DEAD = 0.1                    # differential peak below this is no oscilla
 PUSH_STEP = 0.05                    # supply step either side for pushing
 RATED = ("nfet_01v8", "pfet_01v8", "cap_var")   # 1.8 V devices
 CORE = "vco_core"
+GATE_LEVELS = dict(vga=0.81, vgb=1.53, gpa=0.81, gna=0.81, gpb=1.53, gnb=1.53)   # varactor gates, oscillating
 PORTS = dict(outp="tankp", outn="tankn", vctrl="vctrl", b3="b3", b2="b2", b1="b1", b0="b0",
              ibias="ibias", en="en", vdd="vddc", vss="0")
 
@@ -85,6 +86,7 @@ def _circuit(band, vctrl, vdd, filtered=True, slow=None):
     """The oscillator with its loads, the band and control held, no analyses,
     with the core's slow nodes started at slow (node: V) where given."""
     b0, b1, b2, b3 = (vdd * bit for bit in _bits(band))
+    hint = "" if slow else f".nodeset {gate_levels('xvco.xcore.')}\n"
     if filtered:
         hold = """* The control voltage is held on C1 and reaches the core through the rest of
 * the loop filter, so the wells' harmonic current sees the loop's impedance.
@@ -125,11 +127,18 @@ xldac  ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.1
 * amplitude, so the oscillation settles within a few cycles.
 .ic v(tankp)={0.7 + KICK:.3f} v(tankn)={0.7 - KICK:.3f} {slow_conditions(slow)}
 
-* The varactor gates hang on a current reference through 19 k, and plain
+* The varactor gates hang on a current reference through 20.9 k, and plain
 * Newton from zero overflows the varactor model's log(cosh), so the operating
-* point starts with gmin stepping.
+* point starts with gmin stepping. Where no start values are given, the gates
+* get their levels as a hint, or gmin stepping overflowed too (band 12 at ff
+* and -40 C with the flat reference).
 .options method=trap noopiter
-"""
+{hint}"""
+
+
+def gate_levels(prefix):
+    """The varactor gates at GATE_LEVELS, as node=volts entries under prefix."""
+    return " ".join(f"v({prefix}{node})={volts:g}" for node, volts in GATE_LEVELS.items())
 
 
 def slow_conditions(slow):

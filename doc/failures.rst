@@ -748,3 +748,70 @@ a deck of the core and bias with vctrl held through the loop filter, at ss and
        lock was lost.
      - The curve stays anchored at the preset voltage, and the offset is
        printed as held_vctrl_offset_mv.
+
+9. Oscillator tail over temperature and supply
+==============================================
+
+The review found that a stored band and code moved the oscillator about 3 %
+between (1.71 V, -40 C) and (1.89 V, 105 C). Held runs of the vco bench's
+deck on the extracted core of 5798dee read -2.91 % at tt (band 8, 0.70 V)
+and -3.39 % at ss (band 9, 0.95 V), with the tail current rising from 2.65
+to 4.53 mA and from 2.16 to 3.85 mA. The failures below were met while the
+tail was made flat. Only the flat reference has landed, and the rest is
+recorded in doc/attempts/tail_flat.md and doc/attempts/hold_ramp.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - bias reference
+     - The tail followed the beta multiplier, which rises about 45 % from
+       -40 to 105 C and with the supply.
+     - ib_vco is a falling gate-source voltage over res_high_po plus a rising
+       weak-inversion difference over res_high_po less a beta multiplier
+       copy, so both terms follow the resistor corner. It spreads 0.52,
+       0.88 and 0.33 % at tt, ss and ff (bench bias, branch ref at 0813fdf).
+   * - bias reference
+     - A plain beta multiplier copy as the rising term scaled with the
+       threshold corner as well as the resistor's and left 2.73 % at ss and
+       2.79 % at ff (bench bias, commit 1443a33 of branch ref).
+     - The rising term became the weak-inversion difference over a resistor.
+   * - tail mirror
+     - Fed an ideal flat 100 uA, the x44 mirror at l = 0.5 still spread 27 to
+       31 % over the four ends, because the tail keeps 0.16 to 0.25 V and
+       runs in triode (diagnostic decks on the core of 5798dee).
+     - Not fixed in the landed core. A mirror at l = 1 with its diode held at
+       the tail's drain voltage by a replica read 3.3 % at ss, but 9.6 % at
+       tt and 19.8 % at ff, where the tank is voltage-limited when cold.
+   * - tail mirror
+     - The drain-matched mirror holds its diode at the tail's few tens of mV
+       when the tank is voltage-limited or not oscillating, so the diode's
+       gate, which is ib_vco, fell to 0.50 V and the reference's output left
+       compliance (bench bias at ss on the redesigned core: ib_vco 88 to
+       73 uA after start-up).
+     - Not landed. The mirror needs a floor on its diode's gate, or a tail
+       that is not voltage-limited when cold.
+   * - filter bypass
+     - A PMOS bypass alone barely conducts where the tail gate sits near
+       0.6 V at ss and -40 C, and left the gate 55 mV off its diode at the
+       release (wake bench, branch tail).
+     - An NMOS from an inverted ready beside it. The inverter must be as
+       weak as the timer's, or its crowbar current on the slow ready edge
+       moved the core's supply current by 0.2 % and delayed the wake figure.
+   * - wake bench
+     - The standby operating point overflowed the varactor model's
+       log(cosh), because the varactor gate reference floats in standby.
+     - In the redesign the reference is held at ground in standby. A deck
+       string that lost its last newline also joined the tank kick onto the
+       .options line, which dropped both the kick and noopiter without an
+       error.
+   * - vco and model benches
+     - With the flat reference, steady starts with no start values and the
+       counted deck overflowed the varactor model's log(cosh) (bench vco at
+       ff and -40 C, counted deck at tt on the redesigned core).
+     - Steady starts with no start values hold the varactor gates at their
+       levels and take source stepping, and the counted deck starts them
+       there.
