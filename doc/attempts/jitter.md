@@ -103,3 +103,11 @@ is flicker and 60 % white at tt, 36 % and 64 % at ss, and 47 % and 53 % at ff
 0.559 of 0.936 ps and 1.746 of 2.535 ps, model bench at 42a02dc for tt,
 053ceb1 for ss and ee0c898 for ff). A filter on the tail gate must therefore
 take out the white part inside the loop band as well as the flicker.
+
+## Flat tail reference
+
+The flat reference of doc/attempts/tail_flat.md carries about a fourteenth of
+the old reference's noise current into the core's mirror (16.8 against 243
+pA/rtHz at 10 kHz at tt, scratch .noise decks). The clean-clone CI run of
+4bd785c read the jitter estimate at 0.63 ps at tt and 0.49 ps at ss, against
+1.64 and 1.03 ps before.

@@ -53,3 +53,12 @@ core is deep in the voltage-limited regime (the tail gives 3.8 to 5.3 mA at
 ff against 2.2 mA at ss), so the row stays on signoff/pending with 1.972 V
 until the tail current stops following the beta multiplier, which is the
 same open item as budget_vco_tail.
+
+## Attempt 4: pair bodies on the tail
+
+With the PMOS pair's bodies on the tail in an n-well of their own, a
+redesigned core on a branch that did not land read 1.939 V at ff and -40 C
+and 1.943 V at ff and 105 C (bench vco, branch tail), which meets the row.
+That core did not land (doc/attempts/tail_flat.md, section 4), and the
+landed core read 1.974 V at ff and -40 C in the clean-clone CI run of
+4bd785c.

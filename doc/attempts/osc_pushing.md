@@ -68,3 +68,13 @@ Meeting the row needs the tail current to move by less than about
 1.5 mA/V of supply at every corner. That takes a regulated supply or a
 cascoded tail for the core, for which 1.71 V leaves no headroom, so the row
 stays on signoff/pending with these figures.
+
+## Attempt 4: flat tail reference
+
+With the flat reference of doc/attempts/tail_flat.md the clean-clone CI run
+of 4bd785c read push_ratio 1.682 at ss and -40 C and 1.079 at ff and -40 C,
+and 0.61 at best when hot. The landed mirror keeps 0.16 to 0.25 V, so the
+tail still follows the supply through its drain when cold. A drain-matched
+mirror on a branch that did not land read 0.24 to 0.30 when hot but 2.125
+at ss and -40 C, where the tank is voltage-limited. A core supply regulator
+(signoff/pending, core_regulator) remains the fix.

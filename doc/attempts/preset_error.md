@@ -45,3 +45,15 @@ The row is out of reach of the model and the logic. It needs an oscillator
 whose frequency at a fixed band and code moves by less than about 0.85 %
 between 1.71 V and -40 C and 1.89 V and 105 C, about six times less than now.
 A tail current held over temperature removes about a third of the drift.
+
+## Attempt 4: flat tail reference
+
+The bias block's ib_vco now stays within 0.9 % over temperature and supply
+at every corner (doc/attempts/tail_flat.md). The clean-clone CI run of
+4bd785c read preset_error 1.19 % at tt (-1.19 % calibrated cold and preset
+hot, +1.18 % the reverse) and 1.49 % at ss (-1.45 and +1.49 %), against 2.8
+and 3.3 % before, with the own condition at -0.10 and -0.04 %. The landed
+tail mirror still runs in triode and spreads the flat current by 27 to 31 %,
+so the drift at a stored code stays near 1.3 to 1.4 % (osc_drift). A
+redesigned mirror on a branch that did not land read 0.37 to 0.72 % at ss
+and ff. The row stays on signoff/pending.

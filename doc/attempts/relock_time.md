@@ -30,3 +30,12 @@ new calibration windows, so it cannot fit in 2 us.
 
 The row fails for the same reason as preset_error and needs the same change
 of the oscillator's drift with temperature and supply.
+
+## Attempt 4: flat tail reference
+
+With the flat reference of doc/attempts/tail_flat.md, the clean-clone CI run
+of 4bd785c read relock_time 2.94 us at tt and 3.01 us at ss, both from a code
+stored at the other end, which still does not settle within the model's 400
+reference cycles, against 0.99 and 1.23 us at the own condition. On the
+redesigned core that did not land, ff read 0.99 us and ss still 3.01 us from
+the cold-stored code. The row stays on signoff/pending.
