@@ -65,51 +65,53 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit a3e7f7c on
-2026-12-22 (.ci/run with an empty HOME on two cores of an 8-core machine,
-section 6), read row by row from its build/signoff/koupresetpll/spec and
-build/signoff/vco_core/spec. Both configurations ended SIGNOFF OPEN, with
-every failing row on signoff/pending. The column before gives the figure of
-the clean-clone CI run of 0816b27 on 2026-12-21 where it moved, and a dash
-where the row is new. Every bench of the PLL simulates the drawn oscillator
-core as extracted from its layout (capacitance only, parallel fingers merged,
-doc/layout.rst), and every other block from its schematic (transistors with
-junction areas and estimated wire loads). A row marked model comes from the
-loop equations fed by block simulations at the same corner. The jitter figure
-is an estimate from simulated sensitivities and device noise (doc/jitter.rst),
-because ngspice has no periodic noise analysis and its devices are silent in
-transient. The datasheet (doc/datasheet.rst) gives the least and greatest
-figure of every row over the corners.
+The figures below come from the clean-clone CI run of commit 30f38e6 on
+2026-12-22 (.ci/run with an empty HOME on all eight cores of an 8-core
+machine, section 6), read row by row from its
+build/signoff/koupresetpll/spec. That run ended SIGNOFF FAIL on one item
+only: jitter_corners was met at every corner, so its pending row had nothing
+under it, and commit f70e585 removed the row (section 6 gives the run of
+f70e585). The column before gives the figure of the clean-clone CI run of
+a3e7f7c where it moved, and a dash where the row is new. Every bench of the
+PLL simulates the drawn oscillator core as extracted from its layout
+(capacitance only, parallel fingers merged, doc/layout.rst), and every other
+block from its schematic (transistors with junction areas and estimated wire
+loads). A row marked model comes from the loop equations fed by block
+simulations at the same corner. The jitter figure is an estimate from
+simulated sensitivities and device noise (doc/jitter.rst), because ngspice
+has no periodic noise analysis and its devices are silent in transient. The
+datasheet (doc/datasheet.rst) gives the least and greatest figure of every
+row over the corners.
 
 | Row | Limit | Figure | Before | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| osc_fmin | at most 4.875 GHz | 4.701 GHz | 4.700 GHz | tt, -40 C | extracted core, bench vco | met |
-| osc_fmax | at least 5.125 GHz | 5.389 GHz | 5.381 GHz | ff, 105 C | extracted core, bench vco | met |
-| osc_overlap | at least 25 % | 67.2 % | 65.0 % | ss, -40 C | extracted core, bench vco | met |
+| osc_fmin | at most 4.875 GHz | 4.671 GHz | 4.701 GHz | ff, -40 C | extracted core, bench vco | met |
+| osc_fmax | at least 5.125 GHz | 5.426 GHz | 5.389 GHz | ff, 105 C | extracted core, bench vco | met |
+| osc_overlap | at least 25 % | 62.4 % | 67.2 % | ss, -40 C | extracted core, bench vco | met |
 | core_swing (vco_core) | at least 0.9 V | 1.033 V | 1.032 V | ss, 105 C | extracted core with the coil model, bench core | met |
-| osc_device_voltage (own) | at most 1.95 V | 1.971 V | 1.970 V | ff, -40 C | extracted core, bench vco | missed, on signoff/pending |
-| osc_pushing (own) | at most 1 | 1.495 | 1.67 | ss, 105 C | extracted core, bench vco | missed, on signoff/pending |
-| loop_bandwidth | 2 to 6 MHz | 2.54 MHz (3.48 at tt, 3.55 at ff) | | ss | model with the extracted core, bench model | met |
-| phase_margin | at least 50 deg | 57.8 deg | | ff | model with the extracted core, bench model | met |
-| jitter | at most 1.5 ps at ss | 1.03 ps (1.64 at tt, 2.69 at ff) | | ss | model estimate with the extracted core, bench model | met |
-| jitter_stretch | at most 1.1 ps at ss | 1.03 ps | | ss | model estimate, bench model | met (stretch) |
-| preset_error | at most 1 % | 3.31 % (own condition -0.14, +0.11 and -0.22 % at tt, ss, ff) | | ss, calibrated at one end of temperature and supply and preset at the other | model with the extracted core, bench model | missed, on signoff/pending |
-| relock_time | at most 2 us | 3.02 us, not settled (own condition 0.98 to 1.37 us) | | ss, from codes stored at the other end | model with the extracted core, bench model | missed, on signoff/pending |
-| osc_drift (own) | at most 0.5 % | 3.20 % (2.81 at tt, 2.06 at ff) | - | ss, stored band 8 code 42 | model with the extracted core, bench model at 053ceb1 | missed, on signoff/pending |
-| hold_ramp (own) | at least 50 mV | -2009 mV (-1078 at tt, -472 at ff) | - | ss, 1.89 V, -40 to 105 C | model with the extracted core, bench model at 053ceb1 | missed, on signoff/pending |
-| jitter_corners (own) | at most 1.1 ps | 2.69 ps (1.64 at tt, 1.03 at ss) | - | ff | model estimate with the extracted core, bench model at ee0c898 | missed, on signoff/pending |
-| cold_start_time | at most 100 us | 95.3 us (82.2 at tt and ff) | | ss | model with the extracted core, bench model | met |
-| reference_spur | at most -40 dBc at ss | -76.1 dBc | | ss | extracted core's gain, bench pfdcp | met |
-| reference_spur_stretch | at most -45 dBc at ss | -76.1 dBc | | ss | extracted core's gain, bench pfdcp | met (stretch) |
-| static_phase_error | at most 60 ps, 16 samples | 24.0 ps | | ss, sample 3 | schematic, bench pfdcp | met |
-| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 27.1 ps | | ss, -40 C, sample 5 | schematic, bench pfdcp | met |
-| static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples | 16.8 ps | - | ff, 105 C, sample 1 | schematic, bench pfdcp | met |
-| power | at most 36 mW at tt | 19.15 mW | 19.16 mW | tt | extracted core, transistor run of bench loop | met |
+| osc_device_voltage (own) | at most 1.95 V | 1.974 V | 1.971 V | ff, -40 C | extracted core, bench vco | missed, on signoff/pending |
+| osc_pushing (own) | at most 1 | 1.682 | 1.495 | ss, -40 C | extracted core, bench vco | missed, on signoff/pending |
+| loop_bandwidth | 2 to 6 MHz | 2.64 MHz (3.35 at tt, 3.08 at ff) | 2.54 MHz | ss | model with the extracted core, bench model | met |
+| phase_margin | at least 50 deg | 57.3 deg | 57.8 deg | ff | model with the extracted core, bench model | met |
+| jitter | at most 1.5 ps at ss | 0.49 ps (0.63 at tt, 1.03 at ff) | 1.03 ps | ss | model estimate with the extracted core, bench model | met |
+| jitter_stretch | at most 1.1 ps at ss | 0.49 ps | 1.03 ps | ss | model estimate, bench model | met (stretch) |
+| preset_error | at most 1 % | 1.49 % (1.19 at tt, 1.12 at ff; own condition -0.10, -0.04 and -0.22 %) | 3.31 % | ss, calibrated at one end of temperature and supply and preset at the other | model with the extracted core, bench model | missed, on signoff/pending |
+| relock_time | at most 2 us | 3.01 us, not settled (own condition 0.99 to 1.23 us) | 3.02 us | ss, from codes stored at the other end | model with the extracted core, bench model | missed, on signoff/pending |
+| osc_drift (own) | at most 0.5 % | 1.43 % (1.28 at tt, 0.88 at ff) | - | ss | model with the extracted core, bench model | missed, on signoff/pending |
+| hold_ramp (own) | at least 50 mV | -803 mV (-400 at tt, -178 at ff) | - | ss | model with the extracted core, bench model | missed, on signoff/pending |
+| jitter_corners (own) | at most 1.1 ps | 1.03 ps (0.63 at tt, 0.49 at ss) | - | ff | model estimate with the extracted core, bench model | met |
+| cold_start_time | at most 100 us | 95.3 us (82.2 at ss and ff) | 95.3 us | tt | model with the extracted core, bench model | met |
+| reference_spur | at most -40 dBc at ss | -78.2 dBc | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met |
+| reference_spur_stretch | at most -45 dBc at ss | -78.2 dBc | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met (stretch) |
+| static_phase_error | at most 60 ps, 16 samples | 26.5 ps | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
+| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 29.7 ps | 27.1 ps | ss, -40 C, sample 3 | schematic, bench pfdcp | met |
+| static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples | 21.9 ps | 16.8 ps | ff, 105 C, sample 1 | schematic, bench pfdcp | met |
+| power | at most 36 mW at tt | 19.23 mW | 19.15 mW | tt | extracted core, transistor run of bench loop | met |
 | lock_typical | 1 at tt | 1 | | tt | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
 | lock_corners | 1 at every corner | 1 | | tt, ss, ff | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
-| model_agreement | at most 20 % | 15.5 % (15.2 at tt, 2.7 at ss) | 14.6 % (9.0 at tt, 4.8 at ss) | ff | model against the transistor run, bench loop | met |
-| held_drift_ppm (own) | at most 50 ppm | 53.5 ppm (27.5 at tt, 21.1 at ss) | - | ff | extracted core, bench loop | missed, on signoff/pending |
-| runs_apart_ppm (own) | at most 100 ppm | 863 ppm (635 at tt, 406 at ss) | - | ff | transistor run against settling run, bench loop | missed, on signoff/pending |
+| model_agreement | at most 20 % | 15.3 % (5.3 at ss, 12.2 at ff) | 15.5 % | tt | model against the transistor run, bench loop | met |
+| held_drift_ppm (own) | at most 50 ppm | 67.8 ppm (16.8 at tt, 31.9 at ss) | 53.5 ppm | ff | extracted core, bench loop | missed, on signoff/pending |
+| runs_apart_ppm (own) | at most 100 ppm | 567 ppm (542 at ss, 476 at ff) | 863 ppm | tt | transistor run against settling run, bench loop | missed, on signoff/pending |
 | logic_bench | 0 failed cases | 0 of 25 | 0 of 22 | tt | pll_ctrl RTL, cocotb and Icarus, bench logic | met |
 | logic_reset | 0 unknown outputs | 0 | | tt | pll_ctrl RTL, Icarus, bench logic | met |
 | logic_setup_slack | at least 0 ns | 0.487 ns | - | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
@@ -117,7 +119,9 @@ figure of every row over the corners.
 | logic_route | 0 violations | 0 | - | routed | OpenROAD flow on sky130hd, bench flow | met |
 | divider_ratio_low (own) | exactly 32 at 4.3 GHz | 32 | | every corner | schematic, bench divider | met |
 | divider_ratio_high (own) | exactly 32 at 6.0 GHz | 32 | | every corner | schematic, bench divider | met |
-| bias_start (own) | at most 0.2 us | 0.106 us | | ss, 105 C | schematic, bench bias | met |
+| bias_start (own) | at most 0.2 us | 0.112 us | 0.106 us | ss, -40 C | schematic, bench bias | met |
+| bias_vco_flat (own) | at most 3 % | 0.875 % (0.524 at tt, 0.329 at ff) | - | ss | schematic, bench bias | met |
+| osc_startup (own) | at most 50 ns | 2.62 ns | - | ss, 105 C | extracted core, bench startup | met |
 | dac_span_low (own) | at least 0.35 V | 0.364 V | | ss, -40 C | schematic, bench dac | met |
 | dac_span_high (own) | at most 1.35 V | 1.331 V | | ff, 105 C | schematic, bench dac | met |
 | dac_reach (own) | at least 1.14 V | 1.165 V | | ss, -40 C | schematic, bench dac | met |
@@ -127,7 +131,23 @@ figure of every row over the corners.
 | buf_duty (own) | 48 to 52 % | 49.94 % | | ss | schematic, bench buf | met |
 | buf_tail_margin (own) | at least 0 mV | 143 mV | | ss | schematic, bench buf | met |
 
-The oscillator rows moved because every held run of the vco bench now starts
+The oscillator's tail now takes its reference from a flat ib_vco: a
+gate-source voltage over res_high_po, which falls with temperature, plus a
+weak-inversion gate-source difference over res_high_po less a beta
+multiplier copy, which rises, so both terms follow the resistor corner. It
+stays within 0.9 % over 1.71 to 1.89 V and -40 to 105 C at every corner
+(bias_vco_flat) and carries about a fourteenth of the old reference's noise
+into the core, which brought the jitter estimate from 1.64 to 0.63 ps at tt
+and from 2.69 to 1.03 ps at ff. The tail mirror itself (x44, l = 0.5) still
+runs in triode and spreads the flat current by 27 to 31 %, so the stored
+codes still move 0.9 to 1.4 % between the ends (osc_drift, preset_error,
+relock_time and hold_ramp unmet). A drain-matched mirror with a 5 kHz gate
+filter and a wake-up bypass was built and measured, but it pulled the
+reference's output out of compliance where the tank is voltage-limited when
+cold, so it did not land (doc/attempts/tail_flat.md). The tail wake, the flat
+tail and a core supply regulator stand on signoff/pending as parts not built.
+
+Earlier, the oscillator rows moved because every held run of the vco bench now starts
 with the core's slow nodes at their oscillating values (benches/steady.py),
 and model_agreement because the transistor run does too. The per-band gains
 rose 2 to 3 % at ss and -40 C (band 8 from 130.8 to 134.1 MHz/V), and the
@@ -168,7 +188,7 @@ Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
 were each caught in the PLL's run (faults check, 614 s, spec check 2550 s).
 
-The closed loop of each corner is summarised below, from the same CI run
+The closed loop of each corner is summarised below, from the clean-clone CI run of a3e7f7c
 (bench loop), with the figures of the CI run of 0816b27 in brackets. The
 transistor run starts on the band and DAC code nearest lock, with pll_ctrl in
 its last preset cycle and the core's slow nodes at their oscillating values.
@@ -403,7 +423,19 @@ runs in it. The specification aims at 30 minutes, which no run has met
 factor of two from run to run, so each figure names its run. Earlier runs and
 the time of each part are kept in the CI time record (doc/attempts/ci_time.md).
 
-The last clean-clone run, of commit a3e7f7c on 2026-12-22, confined to two
+The clean-clone run of commit 30f38e6 on 2026-12-22, on all eight cores of
+the 8-core machine with an empty HOME, took 22.9 minutes of wall time and
+118.2 CPU minutes (6935.3 s user and 158.4 s system). Its PLL configuration
+ended SIGNOFF FAIL on the one stale pending row of jitter_corners, with every
+other failing row on signoff/pending, no bench timed out and every fault
+caught, and make stopped before the drawn core's configuration. Against the
+run of cfb6714 it adds the start-up bench (6 runs), the model's hold ramp and
+the flat reference's four ends in the bias bench, 4.7 CPU minutes in all.
+No run of this commit was confined to two cores, so its two-core time is not
+measured; the run of a3e7f7c below took 56.3 minutes there with 107.9 CPU
+minutes, and the added CPU time would put this one near 60 minutes.
+
+The clean-clone run of a3e7f7c on 2026-12-22, confined to two
 cores (`taskset -c 0,1`) of an 8-core AMD EPYC machine with an empty HOME,
 took 56.3 minutes of wall time (CI wall time 3377 s) and 107.9 CPU minutes
 (6337.7 s user and 136.2 s system), and ended SIGNOFF OPEN on both

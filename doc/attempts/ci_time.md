@@ -158,6 +158,15 @@ CPU minutes at tt, ss and ff on two cores of the idle machine (`make bench
 BLOCK=model` at e109fba, and at ff again with the edge runs on KLU, which
 took 12 s off), within the 5 aimed at. Every row kept its verdict.
 
+## Flat tail reference
+
+The clean-clone run of 30f38e6 on 2026-12-22, on all eight cores with an
+empty HOME, took 22.9 minutes of wall time and 118.2 CPU minutes (6935.3 s
+user and 158.4 s system), against 20.6 and 113.5 for cfb6714 on the same
+machine. It adds the start-up bench, the model's hold-ramp bench points and
+the bias bench's four ends of the flat reference. It ended SIGNOFF FAIL on
+one stale pending row, which the next commit removed.
+
 ## The machine
 
 The machine of these runs is an 8-core AMD EPYC virtual machine with 8 MB
