@@ -88,7 +88,7 @@ row over the corners.
 | osc_fmin | at most 4.875 GHz | 4.671 GHz | 4.701 GHz | ff, -40 C | extracted core, bench vco | met |
 | osc_fmax | at least 5.125 GHz | 5.426 GHz | 5.389 GHz | ff, 105 C | extracted core, bench vco | met |
 | osc_overlap | at least 25 % | 62.4 % | 67.2 % | ss, -40 C | extracted core, bench vco | met |
-| core_swing (vco_core) | at least 0.9 V | 1.033 V | 1.032 V | ss, 105 C | extracted core with the coil model, bench core | met |
+| core_swing (vco_core) | at least 0.9 V | 0.988 V | 1.033 V | ss, 105 C | extracted core with the coil model, bench core (clean-clone CI of f70e585) | met |
 | osc_device_voltage (own) | at most 1.95 V | 1.974 V | 1.971 V | ff, -40 C | extracted core, bench vco | missed, on signoff/pending |
 | osc_pushing (own) | at most 1 | 1.682 | 1.495 | ss, -40 C | extracted core, bench vco | missed, on signoff/pending |
 | loop_bandwidth | 2 to 6 MHz | 2.64 MHz (3.35 at tt, 3.08 at ff) | 2.54 MHz | ss | model with the extracted core, bench model | met |
@@ -422,6 +422,15 @@ runs in it. The specification aims at 30 minutes, which no run has met
 (signoff/pending, ci_time). The speed of the machine changes by nearly a
 factor of two from run to run, so each figure names its run. Earlier runs and
 the time of each part are kept in the CI time record (doc/attempts/ci_time.md).
+
+The last clean-clone run, of commit f70e585 on 2026-12-22, on all eight
+cores of the 8-core machine with an empty HOME, took 23.2 minutes of wall
+time (CI wall time 1388 s) and 118.3 CPU minutes (6945.9 s user and 149.2 s
+system), exit status 0, and ended SIGNOFF OPEN on both configurations with
+every failing row on signoff/pending, no bench timed out and every fault
+caught. Its spec figures equal those of 30f38e6 below, and the drawn core's
+configuration passed lvs, pex, spec and faults with drc open on its one tool
+row. The commits after it change only documents.
 
 The clean-clone run of commit 30f38e6 on 2026-12-22, on all eight cores of
 the 8-core machine with an empty HOME, took 22.9 minutes of wall time and
