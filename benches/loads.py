@@ -14,3 +14,6 @@ TANK = "8f"                         # tankp and tankn
 PUMP_OUTPUT = "4f"                  # cp
 FILTER_INT = "6f"                   # int
 CONTROL = "5f"                      # vctrl
+
+# Feedback divider chain
+DIVIDER_INVERTER = "1f"             # d8b, the chain's inverter into div4's clock

@@ -19,18 +19,56 @@ EDGE = 100e-12
 WINDOW_ENDS = (0.35, 1.35)
 MAX_STEP = 20e-12
 
-# The first ref edge comes 0.9 ns after the clear falls. A held run of ss
-# mismatch sample 5 at -40 C with only 0.4 ns between them moved the static
-# phase from 27.090 to 27.126 ps, and 0.9 ns left it at 27.090 ps.
-START = 2e-9
+# ref comes through the kit buffer that the datasheet names for its drive,
+# loaded as in pll_top. The same held runs are made once at ss with a kit
+# buf_2, whose faster edge shows what a strong reference buffer does to the
+# static phase; no row judges that figure.
+REF_DRIVER = "sky130_fd_sc_hd__clkbuf_1"
+FAST_REF_DRIVER = "sky130_fd_sc_hd__buf_2"
+FAST_REF_CORNER = "ss"
 
-# fb offset after ref for each reference cycle, as (offset, cycles). The
-# first cycle after the PFD leaves reset settles the bias nodes. The early
-# offset comes before the late one, because the other order leaves fb low
-# for only 0.1 ns between them.
+# fb comes from div4, clocked at 625 MHz through the chain's inverter as in
+# pll_top. The clock source sits high, as the second TSPC stage does in
+# reset, and its first edge falls at FB_CLOCK_START. With both sources
+# unshifted fb then leads ref at the pins by 0.50 ns at tt, 0.34 ns at ss and
+# 0.60 ns at ff (phase runs of signoff sim of pfdcp), so taking the lead off
+# stretches the div4 clock at every corner. Its half period may not fall below what
+# div4's input stage toggles at (0.8 GHz).
+FB_CLOCK = PERIOD / 4
+FB_CLOCK_START = 2.67e-9
+SHORTEST_HALF = 0.625e-9
+
+# Each cycle's fb shift holds on the div4 clock from FLAT_BEFORE before its ref
+# edge to FLAT_AFTER after it, which covers the clock edge that makes fb rise
+# and the one before it, and the edges between are spread evenly.
+FLAT_BEFORE = 1.8e-9
+FLAT_AFTER = 0.2e-9
+
+# Cycle k's ref edge comes at START + k periods. The clear falls at 1 ns and
+# div4, as in pll_top, gives its first fb edge about a reference period
+# later, so ref starts in cycle FIRST_REF. The PFD's first cycle then has both
+# edges together, and no up pulse a period long upsets the pump: with ref
+# from cycle 0 the charge at zero offset read -56 fC at tt in place of -1.8.
+START = 2e-9
+FIRST_REF = 1
+
+# fb offset after ref at the PFD pins for each reference cycle, as (offset,
+# cycles). The first cycle has no ref edge, and the second, with fb's first
+# edge, settles the bias nodes: its charge lay 0.5 fC off the line through
+# the later cycles at tt and at ss and -40 C. The null cycles either side of
+# zero give that line. The reference divider on ref toggles every cycle, and
+# ref's edge at the pins moves by about 13 ps from one of its states to the
+# other (held and free runs at tt), so the two null cycles take one state
+# each, and their line nulls at the mean that the locked loop balances. A late fb is made by stretching the div4 clock and an
+# early one by delaying ref. The early offset comes before the late one,
+# because the other order would leave ref low for only 0.1 ns between them.
 NULL_OFFSETS = (-40e-12, 40e-12)
 SOLO = 1.5e-9
 SCHEDULE = ((0.0, 2), (NULL_OFFSETS[0], 1), (NULL_OFFSETS[1], 1), (-SOLO, 1), (SOLO, 1))
+
+# A mismatch sample serves the static-phase rows, so it runs the null cycles
+# alone and leaves the solo currents to the nominal run.
+SAMPLE_SCHEDULE = tuple((offset, count) for offset, count in SCHEDULE if abs(offset) < SOLO)
 
 # A cycle's charge window opens this long before its ref edge, so that an fb
 # edge SOLO early still falls in the same window.
@@ -42,8 +80,14 @@ TAIL = 1e-9
 
 # The free run settles for SPUR_SKIP cycles and ends with the charge window of
 # its last measured cycle.
-SPUR_SKIP = 2
+SPUR_SKIP = 3
 SPUR_CYCLES = 3
+
+# The phase run measures fb's lead over ref at the pins in its last cycle,
+# the first with both edges. The null cycles then sit 6.0, 7.6 and 9.8 ps
+# later than asked at tt, ss and ff (aligned_ps), as their pin offsets are
+# measured and not assumed.
+PHASE_CYCLES = 2
 OPEN = 1e12
 RIPPLE_FLOOR = 1e-9                 # V, below this the ripple is numerical noise
 
@@ -67,6 +111,42 @@ def clock(name, rises):
     return f"v{name} {name}_src 0 pwl({text})"
 
 
+def shifts(offsets, lead):
+    """Source shifts (ref, fb) of each cycle that give the pin offsets.
+
+    lead is fb's lead over ref at the pins with both sources unshifted. It is
+    taken off fb from the second cycle on, so the first cycle's clock is that
+    of the phase run that measured it.
+    """
+    ref = [max(-offset, 0.0) for offset in offsets]
+    fb = [max(offset, 0.0) - (lead if cycle else 0.0) for cycle, offset in enumerate(offsets)]
+    return ref, fb
+
+
+def divider_clock(fb_shifts, stop):
+    """625 MHz PWL square wave from an ideal source, into the div4 clock chain.
+
+    Each cycle's shift holds on the edges near its ref edge, and the clock
+    is stretched or squeezed evenly between them.
+    """
+    knots, values = [], []
+    for cycle, shift in enumerate(fb_shifts):
+        ref = START + cycle * PERIOD
+        knots += [ref - FLAT_BEFORE, ref + FLAT_AFTER]
+        values += [shift, shift]
+    tau = FB_CLOCK_START + FB_CLOCK / 2 * np.arange(int((stop - FB_CLOCK_START) / (FB_CLOCK / 2)) + 2)
+    edges = tau + np.interp(tau, knots, values)
+    if np.diff(edges).min() < SHORTEST_HALF:
+        raise spice.SimulationError(f"fb clock: a half period of {np.diff(edges).min() * 1e9:.3f} ns, "
+                                    f"{SHORTEST_HALF * 1e9:g} ns or more needed")
+    points = [(0.0, "{vdd}")]
+    for index, edge in enumerate(edges[edges < stop]):
+        before, after = ("{vdd}", "0") if index % 2 == 0 else ("0", "{vdd}")
+        points += [(edge, before), (edge + EDGE, after)]
+    text = " ".join(f"{t:.6e} {v}" for t, v in points)
+    return f"vfbck fbck_src 0 pwl({text})"
+
+
 def expand(schedule):
     """Offsets cycle by cycle, and the last cycle of each offset."""
     offsets, last = [], {}
@@ -82,9 +162,16 @@ def window(cycle):
 
 
 def held_stop(offsets, last):
-    """End of a held run: TAIL after the last input edge, or the last charge window read."""
+    """End of a held run: TAIL after the last input edge, or a step past the
+    last charge window read, which a run ending on the window's last time
+    point may miss by a rounding (mismatch samples at tt)."""
     edges = START + (len(offsets) - 1) * PERIOD + max(offsets[-1], 0.0) + TAIL
-    return max([edges] + [window(cycle)[1] for offset, cycle in last.items() if abs(offset) < SOLO])
+    return max([edges] + [window(cycle)[1] + MAX_STEP for offset, cycle in last.items() if abs(offset) < SOLO])
+
+
+def phase_stop():
+    """End of the phase run: fb's first edge, with the lead unknown."""
+    return START + (PHASE_CYCLES - 1) * PERIOD + 2 * TAIL
 
 
 def free_stop():
@@ -95,16 +182,80 @@ def free_stop():
 # =============================================================================
 # Deck
 # =============================================================================
-def body(offsets, holds, stop, band=None):
+def inputs(offsets, stop, lead, driver):
+    """ref, the clear and fb, with the loads that pll_top puts on ref and fb.
+
+    offsets are fb's offsets after ref at the PFD pins, for a fb that leads
+    ref by lead there with both sources unshifted.
+    """
+    ref_shift, fb_shift = shifts(offsets, lead)
+    ref = clock("ref", [START + k * PERIOD + shift for k, shift in enumerate(ref_shift) if k >= FIRST_REF])
+    fb_clock = divider_clock(fb_shift, stop)
+    return f"""
+* -----------------------------------------------------------------------------
+* Supply
+* -----------------------------------------------------------------------------
+vvdd vdd 0 {{vdd}}
+
+* -----------------------------------------------------------------------------
+* Reference and clear: 50 ohm sources through kit buffers
+* -----------------------------------------------------------------------------
+* ref is loaded as in pll_top by the PFD, the three retiming flip-flops (loop
+* running: rst_fb and preset low, cp_en high) and the reference divider.
+{ref}
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {1e-9 + EDGE:.6e} 0)
+rref ref_src ref_in 50
+rrst rst_src rst_in 50
+xbref ref_in 0 0 vdd vdd ref {driver}
+xbrst rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+xret  ref 0 0 vdd ret_rst_fb_r ret_preset_r ret_pfd_rst vdd 0 retime
+xclk  ref 0 ref_div vdd 0 tspc_div2
+
+* -----------------------------------------------------------------------------
+* Feedback: div4 as at the end of divchain
+* -----------------------------------------------------------------------------
+* A 50 ohm source through a kit buffer stands for the second TSPC stage. The
+* chain's inverter clocks div4, whose fb is loaded as in pll_top by the PFD,
+* the count divider and the fb wire. Both dividers leave reset with the PFD.
+{fb_clock}
+rfbck fbck_src fbck_in 50
+xbfbck fbck_in 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_2
+xinv8  d8 0 0 vdd vdd d8b sky130_fd_sc_hd__inv_1
+cw_d8b d8b 0 {loads.DIVIDER_INVERTER}
+xdiv32 d8b rst fb vdd 0 div4
+xcount fb rst cnt_clk vdd 0 div4
+cw_fb  fb 0 {loads.FEEDBACK}
+"""
+
+
+def phase_body(stop, driver, name):
+    """ref and fb into the PFD alone, both sources unshifted, for fb's lead.
+
+    The pump, filter and bias do not load the PFD's inputs, so they are left
+    out, and the held runs' settled cycle shows what the lead leaves.
+    """
+    return f"""
+.options method=trap klu
+{inputs([0.0] * PHASE_CYCLES, stop, 0.0, driver)}
+xpfd ref fb rst up upb dn dnb vdd 0 pfd
+
+.control
+set num_threads=1
+save v(ref) v(fb)
+tran 2p {stop:.6e} 0 {MAX_STEP:.3e}
+wrdata {name}.txt v(ref) v(fb)
+.endc
+"""
+
+
+def body(offsets, holds, stop, band=None, lead=0.0, driver=REF_DRIVER):
     """pfd, cp and lpf from the real bias block, one transient a hold.
 
-    holds holds (voltage, file) pairs. Without band the pump output is held
-    at each voltage through 1 ohm. With band the oscillator core loads vctrl,
-    held off, and the filter runs free from the one voltage given.
+    offsets and lead are as inputs() takes them. holds holds (voltage, file)
+    pairs. Without band the pump output is held at each voltage through
+    1 ohm. With band the oscillator core loads vctrl, held off, and the filter
+    runs free from the one voltage given.
     """
-    ref = clock("ref", [START + k * PERIOD for k in range(len(offsets))])
-    fb = clock("fb", [START + k * PERIOD + offset for k, offset in enumerate(offsets)])
-
     if band is None:
         load = ("xvco_in ld_vco ld_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2"
                 " ad=6.96 as=13.92 pd=48.58 ps=97.16")
@@ -119,7 +270,13 @@ def body(offsets, holds, stop, band=None):
                 f"cw_tankp tankp 0 {loads.TANK}\n"
                 f"cw_tankn tankn 0 {loads.TANK}")
         resistance = OPEN
-        start = ".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}"
+
+        # Gmin stepping overflowed the varactor model's log(cosh) in the free
+        # run at ff once ref and fb came through their dividers and loads
+        # (signoff sim of pfdcp at ff), so the gates get their levels as a
+        # hint, as in the vco bench.
+        start = (".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}\n"
+                 f".nodeset {vco.gate_levels('xvco.xcore.')}")
 
         # The varactor model lost its cosh range under KLU in the loop bench,
         # so a deck with the oscillator core keeps the default sparse solver.
@@ -143,25 +300,7 @@ def body(offsets, holds, stop, band=None):
 * stepping.
 .options method=trap noopiter{solver}
 .param vh={voltage} rh={resistance}
-
-* -----------------------------------------------------------------------------
-* Supply
-* -----------------------------------------------------------------------------
-vvdd vdd 0 {{vdd}}
-
-* -----------------------------------------------------------------------------
-* Reference, feedback and clear: 50 ohm sources through kit buffers
-* -----------------------------------------------------------------------------
-{ref}
-{fb}
-vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {1e-9 + EDGE:.6e} 0)
-rref ref_src ref_in 50
-rfb  fb_src  fb_in  50
-rrst rst_src rst_in 50
-xbref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xbfb  fb_in  0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
-xbrst rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-
+{inputs(offsets, stop, lead, driver)}
 * -----------------------------------------------------------------------------
 * Bias block and the inputs of its other consumers
 * -----------------------------------------------------------------------------
@@ -220,26 +359,60 @@ def solo_current(t, wave, cycle, first, second, level):
     return measure.net_charge(t, wave["i"], lo, hi) / (hi - lo)
 
 
-def held_end(t, wave, last, level):
-    """Null offset, charges, currents and pulse timing at one window end."""
-    charge = {offset: measure.net_charge(t, wave["i"], *window(cycle)) for offset, cycle in last.items()
-              if abs(offset) < SOLO}
-    null = measure.static_phase_s([charge[o] for o in charge], list(charge))
-    up = solo_current(t, wave, last[SOLO], "up", "dn", level)
-    dn = -solo_current(t, wave, last[-SOLO], "dn", "up", level)
+def pin_offset(t, wave, cycle, level):
+    """fb's rising edge after ref's at the PFD pins in one cycle (s)."""
+    return (edge(t, wave["fb"], level, "rise", cycle, "fb")
+            - edge(t, wave["ref"], level, "rise", cycle, "ref"))
 
-    cycle = last[0.0]
+
+def rise_time(t, v, vdd, cycle, name):
+    """20-80 % rise of one input pin in one cycle (s)."""
+    low = edge(t, v, 0.2 * vdd, "rise", cycle, name)
+    high = [x for x in measure.crossings(t, v, 0.8 * vdd, "rise") if low < x < window(cycle)[1]]
+    if not high:
+        raise spice.SimulationError(f"cycle {cycle}: {name} does not reach 80 % of the supply")
+    return high[0] - low
+
+
+def pulse_timing(t, wave, cycle, level):
+    """Reset width and input-referred up/dn skew of one cycle's pulses.
+
+    The width runs from the later of the two rises, when the reset starts,
+    to the mean of the falls, so it holds at any offset. Rising skew is
+    taken from the PFD's own inputs, so the delay of the drivers ahead of the
+    pins stays out of it.
+    """
     times = {(name, d): edge(t, wave[name], level, d, cycle, name)
              for name in ("up", "dn") for d in ("rise", "fall")}
     inputs = {name: edge(t, wave[name], level, "rise", cycle, name) for name in ("ref", "fb")}
-    width = 0.5 * (times["up", "fall"] - times["up", "rise"] + times["dn", "fall"] - times["dn", "rise"])
-
-    # Rising skew is taken from the PFD's own inputs, so the random delay of
-    # the bench's input buffers stays in the static phase and out of the skew.
+    width = 0.5 * (times["up", "fall"] + times["dn", "fall"]) - max(times["up", "rise"], times["dn", "rise"])
     rise = (times["up", "rise"] - inputs["ref"]) - (times["dn", "rise"] - inputs["fb"])
     fall = times["up", "fall"] - times["dn", "fall"]
-    skew = max(abs(rise), abs(fall))
-    return dict(null=null, zero=charge[0.0], up=up, dn=dn, width=width, skew=skew)
+    return width, max(abs(rise), abs(fall))
+
+
+def held_end(t, wave, last, level):
+    """Null offset, charges, currents and pulse timing at one window end.
+
+    The null is fb's offset after ref at the PFD pins where a cycle's net
+    charge is zero, on the line through the null cycles' charges at their
+    measured pin offsets, and zero is the line's charge at no offset.
+    """
+    cycles = {offset: cycle for offset, cycle in last.items() if 0 < abs(offset) < SOLO}
+    charge = [measure.net_charge(t, wave["i"], *window(cycle)) for cycle in cycles.values()]
+    apart = [pin_offset(t, wave, cycle, level) for cycle in cycles.values()]
+    null = measure.static_phase_s(charge, apart)
+    slope, zero = np.polyfit(apart, charge, 1)
+    if SOLO in last or -SOLO in last:
+        up = solo_current(t, wave, last[SOLO], "up", "dn", level)
+        dn = -solo_current(t, wave, last[-SOLO], "dn", "up", level)
+    else:
+        up = dn = None
+    timing = [pulse_timing(t, wave, cycle, level) for cycle in cycles.values()]
+    return dict(null=null, zero=float(zero), up=up, dn=dn,
+                width=float(np.mean([width for width, _ in timing])),
+                skew=max(skew for _, skew in timing),
+                aligned=float(np.mean([pin - offset for pin, offset in zip(apart, cycles)])))
 
 
 def held_figures(ends):
@@ -247,19 +420,25 @@ def held_figures(ends):
     if len(ends) != len(WINDOW_ENDS):
         raise spice.SimulationError(f"{len(ends)} held runs, {len(WINDOW_ENDS)} needed")
     # A dead or reversed side is a measured failure (a large mismatch), but a
-    # pump with no current at all leaves the mismatch undefined.
+    # pump with no current at all leaves the mismatch undefined. A run
+    # without solo cycles has no currents at either end.
     for voltage, end in zip(WINDOW_ENDS, ends):
+        if (end["up"] is None) != (end["dn"] is None) or (end["up"] is None) != (ends[0]["up"] is None):
+            raise spice.SimulationError(f"solo currents measured at some ends only ({voltage} V)")
+        if end["up"] is None:
+            continue
         if not np.isfinite(end["up"]) or not np.isfinite(end["dn"]) or not end["up"] + end["dn"] > 0:
             raise spice.SimulationError(f"no pump current to compare at {voltage} V: "
                                         f"up {end['up']:g} A, down {end['dn']:g} A")
     worst = max(ends, key=lambda end: abs(end["zero"]))
+    result = dict(static_phase=max(abs(end["null"]) for end in ends), charge=worst["zero"],
+                  reset=float(np.mean([end["width"] for end in ends])),
+                  skew=max(end["skew"] for end in ends))
+    if all(end["up"] is None and end["dn"] is None for end in ends):
+        return result
     mismatch = [200 * (end["up"] - end["dn"]) / (end["up"] + end["dn"]) for end in ends]
-    return dict(static_phase=max(abs(end["null"]) for end in ends), charge=worst["zero"],
-                reset=float(np.mean([end["width"] for end in ends])),
-                skew=max(end["skew"] for end in ends),
-                up=float(np.mean([end["up"] for end in ends])),
-                dn=float(np.mean([end["dn"] for end in ends])),
-                mismatch=max(abs(m) for m in mismatch))
+    return dict(result, up=float(np.mean([end["up"] for end in ends])),
+                dn=float(np.mean([end["dn"] for end in ends])), mismatch=max(abs(m) for m in mismatch))
 
 
 def lock_point(lock, ends):
@@ -282,44 +461,92 @@ def spur_figures(t, wave, kvco):
 
 
 # =============================================================================
+# Runs
+# =============================================================================
+def phase_lead(header, netlist, folder, vdd, driver, tag):
+    """fb's lead over ref at the pins with both sources unshifted (s)."""
+    name = f"phase{tag}"
+    spice.run(spice.deck(f"pfdcp {name}", phase_body(phase_stop(), driver, name), header, netlist), folder, name)
+    t, traces = spice.read_pairs(folder / f"{name}.txt", 2)
+    return pin_offset(t, dict(zip(("ref", "fb"), traces)), PHASE_CYCLES - 1, vdd / 2)
+
+
+def held(header, netlist, folder, vdd, schedule, driver=REF_DRIVER, tag=""):
+    """Both window ends over schedule, with fb from div4 and ref through driver.
+
+    Returns each end's figures, the lead that the runs took off fb, and the
+    20-80 % edges of ref and fb at the pins, the mean of the first end's two
+    null cycles.
+    """
+    lead = phase_lead(header, netlist, folder, vdd, driver, tag)
+    offsets, last = expand(schedule)
+    holds = [(voltage, f"held{tag}_{k}.txt") for k, voltage in enumerate(WINDOW_ENDS)]
+    deck = spice.deck(f"pfdcp held{tag}", body(offsets, holds, held_stop(offsets, last), lead=lead,
+                                               driver=driver), header, netlist)
+    spice.run(deck, folder, f"held{tag}")
+    waves = [load(folder / name) for _, name in holds]
+    ends = [held_end(t, wave, last, vdd / 2) for t, wave in waves]
+    t, wave = waves[0]
+    nulls = [last[offset] for offset in NULL_OFFSETS]
+    edges = {name: float(np.mean([rise_time(t, wave[name], vdd, cycle, name) for cycle in nulls]))
+             for name in ("ref", "fb")}
+    return ends, lead, edges
+
+
+# =============================================================================
 # Bench
 # =============================================================================
 def main():
     header, netlist, folder = spice.signoff_paths()
-    _, vdd, _ = spice.corner()
+    corner, vdd, _ = spice.corner()
+    seeded = bool(os.environ.get("SIGNOFF_SEED"))
 
-    # Pump output held at each window end
-    offsets, last = expand(SCHEDULE)
-    holds = [(voltage, f"held_{k}.txt") for k, voltage in enumerate(WINDOW_ENDS)]
-    spice.run(spice.deck("pfdcp held", body(offsets, holds, held_stop(offsets, last)), header, netlist),
-              folder, "held")
-    ends = [held_end(*load(folder / name), last, vdd / 2) for _, name in holds]
-
+    # Pump output held at each window end, ref through the datasheet's drive.
+    # Signed figures are ref's pin edge after fb's at the null: positive where
+    # ref lags fb.
+    ends, lead, edges = held(header, netlist, folder, vdd, SAMPLE_SCHEDULE if seeded else SCHEDULE)
     result = held_figures(ends)
     print(f"static_phase_ps = {result['static_phase'] * 1e12:.3f}")
     print(f"charge_fc = {result['charge'] * 1e15:.4f}")
     print(f"reset_ps = {result['reset'] * 1e12:.2f}")
     print(f"skew_ps = {result['skew'] * 1e12:.3f}")
-    print(f"icp_up_ua = {result['up'] * 1e6:.2f}")
-    print(f"icp_dn_ua = {result['dn'] * 1e6:.2f}")
-    print(f"mismatch_pct = {result['mismatch']:.3f}")
+    if not seeded:
+        print(f"icp_up_ua = {result['up'] * 1e6:.2f}")
+        print(f"icp_dn_ua = {result['dn'] * 1e6:.2f}")
+        print(f"mismatch_pct = {result['mismatch']:.3f}")
     for voltage, end in zip(WINDOW_ENDS, ends):
         tag = f"{voltage * 100:03.0f}"
-        print(f"static_phase_{tag}_ps = {end['null'] * 1e12:.3f}")
+        print(f"static_phase_{tag}_ps = {-end['null'] * 1e12:.3f}")
         print(f"charge_{tag}_fc = {end['zero'] * 1e15:.4f}")
+    print(f"fb_lead_ps = {lead * 1e12:.2f}")
+    print(f"aligned_ps = {max(abs(end['aligned']) for end in ends) * 1e12:.3f}")
+    print(f"ref_edge_ps = {edges['ref'] * 1e12:.1f}")
+    print(f"fb_edge_ps = {edges['fb'] * 1e12:.1f}")
 
-    # A mismatch sample serves the static-phase row only, so the oscillator
-    # gain and the free-running filter are left to the nominal runs.
-    if os.environ.get("SIGNOFF_SEED"):
+    # A mismatch sample serves the static-phase rows only, so the oscillator
+    # gain, the free-running filter and the fast reference are left to the
+    # nominal runs.
+    if seeded:
         return
+
+    # The same held runs with ref through a strong kit buffer, once at ss
+    if corner == FAST_REF_CORNER:
+        fast, _, fast_edges = held(header, netlist, folder, vdd, SCHEDULE, FAST_REF_DRIVER, "_fast")
+        print(f"static_phase_fast_ref_ps = {held_figures(fast)['static_phase'] * 1e12:.3f}")
+        for voltage, end in zip(WINDOW_ENDS, fast):
+            print(f"static_phase_fast_ref_{voltage * 100:03.0f}_ps = {-end['null'] * 1e12:.3f}")
+        print(f"ref_edge_fast_ps = {fast_edges['ref'] * 1e12:.1f}")
 
     # oscillator gain and lock point at this corner
     lock = vco.kvco_at_lock(header, netlist, folder / "vco")
     vlock, kvco, band, null = lock_point(lock, ends)
 
-    # filter free from the lock voltage, fb at the null offset there
+    # filter free from the lock voltage, fb at the null offset there; the
+    # lead takes in what the held runs' settled cycles left at the pins
     offsets = [null] * (SPUR_SKIP + SPUR_CYCLES)
-    deck = spice.deck("pfdcp free", body(offsets, [(vlock, "free.txt")], free_stop(), band), header, netlist)
+    settled = lead + float(np.mean([end["aligned"] for end in ends]))
+    deck = spice.deck("pfdcp free", body(offsets, [(vlock, "free.txt")], free_stop(), band, lead=settled),
+                      header, netlist)
     spice.run(deck, folder, "free")
     ripple, spur = spur_figures(*load(folder / "free.txt"), kvco)
 

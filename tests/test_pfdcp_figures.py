@@ -61,6 +61,58 @@ def test_schedule_and_windows():
     assert stop - start == pytest.approx(pfdcp.PERIOD)
 
 
+def test_samples_run_the_null_cycles_alone():
+    offsets, last = pfdcp.expand(pfdcp.SAMPLE_SCHEDULE)
+    assert offsets == [0.0, 0.0, -40e-12, 40e-12]
+    assert last == {0.0: 1, -40e-12: 2, 40e-12: 3}
+    assert pfdcp.held_stop(offsets, last) == pytest.approx(pfdcp.window(3)[1] + pfdcp.MAX_STEP)
+
+
+def test_shifts_delay_ref_for_an_early_fb_and_stretch_fb_for_a_late_one():
+    ref, fb = pfdcp.shifts(OFFSETS, -0.5e-9)
+    assert ref == pytest.approx([0, 0, 40e-12, 0, 1.5e-9, 0], abs=1e-18)
+    assert fb == pytest.approx([0, 0.5e-9, 0.5e-9, 0.54e-9, 0.5e-9, 2.0e-9], abs=1e-18)
+
+
+def clock_edges(text):
+    """Times where the PWL clock starts each edge, from its source line."""
+    values = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    points = list(zip(map(float, values[0::2]), values[1::2]))
+    return np.array([t for (t, level), (_, after) in zip(points, points[1:]) if level != after])
+
+
+def test_divider_clock_holds_each_shift_near_its_ref_edge():
+    shifts = [0.0, 0.3e-9, 0.3e-9, 0.34e-9, 0.3e-9, 1.8e-9]
+    stop = pfdcp.held_stop(OFFSETS, LAST)
+    edges = clock_edges(pfdcp.divider_clock(shifts, stop))
+    plain = clock_edges(pfdcp.divider_clock([0.0] * len(shifts), stop))
+    assert plain[0] == pytest.approx(pfdcp.FB_CLOCK_START)
+    assert np.diff(plain) == pytest.approx(pfdcp.FB_CLOCK / 2)
+    count = min(len(edges), len(plain))
+    edges, plain = edges[:count], plain[:count]
+    for cycle, shift in enumerate(shifts[pfdcp.FIRST_REF:], start=pfdcp.FIRST_REF):
+        ref = pfdcp.START + cycle * pfdcp.PERIOD
+        near = (plain >= ref - pfdcp.FLAT_BEFORE) & (plain <= ref + pfdcp.FLAT_AFTER)
+        assert near.sum() >= 2
+        assert edges[near] - plain[near] == pytest.approx(shift, abs=1e-15)
+    assert np.diff(edges).min() >= pfdcp.SHORTEST_HALF
+    assert edges.max() < stop
+
+
+def test_divider_clock_refuses_a_clock_faster_than_div4_takes():
+    with pytest.raises(spice.SimulationError, match="half period"):
+        pfdcp.divider_clock([0.0, -1.5e-9, -1.5e-9], 20e-9)
+
+
+def test_ref_starts_in_the_cycle_after_the_clear():
+    text = pfdcp.inputs(OFFSETS, pfdcp.held_stop(OFFSETS, LAST), 0.0, pfdcp.REF_DRIVER)
+    line = next(line for line in text.splitlines() if line.startswith("vref "))
+    rises = clock_edges(line)[0::2]
+    assert rises[0] == pytest.approx(pfdcp.START + pfdcp.FIRST_REF * pfdcp.PERIOD)
+    assert len(rises) == len(OFFSETS) - pfdcp.FIRST_REF
+    assert f"ref {pfdcp.REF_DRIVER}" in text and "xcount fb rst cnt_clk" in text
+
+
 # =============================================================================
 # One window end
 # =============================================================================
@@ -77,15 +129,15 @@ def test_matched_pump_with_leak_has_the_known_null():
 
 
 def test_mismatched_pump_null_and_currents():
-    # slopes differ either side of zero, so the line through the three offsets
-    # has slope (up + dn) / 2 and an intercept raised by (up - dn) * 40 ps / 3
+    # slopes differ either side of zero, so the line through the two null
+    # cycles has slope (up + dn) / 2 and meets zero offset at the charge
+    # (up - dn) * (reset + 20 ps)
     up, down = 220e-6, 180e-6
     t, wave = held(up, down)
     end = pfdcp.held_end(t, wave, LAST, VDD / 2)
-    zero = (up - down) * RESET
-    intercept = zero + (up - down) * 40e-12 / 3
+    zero = (up - down) * (RESET + 20e-12)
     assert end["zero"] == pytest.approx(zero, rel=1e-3)
-    assert end["null"] == pytest.approx(-intercept / (0.5 * (up + down)), rel=1e-3)
+    assert end["null"] == pytest.approx(-zero / (0.5 * (up + down)), rel=1e-3)
     assert end["up"] == pytest.approx(up, rel=1e-6)
     assert end["dn"] == pytest.approx(down, rel=1e-6)
 
@@ -105,19 +157,45 @@ def test_skew_of_the_falling_edges_alone():
 
 
 @pytest.mark.parametrize("late", [6e-12, -6e-12])
-def test_a_late_input_buffer_is_not_pfd_skew(late):
-    # the input delay moves the null by the same amount, but the PFD adds no skew
+def test_a_late_input_buffer_is_neither_static_phase_nor_skew(late):
+    # the null is taken at the PFD pins, so a delay ahead of them moves it not
     t, wave = held(late_fb=late)
     end = pfdcp.held_end(t, wave, LAST, VDD / 2)
     assert end["skew"] == pytest.approx(0, abs=0.1e-12)
-    assert end["null"] == pytest.approx(-late, abs=0.3e-12)
+    assert end["null"] == pytest.approx(0, abs=0.3e-12)
+    assert end["aligned"] == pytest.approx(late, abs=0.1e-12)
+
+
+def test_sample_ends_have_no_solo_currents():
+    offsets, last = pfdcp.expand(pfdcp.SAMPLE_SCHEDULE)
+    t, wave = held(leak=1e-6)
+    end = pfdcp.held_end(t, wave, last, VDD / 2)
+    assert end["up"] is None and end["dn"] is None
+    assert end["null"] == pytest.approx(-1e-6 * pfdcp.PERIOD / 200e-6, rel=1e-3)
+    result = pfdcp.held_figures([end, end])
+    assert "up" not in result and "mismatch" not in result
+    assert result["static_phase"] == pytest.approx(1e-6 * pfdcp.PERIOD / 200e-6, rel=1e-3)
+
+
+def test_solo_currents_at_one_end_only_fail():
+    with pytest.raises(spice.SimulationError, match="some ends only"):
+        pfdcp.held_figures([dict(LOW, up=None, dn=None), HIGH])
+
+
+def test_rise_time_of_an_input_pin():
+    t = np.arange(0, 20e-9, 1e-12)
+    ref = np.interp(t, [8e-9, 8.3e-9], [0, VDD])
+    assert pfdcp.rise_time(t, ref, VDD, 1, "ref") == pytest.approx(0.6 * 0.3e-9, abs=2e-12)
+    with pytest.raises(spice.SimulationError, match="80 %"):
+        pfdcp.rise_time(t, 0.7 * ref, VDD, 1, "ref")
 
 
 @pytest.mark.parametrize("name, cycle, message", [
-    ("up", 1, "cycle 1: up has no rise edge"),
+    ("up", 2, "cycle 2: up has no rise edge"),
     ("dn", 5, "cycle 5: dn has no rise edge"),
     ("up", 4, "cycle 4: up has no rise edge"),
-    ("fb", 1, "cycle 1: fb has no rise edge"),
+    ("fb", 2, "cycle 2: fb has no rise edge"),
+    ("ref", 3, "cycle 3: ref has no rise edge"),
 ])
 def test_missing_pulse_fails(name, cycle, message):
     t, wave = held(drop=(name, cycle))
@@ -279,7 +357,7 @@ def test_held_run_ends_after_the_last_solo_edge():
 
 def test_held_run_covers_a_null_window_placed_last():
     offsets, last = pfdcp.expand(((0.0, 1), (-pfdcp.SOLO, 1), (pfdcp.SOLO, 1), (-40e-12, 1), (40e-12, 1)))
-    assert pfdcp.held_stop(offsets, last) == pytest.approx(pfdcp.window(4)[1])
+    assert pfdcp.held_stop(offsets, last) == pytest.approx(pfdcp.window(4)[1] + pfdcp.MAX_STEP)
 
 
 def test_held_figures_are_the_same_from_the_cut_run():
@@ -298,7 +376,7 @@ def test_held_run_cut_before_the_last_solo_edge_fails():
 def test_free_run_ends_after_the_measured_cycles():
     assert pfdcp.free_stop() == pytest.approx(pfdcp.window(pfdcp.SPUR_SKIP + pfdcp.SPUR_CYCLES - 1)[1]
                                               + pfdcp.TAIL)
-    long = pfdcp.spur_figures(*free_run(500e-6, drift=2e3, stop=pfdcp.window(5)[1]), 170e6)
+    long = pfdcp.spur_figures(*free_run(500e-6, drift=2e3, stop=pfdcp.window(7)[1]), 170e6)
     short = pfdcp.spur_figures(*free_run(500e-6, drift=2e3), 170e6)
     assert short == pytest.approx(long, rel=1e-9)
 
@@ -318,8 +396,9 @@ def test_held_deck_alters_the_hold_and_keeps_only_what_is_read():
 
 
 def test_free_deck_starts_the_open_filter_at_the_lock_voltage():
-    text = pfdcp.body([1e-12] * 5, [(0.8, "free.txt")], pfdcp.free_stop(), band=9)
+    text = pfdcp.body([1e-12] * 6, [(0.8, "free.txt")], pfdcp.free_stop(), band=9)
     assert ".ic v(cp)={vh} v(int)={vh} v(vctrl)={vh}" in text
+    assert ".nodeset v(xvco.xcore.vga)=" in text
     assert f".param vh=0.8 rh={pfdcp.OPEN}" in text
     assert "klu" not in text
     assert "xvco tankp tankn vctrl vdd 0 0 vdd ld_vco 0 vdd 0 vco" in text
