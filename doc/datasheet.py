@@ -27,6 +27,7 @@ SOURCES = {
     "model":   "model",
     "vco":     "extracted layout",
     "core":    "extracted layout",
+    "startup": "extracted layout",
     "pfdcp":   "schematic, ref through a kit clkbuf_1, fb from div4",
     "dac":     "schematic",
     "bias":    "schematic",

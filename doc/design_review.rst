@@ -492,3 +492,10 @@ each is listed below once its repair is in the tree.
        auto_relock_falls_back, bring-up case relock_falls_back, the model
        bench's relock path notes, tests/test_calibration.py
      - yes
+   * - R27
+     - Static phase depends on the reference edge
+     - ss: fb from div4, ref through a kit buf_2: ref lags fb 58.2 ps
+     - serious
+     - Both pins driven as in pll_top; datasheet names ref's drive
+     - bench pfdcp's static phase rows
+     - yes

@@ -815,3 +815,63 @@ recorded in doc/attempts/tail_flat.md and doc/attempts/hold_ramp.md.
      - Steady starts with no start values hold the varactor gates at their
        levels and take source stepping, and the counted deck starts them
        there.
+
+10. Static phase and the reference drive
+========================================
+
+A review found that the static phase error depends on the reference edge.
+The pfdcp bench drove fb through the same 50 ohm source and kit buf_2 as ref,
+so both PFD inputs had one edge, and its worst sample read 26.5 ps at ss
+(clean-clone CI of 30f38e6). In pll_top fb comes from div4's output NAND,
+and in lock ref lags fb where its edge is faster than fb's and leads it
+where its edge is slower. The failures below were met while the bench was
+made to drive both pins as pll_top does. The figures are those of the
+clean-clone CI run of f93c65b but where a row names its own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - pfdcp bench
+     - fb came through the same kit buffer as ref, which hid the edge
+       mismatch that sets the static phase.
+     - fb comes from div4, clocked through the chain's inverter, and ref
+       through a kit clkbuf_1, each with pll_top's loads. A phase run
+       measures fb's lead at the pins, the held runs take it off, and the
+       null is the offset measured at the PFD pins. The worst samples read
+       22.5 ps at tt, 37.5 ps at ss, 48.9 ps at ss and -40 C, 10.9 ps at
+       ff and 12.3 ps at ff and 105 C against 60 ps.
+   * - pfdcp bench
+     - The review's fast case gave ref a 57 ps edge through a kit buf_2 and
+       read ref 58.2 ps behind fb at ss. With pll_top's loads on ref (the
+       PFD, the three retiming flip-flops and the reference divider) the
+       same buffer gives a 0.13 ns edge, and the static phase moves with it.
+     - The bench repeats its held runs once at ss with a kit buf_2, with no
+       limit: ref lags fb by 22.7 ps there, where the clkbuf_1 leaves it
+       26.0 ps ahead. A copy of the bench with the buf_2 as its drive, run
+       outside CI with 16 samples (signoff sim at ss on the bench of
+       f93c65b), read at worst 36.9 ps at ss and 37.3 ps at ss and -40 C.
+   * - pfdcp bench
+     - div4's first fb edge comes a reference period after the clear, so a
+       ref edge in the first cycle left up on for a whole period, and the
+       pump was still recovering in the measured cycles: the charge at zero
+       offset read -56 fC at tt (first held run of the new bench).
+     - ref starts one cycle after the clear, so the PFD's first cycle has
+       both edges.
+   * - pll_top reference load
+     - The reference divider on ref is a TSPC stage, which slows ref's edge
+       from 0.18 to 0.27 ns at tt and, as it toggles, moves ref's edge at the
+       pins by about 13 ps every other cycle (held deck at tt with and
+       without the divider).
+     - Not changed: the two null cycles take one state each, so the null is
+       the mean that the loop balances. The offset that alternates every
+       other cycle disturbs the loop at half the reference frequency, which
+       no row measures.
+   * - pfdcp bench
+     - With the dividers and flip-flops in the deck, gmin stepping
+       overflowed the varactor model's log(cosh) in the free run at ff.
+     - The free run gives the varactor gates their levels as a hint, as the
+       vco bench does.

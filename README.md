@@ -45,7 +45,7 @@ logic document (doc/control_logic.rst).
 
 | Port | Direction | Description |
 |---|---|---|
-| ref | in | 156.25 MHz reference, CMOS levels |
+| ref | in | 156.25 MHz reference, CMOS levels, driven by a kit clkbuf_1 (a 20-80 % edge of 0.23 to 0.41 ns at the pin). The static phase error holds for this drive. A faster edge leaves ref lagging fb by more: with a kit buf_2 (a 0.13 ns edge at ss) ref lags fb by 22.7 ps at ss with nominal devices, where the clkbuf_1 leaves it 26.0 ps ahead. CI holds no mismatch sample with the buf_2; one run outside it, with 16 samples, read at worst 36.9 ps at ss and 37.3 ps at ss and -40 C |
 | ck_p, ck_n | out | 5.0 GHz differential clock into the serializer (60 fF a side) |
 | fb, cnt_clk, clk | out | feedback clock, count clock (fb/4), logic clock (ref/2) |
 | vctrl | out | control voltage, for observation |
@@ -65,71 +65,71 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 30f38e6 on
-2026-12-22 (.ci/run with an empty HOME on all eight cores of an 8-core
-machine, section 6), read row by row from its
-build/signoff/koupresetpll/spec. That run ended SIGNOFF FAIL on one item
-only: jitter_corners was met at every corner, so its pending row had nothing
-under it, and commit f70e585 removed the row (section 6 gives the run of
-f70e585). The column before gives the figure of the clean-clone CI run of
-a3e7f7c where it moved, and a dash where the row is new. Every bench of the
-PLL simulates the drawn oscillator core as extracted from its layout
-(capacitance only, parallel fingers merged, doc/layout.rst), and every other
-block from its schematic (transistors with junction areas and estimated wire
-loads). A row marked model comes from the loop equations fed by block
-simulations at the same corner. The jitter figure is an estimate from
-simulated sensitivities and device noise (doc/jitter.rst), because ngspice
-has no periodic noise analysis and its devices are silent in transient. The
-datasheet (doc/datasheet.rst) gives the least and greatest figure of every
-row over the corners.
+The figures below come from the clean-clone CI run of commit f93c65b on
+2026-12-23 (.ci/run with an empty HOME, confined to two cores of the 8-core
+machine, section 6), read row by row from its build/signoff/koupresetpll/spec
+and build/signoff/vco_core/spec. The column before gives the figure of the
+clean-clone CI run of 30f38e6 where it moved: only the rows of the pfdcp
+bench moved, because that bench now drives ref through a kit clkbuf_1 and fb
+from div4, each with pll_top's loads, and takes the static phase at the PFD
+pins (design failures, section 10). Every bench of the PLL simulates the
+drawn oscillator core as extracted from its layout (capacitance only,
+parallel fingers merged, doc/layout.rst), and every other block from its
+schematic (transistors with junction areas and estimated wire loads). A row
+marked model comes from the loop equations fed by block simulations at the
+same corner. The jitter figure is an estimate from simulated sensitivities
+and device noise (doc/jitter.rst), because ngspice has no periodic noise
+analysis and its devices are silent in transient. The datasheet
+(doc/datasheet.rst) gives the least and greatest figure of every row over the
+corners.
 
 | Row | Limit | Figure | Before | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| osc_fmin | at most 4.875 GHz | 4.671 GHz | 4.701 GHz | ff, -40 C | extracted core, bench vco | met |
-| osc_fmax | at least 5.125 GHz | 5.426 GHz | 5.389 GHz | ff, 105 C | extracted core, bench vco | met |
-| osc_overlap | at least 25 % | 62.4 % | 67.2 % | ss, -40 C | extracted core, bench vco | met |
-| core_swing (vco_core) | at least 0.9 V | 0.988 V | 1.033 V | ss, 105 C | extracted core with the coil model, bench core (clean-clone CI of f70e585) | met |
-| osc_device_voltage (own) | at most 1.95 V | 1.974 V | 1.971 V | ff, -40 C | extracted core, bench vco | missed, on signoff/pending |
-| osc_pushing (own) | at most 1 | 1.682 | 1.495 | ss, -40 C | extracted core, bench vco | missed, on signoff/pending |
-| loop_bandwidth | 2 to 6 MHz | 2.64 MHz (3.35 at tt, 3.08 at ff) | 2.54 MHz | ss | model with the extracted core, bench model | met |
-| phase_margin | at least 50 deg | 57.3 deg | 57.8 deg | ff | model with the extracted core, bench model | met |
-| jitter | at most 1.5 ps at ss | 0.49 ps (0.63 at tt, 1.03 at ff) | 1.03 ps | ss | model estimate with the extracted core, bench model | met |
-| jitter_stretch | at most 1.1 ps at ss | 0.49 ps | 1.03 ps | ss | model estimate, bench model | met (stretch) |
-| preset_error | at most 1 % | 1.49 % (1.19 at tt, 1.12 at ff; own condition -0.10, -0.04 and -0.22 %) | 3.31 % | ss, calibrated at one end of temperature and supply and preset at the other | model with the extracted core, bench model | missed, on signoff/pending |
-| relock_time | at most 2 us | 3.01 us, not settled (own condition 0.99 to 1.23 us) | 3.02 us | ss, from codes stored at the other end | model with the extracted core, bench model | missed, on signoff/pending |
-| osc_drift (own) | at most 0.5 % | 1.43 % (1.28 at tt, 0.88 at ff) | - | ss | model with the extracted core, bench model | missed, on signoff/pending |
-| hold_ramp (own) | at least 50 mV | -803 mV (-400 at tt, -178 at ff) | - | ss | model with the extracted core, bench model | missed, on signoff/pending |
-| jitter_corners (own) | at most 1.1 ps | 1.03 ps (0.63 at tt, 0.49 at ss) | - | ff | model estimate with the extracted core, bench model | met |
-| cold_start_time | at most 100 us | 95.3 us (82.2 at ss and ff) | 95.3 us | tt | model with the extracted core, bench model | met |
-| reference_spur | at most -40 dBc at ss | -78.2 dBc | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met |
-| reference_spur_stretch | at most -45 dBc at ss | -78.2 dBc | -76.1 dBc | ss | extracted core's gain, bench pfdcp | met (stretch) |
-| static_phase_error | at most 60 ps, 16 samples | 26.5 ps | 24.0 ps | ss, sample 3 | schematic, bench pfdcp | met |
-| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 29.7 ps | 27.1 ps | ss, -40 C, sample 3 | schematic, bench pfdcp | met |
-| static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples | 21.9 ps | 16.8 ps | ff, 105 C, sample 1 | schematic, bench pfdcp | met |
-| power | at most 36 mW at tt | 19.23 mW | 19.15 mW | tt | extracted core, transistor run of bench loop | met |
-| lock_typical | 1 at tt | 1 | | tt | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
-| lock_corners | 1 at every corner | 1 | | tt, ss, ff | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
-| model_agreement | at most 20 % | 15.3 % (5.3 at ss, 12.2 at ff) | 15.5 % | tt | model against the transistor run, bench loop | met |
-| held_drift_ppm (own) | at most 50 ppm | 67.8 ppm (16.8 at tt, 31.9 at ss) | 53.5 ppm | ff | extracted core, bench loop | missed, on signoff/pending |
-| runs_apart_ppm (own) | at most 100 ppm | 567 ppm (542 at ss, 476 at ff) | 863 ppm | tt | transistor run against settling run, bench loop | missed, on signoff/pending |
-| logic_bench | 0 failed cases | 0 of 25 | 0 of 22 | tt | pll_ctrl RTL, cocotb and Icarus, bench logic | met |
-| logic_reset | 0 unknown outputs | 0 | | tt | pll_ctrl RTL, Icarus, bench logic | met |
-| logic_setup_slack | at least 0 ns | 0.487 ns | - | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
-| logic_hold_slack | at least 0 ns | 0.102 ns | - | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
-| logic_route | 0 violations | 0 | - | routed | OpenROAD flow on sky130hd, bench flow | met |
-| divider_ratio_low (own) | exactly 32 at 4.3 GHz | 32 | | every corner | schematic, bench divider | met |
-| divider_ratio_high (own) | exactly 32 at 6.0 GHz | 32 | | every corner | schematic, bench divider | met |
-| bias_start (own) | at most 0.2 us | 0.112 us | 0.106 us | ss, -40 C | schematic, bench bias | met |
-| bias_vco_flat (own) | at most 3 % | 0.875 % (0.524 at tt, 0.329 at ff) | - | ss | schematic, bench bias | met |
-| osc_startup (own) | at most 50 ns | 2.62 ns | - | ss, 105 C | extracted core, bench startup | met |
-| dac_span_low (own) | at least 0.35 V | 0.364 V | | ss, -40 C | schematic, bench dac | met |
-| dac_span_high (own) | at most 1.35 V | 1.331 V | | ff, 105 C | schematic, bench dac | met |
-| dac_reach (own) | at least 1.14 V | 1.165 V | | ss, -40 C | schematic, bench dac | met |
-| dac_off (own) | at most 1 uA | 0.54 uA | | ff, 105 C | schematic, bench dac | met |
-| dac_monotonic (own) | at least 0.01 LSB | 0.94 LSB | | ff, 105 C | schematic, bench dac | met |
-| buf_swing (own) | at least 0.6 V | 0.896 V | | ss | schematic, bench buf | met |
-| buf_duty (own) | 48 to 52 % | 49.94 % | | ss | schematic, bench buf | met |
-| buf_tail_margin (own) | at least 0 mV | 143 mV | | ss | schematic, bench buf | met |
+| osc_fmin | at most 4.875 GHz | 4.671 GHz |  | ff, -40 C | extracted core, bench vco | met |
+| osc_fmax | at least 5.125 GHz | 5.426 GHz |  | ff, 105 C | extracted core, bench vco | met |
+| osc_overlap | at least 25 % | 62.4 % |  | ss, -40 C | extracted core, bench vco | met |
+| core_swing (vco_core) | at least 0.9 V | 0.988 V |  | ss, 105 C | extracted core with the coil model, bench core | met |
+| osc_device_voltage (own) | at most 1.95 V | 1.974 V |  | ff, -40 C | extracted core, bench vco | missed, on signoff/pending |
+| osc_pushing (own) | at most 1 | 1.682 |  | ss, -40 C | extracted core, bench vco | missed, on signoff/pending |
+| loop_bandwidth | 2 to 6 MHz | 2.64 MHz (3.35 at tt, 3.08 at ff) |  | ss | model with the extracted core, bench model | met |
+| phase_margin | at least 50 deg | 57.3 deg |  | ff | model with the extracted core, bench model | met |
+| jitter | at most 1.5 ps at ss | 0.49 ps (0.63 at tt, 1.03 at ff) |  | ss | model estimate with the extracted core, bench model | met |
+| jitter_stretch | at most 1.1 ps at ss | 0.49 ps |  | ss | model estimate, bench model | met (stretch) |
+| preset_error | at most 1 % | 1.49 % (1.19 at tt, 1.12 at ff; own condition -0.10, -0.04 and -0.22 %) |  | ss, calibrated at one end of temperature and supply and preset at the other | model with the extracted core, bench model | missed, on signoff/pending |
+| relock_time | at most 2 us | 3.01 us, not settled (own condition 0.99 to 1.23 us) |  | ss, from codes stored at the other end | model with the extracted core, bench model | missed, on signoff/pending |
+| osc_drift (own) | at most 0.5 % | 1.43 % (1.28 at tt, 0.88 at ff) |  | ss | model with the extracted core, bench model | missed, on signoff/pending |
+| hold_ramp (own) | at least 50 mV | -803 mV (-400 at tt, -178 at ff) |  | ss | model with the extracted core, bench model | missed, on signoff/pending |
+| jitter_corners (own) | at most 1.1 ps | 1.03 ps (0.63 at tt, 0.49 at ss) |  | ff | model estimate with the extracted core, bench model | met |
+| cold_start_time | at most 100 us | 95.3 us (82.2 at ss and ff) |  | tt | model with the extracted core, bench model | met |
+| reference_spur | at most -40 dBc at ss | -75.7 dBc | -78.2 dBc | ss | extracted core's gain, schematic, ref through a kit clkbuf_1, fb from div4, bench pfdcp | met |
+| reference_spur_stretch | at most -45 dBc at ss | -75.7 dBc | -78.2 dBc | ss | extracted core's gain, schematic, ref through a kit clkbuf_1, fb from div4, bench pfdcp | met (stretch) |
+| static_phase_error | at most 60 ps, 16 samples | 37.5 ps (22.5 at tt, 10.9 at ff) | 26.5 ps | ss, sample 1 | schematic, ref through a kit clkbuf_1, fb from div4, bench pfdcp | met |
+| static_phase_temp_ends (own) | at most 60 ps, 16 samples | 48.9 ps | 29.7 ps | ss, -40 C, sample 14 | schematic, ref through a kit clkbuf_1, fb from div4, bench pfdcp | met |
+| static_phase_temp_ends_hot (own) | at most 60 ps, 16 samples | 12.3 ps | 21.9 ps | ff, 105 C, sample 2 | schematic, ref through a kit clkbuf_1, fb from div4, bench pfdcp | met |
+| power | at most 36 mW at tt | 19.23 mW |  | tt | extracted core, transistor run of bench loop | met |
+| lock_typical | 1 at tt | 1 |  | tt | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
+| lock_corners | 1 at every corner | 1 |  | tt, ss, ff | extracted core and pll_ctrl in Icarus, transistor and settling runs of bench loop | met |
+| model_agreement | at most 20 % | 15.3 % (5.3 at ss, 12.2 at ff) |  | tt | model against the transistor run, bench loop | met |
+| held_drift_ppm (own) | at most 50 ppm | 67.8 ppm (16.8 at tt, 31.9 at ss) |  | ff | extracted core, bench loop | missed, on signoff/pending |
+| runs_apart_ppm (own) | at most 100 ppm | 567 ppm (542 at ss, 476 at ff) |  | tt | transistor run against settling run, bench loop | missed, on signoff/pending |
+| logic_bench | 0 failed cases | 0 of 25 |  | tt | pll_ctrl RTL, cocotb and Icarus, bench logic | met |
+| logic_reset | 0 unknown outputs | 0 |  | tt | pll_ctrl RTL, Icarus, bench logic | met |
+| logic_setup_slack | at least 0 ns | 0.487 ns |  | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
+| logic_hold_slack | at least 0 ns | 0.102 ns |  | slow and fast corners, routed | OpenROAD flow on sky130hd, bench flow | met |
+| logic_route | 0 violations | 0 |  | routed | OpenROAD flow on sky130hd, bench flow | met |
+| divider_ratio_low (own) | exactly 32 at 4.3 GHz | 32 |  | every corner | schematic, bench divider | met |
+| divider_ratio_high (own) | exactly 32 at 6.0 GHz | 32 |  | every corner | schematic, bench divider | met |
+| bias_start (own) | at most 0.2 us | 0.112 us |  | ss, -40 C | schematic, bench bias | met |
+| bias_vco_flat (own) | at most 3 % | 0.875 % (0.524 at tt, 0.329 at ff) |  | ss | schematic, bench bias | met |
+| osc_startup (own) | at most 50 ns | 2.62 ns |  | ss, 105 C | extracted core, bench startup | met |
+| dac_span_low (own) | at least 0.35 V | 0.364 V |  | ss, -40 C | schematic, bench dac | met |
+| dac_span_high (own) | at most 1.35 V | 1.331 V |  | ff, 105 C | schematic, bench dac | met |
+| dac_reach (own) | at least 1.14 V | 1.165 V |  | ss, -40 C | schematic, bench dac | met |
+| dac_off (own) | at most 1 uA | 0.54 uA |  | ff, 105 C | schematic, bench dac | met |
+| dac_monotonic (own) | at least 0.01 LSB | 0.94 LSB |  | ff, 105 C | schematic, bench dac | met |
+| buf_swing (own) | at least 0.6 V | 0.896 V |  | ss | schematic, bench buf | met |
+| buf_duty (own) | 48 to 52 % | 49.94 % |  | ss | schematic, bench buf | met |
+| buf_tail_margin (own) | at least 0 mV | 143 mV |  | ss | schematic, bench buf | met |
 
 The oscillator's tail now takes its reference from a flat ib_vco: a
 gate-source voltage over res_high_po, which falls with temperature, plus a
@@ -186,7 +186,7 @@ The drawn core's own checks in signoff/vco_core.toml gave lvs and pex passed,
 the planted layout slip caught by lvs, and drc open on the one tool row for
 Magic's licon.16 on the varactor gates (the kit's KLayout deck finds no
 violation). The faults lpf_r1_slip, cp_replica_slip and band_search_slip
-were each caught in the PLL's run (faults check, 614 s, spec check 2550 s).
+were each caught in the PLL's run (faults check, 1049 s, spec check 3076 s).
 
 The closed loop of each corner is summarised below, from the clean-clone CI run of a3e7f7c
 (bench loop), with the figures of the CI run of 0816b27 in brackets. The
@@ -392,7 +392,7 @@ code and icp to 12.8 ns. Nothing the flow builds is committed, and its
 `make lvs` is not used. In `signoff sim signoff/koupresetpll.toml flow` at
 23a1442 on two cores the worst setup slack was 0.487 ns and the worst hold
 slack 0.102 ns, and detailed routing ended with no violation, in 11.0 minutes
-and 19.1 CPU minutes. The bench is allowed 35 minutes.
+and 19.1 CPU minutes. The bench is allowed 40 minutes.
 
 ## 5. Sign-off
 
@@ -423,7 +423,24 @@ runs in it. The specification aims at 30 minutes, which no run has met
 factor of two from run to run, so each figure names its run. Earlier runs and
 the time of each part are kept in the CI time record (doc/attempts/ci_time.md).
 
-The last clean-clone run, of commit f70e585 on 2026-12-22, on all eight
+The last clean-clone run, of commit f93c65b on 2026-12-23, confined to two
+cores (`taskset -c 0,1`) of the 8-core AMD EPYC machine with an empty HOME,
+took 72.8 minutes of wall time (CI wall time 4364 s) and 142.0 CPU minutes
+(8329.8 s user and 192.9 s system), exit status 0, and ended SIGNOFF OPEN on
+both configurations with every failing row on signoff/pending, no bench timed
+out and every fault caught. The spec check of the PLL took 3076 s and its
+faults 1049 s. The other cores ran no bench of this project during the run
+but for one held deck of 20 s. It fits the 120 minutes a landing gets on two
+cores and the 150 CPU minutes, with 8 CPU minutes to spare. Against the run
+of a3e7f7c it adds the pfdcp bench's div4, reference loads and phase runs:
+that bench's ngspice runs took 19.6 CPU minutes over its 81 runs and 11.3
+under the cp_replica_slip fault's 48 (rusage of each run). Only the pfdcp
+rows moved against the run of 30f38e6, and the drawn core's configuration
+passed lvs, pex, spec and faults with drc open on its one tool row. The
+commits after it change only documents, the datasheet generator's source of
+the start-up bench and the flow bench's time-out.
+
+The clean-clone run of commit f70e585 on 2026-12-22, on all eight
 cores of the 8-core machine with an empty HOME, took 23.2 minutes of wall
 time (CI wall time 1388 s) and 118.3 CPU minutes (6945.9 s user and 149.2 s
 system), exit status 0, and ended SIGNOFF OPEN on both configurations with
@@ -522,16 +539,19 @@ doc/attempts/settle_speed.md).
 
 Each bench's time-out holds at least 2.4 times its longest wall time in a
 two-core CI run: the model bench 40 minutes, the loop bench 80, the flow
-bench 35, the logic bench 10 and every other bench signoff's 30. In the run
-of a3e7f7c the flow bench took about 14.4 minutes beside the other benches
-(11.0 minutes alone on two cores), the longest loop bench about 7.4 (tt), the
-longest model bench about 4.3 and the logic bench about 2.3, read from the
-first and last files of each bench's run folder. Over the two-core runs of
-f32afa0, fdc64d7, 0d5c6e0 and 0816b27 the longest model bench took 13.0
-minutes (at ss in the lpf_r1_slip fault, run of f32afa0), the longest loop
-bench 11.7 (at tt, run of 0d5c6e0) and the logic bench 3.9 (run of 0d5c6e0).
-A bench that times out fails `make test` with its name and corner, even under
-a row of signoff/pending, where signoff alone would end SIGNOFF OPEN.
+bench 40, the logic bench 10 and every other bench signoff's 30. In the run
+of f93c65b the flow bench took about 15.5 minutes beside the other benches
+(11.0 minutes alone on two cores), the longest loop bench about 7.3 (tt), the
+longest model bench about 12.2 (ff, in the lpf_r1_slip fault), the longest
+pfdcp run 1.3 (ss) and the logic bench about 2.1 (in the band_search_slip
+fault), read from the first and last files of each bench's run folder. The
+flow bench's 35 minutes were 2.3 times its time in that run, so it is allowed
+40. Over the two-core runs of f32afa0, fdc64d7, 0d5c6e0 and 0816b27 the
+longest model bench took 13.0 minutes (at ss in the lpf_r1_slip fault, run of
+f32afa0), the longest loop bench 11.7 (at tt, run of 0d5c6e0) and the logic
+bench 3.9 (run of 0d5c6e0). A bench that times out fails `make test` with its
+name and corner, even under a row of signoff/pending, where signoff alone
+would end SIGNOFF OPEN.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map
@@ -540,7 +560,9 @@ device noise), doc/preset.rst (counted frequency, preset, relock and cold
 start) and doc/agreement.rst (the model's agreement with the transistor run).
 doc/crossings.rst holds each block's shortest bench at the corner crossings,
 run by `make crossings` outside CI on the extracted core at c66717f, with the
-pfdcp bench run again at 8fe1a8e. Every row held there but the two own rows
+pfdcp bench run again at 8fe1a8e, before that bench drove ref through a kit
+clkbuf_1 and fb from div4, so its pfdcp figures are not those of the present
+bench. Every row held there but the two own rows
 of the core already on signoff/pending (osc_pushing at every crossing,
 osc_device_voltage at 1.956 V at ff with the passives high). The design reviews'
 findings and the test or run that covers each are in doc/design_review.rst,

@@ -167,6 +167,33 @@ machine. It adds the start-up bench, the model's hold-ramp bench points and
 the bias bench's four ends of the flat reference. It ended SIGNOFF FAIL on
 one stale pending row, which the next commit removed.
 
+## Reference and feedback drive in the pfdcp bench
+
+The pfdcp bench now drives fb from div4 and ref through a kit clkbuf_1, with
+the count divider, the three retiming flip-flops and the reference divider as
+loads, and a short phase run before its held runs. Its decks hold about 400
+transistors against about 170 before. Run alone with `signoff sim
+signoff/koupresetpll.toml pfdcp --corner tt --samples 16` on all eight cores,
+the bench took 5.9 CPU minutes at 7bed7f3 (6.7 s a sample) and 18.2 at the
+first version of the new bench (21.3 s a sample). Two cuts took that to 13.0
+(about 15 s a sample): mismatch samples run without the solo cycles, which
+only the nominal run's pump currents read, and the null comes from two
+cycles either side of zero in place of three. The second cut moved the worst
+samples from 21.3, 36.8, 54.6, 13.6 and 12.2 ps to 22.5, 37.5, 48.9, 10.9 and
+12.3 ps at tt, ss, ss and -40 C, ff and ff and 105 C, because the line now
+takes one cycle in each state of the reference divider on ref, where it took
+two in one state (design failures, section 10). A larger step in the phase run was
+tried and not kept: 50 ps in place of 20 ps moved fb's lead by 22 ps.
+
+The clean-clone run of f93c65b on 2026-12-23, confined to two cores
+(`taskset -c 0,1`) of the AMD EPYC machine with an empty HOME, took 72.8
+minutes of wall time and 142.0 CPU minutes (8329.8 s user and 192.9 s
+system), SIGNOFF OPEN on both configurations, no bench timed out and every
+fault caught. The spec check took 3076 s and the faults 1049 s. The ngspice
+runs of the pfdcp bench took 19.6 CPU minutes over 81 runs and those of the
+cp_replica_slip fault 11.3 over 48, by each run's rusage. It is within the
+120 minutes and the 150 CPU minutes, with 8 CPU minutes to spare.
+
 ## The machine
 
 The machine of these runs is an 8-core AMD EPYC virtual machine with 8 MB
