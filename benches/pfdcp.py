@@ -30,9 +30,9 @@ FAST_REF_CORNER = "ss"
 # fb comes from div4, clocked at 625 MHz through the chain's inverter as in
 # pll_top. The clock source sits high, as the second TSPC stage does in
 # reset, and its first edge falls at FB_CLOCK_START. With both sources
-# unshifted fb then leads ref at the pins by 0.50 ns at tt, 0.34 ns at ss and
-# 0.60 ns at ff (phase runs of signoff sim of pfdcp), so taking the lead off
-# stretches the div4 clock at every corner. Its half period may not fall below what
+# unshifted fb then comes before ref at the pins by 0.50 ns at tt, 0.34 ns at
+# ss and 0.60 ns at ff (phase runs of signoff sim of pfdcp), so taking that
+# advance off stretches the div4 clock at every corner. Its half period may not fall below what
 # div4's input stage toggles at (0.8 GHz).
 FB_CLOCK = PERIOD / 4
 FB_CLOCK_START = 2.67e-9
@@ -59,16 +59,17 @@ FIRST_REF = 1
 # zero give that line. The reference divider on ref toggles every cycle, and
 # ref's edge at the pins moves by about 13 ps from one of its states to the
 # other (held and free runs at tt), so the two null cycles take one state
-# each, and their line nulls at the mean that the locked loop balances. A late fb is made by stretching the div4 clock and an
-# early one by delaying ref. The early offset comes before the late one,
-# because the other order would leave ref low for only 0.1 ns between them.
+# each, and their line nulls at the mean that the locked loop balances. A
+# late fb is made by stretching the div4 clock and an early one by delaying
+# ref. The early offset comes before the late one, because the other order
+# would leave ref low for only 0.1 ns between them.
 NULL_OFFSETS = (-40e-12, 40e-12)
 SOLO = 1.5e-9
 SCHEDULE = ((0.0, 2), (NULL_OFFSETS[0], 1), (NULL_OFFSETS[1], 1), (-SOLO, 1), (SOLO, 1))
 
-# A mismatch sample serves the static-phase rows, so it runs the null cycles
-# alone and leaves the solo currents to the nominal run.
-SAMPLE_SCHEDULE = tuple((offset, count) for offset, count in SCHEDULE if abs(offset) < SOLO)
+# A mismatch sample and the run with the fast reference serve the static
+# phase alone, so they run the null cycles without the solo ones.
+NULL_SCHEDULE = tuple((offset, count) for offset, count in SCHEDULE if abs(offset) < SOLO)
 
 # A cycle's charge window opens this long before its ref edge, so that an fb
 # edge SOLO early still falls in the same window.
@@ -83,7 +84,7 @@ TAIL = 1e-9
 SPUR_SKIP = 3
 SPUR_CYCLES = 3
 
-# The phase run measures fb's lead over ref at the pins in its last cycle,
+# The phase run measures fb's advance on ref at the pins in its last cycle,
 # the first with both edges. The null cycles then sit 6.0, 7.6 and 9.8 ps
 # later than asked at tt, ss and ff (aligned_ps), as their pin offsets are
 # measured and not assumed.
@@ -111,15 +112,15 @@ def clock(name, rises):
     return f"v{name} {name}_src 0 pwl({text})"
 
 
-def shifts(offsets, lead):
+def shifts(offsets, advance):
     """Source shifts (ref, fb) of each cycle that give the pin offsets.
 
-    lead is fb's lead over ref at the pins with both sources unshifted. It is
-    taken off fb from the second cycle on, so the first cycle's clock is that
+    advance is how early fb comes before ref at the pins with both sources
+    unshifted. It is taken off fb from the second cycle on, so the first cycle's clock is that
     of the phase run that measured it.
     """
     ref = [max(-offset, 0.0) for offset in offsets]
-    fb = [max(offset, 0.0) - (lead if cycle else 0.0) for cycle, offset in enumerate(offsets)]
+    fb = [max(offset, 0.0) - (advance if cycle else 0.0) for cycle, offset in enumerate(offsets)]
     return ref, fb
 
 
@@ -162,15 +163,14 @@ def window(cycle):
 
 
 def held_stop(offsets, last):
-    """End of a held run: TAIL after the last input edge, or a step past the
-    last charge window read, which a run ending on the window's last time
-    point may miss by a rounding (mismatch samples at tt)."""
+    """End of a held run: TAIL after the last input edge, or one step past the
+    last charge window read, so that the window lies inside the run."""
     edges = START + (len(offsets) - 1) * PERIOD + max(offsets[-1], 0.0) + TAIL
     return max([edges] + [window(cycle)[1] + MAX_STEP for offset, cycle in last.items() if abs(offset) < SOLO])
 
 
 def phase_stop():
-    """End of the phase run: fb's first edge, with the lead unknown."""
+    """End of the phase run: fb's first edge, with its advance on ref unknown."""
     return START + (PHASE_CYCLES - 1) * PERIOD + 2 * TAIL
 
 
@@ -182,13 +182,13 @@ def free_stop():
 # =============================================================================
 # Deck
 # =============================================================================
-def inputs(offsets, stop, lead, driver):
+def inputs(offsets, stop, advance, driver):
     """ref, the clear and fb, with the loads that pll_top puts on ref and fb.
 
-    offsets are fb's offsets after ref at the PFD pins, for a fb that leads
-    ref by lead there with both sources unshifted.
+    offsets are fb's offsets after ref at the PFD pins, for a fb that comes
+    advance before ref there with both sources unshifted.
     """
-    ref_shift, fb_shift = shifts(offsets, lead)
+    ref_shift, fb_shift = shifts(offsets, advance)
     ref = clock("ref", [START + k * PERIOD + shift for k, shift in enumerate(ref_shift) if k >= FIRST_REF])
     fb_clock = divider_clock(fb_shift, stop)
     return f"""
@@ -229,10 +229,10 @@ cw_fb  fb 0 {loads.FEEDBACK}
 
 
 def phase_body(stop, driver, name):
-    """ref and fb into the PFD alone, both sources unshifted, for fb's lead.
+    """ref and fb into the PFD alone, both sources unshifted, for fb's advance.
 
     The pump, filter and bias do not load the PFD's inputs, so they are left
-    out, and the held runs' settled cycle shows what the lead leaves.
+    out, and the held runs' null cycles show what taking the advance off leaves.
     """
     return f"""
 .options method=trap klu
@@ -248,10 +248,10 @@ wrdata {name}.txt v(ref) v(fb)
 """
 
 
-def body(offsets, holds, stop, band=None, lead=0.0, driver=REF_DRIVER):
+def body(offsets, holds, stop, band=None, advance=0.0, driver=REF_DRIVER):
     """pfd, cp and lpf from the real bias block, one transient a hold.
 
-    offsets and lead are as inputs() takes them. holds holds (voltage, file)
+    offsets and advance are as inputs() takes them. holds holds (voltage, file)
     pairs. Without band the pump output is held at each voltage through
     1 ohm. With band the oscillator core loads vctrl, held off, and the filter
     runs free from the one voltage given.
@@ -300,7 +300,7 @@ def body(offsets, holds, stop, band=None, lead=0.0, driver=REF_DRIVER):
 * stepping.
 .options method=trap noopiter{solver}
 .param vh={voltage} rh={resistance}
-{inputs(offsets, stop, lead, driver)}
+{inputs(offsets, stop, advance, driver)}
 * -----------------------------------------------------------------------------
 * Bias block and the inputs of its other consumers
 * -----------------------------------------------------------------------------
@@ -384,9 +384,9 @@ def pulse_timing(t, wave, cycle, level):
     """
     times = {(name, d): edge(t, wave[name], level, d, cycle, name)
              for name in ("up", "dn") for d in ("rise", "fall")}
-    inputs = {name: edge(t, wave[name], level, "rise", cycle, name) for name in ("ref", "fb")}
+    pins = {name: edge(t, wave[name], level, "rise", cycle, name) for name in ("ref", "fb")}
     width = 0.5 * (times["up", "fall"] + times["dn", "fall"]) - max(times["up", "rise"], times["dn", "rise"])
-    rise = (times["up", "rise"] - inputs["ref"]) - (times["dn", "rise"] - inputs["fb"])
+    rise = (times["up", "rise"] - pins["ref"]) - (times["dn", "rise"] - pins["fb"])
     fall = times["up", "fall"] - times["dn", "fall"]
     return width, max(abs(rise), abs(fall))
 
@@ -402,7 +402,7 @@ def held_end(t, wave, last, level):
     charge = [measure.net_charge(t, wave["i"], *window(cycle)) for cycle in cycles.values()]
     apart = [pin_offset(t, wave, cycle, level) for cycle in cycles.values()]
     null = measure.static_phase_s(charge, apart)
-    slope, zero = np.polyfit(apart, charge, 1)
+    zero = np.polyval(np.polyfit(apart, charge, 1), 0.0)
     if SOLO in last or -SOLO in last:
         up = solo_current(t, wave, last[SOLO], "up", "dn", level)
         dn = -solo_current(t, wave, last[-SOLO], "dn", "up", level)
@@ -419,22 +419,21 @@ def held_figures(ends):
     """Figures over both window ends, each taken at the worse end or as their mean."""
     if len(ends) != len(WINDOW_ENDS):
         raise spice.SimulationError(f"{len(ends)} held runs, {len(WINDOW_ENDS)} needed")
-    # A dead or reversed side is a measured failure (a large mismatch), but a
-    # pump with no current at all leaves the mismatch undefined. A run
-    # without solo cycles has no currents at either end.
+    # A run without solo cycles has no currents at either end. A dead or
+    # reversed side is a measured failure (a large mismatch), but a pump with
+    # no current at all leaves the mismatch undefined.
+    solo = ends[0]["up"] is not None
     for voltage, end in zip(WINDOW_ENDS, ends):
-        if (end["up"] is None) != (end["dn"] is None) or (end["up"] is None) != (ends[0]["up"] is None):
+        if (end["up"] is not None) != solo or (end["dn"] is not None) != solo:
             raise spice.SimulationError(f"solo currents measured at some ends only ({voltage} V)")
-        if end["up"] is None:
-            continue
-        if not np.isfinite(end["up"]) or not np.isfinite(end["dn"]) or not end["up"] + end["dn"] > 0:
+        if solo and not (np.isfinite(end["up"]) and np.isfinite(end["dn"]) and end["up"] + end["dn"] > 0):
             raise spice.SimulationError(f"no pump current to compare at {voltage} V: "
                                         f"up {end['up']:g} A, down {end['dn']:g} A")
     worst = max(ends, key=lambda end: abs(end["zero"]))
     result = dict(static_phase=max(abs(end["null"]) for end in ends), charge=worst["zero"],
                   reset=float(np.mean([end["width"] for end in ends])),
                   skew=max(end["skew"] for end in ends))
-    if all(end["up"] is None and end["dn"] is None for end in ends):
+    if not solo:
         return result
     mismatch = [200 * (end["up"] - end["dn"]) / (end["up"] + end["dn"]) for end in ends]
     return dict(result, up=float(np.mean([end["up"] for end in ends])),
@@ -463,8 +462,8 @@ def spur_figures(t, wave, kvco):
 # =============================================================================
 # Runs
 # =============================================================================
-def phase_lead(header, netlist, folder, vdd, driver, tag):
-    """fb's lead over ref at the pins with both sources unshifted (s)."""
+def phase_advance(header, netlist, folder, vdd, driver, tag):
+    """fb's advance on ref at the pins with both sources unshifted (s)."""
     name = f"phase{tag}"
     spice.run(spice.deck(f"pfdcp {name}", phase_body(phase_stop(), driver, name), header, netlist), folder, name)
     t, traces = spice.read_pairs(folder / f"{name}.txt", 2)
@@ -474,14 +473,14 @@ def phase_lead(header, netlist, folder, vdd, driver, tag):
 def held(header, netlist, folder, vdd, schedule, driver=REF_DRIVER, tag=""):
     """Both window ends over schedule, with fb from div4 and ref through driver.
 
-    Returns each end's figures, the lead that the runs took off fb, and the
+    Returns each end's figures, the advance that the runs took off fb, and the
     20-80 % edges of ref and fb at the pins, the mean of the first end's two
     null cycles.
     """
-    lead = phase_lead(header, netlist, folder, vdd, driver, tag)
+    advance = phase_advance(header, netlist, folder, vdd, driver, tag)
     offsets, last = expand(schedule)
     holds = [(voltage, f"held{tag}_{k}.txt") for k, voltage in enumerate(WINDOW_ENDS)]
-    deck = spice.deck(f"pfdcp held{tag}", body(offsets, holds, held_stop(offsets, last), lead=lead,
+    deck = spice.deck(f"pfdcp held{tag}", body(offsets, holds, held_stop(offsets, last), advance=advance,
                                                driver=driver), header, netlist)
     spice.run(deck, folder, f"held{tag}")
     waves = [load(folder / name) for _, name in holds]
@@ -490,7 +489,7 @@ def held(header, netlist, folder, vdd, schedule, driver=REF_DRIVER, tag=""):
     nulls = [last[offset] for offset in NULL_OFFSETS]
     edges = {name: float(np.mean([rise_time(t, wave[name], vdd, cycle, name) for cycle in nulls]))
              for name in ("ref", "fb")}
-    return ends, lead, edges
+    return ends, advance, edges
 
 
 # =============================================================================
@@ -504,7 +503,7 @@ def main():
     # Pump output held at each window end, ref through the datasheet's drive.
     # Signed figures are ref's pin edge after fb's at the null: positive where
     # ref lags fb.
-    ends, lead, edges = held(header, netlist, folder, vdd, SAMPLE_SCHEDULE if seeded else SCHEDULE)
+    ends, advance, edges = held(header, netlist, folder, vdd, NULL_SCHEDULE if seeded else SCHEDULE)
     result = held_figures(ends)
     print(f"static_phase_ps = {result['static_phase'] * 1e12:.3f}")
     print(f"charge_fc = {result['charge'] * 1e15:.4f}")
@@ -518,7 +517,7 @@ def main():
         tag = f"{voltage * 100:03.0f}"
         print(f"static_phase_{tag}_ps = {-end['null'] * 1e12:.3f}")
         print(f"charge_{tag}_fc = {end['zero'] * 1e15:.4f}")
-    print(f"fb_lead_ps = {lead * 1e12:.2f}")
+    print(f"fb_advance_ps = {advance * 1e12:.2f}")
     print(f"aligned_ps = {max(abs(end['aligned']) for end in ends) * 1e12:.3f}")
     print(f"ref_edge_ps = {edges['ref'] * 1e12:.1f}")
     print(f"fb_edge_ps = {edges['fb'] * 1e12:.1f}")
@@ -531,7 +530,7 @@ def main():
 
     # The same held runs with ref through a strong kit buffer, once at ss
     if corner == FAST_REF_CORNER:
-        fast, _, fast_edges = held(header, netlist, folder, vdd, SCHEDULE, FAST_REF_DRIVER, "_fast")
+        fast, _, fast_edges = held(header, netlist, folder, vdd, NULL_SCHEDULE, FAST_REF_DRIVER, "_fast")
         print(f"static_phase_fast_ref_ps = {held_figures(fast)['static_phase'] * 1e12:.3f}")
         for voltage, end in zip(WINDOW_ENDS, fast):
             print(f"static_phase_fast_ref_{voltage * 100:03.0f}_ps = {-end['null'] * 1e12:.3f}")
@@ -542,10 +541,10 @@ def main():
     vlock, kvco, band, null = lock_point(lock, ends)
 
     # filter free from the lock voltage, fb at the null offset there; the
-    # lead takes in what the held runs' settled cycles left at the pins
+    # advance takes in what the held runs' null cycles left at the pins
     offsets = [null] * (SPUR_SKIP + SPUR_CYCLES)
-    settled = lead + float(np.mean([end["aligned"] for end in ends]))
-    deck = spice.deck("pfdcp free", body(offsets, [(vlock, "free.txt")], free_stop(), band, lead=settled),
+    settled = advance + float(np.mean([end["aligned"] for end in ends]))
+    deck = spice.deck("pfdcp free", body(offsets, [(vlock, "free.txt")], free_stop(), band, advance=settled),
                       header, netlist)
     spice.run(deck, folder, "free")
     ripple, spur = spur_figures(*load(folder / "free.txt"), kvco)

@@ -840,7 +840,8 @@ clean-clone CI run of f93c65b but where a row names its own run.
        mismatch that sets the static phase.
      - fb comes from div4, clocked through the chain's inverter, and ref
        through a kit clkbuf_1, each with pll_top's loads. A phase run
-       measures fb's lead at the pins, the held runs take it off, and the
+       measures how early fb comes at the pins, the held runs take that off,
+       and the
        null is the offset measured at the PFD pins. The worst samples read
        22.5 ps at tt, 37.5 ps at ss, 48.9 ps at ss and -40 C, 10.9 ps at
        ff and 12.3 ps at ff and 105 C against 60 ps.
@@ -870,6 +871,19 @@ clean-clone CI run of f93c65b but where a row names its own run.
        the mean that the loop balances. The offset that alternates every
        other cycle disturbs the loop at half the reference frequency, which
        no row measures.
+   * - pfdcp bench
+     - A null line through three cycles, the zero one and one either side,
+       took two cycles in one state of the reference divider and one in the
+       other, so it leant to one state (ss and -40 C read 54.6 ps against
+       48.9 ps with one cycle in each state, signoff sim of pfdcp with 16
+       samples).
+     - The null comes from the two cycles either side of zero, one in each
+       state, and the charge at zero offset from their line.
+   * - pfdcp bench
+     - Mismatch samples ended on the last null window, and the run's last
+       time point fell short of the window's end by a rounding, so every
+       sample at tt failed (signoff sim of pfdcp with 16 samples at tt).
+     - A held run ends one step after the last window it reads.
    * - pfdcp bench
      - With the dividers and flip-flops in the deck, gmin stepping
        overflowed the varactor model's log(cosh) in the free run at ff.

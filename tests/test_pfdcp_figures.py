@@ -62,7 +62,7 @@ def test_schedule_and_windows():
 
 
 def test_samples_run_the_null_cycles_alone():
-    offsets, last = pfdcp.expand(pfdcp.SAMPLE_SCHEDULE)
+    offsets, last = pfdcp.expand(pfdcp.NULL_SCHEDULE)
     assert offsets == [0.0, 0.0, -40e-12, 40e-12]
     assert last == {0.0: 1, -40e-12: 2, 40e-12: 3}
     assert pfdcp.held_stop(offsets, last) == pytest.approx(pfdcp.window(3)[1] + pfdcp.MAX_STEP)
@@ -167,7 +167,7 @@ def test_a_late_input_buffer_is_neither_static_phase_nor_skew(late):
 
 
 def test_sample_ends_have_no_solo_currents():
-    offsets, last = pfdcp.expand(pfdcp.SAMPLE_SCHEDULE)
+    offsets, last = pfdcp.expand(pfdcp.NULL_SCHEDULE)
     t, wave = held(leak=1e-6)
     end = pfdcp.held_end(t, wave, last, VDD / 2)
     assert end["up"] is None and end["dn"] is None

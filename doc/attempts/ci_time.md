@@ -183,7 +183,8 @@ samples from 21.3, 36.8, 54.6, 13.6 and 12.2 ps to 22.5, 37.5, 48.9, 10.9 and
 12.3 ps at tt, ss, ss and -40 C, ff and ff and 105 C, because the line now
 takes one cycle in each state of the reference divider on ref, where it took
 two in one state (design failures, section 10). A larger step in the phase run was
-tried and not kept: 50 ps in place of 20 ps moved fb's lead by 22 ps.
+tried and not kept: 50 ps in place of 20 ps moved fb's measured advance on
+ref by 22 ps. The fast reference's held runs take the null cycles alone.
 
 The clean-clone run of f93c65b on 2026-12-23, confined to two cores
 (`taskset -c 0,1`) of the AMD EPYC machine with an empty HOME, took 72.8
