@@ -65,7 +65,7 @@ short, which offsets the flop delay and the divider latency at tt.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit f93c65b on
+The figures below come from the clean-clone CI run of commit 3c369b9 on
 2026-12-23 (.ci/run with an empty HOME, confined to two cores of the 8-core
 machine, section 6), read row by row from its build/signoff/koupresetpll/spec
 and build/signoff/vco_core/spec. The column before gives the figure of the
@@ -423,22 +423,24 @@ runs in it. The specification aims at 30 minutes, which no run has met
 factor of two from run to run, so each figure names its run. Earlier runs and
 the time of each part are kept in the CI time record (doc/attempts/ci_time.md).
 
-The last clean-clone run, of commit f93c65b on 2026-12-23, confined to two
+The last clean-clone run, of commit 3c369b9 on 2026-12-23, confined to two
 cores (`taskset -c 0,1`) of the 8-core AMD EPYC machine with an empty HOME,
-took 72.8 minutes of wall time (CI wall time 4364 s) and 142.0 CPU minutes
-(8329.8 s user and 192.9 s system), exit status 0, and ended SIGNOFF OPEN on
+took 65.8 minutes of wall time (CI wall time 3948 s) and 128.8 CPU minutes
+(7548.4 s user and 178.6 s system), exit status 0, and ended SIGNOFF OPEN on
 both configurations with every failing row on signoff/pending, no bench timed
-out and every fault caught. The spec check of the PLL took 3076 s and its
-faults 1049 s. The other cores ran no bench of this project during the run
-but for one held deck of 20 s. It fits the 120 minutes a landing gets on two
-cores and the 150 CPU minutes, with 8 CPU minutes to spare. Against the run
-of a3e7f7c it adds the pfdcp bench's div4, reference loads and phase runs:
-that bench's ngspice runs took 19.6 CPU minutes over its 81 runs and 11.3
-under the cp_replica_slip fault's 48 (rusage of each run). Only the pfdcp
-rows moved against the run of 30f38e6, and the drawn core's configuration
-passed lvs, pex, spec and faults with drc open on its one tool row. The
-commits after it change only documents, the datasheet generator's source of
-the start-up bench and the flow bench's time-out.
+out and every fault caught. The spec check of the PLL took 2837 s and its
+faults 885 s. The other cores ran no bench of this project during the run. It
+fits the 120 minutes a landing gets on two cores and the 150 CPU minutes.
+Against the run of a3e7f7c it adds the pfdcp bench's div4, reference loads
+and phase runs: that bench's ngspice runs took 17.3 CPU minutes over its 81
+runs and 9.8 under the cp_replica_slip fault's 48 (rusage of each run). Its
+values.csv equals that of the run of f93c65b on the same machine earlier that
+day, which took 72.8 minutes and 142.0 CPU minutes. The code of the two
+differs in the fast reference's held runs alone, about 10 CPU s, so most of
+the 13 CPU minutes between them is the machine's speed. Only the pfdcp rows
+moved against the run of 30f38e6, and the drawn core's configuration passed
+lvs, pex, spec and faults with drc open on its one tool row. The commit after
+it changes only documents.
 
 The clean-clone run of commit f70e585 on 2026-12-22, on all eight
 cores of the 8-core machine with an empty HOME, took 23.2 minutes of wall
@@ -540,18 +542,18 @@ doc/attempts/settle_speed.md).
 Each bench's time-out holds at least 2.4 times its longest wall time in a
 two-core CI run: the model bench 40 minutes, the loop bench 80, the flow
 bench 40, the logic bench 10 and every other bench signoff's 30. In the run
-of f93c65b the flow bench took about 15.5 minutes beside the other benches
-(11.0 minutes alone on two cores), the longest loop bench about 7.3 (tt), the
-longest model bench about 12.2 (ff, in the lpf_r1_slip fault), the longest
-pfdcp run 1.3 (ss) and the logic bench about 2.1 (in the band_search_slip
-fault), read from the first and last files of each bench's run folder. The
-flow bench's 35 minutes were 2.3 times its time in that run, so it is allowed
-40. Over the two-core runs of f32afa0, fdc64d7, 0d5c6e0 and 0816b27 the
-longest model bench took 13.0 minutes (at ss in the lpf_r1_slip fault, run of
-f32afa0), the longest loop bench 11.7 (at tt, run of 0d5c6e0) and the logic
-bench 3.9 (run of 0d5c6e0). A bench that times out fails `make test` with its
-name and corner, even under a row of signoff/pending, where signoff alone
-would end SIGNOFF OPEN.
+of 3c369b9 the flow bench took about 14.3 minutes beside the other benches
+(11.0 minutes alone on two cores), the longest loop bench about 6.7 (tt), the
+longest model bench about 10.5 (in the lpf_r1_slip fault), the longest pfdcp
+run 1.2 (ss) and the logic bench about 1.7, read from the first and last
+files of each bench's run folder. In the run of f93c65b the flow bench took
+about 15.5 minutes, and the 35 minutes it was allowed then were only 2.3
+times that, so it is allowed 40. Over the two-core runs of f32afa0, fdc64d7,
+0d5c6e0 and 0816b27 the longest model bench took 13.0 minutes (at ss in the
+lpf_r1_slip fault, run of f32afa0), the longest loop bench 11.7 (at tt, run
+of 0d5c6e0) and the logic bench 3.9 (run of 0d5c6e0). A bench that times out
+fails `make test` with its name and corner, even under a row of
+signoff/pending, where signoff alone would end SIGNOFF OPEN.
 
 The control logic's rules and ports are in the control logic document
 (doc/control_logic.rst) and its registers in the register map

@@ -195,6 +195,12 @@ runs of the pfdcp bench took 19.6 CPU minutes over 81 runs and those of the
 cp_replica_slip fault 11.3 over 48, by each run's rusage. It is within the
 120 minutes and the 150 CPU minutes, with 8 CPU minutes to spare.
 
+The clean-clone run of 3c369b9, which takes the fast reference's held runs
+over the null cycles alone, run the same way later that day, took 65.8
+minutes and 128.8 CPU minutes (7548.4 s user and 178.6 s system), with the
+spec check at 2837 s and the faults at 885 s, and its values.csv equals that
+of f93c65b. Its pfdcp runs took 17.3 CPU minutes and those of the fault 9.8.
+
 ## The machine
 
 The machine of these runs is an 8-core AMD EPYC virtual machine with 8 MB
